@@ -1,0 +1,31 @@
+# EPIDOT build and test targets
+PYTHON ?= python3
+CORNER ?= tt
+export TMPDIR ?= /tmp
+export MPLCONFIGDIR ?= /tmp/epidot-mpl
+
+.PHONY: setup test lane calibration signoff channel plots blocks clean
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# unit tests of the model and the measurement code
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the whole transistor lane at one corner
+lane: setup
+	signoff sim signoff/epidot.toml lane --corner $(CORNER)
+
+calibration: setup
+	signoff sim signoff/epidot.toml calibration --corner $(CORNER)
+
+signoff: setup
+	signoff run signoff/epidot.toml
+
+# generated board channel
+channel: setup
+	$(PYTHON) -m model.channel --write spice/levels/channel.spice
+
+clean:
+	rm -rf build

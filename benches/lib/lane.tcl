@@ -1,0 +1,420 @@
+# Lane bench procedures: stimulus, controller, slice netlist and the Python steps
+
+source [file join [file dirname [info script]] ngspice.tcl]
+
+namespace eval lane {
+    variable ui 625e-12
+    variable edge 150e-12
+    variable word_clock 10e-9
+
+    # write burst, at the controller
+    variable gate_open 10e-9
+    variable first_edge 20e-9
+    variable preamble 8
+    variable data_bits 128
+    variable postamble 16
+    variable gate_close 120e-9
+
+    # read burst, at the serializer inputs
+    variable turnaround 122.5e-9
+    variable read_start 125e-9
+    variable stop 212e-9
+    variable max_step 5e-12
+
+    # Receive framing. A deser4 word loaded at gated rising edge 4m+3 (counting the first
+    # as 1) is read at the clk4 rising edge two strobe periods later. In time order it holds
+    # the falling and rising decisions from strobe edge 8m-5 (0 for the first rising edge),
+    # so strobe edge k lands at stream position k + 13 when the words are read from the
+    # first clk4 rising edge on.
+    variable delay_bits 7
+    variable frame 13
+    variable stream_outputs {qf0 qr0 qf1 qr1 qf2 qr2 qf3 qr3}
+    variable load_hold 0.3e-9
+
+    # serializer clock and data phases in UI: the 200 MHz clock rises where the data is
+    # settled, and each stage switches on the falling edge of the next faster clock
+    variable serial_phases {clk800 0 clk400 1 clk200 3 data -1}
+
+    variable write_seed 127
+    variable read_seed 85
+    variable pad_cap 200f
+    variable cell_library sky130_fd_sc_hd
+}
+
+proc lane::cell_include {} {
+    variable cell_library
+    return ".include [file join $::env(PDK_ROOT) sky130A libs.ref $cell_library spice $cell_library.spice]"
+}
+
+# Thermometer lines of a 5-bit terminator code, 1 for a line that is on
+proc lane::thermometer {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "terminator code must be an integer 0..31, got '$code'"
+    }
+    set lines {}
+    for {set k 0} {$k < 7} {incr k} { lappend lines [expr {$k < $code / 4}] }
+    for {set k 0} {$k < 3} {incr k} { lappend lines [expr {$k < $code % 4}] }
+    return $lines
+}
+
+# Terminator line nets for both legs, each tied to vddq or vss
+proc lane::code_nets {pu_code pd_code} {
+    set nets {}
+    foreach code [list $pu_code $pd_code] {
+        foreach on [lane::thermometer $code] { lappend nets [expr {$on ? "vddq" : "0"}] }
+    }
+    return $nets
+}
+
+# Delay line code bits, LSB first, each tied to vddq or vss
+proc lane::delay_nets {code bits} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+        error "delay code must be an integer 0..[expr {(1 << $bits) - 1}], got '$code'"
+    }
+    set nets {}
+    for {set k 0} {$k < $bits} {incr k} { lappend nets [expr {($code >> $k) & 1 ? "vddq" : "0"}] }
+    return $nets
+}
+
+# PWL points of a two-level waveform: changes is a list of {time level}, each
+# change a ramp of the bench edge centred on its time
+proc lane::pwl_points {initial changes high} {
+    variable edge
+    set level $initial
+    set points [list 0 [expr {$level * $high}]]
+    foreach change $changes {
+        lassign $change time next
+        if {$next == $level} { continue }
+        lappend points [format %.6e [expr {$time - $edge / 2}]] [expr {$level * $high}]
+        lappend points [format %.6e [expr {$time + $edge / 2}]] [expr {$next * $high}]
+        set level $next
+    }
+    return $points
+}
+
+proc lane::source {name plus minus points} {
+    return "V$name $plus $minus PWL([join $points { }])"
+}
+
+# Control line from the bench: a PWL behind 50 ohm into a kit buffer, so that the
+# block sees a standard cell edge
+proc lane::control {name net initial changes {cell buf_2}} {
+    variable cell_library
+    set vdd [spice::vdd]
+    set text [list [lane::source $name ${name}_source 0 [lane::pwl_points $initial $changes $vdd]]]
+    lappend text "R$name ${name}_source ${name}_input 50"
+    lappend text "X$name ${name}_input 0 0 vddq vddq $net ${cell_library}__$cell"
+    return [join $text \n]
+}
+
+# Edge times of the write strobe at the controller, edge 0 rising
+proc lane::strobe_edges {} {
+    variable ui
+    variable first_edge
+    variable preamble
+    variable data_bits
+    variable postamble
+    set edges {}
+    for {set k 0} {$k < $preamble + $data_bits + $postamble} {incr k} {
+        lappend edges [expr {$first_edge + $k * $ui}]
+    }
+    return $edges
+}
+
+# Write burst bits: preamble, data and postamble, one bit per strobe edge
+proc lane::write_stream {data} {
+    variable preamble
+    variable postamble
+    set bits {}
+    for {set k 0} {$k < $preamble} {incr k} { lappend bits [expr {$k % 2}] }
+    lappend bits {*}$data
+    for {set k 0} {$k < $postamble} {incr k} { lappend bits 0 }
+    return $bits
+}
+
+# Controller transmitter for one line: PWL behind 25 ohm through a transmission
+# gate, and a 100/100 ohm Thevenin termination through rail switches
+proc lane::controller {line points} {
+    set text [list [lane::source ${line}_controller ${line}_source 0 $points]]
+    lappend text "XM${line}_tn ${line}_source drive ${line}_switch 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6"
+    lappend text "XM${line}_tp ${line}_source driveb ${line}_switch vddq sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800.6 ps=800.6"
+    lappend text "R${line}_drive ${line}_switch ${line}_far 22"
+    lappend text "XM${line}_up ${line}_up odtb vddq vddq sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6"
+    lappend text "R${line}_up ${line}_up ${line}_far 97"
+    lappend text "XM${line}_down ${line}_down odt 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6"
+    lappend text "R${line}_down ${line}_down ${line}_far 97"
+    return [join $text \n]
+}
+
+# Python steps run from the project root; stderr is passed on
+proc lane::python {module args} {
+    set here [pwd]
+    cd [spice::root]
+    set failed [catch {exec python3 -m model.$module {*}$args 2>@ stderr} output]
+    cd $here
+    if {$failed} { error "model.$module $args failed: $output" }
+    return $output
+}
+
+# name = value lines of a Python step, as a dict
+proc lane::figures {text} {
+    set result [dict create]
+    foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        dict set result $key $value
+    }
+    return $result
+}
+
+proc lane::log {message} {
+    puts stderr "lane: $message"
+}
+
+# Strobe delay code and bit framing from the model
+proc lane::choose {sweep data_delay} {
+    variable frame
+    set path [file join [spice::workdir] lane_strobe_sweep.json]
+    set entries {}
+    dict for {code delay} $sweep { lappend entries "\"$code\": $delay" }
+    set handle [open $path w]
+    puts $handle "\{[join $entries {, }]\}"
+    close $handle
+    return [lane::figures [lane::python lane choose --sweep $path --data-delay $data_delay --frame $frame]]
+}
+
+# PRBS7 bursts, write and read, as bit lists
+proc lane::bursts {} {
+    variable data_bits
+    variable write_seed
+    variable read_seed
+    set text [lane::python lane bursts --bits $data_bits --write-seed $write_seed --read-seed $read_seed]
+    set result [dict create]
+    foreach {all name bits} [regexp -all -inline -line {^(write|read) ([01]+)$} $text] {
+        dict set result $name [split $bits {}]
+    }
+    foreach name {write read} {
+        if {![dict exists $result $name] || [llength [dict get $result $name]] != $data_bits} {
+            error "no $name burst of $data_bits bits from model.lane bursts"
+        }
+    }
+    return $result
+}
+
+# Square clock from the bench through a kit clock buffer, high for the first half
+# of each period counted from phase
+proc lane::square_clock {name net period phase} {
+    variable stop
+    variable edge
+    set half [expr {$period / 2.0}]
+    set phase [expr {fmod($phase, $period)}]
+    set initial [expr {fmod($edge - $phase + $period, $period) < $half}]
+    set changes {}
+    for {set j -1} {$phase + $j * $half < $stop} {incr j} {
+        set time [expr {$phase + $j * $half}]
+        if {$time > $edge} { lappend changes [list $time [expr {$j % 2 == 0}]] }
+    }
+    return [lane::control $name $net $initial $changes clkbuf_4]
+}
+
+# Serializer inputs: one PWL a bit position, a byte every 200 MHz period
+proc lane::serializer_inputs {bytes start} {
+    variable ui
+    set text {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set changes {}
+        set index 0
+        foreach byte $bytes {
+            lappend changes [list [expr {$start + $index * 8 * $ui}] [lindex $byte $bit]]
+            incr index
+        }
+        lappend text [lane::control serial$bit d$bit 0 $changes]
+    }
+    return [join $text \n]
+}
+
+# Read burst at the serializer: a preamble byte of zeros, the data, a byte of zeros
+proc lane::read_bytes {data} {
+    set stream [concat {0 0 0 0 0 0 0 0} $data {0 0 0 0 0 0 0 0}]
+    set bytes {}
+    for {set k 0} {$k < [llength $stream]} {incr k 8} { lappend bytes [lrange $stream $k [expr {$k + 7}]] }
+    return $bytes
+}
+
+proc lane::deck {pu_code pd_code code write_data read_data} {
+    variable ui
+    variable gate_open
+    variable gate_close
+    variable turnaround
+    variable read_start
+    variable stop
+    variable max_step
+    variable pad_cap
+    variable delay_bits
+    variable serial_phases
+    set vdd [spice::vdd]
+    set codes [lane::code_nets $pu_code $pd_code]
+
+    set text [list [lane::cell_include]]
+    foreach level {channel rx_data strobe_rx_path serializer strobe_tx dq_slice dqs_slice} {
+        lappend text [spice::level $level]
+    }
+
+    # supply and measured branches
+    lappend text "Vsupply vddq 0 $vdd"
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
+        lappend text "V$branch vddq vdd_$branch 0"
+    }
+
+    # reference and bias
+    lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
+    lappend text "Xbias vddq ibias_dq ibias_dqs vdd_shared 0 bias_gen"
+
+    # pads, channels and the controller
+    lappend text "Cpad_dq dq_pad 0 $pad_cap" "Cpad_dqs dqs_pad 0 $pad_cap"
+    lappend text "Xchannel_dq dq_far dq_pad channel" "Xchannel_dqs dqs_far dqs_pad channel"
+    set strobe {}
+    set data {}
+    foreach time [lane::strobe_edges] bit [lane::write_stream $write_data] {
+        lappend strobe [list $time [expr {[llength $strobe] % 2 == 0}]]
+        lappend data [list [expr {$time - $ui / 2}] $bit]
+    }
+    lappend data [list [expr {[lindex $data end 0] + $ui}] 0]
+    lappend text [lane::controller dqs [lane::pwl_points 0 $strobe $vdd]]
+    lappend text [lane::controller dq [lane::pwl_points 0 $data $vdd]]
+    lappend text [lane::control drive drive 1 [list [list $turnaround 0]] buf_8]
+    lappend text [lane::control driveb driveb 0 [list [list $turnaround 1]] buf_8]
+    lappend text [lane::control odt odt 0 [list [list $turnaround 1]] buf_8]
+    lappend text [lane::control odtb odtb 1 [list [list $turnaround 0]] buf_8]
+
+    # slice controls
+    lappend text [lane::control gate gate 0 [list [list $gate_open 1] [list $gate_close 0]]]
+    lappend text [lane::control en en 1 [list [list $turnaround 0]]]
+    lappend text [lane::control oe oe 0 [list [list $turnaround 1]]]
+
+    # serializer
+    foreach {net period} [list clk200 [expr {8 * $ui}] clk400 [expr {4 * $ui}] clk800 [expr {2 * $ui}]] {
+        set phase [expr {[dict get $serial_phases $net] * $ui}]
+        lappend text [lane::square_clock $net $net $period $phase]
+        lappend text [lane::square_clock ${net}b ${net}b $period [expr {$phase + $period / 2}]]
+    }
+    set first [expr {$read_start - 8 * $ui + [dict get $serial_phases data] * $ui}]
+    lappend text [lane::serializer_inputs [lane::read_bytes $read_data] $first]
+
+    # slices
+    lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes d0 d1 d2 d3 d4 d5 d6 d7\
+        clk200 clk200b clk400 clk400b clk800 clk800b qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3\
+        vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
+    lappend text "Xdqs dqs_pad vref ibias_dqs gate [lane::delay_nets $code $delay_bits] en oe $codes\
+        clk800 clk800b ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
+
+    # transient and waveforms for the model
+    set waves [lane::wave_names]
+    lappend text ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text "tran 1p $stop 0 $max_step"
+    lappend text "wrdata [file join [spice::workdir] lane_waves.txt] [join $waves { }]"
+    lappend text "unset wr_vecnames" "unset wr_singlescale"
+    lappend text "wrdata [file join [spice::workdir] lane_write_pad.txt] v(dq_pad) v(dqs_pad)"
+    lappend text "wrdata [file join [spice::workdir] lane_read_far.txt] v(dq_far) v(dqs_far)"
+    lappend text "meas tran vref_mean avg v(vref) from=0 to=$stop"
+    lappend text {echo "FIG vref_mean = $&vref_mean"} ".endc"
+    return [join $text \n]
+}
+
+proc lane::wave_names {} {
+    set names {v(dq_pad) v(dqs_pad) v(dq_far) v(dqs_far) v(vref) v(ck) v(ckb) v(ck2) v(ck4) v(gate)}
+    foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} { lappend names i(v$branch) }
+    return $names
+}
+
+# Impedance controller current, shared by the eight data pins and the strobe
+proc lane::pic_current {} {
+    set library [file join [spice::root] benches lib pic.tcl]
+    if {[file exists $library]} { source $library }
+    if {[llength [info commands ::pic::current]]} { return [pic::current] }
+    lane::log "no pic::current, so the impedance controller counts as four branches at VDDQ/2 over 200 ohm"
+    return [expr {4 * [spice::vdd] / 2 / 200.0}]
+}
+
+proc lane::measure {choice write_data read_data vref} {
+    variable gate_open
+    variable turnaround
+    variable stop
+    variable stream_outputs
+    variable load_hold
+    set waves [file join [spice::workdir] lane_waves.txt]
+    set level [expr {[spice::vdd] / 2}]
+    set figures [dict create]
+
+    set write [lane::python lane write --waves $waves --bits [join $write_data {}] \
+        --load-clock v(ck4) --outputs [join $stream_outputs ,] --level $level \
+        --start $gate_open --hold $load_hold --word [dict get $choice word] --slip [dict get $choice slip]]
+    set read [lane::python lane read --waves $waves --bits [join $read_data {}] \
+        --data v(dq_far) --strobe v(dqs_far) --level $level \
+        --start [expr {$turnaround + 2e-9}] --stop $stop]
+    set eye [lane::python lane eye --waves $waves --pad v(dq_pad) --strobe v(dqs_pad) \
+        --bits [join $write_data {}] --level $level --vref $vref --start $gate_open]
+    # The strobe receive path is one level, so its receiver counts whole with the delay line and dividers.
+    set branches {}
+    foreach {name source} {dq_term dq_term dq_receiver dq_rx dq_strobe_path dqs_rx dqs_term dqs_term} {
+        lappend branches --branch $name=i(v$source)
+    }
+    set energy [lane::python lane energy --waves $waves --strobe v(dqs_pad) --level $level \
+        --start $gate_open --vdd [spice::vdd] --pic-current [lane::pic_current] {*}$branches]
+
+    foreach text [list $write $read $eye $energy] {
+        set figures [dict merge $figures [lane::figures $text]]
+    }
+    return $figures
+}
+
+# Data path delay, pad to slicer input: the preamp with both slicers as its load,
+# driven as the strobe sweep drives its pad (0.4 V about VREF, 150 ps edges, 50 ohm
+# and the pad capacitance), averaged over both edges
+proc lane::data_delay {} {
+    variable edge
+    set vdd [spice::vdd]
+    set half [expr {$vdd / 2}]
+    set low [expr {$half - 0.2}]
+    set high [expr {$half + 0.2}]
+    set points [list 0 $low 2e-9 $low [expr {2e-9 + $edge}] $high 5e-9 $high [expr {5e-9 + $edge}] $low]
+    set body [join [list \
+        "Vsupply vddq 0 $vdd" \
+        "Xvref vref 0 vddq 0 vref_divider" \
+        "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
+        "Xstrobe 0 vref ibias_strobe 0 strobe_out vddq 0 strobe_rx" \
+        [lane::source pad pad_source 0 $points] \
+        "Rpad pad_source pad 50" \
+        "Cpad pad 0 $::lane::pad_cap" \
+        "Xpreamp pad vref outp outn ibias_data vddq 0 preamp" \
+        "Xrise outp outn 0 qr qrb vddq 0 strongarm" \
+        "Xfall outp outn 0 qf qfb vddq 0 strongarm" \
+        ".control" \
+        "tran 1p 8n 0 $::lane::max_step" \
+        "let output = v(outp) - v(outn)" \
+        "meas tran in_rise when v(pad)=$half rise=1" \
+        "meas tran out_rise when output=0 rise=1 td=1n" \
+        "meas tran in_fall when v(pad)=$half fall=1" \
+        "meas tran out_fall when output=0 fall=1 td=3n" \
+        "let delay = ((out_rise - in_rise) + (out_fall - in_fall)) / 2" \
+        {echo "FIG data_delay = $&delay"} \
+        ".endc"] \n]
+    set delay [dict get [spice::run lane_data_delay $body] data_delay]
+    if {$delay <= 0 || $delay > 1e-9} { error "data path delay [format %.3g $delay] s is out of range" }
+    return $delay
+}
+
+# Strobe path delay of every code at the corner, as a dict of code to seconds. The
+# sampling delay is the mean of the rising slicer's clock (pad rising to ck rising) and
+# the falling slicer's clock (pad falling to ckb rising).
+proc lane::strobe_sweep {} {
+    variable delay_bits
+    set sweep [strobe::sweep]
+    set result [dict create]
+    for {set code 0} {$code < (1 << $delay_bits)} {incr code} {
+        foreach name {ck_rise ckb_rise} {
+            if {![dict exists $sweep ${name}_$code]} { error "strobe sweep has no ${name}_$code" }
+        }
+        dict set result $code [expr {([dict get $sweep ck_rise_$code] + [dict get $sweep ckb_rise_$code]) / 2}]
+    }
+    return $result
+}

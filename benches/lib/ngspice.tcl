@@ -1,0 +1,135 @@
+# ngspice runner shared by the EPIDOT command benches
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable serial 0
+}
+
+proc spice::root {} {
+    variable root
+    return $root
+}
+
+# Corner parameters come from signoff; standalone runs take EPIDOT_CORNER
+proc spice::corner {} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} {
+        return [dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
+            vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) res $::env(SIGNOFF_RES) cap $::env(SIGNOFF_CAP)]
+    }
+    set name tt
+    if {[info exists ::env(EPIDOT_CORNER)]} { set name $::env(EPIDOT_CORNER) }
+    switch -- $name {
+        tt { return [dict create name tt process tt vdd 1.8 temp 25 res typical cap typical] }
+        ss { return [dict create name ss process ss vdd 1.71 temp 110 res high cap high] }
+        ff { return [dict create name ff process ff vdd 1.89 temp 0 res low cap low] }
+        default { error "unknown corner '$name'" }
+    }
+}
+
+proc spice::vdd {} { return [dict get [spice::corner] vdd] }
+
+proc spice::workdir {} {
+    if {[info exists ::env(SIGNOFF_DIR)]} { set dir $::env(SIGNOFF_DIR) } else {
+        set dir [file join [spice::root] build dev [dict get [spice::corner] name]]
+    }
+    file mkdir $dir
+    return $dir
+}
+
+# Standalone header, laid out as signoff's so that block figures agree
+proc spice::standalone_header {} {
+    set corner [spice::corner]
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $corner process]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    set resname [expr {$res eq "typical" ? "nom" : $res}]
+    set capname [expr {$cap eq "typical" ? "nom" : $cap}]
+    set lines [list "* standalone [dict get $corner name]" \
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1" \
+        ".include $kit/continuous/parameters_fet_$process.spice" \
+        ".include $kit/continuous/parameters_res_$resname.spice" \
+        ".include $kit/continuous/parameters_cap_$capname.spice"]
+    foreach part {global fet bjt diodes resistors capacitors} {
+        lappend lines ".include $kit/continuous/models_$part.spice"
+    }
+    lappend lines ".include $kit/corners/$process.spice" ".include $kit/corners/$process/specialized_cells.spice" \
+        ".include $kit/rescap/res_${res}__cap_${cap}.spice" ".include $kit/rescap/res_${res}__cap_${cap}__lin.spice" \
+        ".option seed=1" ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
+    # EPIDOT_CELLS narrows the cells read, so that a cell being edited elsewhere can't break a run
+    if {[info exists ::env(EPIDOT_CELLS)]} {
+        set files {}
+        foreach cell $::env(EPIDOT_CELLS) { lappend files [file join [spice::root] spice $cell.spice] }
+    } else {
+        set files [lsort [glob -nocomplain [file join [spice::root] spice *.spice]]]
+    }
+    foreach cell $files {
+        if {![file exists $cell]} { error "no cell file $cell" }
+        lappend lines ".include $cell"
+    }
+    return [join $lines \n]
+}
+
+proc spice::header {} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        return ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)"
+    }
+    return [spice::standalone_header]
+}
+
+proc spice::level {name} {
+    return ".include [file join [spice::root] spice levels $name.spice]"
+}
+
+# Runs one deck and returns the figures that it echoes as "FIG name = value".
+# The body holds the circuit and its own .control block. A failed run is an error,
+# and so is a failed measure unless its name is in may_fail.
+proc spice::run {name body {may_fail {}}} {
+    variable serial
+    set dir [spice::workdir]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set handle [open $deck w]
+    puts $handle "* EPIDOT $name"
+    puts $handle [spice::header]
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
+    close $init
+
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+
+    if {$failed} { error "ngspice failed on $name (see $log): $message" }
+    foreach pattern {{\merror\M} {timestep too small} {no such vector} {fatal} {singular matrix}} {
+        if {[regexp -nocase -line -- "^.*$pattern.*\$" $text line]} {
+            error "ngspice reported a fault in $name (see $log): $line"
+        }
+    }
+    foreach {line measure} [regexp -all -inline -line {^\s*meas\S*\s+\S+\s+(\S+).*failed!\s*$} $text] {
+        if {$measure ni $may_fail} { error "measure $measure failed in $name (see $log)" }
+    }
+
+    set figures [dict create]
+    foreach {all key value} [regexp -all -inline -line {^FIG\s+(\w+)\s*=\s*(\S+)\s*$} $text] {
+        if {![string is double -strict $value]} { error "$name: figure $key is not a number: '$value'" }
+        dict set figures $key $value
+    }
+    if {[dict size $figures] == 0} { error "$name printed no figure (see $log)" }
+    return $figures
+}
+
+# Prints a bench figure in the form that signoff reads
+proc spice::report {key value} {
+    if {![string is double -strict $value]} { error "figure $key is not a number: '$value'" }
+    puts "$key = $value"
+}

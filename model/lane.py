@@ -1,0 +1,383 @@
+"""Lane arithmetic: strobe delay choice, bit framing, bit comparison and write energy."""
+
+import argparse
+import json
+import sys
+
+import numpy as np
+
+UI = 625e-12
+STROBE_PERIOD = 2 * UI
+WORD_BITS = 8
+PREAMBLE_BITS = 8
+BURST_BITS = 128
+
+
+class LaneError(ValueError):
+    pass
+
+
+# Strobe delay choice
+
+def choose_delay(codes, delays, data_delay, ui=UI, preamble=PREAMBLE_BITS):
+    """Pick the delay code that puts the sampling edges on the data eye centres.
+
+    The strobe arrives at the pad in the middle of each bit, so a strobe path that is
+    exactly `lag` whole UIs slower than the data path samples every bit at its centre,
+    edge k taking bit k + lag. Of the whole lags that the sweep can reach, we keep the
+    one whose code lies furthest from both ends of the range.
+    """
+    codes = np.asarray(codes, dtype=int)
+    delays = np.asarray(delays, dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes.size != delays.size:
+        raise LaneError("the strobe sweep needs at least two codes, each with one delay")
+    if not np.all(np.isfinite(delays)) or not np.isfinite(data_delay):
+        raise LaneError("the strobe sweep or the data delay is not a number")
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
+    if np.any(np.diff(delays) <= 0):
+        raise LaneError("the strobe delay is not monotonic in the code")
+
+    phase = (delays - data_delay) / ui
+    step = np.max(np.diff(phase))
+    best = None
+    for lag in range(int(np.ceil(phase[0])), int(np.floor(phase[-1])) + 1):
+        index = int(np.argmin(np.abs(phase - lag)))
+        if abs(phase[index] - lag) > step:
+            continue
+        if lag < 0 or lag > preamble:
+            continue
+        room = min(index, codes.size - 1 - index)
+        if best is None or room > best[0]:
+            best = (room, lag, index)
+    if best is None:
+        raise LaneError("no code of the sweep centres the strobe on a data eye")
+    room, lag, index = best
+    return {"code": int(codes[index]), "lag": lag,
+            "error_ps": float((phase[index] - lag) * ui * 1e12),
+            "strobe_delay": float(delays[index])}
+
+
+def framing(lag, frame, preamble=PREAMBLE_BITS, word=WORD_BITS):
+    """Stream position of data bit 0 in the deserialised words, as (word, slip).
+
+    Edge k of the gated strobe takes burst bit k + lag (the preamble is bits 0 to
+    preamble - 1), and the deserialiser puts edge k at stream position k + frame.
+    """
+    position = preamble - lag + frame
+    if position < 0:
+        raise LaneError("data bit 0 falls before the first deserialised word")
+    return position // word, position % word
+
+
+# Waveform access
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise LaneError(f"cannot read waveforms from {path}: {problem}")
+    if not header or rows.size == 0 or rows.shape[1] != len(header):
+        raise LaneError(f"{path} holds no waveform table")
+    if not np.all(np.isfinite(rows)):
+        raise LaneError(f"{path} holds a value that is not a number")
+    waves = {name: rows[:, column] for column, name in enumerate(header)}
+    if np.any(np.diff(waves[header[0]]) < 0):
+        raise LaneError(f"{path}: time does not increase")
+    return waves
+
+
+def column(waves, name):
+    if name not in waves:
+        raise LaneError(f"no waveform named {name}")
+    return waves[name]
+
+
+def crossings(time, value, level, direction=0):
+    """Times where value crosses level, found by linear interpolation."""
+    above = value > level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        change = change[above[change + 1]]
+    elif direction < 0:
+        change = change[~above[change + 1]]
+    v0, v1 = value[change], value[change + 1]
+    return time[change] + (level - v0) / (v1 - v0) * (time[change + 1] - time[change])
+
+
+def sample(time, value, instants):
+    if np.any(instants < time[0]) or np.any(instants > time[-1]):
+        raise LaneError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, value)
+
+
+# Bit comparison
+
+def count_errors(received, sent):
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if received.size != sent.size or sent.size == 0:
+        raise LaneError(f"{received.size} bits received against {sent.size} sent")
+    return int(np.count_nonzero(received != sent))
+
+
+def write_stream(waves, load_clock, outputs, level, start, hold):
+    """Bits of every deserialiser load after start, in stream order.
+
+    Each load edge of the 200 MHz clock is followed by a sample of the outputs at
+    `hold` after it, while the words are stable.
+    """
+    time = column(waves, waves_time(waves))
+    loads = crossings(time, column(waves, load_clock), level, +1)
+    loads = loads[loads > start]
+    loads = loads[loads + hold <= time[-1]]
+    if loads.size == 0:
+        raise LaneError("no deserialiser load after the gate opened")
+    words = [sample(time, column(waves, name), loads + hold) > level for name in outputs]
+    return np.asarray(words, dtype=int).T.reshape(-1)
+
+
+def compare_write(stream, sent, word, slip, word_bits=WORD_BITS):
+    start = word * word_bits + slip
+    if stream.size < start + len(sent):
+        raise LaneError(f"the loads hold {stream.size} bits, {start + len(sent)} are needed")
+    received = stream[start:start + len(sent)]
+    return count_errors(received, sent), received
+
+
+def read_samples(waves, data, strobe, level, start, stop, delay=STROBE_PERIOD / 4):
+    """Controller's receiver: the data line against level at each strobe edge plus delay."""
+    time = column(waves, waves_time(waves))
+    edges = crossings(time, column(waves, strobe), level)
+    edges = edges[(edges > start) & (edges + delay < min(stop, time[-1]))]
+    if edges.size == 0:
+        raise LaneError("no read strobe edge in the window")
+    return (sample(time, column(waves, data), edges + delay) > level).astype(int), edges
+
+
+def align_read(samples, sent):
+    """Offset of the sent burst in the sampled bits, taken where the fewest bits differ.
+
+    This is the controller's read levelling. A PRBS7 burst against itself at a wrong
+    offset differs in about half its bits, so the offset found is the true one unless
+    the link is that bad.
+    """
+    sent = np.asarray(sent, dtype=int)
+    count = samples.size - sent.size + 1
+    if count < 1:
+        raise LaneError(f"{samples.size} read samples cannot hold {sent.size} bits")
+    errors = [count_errors(samples[offset:offset + sent.size], sent) for offset in range(count)]
+    offset = int(np.argmin(errors))
+    return offset, errors[offset]
+
+
+# Write energy
+
+def write_energy(charges, vdd, pic_current, bits=BURST_BITS, ui=UI, share=8):
+    """Energy per written bit in joules.
+
+    charges holds the supply charge of each branch over the burst: the data pin's
+    branches (dq_*) count whole, the strobe pin's (dqs_*) one share of eight, and
+    the impedance controller adds one share of its current over the same bits.
+    """
+    if bits <= 0 or vdd <= 0 or pic_current < 0 or share <= 0:
+        raise LaneError("bits, supply and share must be positive")
+    pin = strobe = 0.0
+    for name, charge in charges.items():
+        if not np.isfinite(charge):
+            raise LaneError(f"charge {name} is not a number")
+        if name.startswith("dqs_"):
+            strobe += charge
+        elif name.startswith("dq_"):
+            pin += charge
+        else:
+            raise LaneError(f"branch {name} belongs to neither pin")
+    if pin <= 0:
+        raise LaneError("no supply charge on the data pin")
+    energy = vdd * (pin + strobe / share) + vdd * pic_current * bits * ui / share
+    return energy / bits
+
+
+def waves_time(waves):
+    return next(iter(waves))
+
+
+def burst_window(waves, strobe, level, start, preamble=PREAMBLE_BITS, bits=BURST_BITS, ui=UI):
+    """Time span of the data bits at a pad, from the first rising strobe edge after start."""
+    time = column(waves, waves_time(waves))
+    edges = crossings(time, column(waves, strobe), level, +1)
+    edges = edges[edges > start]
+    if edges.size == 0:
+        raise LaneError("no write strobe edge at the pad")
+    begin = edges[0] + (preamble - 0.5) * ui
+    end = begin + bits * ui
+    if end > time[-1]:
+        raise LaneError("the write burst runs past the simulated time")
+    return begin, end
+
+
+def charge(time, current, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise LaneError("no current samples inside the burst")
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def bursts(bits, write_seed, read_seed):
+    if write_seed == read_seed:
+        raise LaneError("the write and read bursts need different seeds")
+    from model import measure
+    return measure.prbs7(bits, write_seed), measure.prbs7(bits, read_seed)
+
+
+# Command line
+
+def parse_bits(text):
+    text = text.strip()
+    if not text or set(text) - {"0", "1"}:
+        raise LaneError(f"not a bit string: '{text[:20]}'")
+    return np.array([int(bit) for bit in text])
+
+
+def command_choose(args):
+    with open(args.sweep) as handle:
+        sweep = json.load(handle)
+    try:
+        codes = [int(code) for code in sweep]
+        delays = [float(sweep[code]) for code in sweep]
+    except (TypeError, ValueError) as problem:
+        raise LaneError(f"garbled strobe sweep: {problem}")
+    choice = choose_delay(codes, delays, args.data_delay)
+    word, slip = framing(choice["lag"], args.frame)
+    choice.update(word=word, slip=slip)
+    for key in ("code", "lag", "word", "slip", "error_ps", "strobe_delay"):
+        print(f"{key} = {choice[key]}")
+
+
+def command_write(args):
+    waves = read_waves(args.waves)
+    sent = parse_bits(args.bits)
+    stream = write_stream(waves, args.load_clock, args.outputs.split(","), args.level,
+                          args.start, args.hold)
+    errors, received = compare_write(stream, sent, args.word, args.slip)
+    print("received " + "".join(map(str, received)), file=sys.stderr)
+    print(f"write_errors = {errors}")
+    print(f"write_bits = {sent.size}")
+
+
+def command_read(args):
+    waves = read_waves(args.waves)
+    sent = parse_bits(args.bits)
+    samples, edges = read_samples(waves, args.data, args.strobe, args.level, args.start, args.stop)
+    offset, errors = align_read(samples, sent)
+    print(f"read burst starts at strobe edge {offset} ({edges[offset] * 1e9:.3f} ns)", file=sys.stderr)
+    print(f"read_errors = {errors}")
+    print(f"read_bits = {sent.size}")
+
+
+def command_energy(args):
+    waves = read_waves(args.waves)
+    time = column(waves, waves_time(waves))
+    start, stop = burst_window(waves, args.strobe, args.level, args.start)
+    charges = {}
+    for item in args.branch:
+        name, _, vector = item.partition("=")
+        if not name or not vector:
+            raise LaneError(f"garbled branch '{item}'")
+        charges[name] = charge(time, column(waves, vector), start, stop)
+    energy = write_energy(charges, args.vdd, args.pic_current)
+    for name, value in charges.items():
+        print(f"{name}: {value * args.vdd / BURST_BITS * 1e12:.3f} pJ/bit", file=sys.stderr)
+    print(f"write_energy_pj = {energy * 1e12:.3f}")
+
+
+def command_eye(args):
+    waves = read_waves(args.waves)
+    time = column(waves, waves_time(waves))
+    start, stop = burst_window(waves, args.strobe, args.level, args.start)
+    from model import measure
+    result = measure.eye(time, column(waves, args.pad), UI, start + UI / 2, BURST_BITS,
+                         args.vref, parse_bits(args.bits))
+    print(f"write eye sampled best at {result.phase_ui:+.3f} UI from the strobe edge", file=sys.stderr)
+    print(f"write_eye_mv = {result.height_mv:.1f}")
+    print(f"write_eye_ui = {result.width_ui:.3f}")
+
+
+def command_bursts(args):
+    write, read = bursts(args.bits, args.write_seed, args.read_seed)
+    print("write " + "".join(map(str, write)))
+    print("read " + "".join(map(str, read)))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.lane")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    choose = commands.add_parser("choose")
+    choose.add_argument("--sweep", required=True, help="JSON object of code to strobe delay (s)")
+    choose.add_argument("--data-delay", type=float, required=True)
+    choose.add_argument("--frame", type=int, required=True)
+    choose.set_defaults(run=command_choose)
+
+    write = commands.add_parser("write")
+    write.add_argument("--waves", required=True)
+    write.add_argument("--bits", required=True)
+    write.add_argument("--load-clock", required=True)
+    write.add_argument("--outputs", required=True, help="deserialiser outputs in stream order")
+    write.add_argument("--level", type=float, required=True)
+    write.add_argument("--start", type=float, required=True)
+    write.add_argument("--hold", type=float, required=True)
+    write.add_argument("--word", type=int, required=True)
+    write.add_argument("--slip", type=int, required=True)
+    write.set_defaults(run=command_write)
+
+    read = commands.add_parser("read")
+    read.add_argument("--waves", required=True)
+    read.add_argument("--bits", required=True)
+    read.add_argument("--data", required=True)
+    read.add_argument("--strobe", required=True)
+    read.add_argument("--level", type=float, required=True)
+    read.add_argument("--start", type=float, required=True)
+    read.add_argument("--stop", type=float, required=True)
+    read.set_defaults(run=command_read)
+
+    energy = commands.add_parser("energy")
+    energy.add_argument("--waves", required=True)
+    energy.add_argument("--strobe", required=True, help="write strobe at the pad")
+    energy.add_argument("--level", type=float, required=True)
+    energy.add_argument("--start", type=float, required=True, help="gate opening")
+    energy.add_argument("--branch", action="append", required=True, help="name=current vector")
+    energy.add_argument("--vdd", type=float, required=True)
+    energy.add_argument("--pic-current", type=float, required=True)
+    energy.set_defaults(run=command_energy)
+
+    eye = commands.add_parser("eye")
+    eye.add_argument("--waves", required=True)
+    eye.add_argument("--pad", required=True)
+    eye.add_argument("--strobe", required=True)
+    eye.add_argument("--bits", required=True)
+    eye.add_argument("--level", type=float, required=True, help="strobe threshold")
+    eye.add_argument("--vref", type=float, required=True, help="receiver threshold")
+    eye.add_argument("--start", type=float, required=True)
+    eye.set_defaults(run=command_eye)
+
+    burst = commands.add_parser("bursts")
+    burst.add_argument("--bits", type=int, default=BURST_BITS)
+    burst.add_argument("--write-seed", type=int, required=True)
+    burst.add_argument("--read-seed", type=int, required=True)
+    burst.set_defaults(run=command_bursts)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (LaneError, OSError, json.JSONDecodeError) as problem:
+        print(f"lane: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,191 @@
+// Impedance calibration of the programmable impedance controller, at the 100 MHz word clock.
+// After reset we wait VREF_WAIT word clocks for VREF, then fire the replica comparator every two word clocks,
+// pull-down and pull-up in turn, and step each up/down counter by one per decision. A selector per loop
+// watches the last four codes compared and loads the hold register on a two- or three-code dither, or on an
+// end code that is pushed out of range twice. The counters never stop, so the hold registers track voltage
+// and temperature.
+
+module zq_cal #(
+    parameter int VREF_WAIT = 6,
+    parameter int TIMEOUT = 480,
+    parameter logic [4:0] START_CODE = 5'd16
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       up,
+    output logic       sel,
+    output logic       compare_clk,
+    output logic [4:0] pd_count,
+    output logic [4:0] pu_count,
+    output logic [4:0] pd_code,
+    output logic [4:0] pu_code,
+    output logic       held,
+    output logic       cal_fail
+);
+
+    localparam int WAIT_BITS = $clog2(VREF_WAIT + 2);
+    localparam int TIMER_BITS = $clog2(TIMEOUT + 2);
+
+    logic [WAIT_BITS-1:0] wait_count;
+    logic [TIMER_BITS-1:0] timer;
+    logic running;
+    logic [1:0] phase;
+    logic up_meta, up_sync;
+    logic pu_primed;
+    logic timed_out;
+    logic pd_held, pu_held, pd_rail, pu_rail;
+    logic pd_decide, pu_decide;
+
+    // VREF wait and slot phase
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            wait_count <= '0;
+            running <= 1'b0;
+            phase <= 2'd0;
+            compare_clk <= 1'b0;
+        end else if (!running) begin
+            wait_count <= wait_count + 1'b1;
+            if (wait_count == WAIT_BITS'(VREF_WAIT - 1)) begin
+                running <= 1'b1;
+            end
+        end else begin
+            phase <= phase + 2'd1;
+            compare_clk <= (phase == 2'd0) || (phase == 2'd2);
+        end
+    end
+
+    // sel leads compare_clk by a word clock, so the input selector settles before the comparator fires
+    assign sel = phase[1];
+
+    // comparator output synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up_meta <= 1'b0;
+            up_sync <= 1'b0;
+        end else begin
+            up_meta <= up;
+            up_sync <= up_meta;
+        end
+    end
+
+    // The comparator fires at the start of phase 1 (pull-down) and phase 3 (pull-up). Its answer passes
+    // both synchroniser flops two word clocks later, so each loop takes it at the end of the slot after
+    // the other leg's comparison, and the other leg's answer is still one flop behind at that edge.
+    assign pd_decide = running && (phase == 2'd3);
+    assign pu_decide = running && (phase == 2'd1) && pu_primed;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pu_primed <= 1'b0;
+        end else if (pd_decide) begin
+            pu_primed <= 1'b1;
+        end
+    end
+
+    // A higher code lowers vpd and raises vpu, so the pull-up loop steps against the comparator
+    zq_cal_loop #(.START_CODE(START_CODE)) pull_down (
+        .clk(clk), .rst_n(rst_n), .decide(pd_decide), .raise(up_sync),
+        .count(pd_count), .code(pd_code), .held(pd_held), .at_rail(pd_rail)
+    );
+
+    zq_cal_loop #(.START_CODE(START_CODE)) pull_up (
+        .clk(clk), .rst_n(rst_n), .decide(pu_decide), .raise(!up_sync),
+        .count(pu_count), .code(pu_code), .held(pu_held), .at_rail(pu_rail)
+    );
+
+    // dither time-out from reset release
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            timer <= '0;
+            timed_out <= 1'b0;
+        end else if (timer != TIMER_BITS'(TIMEOUT)) begin
+            timer <= timer + 1'b1;
+        end else if (!(pd_held && pu_held)) begin
+            timed_out <= 1'b1;
+        end
+    end
+
+    assign held = pd_held && pu_held;
+    assign cal_fail = pd_rail || pu_rail || timed_out;
+
+endmodule
+
+// One counter and its dither selector, after the selector of "Programmable Digital On-Chip Terminator",
+// section 3. The window holds the three codes compared before and the code under test now. A two-code
+// dither (N, N+1, N, N+1) holds N, the code whose decision said "up": in both legs N is the highest code whose
+// replica is still above 200 ohm, so the held leg errs by 0 to +1 LSB, always on the same side, and the held
+// code follows from the decision table alone. A three-code dither (N, N+1, N, N-1 or its mirror) holds N.
+// The centre must sit at both ends of the window's first three codes, because a clean approach
+// (N+2, N+1, N, N+1) would otherwise read as a three-code dither one code too high.
+module zq_cal_loop #(
+    parameter logic [4:0] START_CODE = 5'd16
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       decide,
+    input  logic       raise,
+    output logic [4:0] count,
+    output logic [4:0] code,
+    output logic       held,
+    output logic       at_rail
+);
+
+    logic [4:0] oldest, older, previous;
+    logic [1:0] rail_hits;
+    logic step_one_a, step_one_b, centre_repeats;
+    logic two_code, three_code, out_of_range;
+
+    // dither patterns
+    assign centre_repeats = (oldest == previous);
+    assign step_one_a = (older == oldest + 5'd1) || (oldest == older + 5'd1);
+    assign step_one_b = (count == oldest + 5'd1) || (oldest == count + 5'd1);
+    assign two_code = centre_repeats && step_one_a && (count == older);
+    assign three_code = centre_repeats && step_one_a && step_one_b && (count != older);
+    assign out_of_range = ((count == 5'd31) && raise) || ((count == 5'd0) && !raise);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count <= START_CODE;
+            oldest <= START_CODE;
+            older <= START_CODE;
+            previous <= START_CODE;
+            code <= START_CODE;
+            held <= 1'b0;
+            at_rail <= 1'b0;
+            rail_hits <= 2'd0;
+        end else if (decide) begin
+            oldest <= older;
+            older <= previous;
+            previous <= count;
+
+            // counter steps one code and stops at either end
+            if (raise && count != 5'd31) begin
+                count <= count + 5'd1;
+            end else if (!raise && count != 5'd0) begin
+                count <= count - 5'd1;
+            end
+
+            // hold register
+            if (two_code) begin
+                code <= (oldest < older) ? oldest : older;
+                held <= 1'b1;
+                at_rail <= 1'b0;
+            end else if (three_code) begin
+                code <= oldest;
+                held <= 1'b1;
+                at_rail <= 1'b0;
+            end else if (out_of_range && rail_hits != 2'd0) begin
+                code <= count;
+                held <= 1'b1;
+                at_rail <= 1'b1;
+            end
+
+            if (!out_of_range) begin
+                rail_hits <= 2'd0;
+            end else if (rail_hits != 2'd2) begin
+                rail_hits <= rail_hits + 2'd1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,80 @@
+* 1:4 deserialiser. The shift register samples d on clk falling, in the middle of the slicer's held decision,
+* and the word register loads on the clk rising edge that follows a period with clk4=1 and clk2=0.
+* Rising-edge instance (clk = strobe): after the k-th gated rising edge E(k), q0..q3 hold the decisions of
+* E(4m-1), E(4m), E(4m+1), E(4m+2), loaded at E(4m+3). Falling-edge instance (clk = strobe complement):
+* q0..q3 hold the falling edges after E(4m-2), E(4m-1), E(4m), E(4m+1), loaded on the falling edge after E(4m+2).
+* Both words are stable from 1.2 ns before to 1.8 ns after every clk4 rising edge, so clk4 rising captures them.
+
+* master-slave flip-flop, captures on cp rising (cn is its complement)
+.subckt deser4_dff d q cp cn vddq vss
+XMt1n d cn m vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate, master open while cp is low
+XMt1p d cp m vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMi1p mb m vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slave pass gate
+XMi1n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the slave pass gate
+XMf1p mf mb vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMf1n mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMt2n mf cp m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pass gate, closes the master while cp is high
+XMt2p mf cn m vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pass gate
+XMt3n mb cp s vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate, slave open while cp is high
+XMt3p mb cn s vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMi2p q s vddq vddq sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives the next stage and the output wire
+XMi2n q s vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08 $ drives the next stage and the output wire
+XMf2p sf q vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMf2n sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMt4n sf cn s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pass gate, closes the slave while cp is low
+XMt4p sf cp s vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper pass gate
+Cw_m m vss 0.3f $ estimated wire load
+Cw_s s vss 0.3f $ estimated wire load
+.ends deser4_dff
+
+* two-way pass-gate selector, y = a when sel is high
+.subckt deser4_mux a b sel selb y vddq vss
+XMan a sel y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMap a selb y vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMbn b selb y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMbp b sel y vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+.ends deser4_mux
+
+.subckt deser4 d clk clk2 clk4 q0 q1 q2 q3 vddq vss
+
+* local clock phases
+XMckn1p clkn clk vddq vddq sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives sixteen pass-gate gates and the second inverter
+XMckn1n clkn clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives sixteen pass-gate gates and the second inverter
+XMckp1p clkp clkn vddq vddq sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same load as clkn
+XMckp1n clkp clkn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ same load as clkn
+
+* shift register on clk falling
+Xshift3 d s3 clkn clkp vddq vss deser4_dff
+Xshift2 s3 s2 clkn clkp vddq vss deser4_dff
+Xshift1 s2 s1 clkn clkp vddq vss deser4_dff
+Xshift0 s1 s0 clkn clkp vddq vss deser4_dff
+
+* load enable, high while clk4=1 and clk2=0
+XMc4p clk4n clk4 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
+XMc4n clk4n clk4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic inverter
+XMnorp1 norstack clk2 vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked PMOS, twice the inverter width
+XMnorp2 load clk4n norstack vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked PMOS, twice the inverter width
+XMnorn1 load clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
+XMnorn2 load clk4n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
+XMldp loadn load vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
+XMldn loadn load vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic inverter
+
+* word register on clk rising
+Xsel0 s0 q0 load loadn n0 vddq vss deser4_mux
+Xsel1 s1 q1 load loadn n1 vddq vss deser4_mux
+Xsel2 s2 q2 load loadn n2 vddq vss deser4_mux
+Xsel3 s3 q3 load loadn n3 vddq vss deser4_mux
+Xword0 n0 q0 clkp clkn vddq vss deser4_dff
+Xword1 n1 q1 clkp clkn vddq vss deser4_dff
+Xword2 n2 q2 clkp clkn vddq vss deser4_dff
+Xword3 n3 q3 clkp clkn vddq vss deser4_dff
+
+Cw_clkn clkn vss 4f $ estimated wire load
+Cw_clkp clkp vss 4f $ estimated wire load
+Cw_load load vss 1f $ estimated wire load
+Cw_loadn loadn vss 1f $ estimated wire load
+Cw_q0 q0 vss 2f $ estimated wire load
+Cw_q1 q1 vss 2f $ estimated wire load
+Cw_q2 q2 vss 2f $ estimated wire load
+Cw_q3 q3 vss 2f $ estimated wire load
+.ends deser4

@@ -1,0 +1,172 @@
+* Thevenin write terminator: segmented pass-gate legs of res_high_po units
+
+* Every leg is built from one unit (pass gate plus poly resistor), 9.4 kohm at tt with
+* 2 units per code step and a 68-unit base, so code 13 gives 94 units and 100 ohm.
+* The pass gate sits on the rail side with full gate drive, which keeps its share of the
+* leg nearly constant over the pad swing and hides its drain behind the resistor. A single
+* device per unit then holds each leg within 2 % from 20 % to 80 % of VDDQ, so the transmission
+* gate of the Programmable Digital On-Chip Terminator paper (section 2) is not needed.
+
+.subckt terminator_unit_pu gate pad vddq vss
+XMp mid gate vddq vddq sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ about 1.4 kohm, 15 % of the unit at tt
+XRu mid pad vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8.0 kohm with its head, minimum width keeps the pad-side poly capacitance small
+.ends terminator_unit_pu
+
+.subckt terminator_unit_pd gate pad vddq vss
+XMn mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.22 as=0.22 pd=2.12 ps=2.12 $ about 1.35 kohm, same share as the pull-up gate
+XRu mid pad vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ same resistor as the pull-up unit
+.ends terminator_unit_pd
+
+* unit groups
+.subckt terminator_pair_pu gate pad vddq vss
+X0 gate pad vddq vss terminator_unit_pu
+X1 gate pad vddq vss terminator_unit_pu
+.ends terminator_pair_pu
+
+.subckt terminator_octet_pu gate pad vddq vss
+X0 gate pad vddq vss terminator_pair_pu
+X1 gate pad vddq vss terminator_pair_pu
+X2 gate pad vddq vss terminator_pair_pu
+X3 gate pad vddq vss terminator_pair_pu
+.ends terminator_octet_pu
+
+.subckt terminator_pair_pd gate pad vddq vss
+X0 gate pad vddq vss terminator_unit_pd
+X1 gate pad vddq vss terminator_unit_pd
+.ends terminator_pair_pd
+
+.subckt terminator_octet_pd gate pad vddq vss
+X0 gate pad vddq vss terminator_pair_pd
+X1 gate pad vddq vss terminator_pair_pd
+X2 gate pad vddq vss terminator_pair_pd
+X3 gate pad vddq vss terminator_pair_pd
+.ends terminator_octet_pd
+
+* base of 68 units
+.subckt terminator_base_pu gate pad vddq vss
+X0 gate pad vddq vss terminator_octet_pu
+X1 gate pad vddq vss terminator_octet_pu
+X2 gate pad vddq vss terminator_octet_pu
+X3 gate pad vddq vss terminator_octet_pu
+X4 gate pad vddq vss terminator_octet_pu
+X5 gate pad vddq vss terminator_octet_pu
+X6 gate pad vddq vss terminator_octet_pu
+X7 gate pad vddq vss terminator_octet_pu
+X8 gate pad vddq vss terminator_pair_pu
+X9 gate pad vddq vss terminator_pair_pu
+.ends terminator_base_pu
+
+.subckt terminator_base_pd gate pad vddq vss
+X0 gate pad vddq vss terminator_octet_pd
+X1 gate pad vddq vss terminator_octet_pd
+X2 gate pad vddq vss terminator_octet_pd
+X3 gate pad vddq vss terminator_octet_pd
+X4 gate pad vddq vss terminator_octet_pd
+X5 gate pad vddq vss terminator_octet_pd
+X6 gate pad vddq vss terminator_octet_pd
+X7 gate pad vddq vss terminator_octet_pd
+X8 gate pad vddq vss terminator_pair_pd
+X9 gate pad vddq vss terminator_pair_pd
+.ends terminator_base_pd
+
+* local gate logic
+.subckt terminator_nand a b y vddq vss
+XMna y a x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair pulls 22 um of pass gate down in about 50 ps
+XMnb x b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair pulls 22 um of pass gate down in about 50 ps
+XMpa y a vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise edge of the same order as the fall
+XMpb y b vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rise edge of the same order as the fall
+.ends terminator_nand
+
+.subckt terminator_inv a y vddq vss wn=0.5 wp=1
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ sized per instance for its pass-gate load
+XMp y a vddq vddq sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ twice the NMOS for a balanced edge
+.ends terminator_inv
+
+.subckt terminator pad en pu_m0 pu_m1 pu_m2 pu_m3 pu_m4 pu_m5 pu_m6 pu_l0 pu_l1 pu_l2
++ pd_m0 pd_m1 pd_m2 pd_m3 pd_m4 pd_m5 pd_m6 pd_l0 pd_l1 pd_l2 vddq vss
+
+* enable
+Xenb en enb vddq vss terminator_inv wn=2 wp=4
+Xenp enb gpd_base vddq vss terminator_inv wn=1 wp=2
+Cw_enb enb vss 20f $ estimated wire load
+Cw_gpd_base gpd_base vss 20f $ estimated wire load
+
+* pull-up leg
+Xpu_base enb pad vddq vss terminator_base_pu
+Xgu_m0 pu_m0 en gpu_m0 vddq vss terminator_nand
+Xgu_m1 pu_m1 en gpu_m1 vddq vss terminator_nand
+Xgu_m2 pu_m2 en gpu_m2 vddq vss terminator_nand
+Xgu_m3 pu_m3 en gpu_m3 vddq vss terminator_nand
+Xgu_m4 pu_m4 en gpu_m4 vddq vss terminator_nand
+Xgu_m5 pu_m5 en gpu_m5 vddq vss terminator_nand
+Xgu_m6 pu_m6 en gpu_m6 vddq vss terminator_nand
+Xgu_l0 pu_l0 en gpu_l0 vddq vss terminator_nand
+Xgu_l1 pu_l1 en gpu_l1 vddq vss terminator_nand
+Xgu_l2 pu_l2 en gpu_l2 vddq vss terminator_nand
+Xpu_m0 gpu_m0 pad vddq vss terminator_octet_pu
+Xpu_m1 gpu_m1 pad vddq vss terminator_octet_pu
+Xpu_m2 gpu_m2 pad vddq vss terminator_octet_pu
+Xpu_m3 gpu_m3 pad vddq vss terminator_octet_pu
+Xpu_m4 gpu_m4 pad vddq vss terminator_octet_pu
+Xpu_m5 gpu_m5 pad vddq vss terminator_octet_pu
+Xpu_m6 gpu_m6 pad vddq vss terminator_octet_pu
+Xpu_l0 gpu_l0 pad vddq vss terminator_pair_pu
+Xpu_l1 gpu_l1 pad vddq vss terminator_pair_pu
+Xpu_l2 gpu_l2 pad vddq vss terminator_pair_pu
+Cw_gpu_m0 gpu_m0 vss 5f $ estimated wire load
+Cw_gpu_m1 gpu_m1 vss 5f $ estimated wire load
+Cw_gpu_m2 gpu_m2 vss 5f $ estimated wire load
+Cw_gpu_m3 gpu_m3 vss 5f $ estimated wire load
+Cw_gpu_m4 gpu_m4 vss 5f $ estimated wire load
+Cw_gpu_m5 gpu_m5 vss 5f $ estimated wire load
+Cw_gpu_m6 gpu_m6 vss 5f $ estimated wire load
+Cw_gpu_l0 gpu_l0 vss 2f $ estimated wire load
+Cw_gpu_l1 gpu_l1 vss 2f $ estimated wire load
+Cw_gpu_l2 gpu_l2 vss 2f $ estimated wire load
+
+* pull-down leg
+Xpd_base gpd_base pad vddq vss terminator_base_pd
+Xgd_m0 pd_m0 en npd_m0 vddq vss terminator_nand
+Xgd_m1 pd_m1 en npd_m1 vddq vss terminator_nand
+Xgd_m2 pd_m2 en npd_m2 vddq vss terminator_nand
+Xgd_m3 pd_m3 en npd_m3 vddq vss terminator_nand
+Xgd_m4 pd_m4 en npd_m4 vddq vss terminator_nand
+Xgd_m5 pd_m5 en npd_m5 vddq vss terminator_nand
+Xgd_m6 pd_m6 en npd_m6 vddq vss terminator_nand
+Xgd_l0 pd_l0 en npd_l0 vddq vss terminator_nand
+Xgd_l1 pd_l1 en npd_l1 vddq vss terminator_nand
+Xgd_l2 pd_l2 en npd_l2 vddq vss terminator_nand
+Xid_m0 npd_m0 gpd_m0 vddq vss terminator_inv
+Xid_m1 npd_m1 gpd_m1 vddq vss terminator_inv
+Xid_m2 npd_m2 gpd_m2 vddq vss terminator_inv
+Xid_m3 npd_m3 gpd_m3 vddq vss terminator_inv
+Xid_m4 npd_m4 gpd_m4 vddq vss terminator_inv
+Xid_m5 npd_m5 gpd_m5 vddq vss terminator_inv
+Xid_m6 npd_m6 gpd_m6 vddq vss terminator_inv
+Xid_l0 npd_l0 gpd_l0 vddq vss terminator_inv
+Xid_l1 npd_l1 gpd_l1 vddq vss terminator_inv
+Xid_l2 npd_l2 gpd_l2 vddq vss terminator_inv
+Xpd_m0 gpd_m0 pad vddq vss terminator_octet_pd
+Xpd_m1 gpd_m1 pad vddq vss terminator_octet_pd
+Xpd_m2 gpd_m2 pad vddq vss terminator_octet_pd
+Xpd_m3 gpd_m3 pad vddq vss terminator_octet_pd
+Xpd_m4 gpd_m4 pad vddq vss terminator_octet_pd
+Xpd_m5 gpd_m5 pad vddq vss terminator_octet_pd
+Xpd_m6 gpd_m6 pad vddq vss terminator_octet_pd
+Xpd_l0 gpd_l0 pad vddq vss terminator_pair_pd
+Xpd_l1 gpd_l1 pad vddq vss terminator_pair_pd
+Xpd_l2 gpd_l2 pad vddq vss terminator_pair_pd
+Cw_gpd_m0 gpd_m0 vss 3f $ estimated wire load
+Cw_gpd_m1 gpd_m1 vss 3f $ estimated wire load
+Cw_gpd_m2 gpd_m2 vss 3f $ estimated wire load
+Cw_gpd_m3 gpd_m3 vss 3f $ estimated wire load
+Cw_gpd_m4 gpd_m4 vss 3f $ estimated wire load
+Cw_gpd_m5 gpd_m5 vss 3f $ estimated wire load
+Cw_gpd_m6 gpd_m6 vss 3f $ estimated wire load
+Cw_gpd_l0 gpd_l0 vss 2f $ estimated wire load
+Cw_gpd_l1 gpd_l1 vss 2f $ estimated wire load
+Cw_gpd_l2 gpd_l2 vss 2f $ estimated wire load
+
+* pad tree
+Cw_pad pad vss 40f $ estimated wire load
+.ends terminator

@@ -1,0 +1,265 @@
+"""Tests of the impedance-controller figures in model.pic."""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from model import pic
+
+
+# phase margin
+
+def two_pole_loop(frequency, gain, first, second):
+    s = 1j * frequency
+    return gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_pole_loop():
+    # gain 1000, poles at 1 kHz and 1 MHz: crossover near 786 kHz, margin 51.8 degrees
+    frequency = np.logspace(1, 9, 2000)
+    margin, crossover = pic.phase_margin(frequency, two_pole_loop(frequency, 1000.0, 1e3, 1e6))
+    assert margin == pytest.approx(51.8, abs=0.3)
+    assert crossover == pytest.approx(786e3, rel=0.01)
+
+
+def test_phase_margin_of_single_pole_loop_is_near_90():
+    frequency = np.logspace(1, 9, 2000)
+    margin, crossover = pic.phase_margin(frequency, 100.0 / (1 + 1j * frequency / 1e4))
+    assert margin == pytest.approx(90.6, abs=0.2)
+    assert crossover == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_rejects_positive_feedback():
+    frequency = np.logspace(1, 9, 200)
+    with pytest.raises(ValueError):
+        pic.phase_margin(frequency, -two_pole_loop(frequency, 1000.0, 1e3, 1e6))
+
+
+def test_phase_margin_rejects_loop_without_crossover():
+    frequency = np.logspace(1, 3, 50)
+    with pytest.raises(ValueError):
+        pic.phase_margin(frequency, two_pole_loop(frequency, 1000.0, 1e6, 1e7))
+
+
+def test_phase_margin_rejects_nan():
+    frequency = np.logspace(1, 9, 200)
+    loop = two_pole_loop(frequency, 1000.0, 1e3, 1e6)
+    loop[100] = np.nan
+    with pytest.raises(ValueError):
+        pic.phase_margin(frequency, loop)
+
+
+# comparator trip point
+
+def ramp_decisions(trip, hysteresis, step=0.4e-3, span=12e-3):
+    rising = np.arange(-span, span + step / 2, step)
+    inputs = np.concatenate([rising, rising[::-1][1:]])
+    decided, state = [], 0
+    for x in inputs:
+        threshold = trip - hysteresis / 2 if state else trip + hysteresis / 2
+        state = int(x > threshold)
+        decided.append(state)
+    return inputs, np.array(decided)
+
+
+def test_trip_point_finds_offset_and_hysteresis():
+    inputs, decided = ramp_decisions(3.1e-3, 1.0e-3)
+    offset, hysteresis = pic.trip_point(inputs, decided)
+    assert offset == pytest.approx(3.1e-3, abs=0.25e-3)
+    assert hysteresis == pytest.approx(1.0e-3, abs=0.45e-3)
+
+
+def test_trip_point_keeps_the_sign_of_a_negative_offset():
+    inputs, decided = ramp_decisions(-2.5e-3, 0.0)
+    offset, _ = pic.trip_point(inputs, decided)
+    assert offset == pytest.approx(-2.5e-3, abs=0.25e-3)
+
+
+def test_trip_point_rejects_inverted_decisions():
+    inputs, decided = ramp_decisions(1e-3, 0.0)
+    with pytest.raises(ValueError):
+        pic.trip_point(inputs, 1 - decided)
+
+
+def test_trip_point_rejects_chattering_decisions():
+    inputs, decided = ramp_decisions(1e-3, 0.0)
+    decided[5] = 1
+    with pytest.raises(ValueError):
+        pic.trip_point(inputs, decided)
+
+
+def test_trip_point_rejects_trip_outside_the_ramp():
+    inputs, decided = ramp_decisions(20e-3, 0.0)
+    with pytest.raises(ValueError):
+        pic.trip_point(inputs, decided)
+
+
+def clocked_waveform(trip_pd, trip_pu, vdd=1.8, slot=20e-9, pairs=40, span=8e-3):
+    """A comparator that decides at each rising edge and shows `up` 2 ns later."""
+    per_slot, delay = 400, 40
+    step = slot / per_slot
+    count = (4 * pairs + 2) * per_slot + 40
+    index = np.arange(count) - 40
+    time = np.arange(count) * step
+    slot_index, phase = np.divmod(index, per_slot)
+    clock = np.where((index >= 0) & (phase < per_slot // 2), vdd, 0.0)
+
+    # slot j compares pu when j is odd, and sel moves at the falling edge before it
+    upcoming = np.where(phase >= per_slot // 2, slot_index + 1, slot_index)
+    select = np.where((index >= 0) & (upcoming % 2 == 1), vdd, 0.0)
+
+    turn = (2 * pairs + 1) * slot
+    vref = np.full(count, vdd / 2)
+    ramp = vdd / 2 - span + 2 * span * np.where(time < turn, time / turn, (time[-1] - time) / (time[-1] - turn))
+    up = np.zeros(count)
+    for edge in np.nonzero((index >= 0) & (phase == 0))[0]:
+        trip = trip_pu if select[edge] > vdd / 2 else trip_pd
+        up[edge + delay:] = vdd if ramp[edge] - vref[edge] > trip else 0.0
+    return {"time": [time], "v(clk)": [clock], "v(sel)": [select], "v(vpd)": [ramp],
+            "v(vpu)": [ramp], "v(vref)": [vref], "v(up)": [up]}
+
+
+def test_comparator_offset_separates_the_selections():
+    figures = pic.comparator_offset(clocked_waveform(2.0e-3, -3.0e-3), 1.8, 20e-9)
+    assert figures["offset_pd_mv"] == pytest.approx(2.0, abs=0.3)
+    assert figures["offset_pu_mv"] == pytest.approx(-3.0, abs=0.3)
+    assert figures["delay_ns"] == pytest.approx(2.0, abs=0.1)
+
+
+def test_comparator_offset_separates_the_selections_in_the_other_order():
+    figures = pic.comparator_offset(clocked_waveform(-3.0e-3, 2.0e-3), 1.8, 20e-9)
+    assert figures["offset_pd_mv"] == pytest.approx(-3.0, abs=0.3)
+    assert figures["offset_pu_mv"] == pytest.approx(2.0, abs=0.3)
+
+
+def test_decisions_reject_a_missing_clock():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(ValueError):
+        pic.decisions(time, np.zeros_like(time), np.zeros_like(time), 1.8, 20e-9)
+
+
+def test_decisions_reject_up_between_the_rails():
+    time = np.linspace(0, 100e-9, 10000)
+    clock = np.where((time % 20e-9) < 10e-9, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        pic.decisions(time, clock, np.full_like(time, 0.9), 1.8, 20e-9)
+
+
+# copy error and worst value
+
+def test_copy_errors_have_the_right_sign_and_scale():
+    pd_error, pu_error = pic.copy_errors(4.5e-3, 4.545e-3, 4.4775e-3)
+    assert pd_error == pytest.approx(1.0, rel=1e-6)
+    assert pu_error == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_copy_errors_reject_a_missing_current():
+    with pytest.raises(ValueError):
+        pic.copy_errors(4.5e-3, float("nan"), 4.5e-3)
+    with pytest.raises(ValueError):
+        pic.copy_errors(0.0, 4.5e-3, 4.5e-3)
+
+
+def test_worst_picks_largest_magnitude_in_either_order():
+    assert pic.worst([0.3, -0.7]) == pytest.approx(-0.7)
+    assert pic.worst([-0.7, 0.3]) == pytest.approx(-0.7)
+    assert pic.worst([0.9, -0.2]) == pytest.approx(0.9)
+    assert pic.worst([-0.2, 0.9]) == pytest.approx(0.9)
+
+
+def test_worst_rejects_empty_input():
+    with pytest.raises(ValueError):
+        pic.worst([])
+
+
+# replica crossing and settling
+
+def test_crossing_code_interpolates_falling_and_rising_nodes():
+    codes = np.arange(32)
+    vref = np.full(32, 0.9)
+    vpd = 1.2 - 0.02 * codes
+    vpu = 0.6 + 0.025 * codes
+    assert pic.crossing_code(codes, vpd, vref) == pytest.approx(15.0)
+    assert pic.crossing_code(codes, vpu, vref) == pytest.approx(12.0)
+
+
+def test_crossing_code_rejects_a_node_that_never_crosses():
+    codes = np.arange(32)
+    with pytest.raises(ValueError):
+        pic.crossing_code(codes, np.full(32, 1.0), np.full(32, 0.9))
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 3e-6, 30001)
+    enable = np.where(time >= 100e-9, 1.8, 0.0)
+    node = np.where(time >= 100e-9, 0.9 * (1 - np.exp(-(time - 100e-9) / 50e-9)), 0.0)
+    # 0.9 exp(-t / 50 ns) falls to 2 mV after 50 ns ln(450) = 305 ns
+    assert pic.settle_time(time, enable, [node], 1.8, 2e-3) == pytest.approx(305e-9, abs=2e-9)
+
+
+def test_settle_time_takes_the_slowest_node_in_either_order():
+    time = np.linspace(0, 3e-6, 30001)
+    enable = np.where(time >= 100e-9, 1.8, 0.0)
+    fast = np.where(time >= 100e-9, 0.9 * (1 - np.exp(-(time - 100e-9) / 20e-9)), 0.0)
+    slow = np.where(time >= 100e-9, 0.9 * (1 - np.exp(-(time - 100e-9) / 50e-9)), 0.0)
+    assert pic.settle_time(time, enable, [fast, slow], 1.8, 2e-3) == pytest.approx(305e-9, abs=2e-9)
+    assert pic.settle_time(time, enable, [slow, fast], 1.8, 2e-3) == pytest.approx(305e-9, abs=2e-9)
+
+
+def test_settle_time_rejects_a_node_still_moving():
+    time = np.linspace(0, 3e-6, 3001)
+    enable = np.where(time >= 100e-9, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        pic.settle_time(time, enable, [time * 1e5], 1.8, 2e-3)
+
+
+# files and command line
+
+def test_read_columns_groups_repeated_names(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text(" frequency v(zq) v(zq) v(loop_in) v(loop_in)\n 1e3 -2 0.5 1 0\n 1e4 -1 1 1 0\n")
+    columns = pic.read_columns(path)
+    assert list(columns["v(zq)"][1]) == [0.5, 1.0]
+
+
+@pytest.mark.parametrize("text", ["", " time v(up)\n", " time v(up)\n 1e-9\n", " time v(up)\n 1e-9 abc\n",
+                                  " time v(up)\n 1e-9 nan\n"])
+def test_read_columns_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        pic.read_columns(path)
+
+
+def test_read_sweep_rejects_a_short_row(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("# code vpd_V vpu_V vref_V\n0 1.2 0.6 0.9\n1 1.1 0.7\n")
+    with pytest.raises(ValueError):
+        pic.read_sweep(path)
+
+
+def run_module(*arguments):
+    return subprocess.run([sys.executable, "-m", "model.pic", *arguments], capture_output=True, text=True)
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path):
+    result = run_module("copy", str(tmp_path / "absent.dat"))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_command_line_fails_on_an_unknown_command():
+    assert run_module("guess", "file").returncode != 0
+
+
+def test_command_line_prints_copy_errors(tmp_path):
+    path = tmp_path / "copy.dat"
+    path.write_text(" vdd i_zq vdd i_pd vdd i_pu\n 1.8 4.5e-3 1.8 4.545e-3 1.8 4.4775e-3\n")
+    result = run_module("copy", str(path))
+    assert result.returncode == 0
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["copy_error_pd_pct"]) == pytest.approx(1.0, rel=1e-4)
+    assert float(lines["copy_error_pu_pct"]) == pytest.approx(-0.5, rel=1e-4)
+    assert float(lines["copy_error_pct"]) == pytest.approx(1.0, rel=1e-4)
