@@ -1,4 +1,4 @@
-# calibration bench: VREF start-up, replica sweep, zq_cal on the model, terminator at the held codes
+# Calibration command bench, run from the project root
 
 source [file join [file dirname [info script]] lib calibration.tcl]
 

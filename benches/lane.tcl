@@ -5,12 +5,6 @@ source [file join [file dirname [info script]] lib calibration.tcl]
 source [file join [file dirname [info script]] lib strobe.tcl]
 
 proc lane::main {} {
-    variable ui
-    variable stop
-    variable max_step
-    set vdd [spice::vdd]
-    set dir [spice::workdir]
-
     # impedance codes
     set calibration [calibration::run]
     set pu_code [dict get $calibration pu_code]
@@ -19,8 +13,7 @@ proc lane::main {} {
 
     # strobe delay and bit slip
     set data_delay [lane::data_delay]
-    set sweep [lane::strobe_sweep]
-    set choice [lane::choose $sweep $data_delay]
+    set choice [lane::delay_code $data_delay]
     set code [dict get $choice code]
     lane::log "data path [format %.1f [expr {$data_delay * 1e12}]] ps, delay code $code, lag [dict get $choice lag] UI, word [dict get $choice word], slip [dict get $choice slip]"
 
@@ -33,7 +26,7 @@ proc lane::main {} {
 
     # figures
     set figures [lane::measure $choice [dict get $bits write] [dict get $bits read] \
-        [dict get $run vref_mean]]
+        [dict get $run vref_mean] $pd_code]
     foreach key {write_errors read_errors write_bits read_bits write_eye_mv write_eye_ui write_energy_pj} {
         if {![dict exists $figures $key]} { error "no figure $key" }
         spice::report $key [dict get $figures $key]

@@ -9,7 +9,7 @@ import numpy as np
 
 CODES = 32
 START_CODE = 16
-VREF_WAIT = 6
+START_WAIT = 60
 TIMEOUT = 480
 SLOT = 4
 COLUMNS = ("code", "vpd", "vpu", "vref")
@@ -59,7 +59,7 @@ def pullup_steps(decision):
     return np.where(decision == 1, -1, 1)
 
 
-def settle(steps, start=START_CODE, limit=(TIMEOUT - VREF_WAIT) // SLOT):
+def settle(steps, start=START_CODE, limit=(TIMEOUT - START_WAIT) // SLOT):
     """Runs one loop of the selector on a step table.
 
     Returns (held code, decisions until held, failed). A two-code dither holds its lower code, the one
@@ -86,11 +86,11 @@ def settle(steps, start=START_CODE, limit=(TIMEOUT - VREF_WAIT) // SLOT):
     return start, None, True
 
 
-def lock_cycles(pulldown_decisions, pullup_decisions, vref_wait=VREF_WAIT):
+def lock_cycles(pulldown_decisions, pullup_decisions, start_wait=START_WAIT):
     """Word clocks from reset release until both loops hold; pull-up decisions land half a frame later."""
     if pulldown_decisions is None or pullup_decisions is None:
         return None
-    return vref_wait + max(SLOT * pulldown_decisions, SLOT * pullup_decisions + SLOT // 2)
+    return start_wait + max(SLOT * pulldown_decisions, SLOT * pullup_decisions + SLOT // 2)
 
 
 def crossing(margin):

@@ -19,13 +19,14 @@ class LaneError(ValueError):
 
 # Strobe delay choice
 
-def choose_delay(codes, delays, data_delay, ui=UI, preamble=PREAMBLE_BITS):
+def choose_delay(codes, delays, data_delay, ui=UI, preamble=PREAMBLE_BITS, lag=None):
     """Pick the delay code that puts the sampling edges on the data eye centres.
 
     The strobe arrives at the pad in the middle of each bit, so a strobe path that is
     exactly `lag` whole UIs slower than the data path samples every bit at its centre,
     edge k taking bit k + lag. Of the whole lags that the sweep can reach, we keep the
-    one whose code lies furthest from both ends of the range.
+    one whose code lies furthest from both ends of the range, unless lag is given.
+    The estimate is the code, interpolated between swept codes, that meets the lag.
     """
     codes = np.asarray(codes, dtype=int)
     delays = np.asarray(delays, dtype=float)
@@ -40,20 +41,22 @@ def choose_delay(codes, delays, data_delay, ui=UI, preamble=PREAMBLE_BITS):
 
     phase = (delays - data_delay) / ui
     step = np.max(np.diff(phase))
+    lags = range(int(np.ceil(phase[0])), int(np.floor(phase[-1])) + 1) if lag is None else [lag]
     best = None
-    for lag in range(int(np.ceil(phase[0])), int(np.floor(phase[-1])) + 1):
-        index = int(np.argmin(np.abs(phase - lag)))
-        if abs(phase[index] - lag) > step:
+    for candidate in lags:
+        if candidate < 0 or candidate > preamble:
             continue
-        if lag < 0 or lag > preamble:
+        index = int(np.argmin(np.abs(phase - candidate)))
+        if abs(phase[index] - candidate) > step:
             continue
-        room = min(index, codes.size - 1 - index)
+        estimate = float(np.interp(candidate, phase, codes))
+        room = min(estimate - codes[0], codes[-1] - estimate)
         if best is None or room > best[0]:
-            best = (room, lag, index)
+            best = (room, candidate, index, estimate)
     if best is None:
         raise LaneError("no code of the sweep centres the strobe on a data eye")
-    room, lag, index = best
-    return {"code": int(codes[index]), "lag": lag,
+    room, lag, index, estimate = best
+    return {"code": int(codes[index]), "lag": lag, "estimate": estimate,
             "error_ps": float((phase[index] - lag) * ui * 1e12),
             "strobe_delay": float(delays[index])}
 
@@ -250,10 +253,10 @@ def command_choose(args):
         delays = [float(sweep[code]) for code in sweep]
     except (TypeError, ValueError) as problem:
         raise LaneError(f"garbled strobe sweep: {problem}")
-    choice = choose_delay(codes, delays, args.data_delay)
+    choice = choose_delay(codes, delays, args.data_delay, lag=args.lag)
     word, slip = framing(choice["lag"], args.frame)
     choice.update(word=word, slip=slip)
-    for key in ("code", "lag", "word", "slip", "error_ps", "strobe_delay"):
+    for key in ("code", "lag", "estimate", "word", "slip", "error_ps", "strobe_delay"):
         print(f"{key} = {choice[key]}")
 
 
@@ -320,6 +323,7 @@ def main(argv=None):
     choose.add_argument("--sweep", required=True, help="JSON object of code to strobe delay (s)")
     choose.add_argument("--data-delay", type=float, required=True)
     choose.add_argument("--frame", type=int, required=True)
+    choose.add_argument("--lag", type=int, help="keep this lag instead of choosing one")
     choose.set_defaults(run=command_choose)
 
     write = commands.add_parser("write")

@@ -97,11 +97,21 @@ def load_waveforms(path, count):
     return time, [data[:, 2 * index + 1] for index in range(count)]
 
 
-def rising_edges(time, voltage, threshold):
+def rising_edges(time, voltage, threshold, band=0.0):
+    # An edge counts only once the signal has been below threshold - band since the last one,
+    # so that ripple on a pad parked at the threshold is not taken for edges.
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
     above = voltage > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
+    crossings = np.nonzero(~above[:-1] & above[1:])[0]
+    armed = voltage < threshold - band
+    index = []
+    last = -1
+    for crossing in crossings:
+        if band == 0.0 or np.any(armed[last + 1:crossing + 1]):
+            index.append(crossing)
+            last = crossing
+    index = np.array(index, dtype=int)
     fraction = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
@@ -109,7 +119,7 @@ def rising_edges(time, voltage, threshold):
 def gate(path, open_time, vref, vdd):
     time, (pad, ck, ck2, ck4) = load_waveforms(path, 4)
     half = vdd / 2.0
-    pad_edges = rising_edges(time, pad, vref)
+    pad_edges = rising_edges(time, pad, vref, band=0.1)
     ck_edges = rising_edges(time, ck, half)
     ck2_edges = rising_edges(time, ck2, half)
     ck4_edges = rising_edges(time, ck4, half)
@@ -120,6 +130,10 @@ def gate(path, open_time, vref, vdd):
     if opened_ck.size < 2 or opened_ck2.size < 1:
         raise ValueError("no gated clock edges after the gate opened")
     first = opened_ck[0]
+    opened_ck4 = ck4_edges[ck4_edges > open_time]
+    # the last pulses of the run may still be inside the delay line, so allow one edge either way
+    divides = (abs(opened_ck2.size - opened_ck.size / 2.0) <= 1.0
+               and abs(opened_ck4.size - opened_ck.size / 4.0) <= 1.0 and opened_ck4.size >= 1)
     return {
         "gated_pad_edges": int(np.sum(pad_edges < open_time)),
         "gated_ck_edges": int(np.sum(ck_edges < open_time)),
@@ -127,6 +141,10 @@ def gate(path, open_time, vref, vdd):
         "gated_ck4_edges": int(np.sum(ck4_edges < open_time)),
         "first_ck2_after_open": int(first < opened_ck2[0] < opened_ck[1]),
         "ck2_delay_ps": (opened_ck2[0] - first) * 1e12,
+        "opened_ck_edges": int(opened_ck.size),
+        "opened_ck2_edges": int(opened_ck2.size),
+        "opened_ck4_edges": int(opened_ck4.size),
+        "dividers_ok": int(divides),
     }
 
 

@@ -1,12 +1,11 @@
 // Impedance calibration of the programmable impedance controller, at the 100 MHz word clock.
-// After reset we wait VREF_WAIT word clocks for VREF, then fire the replica comparator every two word clocks,
-// pull-down and pull-up in turn, and step each up/down counter by one per decision. A selector per loop
-// watches the last four codes compared and loads the hold register on a two- or three-code dither, or on an
-// end code that is pushed out of range twice. The counters never stop, so the hold registers track voltage
-// and temperature.
+// After reset we wait START_WAIT word clocks for VREF and the replica loop to settle, then fire the replica comparator every two word clocks,
+// pull-down and pull-up in turn, and step each up/down counter by one per decision. A selector per loop loads
+// the hold register on a two- or three-code dither, or on an end code pushed out of range twice. The counters
+// never stop after a hold, so the hold registers track voltage and temperature.
 
 module zq_cal #(
-    parameter int VREF_WAIT = 6,
+    parameter int START_WAIT = 60,
     parameter int TIMEOUT = 480,
     parameter logic [4:0] START_CODE = 5'd16
 ) (
@@ -23,7 +22,7 @@ module zq_cal #(
     output logic       cal_fail
 );
 
-    localparam int WAIT_BITS = $clog2(VREF_WAIT + 2);
+    localparam int WAIT_BITS = $clog2(START_WAIT + 2);
     localparam int TIMER_BITS = $clog2(TIMEOUT + 2);
 
     logic [WAIT_BITS-1:0] wait_count;
@@ -36,7 +35,7 @@ module zq_cal #(
     logic pd_held, pu_held, pd_rail, pu_rail;
     logic pd_decide, pu_decide;
 
-    // VREF wait and slot phase
+    // start-up wait and slot phase
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             wait_count <= '0;
@@ -45,7 +44,7 @@ module zq_cal #(
             compare_clk <= 1'b0;
         end else if (!running) begin
             wait_count <= wait_count + 1'b1;
-            if (wait_count == WAIT_BITS'(VREF_WAIT - 1)) begin
+            if (wait_count == WAIT_BITS'(START_WAIT - 1)) begin
                 running <= 1'b1;
             end
         end else begin
@@ -68,12 +67,13 @@ module zq_cal #(
         end
     end
 
-    // The comparator fires at the start of phase 1 (pull-down) and phase 3 (pull-up). Its answer passes
-    // both synchroniser flops two word clocks later, so each loop takes it at the end of the slot after
-    // the other leg's comparison, and the other leg's answer is still one flop behind at that edge.
+    // The comparator fires at the start of phase 1 (pull-down) and phase 3 (pull-up). Each answer needs both
+    // synchroniser flops, so a loop takes it at the end of the other leg's comparison cycle, when the other
+    // leg's answer has reached only the first flop.
     assign pd_decide = running && (phase == 2'd3);
     assign pu_decide = running && (phase == 2'd1) && pu_primed;
 
+    // first pull-up answer arrives in the second frame
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pu_primed <= 1'b0;
@@ -93,7 +93,7 @@ module zq_cal #(
         .count(pu_count), .code(pu_code), .held(pu_held), .at_rail(pu_rail)
     );
 
-    // dither time-out from reset release
+    // The time-out flag stays set until reset, whereas a rail flag clears when its loop dithers again
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             timer <= '0;

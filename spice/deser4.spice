@@ -1,14 +1,14 @@
 * 1:4 deserialiser. The shift register samples d on clk falling, in the middle of the slicer's held decision,
-* and the word register loads on the clk rising edge that follows a period with clk4=1 and clk2=0.
-* Rising-edge instance (clk = strobe): after the k-th gated rising edge E(k), q0..q3 hold the decisions of
-* E(4m-1), E(4m), E(4m+1), E(4m+2), loaded at E(4m+3). Falling-edge instance (clk = strobe complement):
-* q0..q3 hold the falling edges after E(4m-2), E(4m-1), E(4m), E(4m+1), loaded on the falling edge after E(4m+2).
-* Both words are stable from 1.2 ns before to 1.8 ns after every clk4 rising edge, so clk4 rising captures them.
+* and the word register loads on the clk rising edge after a clk falling edge that has seen clk4=1 and clk2=0.
+* Counting E(1) as the first gated strobe rising edge, the rising-edge instance (clk = strobe) holds the
+* decisions of E(4m-1), E(4m), E(4m+1) and E(4m+2) on q0..q3 from E(4m+3). The falling-edge instance
+* (clk = strobe complement) holds the falling edges that follow those four rising edges, from the falling
+* edge after E(4m+3). clk4 rises just after E(4m+1), so each word is captured on the clk4 rising edge after E(4m+5).
 
 * master-slave flip-flop, captures on cp rising (cn is its complement)
 .subckt deser4_dff d q cp cn vddq vss
-XMt1n d cn m vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate, master open while cp is low
-XMt1p d cp m vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMt1n d cn m vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate keeps the slicer output light, master open while cp is low
+XMt1p d cp m vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same as XMt1n
 XMi1p mb m vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the slave pass gate
 XMi1n mb m vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the slave pass gate
 XMf1p mf mb vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
@@ -29,10 +29,10 @@ Cw_s s vss 0.3f $ estimated wire load
 
 * two-way pass-gate selector, y = a when sel is high
 .subckt deser4_mux a b sel selb y vddq vss
-XMan a sel y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
-XMap a selb y vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
-XMbn b selb y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
-XMbp b sel y vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum pass gate
+XMan a sel y vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load path, settles within half a strobe period at ss
+XMap a selb y vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMan
+XMbn b selb y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ hold path, never timing-critical
+XMbp b sel y vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ hold path, never timing-critical
 .ends deser4_mux
 
 .subckt deser4 d clk clk2 clk4 q0 q1 q2 q3 vddq vss
@@ -49,15 +49,20 @@ Xshift2 s3 s2 clkn clkp vddq vss deser4_dff
 Xshift1 s2 s1 clkn clkp vddq vss deser4_dff
 Xshift0 s1 s0 clkn clkp vddq vss deser4_dff
 
-* load enable, high while clk4=1 and clk2=0
+* load window, high while clk4=1 and clk2=0
 XMc4p clk4n clk4 vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
 XMc4n clk4n clk4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic inverter
 XMnorp1 norstack clk2 vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked PMOS, twice the inverter width
-XMnorp2 load clk4n norstack vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked PMOS, twice the inverter width
-XMnorn1 load clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
-XMnorn2 load clk4n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
-XMldp loadn load vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic inverter
-XMldn loadn load vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic inverter
+XMnorp2 window clk4n norstack vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked PMOS, twice the inverter width
+XMnorn1 window clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
+XMnorn2 window clk4n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
+
+* The window is retimed on clk falling before it selects the word register input. In the falling-edge
+* instance this samples clk2 and clk4 on the strobe rising edge, ahead of their own transitions, and leaves
+* the selector a full half period to settle. Sampling them on clk rising would race clk2 at ss there.
+Xwindow window load clkn clkp vddq vss deser4_dff
+XMldp loadn load vddq vddq sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives eight pass-gate gates
+XMldn loadn load vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives eight pass-gate gates
 
 * word register on clk rising
 Xsel0 s0 q0 load loadn n0 vddq vss deser4_mux
@@ -71,6 +76,7 @@ Xword3 n3 q3 clkp clkn vddq vss deser4_dff
 
 Cw_clkn clkn vss 4f $ estimated wire load
 Cw_clkp clkp vss 4f $ estimated wire load
+Cw_window window vss 0.5f $ estimated wire load
 Cw_load load vss 1f $ estimated wire load
 Cw_loadn loadn vss 1f $ estimated wire load
 Cw_q0 q0 vss 2f $ estimated wire load

@@ -31,20 +31,20 @@ XMC6 c clk c_keep_p vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMC7 c clkb c_keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum keeper
 XMC8 c_keep_n c_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum keeper
 
-* clocked selector
+* clocked selector, d0 while clk is high and d1 while clk is low
 * The clocked devices sit next to sel_n, so a clock edge finds the data devices already settled.
-XMS1 sel_a_p a vddq vddq sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 6 um stacked pull-up, sets clk to y falling
-XMS2 sel_n clkb sel_a_p vddq sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same width as MS1 in the stack
-XMS3 sel_n clk sel_a_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; stacked pull-down, sets clk to y rising
-XMS4 sel_a_n a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; same width as MS3 in the stack
-XMS5 sel_c_p c_n vddq vddq sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same stack as MS1 so both half periods match
-XMS6 sel_n clk sel_c_p vddq sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; same as MS2
-XMS7 sel_n clkb sel_c_n vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; same as MS3
-XMS8 sel_c_n c_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; same as MS4
+XMS1 sel_a_p a vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 8 um stacked pull-up, sets clk to y falling
+XMS2 sel_n clkb sel_a_p vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; same width as MS1 in the stack
+XMS3 sel_n clk sel_a_n vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; stacked pull-down, sets clk to y rising
+XMS4 sel_a_n a vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; same width as MS3 in the stack
+XMS5 sel_c_p c_n vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; same stack as MS1 so both half periods match
+XMS6 sel_n clk sel_c_p vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; same as MS2
+XMS7 sel_n clkb sel_c_n vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; same as MS3
+XMS8 sel_c_n c_n vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 ad=0.464 as=0.464 pd=3.78 ps=3.78  ; same as MS4
 
 * output inverter
-XMY1 y sel_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; drives the next latch or the driver input, sized for 120 ps clk to y at ss
-XMY2 y sel_n vddq vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; a little under twice the NMOS, more only loads sel_n
+XMY1 y sel_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives the next latch or the driver input, sized for 120 ps clk to y at ss
+XMY2 y sel_n vddq vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=0.725 pd=5.58 ps=5.58  ; a little under twice the NMOS, more only loads sel_n
 
 * wire loads
 Cw_a a vss 0.5f ; estimated wire load

@@ -2,11 +2,11 @@
 .subckt strongarm inp inn clk q qb vddq vss
 
 * clocked tail
-XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide so the pair gets its current within a few ps of clk rising
+XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide so the long input pair still resolves 10 mV inside 250 ps at ss
 
 * input pair
-XMinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 um2 holds the pair offset sigma near 3.4 mV
-XMinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMinp
+XMinp dinp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 um2 above minimum length, since the kit adds mismatch at short channels
+XMinn dinn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMinp
 
 * cross-coupled latch
 XMlatnp outa outb dinp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sets the regeneration time constant with the output load
@@ -21,6 +21,8 @@ XMrstp dinp clk vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMrstn dinn clk vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMrstp
 
 * set-reset latch
+* The PMOS on outa and outb stays at 2 um. A flipping q couples back onto outa through its gate-drain
+* capacitance and favours the previous decision, and at 3 um this hysteresis reaches 7 mV.
 XMqp1 q outa vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets q one gate after outa falls
 XMqp2 q qb vddq vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holding device only
 XMqn1 qstack outa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at the foot so its gate load on outa does not depend on the latch state

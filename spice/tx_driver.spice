@@ -14,8 +14,8 @@ Cw_drain_n drain_n vss 2f ; estimated wire load
 * input buffer
 XMI1 d_n d vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  ; light load on the last serializer stage
 XMI2 d_n d vddq vddq sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  ; twice the NMOS
-XMI3 drive d_n vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; fanout of about five into the gate drivers
-XMI4 drive d_n vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; twice the NMOS
+XMI3 drive d_n vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; with MI4, sets equal pad rise and fall delays
+XMI4 drive d_n vddq vddq sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58  ; kept weak so that the pad rise is not early against its fall (strobe duty cycle)
 
 * enable inverter
 XME1 oe_n oe vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; static control, small
@@ -32,7 +32,7 @@ XMGP4 gate_p_mid oe vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=
 * pull-down gate driver, NOR
 XMGN1 gate_n drive vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; strong turn-off
 XMGN2 gate_n oe_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; same as MGN1
-XRGN gate_n gate_n_slow vss sky130_fd_pr__res_high_po w=2 l=4.2 ; about 900 ohm into the smaller NMOS gate load sets the falling edge
+XRGN gate_n gate_n_slow vss sky130_fd_pr__res_high_po w=2 l=4 ; about 850 ohm into the smaller NMOS gate load sets the falling edge
 XMGN3 gate_n_slow drive gate_n_mid vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  ; wide, so the poly sets the slope
 XMGN4 gate_n_mid oe_n vddq vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  ; same as MGN3
 

@@ -1,13 +1,5 @@
 * Impedance comparator: replica selector, StrongARM and SR latch
 
-* The StrongARM evaluates while clk is high and precharges while it is low. A NOR latch holds
-* `up` from one decision to the next. sel must be settled before clk rises, so that the
-* selected node has the whole precharge phase to reach the input gate.
-* vref passes through an always-on gate and an always-off dummy, matching the selector, and both input
-* gates sit on 4 pF. Without the capacitors the kickback dipped the inputs by 80 mV, and the
-* 200 ohm of the replica behind the selected side turned that into a 5 mV offset. With 1 pF,
-* the mismatch of the two selector gates still left 2 mV between the pd and pu trip points.
-
 .subckt zq_comparator_tgate a b on onb vddq vss
 XMn a on b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 250 ohm at mid-rail, settles 4 pF within the precharge and keeps its mismatch to about 1 %
 XMp a onb b vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the NMOS so charge injection is symmetric
@@ -28,17 +20,23 @@ XMp y a vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 .subckt zq_comparator vpu vpd vref sel clk up vddq vss
 
 * input selector
+* sel must change while clk is low, so that the selected node has the precharge phase to
+* settle on the input capacitor. vref passes through an always-on gate and an always-off
+* dummy, so both inputs carry the same switch capacitance.
 Xisel sel selb vddq vss zq_comparator_inv
 Xtg_pd vpd cin selb sel vddq vss zq_comparator_tgate
 Xtg_pu vpu cin sel selb vddq vss zq_comparator_tgate
 Xtg_ref vref rin vddq vss vddq vss zq_comparator_tgate
 Xtg_dummy vref rin vss vddq vddq vss zq_comparator_tgate
+* Both input gates sit on 4 pF. Without it the kickback dipped the inputs by 80 mV, and the
+* 200 ohm of the replica behind the selected side turned that into 5 mV of offset. With 1 pF
+* the mismatch of the two selector gates still put 2 mV between the pd and pu trip points.
 XChold_cin cin vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF swallows the kickback, 2 ns to settle through the gate and the replica
 XChold_rin rin vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ matched to the selected side
 Cw_cin cin vss 10f $ estimated wire load
 Cw_rin rin vss 10f $ estimated wire load
 
-* StrongARM
+* StrongARM, evaluating while clk is high
 XMtail ts clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast discharge, its mismatch is common to both sides
 XMin_p da cin ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 gives 1.2 mV offset sigma from the pair
 XMin_n db rin ts vss sky130_fd_pr__nfet_01v8 w=8 l=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to the other input

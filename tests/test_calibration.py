@@ -103,8 +103,8 @@ def test_end_code_held_after_two_decisions_out_of_range():
 
 
 def test_lock_takes_the_slower_loop_in_either_order():
-    assert calibration.lock_cycles(10, 6) == 6 + 40
-    assert calibration.lock_cycles(6, 10) == 6 + 42
+    assert calibration.lock_cycles(10, 6) == calibration.START_WAIT + 40
+    assert calibration.lock_cycles(6, 10) == calibration.START_WAIT + 42
     assert calibration.lock_cycles(None, 6) is None
 
 
@@ -117,7 +117,7 @@ def test_command_writes_tables_and_prints_held_codes(tmp_path):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "pd_held = 13" in run.stdout and "pu_held = 13" in run.stdout
-    assert "lock_cycles = 32" in run.stdout
+    assert f"lock_cycles = {calibration.START_WAIT + 26}" in run.stdout
     bits = [line for line in (tmp_path / "tables" / "pd_decisions.mem").read_text().splitlines()
             if not line.startswith("//")]
     assert bits == ["1"] * 14 + ["0"] * 18

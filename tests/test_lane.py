@@ -35,6 +35,20 @@ def test_choice_keeps_the_code_furthest_from_the_ends():
     assert (choice["lag"], choice["code"]) == (0, 52)
 
 
+def test_choice_estimate_and_forced_lag():
+    codes, delays = sweep(0.0, 16e-12, 8)
+    codes, delays = codes * 16, delays * 16
+    # lag 1 at 625 ps lies between code 32 (512 ps) and code 48 (768 ps)
+    choice = lane.choose_delay(codes, delays, 0.0)
+    assert choice["lag"] == 1
+    assert choice["code"] == 32
+    assert choice["estimate"] == pytest.approx(625 / 16)
+    forced = lane.choose_delay(codes, delays, 0.0, lag=0)
+    assert (forced["lag"], forced["code"]) == (0, 0)
+    with pytest.raises(LaneError):
+        lane.choose_delay(codes, delays, 0.0, lag=4)
+
+
 def test_choice_follows_data_delay_sign():
     codes, delays = sweep(700e-12, 10e-12)
     late = lane.choose_delay(codes, delays, 200e-12)

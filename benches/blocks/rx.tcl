@@ -43,7 +43,7 @@ proc pwl_bits {bits start period low high rise} {
     return "pwl([join $points { }])"
 }
 
-# PWL text for a clock that starts high at first and toggles count times
+# PWL text for a clock that toggles count times from first, low or high before it
 proc pwl_clock {first count period low high rise {start_high 0}} {
     set level [expr {$start_high ? $high : $low}]
     set points [list 0 $level]
@@ -68,6 +68,7 @@ set figures [dict create]
 set started [clock milliseconds]
 
 # Preamplifier in its real load
+# A second preamp stands in for the strobe receiver on ibias1, since both take it into the same kind of diode.
 set body "$supplies
 Vensource ensource 0 $vdd
 Xenbuffer ensource 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
@@ -83,8 +84,8 @@ Rrefsource refsource vref 50
 
 Vcksource cksource 0 0
 Vckbsource ckbsource 0 $vdd
-Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_4
-Xckbbuffer ckbsource 0 0 vddq vddq ckb sky130_fd_sc_hd__clkbuf_4
+Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_16
+Xckbbuffer ckbsource 0 0 vddq vddq ckb sky130_fd_sc_hd__clkbuf_16
 Xdivbuffer cksource 0 0 vddq vddq ckdiv sky130_fd_sc_hd__buf_2
 
 Xrx pad vref ck ckb ckdiv ckdiv ibrx qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vrx 0 rx_data
@@ -125,7 +126,7 @@ set high [expr {$out_cm + 0.005}]
 set first [expr {1.5 * $period}]
 set body "$supplies
 Vcksource cksource 0 pulse(0 $vdd $first $clock_edge $clock_edge [expr {$ui - $clock_edge}] $period)
-Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_4
+Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_16
 Vdivsource divsource 0 0
 Xdivbuffer divsource 0 0 vddq vddq ckdiv sky130_fd_sc_hd__buf_2
 
@@ -147,6 +148,46 @@ echo \"FIG slicer_resolve_ps = \$&resolve_ps\"
 .endc
 "
 set figures [dict merge $figures [spice::run rx_slicer $body]]
+
+# Slicer offset from kit mismatch samples, each on a slow ramp behind its own source resistors
+set samples 20
+set ramp_time 75e-9
+set ramp_span 0.02
+set slicers ""
+set trips ""
+for {set i 0} {$i < $samples} {incr i} {
+    append slicers "Xckbuffer$i cksource 0 0 vddq vddq ck$i sky130_fd_sc_hd__clkbuf_4\n"
+    append slicers "Xckinverter$i cksource 0 0 vddq vddq ckn$i sky130_fd_sc_hd__clkinv_2\n"
+    append slicers "Rinp$i rampp inp$i 1.1k\nRinn$i rampn inn$i 1.1k\n"
+    append slicers "Xslicer$i inp$i inn$i ck$i q$i qb$i vddq 0 strongarm\n"
+    append slicers "Xshift$i q$i shift$i ckn$i ck$i vddq 0 deser4_dff\n"
+    append trips "meas tran tripp$i find v(inp$i) when v(q$i)=$half rise=1 td=2n\n"
+    append trips "meas tran tripn$i find v(inn$i) when v(q$i)=$half rise=1 td=2n\n"
+    append trips "echo \"FIG tripp$i = \$&tripp$i\"\necho \"FIG tripn$i = \$&tripn$i\"\n"
+}
+set body "$supplies
+.param MC_MM_SWITCH=1
+Vcksource cksource 0 pulse(0 $vdd [expr {$period / 2.0}] $clock_edge $clock_edge [expr {$ui - $clock_edge}] $period)
+Vrampp rampp 0 pwl(0 [expr {$out_cm - $ramp_span / 2.0}] $ramp_time [expr {$out_cm + $ramp_span / 2.0}])
+Vrampn rampn 0 pwl(0 [expr {$out_cm + $ramp_span / 2.0}] $ramp_time [expr {$out_cm - $ramp_span / 2.0}])
+$slicers
+.control
+tran 5p $ramp_time 0 20p
+$trips
+.endc
+"
+set result [spice::run rx_offset $body]
+set table [open [file join [spice::workdir] rx_offset_trips.txt] w]
+puts $table "# sample inp_volts inn_volts"
+for {set i 0} {$i < $samples} {incr i} { puts $table "$i [dict get $result tripp$i] [dict get $result tripn$i]" }
+close $table
+set here [pwd]
+cd [spice::root]
+set output [exec python3 -m model.rx offset [file join [spice::workdir] rx_offset_trips.txt]]
+cd $here
+foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+    dict set figures $key $value
+}
 
 # Bias generator wake-up and power-down, loaded by two preamp diodes
 set on_time 5e-9
@@ -195,13 +236,14 @@ set pad_wave [pwl_bits $sent [expr {$first_edge + $data_delay - $ui / 2.0}] $ui 
 set ck_wave [pwl_clock $first_edge [expr {2 * $rising_edges}] $period 0 $vdd $clock_edge]
 set ckb_wave [pwl_clock $first_edge [expr {2 * $rising_edges}] $period 0 $vdd $clock_edge 1]
 
+# Word m is captured on clk4 rising edge m+2 and holds the bits of strobe periods 4m-1 to 4m+2
 set checks {}
 set checked 0
 for {set word 1} {$word <= 5} {incr word} {
     set capture [expr {$word + 2}]
     for {set bit 0} {$bit < 4} {incr bit} {
         set rise_index [expr {8 * $word - 4 + 2 * $bit}]
-        set fall_index [expr {8 * $word - 5 + 2 * $bit}]
+        set fall_index [expr {8 * $word - 3 + 2 * $bit}]
         foreach {port index} [list qr$bit $rise_index qf$bit $fall_index] {
             set name sample_${port}_$word
             append checks "meas tran $name find v($port) when v(ck4)=$half rise=$capture\n"
@@ -224,8 +266,8 @@ Rrefsource refsource vref 50
 
 Vcksource cksource 0 $ck_wave
 Vckbsource ckbsource 0 $ckb_wave
-Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_4
-Xckbbuffer ckbsource 0 0 vddq vddq ckb sky130_fd_sc_hd__clkbuf_4
+Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_16
+Xckbbuffer ckbsource 0 0 vddq vddq ckb sky130_fd_sc_hd__clkbuf_16
 
 Vresetsource resetsource 0 pwl(0 0 [expr {$release - 50e-12}] 0 [expr {$release + 50e-12}] $vdd)
 Xresetbuffer resetsource 0 0 vddq vddq reset_n sky130_fd_sc_hd__buf_2
@@ -244,8 +286,5 @@ echo \"FIG rx_prbs_bits = $checked\"
 "
 set figures [dict merge $figures [spice::run rx_prbs $body]]
 
-dict for {key value} $figures {
-    if {$key ni {preamp_out_cm preamp_tail_v}} { spice::report $key $value }
-}
-spice::report preamp_out_cm [dict get $figures preamp_out_cm]
+dict for {key value} $figures { spice::report $key $value }
 puts stderr "rx bench: [expr {([clock milliseconds] - $started) / 1000.0}] s"

@@ -12,12 +12,14 @@ namespace eval tx {
     variable prbs_bits 64
 }
 
-proc tx::cells {} {
+proc tx::standard_cells {} {
     set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     return ".include $library"
 }
 
-# Clock pair through clock buffers, rising (50 %) at rise_at and every period after
+# Clock pair through clock buffers, rising (50 %) at rise_at and every period after.
+# clkbuf_16 keeps the clock edge short, because clk to y of mux2_latch counts from the
+# 50 % point and a slower edge adds to it.
 proc tx::clock_pair {net period rise_at} {
     variable edge
     variable source_ohm
@@ -51,23 +53,10 @@ proc tx::data {net initial changes} {
         "X$net ${net}_in 0 0 vddq vddq $net sky130_fd_sc_hd__buf_4"] \n]
 }
 
-# Pad load of the lane: pad, ESD, terminator, preamp and wiring, then the line
+# Pad load of the lane: pad, ESD, terminator, preamp and wiring, then the board trace
 proc tx::lane_load {pad far} {
     variable pad_extra
-    set vdd [spice::vdd]
-    set lines [list "Cload_$pad $pad 0 $pad_extra"]
-    if {[file exists [file join [spice::root] spice levels channel.spice]]} {
-        lappend lines "Xline_$pad $pad $far channel"
-    } else {
-        lappend lines "Tline_$pad $pad 0 $far 0 Z0=50 TD=1n"
-    }
-    lappend lines "Rfar_$pad $far vtt 50"
-    return [join $lines \n]
-}
-
-proc tx::channel_include {} {
-    if {[file exists [file join [spice::root] spice levels channel.spice]]} { return [spice::level channel] }
-    return ""
+    return [join [list "Cload_$pad $pad 0 $pad_extra" "Xline_$pad $pad $far channel" "Rfar_$pad $far vtt 50"] \n]
 }
 
 proc tx::supplies {} {
@@ -132,7 +121,7 @@ proc tx::last_stage {} {
         set level [expr {1 - $level}]
         lappend changes [list [expr {$k * 8 * $period}] $level]
     }
-    set body [list [tx::cells] [tx::channel_include] [tx::supplies] \
+    set body [list [tx::standard_cells] [spice::level channel] [tx::supplies] \
         [tx::clock_pair ck $period $ui] [tx::data slow 0 $changes] \
         "Xpattern vddq 0 ck ckb y_pattern vddq 0 mux2_latch" \
         "Xinverse 0 vddq ck ckb y_inverse vddq 0 mux2_latch" \
@@ -158,7 +147,10 @@ proc tx::last_stage {} {
         lappend body "let worst = worst + ($name - worst) * ($name gt worst)" \
             "let ${name}_ps = $name * 1e12" "echo \"FIG mux_${name}_ps = \$&${name}_ps\""
     }
-    lappend body "let worst_ps = worst * 1e12" {echo "FIG mux_clk_to_y_ps = $&worst_ps"}
+    lappend body "let worst_ps = worst * 1e12" {echo "FIG mux_clk_to_y_ps = $&worst_ps"} \
+        "meas tran clock_low when v(ck)=[expr {0.2 * $vdd}] td=$start rise=1" \
+        "meas tran clock_high when v(ck)=[expr {0.8 * $vdd}] td=$start rise=1" \
+        "let clock_edge_ps = (clock_high - clock_low) * 1e12" {echo "FIG clock_edge_ps = $&clock_edge_ps"}
 
     # 20-80 % edges at the pad against the settled levels
     set high_at [expr {16 * $period - $ui}]
@@ -174,8 +166,10 @@ proc tx::last_stage {} {
     return [spice::run tx_last_stage [join $body \n]]
 }
 
-# 64 PRBS7 bits through serializer, driver and line, each checked at the far end
-proc tx::prbs {} {
+# 64 PRBS7 bits through serializer, driver and line, each checked at the far end.
+# lead moves ck400 earlier than ck200, and ck800 earlier than ck400, by that time (negative
+# for a lag). change is when each word is applied against its capturing ck200 rising edge.
+proc tx::prbs {{tag prbs} {lead 0} {change {}}} {
     variable ui
     variable max_step
     variable lead_words
@@ -184,20 +178,23 @@ proc tx::prbs {} {
     set half [expr {$vdd / 2.0}]
     set word [expr {8 * $ui}]
 
-    # ck200 rises at word + word/2 and every word after, data changes at its falling edges
+    # ck200 rises at word/2 and every word after, and each word is applied by default at
+    # the ck200 falling edge before its capture
+    if {$change eq {}} { set change [expr {-$word / 2.0}] }
     set bits [tx::prbs7 $prbs_bits]
     set idle [expr {1 - [lindex $bits 0]}]
     set words [expr {$prbs_bits / 8}]
     set stream [concat [lrepeat [expr {8 * $lead_words}] $idle] $bits [lrepeat 8 $idle]]
     set first_rise [expr {$word / 2.0}]
-    set body [list [tx::cells] [tx::channel_include] [spice::level serializer] [tx::supplies] \
+    set body [list [tx::standard_cells] [spice::level channel] [spice::level serializer] [tx::supplies] \
         [tx::clock_pair ck200 $word $first_rise] \
-        [tx::clock_pair ck400 [expr {$word / 2}] [expr {$first_rise + $word / 4}]] \
-        [tx::clock_pair ck800 [expr {$word / 4}] [expr {$first_rise + $word / 8}]]]
+        [tx::clock_pair ck400 [expr {$word / 2}] [expr {$first_rise + $word / 4 - $lead}]] \
+        [tx::clock_pair ck800 [expr {$word / 4}] [expr {$first_rise + $word / 8 - 2 * $lead}]]]
     for {set position 0} {$position < 8} {incr position} {
         set changes {}
         for {set index 1} {$index < $lead_words + $words + 1} {incr index} {
-            lappend changes [list [expr {$index * $word}] [lindex $stream [expr {8 * $index + $position}]]]
+            set time [expr {$index * $word + $first_rise + $change}]
+            lappend changes [list $time [lindex $stream [expr {8 * $index + $position}]]]
         }
         lappend body [tx::data d$position $idle $changes]
     }
@@ -205,11 +202,12 @@ proc tx::prbs {} {
         "Xserializer d0 d1 d2 d3 d4 d5 d6 d7 ck200 ck200b ck400 ck400b ck800 ck800b serial vddq 0 serializer" \
         "Cw_serial serial 0 5f" "Voe oe 0 $vdd" "Xdriver serial oe pad vddq 0 tx_driver" [tx::lane_load pad far]
 
-    # the first crossing after the lead words starts bit 0, each bit is read at its centre
+    # the first crossing after the capture of the first word starts bit 0, each bit is read
+    # at its centre, and the latency runs from that capture to the far end
     set stop [expr {($lead_words + $words + 1) * $word + 6e-9}]
     set search [expr {$lead_words * $word + $first_rise}]
     lappend body ".control" "tran 2p $stop 0 $max_step" \
-        "wrdata [file join [spice::workdir] tx_prbs_far.txt] v(far) v(pad)" \
+        "wrdata [file join [spice::workdir] tx_${tag}_far.txt] v(far) v(pad)" \
         "meas tran bit_start when v(far)=$half cross=1 from=$search" \
         "let errors = 0" "let margin = $vdd"
     for {set k 0} {$k < $prbs_bits} {incr k} {
@@ -221,13 +219,13 @@ proc tx::prbs {} {
             "let errors = errors + (eye_$k le 0)" \
             "let margin = margin + (eye_$k - margin) * (eye_$k lt margin)"
     }
-    lappend body "let bits = $prbs_bits" "let margin_mv = margin * 1e3" "let latency_ns = bit_start * 1e9" \
-        {echo "FIG prbs_bits = $&bits"} {echo "FIG prbs_errors = $&errors"} \
-        {echo "FIG prbs_margin_mv = $&margin_mv"} {echo "FIG prbs_latency_ns = $&latency_ns"} ".endc"
-    return [spice::run tx_prbs [join $body \n]]
+    lappend body "let bits = $prbs_bits" "let margin_mv = margin * 1e3" "let latency_ns = (bit_start - $search) * 1e9" \
+        "echo \"FIG ${tag}_bits = \$&bits\"" "echo \"FIG ${tag}_errors = \$&errors\"" \
+        "echo \"FIG ${tag}_margin_mv = \$&margin_mv\"" "echo \"FIG ${tag}_latency_ns = \$&latency_ns\"" ".endc"
+    return [spice::run tx_$tag [join $body \n]]
 }
 
-# Strobe against a data pad driven by the same last stage and driver
+# Strobe against a data pad toggling through the same last stage and driver
 proc tx::strobe {} {
     variable ui
     variable max_step
@@ -235,24 +233,38 @@ proc tx::strobe {} {
     set half [expr {$vdd / 2.0}]
     set period [expr {2 * $ui}]
     set first [expr {8 * $period}]
-    set body [list [tx::cells] [tx::channel_include] [spice::level strobe_tx] [tx::supplies] \
+    set settled [expr {$first + 8 * $period}]
+    set body [list [tx::standard_cells] [spice::level channel] [spice::level strobe_tx] [tx::supplies] \
         [tx::clock_pair ck $period $ui] [tx::data slow 0 [list [list $first 1]]] \
         "Voe oe 0 $vdd" "Xstrobe ck ckb oe strobe_pad vddq 0 strobe_tx" [tx::lane_load strobe_pad strobe_far] \
-        "Xlast slow slow ck ckb serial vddq 0 mux2_latch" "Cw_serial serial 0 5f" \
+        "Xlast slow 0 ck ckb serial vddq 0 mux2_latch" "Cw_serial serial 0 5f" \
         "Xdriver serial oe data_pad vddq 0 tx_driver" [tx::lane_load data_pad data_far] \
-        ".control" "tran 2p [expr {12 * $period}] 0 $max_step" \
-        "meas tran strobe_rise when v(strobe_pad)=$half rise=1 td=$first" \
-        "meas tran strobe_fall when v(strobe_pad)=$half fall=1 td=$first" \
-        "meas tran data_rise when v(data_pad)=$half rise=1 td=$first" \
+        ".control" "tran 2p [expr {20 * $period}] 0 $max_step" \
+        "meas tran clock_rise when v(ck)=$half rise=1 td=$settled" \
+        "meas tran data_rise when v(data_pad)=$half rise=1 td=\$&clock_rise" \
+        "let strobe_search = data_rise - $ui" \
+        "meas tran strobe_rise when v(strobe_pad)=$half rise=1 td=\$&strobe_search" \
+        "meas tran strobe_fall when v(strobe_pad)=$half fall=1 td=\$&strobe_rise" \
+        "let delay_ps = (data_rise - clock_rise) * 1e12" \
         "let skew_ps = (strobe_rise - data_rise) * 1e12" \
         "let duty_error_ps = (strobe_fall - strobe_rise - $ui) * 1e12" \
+        {echo "FIG clock_to_pad_ps = $&delay_ps"} \
         {echo "FIG strobe_skew_ps = $&skew_ps"} {echo "FIG strobe_duty_error_ps = $&duty_error_ps"} ".endc"]
     return [spice::run tx_strobe [join $body \n]]
 }
 
-proc tx::main {} {
+# Serializer timing rule at its edges: faster clocks 150 ps early with the word applied
+# 300 ps before capture, then 50 ps late with the next word applied 300 ps after capture
+proc tx::tolerance {} {
+    variable ui
+    set word [expr {8 * $ui}]
+    return [dict merge [tx::prbs prbs_early 150e-12 -300e-12] \
+        [tx::prbs prbs_late -50e-12 [expr {300e-12 - $word}]]]
+}
+
+proc tx::main {steps} {
     set figures [dict create]
-    foreach step {driver_dc pad_capacitance last_stage strobe prbs} {
+    foreach step $steps {
         set began [::clock milliseconds]
         set figures [dict merge $figures [tx::$step]]
         puts stderr [format "tx %s: %.1f s" $step [expr {([::clock milliseconds] - $began) / 1000.0}]]
@@ -260,8 +272,11 @@ proc tx::main {} {
     dict for {key value} $figures { spice::report $key $value }
 }
 
+# The timing-rule check is not in the default set because it doubles the run time
 if {[info script] eq $::argv0} {
-    if {[catch {tx::main} message]} {
+    set steps {driver_dc pad_capacitance last_stage strobe prbs}
+    if {[lindex $::argv 0] eq "tolerance"} { set steps tolerance }
+    if {[catch {tx::main $steps} message]} {
         puts stderr "tx bench failed: $message"
         exit 1
     }

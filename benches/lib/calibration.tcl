@@ -14,13 +14,13 @@ namespace eval calibration {
     variable code_ceiling 29
 }
 
-# VREF_WAIT as the RTL sets it, so that the VREF check follows the logic
-proc calibration::vref_wait {} {
+# START_WAIT as the RTL sets it, so that the start-up checks follow the logic
+proc calibration::start_wait {} {
     set handle [open [file join [spice::root] rtl zq_cal.sv] r]
     set text [read $handle]
     close $handle
-    if {![regexp {parameter\s+int\s+VREF_WAIT\s*=\s*(\d+)} $text all wait]} {
-        error "no VREF_WAIT parameter in rtl/zq_cal.sv"
+    if {![regexp {parameter\s+int\s+START_WAIT\s*=\s*(\d+)} $text all wait]} {
+        error "no START_WAIT parameter in rtl/zq_cal.sv"
     }
     return $wait
 }
@@ -150,11 +150,20 @@ proc calibration::run {} {
     }
     set ready [calibration::python vref $data --tolerance 2e-3 --until [dict get $vref vref_release_ns]e-9]
     calibration::require $ready {vref_ready_ns} "model.calibration vref"
-    set wait [calibration::vref_wait]
-    dict set result vref_wait_cycles $wait
+    set wait [calibration::start_wait]
+    dict set result start_wait_cycles $wait
     dict set result vref_ready_ns [dict get $ready vref_ready_ns]
     if {[dict get $ready vref_ready_ns] > $wait * $word_ns} {
         error "VREF is ready [dict get $ready vref_ready_ns] ns after power-up, later than the zq_cal wait of\
+            [expr {$wait * $word_ns}] ns"
+    }
+
+    # The replica loop is enabled at reset, and its first decisions are wrong until it has settled
+    set loop [calibration::timed pic_startup {pic::startup}]
+    calibration::require $loop {settle_ns} pic::startup
+    dict set result pic_settle_ns [dict get $loop settle_ns]
+    if {[dict get $loop settle_ns] > $wait * $word_ns} {
+        error "the replica loop settles [dict get $loop settle_ns] ns after it is enabled, later than the zq_cal wait of\
             [expr {$wait * $word_ns}] ns"
     }
 
@@ -196,11 +205,11 @@ proc calibration::run {} {
     calibration::require $dc {term_ohm pullup_dev_pct pulldown_dev_pct} term::dc
     lassign [calibration::pad_load] load estimated
     if {[llength $estimated]} {
-        puts stderr "calibration: return loss uses the estimated pad load for [join $estimated {, }]"
+        puts stderr "calibration: return loss and glitch use the estimated pad load for [join $estimated {, }]"
     }
     set loss [calibration::timed return_loss {term::return_loss $pu_code $pd_code $load}]
     calibration::require $loss {return_loss_db} term::return_loss
-    set glitch [calibration::timed glitch {term::glitch $pu_code $pd_code}]
+    set glitch [calibration::timed glitch {term::glitch $pu_code $pd_code {4 8 12 16 20 24 28} $load}]
     calibration::require $glitch {glitch_mv} term::glitch
     foreach key {term_ohm pullup_dev_pct pulldown_dev_pct} { dict set result $key [dict get $dc $key] }
     dict set result return_loss_db [dict get $loss return_loss_db]

@@ -19,7 +19,9 @@ namespace eval lane {
     variable turnaround 122.5e-9
     variable read_start 125e-9
     variable stop 212e-9
-    variable max_step 5e-12
+    # A 5 ps step costs 40 minutes at about 50 ms a time point, so the step is capped at
+    # 20 ps and the truncation error control refines it on every edge.
+    variable max_step 20e-12
 
     # Receive framing. A deser4 word loaded at gated rising edge 4m+3 (counting the first
     # as 1) is read at the clk4 rising edge two strobe periods later. In time order it holds
@@ -27,6 +29,8 @@ namespace eval lane {
     # so strobe edge k lands at stream position k + 13 when the words are read from the
     # first clk4 rising edge on.
     variable delay_bits 7
+    variable coarse_step 16
+    variable fine_span 2
     variable frame 13
     variable stream_outputs {qf0 qr0 qf1 qr1 qf2 qr2 qf3 qr3}
     variable load_hold 0.3e-9
@@ -170,7 +174,7 @@ proc lane::log {message} {
 }
 
 # Strobe delay code and bit framing from the model
-proc lane::choose {sweep data_delay} {
+proc lane::choose {sweep data_delay {lag {}}} {
     variable frame
     set path [file join [spice::workdir] lane_strobe_sweep.json]
     set entries {}
@@ -178,7 +182,9 @@ proc lane::choose {sweep data_delay} {
     set handle [open $path w]
     puts $handle "\{[join $entries {, }]\}"
     close $handle
-    return [lane::figures [lane::python lane choose --sweep $path --data-delay $data_delay --frame $frame]]
+    set options [list --sweep $path --data-delay $data_delay --frame $frame]
+    if {$lag ne {}} { lappend options --lag $lag }
+    return [lane::figures [lane::python lane choose {*}$options]]
 }
 
 # PRBS7 bursts, write and read, as bit lists
@@ -308,8 +314,8 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
 
     # transient and waveforms for the model
     set waves [lane::wave_names]
-    lappend text ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
-    lappend text "tran 1p $stop 0 $max_step"
+    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text "tran 5p $stop 0 $max_step" "rusage totiter traniter tranpoints trantime"
     lappend text "wrdata [file join [spice::workdir] lane_waves.txt] [join $waves { }]"
     lappend text "unset wr_vecnames" "unset wr_singlescale"
     lappend text "wrdata [file join [spice::workdir] lane_write_pad.txt] v(dq_pad) v(dqs_pad)"
@@ -326,16 +332,19 @@ proc lane::wave_names {} {
     return $names
 }
 
-# Impedance controller current, shared by the eight data pins and the strobe
-proc lane::pic_current {} {
-    set library [file join [spice::root] benches lib pic.tcl]
-    if {[file exists $library]} { source $library }
-    if {[llength [info commands ::pic::current]]} { return [pic::current] }
-    lane::log "no pic::current, so the impedance controller counts as four branches at VDDQ/2 over 200 ohm"
-    return [expr {4 * [spice::vdd] / 2 / 200.0}]
+# Impedance controller current in amperes, shared by the eight data pins and the strobe
+proc lane::pic_current {code} {
+    if {[namespace which -command ::pic::current] eq ""} {
+        lane::log "no pic::current, so the impedance controller counts as four branches at VDDQ/2 over 200 ohm"
+        return [expr {4 * [spice::vdd] / 2 / 200.0}]
+    }
+    set result [pic::current $code]
+    if {![dict exists $result pic_current_ma]} { error "pic::current gave no pic_current_ma" }
+    lane::log "impedance controller draws [format %.2f [expr {abs([dict get $result pic_current_ma])}]] mA"
+    return [expr {abs([dict get $result pic_current_ma]) * 1e-3}]
 }
 
-proc lane::measure {choice write_data read_data vref} {
+proc lane::measure {choice write_data read_data vref pic_code} {
     variable gate_open
     variable turnaround
     variable stop
@@ -359,7 +368,7 @@ proc lane::measure {choice write_data read_data vref} {
         lappend branches --branch $name=i(v$source)
     }
     set energy [lane::python lane energy --waves $waves --strobe v(dqs_pad) --level $level \
-        --start $gate_open --vdd [spice::vdd] --pic-current [lane::pic_current] {*}$branches]
+        --start $gate_open --vdd [spice::vdd] --pic-current [lane::pic_current $pic_code] {*}$branches]
 
     foreach text [list $write $read $eye $energy] {
         set figures [dict merge $figures [lane::figures $text]]
@@ -403,18 +412,37 @@ proc lane::data_delay {} {
     return $delay
 }
 
-# Strobe path delay of every code at the corner, as a dict of code to seconds. The
+# Strobe path delay of the given codes at the corner, as a dict of code to seconds. The
 # sampling delay is the mean of the rising slicer's clock (pad rising to ck rising) and
 # the falling slicer's clock (pad falling to ckb rising).
-proc lane::strobe_sweep {} {
-    variable delay_bits
-    set sweep [strobe::sweep]
+proc lane::strobe_sweep {codes} {
+    set sweep [strobe::sweep $codes]
     set result [dict create]
-    for {set code 0} {$code < (1 << $delay_bits)} {incr code} {
+    foreach code $codes {
         foreach name {ck_rise ckb_rise} {
             if {![dict exists $sweep ${name}_$code]} { error "strobe sweep has no ${name}_$code" }
         }
         dict set result $code [expr {([dict get $sweep ck_rise_$code] + [dict get $sweep ckb_rise_$code]) / 2}]
     }
     return $result
+}
+
+# Delay code in two passes, because a sweep of every code costs ten minutes. A coarse
+# sweep picks the lag and interpolates its code, and a sweep of the codes around that
+# estimate picks the code.
+proc lane::delay_code {data_delay} {
+    variable delay_bits
+    variable coarse_step
+    variable fine_span
+    set last [expr {(1 << $delay_bits) - 1}]
+    set codes {}
+    for {set code 0} {$code < $last} {incr code $coarse_step} { lappend codes $code }
+    lappend codes $last
+    set coarse [lane::choose [lane::strobe_sweep $codes] $data_delay]
+    set centre [expr {round([dict get $coarse estimate])}]
+    set codes {}
+    for {set code [expr {$centre - $fine_span}]} {$code <= $centre + $fine_span} {incr code} {
+        if {$code >= 0 && $code <= $last} { lappend codes $code }
+    }
+    return [lane::choose [lane::strobe_sweep $codes] $data_delay [dict get $coarse lag]]
 }

@@ -41,8 +41,9 @@ proc pic::code_sources {code} {
     return [join $text \n]
 }
 
-# Bench supply, reference divider and the zq pad with its external resistor.
-# The controller draws from vdd_pic through a 0 V source, so its own current can be read.
+# Bench supply, reference divider, and the zq pad with its board trace and external resistor.
+# The controller draws from vdd_pic and the resistor returns through 0 V sources, so that
+# both currents can be read.
 proc pic::surroundings {} {
     return [join [list \
         "Vdd vdd 0 [spice::vdd]" \
@@ -50,9 +51,24 @@ proc pic::surroundings {} {
         "Vfast fast 0 0" \
         "Xdivider vref fast vdd 0 vref_divider" \
         "Cpad zq 0 200f" \
-        "Rext zq zq_board 200" \
-        "Cboard zq_board 0 1p" \
-        "Vext zq_board 0 0"] \n]
+        "Cboard zq 0 1p" \
+        "Rext zq ext_return 200" \
+        "Vext ext_return 0 0"] \n]
+}
+
+# The pic level itself, as the calibration decks use it
+proc pic::level {} {
+    return [join [list [spice::level pic] \
+        "Xpic zq vref vpu vpd sel clk up en [pic::line_nets] vdd_pic 0 pic"] \n]
+}
+
+# Starting guesses for an operating point. Without them every op of the loop fell back to gmin
+# stepping, which made the replica sweep five times longer. prefix is "xpic." for the level.
+proc pic::nodesets {prefix} {
+    set vdd [spice::vdd]
+    set half [expr {$vdd / 2.0}]
+    return ".nodeset v(zq)=$half v(${prefix}vn)=$half v(${prefix}gp)=[expr {$vdd - 1.24}] v(${prefix}gn)=0.85\
+        v(${prefix}xcomparator.q)=0 v(${prefix}xcomparator.qb)=$vdd"
 }
 
 # The pic level's own connections, with the amplifier inputs brought out so that a bench can
@@ -103,7 +119,7 @@ proc pic::replica_sweep {} {
             lappend alters "  let level = $vdd * (($weight) gt $k)" "  alter v${leg}_$line dc = \$&level"
         }
     }
-    set body [join [list [pic::surroundings] [pic::core zq vn 1] [pic::code_sources 0] \
+    set body [join [list [pic::surroundings] [pic::level] [pic::nodesets xpic.] [pic::code_sources 0] \
         "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
         ".control" \
         "let code = 0" \
@@ -219,7 +235,7 @@ proc pic::current {{code 16}} {
     set vdd [spice::vdd]
     set stop [expr {12 * $slot_ns + 2}]
     set from [expr {4 * $slot_ns + 2}]
-    set body [join [list ".include $stdcells" [pic::surroundings] [pic::core zq vn 1] [pic::code_sources $code] \
+    set body [join [list ".include $stdcells" [pic::surroundings] [pic::level] [pic::nodesets xpic.] [pic::code_sources $code] \
         "Ven en 0 $vdd" [pic::slot_sources 12] \
         "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
         ".option method=gear" \
@@ -239,7 +255,7 @@ proc pic::hold_and_copy {} {
     # The replicas give way to bench sources that are set to the zq voltage, so every
     # mirror output sees exactly the drain voltage of its input device.
     set path [pic::datafile pic_copy]
-    set body [join [list [pic::surroundings] [pic::core zq vn 0] \
+    set body [join [list [pic::surroundings] [pic::core zq vn 0] [pic::nodesets ""] \
         "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
         "Vpd_hold vpd 0 [expr {$vdd / 2.0}]" "Vpu_hold vpu 0 [expr {$vdd / 2.0}]" \
         ".control" \
@@ -277,7 +293,7 @@ proc pic::loop_margin {loop} {
     # The loop is broken at the amplifier's input gate: 1 GH closes it at DC and opens it
     # at every frequency of interest, and 1 F injects the test signal there.
     set path [pic::datafile pic_loop_$loop]
-    set body [join [list [pic::surroundings] [pic::core $amp1_in $amp2_in 1] [pic::code_sources 16] \
+    set body [join [list [pic::surroundings] [pic::core $amp1_in $amp2_in 1] [pic::nodesets ""] [pic::code_sources 16] \
         "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
         "Lbreak $node loop_in 1G" \
         "Cinject loop_in inject 1" \
@@ -300,7 +316,7 @@ proc pic::startup {{code 16}} {
     set vdd [spice::vdd]
     set stop 3000
     set path [pic::datafile pic_startup]
-    set body [join [list [pic::surroundings] [pic::core zq vn 1] [pic::code_sources $code] \
+    set body [join [list [pic::surroundings] [pic::level] [pic::code_sources $code] \
         "Ven_src en_src 0 PWL(0n 0 20n 0 20.15n $vdd)" \
         "Ren_src en_src en 25" \
         "Vsel sel 0 0" "Vclk clk 0 0" \

@@ -160,7 +160,6 @@ proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load "
     # low. The first update waits 30 ns after a level change for the channel's slow tail.
     set spacing 6.0
     set time 4.0
-    set schedule {}
     set updates {}
     set controller {}
     set codes [dict create pu $pu_code pd $pd_code]
@@ -246,6 +245,8 @@ Xvref vref fast vddq_divider 0 vref_divider
 Vrelease release 0 PWL(0 0 ${release}n 0 [expr {$release + 0.2}]n $vdd)
 Xfast release 0 0 vddq vddq fast sky130_fd_sc_hd__inv_1
 Cconsumers vref 0 100f
+* The receivers' kickback is stood in for by 10 fF from a full-swing node toggling at the
+* 1.6 Gb/s bit rate, about twice the charge that the preamp and strobe inputs return.
 Vburst burst 0 PULSE(0 $vdd 300n 50p 50p 575p 1.25n 64)
 Xburst burst 0 0 vddq vddq kick sky130_fd_sc_hd__inv_2
 Ckick kick vref 10f

@@ -1,0 +1,127 @@
+Design notes
+============
+
+Each note is a failure met while building the first lane, with its cause and the fix. Figures are from the
+schematic at the corner named, run with the block benches under ``benches/blocks/``.
+
+Channel
+-------
+
+Ringing with 40 sections
+   The ladder's pulse rang by 9 % of the peak against the distributed line. Each section was too long for a
+   150 ps edge. We went to 60 sections (28 ps each, cut-off 11.2 GHz), which brought it to 5 %.
+
+Overflow in the distributed S21
+   The ABCD-to-S conversion overflowed above about 100 GHz in the pulse check's FFT. S21 is now computed in a
+   form that stays finite.
+
+Read path
+---------
+
+Driver edge spread
+   With the edge set by weak transistors in the gate drivers, tt was centred but the edge spread 2.1:1 from
+   ff to ss (74 to 154 ps), which can't fit 80 to 150 ps. The transistor current spreads with process,
+   supply and temperature. A res_high_po resistor now sits in series with the slow side of each gate driver
+   behind wide transistors, and the spread is about 1.5:1.
+
+Time step collapse in the driver
+   ngspice stopped with "timestep too small" once the high-value gate resistor was in. Every transient of the
+   read path now has a 5 ps maximum step.
+
+mux2_latch too slow at ss
+   clk to y was 175 ps at ss against 120 ps. The clock buffer's slow edges and a small selector were the
+   cause. The selector and output inverter were widened with two fingers each to cut the drain capacitance,
+   and the bench drives the clocks with ``clkbuf_16``. It is now 105 ps at ss.
+
+Strobe duty error
+   The read strobe's duty error was 49 ps at tt because the pad's rise delay was shorter than its fall delay.
+   Resizing the last drive inverter to 7/9 µm brought it to 2 ps at tt.
+
+Terminator and reference
+------------------------
+
+Replica 2.2 % off the leg
+   The terminator's base had 66 units instead of 68. With the missing pair added, the replica matches half a
+   leg within 0.01 %.
+
+Pull-down leg at 105 Ω
+   The NMOS on-resistance was higher than estimated. Widening the pass gate from 0.62 to 0.77 µm gave 98 to
+   100 Ω at code 13.
+
+Pad capacitance of 342 fF
+   The poly-to-substrate capacitance of 0.69 µm wide resistors was too high. The minimum width of 0.35 µm gave
+   177 fF with the terminator on.
+
+VREF low with the start-up path on
+   vref sat 92 mV low. The 8 µm transmission gates at mid-rail were weak and lopsided from body effect. They
+   are now 192 µm.
+
+VREF kick when the start-up path opens
+   Moving the switches to the rails gave a −76 mV kick, because one half kept conducting for an inverter delay
+   after the other opened. Identical transmission gates at mid-rail still kicked −16 mV with slow edges.
+   Strong gate drivers, half-size dummy devices that take back the released charge, a matched complementary
+   gate drive and a 620 Ω isolation resistor bring the kick to 1.1 mV or less.
+
+VREF settling at ss
+   The isolation resistor slowed settling to 60 ns at ss. The start-up resistors went from 2 kΩ to 1.5 kΩ,
+   giving 46 ns.
+
+Glitch baseline drift
+   The lossy channel has a slow tail after the pad level changes, which the glitch measurement read as a step.
+   The first code update now waits 30 ns after a level change.
+
+Impedance controller
+--------------------
+
+Comparator hysteresis of 9 mV
+   The SR latch sat directly on the StrongARM outputs, and each gate's input capacitance depended on the held
+   state. Identical sense inverters and a NOR latch bring it to 0.13 mV or less.
+
+Comparator systematic offset of 4.3 mV
+   Clock kickback dipped both inputs by 80 mV, and the 200 Ω replica behind the selected input made the dips
+   unequal. A MIM hold capacitor on each input gate and a dummy gate on the vref side give −0.6 mV.
+
+Offset between the two selections
+   Mismatch of the small selector gates and latch devices put 2 mV between the pull-up and pull-down trip
+   points. 4 pF holds, 8 µm selector gates and 8 µm² latch devices bring it within 0.2 mV.
+
+Current with the loop off
+   AMP2's load fed 170 µA backwards through its input pair into the mirror's gate clamp. A switch in series
+   with the load's supply, 40 µm wide so that it drops under 1 mV, removes it.
+
+Start-up wait too short
+   The replica loop settles 390 to 470 ns after it is enabled, while ``zq_cal`` first waited only for VREF
+   (6 word clocks). Its first decisions would have been made on an unsettled loop. ``zq_cal`` now waits
+   60 word clocks (``START_WAIT``), and the calibration bench fails if VREF or the loop settles later.
+
+Calibration logic
+-----------------
+
+Three-code rule one code high
+   The first rule took any window spanning three codes as a three-code dither, so every approach from above
+   held N+1. With single steps an approach and a true dither look alike unless the centre's position is fixed,
+   so the rule now requires the first and third codes of the window to be equal.
+
+Two-code hold on the wrong code
+   The first cut held the smaller of the newest two codes, which is always the older one. It now holds the
+   smaller of the two codes that alternate.
+
+Write-data receiver
+-------------------
+
+Preamp tail headroom
+   The tail sat at 0.10 V at ss and ran at 0.56 mA instead of 0.8 mA, because the LVT pair's Vgs at VREF leaves
+   little room. A wider pair and mirror raise it, and at ss the tail stays near triode with the gain held.
+
+Slicer offset from the latch
+   The NAND latch sat on the StrongARM outputs with the driven NMOS at the top of the stack, and its state-
+   dependent load gave more than 10 mV of offset. That NMOS now sits at the foot of the stack.
+
+Slicer stopped toggling
+   After the latch was widened for speed at ss, the 1 µm precharge PMOS no longer reset the internal node.
+   A 2 µm precharge device fixed it.
+
+Falling-edge deserialiser errors at ss
+   The falling instance sampled its load window only about 280 ps after the 400 MHz clock settled, and the
+   selector could not settle in time. The window is now retimed on the instance's own clock edge with one
+   more flip-flop.
