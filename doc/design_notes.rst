@@ -66,6 +66,15 @@ VREF settling at ss
    The isolation resistor slowed settling to 60 ns at ss. The start-up resistors went from 2 kΩ to 1.5 kΩ,
    giving 46 ns.
 
+VREF start-up offset under mismatch
+   In fixed-seed mismatch samples at tt, five of six calibration runs missed the 2 mV start-up window, with VREF
+   up to 9 mV off VDDQ/2 while the start-up path was on. The 7.5 µm² start-up resistors gave 6.4 mV sigma at
+   VREF (res_high_po body mismatch of 2.06 %/√(w·l) and 6.3 %/√w in the heads), and the main divider 1.5 mV.
+   The start-up pair was widened to w=14 µm and the main units to w=2.5 µm, for about 0.5 mV sigma in both
+   states. The extra poly capacitance pulled VREF down during the supply ramp, so the vddq-side decoupling is
+   150 fF larger than the vss side. Eight seeds at tt now settle in 38 to 49 ns. At ff one seed of eight still
+   ends at 2.2 mV, from the 7 Ω trim that is set for tt.
+
 Glitch baseline drift
    The lossy channel has a slow tail after the pad level changes, which the glitch measurement read as a step.
    The first code update now waits 30 ns after a level change.

@@ -1,6 +1,6 @@
 * Receiver reference: VDDQ/2 poly divider with split MIM decoupling and a start-up path
 
-* The decoupling is split evenly between vddq and vss, so vref follows VDDQ/2 through a supply
+* The decoupling is split between vddq and vss, so vref follows VDDQ/2 through a supply
 * ramp and the divider only has to correct the imbalance of its loads. While `fast` is asserted,
 * a 1.5 kohm pair pulls the core node to VDDQ/2 through two identical transmission gates that
 * sit at mid-rail, so their drops are near mirror images. Half-size dummies take back the
@@ -14,20 +14,24 @@ XMp a onb b vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=16 ad=3.48 as=3.48 pd=24.
 .subckt vref_divider vref fast vddq vss
 
 * divider, 120 kohm
-XRt0 vddq t1 vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, four a side keep 18.5 uA at ff
-XRt1 t1 t2 vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, four a side keep 18.5 uA at ff
-XRt2 t2 t3 vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, four a side keep 18.5 uA at ff
-XRt3 t3 vref vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, four a side keep 18.5 uA at ff
-XRb0 vref b1 vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, matches the top side
-XRb1 b1 b2 vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, matches the top side
-XRb2 b2 b3 vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, matches the top side
-XRb3 b3 vss vss sky130_fd_pr__res_high_po w=0.69 l=30.7 $ 15 kohm, matches the top side
+* The units are wide and long because vref must hold VDDQ/2 under the kit's res_high_po mismatch,
+* which is 2.06 % / sqrt(w*l) in the body and 6.3 % / sqrt(w) in the heads.
+XRt0 vddq t1 vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, four a side keep 18.7 uA at ff, 285 um2 each for 0.4 mV sigma on vref
+XRt1 t1 t2 vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, four a side keep 18.7 uA at ff, 285 um2 each for 0.4 mV sigma on vref
+XRt2 t2 t3 vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, four a side keep 18.7 uA at ff, 285 um2 each for 0.4 mV sigma on vref
+XRt3 t3 vref vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, four a side keep 18.7 uA at ff, 285 um2 each for 0.4 mV sigma on vref
+XRb0 vref b1 vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, matches the top side
+XRb1 b1 b2 vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, matches the top side
+XRb2 b2 b3 vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, matches the top side
+XRb3 b3 vss vss sky130_fd_pr__res_high_po w=2.5 l=114.1 $ 15 kohm, matches the top side
 
 * split decoupling
-XCt0 vddq vref sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 8 pF in all holds the write-burst ripple near 3 mV
-XCt1 vddq vref sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, 8 pF in all holds the write-burst ripple near 3 mV
-XCb0 vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, equal to the vddq side
-XCb1 vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF, equal to the vddq side
+* The vddq pair is 150 fF larger than the vss pair. It returns the charge that the wide resistors'
+* capacitance to the substrate draws from vref during a supply ramp, which would slow the start-up.
+XCt0 vddq vref sky130_fd_pr__cap_mim_m3_1 w=31.6 l=32.2 $ 2.05 pF, 8 pF in all holds the write-burst ripple near 3 mV
+XCt1 vddq vref sky130_fd_pr__cap_mim_m3_1 w=31.6 l=32.2 $ 2.05 pF, 8 pF in all holds the write-burst ripple near 3 mV
+XCb0 vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.0 $ 1.98 pF, the vddq side less the ramp trim
+XCb1 vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.0 $ 1.98 pF, the vddq side less the ramp trim
 XCct vddq core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, holds the core while the start-up gates open
 XCcb core vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, equal to the vddq side
 
@@ -37,8 +41,9 @@ XCcb core vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, equal to the vddq
 XRiso core vref vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ 620 ohm, short against the start-up path's own resistance
 
 * start-up path
-XRft vddq ft vss sky130_fd_pr__res_high_po w=1.41 l=5.3 $ 1.5 kohm a side, start-up time constant near 15 ns
-XRfb fb vss vss sky130_fd_pr__res_high_po w=1.41 l=5.33 $ 7 ohm above the top, offsets the weaker upper gate at mid-rail
+* While `fast` is asserted this pair, not the divider, sets vref, so it is sized for matching too.
+XRft vddq ft vss sky130_fd_pr__res_high_po w=14 l=63.3 $ 1.5 kohm a side for a 15 ns start-up, 14 um wide for 0.46 mV sigma on vref
+XRfb fb vss vss sky130_fd_pr__res_high_po w=14 l=63.6 $ 7 ohm above the top, offsets the weaker upper gate at mid-rail
 Xtg_top ft core on onb vddq vss vref_divider_tgate
 Xtg_bottom core fb on onb vddq vss vref_divider_tgate
 XMdn core onb core vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the NMOS width of the two gates on core

@@ -138,7 +138,6 @@ def test_read_samples_at_quarter_period():
     # strobe edge-aligned with data, so the quarter period lands in the middle of each bit
     time, data = square(bits)
     _, strobe = square(np.arange(bits.size) % 2 == 0)
-    strobe = np.roll(strobe, 0)
     waves = {"time": time, "dq": data, "dqs": strobe}
     samples, edges = lane.read_samples(waves, "dq", "dqs", 0.9, 0.5e-9, time[-1])
     # the first edge of the strobe (at bit 1) is found, bit 0 has no edge before it

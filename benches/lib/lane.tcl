@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval lane {
     variable ui 625e-12
     variable edge 150e-12
-    variable word_clock 10e-9
 
     # write burst, at the controller
     variable gate_open 10e-9
@@ -19,20 +18,20 @@ namespace eval lane {
     variable turnaround 122.5e-9
     variable read_start 125e-9
     variable stop 212e-9
-    # A 5 ps step costs 40 minutes at about 50 ms a time point, so the step is capped at
-    # 20 ps and the truncation error control refines it on every edge.
+    # A 5 ps step costs 40 minutes at about 50 ms a time point, so we cap the step at
+    # 20 ps and leave the truncation error control to refine it on every edge.
     variable max_step 20e-12
 
-    # Receive framing. A deser4 word loaded at gated rising edge 4m+3 (counting the first
-    # as 1) is read at the clk4 rising edge two strobe periods later. In time order it holds
-    # the falling and rising decisions from strobe edge 8m-5 (0 for the first rising edge),
-    # so strobe edge k lands at stream position k + 13 when the words are read from the
-    # first clk4 rising edge on.
+    # Receive framing. Each deser4 word is read at the clk4 rising edge two strobe periods
+    # after its load and holds rising and falling decisions alternately, rising first.
+    # Strobe edge k (0 for the first gated rising edge) then lands at stream position
+    # k + 12, counting from the first clk4 rising edge. The falling word starts one edge
+    # later than the deser4 header says, and only this order gives an error-free lane.
     variable delay_bits 7
     variable coarse_step 16
     variable fine_span 2
-    variable frame 13
-    variable stream_outputs {qf0 qr0 qf1 qr1 qf2 qr2 qf3 qr3}
+    variable frame 12
+    variable stream_outputs {qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3}
     variable load_hold 0.3e-9
 
     # serializer clock and data phases in UI: the 200 MHz clock rises where the data is
@@ -136,8 +135,10 @@ proc lane::write_stream {data} {
     return $bits
 }
 
-# Controller transmitter for one line: PWL behind 25 ohm through a transmission
-# gate, and a 100/100 ohm Thevenin termination through rail switches
+# Controller end of one line: a PWL behind 25 ohm for writes and a 100/100 ohm Thevenin
+# termination for reads. The controller swaps one for the other at the turnaround, so
+# both sit behind wide kit switches, and the resistors are trimmed by an estimate of
+# the switch resistance.
 proc lane::controller {line points} {
     set text [list [lane::source ${line}_controller ${line}_source 0 $points]]
     lappend text "XM${line}_tn ${line}_source drive ${line}_switch 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6"
@@ -271,6 +272,8 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     }
 
     # reference and bias
+    # The transient starts from the operating point, which settles VREF and the bias, so
+    # the start-up path stays off (fast tied low) and the bias is enabled throughout.
     lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
     lappend text "Xbias vddq ibias_dq ibias_dqs vdd_shared 0 bias_gen"
 
@@ -297,6 +300,8 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     lappend text [lane::control oe oe 0 [list [list $turnaround 1]]]
 
     # serializer
+    # The serializer clocks run from the start, and the driver's output enable keeps the
+    # read strobe and data off the pads until the turnaround.
     foreach {net period} [list clk200 [expr {8 * $ui}] clk400 [expr {4 * $ui}] clk800 [expr {2 * $ui}]] {
         set phase [expr {[dict get $serial_phases $net] * $ui}]
         lappend text [lane::square_clock $net $net $period $phase]
@@ -355,7 +360,7 @@ proc lane::measure {choice write_data read_data vref pic_code} {
     set figures [dict create]
 
     set write [lane::python lane write --waves $waves --bits [join $write_data {}] \
-        --load-clock v(ck4) --outputs [join $stream_outputs ,] --level $level \
+        --load-clock v(ck4) --outputs [join [lmap name $stream_outputs {string cat v( $name )}] ,] --level $level \
         --start $gate_open --hold $load_hold --word [dict get $choice word] --slip [dict get $choice slip]]
     set read [lane::python lane read --waves $waves --bits [join $read_data {}] \
         --data v(dq_far) --strobe v(dqs_far) --level $level \
