@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] lib strobe.tcl]
 
 proc lane::main {} {
     # impedance codes
-    set calibration [calibration::run]
+    set calibration [calibration::run 0]
     set pu_code [dict get $calibration pu_code]
     set pd_code [dict get $calibration pd_code]
     lane::log "held codes: pull-up $pu_code, pull-down $pd_code"

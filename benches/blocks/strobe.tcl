@@ -24,8 +24,8 @@ if {[catch {
         figure strobe_$name [dict get $sweep $name]
     }
     for {set code 0} {$code < (1 << $strobe::bits)} {incr code} {
-        figure strobe_ck_rise_${code}_ps [expr {[dict get $sweep ck_rise_$code] * 1e12}]
-        figure strobe_ck_fall_${code}_ps [expr {[dict get $sweep ck_fall_$code] * 1e12}]
+        figure strobe_ck_rise_${code}_ps [format %.3f [expr {[dict get $sweep ck_rise_$code] * 1e12}]]
+        figure strobe_ck_fall_${code}_ps [format %.3f [expr {[dict get $sweep ck_fall_$code] * 1e12}]]
     }
 } message]} {
     puts stderr "strobe bench failed: $message"

@@ -41,12 +41,7 @@ proc calibration::require {result keys source} {
 }
 
 proc calibration::python {args} {
-    set here [pwd]
-    cd [spice::root]
-    set failed [catch {exec python3 -m model.calibration {*}$args} output]
-    cd $here
-    if {$failed} { error "model.calibration [lindex $args 0] failed: $output" }
-    return [calibration::figures $output]
+    return [spice::python calibration {*}$args]
 }
 
 # Decision tables and the model's own prediction of the held codes
@@ -128,12 +123,11 @@ proc calibration::timed {step script} {
     return $value
 }
 
-# calibration::run -> dict of the bench figures, the model's prediction and the sweep data
-proc calibration::run {} {
+# calibration::run ?terminator? -> dict of the bench figures, the model's prediction and the sweep data;
+# with terminator 0 it stops at the held codes, which is all that the lane needs
+proc calibration::run {{terminator 1}} {
     variable word_ns
     variable lock_limit
-    variable code_floor
-    variable code_ceiling
     foreach command {pic::replica_sweep pic::comparator_offset} {
         if {[namespace which -command $command] eq ""} { error "$command is missing (benches/lib/pic.tcl)" }
     }
@@ -201,6 +195,9 @@ proc calibration::run {} {
     # terminator at the held codes
     set pu_code [dict get $logic pu_code]
     set pd_code [dict get $logic pd_code]
+    if {!$terminator} {
+        return [calibration::check_range $result]
+    }
     set dc [calibration::timed dc {term::dc $pu_code $pd_code}]
     calibration::require $dc {term_ohm pullup_dev_pct pulldown_dev_pct} term::dc
     lassign [calibration::pad_load] load estimated
@@ -216,8 +213,13 @@ proc calibration::run {} {
     dict set result glitch_mv [dict get $glitch glitch_mv]
     dict set result pad_load_estimated [join $estimated {, }]
     dict set result seconds $calibration::seconds
+    return [calibration::check_range $result]
+}
 
-    # Codes at 0, 1, 30 or 31 leave no margin for supply and temperature drift after calibration
+# Codes at 0, 1, 30 or 31 leave no margin for supply and temperature drift after calibration
+proc calibration::check_range {result} {
+    variable code_floor
+    variable code_ceiling
     foreach key {pu_code pd_code} {
         set code [dict get $result $key]
         if {$code < $code_floor || $code > $code_ceiling} {

@@ -383,7 +383,8 @@ proc lane::measure {choice write_data read_data vref pic_code} {
 
 # Data path delay, pad to slicer input: the preamp with both slicers as its load,
 # driven as the strobe sweep drives its pad (0.4 V about VREF, 150 ps edges, 50 ohm
-# and the pad capacitance), averaged over both edges
+# and the pad capacitance), averaged over both edges. A gated strobe_rx loads the
+# second bias output. This run is short, so it keeps a 2 ps step.
 proc lane::data_delay {} {
     variable edge
     set vdd [spice::vdd]
@@ -403,7 +404,7 @@ proc lane::data_delay {} {
         "Xrise outp outn 0 qr qrb vddq 0 strongarm" \
         "Xfall outp outn 0 qf qfb vddq 0 strongarm" \
         ".control" \
-        "tran 1p 8n 0 $::lane::max_step" \
+        "tran 1p 8n 0 2p" \
         "let output = v(outp) - v(outn)" \
         "meas tran in_rise when v(pad)=$half rise=1" \
         "meas tran out_rise when output=0 rise=1 td=1n" \

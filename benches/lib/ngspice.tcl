@@ -133,3 +133,19 @@ proc spice::report {key value} {
     if {![string is double -strict $value]} { error "figure $key is not a number: '$value'" }
     puts "$key = $value"
 }
+
+# Runs `python3 -m model.MODULE ARGS` from the project root and returns its "name = number" lines as a dict
+proc spice::python {module args} {
+    set here [pwd]
+    cd [spice::root]
+    set failed [catch {exec python3 -m model.$module {*}$args 2>@ stderr} output]
+    cd $here
+    if {$failed} { error "model.$module [lindex $args 0] failed: $output" }
+    set result [dict create]
+    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $output] {
+        if {![string is double -strict $value]} { error "model.$module: figure $key is not a number: '$value'" }
+        dict set result $key $value
+    }
+    if {[dict size $result] == 0} { error "model.$module [lindex $args 0] printed no figure: $output" }
+    return $result
+}

@@ -89,17 +89,7 @@ proc pic::core {amp1_in amp2_in with_replica} {
 }
 
 proc pic::python {args} {
-    set here [pwd]
-    cd [spice::root]
-    set failed [catch {exec python3 -m model.pic {*}$args} output]
-    cd $here
-    if {$failed} { error "model.pic $args failed: $output" }
-    set result [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $output] {
-        dict set result $key $value
-    }
-    if {[dict size $result] == 0} { error "model.pic $args printed no figure: $output" }
-    return $result
+    return [spice::python pic {*}$args]
 }
 
 proc pic::datafile {name} {

@@ -114,17 +114,7 @@ proc strobe::sweep {{codes {}}} {
 
 # Runs model/strobe.py and reads its "name = value" lines
 proc strobe::model {args} {
-    set here [pwd]
-    cd [spice::root]
-    set failed [catch {exec python3 -m model.strobe {*}$args} output]
-    cd $here
-    if {$failed} { error "model.strobe $args failed: $output" }
-    set result [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)$} $output] {
-        dict set result $key $value
-    }
-    if {[dict size $result] == 0} { error "model.strobe $args printed no figure" }
-    return $result
+    return [spice::python strobe {*}$args]
 }
 
 # strobe::gate_check ?code? -> dict: gated_ck_edges gated_ck2_edges gated_ck4_edges (0 when sound), first_ck2_after_open and dividers_ok (1 when sound), ck2_delay_ps, waveform (path)

@@ -43,17 +43,7 @@ proc term::code_sources {pu_code pd_code} {
 }
 
 proc term::python {args} {
-    set here [pwd]
-    cd [spice::root]
-    set failed [catch {exec python3 -m model.terminator {*}$args} output]
-    cd $here
-    if {$failed} { error "model.terminator $args failed: $output" }
-    set result [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $output] {
-        dict set result $key $value
-    }
-    if {[dict size $result] == 0} { error "model.terminator $args printed no figure: $output" }
-    return $result
+    return [spice::python terminator {*}$args]
 }
 
 proc term::datafile {name} {
