@@ -60,11 +60,11 @@ def main(argv=None):
         _, read_bits = lane.bursts(lane.BURST_BITS, arguments.write_seed, arguments.read_seed)
         write_t0 = write_centre(write_wave, level, arguments.gate_open)
         read_t0, errors = read_centre(read_wave, level, arguments.turnaround, read_bits)
+        run = f"schematic, signoff sim signoff/epidot.toml lane --corner {arguments.corner}"
         plot(write_wave, write_t0, level, os.path.join(arguments.out, f"write_eye_{arguments.corner}.png"),
-             f"Write eye at the DQ pad, {arguments.corner}, transistor lane, 128 PRBS7 bits")
+             f"Write eye at the DQ pad, 128 PRBS7 bits\n({run})")
         plot(read_wave, read_t0, level, os.path.join(arguments.out, f"read_eye_{arguments.corner}.png"),
-             f"Read eye at the controller, {arguments.corner}, transistor lane, "
-             f"128 PRBS7 bits, {errors} errors")
+             f"Read eye at the controller, 128 PRBS7 bits, {errors} errors\n({run})")
     except (OSError, ValueError, subprocess.CalledProcessError) as problem:
         print(f"plot_lane: {problem}", file=sys.stderr)
         return 1
