@@ -4,7 +4,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 
-.PHONY: setup test lane calibration signoff channel plots blocks clean
+.PHONY: setup test lane calibration signoff channel plots clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -22,6 +22,11 @@ calibration: setup
 
 signoff: setup
 	signoff run signoff/epidot.toml
+
+# channel loss from the model, eyes from the last `make lane` at tt
+plots: setup
+	$(PYTHON) tools/plot_channel.py
+	$(PYTHON) tools/plot_lane.py --run build/signoff/epidot.sim.lane/spec/lane/tt --corner tt --vdd 1.8
 
 # generated board channel
 channel: setup

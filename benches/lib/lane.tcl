@@ -151,14 +151,8 @@ proc lane::controller {line points} {
     return [join $text \n]
 }
 
-# Python steps run from the project root; stderr is passed on
 proc lane::python {module args} {
-    set here [pwd]
-    cd [spice::root]
-    set failed [catch {exec python3 -m model.$module {*}$args 2>@ stderr} output]
-    cd $here
-    if {$failed} { error "model.$module $args failed: $output" }
-    return $output
+    return [spice::python_output $module {*}$args]
 }
 
 # name = value lines of a Python step, as a dict

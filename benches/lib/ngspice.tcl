@@ -134,13 +134,19 @@ proc spice::report {key value} {
     puts "$key = $value"
 }
 
-# Runs `python3 -m model.MODULE ARGS` from the project root and returns its "name = number" lines as a dict
-proc spice::python {module args} {
+# Runs `python3 -m model.MODULE ARGS` from the project root and returns what it printed; stderr is passed on
+proc spice::python_output {module args} {
     set here [pwd]
     cd [spice::root]
     set failed [catch {exec python3 -m model.$module {*}$args 2>@ stderr} output]
     cd $here
     if {$failed} { error "model.$module [lindex $args 0] failed: $output" }
+    return $output
+}
+
+# The same, with its "name = number" lines as a dict
+proc spice::python {module args} {
+    set output [spice::python_output $module {*}$args]
     set result [dict create]
     foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $output] {
         if {![string is double -strict $value]} { error "model.$module: figure $key is not a number: '$value'" }

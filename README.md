@@ -95,7 +95,7 @@ make test    # installs the Python packages and runs the unit tests (CI calls th
 make lane    # the main job: the whole transistor lane at the typical corner (about 15 minutes)
 ```
 
-`make calibration` runs the calibration bench, `make signoff` the whole sign-off, and `make channel`
+`make calibration` runs the calibration bench, `make signoff` the whole sign-off, `make plots` redraws the plots, and `make channel`
 regenerates the board channel's SPICE ladder from the model. `CORNER=ss make lane` picks another corner.
 
 The Python packages that the specification names (numpy, scipy, scikit-rf) are all served by the package
@@ -114,7 +114,7 @@ tests.
 | model/ | Python package: channel, calibration model, measurement code (PRBS7, bit comparison, eye) and bench figures |
 | rtl/ | `zq_cal.sv` |
 | verif/ | the calibration model bench for Icarus |
-| tests/ | unit tests of the model and the measurement code; `cases/`, `fixtures/` and `faults/` for later work |
+| tests/ | unit tests of the model, the calibration model and the measurement code |
 | tools/ | plot scripts |
 | doc/ | `design_review.rst` (the review's findings and their coverage), `design_notes.rst` (failures met and fixed), plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
