@@ -134,3 +134,50 @@ Falling-edge deserialiser errors at ss
    The falling instance sampled its load window only about 280 ps after the 400 MHz clock settled, and the
    selector could not settle in time. The window is now retimed on the instance's own clock edge with one
    more flip-flop.
+
+Write-strobe path
+-----------------
+
+Swallowed pulse in the delay line
+   With NMOS-only switches and 32 stages, the first pulse after a long quiet time was swallowed at ss and high
+   codes, so the delay jumped by a whole strobe period between codes 120 and 127. The capacitors behind the
+   NMOS switches kept a memory of the last edge. Transmission-gate switches with local code inverters and 40
+   stages fixed it.
+
+Code 64 faster than code 63
+   ngspice ignored ``m=`` on a subcircuit that contains the kit's subcircuit devices, so the binary weights
+   were wrong. The unit count is now a parameter passed to the kit devices' own ``m``.
+
+Range against step
+   The ss-to-ff delay ratio of the line is about 1.64. With six bits, a range of 1250 ps at ff means an
+   average step of 32.6 ps at ss, which leaves no room for the unevenness of the steps against 35 ps. The
+   line has seven bits: 1677 ps of range at ff and a worst step of 31.7 ps at ss.
+
+Slow strobe receiver
+   The first receiver (a mirror-loaded amplifier, an inverter and a NOR) took 302 and 534 ps at ss, because
+   the mirror turns off slowly. A folded amplifier with bleed currents on its diodes, a 600 µA tail and one
+   gate stage fewer gives 242 and 245 ps at ss.
+
+Erratic divider
+   The divider's transmission gates were netlisted with gate and source swapped, so q toggled erratically.
+   The divider bench at ss caught it, and the gate check now also checks that the dividers divide.
+
+Lane
+----
+
+Collapsed stimulus edges
+   Stimulus times written with four digits had only 10 ps of resolution past 100 ns, which collapsed the
+   150 ps edges. They are now written with seven digits.
+
+Lane transient too slow
+   The first lane at a 5 ps maximum step ran at about 50 ms a time point and had used 27 CPU minutes before it
+   was stopped. The lane now runs with KLU and a 20 ps maximum step, about 11 minutes a corner.
+
+Write framing one bit off
+   Reading the two deserialiser words falling first gave 27 write errors. The rising word holds the earlier
+   bit of each pair, so the bench reads ``qr0 qf0 qr1 qf1 ...`` at the predicted slip.
+
+Negative offset taken for an option
+   In one mismatch sample the comparator offset came out small and negative and printed as ``-6.2e-05``, which
+   the calibration model's argument parser took for an option, so the sample stopped. The bench now passes the
+   offsets joined to their options by ``=``, and a unit test covers the form.

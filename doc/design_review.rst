@@ -25,8 +25,9 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - serious
      - 6-bit delay line with a range of at least 1.5 UI at ff, later raised to 2 UI (row 11); training
        centres on the longest passing run that touches neither end and stores the bit slip.
-     - ``lane`` picks the code from a sweep of the strobe path at each corner: covered now at tt.
-       Trained code and margins from ``link``, and the logic bench's two-partial-eye sweep: pending.
+     - ``lane`` picks the code from a sweep of the strobe path at each corner and has 0 errors at tt, ss
+       and ff: covered now. Trained code and margins from ``link``, and the logic bench's two-partial-eye
+       sweep: pending.
    * - 2
      - res_high_po is +19.7 % at ss and 110 °C and the pass gate adds about 1.6 times its share, so the ss
        leg needs more conductance than code 31 gives. Calibration ends at the top still deciding "up"
@@ -34,7 +35,8 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - serious
      - Codes span 0.72 to 1.38 of the leg's conductance with the pass gate at most 20 % of the leg at tt;
        an end code seen out of range twice is held with ``cal_fail`` as a flag.
-     - ``calibration`` prints ``pu_code`` and ``pd_code`` (between 2 and 29): covered now at tt.
+     - ``calibration`` prints ``pu_code`` and ``pd_code``, which must lie between 2 and 29 (19 and 21 at
+       ss): covered now.
        Logic bench with the resistor open, shorted and just out of range: pending.
    * - 3
      - VREF (28 kΩ, 12 pF) is still rising when calibration starts, so the pull-up loop walks down and
@@ -51,7 +53,7 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - A strobe gate holds ``strobe_rx`` low and both ``clk_div2`` in reset outside write bursts; whole
        words of 128 bits with a preamble and a one-word postamble.
      - ``lane`` writes after a read-free start, reads after a turnaround and compares all 128 bits each way:
-       covered now at tt. Logic bench write, read, idle, write: pending.
+       covered now at every corner. Logic bench write, read, idle, write: pending.
    * - 5
      - The termination budget left out two mirrors, AMP1's offset and the external resistor, and counted
        the LSB at tt. The sum was 7.9 %, not 6 %.
@@ -62,7 +64,7 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - A 25 Ω ±20 % driver can't hold, because the poly alone spreads −16/+20 %; at ss it is 32.8 Ω.
      - moderate
      - Driver tolerance −20/+35 %.
-     - ``prbs_read`` at every corner with the driver as simulated: run in CI (pending where it misses).
+     - ``prbs_read`` at every corner with the driver as simulated: covered now.
    * - 7
      - With both legs crossing a segment boundary in one window, a held +4 LSB on each gives about 45 mV
        with the far end open.
@@ -84,8 +86,8 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - The controller toggles DQS for one byte (four strobe periods) before bit 0. The lane derives the
        bit slip (0 to 7) from the strobe-path sweep and drops the preamble bits, so every data bit is
        compared at a known position.
-     - ``lane`` compares all 128 written bits at the slip it derived: covered now at tt. Training of the
-       slip and ``rx_fifo`` dropping the preamble: pending.
+     - ``lane`` compares all 128 written bits at the slip it derived (7, 5 and 0 at tt, ss and ff): covered
+       now. Training of the slip and ``rx_fifo`` dropping the preamble: pending.
    * - 10
      - A 100 MHz sequencer can't open the strobe gate inside a preamble of 1.25 ns. About one controller
        phase in eight works, and a lane with one fixed phase hides it.
@@ -101,7 +103,8 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - serious
      - Range at least 2 UI (1250 ps) at ff with the step at most 35 ps at ss, adding a code bit where the
        step needs it.
-     - Strobe-path sweep in ``lane``: range and step printed at each corner; training time-out: pending.
+     - The delay line has seven bits: 1677 ps of range at ff and a worst step of 31.7 ps at ss, monotonic,
+       from the block bench ``benches/blocks/strobe.tcl`` (not run in CI). Training time-out: pending.
    * - 12
      - ``rx_fifo`` writes every divided-strobe byte, so postamble bytes enter it and shift the next burst
        by a byte, or hand the user a false word.

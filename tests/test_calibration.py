@@ -123,6 +123,16 @@ def test_command_writes_tables_and_prints_held_codes(tmp_path):
     assert bits == ["1"] * 14 + ["0"] * 18
 
 
+def test_command_takes_small_negative_offsets(tmp_path):
+    # the bench passes offsets as "--offset-pd=-6.2e-05", the form that a small negative figure prints in
+    sweep = write_sweep(tmp_path / "sweep.txt", *replica_sweep(13.4))
+    run = subprocess.run([sys.executable, "-m", "model.calibration", "tables", str(sweep), "--offset-pd=-6.2e-05",
+                          "--offset-pu=-6.2e-05", "--out", str(tmp_path / "tables")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "pd_held = 13" in run.stdout and "pu_held = 13" in run.stdout
+
+
 def test_missing_sweep_fails(tmp_path):
     run = subprocess.run([sys.executable, "-m", "model.calibration", "tables", str(tmp_path / "none.txt"), "--offset-pd", "0",
                           "--offset-pu", "0", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)

@@ -47,7 +47,8 @@ proc calibration::python {args} {
 # Decision tables and the model's own prediction of the held codes
 proc calibration::model {sweep offset_pd offset_pu} {
     set out [file join [spice::workdir] calibration_tables]
-    set result [calibration::python tables $sweep --offset-pd $offset_pd --offset-pu $offset_pu --out $out]
+    # A small negative offset prints as -6.2e-05, which argparse takes for an option unless joined by "="
+    set result [calibration::python tables $sweep --offset-pd=$offset_pd --offset-pu=$offset_pu --out $out]
     calibration::require $result {pd_held pu_held cal_fail} model.calibration
     dict set result pd_table [file join $out pd_decisions.mem]
     dict set result pu_table [file join $out pu_decisions.mem]

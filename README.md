@@ -49,11 +49,30 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), at the typical corner (tt: 1.80 V, 25 °C)
-unless a row says otherwise. They come from the run `signoff run signoff/epidot.toml` (the CI run), whose
-verdict is **SIGNOFF OPEN**: every miss is listed in `signoff/pending`.
+All figures are from the schematic (no layout is drawn yet), from the CI run (`.ci/run` on a clean clone,
+which runs `signoff run signoff/epidot.toml`) unless a row says otherwise. That run's verdict was SIGNOFF
+FAIL on one item, the first mismatch sample of the calibration bench, which is described and fixed below;
+every other failing item was on `signoff/pending`, so with the fix the verdict is SIGNOFF OPEN.
 
-RESULTS_TABLE
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | schematic, lane |
+| read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | schematic, lane |
+| write eye at the receiver pad (mV / UI) | 711.4 / 0.948 | 650.7 / 0.943 | 770.6 / 0.949 | 350 mV and 0.55 UI at ss | schematic, lane |
+| write energy (pJ/bit) | 17.96 | 16.19 | 20.16 | 35 (stretch) | schematic, lane |
+| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | schematic, calibration |
+| pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | schematic, calibration |
+| pad return loss, 50 to 800 MHz (dB) | 21.80 | 21.56 | 21.94 | 10 (14 stretch) | schematic, calibration |
+| code-update glitch, one leg at a time (mV) | 34.4 | 26.6 | 40.7 | 50 | schematic, calibration |
+| reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
+| held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
+| strobe delay code / bit slip | 50 / 7 | 60 / 5 | 52 / 0 | | schematic, strobe-path sweep in lane |
+
+The six fixed-seed mismatch samples of the calibration bench at tt gave 50.87 to 50.95 Ω in the CI run,
+apart from the first sample, which stopped on a fault in the bench: a small negative comparator offset,
+printed in exponent form, was taken by the calibration model for an option. With that fixed,
+`signoff sim signoff/epidot.toml calibration --corner tt` gave 50.87 to 51.52 Ω over the six samples
+(row `term_ohm_mismatch`, limit 45 to 55 Ω), with held codes of 12 and 11 to 12.
 
 The write side compares all 128 bits at the bit slip that the strobe-path sweep predicts. The read side
 finds the burst in the controller's samples by read levelling (the offset with the fewest differing bits),
@@ -103,7 +122,7 @@ index, so none is replaced. matplotlib draws the plots, pillow reduces their pal
 tests.
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run signoff/epidot.toml`, whole, and prints
-`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. CI_TIME_LINE
+`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. The last CI run took 927 s of wall time on 8 cores (unit tests about 15 s, sign-off 913 s).
 
 ## Repository
 
