@@ -50,9 +50,8 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 ## Results
 
 All figures are from the schematic (no layout is drawn yet), from the CI run (`.ci/run` on a clean clone,
-which runs `signoff run signoff/epidot.toml`) unless a row says otherwise. That run's verdict was SIGNOFF
-FAIL on one item, the first mismatch sample of the calibration bench, which is described and fixed below;
-every other failing item was on `signoff/pending`, so with the fix the verdict is SIGNOFF OPEN.
+which runs `signoff run signoff/epidot.toml`). Its verdict is **SIGNOFF OPEN**: every failing item is on
+`signoff/pending`.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -68,11 +67,8 @@ every other failing item was on `signoff/pending`, so with the fix the verdict i
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
 | strobe delay code / bit slip | 50 / 7 | 60 / 5 | 52 / 0 | | schematic, strobe-path sweep in lane |
 
-The six fixed-seed mismatch samples of the calibration bench at tt gave 50.87 to 50.95 Ω in the CI run,
-apart from the first sample, which stopped on a fault in the bench: a small negative comparator offset,
-printed in exponent form, was taken by the calibration model for an option. With that fixed,
-`signoff sim signoff/epidot.toml calibration --corner tt` gave 50.87 to 51.52 Ω over the six samples
-(row `term_ohm_mismatch`, limit 45 to 55 Ω), with held codes of 12 and 11 to 12.
+The six fixed-seed mismatch samples of the calibration bench at tt give 50.87 to 51.52 Ω (row
+`term_ohm_mismatch`, limit 45 to 55 Ω), with held codes of 12 and 11 to 12.
 
 The write side compares all 128 bits at the bit slip that the strobe-path sweep predicts. The read side
 finds the burst in the controller's samples by read levelling (the offset with the fewest differing bits),
@@ -122,7 +118,7 @@ index, so none is replaced. matplotlib draws the plots, pillow reduces their pal
 tests.
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run signoff/epidot.toml`, whole, and prints
-`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. The last CI run took 927 s of wall time on 8 cores (unit tests about 15 s, sign-off 913 s).
+`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. The last CI run took 832 s of wall time on 8 cores (unit tests and set-up about 15 s, sign-off 818 s).
 
 ## Repository
 
