@@ -25,15 +25,6 @@ proc calibration::start_wait {} {
     return $wait
 }
 
-proc calibration::figures {text} {
-    set result [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $text] {
-        if {![string is double -strict $value]} { error "figure $key is not a number: '$value'" }
-        dict set result $key $value
-    }
-    return $result
-}
-
 proc calibration::require {result keys source} {
     foreach key $keys {
         if {![dict exists $result $key]} { error "$source gave no $key" }
@@ -67,7 +58,7 @@ proc calibration::icarus {pd_table pu_table} {
     if {[catch {exec vvp -n $image +pd_table=$pd_table +pu_table=$pu_table} output]} {
         error "zq_cal model bench failed: $output"
     }
-    set result [calibration::figures $output]
+    set result [spice::figures $output zq_cal_model_tb]
     calibration::require $result {lock_cycles pu_code pd_code cal_fail held} zq_cal_model_tb
     return $result
 }

@@ -25,8 +25,8 @@ namespace eval lane {
     # Receive framing. Each deser4 word is read at the clk4 rising edge two strobe periods
     # after its load and holds rising and falling decisions alternately, rising first.
     # Strobe edge k (0 for the first gated rising edge) then lands at stream position
-    # k + 12, counting from the first clk4 rising edge. The falling word starts one edge
-    # later than the deser4 header says, and only this order gives an error-free lane.
+    # k + 12, counting from the first clk4 rising edge: the edge sits third in the word
+    # loaded at the fourth gated rising edge, which is read at the second clk4 edge.
     variable delay_bits 7
     variable coarse_step 16
     variable fine_span 2
@@ -151,19 +151,6 @@ proc lane::controller {line points} {
     return [join $text \n]
 }
 
-proc lane::python {module args} {
-    return [spice::python_output $module {*}$args]
-}
-
-# name = value lines of a Python step, as a dict
-proc lane::figures {text} {
-    set result [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        dict set result $key $value
-    }
-    return $result
-}
-
 proc lane::log {message} {
     puts stderr "lane: $message"
 }
@@ -179,7 +166,7 @@ proc lane::choose {sweep data_delay {lag {}}} {
     close $handle
     set options [list --sweep $path --data-delay $data_delay --frame $frame]
     if {$lag ne {}} { lappend options --lag $lag }
-    return [lane::figures [lane::python lane choose {*}$options]]
+    return [spice::python lane choose {*}$options]
 }
 
 # PRBS7 bursts, write and read, as bit lists
@@ -187,7 +174,7 @@ proc lane::bursts {} {
     variable data_bits
     variable write_seed
     variable read_seed
-    set text [lane::python lane bursts --bits $data_bits --write-seed $write_seed --read-seed $read_seed]
+    set text [spice::python_output lane bursts --bits $data_bits --write-seed $write_seed --read-seed $read_seed]
     set result [dict create]
     foreach {all name bits} [regexp -all -inline -line {^(write|read) ([01]+)$} $text] {
         dict set result $name [split $bits {}]
@@ -333,10 +320,7 @@ proc lane::wave_names {} {
 
 # Impedance controller current in amperes, shared by the eight data pins and the strobe
 proc lane::pic_current {code} {
-    if {[namespace which -command ::pic::current] eq ""} {
-        lane::log "no pic::current, so the impedance controller counts as four branches at VDDQ/2 over 200 ohm"
-        return [expr {4 * [spice::vdd] / 2 / 200.0}]
-    }
+    if {[namespace which -command ::pic::current] eq ""} { error "pic::current is missing (benches/lib/pic.tcl)" }
     set result [pic::current $code]
     if {![dict exists $result pic_current_ma]} { error "pic::current gave no pic_current_ma" }
     lane::log "impedance controller draws [format %.2f [expr {abs([dict get $result pic_current_ma])}]] mA"
@@ -353,24 +337,24 @@ proc lane::measure {choice write_data read_data vref pic_code} {
     set level [expr {[spice::vdd] / 2}]
     set figures [dict create]
 
-    set write [lane::python lane write --waves $waves --bits [join $write_data {}] \
+    set write [spice::python lane write --waves $waves --bits [join $write_data {}] \
         --load-clock v(ck4) --outputs [join [lmap name $stream_outputs {string cat v( $name )}] ,] --level $level \
         --start $gate_open --hold $load_hold --word [dict get $choice word] --slip [dict get $choice slip]]
-    set read [lane::python lane read --waves $waves --bits [join $read_data {}] \
+    set read [spice::python lane read --waves $waves --bits [join $read_data {}] \
         --data v(dq_far) --strobe v(dqs_far) --level $level \
         --start [expr {$turnaround + 2e-9}] --stop $stop]
-    set eye [lane::python lane eye --waves $waves --pad v(dq_pad) --strobe v(dqs_pad) \
+    set eye [spice::python lane eye --waves $waves --pad v(dq_pad) --strobe v(dqs_pad) \
         --bits [join $write_data {}] --level $level --vref $vref --start $gate_open]
     # The strobe receive path is one level, so its receiver counts whole with the delay line and dividers.
     set branches {}
     foreach {name source} {dq_term dq_term dq_receiver dq_rx dq_strobe_path dqs_rx dqs_term dqs_term} {
         lappend branches --branch $name=i(v$source)
     }
-    set energy [lane::python lane energy --waves $waves --strobe v(dqs_pad) --level $level \
+    set energy [spice::python lane energy --waves $waves --strobe v(dqs_pad) --level $level \
         --start $gate_open --vdd [spice::vdd] --pic-current [lane::pic_current $pic_code] {*}$branches]
 
-    foreach text [list $write $read $eye $energy] {
-        set figures [dict merge $figures [lane::figures $text]]
+    foreach part [list $write $read $eye $energy] {
+        set figures [dict merge $figures $part]
     }
     return $figures
 }

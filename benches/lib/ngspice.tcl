@@ -144,14 +144,18 @@ proc spice::python_output {module args} {
     return $output
 }
 
-# The same, with its "name = number" lines as a dict
-proc spice::python {module args} {
-    set output [spice::python_output $module {*}$args]
+# The "name = number" lines of a tool's output as a dict; a figure that is not a number, or none at all, is an error
+proc spice::figures {text source} {
     set result [dict create]
-    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $output] {
-        if {![string is double -strict $value]} { error "model.$module: figure $key is not a number: '$value'" }
+    foreach {all key value} [regexp -all -inline -line {^(\w+)\s*=\s*(\S+)\s*$} $text] {
+        if {![string is double -strict $value]} { error "$source: figure $key is not a number: '$value'" }
         dict set result $key $value
     }
-    if {[dict size $result] == 0} { error "model.$module [lindex $args 0] printed no figure: $output" }
+    if {[dict size $result] == 0} { error "$source printed no figure: $text" }
     return $result
+}
+
+# The same, with its figures as a dict
+proc spice::python {module args} {
+    return [spice::figures [spice::python_output $module {*}$args] "model.$module [lindex $args 0]"]
 }
