@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.tables import read_named, read_rows
+
 CODES = 32
 START_CODE = 16
 START_WAIT = 60
@@ -16,26 +18,14 @@ COLUMNS = ("code", "vpd", "vpu", "vref")
 
 
 def read_sweep(path):
+    table = read_rows(path, 4, header=COLUMNS)
     rows = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if tuple(fields) == COLUMNS:
-            continue
-        if len(fields) != 4:
-            raise ValueError(f"{path}:{number}: expected code vpd vpu vref, got '{line.strip()}'")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: non-finite value in '{line.strip()}'")
+    for values in table:
         code = values[0]
         if code != int(code) or not 0 <= code < CODES:
-            raise ValueError(f"{path}:{number}: code {fields[0]} is not one of 0..{CODES - 1}")
+            raise ValueError(f"{path}: code {code:g} is not one of 0..{CODES - 1}")
         if int(code) in rows:
-            raise ValueError(f"{path}:{number}: code {int(code)} appears twice")
+            raise ValueError(f"{path}: code {int(code)} appears twice")
         rows[int(code)] = values[1:]
     missing = sorted(set(range(CODES)) - set(rows))
     if missing:
@@ -104,22 +94,11 @@ def crossing(margin):
 
 def read_vref(path):
     """ngspice wrdata columns time, v(vref) and the half supply, with their names on the first line."""
-    lines = Path(path).read_text().splitlines()
-    if not lines or len(lines[0].split()) < 3 or lines[0].split()[0] != "time":
+    names, table = read_named(path)
+    if len(names) < 3 or names[0] != "time":
         raise ValueError(f"{path}: expected a header of time, v(vref) and the half supply")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            rows.append([float(field) for field in line.split()[:3]])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if len(rows[-1]) != 3:
-            raise ValueError(f"{path}:{number}: expected at least three columns")
-    table = np.array(rows)
-    if len(table) < 2 or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: too few rows or a non-finite value")
+    if len(table) < 2:
+        raise ValueError(f"{path}: too few rows")
     return table[:, 0], table[:, 1], table[:, 2]
 
 

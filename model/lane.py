@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+from model.tables import read_named
+
 UI = 625e-12
 STROBE_PERIOD = 2 * UI
 WORD_BITS = 8
@@ -78,15 +80,9 @@ def framing(lag, frame, preamble=PREAMBLE_BITS, word=WORD_BITS):
 def read_waves(path):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
+        header, rows = read_named(path)
     except (OSError, ValueError) as problem:
         raise LaneError(f"cannot read waveforms from {path}: {problem}")
-    if not header or rows.size == 0 or rows.shape[1] != len(header):
-        raise LaneError(f"{path} holds no waveform table")
-    if not np.all(np.isfinite(rows)):
-        raise LaneError(f"{path} holds a value that is not a number")
     waves = {name: rows[:, column] for column, name in enumerate(header)}
     if np.any(np.diff(waves[header[0]]) < 0):
         raise LaneError(f"{path}: time does not increase")

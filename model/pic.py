@@ -4,22 +4,12 @@ import sys
 
 import numpy as np
 
+from model.tables import read_named, read_rows
+
 
 def read_columns(path):
     """Columns of an ngspice wrdata file with vector names, as a dict of name to array."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = [line.split() for line in handle if line.strip()]
-    if not header or not rows:
-        raise ValueError(f"{path}: no data")
-    if any(len(row) != len(header) for row in rows):
-        raise ValueError(f"{path}: rows do not match the header of {len(header)} columns")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise ValueError(f"{path}: unparsed value ({error})") from None
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: data contains NaN or infinity")
+    header, data = read_named(path)
 
     # wrdata repeats the scale before each vector and writes a complex vector as two columns
     columns = {}
@@ -221,21 +211,7 @@ def settle_time(time, enable, nodes, vdd, band):
 
 def read_sweep(path):
     """Rows of a replica sweep table (code vpd vpu vref), comments skipped."""
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            if line.startswith("#") or not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != 4:
-                raise ValueError(f"{path}: expected code vpd vpu vref, got '{line.strip()}'")
-            rows.append([float(field) for field in fields])
-    if not rows:
-        raise ValueError(f"{path}: no rows")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: NaN in table")
-    return table
+    return read_rows(path, 4)
 
 
 def main(arguments):

@@ -4,20 +4,13 @@ import sys
 
 import numpy as np
 
+from model.tables import read_rows
+
 
 def load_trips(path):
-    # Each line holds the two slicer inputs at the first decision that flipped to high
-    values = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != 3:
-                raise ValueError(f"{path}:{number}: expected 'sample inp_volts inn_volts', got '{text}'")
-            values.append(float(fields[1]) - float(fields[2]))
-    return offsets_mv(values)
+    # Each row holds the sample and the two slicer inputs at the first decision that flipped to high
+    table = read_rows(path, 3)
+    return offsets_mv(table[:, 1] - table[:, 2])
 
 
 def offsets_mv(trip_volts):

@@ -4,25 +4,15 @@ import sys
 
 import numpy as np
 
+from model.tables import read_rows
+
 COLUMNS = ("ck_rise", "ck_fall", "ckb_rise", "ckb_fall")
 
 
 def load_table(path):
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            fields = text.split()
-            if len(fields) != 1 + len(COLUMNS):
-                raise ValueError(f"{path}:{number}: expected {1 + len(COLUMNS)} fields, got {len(fields)}")
-            rows.append([float(field) for field in fields])
-    if len(rows) < 2:
+    table = read_rows(path, 1 + len(COLUMNS))
+    if len(table) < 2:
         raise ValueError(f"{path}: fewer than two codes")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: value that is not finite")
     codes = table[:, 0].astype(int)
     if np.any(np.diff(codes) <= 0):
         raise ValueError(f"{path}: codes do not increase")

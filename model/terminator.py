@@ -5,26 +5,16 @@ import sys
 
 import numpy as np
 
+from model.tables import read_named
+
 
 def read_table(path, columns):
     """Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) != columns:
-            raise ValueError(f"{path}: expected {columns} columns, header has {len(header)}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            if not line.strip():
-                continue
-            fields = line.split()
-            if len(fields) != columns:
-                raise ValueError(f"{path}:{number}: expected {columns} fields, got {len(fields)}")
-            rows.append([float(field) for field in fields])
-    table = np.array(rows, dtype=float)
+    header, table = read_named(path)
+    if len(header) != columns:
+        raise ValueError(f"{path}: expected {columns} columns, header has {len(header)}")
     if len(table) < 2:
         raise ValueError(f"{path}: too few rows")
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: non-finite value")
     return table
 
 

@@ -1,8 +1,9 @@
 // Impedance calibration of the programmable impedance controller, at the 100 MHz word clock.
-// After reset we wait START_WAIT word clocks for VREF and the replica loop to settle, then fire the replica comparator every two word clocks,
-// pull-down and pull-up in turn, and step each up/down counter by one per decision. A selector per loop loads
-// the hold register on a two- or three-code dither, or on an end code pushed out of range twice. The counters
-// never stop after a hold, so the hold registers track voltage and temperature.
+// After reset we wait START_WAIT word clocks for VREF and the replica loop to settle, then fire the replica
+// comparator every two word clocks, pull-down and pull-up in turn, and step each up/down counter by one per
+// decision. A selector per loop loads the hold register on a two- or three-code dither, or on an end code
+// pushed out of range twice. The counters never stop after a hold, so the hold registers track voltage and
+// temperature.
 
 module zq_cal #(
     parameter int START_WAIT = 60,

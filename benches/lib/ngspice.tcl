@@ -78,6 +78,13 @@ proc spice::header {} {
     return [spice::standalone_header]
 }
 
+# A fresh data file in the run folder, for wrdata
+proc spice::datafile {name} {
+    set path [file join [spice::workdir] $name.dat]
+    file delete -force $path
+    return $path
+}
+
 proc spice::level {name} {
     return ".include [file join [spice::root] spice levels $name.spice]"
 }

@@ -92,12 +92,6 @@ proc pic::python {args} {
     return [spice::python pic {*}$args]
 }
 
-proc pic::datafile {name} {
-    set path [file join [spice::workdir] $name.dat]
-    file delete -force $path
-    return $path
-}
-
 # pic::replica_sweep: no arguments; returns a dict with file (table path), code, vpd, vpu and vref (lists over codes 0..31)
 proc pic::replica_sweep {} {
     variable lines
@@ -192,7 +186,7 @@ proc pic::comparator_offset {} {
     # Gear integration, because the trapezoidal rule stopped with a too-small time step at a
     # selection edge. The 0.5 ns print step also caps the internal step, and a finer one
     # made the run ten times longer without moving a decision.
-    set path [pic::datafile pic_comparator_offset]
+    set path [spice::datafile pic_comparator_offset]
     set body [join [list \
         ".include $stdcells" \
         "Vdd vdd 0 $vdd" \
@@ -244,7 +238,7 @@ proc pic::hold_and_copy {} {
 
     # The replicas give way to bench sources that are set to the zq voltage, so every
     # mirror output sees exactly the drain voltage of its input device.
-    set path [pic::datafile pic_copy]
+    set path [spice::datafile pic_copy]
     set body [join [list [pic::surroundings] [pic::core zq vn 0] [pic::nodesets ""] \
         "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
         "Vpd_hold vpd 0 [expr {$vdd / 2.0}]" "Vpu_hold vpu 0 [expr {$vdd / 2.0}]" \
@@ -282,7 +276,7 @@ proc pic::loop_margin {loop} {
 
     # The loop is broken at the amplifier's input gate: 1 GH closes it at DC and opens it
     # at every frequency of interest, and 1 F injects the test signal there.
-    set path [pic::datafile pic_loop_$loop]
+    set path [spice::datafile pic_loop_$loop]
     set body [join [list [pic::surroundings] [pic::core $amp1_in $amp2_in 1] [pic::nodesets ""] [pic::code_sources 16] \
         "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
         "Lbreak $node loop_in 1G" \
@@ -305,7 +299,7 @@ proc pic::loop_margin {loop} {
 proc pic::startup {{code 16}} {
     set vdd [spice::vdd]
     set stop 3000
-    set path [pic::datafile pic_startup]
+    set path [spice::datafile pic_startup]
     set body [join [list [pic::surroundings] [pic::level] [pic::code_sources $code] \
         "Ven_src en_src 0 PWL(0n 0 20n 0 20.15n $vdd)" \
         "Ren_src en_src en 25" \

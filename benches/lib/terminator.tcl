@@ -46,17 +46,11 @@ proc term::python {args} {
     return [spice::python terminator {*}$args]
 }
 
-proc term::datafile {name} {
-    set path [file join [spice::workdir] $name.dat]
-    file delete -force $path
-    return $path
-}
-
 # term::dc pu_code pd_code -> dict term_ohm pullup_dev_pct pulldown_dev_pct pullup_ohm pulldown_ohm
 proc term::dc {pu_code pd_code} {
     set vdd [spice::vdd]
     set name terminator_dc_${pu_code}_$pd_code
-    set data [term::datafile $name]
+    set data [spice::datafile $name]
     set body "
 Vsupply vddq 0 $vdd
 Vground vss 0 0
@@ -90,7 +84,7 @@ proc term::return_loss {pu_code pd_code {pad_load ""}} {
     if {$pad_load eq ""} { set pad_load [term::default_load] }
     set vdd [spice::vdd]
     set name terminator_rl_${pu_code}_$pd_code
-    set data [term::datafile $name]
+    set data [spice::datafile $name]
     set body "
 Vsupply vddq 0 $vdd
 Vground vss 0 0
@@ -143,7 +137,7 @@ proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load "
     if {$pad_load eq ""} { set pad_load [term::default_load] }
     set vdd [spice::vdd]
     set name terminator_glitch_${pu_code}_$pd_code
-    set data [term::datafile $name]
+    set data [spice::datafile $name]
     lassign [term::channel near pad] include instance channel_kind
 
     # Each leg steps up and back across every boundary in turn, with the pad held high and then
@@ -223,7 +217,7 @@ echo \"FIG swept = 1\"
 proc term::vref_startup {} {
     set vdd [spice::vdd]
     set name terminator_vref
-    set data [term::datafile $name]
+    set data [spice::datafile $name]
     # supply ramp of 10 ns, release at 100 ns, burst from 300 to 380 ns
     set release 100
     set body "
@@ -359,7 +353,7 @@ Xterm pad en [term::line_nets] vddq vss terminator
 "
     set figures [spice::run $name $body]
 
-    set data [term::datafile $name]
+    set data [spice::datafile $name]
     set handle [open $data w]
     puts $handle "code pullup pulldown"
     for {set code 0} {$code < 32} {incr code} {
