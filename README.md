@@ -118,7 +118,7 @@ index, so none is replaced. matplotlib draws the plots, pillow reduces their pal
 tests.
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run signoff/epidot.toml`, whole, and prints
-`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. The last CI run took 832 s of wall time on 8 cores (unit tests and set-up about 15 s, sign-off 818 s).
+`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. The last CI run took 1114 s of wall time on 8 cores (unit tests and set-up about 13 s, sign-off 1101 s).
 
 ## Repository
 
