@@ -14,6 +14,35 @@ XMsp node codeb load vddq sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.18
 XMc vss load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={units} $ unit MOS capacitor, half an LSB
 .ends delay_line_load
 
+* Output stage: buffer and complementary clock drivers. The slicer block bench clocks
+* its slicers from this stage, as the lane does.
+.subckt delay_line_output in out outb vddq vss
+
+* buffer
+XMb1n buf1 in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the last chain node as lightly loaded as the others
+XMb1p buf1 in vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
+XMb2n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of two into the splitter
+XMb2p buf2 buf1 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
+Cw_buf1 buf1 vss 1f $ estimated wire load
+Cw_buf2 buf2 vss 2f $ estimated wire load
+
+* complementary outputs
+XMan1 split buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting branch, matched to the pass gate
+XMap1 split buf2 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverting branch, matched to the pass gate
+XMtn pass vddq buf2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on pass gate, delay of one inverter
+XMtp pass vss buf2 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on pass gate, delay of one inverter
+XMkn1 pass split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak cross-coupling aligns the two branches
+XMkp1 pass split vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak cross-coupling aligns the two branches
+XMkn2 split pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak cross-coupling aligns the two branches
+XMkp2 split pass vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak cross-coupling aligns the two branches
+XMon out split vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 60 fF of clock inputs and wire
+XMop out split vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sized with the NMOS for equal edges at the clock inputs
+XMobn outb pass vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ stronger than the out driver, makes up for the slower falling edge through the pass gate
+XMobp outb pass vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as the out driver
+Cw_split split vss 2f $ estimated wire load
+Cw_pass pass vss 2f $ estimated wire load
+.ends delay_line_output
+
 .subckt delay_line in code0 code1 code2 code3 code4 code5 code6 out outb vddq vss
 
 * chain
@@ -204,28 +233,7 @@ Xload1_3 n3 code1 codeb1 vddq vss delay_line_load
 Xload0_30 n30 code0 codeb0 vddq vss delay_line_load
 Xload0_31 n31 code0 codeb0 vddq vss delay_line_load
 
-* output buffer
-XMb1n buf1 n39 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the last chain node as lightly loaded as the others
-XMb1p buf1 n39 vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
-XMb2n buf2 buf1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout of two into the splitter
-XMb2p buf2 buf1 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
-Cw_buf1 buf1 vss 1f $ estimated wire load
-Cw_buf2 buf2 vss 2f $ estimated wire load
-
-* complementary outputs
-XMan1 split buf2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverting branch, matched to the pass gate
-XMap1 split buf2 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ inverting branch, matched to the pass gate
-XMtn pass vddq buf2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on pass gate, delay of one inverter
-XMtp pass vss buf2 vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always-on pass gate, delay of one inverter
-XMkn1 pass split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak cross-coupling aligns the two branches
-XMkp1 pass split vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak cross-coupling aligns the two branches
-XMkn2 split pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak cross-coupling aligns the two branches
-XMkp2 split pass vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak cross-coupling aligns the two branches
-XMon out split vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 60 fF of clock inputs and wire
-XMop out split vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ sized with the NMOS for equal edges at the clock inputs
-XMobn outb pass vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.2 ps=10.2 $ stronger than the out driver, makes up for the slower falling edge through the pass gate
-XMobp outb pass vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same as the out driver
-Cw_split split vss 2f $ estimated wire load
-Cw_pass pass vss 2f $ estimated wire load
+* output stage
+Xoutput n39 out outb vddq vss delay_line_output
 
 .ends delay_line

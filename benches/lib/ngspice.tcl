@@ -28,8 +28,13 @@ proc spice::corner {} {
 
 proc spice::vdd {} { return [dict get [spice::corner] vdd] }
 
+# Standalone runs work in build/dev/CORNER, or in EPIDOT_WORKDIR, which gives each worker a folder of its own
 proc spice::workdir {} {
-    if {[info exists ::env(SIGNOFF_DIR)]} { set dir $::env(SIGNOFF_DIR) } else {
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        set dir $::env(SIGNOFF_DIR)
+    } elseif {[info exists ::env(EPIDOT_WORKDIR)]} {
+        set dir [file normalize $::env(EPIDOT_WORKDIR)]
+    } else {
         set dir [file join [spice::root] build dev [dict get [spice::corner] name]]
     }
     file mkdir $dir
