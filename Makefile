@@ -4,18 +4,27 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 
-.PHONY: setup test lane calibration signoff channel plots clean
+.PHONY: setup test rtl-check lane link logic calibration signoff channel plots crossed timestep clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# unit tests of the model and the measurement code
-test: setup
+# unit tests of the model and the measurement code, then lint and synthesis of the logic
+test: setup rtl-check
 	$(PYTHON) -m pytest -q tests
+
+rtl-check:
+	tclsh rtl/check.tcl
 
 # the whole transistor lane at one corner
 lane: setup
 	signoff sim signoff/epidot.toml lane --corner $(CORNER)
+
+link: setup
+	signoff sim signoff/epidot.toml link --corner $(CORNER)
+
+logic: setup
+	signoff sim signoff/epidot.toml logic --corner tt
 
 calibration: setup
 	signoff sim signoff/epidot.toml calibration --corner $(CORNER)

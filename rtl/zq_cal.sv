@@ -3,7 +3,8 @@
 // comparator every two word clocks, pull-down and pull-up in turn, and step each up/down counter by one per
 // decision. A selector per loop loads the hold register on a two- or three-code dither, or on an end code
 // pushed out of range twice. The counters never stop after a hold, so the hold registers track voltage and
-// temperature.
+// temperature. While enable is low nothing compares, counts or times out, so the held codes survive any
+// length of idle; raising it again repeats only the start-up wait.
 
 module zq_cal #(
     parameter int START_WAIT = 60,
@@ -12,6 +13,7 @@ module zq_cal #(
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       enable,
     input  logic       up,
     output logic       sel,
     output logic       compare_clk,
@@ -39,6 +41,11 @@ module zq_cal #(
     // start-up wait and slot phase
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            wait_count <= '0;
+            running <= 1'b0;
+            phase <= 2'd0;
+            compare_clk <= 1'b0;
+        end else if (!enable) begin
             wait_count <= '0;
             running <= 1'b0;
             phase <= 2'd0;
@@ -74,9 +81,12 @@ module zq_cal #(
     assign pd_decide = running && (phase == 2'd3);
     assign pu_decide = running && (phase == 2'd1) && pu_primed;
 
-    // first pull-up answer arrives in the second frame
+    // The first pull-up answer arrives in the second frame. After idle the synchroniser still holds an
+    // answer from before, so the pull-up loop waits for a fresh one.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            pu_primed <= 1'b0;
+        end else if (!running) begin
             pu_primed <= 1'b0;
         end else if (pd_decide) begin
             pu_primed <= 1'b1;
@@ -99,9 +109,9 @@ module zq_cal #(
         if (!rst_n) begin
             timer <= '0;
             timed_out <= 1'b0;
-        end else if (timer != TIMER_BITS'(TIMEOUT)) begin
+        end else if (enable && timer != TIMER_BITS'(TIMEOUT)) begin
             timer <= timer + 1'b1;
-        end else if (!(pd_held && pu_held)) begin
+        end else if (enable && !(pd_held && pu_held)) begin
             timed_out <= 1'b1;
         end
     end
@@ -111,6 +121,8 @@ module zq_cal #(
 
 endmodule
 
+// The calibration bench compiles zq_cal.sv alone, so the loop stays in this file.
+/* verilator lint_off DECLFILENAME */
 // One counter and its dither selector, after the selector of "Programmable Digital On-Chip Terminator",
 // section 3. The window holds the three codes compared before and the code under test now. A two-code
 // dither (N, N+1, N, N+1) holds N, the code whose decision said "up": in both legs N is the highest code whose
@@ -190,3 +202,4 @@ module zq_cal_loop #(
     end
 
 endmodule
+/* verilator lint_on DECLFILENAME */

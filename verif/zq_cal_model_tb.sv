@@ -18,7 +18,7 @@ module zq_cal_model_tb;
     int cycles;
 
     zq_cal dut (
-        .clk(clk), .rst_n(rst_n), .up(up), .sel(sel), .compare_clk(compare_clk),
+        .clk(clk), .rst_n(rst_n), .enable(1'b1), .up(up), .sel(sel), .compare_clk(compare_clk),
         .pd_count(pd_count), .pu_count(pu_count), .pd_code(pd_code), .pu_code(pu_code),
         .held(held), .cal_fail(cal_fail)
     );

@@ -10,7 +10,8 @@ proc spice::root {} {
     return $root
 }
 
-# Corner parameters come from signoff; standalone runs take EPIDOT_CORNER
+# Corner parameters come from signoff; standalone runs take EPIDOT_CORNER, which also names the
+# crossings of the specification's ranges that the locked corners leave out
 proc spice::corner {} {
     if {[info exists ::env(SIGNOFF_CORNER)]} {
         return [dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
@@ -22,6 +23,10 @@ proc spice::corner {} {
         tt { return [dict create name tt process tt vdd 1.8 temp 25 res typical cap typical] }
         ss { return [dict create name ss process ss vdd 1.71 temp 110 res high cap high] }
         ff { return [dict create name ff process ff vdd 1.89 temp 0 res low cap low] }
+        ss_cold { return [dict create name ss_cold process ss vdd 1.71 temp 0 res high cap high] }
+        ff_hot_low { return [dict create name ff_hot_low process ff vdd 1.71 temp 110 res low cap low] }
+        ss_rc_low { return [dict create name ss_rc_low process ss vdd 1.71 temp 110 res low cap low] }
+        ff_rc_high { return [dict create name ff_rc_high process ff vdd 1.89 temp 0 res high cap high] }
         default { error "unknown corner '$name'" }
     }
 }

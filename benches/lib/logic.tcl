@@ -1,0 +1,90 @@
+# Logic bench procedures: the self-checking testbench on the model, one Icarus run a case
+
+source [file join [file dirname [info script]] ngspice.tcl]
+
+namespace eval logic {
+    variable testbench_files {verif/idle_exit_tb.sv verif/logic_tb.sv}
+    variable top logic_tb
+}
+
+proc logic::sources {} {
+    set sources [lsort [glob -nocomplain [file join [spice::root] rtl *.sv]]]
+    if {[llength $sources] == 0} { error "no SystemVerilog sources in rtl/" }
+    return $sources
+}
+
+# Builds an Icarus image of the RTL and the given testbench files. Icarus writes warnings to stderr,
+# and a warning fails the build as an error does.
+proc logic::compile {image top files} {
+    set paths {}
+    foreach file $files { lappend paths [file join [spice::root] $file] }
+    file delete -force $image
+    if {[catch {exec iverilog -g2012 -s $top -o $image {*}[logic::sources] {*}$paths} output]} {
+        error "iverilog failed on $top: $output"
+    }
+    if {![file exists $image]} { error "iverilog wrote no image for $top" }
+    return $image
+}
+
+# PASS or FAIL of one case from its testbench output; any other outcome is an error
+proc logic::verdict {name text} {
+    set lines [regexp -all -inline -line "^(PASS|FAIL) [string map {. \\.} $name]( .*)?\$" $text]
+    if {[llength $lines] != 3} { error "case $name printed no single PASS or FAIL line" }
+    return [lindex $lines 1]
+}
+
+# Tables and plusargs of a case from the model
+proc logic::plusargs {case out} {
+    set text [spice::python_output logic case $case --out $out]
+    set plusargs {}
+    foreach line [split $text \n] {
+        if {$line eq ""} { continue }
+        if {![regexp {^\+\w+=\S+$} $line]} { error "model.logic case printed '$line', not a plusarg" }
+        lappend plusargs $line
+    }
+    if {[llength $plusargs] == 0} { error "model.logic case gave no plusargs for $case" }
+    return $plusargs
+}
+
+# Runs one case and returns a dict of name, verdict and output
+proc logic::run_case {image case} {
+    set name [file rootname [file tail $case]]
+    set plusargs [logic::plusargs $case [file join [spice::workdir] cases $name]]
+    if {[catch {exec vvp -n $image {*}$plusargs 2>@1} output]} {
+        error "case $name could not run: $output"
+    }
+    return [dict create name $name verdict [logic::verdict $name $output] output $output]
+}
+
+# CPU seconds of this process and of the children that it has waited for
+proc logic::cpu_seconds {} {
+    set handle [open /proc/self/stat r]
+    set text [read $handle]
+    close $handle
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 1}] end]]]
+    set ticks 0
+    foreach index {11 12 13 14} { incr ticks [lindex $fields $index] }
+    return [expr {$ticks / 100.0}]
+}
+
+# Every case in tests/cases/logic, with the count of failures and the reset test's unknown outputs
+proc logic::run {} {
+    variable testbench_files
+    variable top
+    set cases [lsort [glob -nocomplain [file join [spice::root] tests cases logic *.toml]]]
+    if {[llength $cases] == 0} { error "no cases in tests/cases/logic" }
+    set image [logic::compile [file join [spice::workdir] logic_tb.vvp] $top $testbench_files]
+
+    set results {}
+    set failures 0
+    set unknowns {}
+    foreach case $cases {
+        set result [logic::run_case $image $case]
+        lappend results $result
+        if {[dict get $result verdict] ne "PASS"} { incr failures }
+        set figures [regexp -all -inline -line {^reset_unknowns = (\d+)$} [dict get $result output]]
+        if {[llength $figures]} { lappend unknowns [lindex $figures 1] }
+    }
+    if {[llength $unknowns] != 1} { error "[llength $unknowns] cases printed reset_unknowns, not exactly one" }
+    return [dict create results $results failures $failures cases [llength $cases] reset_unknowns [lindex $unknowns 0]]
+}

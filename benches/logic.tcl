@@ -1,0 +1,19 @@
+# Logic command bench, run from the project root: the self-checking testbench cases and the reset test
+
+source [file join [file dirname [info script]] lib logic.tcl]
+
+if {[catch {logic::run} result]} {
+    puts stderr "logic: $result"
+    exit 1
+}
+
+foreach case [dict get $result results] {
+    set lines [split [dict get $case output] \n]
+    foreach line $lines {
+        if {[regexp {^(PASS|FAIL) } $line] || [regexp {^  } $line]} { puts $line }
+    }
+}
+spice::report failures [dict get $result failures]
+spice::report cases [dict get $result cases]
+spice::report reset_unknowns [dict get $result reset_unknowns]
+puts stderr "logic: [format %.1f [logic::cpu_seconds]] CPU seconds"

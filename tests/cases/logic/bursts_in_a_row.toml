@@ -1,0 +1,2 @@
+# Pairs of write bursts, the second taken as soon as the logic allows
+scenario = "back_to_back"

@@ -1,0 +1,2 @@
+# Write, read, write, idle, write, with the first word after each compared
+scenario = "traffic"

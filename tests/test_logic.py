@@ -1,0 +1,262 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import logic
+from model.measure import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = sorted((ROOT / "tests" / "cases" / "logic").glob("*.toml"))
+
+
+def table(eyes):
+    return logic.code_table(eyes)
+
+
+# training rule
+
+def test_whole_eye_between_two_partial_eyes_is_centred():
+    code, slip, status = logic.choose_delay(*table([[0, 35, 3], [48, 90, 4], [103, 127, 5]]))
+    assert (code, slip, status) == (69, 4, logic.STATUS_NONE)
+
+
+def test_lower_eye_wins_when_three_quarters_as_long_in_either_order():
+    # lower eye 32 codes, upper 41: 4 * 32 >= 3 * 41, so the lower one is kept
+    assert logic.choose_delay(*table([[10, 41, 3], [60, 100, 4]]))[:2] == (25, 5)
+    # upper eye the shorter one: the lower, longer one is kept
+    assert logic.choose_delay(*table([[10, 50, 3], [70, 101, 4]]))[:2] == (30, 5)
+    # lower eye too short: the upper one is kept
+    assert logic.choose_delay(*table([[10, 29, 3], [60, 100, 4]]))[:2] == (80, 4)
+
+
+def test_even_run_centres_on_the_lower_middle_code():
+    assert logic.choose_delay(*table([[40, 49, 2]]))[:2] == (44, 6)
+
+
+def test_eyes_touching_an_end_never_count():
+    assert logic.choose_delay(*table([[40, 60, 4], [80, 127, 5]]))[:2] == (50, 4)
+    assert logic.choose_delay(*table([[0, 60, 4], [90, 100, 5]]))[:2] == (95, 3)
+    assert logic.choose_delay(*table([[0, 60, 4], [61, 127, 5]]))[2] == logic.STATUS_NO_EYE
+
+
+def test_a_change_of_lag_splits_a_run():
+    passes = np.zeros(128, dtype=int)
+    passes[20:61] = 1
+    lags = np.full(128, 3)
+    lags[45:] = 4
+    # runs 20..44 (lag 3) and 45..60 (lag 4); 16 codes fall short of three quarters of 25
+    assert logic.choose_delay(passes, lags)[:2] == (32, 5)
+
+
+def test_lags_that_cannot_frame_bit_zero_fail():
+    assert logic.choose_delay(*table([[20, 60, 0]]))[2] == logic.STATUS_NO_EYE
+    assert logic.choose_delay(*table([[20, 60, 9]]))[2] == logic.STATUS_NO_EYE
+    assert logic.choose_delay(*table([[20, 60, 8]]))[:2] == (40, 0)
+    assert logic.choose_delay(*table([[20, 60, 1]]))[:2] == (40, 7)
+
+
+def test_no_passing_code_is_no_eye():
+    assert logic.choose_delay(*table([])) == (None, None, logic.STATUS_NO_EYE)
+
+
+@pytest.mark.parametrize("eyes", [[[10, 20, 4], [15, 30, 4]], [[-1, 20, 4]], [[10, 128, 4]], [[10, 20, 10]]])
+def test_bad_eyes_fail(eyes):
+    with pytest.raises(logic.CaseError):
+        logic.code_table(eyes)
+
+
+# replicas and held codes
+
+def test_nominal_replicas_hold_the_code_below_the_crossing():
+    settings = dict(logic.CALIBRATION_DEFAULTS, crossing_pd=12.4, crossing_pu=20.7)
+    expected = logic.expected_calibration(settings)
+    assert (expected["pd"], expected["pu"], expected["cal_fail"]) == (12, 20, 0)
+    # the node sits at VREF at the crossing, above it below the crossing for the pull-down
+    assert expected["vpd"][12] > 0.9 > expected["vpd"][13]
+    assert expected["vpu"][20] < 0.9 < expected["vpu"][21]
+
+
+@pytest.mark.parametrize("external, code", [("open", 0), ("short", 31)])
+def test_open_and_shorted_resistor_hold_an_end_code_with_cal_fail(external, code):
+    expected = logic.expected_calibration(dict(logic.CALIBRATION_DEFAULTS, external=external))
+    assert (expected["pd"], expected["pu"], expected["cal_fail"]) == (code, code, 1)
+
+
+def test_unknown_external_resistor_fails():
+    with pytest.raises(logic.CaseError):
+        logic.replica_sweep(12.0, 12.0, external="floating")
+
+
+# cases
+
+@pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
+def test_every_case_builds(case, tmp_path):
+    plusargs = logic.build(logic.read_case(case), tmp_path, case.stem)
+    names = [arg.split("=")[0] for arg in plusargs]
+    assert "+case" in names and "+scenario" in names and len(names) == len(set(names))
+    assert (tmp_path / "pic_table.txt").exists() and (tmp_path / "train_table.txt").exists()
+
+
+def test_case_command_prints_the_expected_codes(tmp_path):
+    case = tmp_path / "shifted.toml"
+    case.write_text('scenario = "calibration"\n[calibration]\ncrossing_pd = 20.4\ncrossing_pu = 5.6\n')
+    run = subprocess.run([sys.executable, "-m", "model.logic", "case", str(case), "--out", str(tmp_path / "out")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "+expect_pd=20" in run.stdout.split() and "+expect_pu=5" in run.stdout.split()
+    rows = [line.split() for line in (tmp_path / "out" / "pic_table.txt").read_text().splitlines()
+            if not line.startswith("#")]
+    assert len(rows) == 32 and all(len(row) == 3 for row in rows)
+
+
+@pytest.mark.parametrize("text", [
+    'scenario = "nothing"\n',
+    'scenario = "calibration"\n[calibration]\nwidth = 3\n',
+    'scenario = "phases"\n[testbench]\nphase_ns = "soon"\n',
+    'scenario = "phases"\n[testbench]\nspeed = 1\n',
+    'scenario = "calibration"\nextra = 1\n',
+    'scenario = "calibration"\n[calibration]\ncrossing_pd = "x"\n',
+    'scenario = "calibration"\n[calibration]\nvref_tau_ns = 0\n',
+    'scenario = "calibration\n',
+])
+def test_garbled_cases_fail(tmp_path, text):
+    case = tmp_path / "bad.toml"
+    case.write_text(text)
+    run = subprocess.run([sys.executable, "-m", "model.logic", "case", str(case), "--out", str(tmp_path / "out")],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0 and run.stdout == ""
+
+
+def test_missing_case_fails(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "model.logic", "case", str(tmp_path / "none.toml"), "--out",
+                          str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+
+
+# code tables, as the link model writes them
+
+def test_code_table_round_trip_and_choose_command(tmp_path):
+    passes, lags = table([[30, 90, 4]])
+    path = tmp_path / "codes.txt"
+    logic.write_code_table(path, passes, lags, "test")
+    read_passes, read_lags = logic.read_code_table(path)
+    assert list(read_passes) == list(passes) and list(read_lags) == list(lags)
+    run = subprocess.run([sys.executable, "-m", "model.logic", "choose", str(path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split("\n")[:3] == ["trained_code = 60", "trained_slip = 4", "train_status = 0"]
+
+
+@pytest.mark.parametrize("edit", ["drop", "repeat", "pass", "lag", "word"])
+def test_garbled_code_tables_fail(tmp_path, edit):
+    passes, lags = table([[30, 90, 4]])
+    path = tmp_path / "codes.txt"
+    logic.write_code_table(path, passes, lags, "test")
+    lines = path.read_text().splitlines()
+    if edit == "drop":
+        lines.pop()
+    elif edit == "repeat":
+        lines[5] = lines[4]
+    elif edit == "pass":
+        lines[5] = "4 2 4"
+    elif edit == "lag":
+        lines[5] = "4 1 12"
+    else:
+        lines[5] = "4 1 four"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(logic.CaseError):
+        logic.read_code_table(path)
+
+
+# testbenches in Icarus
+
+def icarus(tmp_path, top, files):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    image = tmp_path / f"{top}.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources,
+                            *(str(ROOT / file) for file in files)], capture_output=True, text=True)
+    assert build.returncode == 0 and build.stderr == "", build.stderr
+    return image
+
+
+def run_image(image, *plusargs):
+    return subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_prbs7_generator_matches_the_model_and_checker_counts_errors(tmp_path):
+    run = run_image(icarus(tmp_path, "prbs7_tb", ["verif/prbs7_tb.sv"]))
+    assert run.returncode == 0, run.stdout
+    result = figures(run.stdout)
+    assert result["prbs7_bits"] == "".join(str(bit) for bit in prbs7(128))
+    assert result["clean_errors"] == "0" and result["clean_words"] == "8"
+    assert result["late_errors"] == "0"
+    assert result["damaged_errors"] == "3"
+    assert int(result["wrong_offset_errors"]) > 30
+
+
+def test_training_testbench_centres_a_known_eye(tmp_path):
+    image = icarus(tmp_path, "dqs_train_model_tb", ["verif/dqs_train_model_tb.sv"])
+    passes, lags = table([[30, 90, 4]])
+    path = tmp_path / "codes.txt"
+    logic.write_code_table(path, passes, lags, "one eye")
+    run = run_image(image, f"+table={path}")
+    assert run.returncode == 0, run.stdout
+    result = figures(run.stdout)
+    assert (result["trained_code"], result["trained_slip"], result["train_status"]) == ("60", "4", "0")
+    assert 0 < int(result["train_cycles"]) < 4096
+
+
+@pytest.mark.parametrize("text", [None, "# empty\n", "0 1 4\n", "x\n"])
+def test_training_testbench_fails_on_a_missing_or_garbled_table(tmp_path, text):
+    image = icarus(tmp_path, "dqs_train_model_tb", ["verif/dqs_train_model_tb.sv"])
+    plusargs = []
+    if text is not None:
+        path = tmp_path / "codes.txt"
+        path.write_text(text)
+        plusargs = [f"+table={path}"]
+    run = run_image(image, *plusargs)
+    assert run.returncode != 0 and "trained_code" not in run.stdout
+
+
+@pytest.mark.parametrize("plusargs", [
+    ["+strobe_delay_ns=3", "+slip=4"],
+    ["+bias_wake_ns=30", "+strobe_delay_ns=3"],
+    ["+bias_wake_ns=thirty", "+strobe_delay_ns=3", "+slip=4"],
+    ["+bias_wake_ns=30", "+strobe_delay_ns=3", "+slip=4.5"],
+    ["+bias_wake_ns=30", "+strobe_delay_ns=3", "+slip=9"],
+])
+def test_idle_exit_testbench_fails_on_missing_or_garbled_plusargs(tmp_path, plusargs):
+    run = run_image(icarus(tmp_path, "idle_exit_tb", ["verif/idle_exit_tb.sv"]), *plusargs)
+    assert run.returncode != 0 and "idle_exit_cycles" not in run.stdout
+
+
+# bench verdicts
+
+def verdict(name, text):
+    script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'
+              f'if {{[catch {{logic::verdict {{{name}}} {{{text}}}}} result]}} {{ puts "error: $result" }} '
+              f'else {{ puts $result }}\n')
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+def test_bench_reads_one_verdict_per_case():
+    assert verdict("idle_ff", "  idle_ff: note\nPASS idle_ff (36 checks)\n") == "PASS"
+    assert verdict("idle_ff", "FAIL idle_ff (2 of 36 checks)\n") == "FAIL"
+
+
+@pytest.mark.parametrize("text", ["", "PASS idle_fff (3 checks)\n", "PASS idle_ff\nFAIL idle_ff\n",
+                                  "pass idle_ff\n", "PASS reset (3 checks)\n"])
+def test_bench_refuses_a_missing_or_doubled_verdict(text):
+    assert verdict("idle_ff", text).startswith("error:")
