@@ -103,6 +103,45 @@ Start-up wait too short
    (6 word clocks). Its first decisions would have been made on an unsettled loop. ``zq_cal`` now waits
    60 word clocks (``START_WAIT``), and the calibration bench fails if VREF or the loop settles later.
 
+Slice logic
+-----------
+
+Noisy comparator starved the code link
+   With a comparator that answers at random within ±12 mV, the held codes changed every 6 to 20 word clocks,
+   so no two frames in a row matched and the pads stayed at code 16. ``code_link`` now takes new codes only
+   every third frame.
+
+Steady writes starved the pad loads
+   A load window at a fixed 64-clock tick nearly always found a burst in progress, so loads waited thousands of
+   word clocks. The window now opens at the first word clock with the gate closed once 64 word clocks have
+   passed since the last window.
+
+Idle exit at 15 word clocks
+   The bias enable rose one word clock after the wake state, and write commands were taken only after the whole
+   bias wait. The bias now rises at the edge that takes the exit request, and a command is taken once the
+   burst's first DQS edge would fall 50 ns after the bias enable. The exit takes 11 to 12 word clocks on the
+   model.
+
+Icarus warnings broke the link bench
+   ``always_comb`` loops that reassigned their own variables made Icarus print "sorry" lines on stderr, which a
+   Tcl ``exec`` takes for a failure. The loops are now functions, and ``rtl/check.tcl`` fails on any Icarus
+   output.
+
+Late gate opening went unnoticed
+   The testbench's write-path model passed the gate to the receiver with no delay, so a gate opening exactly at
+   the first DQS edge still counted that edge. The model now delays the gate by 1 ns, and a gate one word clock
+   late fails the phase sweep.
+
+Glitch cases missed a one-frame receiver
+   With the terminators on, a wrong frame reached the pads only if a load window fell inside it. The spoiled
+   frames are now also sent in idle, where the pads load at once.
+
+Pads checked too early
+   The slow-reference case checked the pads at ready, before the codes had converged. It now reads the held
+   codes at 512 word clocks and the pads 300 word clocks after ready. Icarus's ``$isunknown`` on a
+   concatenation of automatic variables returned 1 here, so each variable is tested on its own, and the bench's
+   verdict pattern, which let ``\s`` match a newline and read two verdict lines as one, has a unit test.
+
 Calibration logic
 -----------------
 
