@@ -174,6 +174,50 @@ Falling-edge deserialiser errors at ss
    selector could not settle in time. The window is now retimed on the instance's own clock edge with one
    more flip-flop.
 
+Slicer too slow with the delay line's clock
+   Clocked from the delay line's own output stage instead of ``clkbuf_16``, the slicer took 270 ps at ss to
+   resolve 10 mV against 250 ps. The output stage gives ck a 20-80 % edge of about 85 ps at ss. The winning
+   latch side then passed mid-rail 107 ps after ck and fell slowly, and the NAND latch needed another 115 to
+   160 ps. Sense inverters on outa and outb now pull each output down through the other side, and each output
+   is pulled up straight from its own side. It resolves in 203 ps at ss.
+
+Slicer hysteresis at ff
+   With standard PMOS pull-ups on outa and outb the slicer had 3 mV of hysteresis at ff and 0.5 mV at ss. Both
+   latch sides first fall together to about 0.7 VDDQ, which turned the pull-ups on, and their load on the latch
+   then depended on the held decision. High-threshold pull-ups of 3 µm stay off through that dip, and a
+   0.25 mV ramp finds no hysteresis at ss or ff within its step.
+
+Slicer aperture
+   We take the aperture as the window, from the 50 % crossing of the slicer's own clock, inside which a
+   differential input change still moves the decision. A 100 mV step is laid on a residual of −10 mV. The
+   window starts at the latest offset at which a step that leaves still wins the decision and ends at the
+   latest offset at which a step that arrives still wins it, which for a linear slicer are the 10 % and 90 %
+   points of its sensitivity to the input over time. Six clock units scan the offset in one transient, first
+   in 10 ps and then in 1 ps about each flip. It is 25 ps at tt, 33 ps at ss and 20 ps at ff.
+
+Aperture set by the source
+   Driven through the preamp's load resistor, the window came out 120 ps wide at ss, because the tail of the
+   large step decayed through the resistor and the input capacitance. The aperture runs now drive the inputs
+   behind 50 Ω, so the window is the slicer's own, and the preamp output's time constant stays in the pulse
+   response that the link takes.
+
+Aperture flips that moved between runs
+   At tt the fine scan found no flip where the coarse scan had placed it, because a trial that followed a 1
+   decision flipped later than one that followed a 0. Every trial now follows a 0 decision.
+
+Offset run too slow
+   Thirty-two samples, each slicer clocked from its own output stage with a real deserialiser and dividers,
+   would take about half an hour a corner, because those loads cost twenty times the rest of a unit. The
+   slicer runs now measure the charge that the loads draw in one full unit and hang equal capacitors on the
+   others, and each aperture run fails if a lighter unit's clock edge differs from the full unit's by more
+   than 2 ps. The offset run gives each slicer one ramp instead of a triangle, which the slicer's hysteresis
+   of under 0.3 mV allows.
+
+Temperature inside a sign-off deck
+   The sign-off header fixes the corner's temperature with ``.temp``. ``option temp`` between transients moves
+   it. At 65 °C it gave exactly the currents of a deck with ``.temp 65``, and the sensitivity runs read each
+   run's temperature back from a kit resistor and fail if it differs from the one asked for.
+
 Write-strobe path
 -----------------
 

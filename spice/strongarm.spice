@@ -1,4 +1,4 @@
-* StrongARM slicer with NAND set-reset output latch
+* StrongARM slicer with a set-reset output latch driven from both latch outputs
 .subckt strongarm inp inn clk q qb vddq vss
 
 * clocked tail
@@ -20,23 +20,34 @@ XMrstb outb clk vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMrstp dinp clk vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears the pair drains so no decision carries over
 XMrstn dinn clk vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMrstp
 
+* sense inverters
+XMsan ra outa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switches near mid-rail, so the output stage waits less for the slow tail of outa
+XMsap ra outa vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for a mid-rail threshold
+XMsbn rb outb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMsan
+XMsbp rb outb vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMsap
+
 * set-reset latch
-* The PMOS on outa and outb stays at 2 um. A flipping q couples back onto outa through its gate-drain
-* capacitance and favours the previous decision, and at 3 um this hysteresis reaches 7 mV.
-XMqp1 q outa vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sets q one gate after outa falls
-XMqp2 q qb vddq vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ holding device only
-XMqn1 qstack outa vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ at the foot so its gate load on outa does not depend on the latch state
-XMqn2 q qb qstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stacked pair, twice the unit width
-XMqbp1 qb outb vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the q side
-XMqbp2 qb q vddq vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same as XMqp2
-XMqbn1 qbstack outb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMqn1
-XMqbn2 qb q qbstack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMqn2
+* Each output is pulled up straight from its own latch side and pulled down through the
+* other side's sense inverter, so neither edge waits for the other output, and weak keepers
+* hold the decision. The pull-ups are high-threshold devices: outa and outb first fall
+* together to about 0.7 VDDQ, which turns a standard PMOS on, and its load on the latch
+* then depends on the held q. With standard devices that gave 3 mV of hysteresis at ff.
+XMqup q outa vddq vddq sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3 um for the rising q at ss, off until outa falls past the common dip
+XMqdn q rb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls q down against the keeper within one gate delay
+XMqbup qb outb vddq vddq sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMqup
+XMqbdn qb ra vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMqdn
+XMkqp q qb vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper, loses to the 2 um drivers
+XMkqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMkqbp qb q vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMkqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 
 Cw_outa outa vss 1f $ estimated wire load
 Cw_outb outb vss 1f $ estimated wire load
 Cw_dinp dinp vss 0.5f $ estimated wire load
 Cw_dinn dinn vss 0.5f $ estimated wire load
 Cw_tail tail vss 0.5f $ estimated wire load
+Cw_ra ra vss 0.5f $ estimated wire load
+Cw_rb rb vss 0.5f $ estimated wire load
 Cw_q q vss 1f $ estimated wire load
 Cw_qb qb vss 1f $ estimated wire load
 .ends strongarm

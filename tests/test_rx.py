@@ -9,11 +9,14 @@ import pytest
 from model import rx
 
 ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+PERIOD = 1.25e-9
 
 
-def write_trips(path, volts, common=1.3):
-    lines = ["# sample inp_volts inn_volts"]
-    lines += [f"{index} {common + value / 2.0} {common - value / 2.0}" for index, value in enumerate(volts)]
+def write_waves(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -23,93 +26,458 @@ def run(*arguments):
                           capture_output=True, text=True)
 
 
-# known answers
-
-def test_sigma_of_three_samples():
-    # -2, 0 and +2 mV have a sample standard deviation of exactly 2 mV
-    assert rx.offset_sigma([-2.0, 0.0, 2.0]) == pytest.approx(2.0)
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    return {key: float(value) for key, value in (line.split(" = ") for line in result.stdout.strip().splitlines())}
 
 
-def test_sigma_uses_millivolts_from_volts(tmp_path):
-    path = write_trips(tmp_path / "trips.txt", [-0.004, 0.0, 0.004])
-    offsets = rx.load_trips(path)
-    assert offsets == pytest.approx([-4.0, 0.0, 4.0])
-    assert rx.offset_sigma(offsets) == pytest.approx(4.0)
+def square(time, first, period, edge, high=VDD, inverted=False):
+    """Square wave with linear edges of `edge` seconds, rising at first + k period."""
+    phase = np.mod(time - first + edge / 2, period)
+    ramp_up = np.clip(phase / edge, 0, 1)
+    ramp_down = np.clip((phase - period / 2) / edge, 0, 1)
+    value = high * (ramp_up - ramp_down)
+    value[time < first - edge / 2] = 0
+    return high - value if inverted else value
 
 
-def test_offset_is_inp_minus_inn(tmp_path):
-    path = tmp_path / "trips.txt"
-    path.write_text("0 1.302 1.300\n1 1.301 1.300\n2 1.303 1.300\n")
-    assert rx.load_trips(path) == pytest.approx([2.0, 1.0, 3.0])
-    path.write_text("0 1.300 1.302\n1 1.300 1.301\n2 1.300 1.303\n")
-    assert rx.load_trips(path) == pytest.approx([-2.0, -1.0, -3.0])
+def steps(time, changes, initial, high=VDD, edge=20e-12):
+    """Two-level waveform with linear edges centred on each change time."""
+    value = np.full_like(time, initial * high)
+    level = initial
+    for when, new in changes:
+        ramp = np.clip((time - when + edge / 2) / edge, 0, 1)
+        value = value + (new - level) * high * ramp
+        level = new
+    return value
 
 
-def test_mean_keeps_its_sign():
-    assert rx.offset_mean([1.0, 2.0, 3.0]) == pytest.approx(2.0)
-    assert rx.offset_mean([-1.0, -2.0, -3.0]) == pytest.approx(-2.0)
+# crossings
+
+def test_crossings_of_a_ramp_in_each_direction():
+    time = np.linspace(0, 4, 401)
+    value = np.interp(time, [0, 1, 2, 3, 4], [0, 2, 2, 0, 0])
+    assert rx.crossings(time, value, 0.5, 1) == pytest.approx([0.25])
+    assert rx.crossings(time, value, 0.5, -1) == pytest.approx([2.75])
 
 
-def test_sigma_of_a_large_gaussian_set():
-    values = np.random.default_rng(3).normal(0.5, 3.0, 4000)
-    assert rx.offset_sigma(values) == pytest.approx(3.0, rel=0.05)
+# resolution
+
+def decision_record(delays, signs, period=PERIOD, first=0.5e-9):
+    time = np.arange(0, first + len(signs) * period, 1e-12)
+    clock = square(time, first, period, 40e-12)
+    x_changes = [(first + (k + 0.5) * period, 1 if signs[k + 1] > 0 else 0) for k in range(len(signs) - 1)]
+    x = 0.02 * steps(time, x_changes, 1 if signs[0] > 0 else 0, high=1.0) - 0.01
+    q_changes = [(first + k * period + delays[k], 1 if signs[k] > 0 else 0) for k in range(len(signs))]
+    q = steps(time, q_changes, 0 if signs[0] > 0 else 1)
+    return time, clock, q, x
 
 
-def test_sigma_ignores_a_common_shift():
-    values = [-3.0, -1.0, 0.5, 2.0, 4.5]
-    assert rx.offset_sigma(values) == pytest.approx(rx.offset_sigma([value + 7.0 for value in values]))
+def test_resolve_delays_are_clock_to_output():
+    delays = [150e-12, 180e-12, 210e-12, 170e-12]
+    time, clock, q, x = decision_record(delays, [1, -1, 1, -1])
+    assert rx.resolve_delays(time, clock, q, x, VDD, PERIOD, skip=1) == pytest.approx(delays[1:], abs=0.5e-12)
 
 
-def test_command_prints_figures(tmp_path):
-    path = write_trips(tmp_path / "trips.txt", [-0.002, 0.0, 0.002])
-    result = run("offset", str(path))
-    assert result.returncode == 0
-    figures = dict(line.split(" = ") for line in result.stdout.strip().splitlines())
-    assert float(figures["slicer_offset_sigma_mv"]) == pytest.approx(2.0)
-    assert float(figures["slicer_offset_mean_mv"]) == pytest.approx(0.0, abs=1e-9)
-    assert int(figures["slicer_offset_samples"]) == 3
+def test_resolve_fails_when_output_goes_the_wrong_way():
+    delays = [150e-12, 180e-12, 210e-12, 170e-12]
+    time, clock, q, x = decision_record(delays, [1, -1, 1, -1])
+    with pytest.raises(rx.RxError):
+        rx.resolve_delays(time, clock, q, -x, VDD, PERIOD, skip=1)
+
+
+def test_resolve_fails_when_a_decision_is_missing():
+    delays = [150e-12, 180e-12, 210e-12, 170e-12]
+    time, clock, q, x = decision_record(delays, [1, -1, 1, -1])
+    q = np.where(time > 2.4e-9, q[np.searchsorted(time, 2.4e-9)], q)
+    with pytest.raises(rx.RxError):
+        rx.resolve_delays(time, clock, q, x, VDD, PERIOD, skip=1)
+
+
+@pytest.mark.parametrize("rise_ps,fall_ps", [(190, 230), (230, 190)])
+def test_resolve_command_takes_the_slower_slicer(tmp_path, rise_ps, fall_ps):
+    signs = [1, -1, 1, -1, 1]
+    time, ck, q_rise, x = decision_record([rise_ps * 1e-12] * 5, signs)
+    _, _, q_fall, _ = decision_record([fall_ps * 1e-12] * 5, signs)
+    columns = {"time": time, "v(ck0)": ck, "v(ckb0)": ck, "v(q_rise0)": q_rise, "v(q_fall0)": q_fall,
+               "v(inp_source_rise)": 1.3 + x / 2, "v(inn_source_rise)": 1.3 - x / 2,
+               "v(inp_source_fall)": 1.3 + x / 2, "v(inn_source_fall)": 1.3 - x / 2}
+    path = write_waves(tmp_path / "nominal.txt", columns)
+    result = figures(run("resolve", str(path), "--vdd", str(VDD), "--period", str(PERIOD)))
+    assert result["resolve_ps"] == pytest.approx(230, abs=0.5)
+    assert result["resolve_rise_ps"] == pytest.approx(rise_ps, abs=0.5)
+    assert result["resolve_fall_ps"] == pytest.approx(fall_ps, abs=0.5)
+
+
+# load charge
+
+def test_equivalent_capacitance_of_a_known_capacitor():
+    time = np.arange(0, 6e-9, 1e-12)
+    net = square(time, 0.5e-9, PERIOD, 60e-12)
+    current = 5e-15 * np.gradient(net, time)
+    assert rx.equivalent_capacitance(time, current, net, VDD, PERIOD / 4) == pytest.approx(5e-15, rel=1e-3)
+
+
+def test_equivalent_capacitance_fails_on_a_reversed_meter():
+    time = np.arange(0, 6e-9, 1e-12)
+    net = square(time, 0.5e-9, PERIOD, 60e-12)
+    current = -5e-15 * np.gradient(net, time)
+    with pytest.raises(rx.RxError):
+        rx.equivalent_capacitance(time, current, net, VDD, PERIOD / 4)
+
+
+# clock edges
+
+def test_clock_figures_give_delay_and_rise_time():
+    time = np.arange(0, 6e-9, 1e-12)
+    source = square(time, 0.5e-9, PERIOD, 50e-12)
+    clock = square(time, 0.5e-9 + 300e-12, PERIOD, 100e-12)
+    delay, rise = rx.clock_figures(time, source, clock, VDD, False)
+    assert delay == pytest.approx(300e-12, abs=0.1e-12)
+    assert rise == pytest.approx(60e-12, abs=0.1e-12)
+
+    inverted = square(time, 0.5e-9 + PERIOD / 2 + 320e-12, PERIOD, 100e-12)
+    delay, rise = rx.clock_figures(time, source, inverted, VDD, True)
+    assert delay == pytest.approx(320e-12, abs=0.1e-12)
+
+
+def test_clock_mismatch_is_the_worst_difference():
+    reference = {"ck_delay": 300e-12, "ck_rise": 80e-12}
+    units = [{"ck_delay": 301e-12, "ck_rise": 80e-12}, {"ck_delay": 300e-12, "ck_rise": 77e-12}]
+    assert rx.clock_mismatch(reference, units) == pytest.approx(3e-12)
+    assert rx.clock_mismatch(reference, units[::-1]) == pytest.approx(3e-12)
+
+
+# aperture
+
+def test_late_step_flips_between_the_last_win_and_the_first_loss():
+    assert rx.flip_offset([0, 10, 20, 30, 40], [1, 1, 1, 0, 0], "late") == pytest.approx(25)
+
+
+def test_early_step_flips_the_other_way_and_order_does_not_matter():
+    assert rx.flip_offset([40, 0, 30, 10, 20], [1, 0, 1, 0, 0], "early") == pytest.approx(25)
+
+
+@pytest.mark.parametrize("bits,family", [([0, 0, 0, 1, 1], "late"), ([1, 1, 0, 0, 0], "early"),
+                                         ([1, 0, 1, 0, 0], "late"), ([1, 1, 1, 1, 1], "late")])
+def test_flip_fails_on_a_wrong_or_missing_flip(bits, family):
+    with pytest.raises(rx.RxError):
+        rx.flip_offset([0, 10, 20, 30, 40], bits, family)
+
+
+@pytest.mark.parametrize("rise,fall", [((10e-12, 40e-12), (12e-12, 60e-12)), ((12e-12, 60e-12), (10e-12, 40e-12))])
+def test_aperture_window_picks_the_wider_slicer(rise, fall):
+    flips = {("rise", "early"): rise[0], ("rise", "late"): rise[1],
+             ("fall", "early"): fall[0], ("fall", "late"): fall[1]}
+    windows, worst = rx.aperture_window(flips)
+    assert windows[worst] == pytest.approx((12e-12, 60e-12))
+
+
+def test_aperture_window_fails_when_it_ends_before_it_starts():
+    flips = {("rise", "early"): 50e-12, ("rise", "late"): 20e-12,
+             ("fall", "early"): 10e-12, ("fall", "late"): 40e-12}
+    with pytest.raises(rx.RxError):
+        rx.aperture_window(flips)
+
+
+def aperture_files(tmp_path, window, shift=0.0):
+    """A light unit whose slicers decide 1 when the step covers a tenth of [start, end] after each edge,
+    the reference clock, and the trial table."""
+    start, end = window
+    first, slots = 0.5e-9, 12
+    time = np.arange(0, first + (slots + 2) * PERIOD, 1e-12)
+    source = square(time, first, PERIOD, 50e-12)
+    ck = square(time, first + 300e-12 + shift, PERIOD, 80e-12)
+    ckb = square(time, first + PERIOD / 2 + 300e-12 + shift, PERIOD, 80e-12)
+    rows, columns = [], {"time": time, "v(clock)": source, "v(ck0)": ck, "v(ckb0)": ckb}
+    offsets = np.linspace(-20e-12, 80e-12, 6)
+    for slicer, clock_delay in (("rise", 300e-12), ("fall", 300e-12 + PERIOD / 2)):
+        changes = []
+        slot = 1
+        for family in ("late", "early"):
+            for offset in offsets:
+                edge = first + slot * PERIOD + clock_delay + shift
+                covered = (end - max(start, offset)) if family == "late" else (min(end, offset) - start)
+                wins = covered > 0.1 * (end - start)
+                changes.append((edge + 200e-12, int(wins)))
+                rows.append(f"0 {0 if slicer == 'rise' else 1} {slot} {0 if family == 'late' else 1} "
+                            f"{edge - shift + offset:.12e}")
+                slot += 1
+        columns[f"v(q_{slicer}0)"] = steps(time, changes, 0)
+    reference = write_waves(tmp_path / "reference.txt",
+                            {"time": time, "v(clock)": source, "v(ck0)": square(time, first + 300e-12, PERIOD, 80e-12),
+                             "v(ckb0)": square(time, first + PERIOD / 2 + 300e-12, PERIOD, 80e-12)})
+    waves = write_waves(tmp_path / "aperture.txt", columns)
+    trials = tmp_path / "trials.txt"
+    trials.write_text("# unit slicer slot family step_s\n" + "\n".join(rows) + "\n")
+    return waves, trials, reference
+
+
+def test_aperture_command_finds_a_known_window(tmp_path):
+    waves, trials, reference = aperture_files(tmp_path, (0.0, 40e-12))
+    result = figures(run("aperture", str(waves), str(trials), "--vdd", str(VDD), "--reference", str(reference),
+                         "--tolerance-ps", "2"))
+    # trials every 20 ps: the late flip lies between 20 and 40 ps, the early one between 0 and 20 ps
+    assert result["rise_late_ps"] == pytest.approx(30, abs=0.5)
+    assert result["rise_early_ps"] == pytest.approx(10, abs=0.5)
+    assert result["aperture_ps"] == pytest.approx(20, abs=0.5)
+    assert result["clock_mismatch_ps"] == pytest.approx(0, abs=0.1)
+
+
+def test_pooled_aperture_gives_one_flip_per_family(tmp_path):
+    waves, trials, reference = aperture_files(tmp_path, (0.0, 40e-12))
+    result = figures(run("aperture", str(waves), str(trials), "--vdd", str(VDD), "--reference", str(reference),
+                         "--tolerance-ps", "2", "--pooled"))
+    assert result["late_ps"] == pytest.approx(30, abs=0.5)
+    assert result["early_ps"] == pytest.approx(10, abs=0.5)
+
+
+def test_aperture_command_fails_when_light_clocks_differ(tmp_path):
+    waves, trials, reference = aperture_files(tmp_path, (0.0, 40e-12), shift=5e-12)
+    assert run("aperture", str(waves), str(trials), "--vdd", str(VDD), "--reference", str(reference),
+               "--tolerance-ps", "2").returncode != 0
+
+
+def test_garbled_trial_table_fails(tmp_path):
+    path = tmp_path / "trials.txt"
+    path.write_text("0 0 1 0 1e-9\n0 2 1 0 2e-9\n")
+    with pytest.raises(rx.RxError):
+        rx.read_trials(path)
+    path.write_text("0 0 1 0 1e-9\n0 0 1 0\n")
+    with pytest.raises(ValueError):
+        rx.read_trials(path)
+
+
+# offset
+
+def test_ramp_trip_is_midway_between_decisions():
+    x = np.arange(-10, 11) * 1e-3
+    assert rx.ramp_trips(x, (x > 2.5e-3).astype(int)) == pytest.approx(2.5e-3)
+    down = x[::-1]
+    assert rx.ramp_trips(down, (down > -3.5e-3).astype(int)) == pytest.approx(-3.5e-3)
+
+
+def test_ramp_trip_fails_without_a_single_flip():
+    x = np.arange(-5, 6) * 1e-3
+    with pytest.raises(rx.RxError):
+        rx.ramp_trips(x, np.zeros(x.size, dtype=int))
+    with pytest.raises(rx.RxError):
+        rx.ramp_trips(x, [0, 0, 0, 1, 0, 1, 1, 1, 1, 1, 1])
+
+
+def offset_record(thresholds, rising=True, decisions_on_ramp=40):
+    """A ramp of +-20 mV from start to stop and one clock; each slicer decides x > its threshold."""
+    first = 0.5e-9
+    time = np.arange(0, first + (decisions_on_ramp + 2) * PERIOD, 2e-12)
+    clock = square(time, first, PERIOD, 50e-12)
+    start, stop = first + PERIOD / 2, first + PERIOD / 2 + decisions_on_ramp * PERIOD
+    ends = (-0.02, 0.02) if rising else (0.02, -0.02)
+    x = np.interp(time, [0, start, stop], [ends[0], ends[0], ends[1]])
+    edges = rx.crossings(time, clock, VDD / 2, 1)
+    outputs = [steps(time, [(edge + 200e-12, int(value > threshold))
+                            for edge, value in zip(edges, np.interp(edges, time, x))], 0)
+               for threshold in thresholds]
+    return time, clock, x, outputs, start, stop
+
+
+@pytest.mark.parametrize("threshold,rising", [(3.3e-3, True), (-4.6e-3, True), (3.3e-3, False)])
+def test_slicer_trip_on_either_ramp(threshold, rising):
+    time, clock, x, (q,), start, stop = offset_record([threshold], rising)
+    # the ramp moves 1 mV a decision, so the trip sits within 0.5 mV of the threshold
+    assert rx.slicer_trip(time, x, clock, q, VDD, PERIOD, start, stop) == pytest.approx(threshold, abs=0.5e-3)
+
+
+def test_offset_command_pools_both_ramps(tmp_path):
+    rise = [2.5e-3, -4.5e-3, 6.5e-3]
+    fall = [-1.5e-3, 0.5e-3, 8.5e-3]
+    time, clock, up, rise_q, start, stop = offset_record(rise, True)
+    _, _, down, fall_q, _, _ = offset_record(fall, False)
+    columns = {"time": time, "v(ramp_rise_inp)": 1.4 + up / 2, "v(ramp_rise_inn)": 1.4 - up / 2,
+               "v(ramp_fall_inp)": 1.4 + down / 2, "v(ramp_fall_inn)": 1.4 - down / 2}
+    for unit in range(3):
+        columns[f"v(ck{unit})"] = clock
+        columns[f"v(ckb{unit})"] = clock
+        columns[f"v(q_rise{unit})"] = rise_q[unit]
+        columns[f"v(q_fall{unit})"] = fall_q[unit]
+    path = write_waves(tmp_path / "offset.txt", columns)
+    result = figures(run("offset", str(path), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop)))
+    values = np.array(rise + fall) * 1e3
+    assert result["offset_samples"] == 6
+    assert result["offset_mean_mv"] == pytest.approx(np.mean(values), abs=0.3)
+    assert result["offset_sigma_mv"] == pytest.approx(np.std(values, ddof=1), abs=0.3)
+    assert result["offset_worst_mv"] == pytest.approx(8.5, abs=0.5)
+
+    same = dict(columns)
+    for unit in range(3):
+        same[f"v(q_rise{unit})"] = rise_q[0]
+        same[f"v(q_fall{unit})"] = offset_record([rise[0]], False)[3][0]
+    alike = write_waves(tmp_path / "alike.txt", same)
+    assert run("offset", str(alike), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop)).returncode != 0
+
+    columns["v(ramp_fall_inp)"], columns["v(ramp_fall_inn)"] = columns["v(ramp_fall_inn)"], columns["v(ramp_fall_inp)"]
+    swapped = write_waves(tmp_path / "swapped.txt", columns)
+    assert run("offset", str(swapped), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop)).returncode != 0
+
+
+def test_offset_statistics_known_answer():
+    mean, sigma = rx.offset_statistics([-2.0, 0.0, 2.0, 4.0])
+    assert mean == pytest.approx(1.0)
+    assert sigma == pytest.approx(math.sqrt(20 / 3))
+
+
+def test_offset_statistics_need_three_finite_samples():
+    with pytest.raises(rx.RxError):
+        rx.offset_statistics([1.0, 2.0])
+    with pytest.raises(rx.RxError):
+        rx.offset_statistics([1.0, math.nan, 2.0])
+
+
+# data path delay and drift
+
+def delay_record(rise_delay, fall_delay):
+    time = np.arange(0, 10e-9, 1e-12)
+    pad = 0.4 + steps(time, [(2e-9, 1), (5e-9, 0), (7e-9, 1)], 0, high=1.0, edge=200e-12)
+    vref = np.full_like(time, 0.9)
+    output = 0.3 * (2 * steps(time, [(2e-9 + rise_delay, 1), (5e-9 + fall_delay, 0), (7e-9 + rise_delay, 1)],
+                              0, high=1.0, edge=100e-12) - 1)
+    return time, pad, vref, 1.4 + output / 2, 1.4 - output / 2
+
+
+def test_path_delay_averages_rising_and_falling_edges():
+    time, pad, vref, outp, outn = delay_record(100e-12, 140e-12)
+    assert rx.path_delay(time, pad, vref, outp, outn) == pytest.approx(120e-12, abs=0.2e-12)
+
+
+def test_path_delay_fails_on_an_inverted_output():
+    time, pad, vref, outp, outn = delay_record(100e-12, 140e-12)
+    with pytest.raises(rx.RxError):
+        rx.path_delay(time, pad, vref, outn, outp)
+
+
+def test_sensitivity_command_gives_signed_slopes(tmp_path):
+    paths = []
+    for name, delay in (("low", 100e-12), ("high", 109e-12), ("cold", 100e-12), ("hot", 96e-12)):
+        time, pad, vref, outp, outn = delay_record(delay, delay)
+        paths.append(str(write_waves(tmp_path / f"{name}.txt", {"time": time, "v(pad)": pad, "v(vref)": vref,
+                                                                  "v(outp)": outp, "v(outn)": outn})))
+    result = figures(run("sensitivity", "--supply", paths[0], paths[1], "--temperature", paths[2], paths[3],
+                         "--supply-step-mv", "36", "--temperature-step-c", "40"))
+    assert result["ps_per_mv"] == pytest.approx(0.25, abs=0.01)
+    assert result["ps_per_c"] == pytest.approx(-0.1, abs=0.01)
+    swapped = figures(run("sensitivity", "--supply", paths[1], paths[0], "--temperature", paths[2], paths[3],
+                          "--supply-step-mv", "36", "--temperature-step-c", "40"))
+    assert swapped["ps_per_mv"] == pytest.approx(-0.25, abs=0.01)
+
+
+# bias wake-up
+
+def wake_record(tau0, tau1):
+    time = np.arange(0, 100e-9, 10e-12)
+    enable = steps(time, [(5e-9, 1), (65e-9, 0)], 0, edge=100e-12)
+    on = (time > 5e-9) & (time < 65e-9)
+    current0 = np.where(on, 50e-6 * (1 - np.exp(-(time - 5e-9) / tau0)), 0.0)
+    current1 = np.where(on, 50e-6 * (1 - np.exp(-(time - 5e-9) / tau1)), 0.0)
+    supply = -np.where(on, 160e-6, 2e-9)
+    return time, enable, current0, current1, supply
+
+
+def test_wake_time_of_an_exponential():
+    time, enable, current, _, _ = wake_record(4e-9, 4e-9)
+    assert rx.wake_time(time, enable, current, VDD, 50e-9, 64e-9) == pytest.approx(4e-9 * math.log(20), abs=0.02e-9)
+
+
+def test_wake_time_waits_for_the_last_dip():
+    time, enable, current, _, _ = wake_record(2e-9, 2e-9)
+    current = current * np.where((time > 20e-9) & (time < 21e-9), 0.5, 1.0)
+    assert rx.wake_time(time, enable, current, VDD, 50e-9, 64e-9) == pytest.approx(16e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("tau0,tau1", [(4e-9, 6e-9), (6e-9, 4e-9)])
+def test_wake_command_takes_the_slower_output(tmp_path, tau0, tau1):
+    time, enable, current0, current1, supply = wake_record(tau0, tau1)
+    path = write_waves(tmp_path / "wake.txt", {"time": time, "v(en)": enable, "i(vmeter0)": current0,
+                                               "i(vmeter1)": current1, "i(vsupply_bias)": supply})
+    result = figures(run("wake", str(path), "--vdd", str(VDD), "--outputs", "i(vmeter0)", "i(vmeter1)",
+                         "--supply", "i(vsupply_bias)", "--settle", "50e-9", "64e-9",
+                         "--off-before", "1e-9", "4e-9", "--off-after", "90e-9", "99e-9"))
+    assert result["bias_wake_ns"] == pytest.approx(6 * math.log(20), abs=0.05)
+    assert result["bias_on0_ua"] == pytest.approx(50, abs=0.1)
+    assert result["bias_off_ua"] == pytest.approx(0.002, abs=1e-4)
+
+
+def test_wake_fails_when_the_output_never_flows():
+    time, enable, _, _, _ = wake_record(4e-9, 4e-9)
+    with pytest.raises(rx.RxError):
+        rx.wake_time(time, enable, np.zeros_like(time), VDD, 50e-9, 64e-9)
 
 
 # inputs that must fail
 
 def test_missing_file_fails(tmp_path):
-    result = run("offset", str(tmp_path / "absent.txt"))
+    assert run("delay", str(tmp_path / "absent.txt")).returncode != 0
+
+
+def test_garbled_waves_fail(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time v(pad) v(vref) v(outp) v(outn)\n0 0.4 0.9 1.4 1.4\n1e-12 0.4 0.9 1.4\n")
+    assert run("delay", str(path)).returncode != 0
+    path.write_text("time v(pad) v(vref) v(outp) v(outn)\n0 0.4 0.9 1.4 1.4\n1e-12 0.4 nan 1.4 1.4\n")
+    assert run("delay", str(path)).returncode != 0
+
+
+def test_missing_column_fails(tmp_path):
+    time, pad, vref, outp, outn = delay_record(100e-12, 100e-12)
+    path = write_waves(tmp_path / "waves.txt", {"time": time, "v(pad)": pad, "v(outp)": outp, "v(outn)": outn})
+    result = run("delay", str(path))
     assert result.returncode != 0
+    assert "v(vref)" in result.stderr
 
 
-def test_garbled_line_fails(tmp_path):
-    path = tmp_path / "trips.txt"
-    path.write_text("0 1.3 1.299\n1 1.3 1.298 extra\n2 1.3 1.297\n")
-    with pytest.raises(ValueError):
-        rx.load_trips(path)
-    assert run("offset", str(path)).returncode != 0
-
-
-def test_word_in_place_of_number_fails(tmp_path):
-    path = tmp_path / "trips.txt"
-    path.write_text("0 1.3 1.299\n1 1.3 failed\n2 1.3 1.297\n")
-    with pytest.raises(ValueError):
-        rx.load_trips(path)
-
-
-def test_not_a_number_fails(tmp_path):
-    path = write_trips(tmp_path / "trips.txt", [0.001, math.nan, 0.002])
-    with pytest.raises(ValueError):
-        rx.load_trips(path)
-
-
-def test_too_few_samples_fail(tmp_path):
-    path = write_trips(tmp_path / "trips.txt", [0.001, 0.002])
-    with pytest.raises(ValueError):
-        rx.load_trips(path)
-    assert run("offset", str(path)).returncode != 0
-
-
-def test_empty_file_fails(tmp_path):
-    path = tmp_path / "trips.txt"
-    path.write_text("# sample inp_volts inn_volts\n")
-    assert run("offset", str(path)).returncode != 0
-
-
-def test_wrong_command_fails():
+def test_unknown_command_fails():
     assert run("sigma").returncode != 0
+
+
+# write burst
+
+def test_burst_positions_follow_the_deserialiser_framing():
+    assert rx.burst_positions(1, 0) == (4, 5)
+    assert rx.burst_positions(2, 3) == (18, 19)
+
+
+def burst_record(sent, words, swap=False):
+    """ck4 with a rising edge every 5 ns and each output holding its word's bit from the capture edge."""
+    time = np.arange(0, 5e-9 * (max(words) + 4), 10e-12)
+    ck4 = square(time, 2.5e-9, 5e-9, 100e-12)
+    outputs = {f"{side}{bit}": np.zeros_like(time) for side in ("qr", "qf") for bit in range(4)}
+    for word in words:
+        edge = 2.5e-9 + (word + 1) * 5e-9
+        window = (time > edge - 1e-9) & (time < edge + 1e-9)
+        for bit in range(4):
+            rising, falling = rx.burst_positions(word, bit)
+            if swap:
+                rising, falling = falling, rising
+            outputs[f"qr{bit}"][window] = VDD * sent[rising]
+            outputs[f"qf{bit}"][window] = VDD * sent[falling]
+    return time, ck4, outputs
+
+
+def test_burst_errors_count_each_wrong_bit():
+    sent = [int(bit) for bit in np.random.default_rng(5).integers(0, 2, 48)]
+    time, ck4, outputs = burst_record(sent, range(1, 5))
+    assert rx.burst_errors(time, ck4, outputs, sent, range(1, 5), VDD) == (0, 32)
+    sent_wrong = list(sent)
+    sent_wrong[rx.burst_positions(3, 2)[1]] ^= 1
+    assert rx.burst_errors(time, ck4, outputs, sent_wrong, range(1, 5), VDD) == (1, 32)
+
+
+def test_burst_errors_catch_swapped_edges():
+    sent = [1, 0] * 24
+    time, ck4, outputs = burst_record(sent, range(1, 5), swap=True)
+    assert rx.burst_errors(time, ck4, outputs, sent, range(1, 5), VDD) == (32, 32)
+
+
+def test_burst_fails_beyond_the_bits_sent():
+    sent = [1, 0] * 10
+    time, ck4, outputs = burst_record([1, 0] * 24, range(1, 5))
+    with pytest.raises(rx.RxError):
+        rx.burst_errors(time, ck4, outputs, sent, range(1, 5), VDD)

@@ -1,17 +1,11 @@
 #!/usr/bin/env tclsh
 # Write-data receiver block bench
 
-source [file join [file dirname [info script]] .. lib ngspice.tcl]
+source [file join [file dirname [info script]] .. lib rx.tcl]
 
 set vdd [spice::vdd]
 set half [expr {$vdd / 2.0}]
-set vref $half
-set stdcells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-
-set ui 625e-12
-set edge 150e-12
-set clock_edge 50e-12
-set swing 0.2
+set ui [expr {$rx::period / 2.0}]
 
 # PRBS7 (x^7 + x^6 + 1) from the all-ones seed
 proc prbs7 {count} {
@@ -25,9 +19,7 @@ proc prbs7 {count} {
     return $bits
 }
 
-proc seconds {value} { return [format %.6e $value] }
-
-# PWL text for a bit stream, each edge centred on a bit boundary
+# PWL text for a bit stream, bit k starting at start + k period
 proc pwl_bits {bits start period low high rise} {
     set level [expr {[lindex $bits 0] ? $high : $low}]
     set points [list 0 $level]
@@ -35,7 +27,7 @@ proc pwl_bits {bits start period low high rise} {
     foreach bit $bits {
         set next [expr {$bit ? $high : $low}]
         if {$next != $level} {
-            lappend points [seconds [expr {$time - $rise / 2.0}]] $level [seconds [expr {$time + $rise / 2.0}]] $next
+            lappend points [rx::seconds [expr {$time - $rise / 2.0}]] $level [rx::seconds [expr {$time + $rise / 2.0}]] $next
             set level $next
         }
         set time [expr {$time + $period}]
@@ -43,52 +35,37 @@ proc pwl_bits {bits start period low high rise} {
     return "pwl([join $points { }])"
 }
 
-# PWL text for a clock that toggles count times from first, low or high before it
-proc pwl_clock {first count period low high rise {start_high 0}} {
-    set level [expr {$start_high ? $high : $low}]
-    set points [list 0 $level]
-    for {set i 0} {$i < $count} {incr i} {
-        set time [expr {$first + $i * $period / 2.0}]
-        set next [expr {$level == $high ? $low : $high}]
-        lappend points [seconds [expr {$time - $rise / 2.0}]] $level [seconds [expr {$time + $rise / 2.0}]] $next
-        set level $next
-    }
-    return "pwl([join $points { }])"
+proc timed {name script} {
+    set started [clock milliseconds]
+    set result [uplevel 1 $script]
+    puts stderr "rx bench: $name [expr {([clock milliseconds] - $started) / 1000.0}] s"
+    return $result
 }
 
-set supplies "
-.include $stdcells
+proc figure {name value} { spice::report $name $value }
+
+set figures [dict create]
+if {[catch {
+
+# Preamplifier in its real load, with the strobe receiver on the second bias output
+set body "[rx::cell_include]
 [spice::level rx_data]
 Vsupply vddq 0 $vdd
 Vsupply_rx vrx 0 $vdd
 Vsupply_bias vbias 0 $vdd
-"
-
-set figures [dict create]
-set started [clock milliseconds]
-
-# Preamplifier in its real load
-# A second preamp stands in for the strobe receiver on ibias1, since both take it into the same kind of diode.
-set body "$supplies
-Vensource ensource 0 $vdd
-Xenbuffer ensource 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
+Venable enable_source 0 $vdd
+Renable enable_source enable_input 50
+Xenable enable_input 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
 Xbias en ib0 ib1 vbias 0 bias_gen
 Vibmeter ib0 ibrx 0
-Xibload vref vref loadp loadn ib1 vbias 0 preamp
+Xvref vref 0 vddq 0 vref_divider
+Xstrobe 0 vref ib1 0 strobe_out vddq 0 strobe_rx
 
-Vpadsource padsource 0 dc $vref ac 1
+Vpadsource padsource 0 dc $half ac 1
 Rpadsource padsource padmeter 50
 Vpadmeter padmeter pad 0
-Vrefsource refsource 0 $vref
-Rrefsource refsource vref 50
 
-Vcksource cksource 0 0
-Vckbsource ckbsource 0 $vdd
-Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_16
-Xckbbuffer ckbsource 0 0 vddq vddq ckb sky130_fd_sc_hd__clkbuf_16
-Xdivbuffer cksource 0 0 vddq vddq ckdiv sky130_fd_sc_hd__buf_2
-
-Xrx pad vref ck ckb ckdiv ckdiv ibrx qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vrx 0 rx_data
+Xrx pad vref 0 0 0 0 ibrx qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vrx 0 rx_data
 
 .control
 op
@@ -115,176 +92,87 @@ echo \"FIG preamp_bw_ghz = \$&bw_ghz\"
 echo \"FIG preamp_cin_ff = \$&cin_ff\"
 .endc
 "
-set result [spice::run rx_preamp $body]
-set figures [dict merge $figures $result]
-set out_cm [dict get $result preamp_out_cm]
+set figures [dict merge $figures [timed preamp { spice::run [rx::name rx_preamp] $body }]]
 
-# Slicer resolution at 10 mV, with the preamp output impedance and the deserialiser load
-set period [expr {2 * $ui}]
-set low [expr {$out_cm - 0.005}]
-set high [expr {$out_cm + 0.005}]
-set first [expr {1.5 * $period}]
-set body "$supplies
-Vcksource cksource 0 pulse(0 $vdd $first $clock_edge $clock_edge [expr {$ui - $clock_edge}] $period)
-Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_16
-Vdivsource divsource 0 0
-Xdivbuffer divsource 0 0 vddq vddq ckdiv sky130_fd_sc_hd__buf_2
+# Slicer, data path and bias from the procedures that the link uses
+set slicer [timed rx::slicer { rx::slicer }]
+dict for {key value} $slicer { dict set figures slicer_$key $value }
+dict set figures data_delay_ps [format %.4f [expr {1e12 * [timed rx::data_delay { rx::data_delay }]}]]
+set sensitivity [timed rx::data_sensitivity { rx::data_sensitivity }]
+dict for {key value} $sensitivity { dict set figures data_$key $value }
+set figures [dict merge $figures [timed rx::bias_wake { rx::bias_wake }]]
 
-Vinpsource inpsource 0 pulse($low $high [expr {$first + $ui}] $clock_edge $clock_edge [expr {$period - $clock_edge}] [expr {2 * $period}])
-Vinnsource innsource 0 pulse($high $low [expr {$first + $ui}] $clock_edge $clock_edge [expr {$period - $clock_edge}] [expr {2 * $period}])
-Rinpsource inpsource inp 1.3k
-Rinnsource innsource inn 1.3k
-
-Xslicer inp inn ck q qb vddq 0 strongarm
-Cw_q q 0 3f
-Xdeser q ck ckdiv ckdiv d0 d1 d2 d3 vddq 0 deser4
-
-.control
-tran 1p [expr {$first + 6 * $period}] 0 5p
-meas tran fall_time trig v(ck) val=$half rise=3 targ v(q) val=$half fall=1 td=[expr {$first + 1.8 * $period}]
-meas tran rise_time trig v(ck) val=$half rise=4 targ v(q) val=$half rise=1 td=[expr {$first + 2.8 * $period}]
-let resolve_ps = max(rise_time, fall_time) * 1e12
-echo \"FIG slicer_resolve_ps = \$&resolve_ps\"
-.endc
-"
-set figures [dict merge $figures [spice::run rx_slicer $body]]
-
-# Slicer offset from kit mismatch samples, each on a slow ramp behind its own source resistors
-set samples 20
-set ramp_time 75e-9
-set ramp_span 0.02
-set slicers ""
-set trips ""
-for {set i 0} {$i < $samples} {incr i} {
-    append slicers "Xckbuffer$i cksource 0 0 vddq vddq ck$i sky130_fd_sc_hd__clkbuf_4\n"
-    append slicers "Xckinverter$i cksource 0 0 vddq vddq ckn$i sky130_fd_sc_hd__clkinv_2\n"
-    append slicers "Rinp$i rampp inp$i 1.1k\nRinn$i rampn inn$i 1.1k\n"
-    append slicers "Xslicer$i inp$i inn$i ck$i q$i qb$i vddq 0 strongarm\n"
-    append slicers "Xshift$i q$i shift$i ckn$i ck$i vddq 0 deser4_dff\n"
-    append trips "meas tran tripp$i find v(inp$i) when v(q$i)=$half rise=1 td=2n\n"
-    append trips "meas tran tripn$i find v(inn$i) when v(q$i)=$half rise=1 td=2n\n"
-    append trips "echo \"FIG tripp$i = \$&tripp$i\"\necho \"FIG tripn$i = \$&tripn$i\"\n"
-}
-set body "$supplies
-.param MC_MM_SWITCH=1
-Vcksource cksource 0 pulse(0 $vdd [expr {$period / 2.0}] $clock_edge $clock_edge [expr {$ui - $clock_edge}] $period)
-Vrampp rampp 0 pwl(0 [expr {$out_cm - $ramp_span / 2.0}] $ramp_time [expr {$out_cm + $ramp_span / 2.0}])
-Vrampn rampn 0 pwl(0 [expr {$out_cm + $ramp_span / 2.0}] $ramp_time [expr {$out_cm - $ramp_span / 2.0}])
-$slicers
-.control
-tran 5p $ramp_time 0 20p
-$trips
-.endc
-"
-set result [spice::run rx_offset $body]
-set table [open [file join [spice::workdir] rx_offset_trips.txt] w]
-puts $table "# sample inp_volts inn_volts"
-for {set i 0} {$i < $samples} {incr i} { puts $table "$i [dict get $result tripp$i] [dict get $result tripn$i]" }
-close $table
-set here [pwd]
-cd [spice::root]
-set output [exec python3 -m model.rx offset [file join [spice::workdir] rx_offset_trips.txt]]
-cd $here
-foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-    dict set figures $key $value
-}
-
-# Bias generator wake-up and power-down, loaded by two preamp diodes
-set on_time 5e-9
-set off_time 65e-9
-set body "$supplies
-Vensource ensource 0 pwl(0 0 [expr {$on_time - 50e-12}] 0 [expr {$on_time + 50e-12}] $vdd [expr {$off_time - 50e-12}] $vdd [expr {$off_time + 50e-12}] 0)
-Xenbuffer ensource 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
-Xbias en ib0 ib1 vbias 0 bias_gen
-Vibmeter ib0 ibload 0
-Xload0 vddq vddq load0p load0n ibload vrx 0 preamp
-Xload1 vddq vddq load1p load1n ib1 vrx 0 preamp
-
-.control
-tran 10p 100n 0 50p
-meas tran settled find i(vibmeter) at=[expr {$off_time - 1e-9}]
-let target = 0.95 * settled
-meas tran enable_at when v(en)=$half rise=1
-meas tran ready_at when i(vibmeter)=target rise=1
-meas tran off_before avg i(vsupply_bias) from=1n to=4n
-meas tran off_after avg i(vsupply_bias) from=90n to=100n
-let wake_ns = (ready_at - enable_at) * 1e9
-let off_ua = max(-off_before, -off_after) * 1e6
-let on_ua = settled * 1e6
-echo \"FIG bias_wake_ns = \$&wake_ns\"
-echo \"FIG bias_off_ua = \$&off_ua\"
-echo \"FIG bias_on_ua = \$&on_ua\"
-.endc
-"
-set figures [dict merge $figures [spice::run rx_bias $body]]
-
-# PRBS7 burst through rx_data
+# PRBS7 burst through rx_data, clocked as in the lane: the delay line's output stage and the
+# two dividers, released from reset 5 ns before the first strobe edge. Each bit reaches the
+# slicer inputs at the centre of its slicer's aperture. The pad swings 0.4 V, well under the
+# write swing, so that the burst also shows some margin.
 set lead 8
 set data_bits 32
 set tail 8
+set swing 0.2
+set pad_edge 150e-12
 set sent {}
 for {set i 0} {$i < $lead} {incr i} { lappend sent [expr {$i % 2}] }
 set sent [concat $sent [prbs7 [expr {$data_bits + $tail}]]]
 
 set first_edge 30e-9
-set rising_edges 26
+set periods 26
 set release [expr {$first_edge - 5e-9}]
-set data_delay 50e-12
-set stop [expr {$first_edge + $rising_edges * $period + 1e-9}]
-set pad_wave [pwl_bits $sent [expr {$first_edge + $data_delay - $ui / 2.0}] $ui \
-    [expr {$vref - $swing}] [expr {$vref + $swing}] $edge]
-set ck_wave [pwl_clock $first_edge [expr {2 * $rising_edges}] $period 0 $vdd $clock_edge]
-set ckb_wave [pwl_clock $first_edge [expr {2 * $rising_edges}] $period 0 $vdd $clock_edge 1]
+set stop [expr {$first_edge + $periods * $rx::period + 1e-9}]
+set clock_delay [expr {([dict get $slicer ck_delay_s] + [dict get $slicer ckb_delay_s]) / 2.0}]
+set centre [expr {([dict get $slicer aperture_start_ps] + [dict get $slicer aperture_end_ps]) / 2.0e12}]
+set bit0 [expr {$first_edge + $clock_delay + $centre - [dict get $figures data_delay_ps] * 1e-12 - $ui / 2.0}]
+set pad_wave [pwl_bits $sent $bit0 $ui [expr {$half - $swing}] [expr {$half + $swing}] $pad_edge]
+set reset_points [list 0 $vdd [rx::seconds [expr {$release - 50e-12}]] $vdd [rx::seconds [expr {$release + 50e-12}]] 0]
 
-# Word m is captured on clk4 rising edge m+2 and holds the bits of strobe periods 4m-1 to 4m+2
-set checks {}
-set checked 0
-for {set word 1} {$word <= 5} {incr word} {
-    set capture [expr {$word + 2}]
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set rise_index [expr {8 * $word - 4 + 2 * $bit}]
-        set fall_index [expr {8 * $word - 3 + 2 * $bit}]
-        foreach {port index} [list qr$bit $rise_index qf$bit $fall_index] {
-            set name sample_${port}_$word
-            append checks "meas tran $name find v($port) when v(ck4)=$half rise=$capture\n"
-            append checks "let errors = errors + (($name gt $half) ne [lindex $sent $index])\n"
-            incr checked
-        }
-    }
-}
-
-set body "$supplies
-Vensource ensource 0 pwl(0 0 0.5n 0 0.6n $vdd)
-Xenbuffer ensource 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
+set body "[rx::cell_include]
+[spice::level rx_data]
+Vsupply vddq 0 $vdd
+Vsupply_rx vrx 0 $vdd
+Vsupply_bias vbias 0 $vdd
+Venable enable_source 0 pwl(0 0 0.5n 0 0.6n $vdd)
+Renable enable_source enable_input 50
+Xenable enable_input 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
 Xbias en ib0 ib1 vbias 0 bias_gen
-Xibload vref vref loadp loadn ib1 vbias 0 preamp
+Xvref vref 0 vddq 0 vref_divider
+Xstrobe 0 vref ib1 0 strobe_out vddq 0 strobe_rx
 
 Vpadsource padsource 0 $pad_wave
 Rpadsource padsource pad 50
-Vrefsource refsource 0 $vref
-Rrefsource refsource vref 50
+Cpad pad 0 $rx::pad_cap
 
-Vcksource cksource 0 $ck_wave
-Vckbsource ckbsource 0 $ckb_wave
-Xckbuffer cksource 0 0 vddq vddq ck sky130_fd_sc_hd__clkbuf_16
-Xckbbuffer ckbsource 0 0 vddq vddq ckb sky130_fd_sc_hd__clkbuf_16
-
-Vresetsource resetsource 0 pwl(0 0 [expr {$release - 50e-12}] 0 [expr {$release + 50e-12}] $vdd)
-Xresetbuffer resetsource 0 0 vddq vddq reset_n sky130_fd_sc_hd__buf_2
-Xdivider2 ck ck2n reset_n 0 0 vddq vddq ck2 ck2n sky130_fd_sc_hd__dfrbp_1
-Xdivider4 ck2 ck4n reset_n 0 0 vddq vddq ck4 ck4n sky130_fd_sc_hd__dfrbp_1
+[rx::clock_source clock [expr {$periods + 1}] $first_edge]
+Rclock clock clock_in 50
+Xclock_first clock_in 0 0 vddq vddq clock_mid sky130_fd_sc_hd__inv_1
+Xclock_chain clock_mid 0 0 vddq vddq clock_last sky130_fd_sc_hd__inv_2
+Xoutput clock_last ck ckb vddq 0 delay_line_output
+Vreset reset_source 0 pwl([join $reset_points { }])
+Rreset reset_source reset_input 50
+Xreset reset_input 0 0 vddq vddq reset sky130_fd_sc_hd__buf_2
+Xdivide2 ck reset ck2 ck2b vddq 0 clk_div2
+Xdivide4 ck2 reset ck4 ck4b vddq 0 clk_div2
+Xdummy ckb vddq dummyq dummyqb vddq 0 clk_div2
+Cw_ck ck 0 10f
+Cw_ckb ckb 0 10f
+Cw_ck2 ck2 0 8f
+Cw_ck4 ck4 0 8f
 
 Xrx pad vref ck ckb ck2 ck4 ib0 qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vrx 0 rx_data
 
 .control
 tran 2p $stop 0 10p
-let errors = 0
-$checks
-echo \"FIG rx_prbs_errors = \$&errors\"
-echo \"FIG rx_prbs_bits = $checked\"
+[rx::write_waves [file join [spice::workdir] [rx::name rx_prbs].txt] {v(ck4) v(qr0) v(qr1) v(qr2) v(qr3) v(qf0) v(qf1) v(qf2) v(qf3)}]
+meas tran pad_high max v(pad)
+echo \"FIG pad_high = \$&pad_high\"
 .endc
 "
-set figures [dict merge $figures [spice::run rx_prbs $body]]
+timed burst { spice::run [rx::name rx_prbs] $body }
+set figures [dict merge $figures [rx::python burst [file join [spice::workdir] [rx::name rx_prbs].txt] \
+    --vdd $vdd --bits [join $sent {}] --first-word 1 --last-word 5]]
 
-dict for {key value} $figures { spice::report $key $value }
-puts stderr "rx bench: [expr {([clock milliseconds] - $started) / 1000.0}] s"
+} message]} {
+    puts stderr "rx bench failed: $message"
+    exit 1
+}
+
+dict for {key value} $figures { figure $key $value }

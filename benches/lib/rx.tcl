@@ -1,0 +1,533 @@
+# Write-data receiver procedures: slicer, data path delay and drift, bias wake-up
+
+source [file join [file dirname [info script]] ngspice.tcl]
+
+namespace eval rx {
+    variable period 1.25e-9
+    variable pad_cap 200f
+    variable cell_library sky130_fd_sc_hd
+
+    # bench clock at the source, before the kit inverters and the output stage
+    variable first_edge 1e-9
+    variable clock_edge 50e-12
+
+    # resolution
+    variable resolve_mv 10.0
+    variable resolve_periods 4
+
+    # Aperture: the window, from the slicer's clock edge, inside which an input change still
+    # moves the decision. A step of large_mv is laid on a residual of -small_mv. The window
+    # starts at the latest offset at which a leaving step still wins the decision and ends at
+    # the latest offset at which an arriving step still wins it, which for a linear slicer are
+    # the 10 % and 90 % points of its sensitivity to the input over time.
+    variable small_mv 10.0
+    variable large_mv 100.0
+    variable step_edge 10e-12
+    variable aperture_units 6
+    variable coarse_offsets {-40 120 10}
+    variable fine_span 5
+    variable clock_tolerance_ps 2.0
+    variable aperture_step 10e-12
+
+    # offset: ramps over +-ramp_mv in ramp_periods decisions, on 16 units
+    variable offset_units 16
+    variable ramp_mv 20.0
+    variable ramp_periods 20
+    variable offset_step 20e-12
+
+    # data path: write swing and edge at the pad
+    variable pad_swing 1.0
+    variable pad_ramp 250e-12
+    variable supply_step 0.018
+    variable temperature_step 40.0
+}
+
+proc rx::cell_include {} {
+    variable cell_library
+    return ".include [file join $::env(PDK_ROOT) sky130A libs.ref $cell_library spice $cell_library.spice]"
+}
+
+# Standalone runs of several benches may share one folder, so names carry the process id there
+proc rx::name {base} {
+    if {[info exists ::env(SIGNOFF_DIR)]} { return $base }
+    return ${base}_[pid]
+}
+
+proc rx::seconds {value} { return [format %.7e $value] }
+
+proc rx::python {args} { return [spice::python rx {*}$args] }
+
+# Waveform file of a run; the columns carry their vector names
+proc rx::write_waves {path vectors} {
+    return [join [list "set wr_vecnames" "set wr_singlescale" "wrdata $path [join $vectors { }]"] \n]
+}
+
+# Bench clock source: square wave with rising edges at first + k period
+proc rx::clock_source {net periods {first {}}} {
+    variable period
+    variable first_edge
+    variable clock_edge
+    if {$first eq {}} { set first $first_edge }
+    set vdd [spice::vdd]
+    set half [expr {$clock_edge / 2.0}]
+    set points [list 0 0]
+    for {set k 0} {$k < $periods} {incr k} {
+        foreach time [list [expr {$first + $k * $period}] [expr {$first + ($k + 0.5) * $period}]] \
+            from [list 0 $vdd] to [list $vdd 0] {
+            lappend points [rx::seconds [expr {$time - $half}]] $from [rx::seconds [expr {$time + $half}]] $to
+        }
+    }
+    return "V$net $net 0 pwl([join $points { }])"
+}
+
+# Sampling clock of one slicer pair as in the lane. A bench edge behind 50 ohm passes two kit
+# inverters, standing in for the chain, and the delay line's output stage. ck and ckb each
+# clock a slicer and carry a deserialiser and a divider (a dummy held in reset on ckb). A light
+# unit puts capacitors in place of the deserialisers and dividers, with the charge that they
+# draw in a full unit (from rx::load_capacitance), because they cost twenty times the rest in
+# a transient. Slicer inputs are inp_rise$u inn_rise$u inp_fall$u inn_fall$u, decisions
+# q_rise$u q_fall$u.
+proc rx::clock_unit {u source {loads {}}} {
+    variable cell_library
+    set text [list \
+        "Rclock$u $source clock_in$u 50" \
+        "Xclock_first$u clock_in$u 0 0 vddq vddq clock_mid$u ${cell_library}__inv_1" \
+        "Xclock_chain$u clock_mid$u 0 0 vddq vddq clock_last$u ${cell_library}__inv_2" \
+        "Xoutput$u clock_last$u ck$u ckb$u vddq 0 delay_line_output" \
+        "Xslicer_rise$u inp_rise$u inn_rise$u ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
+        "Xslicer_fall$u inp_fall$u inn_fall$u ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
+        "Cw_ck$u ck$u 0 10f" "Cw_ckb$u ckb$u 0 10f" \
+        "Cw_q_rise$u q_rise$u 0 3f" "Cw_q_fall$u q_fall$u 0 3f" \
+        "Cw_qb_rise$u qb_rise$u 0 1f" "Cw_qb_fall$u qb_fall$u 0 1f"]
+    if {$loads eq {}} {
+        # zero-volt meters give each load's charge to rx::load_capacitance
+        lappend text \
+            "Vdeser_ck$u ck$u deser_ck$u 0" "Vdivider_ck$u ck$u divider_ck$u 0" \
+            "Vdeser_ckb$u ckb$u deser_ckb$u 0" "Vdummy_ckb$u ckb$u dummy_ckb$u 0" \
+            "Vdeser_d_rise$u q_rise$u deser_d_rise$u 0" "Vdeser_d_fall$u q_fall$u deser_d_fall$u 0" \
+            "Xdeser_rise$u deser_d_rise$u deser_ck$u ck2_$u ck4_$u word_rise${u}_0 word_rise${u}_1 word_rise${u}_2 word_rise${u}_3 vddq 0 deser4" \
+            "Xdeser_fall$u deser_d_fall$u deser_ckb$u ck2_$u ck4_$u word_fall${u}_0 word_fall${u}_1 word_fall${u}_2 word_fall${u}_3 vddq 0 deser4" \
+            "Xdivide2_$u divider_ck$u 0 ck2_$u ck2b_$u vddq 0 clk_div2" \
+            "Xdivide4_$u ck2_$u 0 ck4_$u ck4b_$u vddq 0 clk_div2" \
+            "Xdummy$u dummy_ckb$u vddq dummy$u dummyb$u vddq 0 clk_div2" \
+            "Cw_ck2_$u ck2_$u 0 8f" "Cw_ck4_$u ck4_$u 0 8f"
+    } else {
+        foreach {net key} [list ck$u ck ckb$u ckb q_rise$u q_rise q_fall$u q_fall] {
+            lappend text "Cload_$net $net 0 [format %.4g [dict get $loads $key]]"
+        }
+    }
+    return [join $text \n]
+}
+
+# One slicer input from a bench source, behind the preamp's own load resistor or, for the
+# aperture, behind 50 ohm so that the window is the slicer's and not the source's time constant
+proc rx::slicer_input {net source {ohms {}}} {
+    if {$ohms eq {}} {
+        return "XR$net $source $net 0 sky130_fd_pr__res_high_po w=1 l=2.6\nCw_$net $net 0 8f"
+    }
+    return "R$net $source $net $ohms\nCw_$net $net 0 8f"
+}
+
+# PWL text of a differential input about cm: a base level in volts with pulses of height
+# added, each pulse a list {start end} of ramp midpoints
+proc rx::pulse_points {cm base height pulses sign} {
+    variable step_edge
+    set half [expr {$step_edge / 2.0}]
+    set low [expr {$cm + $sign * $base / 2.0}]
+    set high [expr {$cm + $sign * ($base + $height) / 2.0}]
+    set points [list 0 $low]
+    foreach pulse [lsort -real -index 0 $pulses] {
+        lassign $pulse start end
+        lappend points [rx::seconds [expr {$start - $half}]] $low [rx::seconds [expr {$start + $half}]] $high
+        lappend points [rx::seconds [expr {$end - $half}]] $high [rx::seconds [expr {$end + $half}]] $low
+    }
+    return "pwl([join $points { }])"
+}
+
+# Pulses that touch are joined, so that the PWL times keep rising
+proc rx::merge_pulses {pulses} {
+    variable step_edge
+    set merged {}
+    foreach pulse [lsort -real -index 0 $pulses] {
+        lassign $pulse start end
+        if {[llength $merged] && $start <= [lindex $merged end 1] + $step_edge} {
+            lset merged end 1 [expr {max($end, [lindex $merged end 1])}]
+        } else {
+            lappend merged $pulse
+        }
+    }
+    return $merged
+}
+
+# Preamp output common mode at the corner, without mismatch, which every slicer input sits at
+proc rx::common_mode {} {
+    set vdd [spice::vdd]
+    set body [join [list \
+        "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
+        "Xvref vref 0 vddq 0 vref_divider" \
+        "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
+        "Xstrobe 0 vref ibias_strobe 0 strobe_out vddq 0 strobe_rx" \
+        "Xpreamp vref vref outp outn ibias_data vddq 0 preamp" \
+        ".control" "op" \
+        "let cm = (v(outp) + v(outn)) / 2" \
+        {echo "FIG common_mode = $&cm"} \
+        ".endc"] \n]
+    set cm [dict get [spice::run [rx::name rx_common_mode] $body] common_mode]
+    if {$cm < 0.5 * $vdd || $cm > $vdd} { error "preamp output common mode $cm V is out of range" }
+    return $cm
+}
+
+# Full unit: the slicers' resolution at resolve_mv alternating in sign, the clock edges that
+# light units must match, and the charge of each load. This deck and the aperture runs keep
+# mismatch off even in a mismatch sample's header, because their units must be identical.
+proc rx::nominal {cm} {
+    variable period
+    variable first_edge
+    variable resolve_mv
+    variable resolve_periods
+    set vdd [spice::vdd]
+    set periods $resolve_periods
+
+    # Each input changes half a period away from its own decisions, assuming 150 to 450 ps from
+    # the bench edge to ck
+    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
+        [rx::clock_source clock [expr {$periods + 1}]] [rx::clock_unit 0 clock]]
+    foreach slicer {rise fall} shift [list 0.925e-9 [expr {0.925e-9 + $period / 2.0}]] {
+        set pulses {}
+        for {set k 0} {$k < $periods + 1} {incr k 2} {
+            lappend pulses [list [expr {$first_edge + $shift + ($k - 1) * $period}] [expr {$first_edge + $shift + $k * $period}]]
+        }
+        foreach side {inp inn} sign {1 -1} {
+            lappend text [rx::slicer_input ${side}_${slicer}0 ${side}_source_$slicer]
+            lappend text "V${side}_source_$slicer ${side}_source_$slicer 0\
+                [rx::pulse_points $cm [expr {-$resolve_mv * 1e-3}] [expr {2 * $resolve_mv * 1e-3}] $pulses $sign]"
+        }
+    }
+
+    set waves [file join [spice::workdir] [rx::name rx_slicer_nominal].txt]
+    set vectors {v(clock) v(ck0) v(ckb0) v(q_rise0) v(q_fall0)}
+    foreach side {inp inn} { foreach slicer {rise fall} { lappend vectors v(${side}_source_$slicer) } }
+    foreach probe {deser_ck0 divider_ck0 deser_ckb0 dummy_ckb0 deser_d_rise0 deser_d_fall0} { lappend vectors i(v$probe) }
+    set stop [expr {$first_edge + ($periods + 1) * $period}]
+    lappend text ".control" "tran 1p $stop 0 5p" "rusage traniter tranpoints trantime" [rx::write_waves $waves $vectors] \
+        "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"} ".endc"
+    spice::run [rx::name rx_slicer_nominal] [join $text \n]
+    return $waves
+}
+
+# Capacitors that stand in for the deserialisers and dividers in a light unit
+proc rx::load_capacitance {waves} {
+    set loads [rx::python loads $waves --vdd [spice::vdd] --period $rx::period]
+    foreach key {deser_ck_f divider_ck_f deser_ckb_f dummy_ckb_f deser_d_rise_f deser_d_fall_f} {
+        if {![dict exists $loads $key]} { error "model.rx loads gave no $key" }
+    }
+    return [dict create \
+        ck [expr {[dict get $loads deser_ck_f] + [dict get $loads divider_ck_f]}] \
+        ckb [expr {[dict get $loads deser_ckb_f] + [dict get $loads dummy_ckb_f]}] \
+        q_rise [dict get $loads deser_d_rise_f] \
+        q_fall [dict get $loads deser_d_fall_f]]
+}
+
+# Predicted rising edge of a slicer's clock in a slot, from the full unit's delays
+proc rx::edge_time {slot slicer clock} {
+    variable first_edge
+    variable period
+    set base [expr {$first_edge + $slot * $period}]
+    if {$slicer eq "rise"} { return [expr {$base + [dict get $clock ck_delay_s]}] }
+    return [expr {$base + $period / 2.0 + [dict get $clock ckb_delay_s]}]
+}
+
+# One aperture run on light units. Each trial is {slicer family offset_ps}: in family
+# "late" the large step arrives offset_ps after the slicer's clock edge and stays for the
+# rest of the period, in family "early" it is there from half a period before the edge and
+# leaves offset_ps after it. Trials are dealt to the units in turn, on every other slot from
+# slot 1. The slots between hold the residual alone, so that every trial follows a 0
+# decision, because any hysteresis in the latch would move a flip with the decision before.
+# Options go to model.rx aperture.
+proc rx::aperture_run {name cm loads clock trials reference args} {
+    variable period
+    variable first_edge
+    variable small_mv
+    variable large_mv
+    variable aperture_units
+    variable aperture_step
+    set vdd [spice::vdd]
+    set units $aperture_units
+
+    # deal the trials
+    set count [dict create rise 0 fall 0]
+    set pulses [dict create]
+    set table [file join [spice::workdir] [rx::name $name]_trials.txt]
+    set handle [open $table w]
+    puts $handle "# trials of rx::aperture_run: unit slicer slot family step_s"
+    foreach trial $trials {
+        lassign $trial slicer family offset
+        set index [dict get $count $slicer]
+        dict incr count $slicer
+        set unit [expr {$index % $units}]
+        set slot [expr {1 + 2 * ($index / $units)}]
+        set edge [rx::edge_time $slot $slicer $clock]
+        set step [expr {$edge + $offset * 1e-12}]
+        if {$family eq "late"} {
+            dict lappend pulses $slicer$unit [list $step [expr {$edge + $period / 2.0}]]
+        } elseif {$family eq "early"} {
+            dict lappend pulses $slicer$unit [list [expr {$edge - $period / 2.0}] $step]
+        } else {
+            error "unknown aperture family '$family'"
+        }
+        puts $handle "$unit [expr {$slicer eq {rise} ? 0 : 1}] $slot [expr {$family eq {late} ? 0 : 1}] [rx::seconds $step]"
+    }
+    close $handle
+    set slots [expr {2 + 2 * ((max([dict get $count rise], [dict get $count fall]) + $units - 1) / $units)}]
+
+    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
+        [rx::clock_source clock [expr {$slots + 1}]]]
+    set vectors {v(clock)}
+    for {set u 0} {$u < $units} {incr u} {
+        lappend text [rx::clock_unit $u clock $loads]
+        lappend vectors v(ck$u) v(ckb$u) v(q_rise$u) v(q_fall$u)
+        foreach slicer {rise fall} {
+            set mine {}
+            if {[dict exists $pulses $slicer$u]} { set mine [rx::merge_pulses [dict get $pulses $slicer$u]] }
+            foreach side {inp inn} sign {1 -1} {
+                lappend text [rx::slicer_input ${side}_$slicer$u ${side}_source_$slicer$u 50]
+                lappend text "V${side}_source_$slicer$u ${side}_source_$slicer$u 0\
+                    [rx::pulse_points $cm [expr {-$small_mv * 1e-3}] [expr {$large_mv * 1e-3}] $mine $sign]"
+            }
+        }
+    }
+    set waves [file join [spice::workdir] [rx::name $name].txt]
+    set stop [expr {$first_edge + ($slots + 0.75) * $period}]
+    lappend text ".control" "tran 1p $stop 0 $aperture_step" "rusage traniter tranpoints trantime" \
+        [rx::write_waves $waves $vectors] "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"} ".endc"
+    spice::run [rx::name $name] [join $text \n]
+    return [rx::python aperture $waves $table --vdd $vdd --reference $reference \
+        --tolerance-ps $rx::clock_tolerance_ps {*}$args]
+}
+
+# Aperture of both slicers. A coarse scan shares its offsets between the two slicers, whose
+# clocks are matched to a picosecond or two, and a 1 ps scan about each flip follows for each.
+proc rx::aperture {cm loads clock reference} {
+    variable coarse_offsets
+    variable fine_span
+    lassign $coarse_offsets low high step
+    set trials {}
+    foreach family {late early} {
+        set slicer rise
+        for {set offset $low} {$offset <= $high} {incr offset $step} {
+            lappend trials [list $slicer $family $offset]
+            set slicer [expr {$slicer eq "rise" ? "fall" : "rise"}]
+        }
+    }
+    set coarse [rx::aperture_run rx_aperture_coarse $cm $loads $clock $trials $reference --pooled]
+
+    set trials {}
+    foreach slicer {rise fall} {
+        foreach family {late early} {
+            set centre [expr {round([dict get $coarse ${family}_ps])}]
+            for {set offset [expr {$centre - $fine_span}]} {$offset <= $centre + $fine_span} {incr offset} {
+                lappend trials [list $slicer $family $offset]
+            }
+        }
+    }
+    return [rx::aperture_run rx_aperture_fine $cm $loads $clock $trials $reference]
+}
+
+# Offset of every slicer of offset_units light units from the kit's mismatch, with the
+# header's fixed seed. The rising-edge slicers meet a rising ramp and the falling-edge ones a
+# falling ramp, each through its own resistors, at half the cost of a triangle for every
+# slicer. Any hysteresis would then enter each trip with one sign or the other, which leaves
+# the mean alone and widens the spread. The nominal slicer has less than 0.3 mV at ss and ff.
+proc rx::offset {cm loads} {
+    variable period
+    variable first_edge
+    variable offset_units
+    variable ramp_mv
+    variable ramp_periods
+    variable offset_step
+    set vdd [spice::vdd]
+    set span [expr {$ramp_mv * 1e-3}]
+    set start [expr {$first_edge + 0.5 * $period}]
+    set stop [expr {$start + $ramp_periods * $period}]
+
+    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=1" \
+        [rx::clock_source clock [expr {$ramp_periods + 2}]]]
+    set vectors {}
+    foreach slicer {rise fall} direction {1 -1} {
+        foreach side {inp inn} sign {1 -1} {
+            set from [expr {$cm - $direction * $sign * $span / 2.0}]
+            set to [expr {$cm + $direction * $sign * $span / 2.0}]
+            lappend text "Vramp_${slicer}_$side ramp_${slicer}_$side 0\
+                pwl(0 $from [rx::seconds $start] $from [rx::seconds $stop] $to)"
+            lappend vectors v(ramp_${slicer}_$side)
+        }
+    }
+    for {set u 0} {$u < $offset_units} {incr u} {
+        lappend text [rx::clock_unit $u clock $loads]
+        foreach slicer {rise fall} {
+            foreach side {inp inn} { lappend text [rx::slicer_input ${side}_$slicer$u ramp_${slicer}_$side] }
+        }
+        lappend vectors v(ck$u) v(ckb$u) v(q_rise$u) v(q_fall$u)
+    }
+    set waves [file join [spice::workdir] [rx::name rx_offset].txt]
+    lappend text ".control" "tran 5p [expr {$stop + $period}] 0 $offset_step" "rusage traniter tranpoints trantime" \
+        [rx::write_waves $waves $vectors] "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"} ".endc"
+    spice::run [rx::name rx_offset] [join $text \n]
+    return [rx::python offset $waves --vdd $vdd --start $start --stop $stop]
+}
+
+# rx::slicer -> dict: offset_sigma_mv offset_mean_mv offset_samples offset_worst_mv resolve_ps
+# aperture_ps aperture_start_ps aperture_end_ps (window of the wider slicer, from its clock
+# edge), each slicer's figures, the clock delays and the light units' loads
+proc rx::slicer {} {
+    set cm [rx::common_mode]
+    set nominal [rx::nominal $cm]
+    set resolve [rx::python resolve $nominal --vdd [spice::vdd] --period $rx::period --skip 1]
+    set clock [rx::python clock $nominal --vdd [spice::vdd]]
+    set loads [rx::load_capacitance $nominal]
+    set aperture [rx::aperture $cm $loads $clock $nominal]
+    set offset [rx::offset $cm $loads]
+    set result [dict create common_mode_v $cm]
+    foreach part [list $resolve $aperture $offset] {
+        set result [dict merge $result $part]
+    }
+    foreach key {ck_delay_s ckb_delay_s} { dict set result $key [dict get $clock $key] }
+    dict for {key value} $loads { dict set result load_${key}_f $value }
+    return $result
+}
+
+# Pad waveform of a data path run: the write swing about supply/2, two rising and two
+# falling edges of pad_ramp, 2.5 ns apart
+proc rx::pad_points {supply} {
+    variable pad_swing
+    variable pad_ramp
+    set low [expr {$supply / 2.0 - $pad_swing / 2.0}]
+    set high [expr {$supply / 2.0 + $pad_swing / 2.0}]
+    set half [expr {$pad_ramp / 2.0}]
+    set points [list 0 $low]
+    set level $low
+    foreach time {2e-9 4.5e-9 7e-9 9.5e-9} {
+        set next [expr {$level == $low ? $high : $low}]
+        lappend points [rx::seconds [expr {$time - $half}]] $level [rx::seconds [expr {$time + $half}]] $next
+        set level $next
+    }
+    return $points
+}
+
+# The data path in its lane loads: VREF from the divider, the pad behind 50 ohm with its
+# 200 fF, the preamp with both slicers and the level's wire on its outputs, and a gated
+# strobe_rx on the second bias output. The slicer clocks stay low, so that no kickback
+# lands on the crossings, and a kit resistor on its own supply is the deck's thermometer.
+proc rx::data_path {} {
+    variable pad_cap
+    set vdd [spice::vdd]
+    return [join [list \
+        "Vsupply vddq 0 $vdd" \
+        "Xvref vref 0 vddq 0 vref_divider" \
+        "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
+        "Xstrobe 0 vref ibias_strobe 0 strobe_out vddq 0 strobe_rx" \
+        "Vpad pad_source 0 pwl([join [rx::pad_points $vdd] { }])" \
+        "Rpad pad_source pad 50" \
+        "Cpad pad 0 $pad_cap" \
+        "Xpreamp pad vref outp outn ibias_data vddq 0 preamp" \
+        "Xrise outp outn 0 qr qrb vddq 0 strongarm" \
+        "Xfall outp outn 0 qf qfb vddq 0 strongarm" \
+        "Cw_outp outp 0 8f" "Cw_outn outn 0 8f" \
+        "Vthermometer thermometer 0 1" \
+        "XRthermometer thermometer 0 0 sky130_fd_pr__res_high_po w=1 l=10"] \n]
+}
+
+proc rx::data_run {waves} {
+    return [join [list "tran 1p 11n 0 2p" [rx::write_waves $waves {v(pad) v(vref) v(outp) v(outn)}] \
+        "let temperature = @r.xrthermometer.rbody\[temp\]" {echo "FIG temperature = $&temperature"}] \n]
+}
+
+# rx::data_delay -> data path delay in seconds, pad VREF crossing to the preamp's
+# differential zero crossing, averaged over rising and falling edges
+proc rx::data_delay {} {
+    set waves [file join [spice::workdir] [rx::name rx_data_delay].txt]
+    spice::run [rx::name rx_data_delay] [join [list [rx::data_path] ".control" [rx::data_run $waves] ".endc"] \n]
+    set delay [dict get [rx::python delay $waves] data_delay_s]
+    if {$delay <= 0 || $delay > 1e-9} { error "data path delay [format %.3g $delay] s is out of range" }
+    return $delay
+}
+
+# The 40 C step inside 0 to 110 C that starts or ends at the corner's temperature
+proc rx::temperature_step {} {
+    variable temperature_step
+    set temperature [dict get [spice::corner] temp]
+    if {$temperature + $temperature_step <= 110} {
+        return [list $temperature [expr {$temperature + $temperature_step}]]
+    }
+    return [list [expr {$temperature - $temperature_step}] $temperature]
+}
+
+# rx::data_sensitivity -> dict: ps_per_mv (delay change per mV of VDDQ, from the corner's
+# supply -18 and +18 mV) and ps_per_c (per degree over rx::temperature_step), with the
+# delays. The header sets the corner's temperature, so the deck moves it with
+# "option temp" between transients and reads it back from the thermometer's kit resistor.
+proc rx::data_sensitivity {} {
+    variable supply_step
+    set vdd [spice::vdd]
+    set temperature [dict get [spice::corner] temp]
+    lassign [rx::temperature_step] cold hot
+    set files [dict create]
+    set control {}
+    foreach run {supply_low supply_high temperature_low temperature_high} \
+        supply [list [expr {$vdd - $supply_step}] [expr {$vdd + $supply_step}] $vdd $vdd] \
+        setting [list $temperature $temperature $cold $hot] {
+        dict set files $run [file join [spice::workdir] [rx::name rx_data_$run].txt]
+        lappend control "alter vsupply = $supply" \
+            "alter @vpad\[pwl\] = \[ [join [rx::pad_points $supply] { }] \]" \
+            "option temp = $setting" [rx::data_run [dict get $files $run]] \
+            "let temperature_$run = temperature" "echo \"FIG temperature_$run = \$&temperature_$run\""
+    }
+    set figures [spice::run [rx::name rx_data_sensitivity] \
+        [join [list [rx::data_path] ".control" {*}$control ".endc"] \n]]
+    foreach run {supply_low supply_high temperature_low temperature_high} \
+        setting [list $temperature $temperature $cold $hot] {
+        set read [dict get $figures temperature_$run]
+        if {abs($read - $setting) > 0.01} {
+            error "data sensitivity run $run ran at $read C instead of $setting C"
+        }
+    }
+    set result [rx::python sensitivity \
+        --supply [dict get $files supply_low] [dict get $files supply_high] \
+        --temperature [dict get $files temperature_low] [dict get $files temperature_high] \
+        --supply-step-mv [expr {2e3 * $supply_step}] --temperature-step-c [expr {$hot - $cold}]]
+    dict set result temperature_low_c $cold
+    dict set result temperature_high_c $hot
+    return $result
+}
+
+# rx::bias_wake -> dict: bias_wake_ns (bias_gen enable to 95 % of the settled current, the
+# slower of its two outputs), bias_wake0_ns bias_wake1_ns bias_on0_ua bias_on1_ua, and
+# bias_off_ua (bias_gen's own supply current while disabled). ibias0 feeds the preamp and
+# ibias1 the strobe receiver, as in the slice.
+proc rx::bias_wake {} {
+    set vdd [spice::vdd]
+    set on 5e-9
+    set off 65e-9
+    set edge 100e-12
+    set waves [file join [spice::workdir] [rx::name rx_bias].txt]
+    set enable [list 0 0 [rx::seconds [expr {$on - $edge / 2}]] 0 [rx::seconds [expr {$on + $edge / 2}]] $vdd \
+        [rx::seconds [expr {$off - $edge / 2}]] $vdd [rx::seconds [expr {$off + $edge / 2}]] 0]
+    set body [join [list [rx::cell_include] \
+        "Vsupply vddq 0 $vdd" \
+        "Vsupply_bias vbias 0 $vdd" \
+        "Xvref vref 0 vddq 0 vref_divider" \
+        "Venable enable_source 0 pwl([join $enable { }])" \
+        "Renable enable_source enable_input 50" \
+        "Xenable enable_input 0 0 vddq vddq en ${rx::cell_library}__buf_2" \
+        "Xbias en ibias0 ibias1 vbias 0 bias_gen" \
+        "Vmeter0 ibias0 preamp_bias 0" \
+        "Vmeter1 ibias1 strobe_bias 0" \
+        "Xpreamp vref vref outp outn preamp_bias vddq 0 preamp" \
+        "Xstrobe 0 vref strobe_bias 0 strobe_out vddq 0 strobe_rx" \
+        ".control" "tran 10p 100n 0 50p" \
+        [rx::write_waves $waves {v(en) i(vmeter0) i(vmeter1) i(vsupply_bias)}] \
+        "meas tran vref_mean avg v(vref)" {echo "FIG vref_mean = $&vref_mean"} ".endc"] \n]
+    spice::run [rx::name rx_bias] $body
+    return [rx::python wake $waves --vdd $vdd --outputs i(vmeter0) i(vmeter1) --supply i(vsupply_bias) \
+        --settle [expr {$off - 10e-9}] [expr {$off - 1e-9}] --off-before 1e-9 4e-9 --off-after 90e-9 99e-9]
+}
