@@ -79,6 +79,28 @@ Glitch baseline drift
    The lossy channel has a slow tail after the pad level changes, which the glitch measurement read as a step.
    The first code update now waits 30 ns after a level change.
 
+Slow benches from separate units
+   Each terminator leg had 130 separate units and each replica half leg 65. The glitch deck took 334 CPU-s at
+   tt and the lane's transient 2.6 to 5.1 CPU-s a bit. Each group of identical units is now one instance whose
+   devices take the unit count both as ``m`` and as the kit's ``mult``. The kit scales mismatch with ``mult``
+   only, so ``m`` alone gave eight merged units the spread of one (1.40 % against 0.46 % for eight separate
+   units, 200 fixed-seed samples at tt). With both, eight merged units give 0.49 %. Nominal figures are
+   unchanged, and the lane's transient fell by 22 %.
+
+Glitch peaks missed by long steps
+   A 50 ps maximum step lowered the worst glitch from 34.4 to 31.9 mV, because each spike peaks about 250 ps
+   after its update and is brief. The deck now uses ``trtol=1`` with a 100 ps maximum step, 8200 time points
+   instead of 31500, with every peak within 1.7 mV of a 5 ps run.
+
+Pad capacitance with the legs off
+   With the legs off, the pass gates' drains hang on the pad through the poly, giving 362 fF at tt and 405 fF
+   at ss. Every group has an even count and one mid net, so the pass gates now share drains in pairs. That
+   gives 285, 317 and 256 fF at tt, ss and ff, and ss is still over the 300 fF budget.
+
+VREF start-up gates' mismatch
+   The start-up gates had ``m=16`` without ``mult``, which gave them four times the kit's mismatch. They now
+   carry ``mult=16``.
+
 Impedance controller
 --------------------
 

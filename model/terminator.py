@@ -142,6 +142,40 @@ def target_code(codes, resistance, target):
     return float(np.interp(1.0 / target, conductance, codes))
 
 
+def relative_spread_pct(values):
+    """Standard deviation over the mean magnitude, in percent, of one group of samples."""
+    values = np.abs(np.asarray(values, dtype=float))
+    if values.size < 10 or not np.all(np.isfinite(values)) or np.any(values == 0):
+        raise ValueError("need at least 10 finite, nonzero samples")
+    return float(np.std(values, ddof=1) / np.mean(values) * 100.0)
+
+
+def unit_spread(single, separate, merged, units):
+    """Mismatch of one unit, of `units` separate units in parallel and of one instance of `units`.
+
+    Each argument holds one current per sample. Separate units average their mismatch, so their
+    spread is that of one unit over sqrt(units), and one merged instance must match it in mean and
+    in spread.
+    """
+    if units < 2:
+        raise ValueError("a group needs at least two units")
+    sizes = {len(single), len(separate), len(merged)}
+    if len(sizes) != 1:
+        raise ValueError("every group needs the same number of samples")
+    single_pct = relative_spread_pct(single)
+    separate_pct = relative_spread_pct(separate)
+    merged_pct = relative_spread_pct(merged)
+    return {
+        "unit_sigma_pct": single_pct,
+        "separate_sigma_pct": separate_pct,
+        "merged_sigma_pct": merged_pct,
+        "expected_sigma_pct": single_pct / np.sqrt(units),
+        "merged_to_separate_sigma": merged_pct / separate_pct,
+        "merged_to_separate_mean": float(np.mean(np.abs(merged)) / np.mean(np.abs(separate))),
+        "separate_to_unit_mean": float(np.mean(np.abs(separate)) / (units * np.mean(np.abs(single)))),
+    }
+
+
 def parse_events(text):
     events = [float(field) for field in text.split(",") if field.strip()]
     if not events:
@@ -168,6 +202,9 @@ def main(argv=None):
     sweep = commands.add_parser("sweep")
     sweep.add_argument("data")
     sweep.add_argument("target", type=float)
+    spread = commands.add_parser("spread")
+    spread.add_argument("data")
+    spread.add_argument("units", type=int)
     vref = commands.add_parser("vref")
     vref.add_argument("data")
     for name in ("tolerance", "final_start", "final_stop", "release", "burst_start", "burst_stop"):
@@ -190,6 +227,9 @@ def main(argv=None):
             "pullup_code": target_code(table[:, 0], table[:, 1], arguments.target),
             "pulldown_code": target_code(table[:, 0], table[:, 2], arguments.target),
         }
+    elif arguments.command == "spread":
+        table = read_table(arguments.data, 4)
+        figures = unit_spread(table[:, 1], table[:, 2], table[:, 3], arguments.units)
     else:
         table = read_table(arguments.data, 4)
         figures = vref_figures(table, arguments.tolerance, arguments.final_start, arguments.final_stop,

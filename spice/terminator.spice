@@ -7,67 +7,21 @@
 * device per unit then holds each leg within 2 % from 20 % to 80 % of VDDQ, so the transmission
 * gate of the Programmable Digital On-Chip Terminator paper (section 2) is not needed.
 
-.subckt terminator_unit_pu gate pad vddq vss
-XMp mid gate vddq vddq sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.8 as=0.8 pd=6.08 ps=6.08 $ about 1.4 kohm, 15 % of the unit at tt
-XRu mid pad vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ 8.0 kohm with its head, minimum width keeps the pad-side poly capacitance small
+* One instance stands for a whole group of identical units. Its devices take the unit count as
+* their multiplier (m) and as the kit's mismatch area factor (mult), so a group carries the
+* spread of that many units. The group's mid nodes are one net, which the layout must strap.
+* Every group has an even count, so the pass gates are laid out in pairs that share one drain.
+* That halves the drain area and removes most of its sidewall, which the pad sees while the
+* legs are off.
+.subckt terminator_unit_pu gate pad vddq vss units=1
+XMp mid gate vddq vddq sky130_fd_pr__pfet_01v8 w=2.75 l=0.15 ad=0.4 as=0.8 pd=3.04 ps=6.08 mult={units} m={units} $ about 1.4 kohm a unit, 15 % of the unit at tt
+XRu mid pad vss sky130_fd_pr__res_high_po w=0.35 l=7.06 mult={units} m={units} $ 8.0 kohm a unit with its head, minimum width keeps the pad-side poly capacitance small
 .ends terminator_unit_pu
 
-.subckt terminator_unit_pd gate pad vddq vss
-XMn mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.22 as=0.22 pd=2.12 ps=2.12 $ about 1.35 kohm, same share as the pull-up gate
-XRu mid pad vss sky130_fd_pr__res_high_po w=0.35 l=7.06 $ same resistor as the pull-up unit
+.subckt terminator_unit_pd gate pad vddq vss units=1
+XMn mid gate vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=0.15 ad=0.11 as=0.22 pd=1.06 ps=2.12 mult={units} m={units} $ about 1.35 kohm a unit, same share as the pull-up gate
+XRu mid pad vss sky130_fd_pr__res_high_po w=0.35 l=7.06 mult={units} m={units} $ same resistor as the pull-up unit
 .ends terminator_unit_pd
-
-* unit groups
-.subckt terminator_pair_pu gate pad vddq vss
-X0 gate pad vddq vss terminator_unit_pu
-X1 gate pad vddq vss terminator_unit_pu
-.ends terminator_pair_pu
-
-.subckt terminator_octet_pu gate pad vddq vss
-X0 gate pad vddq vss terminator_pair_pu
-X1 gate pad vddq vss terminator_pair_pu
-X2 gate pad vddq vss terminator_pair_pu
-X3 gate pad vddq vss terminator_pair_pu
-.ends terminator_octet_pu
-
-.subckt terminator_pair_pd gate pad vddq vss
-X0 gate pad vddq vss terminator_unit_pd
-X1 gate pad vddq vss terminator_unit_pd
-.ends terminator_pair_pd
-
-.subckt terminator_octet_pd gate pad vddq vss
-X0 gate pad vddq vss terminator_pair_pd
-X1 gate pad vddq vss terminator_pair_pd
-X2 gate pad vddq vss terminator_pair_pd
-X3 gate pad vddq vss terminator_pair_pd
-.ends terminator_octet_pd
-
-* base of 68 units
-.subckt terminator_base_pu gate pad vddq vss
-X0 gate pad vddq vss terminator_octet_pu
-X1 gate pad vddq vss terminator_octet_pu
-X2 gate pad vddq vss terminator_octet_pu
-X3 gate pad vddq vss terminator_octet_pu
-X4 gate pad vddq vss terminator_octet_pu
-X5 gate pad vddq vss terminator_octet_pu
-X6 gate pad vddq vss terminator_octet_pu
-X7 gate pad vddq vss terminator_octet_pu
-X8 gate pad vddq vss terminator_pair_pu
-X9 gate pad vddq vss terminator_pair_pu
-.ends terminator_base_pu
-
-.subckt terminator_base_pd gate pad vddq vss
-X0 gate pad vddq vss terminator_octet_pd
-X1 gate pad vddq vss terminator_octet_pd
-X2 gate pad vddq vss terminator_octet_pd
-X3 gate pad vddq vss terminator_octet_pd
-X4 gate pad vddq vss terminator_octet_pd
-X5 gate pad vddq vss terminator_octet_pd
-X6 gate pad vddq vss terminator_octet_pd
-X7 gate pad vddq vss terminator_octet_pd
-X8 gate pad vddq vss terminator_pair_pd
-X9 gate pad vddq vss terminator_pair_pd
-.ends terminator_base_pd
 
 * local gate logic
 .subckt terminator_nand a b y vddq vss
@@ -92,7 +46,7 @@ Cw_enb enb vss 20f $ estimated wire load
 Cw_gpd_base gpd_base vss 20f $ estimated wire load
 
 * pull-up leg
-Xpu_base enb pad vddq vss terminator_base_pu
+Xpu_base enb pad vddq vss terminator_unit_pu units=68
 Xgu_m0 pu_m0 en gpu_m0 vddq vss terminator_nand
 Xgu_m1 pu_m1 en gpu_m1 vddq vss terminator_nand
 Xgu_m2 pu_m2 en gpu_m2 vddq vss terminator_nand
@@ -103,16 +57,16 @@ Xgu_m6 pu_m6 en gpu_m6 vddq vss terminator_nand
 Xgu_l0 pu_l0 en gpu_l0 vddq vss terminator_nand
 Xgu_l1 pu_l1 en gpu_l1 vddq vss terminator_nand
 Xgu_l2 pu_l2 en gpu_l2 vddq vss terminator_nand
-Xpu_m0 gpu_m0 pad vddq vss terminator_octet_pu
-Xpu_m1 gpu_m1 pad vddq vss terminator_octet_pu
-Xpu_m2 gpu_m2 pad vddq vss terminator_octet_pu
-Xpu_m3 gpu_m3 pad vddq vss terminator_octet_pu
-Xpu_m4 gpu_m4 pad vddq vss terminator_octet_pu
-Xpu_m5 gpu_m5 pad vddq vss terminator_octet_pu
-Xpu_m6 gpu_m6 pad vddq vss terminator_octet_pu
-Xpu_l0 gpu_l0 pad vddq vss terminator_pair_pu
-Xpu_l1 gpu_l1 pad vddq vss terminator_pair_pu
-Xpu_l2 gpu_l2 pad vddq vss terminator_pair_pu
+Xpu_m0 gpu_m0 pad vddq vss terminator_unit_pu units=8
+Xpu_m1 gpu_m1 pad vddq vss terminator_unit_pu units=8
+Xpu_m2 gpu_m2 pad vddq vss terminator_unit_pu units=8
+Xpu_m3 gpu_m3 pad vddq vss terminator_unit_pu units=8
+Xpu_m4 gpu_m4 pad vddq vss terminator_unit_pu units=8
+Xpu_m5 gpu_m5 pad vddq vss terminator_unit_pu units=8
+Xpu_m6 gpu_m6 pad vddq vss terminator_unit_pu units=8
+Xpu_l0 gpu_l0 pad vddq vss terminator_unit_pu units=2
+Xpu_l1 gpu_l1 pad vddq vss terminator_unit_pu units=2
+Xpu_l2 gpu_l2 pad vddq vss terminator_unit_pu units=2
 Cw_gpu_m0 gpu_m0 vss 5f $ estimated wire load
 Cw_gpu_m1 gpu_m1 vss 5f $ estimated wire load
 Cw_gpu_m2 gpu_m2 vss 5f $ estimated wire load
@@ -125,7 +79,7 @@ Cw_gpu_l1 gpu_l1 vss 2f $ estimated wire load
 Cw_gpu_l2 gpu_l2 vss 2f $ estimated wire load
 
 * pull-down leg
-Xpd_base gpd_base pad vddq vss terminator_base_pd
+Xpd_base gpd_base pad vddq vss terminator_unit_pd units=68
 Xgd_m0 pd_m0 en npd_m0 vddq vss terminator_nand
 Xgd_m1 pd_m1 en npd_m1 vddq vss terminator_nand
 Xgd_m2 pd_m2 en npd_m2 vddq vss terminator_nand
@@ -146,16 +100,16 @@ Xid_m6 npd_m6 gpd_m6 vddq vss terminator_inv
 Xid_l0 npd_l0 gpd_l0 vddq vss terminator_inv
 Xid_l1 npd_l1 gpd_l1 vddq vss terminator_inv
 Xid_l2 npd_l2 gpd_l2 vddq vss terminator_inv
-Xpd_m0 gpd_m0 pad vddq vss terminator_octet_pd
-Xpd_m1 gpd_m1 pad vddq vss terminator_octet_pd
-Xpd_m2 gpd_m2 pad vddq vss terminator_octet_pd
-Xpd_m3 gpd_m3 pad vddq vss terminator_octet_pd
-Xpd_m4 gpd_m4 pad vddq vss terminator_octet_pd
-Xpd_m5 gpd_m5 pad vddq vss terminator_octet_pd
-Xpd_m6 gpd_m6 pad vddq vss terminator_octet_pd
-Xpd_l0 gpd_l0 pad vddq vss terminator_pair_pd
-Xpd_l1 gpd_l1 pad vddq vss terminator_pair_pd
-Xpd_l2 gpd_l2 pad vddq vss terminator_pair_pd
+Xpd_m0 gpd_m0 pad vddq vss terminator_unit_pd units=8
+Xpd_m1 gpd_m1 pad vddq vss terminator_unit_pd units=8
+Xpd_m2 gpd_m2 pad vddq vss terminator_unit_pd units=8
+Xpd_m3 gpd_m3 pad vddq vss terminator_unit_pd units=8
+Xpd_m4 gpd_m4 pad vddq vss terminator_unit_pd units=8
+Xpd_m5 gpd_m5 pad vddq vss terminator_unit_pd units=8
+Xpd_m6 gpd_m6 pad vddq vss terminator_unit_pd units=8
+Xpd_l0 gpd_l0 pad vddq vss terminator_unit_pd units=2
+Xpd_l1 gpd_l1 pad vddq vss terminator_unit_pd units=2
+Xpd_l2 gpd_l2 pad vddq vss terminator_unit_pd units=2
 Cw_gpd_m0 gpd_m0 vss 3f $ estimated wire load
 Cw_gpd_m1 gpd_m1 vss 3f $ estimated wire load
 Cw_gpd_m2 gpd_m2 vss 3f $ estimated wire load

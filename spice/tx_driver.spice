@@ -1,13 +1,15 @@
 * tx_driver: segmented 25 ohm push-pull pad driver with output enable
 
 * One segment: a transistor and its own res_high_po on each side, so the poly sets most of the 100 ohm.
-.subckt tx_driver_segment gate_p gate_n pad vddq vss
-XMP drain_p gate_p vddq vddq sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8  ; about 40 ohm at VDDQ/2, PMOS spreads little over corners
-XMN drain_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32  ; about 25 ohm at VDDQ/2, kept small because the NMOS spreads most
-XRP drain_p pad vss sky130_fd_pr__res_high_po w=12 l=0.9 ; 60 ohm with heads, 12 um wide for 7 mA per segment
-XRN drain_n pad vss sky130_fd_pr__res_high_po w=10 l=1 ; 75 ohm with heads
-Cw_drain_p drain_p vss 3f ; estimated wire load
-Cw_drain_n drain_n vss 2f ; estimated wire load
+* Identical segments in parallel are one instance, with their count as the devices' multiplier and
+* mismatch area factor.
+.subckt tx_driver_segment gate_p gate_n pad vddq vss segments=1
+XMP drain_p gate_p vddq vddq sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=105.8 ps=105.8 mult={segments} m={segments} ; about 40 ohm at VDDQ/2, PMOS spreads little over corners
+XMN drain_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=8 ad=5.22 as=5.22 pd=38.32 ps=38.32 mult={segments} m={segments} ; about 25 ohm at VDDQ/2, kept small because the NMOS spreads most
+XRP drain_p pad vss sky130_fd_pr__res_high_po w=12 l=0.9 mult={segments} m={segments} ; 60 ohm with heads, 12 um wide for 7 mA per segment
+XRN drain_n pad vss sky130_fd_pr__res_high_po w=10 l=1 mult={segments} m={segments} ; 75 ohm with heads
+Cw_drain_p drain_p vss 3f m={segments} ; estimated wire load
+Cw_drain_n drain_n vss 2f m={segments} ; estimated wire load
 .ends tx_driver_segment
 
 .subckt tx_driver d oe pad vddq vss
@@ -37,10 +39,7 @@ XMGN3 gate_n_slow drive gate_n_mid vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4
 XMGN4 gate_n_mid oe_n vddq vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16  ; same as MGN3
 
 * four segments
-XS0 gate_p gate_n pad vddq vss tx_driver_segment
-XS1 gate_p gate_n pad vddq vss tx_driver_segment
-XS2 gate_p gate_n pad vddq vss tx_driver_segment
-XS3 gate_p gate_n pad vddq vss tx_driver_segment
+XS gate_p gate_n pad vddq vss tx_driver_segment segments=4
 
 * wire loads
 Cw_d_n d_n vss 1f ; estimated wire load

@@ -7,8 +7,8 @@
 * charge that the gates release.
 
 .subckt vref_divider_tgate a b on onb vddq vss
-XMn a on b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 192 um, the overdrive at mid-rail is only 0.3 V
-XMp a onb b vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ equal to the NMOS, roughly halves the gate's resistance
+XMn a on b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 192 um, the overdrive at mid-rail is only 0.3 V
+XMp a onb b vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ equal to the NMOS, roughly halves the gate's resistance
 .ends vref_divider_tgate
 
 .subckt vref_divider vref fast vddq vss
@@ -46,8 +46,8 @@ XRft vddq ft vss sky130_fd_pr__res_high_po w=14 l=63.3 $ 1.5 kohm a side for a 1
 XRfb fb vss vss sky130_fd_pr__res_high_po w=14 l=63.6 $ 7 ohm above the top, offsets the weaker upper gate at mid-rail
 Xtg_top ft core on onb vddq vss vref_divider_tgate
 Xtg_bottom core fb on onb vddq vss vref_divider_tgate
-XMdn core onb core vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the NMOS width of the two gates on core
-XMdp core on core vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the PMOS width of the two gates on core
+XMdn core onb core vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the NMOS width of the two gates on core
+XMdp core on core vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the PMOS width of the two gates on core
 
 * gate drive
 XMi0n fastb fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the on driver

@@ -179,6 +179,63 @@ def test_target_code_rising_resistance_fails():
         terminator.target_code(codes, 9400.0 / (130 - 2 * codes), 100.0)
 
 
+# unit spread
+def spread_samples(units, merged_scale=1.0, count=4000):
+    generator = np.random.default_rng(7)
+    unit = 1e-4
+    single = unit * (1 + 0.02 * generator.standard_normal(count))
+    separate = unit * (units + 0.02 * generator.standard_normal((count, units)).sum(axis=1))
+    merged = units * unit * (1 + merged_scale * 0.02 / np.sqrt(units) * generator.standard_normal(count))
+    return single, separate, merged
+
+
+def test_unit_spread_known_answer():
+    figures = terminator.unit_spread(*spread_samples(8), 8)
+    assert figures["unit_sigma_pct"] == pytest.approx(2.0, rel=0.05)
+    assert figures["separate_sigma_pct"] == pytest.approx(2.0 / np.sqrt(8), rel=0.05)
+    assert figures["merged_to_separate_sigma"] == pytest.approx(1.0, rel=0.08)
+    assert figures["merged_to_separate_mean"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["separate_to_unit_mean"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_unit_spread_catches_a_wrong_merge(scale):
+    # a merged instance that kept one unit's spread, or half the right one, is a factor of 2 off
+    figures = terminator.unit_spread(*spread_samples(4, scale), 4)
+    assert figures["merged_to_separate_sigma"] == pytest.approx(scale, rel=0.08)
+
+
+def test_unit_spread_sign_of_current_does_not_matter():
+    single, separate, merged = spread_samples(8)
+    figures = terminator.unit_spread(-single, -separate, -merged, 8)
+    assert figures["separate_sigma_pct"] == pytest.approx(2.0 / np.sqrt(8), rel=0.05)
+
+
+def test_unit_spread_uneven_groups_fail():
+    single, separate, merged = spread_samples(8)
+    with pytest.raises(ValueError):
+        terminator.unit_spread(single, separate[:-1], merged, 8)
+
+
+def test_unit_spread_too_few_samples_fail():
+    single, separate, merged = spread_samples(8, count=5)
+    with pytest.raises(ValueError):
+        terminator.unit_spread(single, separate, merged, 8)
+
+
+def test_unit_spread_command_line(tmp_path):
+    single, separate, merged = spread_samples(8, count=200)
+    rows = np.column_stack([np.arange(200), single, separate, merged])
+    path = write_table(tmp_path / "spread.dat", ["sample", "single", "separate", "merged"], rows)
+    output = subprocess.run([sys.executable, "-m", "model.terminator", "spread", str(path), "8"],
+                            cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    assert "merged_to_separate_sigma = " in output
+    path.write_text("sample single separate merged\n0 1e-4 8e-4\n")
+    result = subprocess.run([sys.executable, "-m", "model.terminator", "spread", str(path), "8"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
 # command line
 def test_command_line_reports_figures(tmp_path):
     path = write_table(tmp_path / "dc.dat", ["v", "pullup", "pulldown"], leg_sweep(0.0, 0.0))

@@ -49,6 +49,11 @@ proc bench {} {
         spice::report $key [dict get $glitch $key]
     }
 
+    # merged unit groups against separate units under mismatch, with the count of a weight-4 segment
+    foreach leg {pu pd} {
+        dict for {key value} [term::unit_spread $leg 8 200] { spice::report ${leg}_$key $value }
+    }
+
     # reference start-up
     set vref [term::vref_startup]
     foreach key {vref_settle_ns vref_current_ua vref_error_mv vref_kick_mv vref_ripple_mv vref_release_ns} {

@@ -63,27 +63,22 @@ proc pic::level {} {
 }
 
 # Starting guesses for an operating point. Without them every op of the loop fell back to gmin
-# stepping, which made the replica sweep five times longer. prefix is "xpic." for the level.
+# stepping, which made the replica sweep five times longer. prefix is "xpic." for the level and
+# empty for a bench that places pic_core itself.
 proc pic::nodesets {prefix} {
     set vdd [spice::vdd]
     set half [expr {$vdd / 2.0}]
-    return ".nodeset v(zq)=$half v(${prefix}vn)=$half v(${prefix}gp)=[expr {$vdd - 1.24}] v(${prefix}gn)=0.85\
-        v(${prefix}xcomparator.q)=0 v(${prefix}xcomparator.qb)=$vdd"
+    set core ${prefix}xcore.
+    return ".nodeset v(zq)=$half v(${prefix}vn)=$half v(${core}gp)=[expr {$vdd - 1.24}] v(${core}gn)=0.85\
+        v(${core}xcomparator.q)=0 v(${core}xcomparator.qb)=$vdd"
 }
 
-# The pic level's own connections, with the amplifier inputs brought out so that a bench can
-# break either loop. Without a replica, vpd and vpu are left to the bench.
+# The pic level's core with the amplifier inputs given, so that a bench can break either loop.
+# Without a replica, vpd and vpu are left to the bench.
 proc pic::core {amp1_in amp2_in with_replica} {
-    set text [list \
-        "Xamp1 $amp1_in vref gp en vdd_pic 0 zq_amp" \
-        "Xamp2 $amp2_in vref gn en vdd_pic 0 zq_amp" \
-        "Xmirror zq vpd vpu vn gp gn en vdd_pic 0 zq_mirror" \
-        "Xcomparator vpu vpd vref sel clk up vdd_pic 0 zq_comparator"]
+    set text [list [spice::level pic] "Xcore zq vref vpu vpd vn sel clk up en $amp1_in $amp2_in vdd_pic 0 pic_core"]
     if {$with_replica} {
         lappend text "Xreplica vpu vpd [pic::line_nets] vdd_pic 0 zq_replica"
-    }
-    foreach {net load} {gp 100f gn 60f vn 60f vpd 80f vpu 80f vref 60f zq 50f} {
-        lappend text "Cw_$net $net 0 $load"
     }
     return [join $text \n]
 }
@@ -299,6 +294,9 @@ proc pic::loop_margin {loop} {
 proc pic::startup {{code 16}} {
     set vdd [spice::vdd]
     set stop 3000
+
+    # Steps of up to 5 ns still follow both loops, which cross over near 18 and 44 MHz.
+    # A 1 ns step took three times as long and moved settle_ns by 2 ns.
     set path [spice::datafile pic_startup]
     set body [join [list [pic::surroundings] [pic::level] [pic::code_sources $code] \
         "Ven_src en_src 0 PWL(0n 0 20n 0 20.15n $vdd)" \
@@ -306,7 +304,7 @@ proc pic::startup {{code 16}} {
         "Vsel sel 0 0" "Vclk clk 0 0" \
         ".option method=gear" \
         ".control" \
-        "tran 1n ${stop}n" \
+        "tran 1n ${stop}n 0 5n" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $path v(en) v(zq) v(vpd) v(vpu)" \
         "let zq_end = v(zq)\[length(v(zq)) - 1\]" \

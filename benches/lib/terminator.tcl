@@ -184,6 +184,9 @@ proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load "
     }
     set controller_pwl "PWL(0 0 [join $controller { }])"
 
+    # A tight truncation error tolerance puts the time steps on each update spike and lets them
+    # grow to 100 ps between spikes. A fixed 20 ps step took four times the points, and the peaks
+    # of both lie within 2 mV of a 5 ps run.
     set body "
 .include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 $include
@@ -197,10 +200,11 @@ $pad_load
 Vcontroller source 0 $controller_pwl
 Rcontroller source near 25
 $instance
+.option trtol=1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p ${stop}n 0 20p
+tran 5p ${stop}n 0 100p
 wrdata $data v(pad)
 echo \"FIG swept = 1\"
 .endc
@@ -312,8 +316,8 @@ Vpad pad 0 $half
 Xterm pad en [term::line_nets] vddq vss terminator
 .control
 op
-let pullup_gate_pct = 100 * ($vdd - v(xterm.xpu_base.x0.x0.x0.mid)) / $half
-let pulldown_gate_pct = 100 * v(xterm.xpd_base.x0.x0.x0.mid) / $half
+let pullup_gate_pct = 100 * ($vdd - v(xterm.xpu_base.mid)) / $half
+let pulldown_gate_pct = 100 * v(xterm.xpd_base.mid) / $half
 echo \"FIG pullup_gate_pct = \$&pullup_gate_pct\"
 echo \"FIG pulldown_gate_pct = \$&pulldown_gate_pct\"
 .endc
@@ -361,4 +365,46 @@ Xterm pad en [term::line_nets] vddq vss terminator
     }
     close $handle
     return [dict merge $figures [term::python sweep $data $target_ohm]]
+}
+
+# term::unit_spread leg units samples -> dict unit_sigma_pct separate_sigma_pct merged_sigma_pct
+# expected_sigma_pct merged_to_separate_sigma merged_to_separate_mean separate_to_unit_mean
+proc term::unit_spread {leg units samples} {
+    if {$leg ni {pu pd}} { error "leg must be pu or pd, got '$leg'" }
+    if {![string is integer -strict $units] || $units < 2} { error "units must be an integer of at least 2" }
+    set vdd [spice::vdd]
+    set gate [expr {$leg eq "pu" ? 0 : $vdd}]
+    set name terminator_spread_$leg
+
+    # Every sample is its own instance, so the kit draws its mismatch afresh for each one.
+    # The header's mismatch switch is overridden, so the check runs at any corner.
+    set text [list ".param MC_MM_SWITCH=1" "Vsupply vddq 0 $vdd" "Vgate gate 0 $gate" "Vpad pad 0 [expr {$vdd / 2}]"]
+    set control {}
+    for {set k 0} {$k < $samples} {incr k} {
+        lappend text "Vsingle$k pad single$k 0" "Xsingle$k gate single$k vddq 0 terminator_unit_$leg"
+        lappend text "Vseparate$k pad separate$k 0"
+        for {set j 0} {$j < $units} {incr j} {
+            lappend text "Xseparate${k}_$j gate separate$k vddq 0 terminator_unit_$leg"
+        }
+        lappend text "Vmerged$k pad merged$k 0" "Xmerged$k gate merged$k vddq 0 terminator_unit_$leg units=$units"
+        foreach group {single separate merged} {
+            lappend control "let value = i(V$group$k)" "echo \"FIG ${group}_$k = \$&value\""
+        }
+    }
+    set body [join [list {*}$text ".control" "op" {*}$control ".endc"] \n]
+    set figures [spice::run $name $body]
+
+    set data [spice::datafile $name]
+    set handle [open $data w]
+    puts $handle "sample single separate merged"
+    for {set k 0} {$k < $samples} {incr k} {
+        set row [list $k]
+        foreach group {single separate merged} {
+            if {![dict exists $figures ${group}_$k]} { error "$name lost $group at sample $k" }
+            lappend row [dict get $figures ${group}_$k]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return [term::python spread $data $units]
 }
