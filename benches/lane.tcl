@@ -1,21 +1,35 @@
-# Whole transistor lane: a write burst and a read burst of PRBS7 through pads and channel
+# Whole transistor lane at the trained strobe code: a write burst and a read burst of PRBS7
 
-source [file join [file dirname [info script]] lib lane.tcl]
-source [file join [file dirname [info script]] lib calibration.tcl]
-source [file join [file dirname [info script]] lib strobe.tcl]
+source [file join [file dirname [info script]] lib link.tcl]
 
 proc lane::main {} {
-    # impedance codes
-    set calibration [calibration::run 0]
-    set pu_code [dict get $calibration pu_code]
-    set pd_code [dict get $calibration pd_code]
-    lane::log "held codes: pull-up $pu_code, pull-down $pd_code"
+    # the link's steps: held codes, model, training
+    set link [link::run]
+    set pu_code [dict get $link pu_code]
+    set pd_code [dict get $link pd_code]
+    set code [dict get $link trained_code]
+    set slip [dict get $link trained_slip]
+    set framing [spice::python lane framing --lag [expr {$lane::preamble - $slip}] --frame $lane::frame]
+    set choice [dict create word [dict get $framing word] slip [dict get $framing slip]]
+    lane::log "link steps, CPU seconds by step: [dict get $link seconds]"
 
-    # strobe delay and bit slip
-    set data_delay [lane::data_delay]
-    set choice [lane::delay_code $data_delay]
-    set code [dict get $choice code]
-    lane::log "data path [format %.1f [expr {$data_delay * 1e12}]] ps, delay code $code, lag [dict get $choice lag] UI, word [dict get $choice word], slip [dict get $choice slip]"
+    # the strobe-path prediction beside the trained code
+    set sweep [dict create]
+    set index 0
+    foreach delay [dict get $link delays] { dict set sweep $index $delay; incr index }
+    if {[catch {lane::choose $sweep [dict get $link data_delay]} predicted]} {
+        set prediction "lane::choose found no code ($predicted)"
+    } else {
+        set prediction "lane::choose predicts code [dict get $predicted code] at lag [dict get $predicted lag]"
+    }
+    lane::log "trained code $code, slip $slip (word [dict get $choice word], slip [dict get $choice slip]); $prediction"
+
+    # Read latency, fixed beforehand. The read step's kit buffer stands in for the last latch, so
+    # the prediction comes about a latch delay early, well inside the half UI that model.lane allows.
+    set launch [lane::read_launch]
+    set first_edge [expr {$launch + [dict get $link read_delay]}]
+    lane::log "read latency: bit 0 leaves the serializer at [format %.3f [expr {$launch * 1e9}]] ns and its strobe\
+        edge is expected at the controller [format %.1f [expr {[dict get $link read_delay] * 1e12}]] ps later"
 
     # stimulus and the transient
     set bits [lane::bursts]
@@ -26,8 +40,13 @@ proc lane::main {} {
 
     # figures
     set figures [lane::measure $choice [dict get $bits write] [dict get $bits read] \
-        [dict get $run vref_mean] $pd_code]
-    foreach key {write_errors read_errors write_bits read_bits write_eye_mv write_eye_ui write_energy_pj} {
+        [dict get $run vref_mean] $pd_code $first_edge]
+    set agreement [spice::python link agreement {*}[link::step_options [dict get $link steps]] \
+        --lane-eye-mv [dict get $figures write_eye_mv]]
+    link::require $agreement {pda_error_pct pda_pad_eye_mv} "model.link agreement"
+    lane::log "PDA eye at the pad [dict get $agreement pda_pad_eye_mv] mV against [dict get $figures write_eye_mv] mV"
+    dict set figures pda_error_pct [dict get $agreement pda_error_pct]
+    foreach key {write_errors read_errors write_bits read_bits write_eye_mv write_eye_ui write_energy_pj pda_error_pct} {
         if {![dict exists $figures $key]} { error "no figure $key" }
         spice::report $key [dict get $figures $key]
     }

@@ -13,6 +13,7 @@ STROBE_PERIOD = 2 * UI
 WORD_BITS = 8
 PREAMBLE_BITS = 8
 BURST_BITS = 128
+MAX_DELAY = 50e-9
 
 
 class LaneError(ValueError):
@@ -36,6 +37,8 @@ def choose_delay(codes, delays, data_delay, ui=UI, preamble=PREAMBLE_BITS, lag=N
         raise LaneError("the strobe sweep needs at least two codes, each with one delay")
     if not np.all(np.isfinite(delays)) or not np.isfinite(data_delay):
         raise LaneError("the strobe sweep or the data delay is not a number")
+    if np.any(delays < 0) or np.any(delays > MAX_DELAY) or abs(data_delay) > MAX_DELAY:
+        raise LaneError("the strobe sweep and the data delay must be times in seconds")
     order = np.argsort(codes)
     codes, delays = codes[order], delays[order]
     if np.any(np.diff(delays) <= 0):
@@ -157,20 +160,22 @@ def read_samples(waves, data, strobe, level, start, stop, delay=STROBE_PERIOD / 
     return (sample(time, column(waves, data), edges + delay) > level).astype(int), edges
 
 
-def align_read(samples, sent):
-    """Offset of the sent burst in the sampled bits, taken where the fewest bits differ.
+def read_offset(edges, rising, expected, ui=UI):
+    """Index among the strobe edges of the rising edge that carries read bit 0.
 
-    This is the controller's read levelling. A PRBS7 burst against itself at a wrong
-    offset differs in about half its bits, so the offset found is the true one unless
-    the link is that bad.
+    The bench predicts when that edge reaches the controller, and the rising edges come
+    every two UI, so the prediction must lie within half a UI of one of them.
     """
-    sent = np.asarray(sent, dtype=int)
-    count = samples.size - sent.size + 1
-    if count < 1:
-        raise LaneError(f"{samples.size} read samples cannot hold {sent.size} bits")
-    errors = [count_errors(samples[offset:offset + sent.size], sent) for offset in range(count)]
-    offset = int(np.argmin(errors))
-    return offset, errors[offset]
+    if rising.size == 0 or not np.isfinite(expected):
+        raise LaneError("no rising read strobe edge, or no predicted arrival")
+    nearest = rising[np.argmin(np.abs(rising - expected))]
+    if abs(nearest - expected) > ui / 2:
+        raise LaneError(f"the nearest rising read strobe edge lies {(nearest - expected) * 1e12:.0f} ps "
+                        f"from the predicted arrival of bit 0")
+    offset = int(np.argmin(np.abs(edges - nearest)))
+    if abs(edges[offset] - nearest) > ui / 100:
+        raise LaneError("the rising strobe edge of bit 0 lies outside the sampling window")
+    return offset
 
 
 # Write energy
@@ -256,6 +261,12 @@ def command_choose(args):
         print(f"{key} = {choice[key]}")
 
 
+def command_framing(args):
+    word, slip = framing(args.lag, args.frame)
+    print(f"word = {word}")
+    print(f"slip = {slip}")
+
+
 def command_write(args):
     waves = read_waves(args.waves)
     sent = parse_bits(args.bits)
@@ -271,8 +282,14 @@ def command_read(args):
     waves = read_waves(args.waves)
     sent = parse_bits(args.bits)
     samples, edges = read_samples(waves, args.data, args.strobe, args.level, args.start, args.stop)
-    offset, errors = align_read(samples, sent)
-    print(f"read burst starts at strobe edge {offset} ({edges[offset] * 1e9:.3f} ns)", file=sys.stderr)
+    time = column(waves, waves_time(waves))
+    rising = crossings(time, column(waves, args.strobe), args.level, +1)
+    offset = read_offset(edges, rising, args.first_edge)
+    if samples.size < offset + sent.size:
+        raise LaneError(f"{samples.size - offset} read samples from bit 0 cannot hold {sent.size} bits")
+    errors = count_errors(samples[offset:offset + sent.size], sent)
+    print(f"read bit 0 at strobe edge {offset} ({edges[offset] * 1e9:.3f} ns, predicted "
+          f"{args.first_edge * 1e9:.3f} ns)", file=sys.stderr)
     print(f"read_errors = {errors}")
     print(f"read_bits = {sent.size}")
 
@@ -280,26 +297,26 @@ def command_read(args):
 def command_energy(args):
     waves = read_waves(args.waves)
     time = column(waves, waves_time(waves))
-    start, stop = burst_window(waves, args.strobe, args.level, args.start)
+    start, stop = burst_window(waves, args.strobe, args.level, args.start, bits=args.burst_bits)
     charges = {}
     for item in args.branch:
         name, _, vector = item.partition("=")
         if not name or not vector:
             raise LaneError(f"garbled branch '{item}'")
         charges[name] = charge(time, column(waves, vector), start, stop)
-    energy = write_energy(charges, args.vdd, args.pic_current)
+    energy = write_energy(charges, args.vdd, args.pic_current, bits=args.burst_bits)
     for name, value in charges.items():
-        print(f"{name}: {value * args.vdd / BURST_BITS * 1e12:.3f} pJ/bit", file=sys.stderr)
+        print(f"{name}: {value * args.vdd / args.burst_bits * 1e12:.3f} pJ/bit", file=sys.stderr)
     print(f"write_energy_pj = {energy * 1e12:.3f}")
 
 
 def command_eye(args):
     waves = read_waves(args.waves)
     time = column(waves, waves_time(waves))
-    start, stop = burst_window(waves, args.strobe, args.level, args.start)
+    sent = parse_bits(args.bits)
+    start, stop = burst_window(waves, args.strobe, args.level, args.start, bits=sent.size)
     from model import measure
-    result = measure.eye(time, column(waves, args.pad), UI, start + UI / 2, BURST_BITS,
-                         args.vref, parse_bits(args.bits))
+    result = measure.eye(time, column(waves, args.pad), UI, start + UI / 2, sent.size, args.vref, sent)
     print(f"write eye sampled best at {result.phase_ui:+.3f} UI from the strobe edge", file=sys.stderr)
     print(f"write_eye_mv = {result.height_mv:.1f}")
     print(f"write_eye_ui = {result.width_ui:.3f}")
@@ -322,6 +339,11 @@ def main(argv=None):
     choose.add_argument("--lag", type=int, help="keep this lag instead of choosing one")
     choose.set_defaults(run=command_choose)
 
+    frame = commands.add_parser("framing")
+    frame.add_argument("--lag", type=int, required=True)
+    frame.add_argument("--frame", type=int, required=True)
+    frame.set_defaults(run=command_framing)
+
     write = commands.add_parser("write")
     write.add_argument("--waves", required=True)
     write.add_argument("--bits", required=True)
@@ -342,6 +364,8 @@ def main(argv=None):
     read.add_argument("--level", type=float, required=True)
     read.add_argument("--start", type=float, required=True)
     read.add_argument("--stop", type=float, required=True)
+    read.add_argument("--first-edge", type=float, required=True,
+                      help="predicted arrival of the strobe edge of bit 0 at the controller (s)")
     read.set_defaults(run=command_read)
 
     energy = commands.add_parser("energy")
@@ -352,6 +376,7 @@ def main(argv=None):
     energy.add_argument("--branch", action="append", required=True, help="name=current vector")
     energy.add_argument("--vdd", type=float, required=True)
     energy.add_argument("--pic-current", type=float, required=True)
+    energy.add_argument("--burst-bits", type=int, default=BURST_BITS)
     energy.set_defaults(run=command_energy)
 
     eye = commands.add_parser("eye")

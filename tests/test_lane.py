@@ -67,6 +67,7 @@ def test_choice_order_of_sweep_does_not_matter():
 
 @pytest.mark.parametrize("delays", [
     [1e-10, 2e-10, np.nan],
+    [2383.3, 2396.4, 2411.0],
     [3e-10, 2e-10, 1e-10],
     [1e-10],
 ])
@@ -145,16 +146,45 @@ def test_read_samples_at_quarter_period():
     assert np.allclose(np.diff(edges), UI, rtol=1e-3)
 
 
-def test_align_read_finds_offset_and_counts_errors():
-    rng = np.random.default_rng(3)
-    sent = rng.integers(0, 2, 64)
-    samples = np.concatenate(([0, 1, 1], sent, [0, 0]))
-    assert lane.align_read(samples, sent) == (3, 0)
-    samples[10] ^= 1
-    samples[40] ^= 1
-    assert lane.align_read(samples, sent) == (3, 2)
+def test_read_offset_takes_the_rising_edge_nearest_the_prediction():
+    edges = 10e-9 + UI * np.arange(12)
+    rising = edges[1::2]
+    # bit 0 predicted 200 ps after the rising edge at index 5, or 250 ps before the one at 7
+    assert lane.read_offset(edges, rising, edges[5] + 200e-12) == 5
+    assert lane.read_offset(edges, rising, edges[7] - 250e-12) == 7
+    # a prediction more than half a UI from every rising edge, and no edges at all
     with pytest.raises(LaneError):
-        lane.align_read(samples[:10], sent)
+        lane.read_offset(edges, rising, edges[4])
+    with pytest.raises(LaneError):
+        lane.read_offset(edges, rising[:0], edges[5])
+
+
+def test_read_compares_at_the_predicted_edge(tmp_path, capsys):
+    sent = lane.bursts(32, 127, 85)[1]
+    bits = np.concatenate(([0, 0, 0, 0, 0, 0], sent, [0, 0]))
+    time, data = square(bits)
+    # the strobe toggles with every bit and rises with bit 0 of the burst at index 6
+    _, strobe = square(np.arange(bits.size) % 2 == 0)
+    path = tmp_path / "waves.txt"
+    with open(path, "w") as handle:
+        handle.write("time dq dqs\n")
+        for row in zip(time, data, strobe):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    first = 1e-9 + 6 * UI
+    options = ["read", "--waves", str(path), "--bits", "".join(map(str, sent)), "--data", "dq", "--strobe", "dqs",
+               "--level", "0.9", "--start", "0.5e-9", "--stop", str(time[-1])]
+    assert lane.main(options + ["--first-edge", str(first + 100e-12)]) == 0
+    assert "read_errors = 0" in capsys.readouterr().out
+    # one strobe period late the burst is read two bits off
+    assert lane.main(options + ["--first-edge", str(first + 2 * UI)]) == 0
+    assert "read_errors = 0" not in capsys.readouterr().out
+    assert lane.main(options + ["--first-edge", str(first + UI)]) == 1
+
+
+def test_framing_command(capsys):
+    assert lane.main(["framing", "--lag", "3", "--frame", "12"]) == 0
+    assert capsys.readouterr().out.split() == ["word", "=", "2", "slip", "=", "1"]
+    assert lane.main(["framing", "--lag", "21", "--frame", "12"]) == 1
 
 
 def test_count_errors_refuses_unequal_lengths():

@@ -24,13 +24,25 @@ def write_centre(path, level, gate_open):
     return edges[0] + lane.PREAMBLE_BITS * lane.UI
 
 
-def read_centre(path, level, turnaround, sent):
+def first_edge(run):
+    """Predicted arrival of read bit 0's strobe edge, as the lane bench wrote it."""
+    path = os.path.join(run, "lane_read_latency.txt")
+    with open(path) as handle:
+        for line in handle:
+            name, _, value = line.partition("=")
+            if name.strip() == "first_edge":
+                return float(value)
+    raise ValueError(f"{path}: no first_edge")
+
+
+def read_centre(path, level, turnaround, sent, expected):
     """Centre of read bit 0 at the controller: its strobe edge plus a quarter period."""
     time, data = measure.read_vector(path, 1)
     _, strobe = measure.read_vector(path, 2)
     waves = {"time": time, "dq": data, "dqs": strobe}
     samples, edges = lane.read_samples(waves, "dq", "dqs", level, turnaround + 2e-9, time[-1])
-    offset, errors = lane.align_read(samples, sent)
+    offset = lane.read_offset(edges, lane.crossings(time, strobe, level, +1), expected)
+    errors = lane.count_errors(samples[offset:offset + len(sent)], sent)
     return edges[offset] + lane.STROBE_PERIOD / 4, errors
 
 
@@ -59,7 +71,7 @@ def main(argv=None):
     try:
         _, read_bits = lane.bursts(lane.BURST_BITS, arguments.write_seed, arguments.read_seed)
         write_t0 = write_centre(write_wave, level, arguments.gate_open)
-        read_t0, errors = read_centre(read_wave, level, arguments.turnaround, read_bits)
+        read_t0, errors = read_centre(read_wave, level, arguments.turnaround, read_bits, first_edge(arguments.run))
         run = f"schematic, signoff sim signoff/epidot.toml lane --corner {arguments.corner}"
         plot(write_wave, write_t0, level, os.path.join(arguments.out, f"write_eye_{arguments.corner}.png"),
              f"Write eye at the DQ pad, 128 PRBS7 bits\n({run})")

@@ -28,8 +28,6 @@ namespace eval lane {
     # k + 12, counting from the first clk4 rising edge: the edge sits third in the word
     # loaded at the fourth gated rising edge, which is read at the second clk4 edge.
     variable delay_bits 7
-    variable coarse_step 16
-    variable fine_span 2
     variable frame 12
     variable stream_outputs {qr0 qf0 qr1 qf1 qr2 qf2 qr3 qf3}
     variable load_hold 0.3e-9
@@ -327,7 +325,23 @@ proc lane::pic_current {code} {
     return [expr {abs([dict get $result pic_current_ma]) * 1e-3}]
 }
 
-proc lane::measure {choice write_data read_data vref pic_code} {
+# Source time of the clk800 edge that sends read bit 0. The serializer captures the first data
+# byte at the first clk200 rising edge after the byte changes, and d0 leaves the last latch at
+# the second clk800 rising edge after that capture.
+proc lane::read_launch {} {
+    variable ui
+    variable read_start
+    variable serial_phases
+    set change [expr {$read_start + [dict get $serial_phases data] * $ui}]
+    set period200 [expr {8 * $ui}]
+    set phase200 [expr {[dict get $serial_phases clk200] * $ui}]
+    set capture [expr {$phase200 + (floor(($change - $phase200) / $period200 + 1e-6) + 1) * $period200}]
+    set period800 [expr {2 * $ui}]
+    set phase800 [expr {[dict get $serial_phases clk800] * $ui}]
+    return [expr {$phase800 + (floor(($capture - $phase800) / $period800 + 1e-6) + 2) * $period800}]
+}
+
+proc lane::measure {choice write_data read_data vref pic_code first_edge} {
     variable gate_open
     variable turnaround
     variable stop
@@ -340,9 +354,13 @@ proc lane::measure {choice write_data read_data vref pic_code} {
     set write [spice::python lane write --waves $waves --bits [join $write_data {}] \
         --load-clock v(ck4) --outputs [join [lmap name $stream_outputs {string cat v( $name )}] ,] --level $level \
         --start $gate_open --hold $load_hold --word [dict get $choice word] --slip [dict get $choice slip]]
+    set handle [open [file join [spice::workdir] lane_read_latency.txt] w]
+    puts $handle "# predicted arrival of the strobe edge of read bit 0 at the controller, written by lane::measure"
+    puts $handle "first_edge = $first_edge"
+    close $handle
     set read [spice::python lane read --waves $waves --bits [join $read_data {}] \
         --data v(dq_far) --strobe v(dqs_far) --level $level \
-        --start [expr {$turnaround + 2e-9}] --stop $stop]
+        --start [expr {$turnaround + 2e-9}] --stop $stop --first-edge $first_edge]
     set eye [spice::python lane eye --waves $waves --pad v(dq_pad) --strobe v(dqs_pad) \
         --bits [join $write_data {}] --level $level --vref $vref --start $gate_open]
     # The strobe receive path is one level, so its receiver counts whole with the delay line and dividers.
@@ -357,76 +375,4 @@ proc lane::measure {choice write_data read_data vref pic_code} {
         set figures [dict merge $figures $part]
     }
     return $figures
-}
-
-# Data path delay, pad to slicer input: the preamp with both slicers as its load,
-# driven as the strobe sweep drives its pad (0.4 V about VREF, 150 ps edges, 50 ohm
-# and the pad capacitance), averaged over both edges. A gated strobe_rx loads the
-# second bias output. This run is short, so it keeps a 2 ps step.
-proc lane::data_delay {} {
-    variable edge
-    set vdd [spice::vdd]
-    set half [expr {$vdd / 2}]
-    set low [expr {$half - 0.2}]
-    set high [expr {$half + 0.2}]
-    set points [list 0 $low 2e-9 $low [expr {2e-9 + $edge}] $high 5e-9 $high [expr {5e-9 + $edge}] $low]
-    set body [join [list \
-        "Vsupply vddq 0 $vdd" \
-        "Xvref vref 0 vddq 0 vref_divider" \
-        "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
-        "Xstrobe 0 vref ibias_strobe 0 strobe_out vddq 0 strobe_rx" \
-        [lane::source pad pad_source 0 $points] \
-        "Rpad pad_source pad 50" \
-        "Cpad pad 0 $::lane::pad_cap" \
-        "Xpreamp pad vref outp outn ibias_data vddq 0 preamp" \
-        "Xrise outp outn 0 qr qrb vddq 0 strongarm" \
-        "Xfall outp outn 0 qf qfb vddq 0 strongarm" \
-        ".control" \
-        "tran 1p 8n 0 2p" \
-        "let output = v(outp) - v(outn)" \
-        "meas tran in_rise when v(pad)=$half rise=1" \
-        "meas tran out_rise when output=0 rise=1 td=1n" \
-        "meas tran in_fall when v(pad)=$half fall=1" \
-        "meas tran out_fall when output=0 fall=1 td=3n" \
-        "let delay = ((out_rise - in_rise) + (out_fall - in_fall)) / 2" \
-        {echo "FIG data_delay = $&delay"} \
-        ".endc"] \n]
-    set delay [dict get [spice::run lane_data_delay $body] data_delay]
-    if {$delay <= 0 || $delay > 1e-9} { error "data path delay [format %.3g $delay] s is out of range" }
-    return $delay
-}
-
-# Strobe path delay of the given codes at the corner, as a dict of code to seconds. The
-# sampling delay is the mean of the rising slicer's clock (pad rising to ck rising) and
-# the falling slicer's clock (pad falling to ckb rising).
-proc lane::strobe_sweep {codes} {
-    set sweep [strobe::sweep $codes]
-    set result [dict create]
-    foreach code $codes {
-        foreach name {ck_rise ckb_rise} {
-            if {![dict exists $sweep ${name}_$code]} { error "strobe sweep has no ${name}_$code" }
-        }
-        dict set result $code [expr {([dict get $sweep ck_rise_$code] + [dict get $sweep ckb_rise_$code]) / 2}]
-    }
-    return $result
-}
-
-# Delay code in two passes, because a sweep of every code costs ten minutes. A coarse
-# sweep picks the lag and interpolates its code, and a sweep of the codes around that
-# estimate picks the code.
-proc lane::delay_code {data_delay} {
-    variable delay_bits
-    variable coarse_step
-    variable fine_span
-    set last [expr {(1 << $delay_bits) - 1}]
-    set codes {}
-    for {set code 0} {$code < $last} {incr code $coarse_step} { lappend codes $code }
-    lappend codes $last
-    set coarse [lane::choose [lane::strobe_sweep $codes] $data_delay]
-    set centre [expr {round([dict get $coarse estimate])}]
-    set codes {}
-    for {set code [expr {$centre - $fine_span}]} {$code <= $centre + $fine_span} {incr code} {
-        if {$code >= 0 && $code <= $last} { lappend codes $code }
-    }
-    return [lane::choose [lane::strobe_sweep $codes] $data_delay [dict get $coarse lag]]
 }

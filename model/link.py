@@ -1,0 +1,618 @@
+"""Link model: pulse responses from the block benches, peak-distortion analysis and the timing budget."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.tables import read_named, read_rows
+
+UI = 625e-12
+SAMPLES_PER_UI = 125
+GRID = UI / SAMPLES_PER_UI
+
+# Budget at a BER of 1e-12
+Q = 7.03
+INPUT_NOISE = 2e-3
+RANDOM_JITTER = 3e-12
+OFFSET_SIGMAS = 3.0
+
+# Drift after training
+TEMPERATURE_RISE = 40.0
+SUPPLY_NOISE_MV = 18.0
+
+# Framing: the preamble is 8 bits, so a strobe lag of more than 8 UI cannot frame bit 0,
+# and the training table holds lags 0 to 9
+PREAMBLE_BITS = 8
+TABLE_LAG_LIMIT = 9
+CODES = 128
+LONGEST_DELAY = 50e-9
+
+# Step records are cut from 1 ns before the source edge. Past their end the step must only
+# creep towards its DC level, with at most 15 % of the swing still to come.
+BEFORE = 1e-9
+RESIDUAL = 0.15
+
+
+class LinkError(ValueError):
+    pass
+
+
+# Step and pulse responses
+
+def resample(time, value, start, count, step=GRID):
+    """value on the grid start + i * step, i = 0 .. count - 1, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise LinkError("a record needs matching rows of times and values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise LinkError("a record holds a value that is not a finite number")
+    if np.any(np.diff(time) < 0):
+        raise LinkError("record times do not rise")
+    grid = start + np.arange(count) * step
+    if grid[0] < time[0] - step / 2 or grid[-1] > time[-1] + step / 2:
+        raise LinkError(f"the step record {time[0]:.4g} to {time[-1]:.4g} s does not cover "
+                        f"{grid[0]:.4g} to {grid[-1]:.4g} s")
+    return np.interp(grid, time, value)
+
+
+@dataclass
+class Step:
+    """A step response on the model's grid, sample 0 lying BEFORE ahead of the source edge,
+    and the DC level that it settles to."""
+    value: np.ndarray
+    final: float
+
+    @property
+    def initial(self):
+        return float(self.value[0])
+
+    @property
+    def swing(self):
+        return self.final - self.initial
+
+    def residual(self, index):
+        """Part of the swing still to come after sample index, as a fraction of the swing."""
+        return (self.final - self.value[index]) / self.swing
+
+    def crossing(self, level):
+        """Time after the source edge at which the step first crosses level."""
+        value = self.value - level
+        change = np.flatnonzero(np.sign(value[1:]) != np.sign(value[:-1]))
+        if change.size == 0:
+            raise LinkError(f"the step never crosses {level:.4g} V")
+        i = change[0]
+        fraction = value[i] / (value[i] - value[i + 1])
+        return (i + fraction) * GRID - BEFORE
+
+
+def step(time, value, edge, length, final):
+    """Step response cut from a record, from BEFORE ahead of the source edge to length after it.
+
+    Over its last two UI the record must approach the DC level without passing it, so that
+    every cursor beyond the record has one sign.
+    """
+    count = int(round((BEFORE + length) / GRID)) + 1
+    response = Step(resample(time, value, edge - BEFORE, count), float(final))
+    if not np.isfinite(response.final) or abs(response.swing) <= 0:
+        raise LinkError(f"the step at {edge:.4g} s has no swing")
+    tail = np.array([response.residual(index) for index in range(count - 2 * SAMPLES_PER_UI, count)])
+    if np.any(tail < -1e-3) or np.any(tail - np.minimum.accumulate(tail) > 1e-3) or tail[-1] > RESIDUAL:
+        raise LinkError(f"the step at {edge:.4g} s has not settled within {length:.4g} s")
+    return response
+
+
+def steps(rise, fall):
+    """Checks that a rising and a falling step belong together: each settles where the other starts."""
+    if rise.value.size != fall.value.size:
+        raise LinkError("the rising and falling steps differ in length")
+    if rise.swing <= 0 or fall.swing >= 0:
+        raise LinkError("the rising step must rise and the falling step must fall")
+    tolerance = 1e-3 * rise.swing
+    if abs(rise.final - fall.initial) > tolerance or abs(fall.final - rise.initial) > tolerance:
+        raise LinkError("the steps do not start from each other's DC levels, so they are not one line")
+    return rise, fall
+
+
+@dataclass
+class Pulse:
+    """One-UI pulse on the low level, p(t) = r(t) + f(t - UI) - f(-inf), and the two steps.
+
+    The rising step leads and the falling step trails, so the pulse keeps the driver's
+    unequal edges. Beyond the record both steps still creep to their DC levels, and the
+    cursors there sum to the part of the swing still to come, their mean for the two edges.
+    """
+    value: np.ndarray
+    low: float
+    rise: Step
+    fall: Step
+
+    @classmethod
+    def of(cls, rise, fall):
+        rise, fall = steps(rise, fall)
+        delayed = np.concatenate((np.full(SAMPLES_PER_UI, fall.initial), fall.value[:-SAMPLES_PER_UI]))
+        return cls(rise.value + delayed - fall.initial, rise.initial, rise, fall)
+
+    def beyond(self, index):
+        """What the steps still have to come after sample index, their mean, in volts."""
+        return (self.rise.residual(index) + self.fall.residual(index)) / 2 * self.rise.swing
+
+    def cursors(self, index):
+        """Cursors about the low level at index and every whole UI from it, the place of the main
+        cursor, and last the sum of those beyond the record."""
+        first = index % SAMPLES_PER_UI
+        samples = self.value[first::SAMPLES_PER_UI] - self.low
+        last = first + (samples.size - 1) * SAMPLES_PER_UI
+        return np.append(samples, self.beyond(last)), (index - first) // SAMPLES_PER_UI
+
+    def edges(self, index):
+        """What each bit's rising and falling edge adds at sample index, earliest bit first, the
+        place of the sampled bit, and what the bits before the record can add."""
+        first = index % SAMPLES_PER_UI
+        times = np.arange(first, self.value.size, SAMPLES_PER_UI)[::-1]
+        rises = self.rise.value[times] - self.rise.initial
+        falls = self.fall.initial - self.fall.value[times]
+        return rises, falls, (times.size - 1) - (index - first) // SAMPLES_PER_UI, self.beyond(times[0])
+
+
+def pulse(rise, fall):
+    return Pulse.of(rise, fall)
+
+
+# Peak-distortion analysis
+
+def peak_distortion(cursors, main):
+    """Worst-case high and low levels from pulse cursors about the low level.
+
+    A one at the main cursor meets every other cursor of negative sign, a zero every
+    cursor of positive sign: high = c[main] + sum(c[k] < 0), low = sum(c[k] > 0).
+    """
+    cursors = np.asarray(cursors, dtype=float)
+    if cursors.ndim != 1 or not 0 <= main < cursors.size:
+        raise LinkError("the main cursor must lie among the cursors")
+    if not np.all(np.isfinite(cursors)):
+        raise LinkError("a cursor is not a finite number")
+    isi = np.delete(cursors, main)
+    return cursors[main] + isi[isi < 0].sum(), isi[isi > 0].sum()
+
+
+def edge_distortion(rises, falls, main, beyond=0.0):
+    """Worst-case high and low levels, about the low level, with each edge counted once.
+
+    Bit j begins with a rising edge that adds rises[j] at the sampling instant when it
+    follows a zero, or a falling edge that takes away falls[j] when it follows a one.
+    Bit 0 is the earliest in the record: as a one it adds rises[0], and the bits before
+    it can add up to `beyond` to a zero. A dynamic programme over the two states of each
+    bit finds the sequence that pulls the sampled bit (main) furthest towards the other
+    level. With equal edges this is peak_distortion on the pulse. With unequal edges the
+    pulse would count their difference once for every bit of a run of ones, so a longer
+    record would close the eye further.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.ndim != 1 or rises.shape != falls.shape or not 0 <= main < rises.size:
+        raise LinkError("the edges must come in pairs, one for each bit, with the sampled bit among them")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls)) and np.isfinite(beyond)):
+        raise LinkError("an edge is not a finite number")
+
+    levels = []
+    for sampled, extreme, excluded in ((1, min, np.inf), (0, max, -np.inf)):
+        value = [0.0, rises[0]]
+        for j in range(rises.size):
+            if j > 0:
+                zero, one = value
+                value = [extreme(zero, one - falls[j]), extreme(one, zero + rises[j])]
+            if j == main:
+                value[1 - sampled] = excluded
+        levels.append(extreme(value))
+    return levels[0], levels[1] + beyond
+
+
+@dataclass
+class Scan:
+    phase: np.ndarray
+    high: np.ndarray
+    low: np.ndarray
+
+    @property
+    def height(self):
+        return self.high - self.low
+
+
+def scan(response, centre, span=1.0, edges=True):
+    """Worst-case levels of the bit whose centre lies at sample centre, for phases of +-span UI,
+    by edges or, for comparison, by the pulse's cursors."""
+    reach = int(round(span * SAMPLES_PER_UI))
+    if centre - reach < 0 or centre + reach >= response.value.size:
+        raise LinkError("the phase scan runs off the pulse record")
+    offsets = np.arange(-reach, reach + 1)
+    high = np.empty(offsets.size)
+    low = np.empty(offsets.size)
+    for j, offset in enumerate(offsets):
+        if edges:
+            high[j], low[j] = edge_distortion(*response.edges(centre + offset))
+        else:
+            high[j], low[j] = peak_distortion(*response.cursors(centre + offset))
+    return Scan(offsets / SAMPLES_PER_UI, high + response.low, low + response.low)
+
+
+def open_span(phase, margin):
+    """Ends (UI) of the run of positive margin that holds the largest margin, by linear interpolation.
+
+    An opening that reaches the end of the scan is refused.
+    """
+    best = int(np.argmax(margin))
+    if margin[best] <= 0:
+        return None
+    left = best
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < margin.size - 1 and margin[right + 1] > 0:
+        right += 1
+    if left == 0 or right == margin.size - 1:
+        raise LinkError("the eye is still open at the end of the phase scan")
+    step = phase[1] - phase[0]
+    start = phase[left - 1] + step * margin[left - 1] / (margin[left - 1] - margin[left])
+    stop = phase[right] + step * margin[right] / (margin[right] - margin[right + 1])
+    return start, stop
+
+
+# Budget
+
+@dataclass
+class Budget:
+    """Noise, offset and timing terms that the eye must leave room for, each side.
+
+    Voltage, at the slicer input where the decision is made: Q times the 2 mV rms input
+    noise, and the slicer offset as |mean| + 3 sigma. The offset is fixed on each die, so
+    no Q multiplies it; 3 sigma covers all but 0.3 % of dice from the bench's samples.
+
+    Timing: Q times the 3 ps rms random jitter; half the worst delay-line step, the most by
+    which a code can miss the best phase; half the strobe duty error, because the two slicers
+    sample that far either side of the mean sampling delay that the strobe table holds; and
+    the whole slicer aperture, because the slicer decides somewhere inside it after its clock
+    edge.
+    """
+    offset_mean_mv: float
+    offset_sigma_mv: float
+    aperture_ps: float
+    step_ps: float
+    duty_ps: float
+
+    def __post_init__(self):
+        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps"):
+            value = getattr(self, name)
+            if not np.isfinite(value):
+                raise LinkError(f"budget term {name} is not a number")
+            if name != "offset_mean_mv" and value < 0:
+                raise LinkError(f"budget term {name} is negative")
+
+    @property
+    def noise_mv(self):
+        return Q * INPUT_NOISE * 1e3
+
+    @property
+    def offset_mv(self):
+        return abs(self.offset_mean_mv) + OFFSET_SIGMAS * self.offset_sigma_mv
+
+    @property
+    def voltage_mv(self):
+        return self.noise_mv + self.offset_mv
+
+    @property
+    def jitter_ps(self):
+        return Q * RANDOM_JITTER * 1e12
+
+    @property
+    def timing_ps(self):
+        return self.jitter_ps + self.step_ps / 2 + self.duty_ps / 2 + self.aperture_ps
+
+    def terms(self):
+        return {"budget_noise_mv": self.noise_mv, "budget_offset_mv": self.offset_mv,
+                "budget_voltage_mv": self.voltage_mv, "budget_jitter_ps": self.jitter_ps,
+                "budget_step_ps": self.step_ps / 2, "budget_duty_ps": self.duty_ps / 2,
+                "budget_aperture_ps": self.aperture_ps, "budget_timing_ps": self.timing_ps}
+
+
+# Write link
+
+@dataclass
+class Link:
+    """Write pulses at the pad and at the slicer input, on the grid of the rising step."""
+    pad: Pulse
+    slicer: Pulse
+    pad_centre: float
+    slicer_delay: float
+
+    @classmethod
+    def from_steps(cls, pad_rise, pad_fall, slicer_rise, slicer_fall, vref):
+        """The pad eye's centre lies between the pad's VREF crossings, rising and falling
+        averaged, which is where the centre-aligned strobe crosses at its own pad."""
+        pad_centre = (pad_rise.crossing(vref) + UI + pad_fall.crossing(vref)) / 2
+        slicer_delay = (slicer_rise.crossing(0.0) - pad_rise.crossing(vref)
+                        + slicer_fall.crossing(0.0) - pad_fall.crossing(vref)) / 2
+        return cls(pulse(pad_rise, pad_fall), pulse(slicer_rise, slicer_fall), pad_centre, slicer_delay)
+
+    def index(self, time):
+        """Grid sample of a time after the rising source edge."""
+        return int(round((time + BEFORE) / GRID))
+
+    def pad_scan(self):
+        return scan(self.pad, self.index(self.pad_centre))
+
+    def slicer_scan(self, data_delay):
+        """Slicer-input eye about its centre, the pad eye's centre plus the data path delay."""
+        return scan(self.slicer, self.index(self.pad_centre + data_delay))
+
+
+def budgeted_eye(levels, budget, threshold=0.0):
+    """Phases (UI) of the eye's edges with the voltage budget, and then with the timing budget too."""
+    margin = np.minimum(levels.high - threshold, threshold - levels.low) - budget.voltage_mv * 1e-3
+    span = open_span(levels.phase, margin)
+    if span is None:
+        return None, None
+    shrink = budget.timing_ps * 1e-12 / UI
+    return span, (span[0] + shrink, span[1] - shrink)
+
+
+def best_height(levels):
+    return float(np.max(levels.height))
+
+
+# Strobe codes
+
+def read_strobe_table(path):
+    """Strobe sampling delay (s) of every code, from a table of `code delay_s` rows."""
+    try:
+        table = read_rows(path, 2)
+    except (OSError, ValueError) as problem:
+        raise LinkError(f"cannot read the strobe table: {problem}") from None
+    codes = table[:, 0]
+    if table.shape[0] != CODES or np.any(codes != np.arange(CODES)):
+        raise LinkError(f"{path}: the strobe table must hold codes 0 to {CODES - 1} in order")
+    delays = table[:, 1]
+    if np.any(delays <= 0) or np.any(delays > LONGEST_DELAY):
+        raise LinkError(f"{path}: a strobe delay is not a time in seconds")
+    return delays
+
+
+def code_phases(delays, data_delay):
+    """Lag (whole UI) and sampling phase (UI from the eye centre) of each code.
+
+    A code samples (strobe delay - data delay) after the data eye's centre at the slicer,
+    which is lag whole UI plus a phase within half a UI of the centre.
+    """
+    offset = (np.asarray(delays) - data_delay) / UI
+    lag = np.round(offset).astype(int)
+    return lag, offset - lag
+
+
+def code_table(delays, data_delay, eye):
+    """Pass and lag of every code. A code passes when its phase lies inside the budgeted eye
+    and its lag can frame bit 0 after the preamble."""
+    lag, phase = code_phases(delays, data_delay)
+    inside = np.zeros(lag.size, dtype=bool) if eye is None else (phase >= eye[0]) & (phase <= eye[1])
+    framed = (lag >= 0) & (lag <= PREAMBLE_BITS)
+    return (inside & framed).astype(int), np.clip(lag, 0, TABLE_LAG_LIMIT), phase
+
+
+def write_code_table(path, passes, lags, comment):
+    with open(path, "w") as handle:
+        handle.write(f"# {comment}\n")
+        handle.write(f"# code pass lag; lag is capped at {TABLE_LAG_LIMIT}, and a code whose lag is "
+                     f"below 0 or above {PREAMBLE_BITS} fails because it cannot frame bit 0\n")
+        for code, (passed, lag) in enumerate(zip(passes, lags)):
+            handle.write(f"{code} {passed} {lag}\n")
+
+
+def margins(phase, eye):
+    """Early and late margins (UI) of a sampling phase inside the budgeted eye."""
+    if eye is None:
+        raise LinkError("the budgeted eye is closed")
+    return phase - eye[0], eye[1] - phase
+
+
+def drift_margin(early, late, strobe_ps_per_c, data_ps_per_c, strobe_ps_per_mv, data_ps_per_mv):
+    """Worse side's margin (UI) after a 40 C rise since training, with 18 mV of VDDQ noise.
+
+    The rise moves the sampling point by (strobe - data) ps/C * 40 C, later when the strobe
+    path slows more than the data path, which takes from the late margin and adds to the
+    early one. Supply noise moves it by |strobe - data| ps/mV * 18 mV either way, so it
+    takes from both sides.
+    """
+    values = (early, late, strobe_ps_per_c, data_ps_per_c, strobe_ps_per_mv, data_ps_per_mv)
+    if not all(np.isfinite(value) for value in values):
+        raise LinkError("a margin or sensitivity is not a number")
+    shift = (strobe_ps_per_c - data_ps_per_c) * TEMPERATURE_RISE * 1e-12 / UI
+    noise = abs(strobe_ps_per_mv - data_ps_per_mv) * SUPPLY_NOISE_MV * 1e-12 / UI
+    return min(early + shift - noise, late - shift - noise), shift, noise
+
+
+def agreement_pct(pda_mv, lane_mv):
+    if not (np.isfinite(pda_mv) and np.isfinite(lane_mv)) or lane_mv <= 0:
+        raise LinkError("the lane's eye height must be a positive number")
+    return abs(pda_mv - lane_mv) / lane_mv * 100
+
+
+# Files
+
+def read_record(path):
+    """Time and named columns of a wrdata file written with wr_vecnames and wr_singlescale."""
+    try:
+        header, rows = read_named(path)
+    except (OSError, ValueError) as problem:
+        raise LinkError(f"cannot read step responses: {problem}") from None
+    return rows[:, 0], {name: rows[:, index] for index, name in enumerate(header)}
+
+
+def column(record, path, name):
+    if name not in record[1]:
+        raise LinkError(f"{path}: no vector {name}")
+    return record[1][name]
+
+
+def step_pair(rise_record, fall_record, rise_value, fall_value, edge):
+    """Rising and falling steps of one vector from two transients, each begun at the DC level of
+    the other's end: the rising transient's first sample is where the falling step settles."""
+    length = min(rise_record[0][-1], fall_record[0][-1]) - edge
+    if length <= 4 * UI:
+        raise LinkError("the step records end too soon after the source edge")
+    rise = step(rise_record[0], rise_value, edge, length, fall_value[0])
+    fall = step(fall_record[0], fall_value, edge, length, rise_value[0])
+    return steps(rise, fall)
+
+
+def write_link(args):
+    rise_record, fall_record = read_record(args.rise_steps), read_record(args.fall_steps)
+    def pair(*names):
+        values = []
+        for record, path in ((rise_record, args.rise_steps), (fall_record, args.fall_steps)):
+            value = column(record, path, names[0])
+            if len(names) == 2:
+                value = value - column(record, path, names[1])
+            values.append(value)
+        return step_pair(rise_record, fall_record, *values, args.edge_at)
+
+    pad_rise, pad_fall = pair(args.pad)
+    slicer_rise, slicer_fall = pair(args.outp, args.outn)
+    vref = float(np.mean(np.concatenate([column(record, path, "v(vref)") for record, path in
+                                         ((rise_record, args.rise_steps), (fall_record, args.fall_steps))])))
+    return Link.from_steps(pad_rise, pad_fall, slicer_rise, slicer_fall, vref)
+
+
+def budget_of(args):
+    return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps)
+
+
+# Command line
+
+def command_codes(args):
+    link = write_link(args)
+    budget = budget_of(args)
+    delays = read_strobe_table(args.strobe_table)
+    levels = link.slicer_scan(args.data_delay)
+    voltage_eye, eye = budgeted_eye(levels, budget)
+    passes, lags, phases = code_table(delays, args.data_delay, eye)
+    write_code_table(args.out, passes, lags, "strobe codes from model.link: "
+                     f"data path {args.data_delay * 1e12:.1f} ps, budgeted eye "
+                     + ("closed" if eye is None else f"{eye[0]:+.3f} to {eye[1]:+.3f} UI"))
+
+    for name, value in budget.terms().items():
+        print(f"{name} = {value:.3f}")
+    print(f"pda_slicer_eye_mv = {best_height(levels) * 1e3:.1f}")
+    print(f"pda_pad_eye_mv = {best_height(link.pad_scan()) * 1e3:.1f}")
+    print(f"data_delay_ps = {args.data_delay * 1e12:.1f}")
+    print(f"data_delay_steps_ps = {link.slicer_delay * 1e12:.1f}")
+    if voltage_eye is not None:
+        print(f"eye_open_early_ui = {voltage_eye[0]:.4f}")
+        print(f"eye_open_late_ui = {voltage_eye[1]:.4f}")
+    if eye is not None and eye[1] > eye[0]:
+        print(f"eye_budgeted_early_ui = {eye[0]:.4f}")
+        print(f"eye_budgeted_late_ui = {eye[1]:.4f}")
+    print(f"passing_codes = {int(passes.sum())}")
+    return 0
+
+
+def command_margins(args):
+    link = write_link(args)
+    budget = budget_of(args)
+    delays = read_strobe_table(args.strobe_table)
+    if not 0 <= args.code < CODES:
+        raise LinkError(f"code {args.code} lies outside 0 to {CODES - 1}")
+    _, eye = budgeted_eye(link.slicer_scan(args.data_delay), budget)
+    lags, phases = code_phases(delays, args.data_delay)
+    early, late = margins(phases[args.code], eye)
+    print(f"lag = {lags[args.code]}")
+    print(f"sampling_phase_ui = {phases[args.code]:.4f}")
+    print(f"strobe_delay_ns = {delays[args.code] * 1e9:.4f}")
+    print(f"margin_early_ui = {early:.4f}")
+    print(f"margin_late_ui = {late:.4f}")
+    return 0
+
+
+def command_drift(args):
+    worse, shift, noise = drift_margin(args.early_ui, args.late_ui, args.strobe_ps_per_c, args.data_ps_per_c,
+                                       args.strobe_ps_per_mv, args.data_ps_per_mv)
+    print(f"drift_temperature_ui = {shift:.4f}")
+    print(f"drift_supply_ui = {noise:.4f}")
+    print(f"margin_drift_ui = {worse:.4f}")
+    return 0
+
+
+def command_agreement(args):
+    link = write_link(args)
+    pda_mv = best_height(link.pad_scan()) * 1e3
+    print(f"pda_pad_eye_mv = {pda_mv:.1f}")
+    print(f"pda_error_pct = {agreement_pct(pda_mv, args.lane_eye_mv):.2f}")
+    return 0
+
+
+def command_read(args):
+    rise_record, fall_record = read_record(args.rise_steps), read_record(args.fall_steps)
+    rise, fall = step_pair(rise_record, fall_record, column(rise_record, args.rise_steps, args.far),
+                           column(fall_record, args.fall_steps, args.far), args.edge_at)
+    level = (rise.initial + rise.final) / 2
+    delay = (rise.crossing(level) + fall.crossing(level)) / 2
+    levels = scan(pulse(rise, fall), int(round((delay + UI / 2 + BEFORE) / GRID)))
+    print(f"read_delay_ps = {delay * 1e12:.1f}")
+    print(f"read_pda_eye_mv = {best_height(levels) * 1e3:.1f}")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.link")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    steps_file = argparse.ArgumentParser(add_help=False)
+    steps_file.add_argument("--rise-steps", required=True, help="wrdata file of the rising transient, with names")
+    steps_file.add_argument("--fall-steps", required=True, help="wrdata file of the falling transient, with names")
+    steps_file.add_argument("--edge-at", type=float, required=True, help="source edge in both (s)")
+
+    write = argparse.ArgumentParser(add_help=False, parents=[steps_file])
+    write.add_argument("--pad", default="v(dq_pad)")
+    write.add_argument("--outp", default="v(dq_outp)")
+    write.add_argument("--outn", default="v(dq_outn)")
+
+    budget = argparse.ArgumentParser(add_help=False, parents=[write])
+    budget.add_argument("--strobe-table", required=True, help="rows of code and sampling delay (s)")
+    budget.add_argument("--data-delay", type=float, required=True, help="pad to slicer input (s)")
+    budget.add_argument("--offset-mean-mv", type=float, required=True)
+    budget.add_argument("--offset-sigma-mv", type=float, required=True)
+    budget.add_argument("--aperture-ps", type=float, required=True)
+    budget.add_argument("--step-ps", type=float, required=True, help="worst delay-line step")
+    budget.add_argument("--duty-ps", type=float, required=True, help="strobe duty error")
+
+    codes = commands.add_parser("codes", parents=[budget], help="pass and lag of every strobe code")
+    codes.add_argument("--out", required=True, help="table for the training testbench")
+    codes.set_defaults(run=command_codes)
+
+    margin = commands.add_parser("margins", parents=[budget], help="margins at a trained code")
+    margin.add_argument("--code", type=int, required=True)
+    margin.set_defaults(run=command_margins)
+
+    drift = commands.add_parser("drift", help="worse margin after a 40 C rise and 18 mV of supply noise")
+    for name in ("early-ui", "late-ui", "strobe-ps-per-c", "data-ps-per-c", "strobe-ps-per-mv", "data-ps-per-mv"):
+        drift.add_argument(f"--{name}", type=float, required=True)
+    drift.set_defaults(run=command_drift)
+
+    agreement = commands.add_parser("agreement", parents=[write], help="PDA eye at the pad against the lane")
+    agreement.add_argument("--lane-eye-mv", type=float, required=True)
+    agreement.set_defaults(run=command_agreement)
+
+    read = commands.add_parser("read", parents=[steps_file], help="read pulse at the controller")
+    read.add_argument("--far", default="v(rd_far)")
+    read.set_defaults(run=command_read)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (LinkError, OSError) as problem:
+        print(f"link {args.command}: {problem}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,436 @@
+import numpy as np
+import pytest
+
+from model import link
+from model.link import BEFORE, GRID, SAMPLES_PER_UI, UI, Budget, LinkError, Step
+
+N = SAMPLES_PER_UI
+
+
+def ramp_step(points, count, final=None):
+    """Step on the model grid through (sample, value) points, flat outside them, settling at
+    final (the last point's value unless given)."""
+    samples, values = zip(*points)
+    return Step(np.interp(np.arange(count), samples, values), values[-1] if final is None else final)
+
+
+def mirror(rise):
+    return Step(rise.initial + rise.final - rise.value, rise.initial)
+
+
+# Peak distortion
+
+def test_peak_distortion_worked_by_hand():
+    # a one meets the -0.05 post-cursor, a zero the 0.1 pre-cursor
+    high, low = link.peak_distortion([0.1, 0.6, -0.05], 1)
+    assert high == pytest.approx(0.55)
+    assert low == pytest.approx(0.1)
+
+
+def test_peak_distortion_follows_cursor_signs():
+    high, low = link.peak_distortion([-0.1, 0.6, 0.05], 1)
+    assert high == pytest.approx(0.5)
+    assert low == pytest.approx(0.05)
+    high, low = link.peak_distortion([0.05, 0.6, -0.1, 0.02], 1)
+    assert (high, low) == (pytest.approx(0.5), pytest.approx(0.07))
+
+
+@pytest.mark.parametrize("cursors, main", [([0.1, np.nan, 0.2], 0), ([0.1, 0.6], 2), ([[0.1, 0.6]], 0)])
+def test_peak_distortion_refuses_bad_cursors(cursors, main):
+    with pytest.raises(LinkError):
+        link.peak_distortion(cursors, main)
+
+
+def test_edge_distortion_worked_by_hand():
+    # step values seen at the sampling instant, earliest bit first: the pulse cursors of the
+    # middle bit are 0.1 before and -0.05 after it
+    high, low = link.edge_distortion([0.65, 0.7, 0.1, 0.0], [0.65, 0.7, 0.1, 0.0], 1)
+    assert (high, low) == (pytest.approx(0.55), pytest.approx(0.1))
+    # unequal edges: 0 0 1 and 1 1 0 are the worst sequences
+    high, low = link.edge_distortion([1.0, 0.9, 0.3], [1.0, 0.8, 0.3], 2, beyond=0.02)
+    assert (high, low) == (pytest.approx(0.3), pytest.approx(0.72))
+
+
+def brute_force(rises, falls, main):
+    """Worst levels over every bit sequence, each edge added as it happens."""
+    worst = {1: np.inf, 0: -np.inf}
+    for number in range(2 ** len(rises)):
+        bits = [(number >> j) & 1 for j in range(len(rises))]
+        value = rises[0] * bits[0]
+        for j in range(1, len(bits)):
+            value += rises[j] * (bits[j] > bits[j - 1]) - falls[j] * (bits[j] < bits[j - 1])
+        sampled = bits[main]
+        worst[sampled] = min(worst[1], value) if sampled else max(worst[0], value)
+    return worst[1], worst[0]
+
+
+@pytest.mark.parametrize("seed", range(5))
+def test_edge_distortion_against_every_sequence(seed):
+    rng = np.random.default_rng(seed)
+    rises, falls = rng.uniform(-0.2, 1.0, 8), rng.uniform(-0.2, 1.0, 8)
+    main = int(rng.integers(0, 8))
+    assert link.edge_distortion(rises, falls, main) == pytest.approx(brute_force(rises, falls, main))
+
+
+@pytest.mark.parametrize("seed", range(3))
+def test_equal_edges_give_the_pulse_answer(seed):
+    rng = np.random.default_rng(seed)
+    rise = ramp_step([(300, 0.0)] + [(300 + k * 40, value) for k, value in
+                                     enumerate(rng.uniform(0.2, 1.2, 12), 1)] + [(900, 1.0)], 1500)
+    response = link.pulse(rise, mirror(rise))
+    for index in (600, 680, 777):
+        assert link.edge_distortion(*response.edges(index)) == \
+            pytest.approx(link.peak_distortion(*response.cursors(index)))
+
+
+def test_edge_distortion_refuses_bad_edges():
+    with pytest.raises(LinkError):
+        link.edge_distortion([0.1, 0.2], [0.1], 0)
+    with pytest.raises(LinkError):
+        link.edge_distortion([0.1, np.nan], [0.1, 0.2], 0)
+    with pytest.raises(LinkError):
+        link.edge_distortion([0.1, 0.2], [0.1, 0.2], 2)
+
+
+def test_pulse_of_hand_worked_steps():
+    # step samples one UI apart: 0, 0.1, 0.7, 0.65, so the pulse cursors are 0.1, 0.6, -0.05
+    start = 300
+    rise = ramp_step([(start - N, 0.2), (start, 0.3), (start + N, 0.9), (start + 2 * N, 0.85)], 1500)
+    cursors, main = link.pulse(rise, mirror(rise)).cursors(start + N)
+    assert cursors[main - 1:main + 3] == pytest.approx([0.1, 0.6, -0.05, 0.0])
+    assert cursors[-1] == pytest.approx(0.0)
+    high, low = link.peak_distortion(cursors, main)
+    assert (high, low) == (pytest.approx(0.55), pytest.approx(0.1))
+
+
+def test_pulse_keeps_slow_falling_edge():
+    # the falling step lags the rising one by 10 samples, so the pulse is 10 samples wider than a UI
+    rise = ramp_step([(200, 0.0), (201, 1.0)], 1000)
+    fall = ramp_step([(210, 1.0), (211, 0.0)], 1000)
+    value = link.pulse(rise, fall).value
+    assert np.count_nonzero(value > 0.5) == N + 10
+    assert value[-1] == pytest.approx(0.0)
+
+
+def test_pulse_refuses_swapped_or_foreign_steps():
+    rise = ramp_step([(200, 0.0), (300, 1.0)], 1000)
+    with pytest.raises(LinkError):
+        link.pulse(mirror(rise), rise)
+    with pytest.raises(LinkError):
+        link.pulse(rise, ramp_step([(200, 0.5), (300, 0.0)], 1000))
+    with pytest.raises(LinkError):
+        link.pulse(rise, ramp_step([(200, 1.0), (300, 0.0)], 900))
+
+
+# Phase scan and the budgeted eye
+
+AMPLITUDE = 0.4
+
+
+def triangle(start, count=1500):
+    """Steps from -A/2 to +A/2 over one UI from sample start: the pulse is a triangle
+    that peaks at start + N, and at phase p the main cursor is A (1 - |p|) and one
+    neighbour A |p|."""
+    rise = ramp_step([(start, -AMPLITUDE / 2), (start + N, AMPLITUDE / 2)], count)
+    return rise, mirror(rise)
+
+
+def budget(**change):
+    terms = dict(offset_mean_mv=-2.0, offset_sigma_mv=1.0, aperture_ps=15.0, step_ps=20.0, duty_ps=10.0)
+    terms.update(change)
+    return Budget(**terms)
+
+
+def test_budget_terms():
+    terms = budget().terms()
+    assert terms["budget_noise_mv"] == pytest.approx(14.06)
+    assert terms["budget_offset_mv"] == pytest.approx(5.0)
+    assert terms["budget_voltage_mv"] == pytest.approx(19.06)
+    assert terms["budget_jitter_ps"] == pytest.approx(21.09)
+    assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 15.0)
+
+
+@pytest.mark.parametrize("name", ["offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps"])
+def test_budget_refuses_negative_or_missing_terms(name):
+    with pytest.raises(LinkError):
+        budget(**{name: -1.0})
+    with pytest.raises(LinkError):
+        budget(**{name: np.nan})
+
+
+def test_triangle_eye_edges():
+    rise, fall = triangle(400)
+    levels = link.scan(link.pulse(rise, fall), 400 + N)
+    assert link.best_height(levels) == pytest.approx(AMPLITUDE)
+    # open while A (1/2 - |p|) exceeds the voltage budget
+    voltage, eye = link.budgeted_eye(levels, budget())
+    edge = 0.5 - 19.06e-3 / AMPLITUDE
+    shrink = 51.09e-12 / UI
+    assert voltage == (pytest.approx(-edge, abs=1e-4), pytest.approx(edge, abs=1e-4))
+    assert eye == (pytest.approx(shrink - edge, abs=1e-4), pytest.approx(edge - shrink, abs=1e-4))
+
+
+def test_eye_closed_by_budget():
+    rise, fall = triangle(400)
+    levels = link.scan(link.pulse(rise, fall), 400 + N)
+    assert link.budgeted_eye(levels, budget(offset_sigma_mv=70.0)) == (None, None)
+
+
+def test_open_span_takes_the_larger_opening_in_both_orders():
+    phase = np.arange(11) * 0.1
+    margin = np.array([-1, 1, 1, -1, -1, -1, 2, 2, 2, -1, -1], dtype=float)
+    start, stop = link.open_span(phase, margin)
+    assert start == pytest.approx(0.5 + 0.1 / 3) and stop == pytest.approx(0.8 + 0.1 * 2 / 3)
+    start, stop = link.open_span(phase, margin[::-1])
+    assert start == pytest.approx(0.1 + 0.1 / 3) and stop == pytest.approx(0.4 + 0.1 * 2 / 3)
+    assert link.open_span(phase, -np.ones(11)) is None
+    with pytest.raises(LinkError):
+        link.open_span(phase, np.ones(11))
+
+
+def link_with_delay(delay_samples):
+    """Pad steps crossing VREF 0.9 V half a UI after sample 400, slicer steps delay_samples later."""
+    pad_rise = ramp_step([(400, 0.3), (400 + N, 1.5)], 1500)
+    slicer_rise, slicer_fall = triangle(400 + delay_samples)
+    return link.Link.from_steps(pad_rise, mirror(pad_rise), slicer_rise, slicer_fall, 0.9)
+
+
+def test_eye_centre_follows_data_delay():
+    delay = 40 * GRID
+    model = link_with_delay(40)
+    assert model.pad_centre == pytest.approx(400 * GRID - BEFORE + UI)
+    assert model.slicer_delay == pytest.approx(delay)
+    _, eye = link.budgeted_eye(model.slicer_scan(delay), budget())
+    assert eye[0] == pytest.approx(-eye[1], abs=1e-4)
+    # a data path that the block bench finds 0.2 UI slower than the steps moves the eye early
+    _, eye = link.budgeted_eye(model.slicer_scan(delay + 0.2 * UI), budget())
+    assert (eye[0] + eye[1]) / 2 == pytest.approx(-0.2, abs=1e-4)
+
+
+def test_eye_centre_averages_unequal_edges():
+    # the pad falls over two UI, so it crosses VREF half a UI later than it rises
+    pad_rise = ramp_step([(400, 0.3), (400 + N, 1.5)], 1500)
+    pad_fall = ramp_step([(400, 1.5), (400 + 2 * N, 0.3)], 1500)
+    slicer_rise, slicer_fall = triangle(440)
+    model = link.Link.from_steps(pad_rise, pad_fall, slicer_rise, slicer_fall, 0.9)
+    rise_crossing, fall_crossing = 400 * GRID - BEFORE + UI / 2, 400 * GRID - BEFORE + UI
+    assert model.pad_centre == pytest.approx((rise_crossing + UI + fall_crossing) / 2)
+    assert model.slicer_delay == pytest.approx(40 * GRID - UI / 4)
+
+
+def test_pad_eye_height():
+    model = link_with_delay(40)
+    assert link.best_height(model.pad_scan()) == pytest.approx(1.2)
+
+
+# Strobe codes and margins
+
+def test_code_phases_and_lags():
+    delays = 150e-12 + np.array([3.2, 3.6, 4.4, 9.7]) * UI
+    lag, phase = link.code_phases(delays, 150e-12)
+    assert lag.tolist() == [3, 4, 4, 10]
+    assert phase == pytest.approx([0.2, -0.4, 0.4, -0.3])
+
+
+def test_code_table_passes_inside_the_eye_and_frames_bit_zero():
+    delays = 100e-12 + np.array([2.1, 2.45, 3.0, 3.6, 8.2, 9.1, -0.9]) * UI
+    passes, lags, _ = link.code_table(delays, 100e-12, (-0.3, 0.35))
+    assert passes.tolist() == [1, 0, 1, 0, 1, 0, 0]
+    assert lags.tolist() == [2, 2, 3, 4, 8, 9, 0]
+    assert link.code_table(delays, 100e-12, None)[0].tolist() == [0] * 7
+
+
+def test_margins_sides():
+    assert link.margins(0.1, (-0.37, 0.37)) == (pytest.approx(0.47), pytest.approx(0.27))
+    assert link.margins(-0.1, (-0.37, 0.37)) == (pytest.approx(0.27), pytest.approx(0.47))
+    with pytest.raises(LinkError):
+        link.margins(0.0, None)
+
+
+def test_drift_margin_in_both_orders():
+    # 0.75 ps/C over 40 C is 30 ps later, 2 ps/mV over 18 mV is 36 ps either way
+    worse, shift, noise = link.drift_margin(0.3, 0.2, 1.0, 0.25, 3.0, 1.0)
+    assert shift == pytest.approx(30 / 625) and noise == pytest.approx(36 / 625)
+    assert worse == pytest.approx(0.2 - 66 / 625)
+    worse, _, _ = link.drift_margin(0.2, 0.3, 1.0, 0.25, 3.0, 1.0)
+    assert worse == pytest.approx(0.2 + 30 / 625 - 36 / 625)
+    # a data path that drifts more moves the sampling point early
+    worse, shift, _ = link.drift_margin(0.2, 0.3, 0.25, 1.0, 1.0, 3.0)
+    assert shift == pytest.approx(-30 / 625)
+    assert worse == pytest.approx(0.2 - 66 / 625)
+    with pytest.raises(LinkError):
+        link.drift_margin(0.2, 0.3, np.nan, 1.0, 1.0, 3.0)
+
+
+def test_agreement_in_both_directions():
+    assert link.agreement_pct(100.0, 80.0) == pytest.approx(25.0)
+    assert link.agreement_pct(60.0, 80.0) == pytest.approx(25.0)
+    with pytest.raises(LinkError):
+        link.agreement_pct(60.0, 0.0)
+
+
+# Beyond the record
+
+def creeping_step(count, tau=4e-9):
+    """A step that jumps by 0.8 over one UI at sample 300 and creeps the last 0.2 with time constant tau."""
+    samples = np.arange(count)
+    after = np.clip((samples - 300) * GRID, 0.0, None)
+    value = 0.8 * np.clip((samples - 300) / N, 0.0, 1.0) + 0.2 * (1 - np.exp(-after / tau))
+    return Step(value, 1.0)
+
+
+def test_cursors_beyond_the_record_sum_to_the_rest_of_the_swing():
+    # a record cut at 6 ns gives the eye of one run to 60 ns, by edges and by the pulse
+    heights = []
+    for count in (1500, 12500):
+        rise = creeping_step(count)
+        response = link.pulse(rise, mirror(rise))
+        heights.append([link.best_height(link.scan(response, 300 + N, edges=edges)) for edges in (True, False)])
+    assert heights[0] == pytest.approx(heights[1], abs=5e-4)
+    assert heights[0][0] == pytest.approx(heights[0][1], abs=1e-9)
+    assert heights[0][0] < 0.8
+
+
+def test_unequal_edges_do_not_depend_on_the_record():
+    # a falling edge faster than the rising one, with the same creep
+    heights = []
+    for count in (1500, 12500):
+        rise = creeping_step(count)
+        fall = Step(1.0 - creeping_step(count).value, 0.0)
+        fall.value[300:300 + N] = 1.0 - 0.8 * np.clip(np.arange(N) / (0.6 * N), 0.0, 1.0)
+        heights.append(link.best_height(link.scan(link.pulse(rise, fall), 300 + N)))
+    assert heights[0] == pytest.approx(heights[1], abs=5e-4)
+
+
+def test_step_must_creep_towards_its_level():
+    time = np.arange(0, 10e-9, 5e-12)
+    value = np.interp(time, [1e-9, 2e-9], [0.0, 0.9])
+    assert link.step(time, value, 1e-9, 8e-9, 1.0).swing == pytest.approx(1.0)
+    # 25 % of the swing still to come, or a record that overshoots its level
+    with pytest.raises(LinkError):
+        link.step(time, value, 1e-9, 8e-9, 1.2)
+    with pytest.raises(LinkError):
+        link.step(time, value, 1e-9, 8e-9, 0.85)
+    # a reflection still arriving at the end of the record
+    value = np.interp(time, [1e-9, 2e-9, 9e-9, 10e-9], [0.0, 0.95, 0.95, 0.9])
+    with pytest.raises(LinkError):
+        link.step(time, value, 1e-9, 8.9e-9, 1.0)
+
+
+# Files and command line
+
+EDGE_AT = 2e-9
+
+
+def write_record(path, value_of):
+    """A record like the link bench's, with a source edge at EDGE_AT."""
+    time = np.arange(0, 10e-9, 5e-12)
+    columns = value_of(time)
+    with open(path, "w") as handle:
+        handle.write(" time " + " ".join(columns) + "\n")
+        for row in np.column_stack([time] + list(columns.values())):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def write_steps(folder, delay=0.7e-9, data_delay=80e-12):
+    """Triangle-pulse steps at the pad and the slicer, rising and falling."""
+    def record(sign):
+        def columns(time):
+            def edge(offset, low, high):
+                start, end = (low, high) if sign > 0 else (high, low)
+                return np.interp(time, [EDGE_AT + offset, EDGE_AT + offset + UI], [start, end])
+            slicer = edge(delay + data_delay, -AMPLITUDE / 2, AMPLITUDE / 2)
+            return {"v(dq_pad)": edge(delay, 0.3, 1.5), "v(dq_outp)": 0.9 + slicer / 2,
+                    "v(dq_outn)": 0.9 - slicer / 2, "v(vref)": np.full(time.size, 0.9)}
+        return columns
+    write_record(folder / "rise.txt", record(+1))
+    write_record(folder / "fall.txt", record(-1))
+
+
+def step_options(folder):
+    return ["--rise-steps", str(folder / "rise.txt"), "--fall-steps", str(folder / "fall.txt"),
+            "--edge-at", str(EDGE_AT)]
+
+
+def write_table(path, delays, rows=None):
+    with open(path, "w") as handle:
+        handle.write("# strobe delay per code\n")
+        for code, delay in enumerate(delays[:rows]):
+            handle.write(f"{code} {delay:.6e}\n")
+
+
+def budget_options(tmp_path, data_delay=80e-12):
+    return [*step_options(tmp_path), "--strobe-table", str(tmp_path / "table.txt"), "--data-delay", str(data_delay),
+            "--offset-mean-mv", "-2", "--offset-sigma-mv", "1", "--aperture-ps", "15",
+            "--step-ps", "20", "--duty-ps", "10"]
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_codes_and_margins_from_files(tmp_path, capsys):
+    write_steps(tmp_path)
+    # a code every 0.05 UI from lag 2, data path 80 ps
+    delays = 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI
+    write_table(tmp_path / "table.txt", delays)
+    out = tmp_path / "codes.txt"
+    assert link.main(["codes", *budget_options(tmp_path), "--out", str(out)]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["pda_slicer_eye_mv"] == pytest.approx(400.0, abs=0.2)
+    assert printed["data_delay_steps_ps"] == pytest.approx(80.0, abs=0.5)
+    edge = 0.5 - 19.06 / 400 - 51.09 / 625
+    assert printed["eye_budgeted_late_ui"] == pytest.approx(edge, abs=1e-3)
+
+    rows = link.read_rows(out, 3)
+    assert rows[:, 0].tolist() == list(range(128))
+    # phases of codes 8 and 12 are -0.2 and 0, so both pass at lag 2; code 17 at +0.25 fails
+    assert rows[8, 1:].tolist() == [1, 2] and rows[12, 1:].tolist() == [1, 2]
+    assert rows[17, 1] == 0
+    assert printed["passing_codes"] == int(rows[:, 1].sum())
+
+    assert link.main(["margins", *budget_options(tmp_path), "--code", "6"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["sampling_phase_ui"] == pytest.approx(-0.1, abs=1e-3)
+    assert printed["margin_early_ui"] == pytest.approx(edge - 0.1, abs=2e-3)
+    assert printed["margin_late_ui"] == pytest.approx(edge + 0.1, abs=2e-3)
+
+
+def test_agreement_and_read_from_files(tmp_path, capsys):
+    write_steps(tmp_path)
+    assert link.main(["agreement", *step_options(tmp_path), "--lane-eye-mv", "1000"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["pda_pad_eye_mv"] == pytest.approx(1200.0, abs=0.5)
+    assert printed["pda_error_pct"] == pytest.approx(20.0, abs=0.1)
+    assert link.main(["read", *step_options(tmp_path), "--far", "v(dq_pad)"]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["read_delay_ps"] == pytest.approx(700.0 + 312.5, abs=0.5)
+    assert printed["read_pda_eye_mv"] == pytest.approx(1200.0, abs=0.5)
+
+
+def test_missing_or_garbled_inputs_fail(tmp_path, capsys):
+    write_steps(tmp_path)
+    delays = 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI
+    out = ["--out", str(tmp_path / "codes.txt")]
+
+    # a table one code short, a missing table, a garbled row
+    write_table(tmp_path / "table.txt", delays, rows=127)
+    assert link.main(["codes", *budget_options(tmp_path), *out]) == 1
+    (tmp_path / "table.txt").unlink()
+    assert link.main(["codes", *budget_options(tmp_path), *out]) == 1
+    write_table(tmp_path / "table.txt", delays)
+    with open(tmp_path / "table.txt", "a") as handle:
+        handle.write("128 x\n")
+    assert link.main(["codes", *budget_options(tmp_path), *out]) == 1
+
+    # a step record that stops early, one without a slicer vector, and the two transients swapped
+    write_table(tmp_path / "table.txt", delays)
+    lines = (tmp_path / "rise.txt").read_text().splitlines()
+    (tmp_path / "rise.txt").write_text("\n".join(lines[:800]) + "\n")
+    assert link.main(["codes", *budget_options(tmp_path), *out]) == 1
+    write_steps(tmp_path)
+    assert link.main(["codes", *budget_options(tmp_path), *out, "--outp", "v(nothing)"]) == 1
+    swapped = budget_options(tmp_path)
+    swapped[1], swapped[3] = swapped[3], swapped[1]
+    assert link.main(["codes", *swapped, *out]) == 1
+    assert "link codes:" in capsys.readouterr().err
