@@ -37,6 +37,14 @@ plots: setup
 	$(PYTHON) tools/plot_channel.py
 	$(PYTHON) tools/plot_lane.py --run build/signoff/epidot.sim.lane/spec/lane/tt --corner tt --vdd 1.8
 
+# a short lane burst at a 5 ps and at the lane's maximum step, outside CI
+timestep: setup
+	EPIDOT_CORNER=$(CORNER) EPIDOT_WORKDIR=build/timestep/$(CORNER) tclsh tools/lane_timestep.tcl
+
+# block benches at the crossings of the specification's ranges, outside CI
+crossed: setup
+	tclsh tools/crossed_corners.tcl -j 4
+
 # generated board channel
 channel: setup
 	$(PYTHON) -m model.channel --write spice/levels/channel.spice

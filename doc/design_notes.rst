@@ -286,3 +286,27 @@ Negative offset taken for an option
    In one mismatch sample the comparator offset came out small and negative and printed as ``-6.2e-05``, which
    the calibration model's argument parser took for an option, so the sample stopped. The bench now passes the
    offsets joined to their options by ``=``, and a unit test covers the form.
+
+Link model
+----------
+
+Falling step from an unsettled level
+   The first step bench sent both edges 13 ns apart in one transient. The channel's skin tail still had 58 mV
+   to go at tt, so the falling step carried the rest of the rising one. Each step is now a transient of its
+   own from the DC point of the other level, and what the steps still have to come after the record is taken
+   from those DC points.
+
+Pulse eye closing with the record
+   With a pulse built from the two steps, the PDA eye at the pad fell from 656 to 627 mV at tt as the record
+   grew from 5 to 9 ns. The pad settles about 4 mV differently after a rise than after a fall, and the pulse
+   counted that difference once for every bit of a run of ones. The worst case is now found on the edges,
+   each counted once, by a dynamic programme over the bits, and it moves by less than 1 mV over the same
+   records.
+
+Step bench too slow
+   The first step bench took 99 CPU seconds at ss. More than half went to the four deserialisers behind the
+   parked slicers, which see no edge, so they are left out. The two transients now take 26 to 34 s.
+
+Delay choice hung on a table in picoseconds
+   A strobe table in ps reached ``model.lane choose``, which built a range of 10^12 lags and ran until it was
+   stopped. ``choose_delay`` now refuses delays that are not times in seconds.
