@@ -1,4 +1,4 @@
-"""Write-strobe path figures: delay-line sweep, gate check and divider check."""
+"""Write-strobe path figures: delay table by superposition, sensitivity, sweep, gate and divider checks."""
 
 import sys
 
@@ -7,16 +7,21 @@ import numpy as np
 from model.tables import read_rows
 
 COLUMNS = ("ck_rise", "ck_fall", "ckb_rise", "ckb_fall")
+FIRST_COLUMNS = tuple(f"{name}_first" for name in COLUMNS)
+BITS = 7
+PERIOD_PS = 1250.0
 
 
 def load_table(path):
-    table = read_rows(path, 1 + len(COLUMNS))
+    # Each row holds a code, the four delays of the second edges and the same four of the first edges, in ps
+    names = COLUMNS + FIRST_COLUMNS
+    table = read_rows(path, 1 + len(names))
     if len(table) < 2:
         raise ValueError(f"{path}: fewer than two codes")
     codes = table[:, 0].astype(int)
     if np.any(np.diff(codes) <= 0):
         raise ValueError(f"{path}: codes do not increase")
-    return codes, {name: table[:, 1 + index] for index, name in enumerate(COLUMNS)}
+    return codes, {name: table[:, 1 + index] for index, name in enumerate(names)}
 
 
 def _delays(delays):
@@ -50,6 +55,23 @@ def duty_error(rise_delays, fall_delays):
     return float(np.max(np.abs(fall - rise)))
 
 
+def slicer_duty_error(columns):
+    # The rising slicer clocks on ck rising after the pad rises and the falling slicer on ckb
+    # rising after it falls, so their sampling points part by the difference of the two.
+    return duty_error(columns["ck_rise"], columns["ckb_rise"])
+
+
+def pulse_width_error(columns):
+    return max(duty_error(columns["ck_rise"], columns["ck_fall"]),
+               duty_error(columns["ckb_fall"], columns["ckb_rise"]))
+
+
+def pulse_error(columns):
+    # A pulse swallowed or merged in the line moves every later edge by a strobe period,
+    # so the first edge after the quiet start and the second edge disagree.
+    return float(max(np.max(np.abs(columns[f"{name}_first"] - columns[name])) for name in COLUMNS))
+
+
 def choose_code(delays_per_code, target_delay):
     values = _delays(delays_per_code)
     if not np.isfinite(target_delay):
@@ -58,20 +80,198 @@ def choose_code(delays_per_code, target_delay):
 
 
 def summary(path):
+    # Range, steps and monotonicity are those of the sampling delay, as the lane and the
+    # link use it, and edges_monotonic asks the same of each of the four edges.
     codes, columns = load_table(path)
-    ranges = [delay_range(columns[name]) for name in COLUMNS]
+    sampling = sampling_delay(columns)
     return {
         "codes": len(codes),
-        "range_ps": min(ranges),
-        "worst_step_ps": max(worst_step(columns[name]) for name in COLUMNS),
-        "monotonic": int(all(monotonic(columns[name]) for name in COLUMNS)),
-        "duty_error_ps": max(duty_error(columns["ck_rise"], columns["ck_fall"]),
-                             duty_error(columns["ckb_fall"], columns["ckb_rise"])),
+        "range_ps": delay_range(sampling),
+        "worst_step_ps": worst_step(sampling),
+        "monotonic": int(monotonic(sampling)),
+        "edges_monotonic": int(all(monotonic(columns[name]) for name in COLUMNS)),
+        "duty_error_ps": slicer_duty_error(columns),
+        "pulse_width_error_ps": pulse_width_error(columns),
         "skew_ps": max(float(np.max(np.abs(columns["ck_rise"] - columns["ckb_fall"]))),
                        float(np.max(np.abs(columns["ck_fall"] - columns["ckb_rise"])))),
         "delay_min_ps": float(min(np.min(columns[name]) for name in COLUMNS)),
         "delay_max_ps": float(max(np.max(columns[name]) for name in COLUMNS)),
+        "pulse_error_ps": pulse_error(columns),
+        "pulses_ok": int(pulse_error(columns) < PERIOD_PS / 4.0),
     }
+
+
+# Delay table by superposition
+
+def sampling_delay(columns):
+    # The rising slicer clocks on ck rising after the pad rises, the falling slicer on ckb
+    # rising after the pad falls, and the strobe samples halfway between the two.
+    return (np.asarray(columns["ck_rise"]) + np.asarray(columns["ckb_rise"])) / 2.0
+
+
+def basis_codes(bits=BITS, fine_bits=0):
+    codes = [0] + [1 << bit for bit in range(bits)]
+    if fine_bits > 1:
+        codes.append((1 << fine_bits) - 1)
+    return sorted(codes)
+
+
+def fine_delay(delay_of, fine_bits):
+    """Delay added by the fine bits, as a function of the number of unit loads n.
+
+    The fine bits switch 1, 2, 4, ... identical units onto one node, so the delay depends
+    on n alone but bends as the node slows. F(n) = a1 n + a2 n^2 + ... is the polynomial
+    through the origin and the measured unit counts 1, 2, 4, ... and 2^fine_bits - 1.
+    """
+    counts = [1 << bit for bit in range(fine_bits)]
+    if fine_bits > 1:
+        counts.append((1 << fine_bits) - 1)
+    n = np.array(counts, dtype=float)
+    measured = np.array([delay_of[count] - delay_of[0] for count in counts])
+    powers = np.column_stack([n ** power for power in range(1, n.size + 1)])
+    coefficients = np.linalg.solve(powers, measured)
+    every = np.arange(1 << fine_bits, dtype=float)
+    return np.column_stack([every ** power for power in range(1, n.size + 1)]) @ coefficients
+
+
+def ladder_delay(delay_of, bits, fine_bits):
+    """Delay added by the coarse code k = c >> fine_bits of a ladder of identical cells.
+
+    Every cell adds the same step s, and leaving the first cell costs a little more or less
+    than passing any other, so G(k) = s k + e [k > 0]. s and e are the least-squares fit to
+    the single-bit codes of the coarse bits.
+    """
+    counts = np.array([1 << bit for bit in range(bits - fine_bits)], dtype=float)
+    measured = np.array([delay_of[1 << bit] - delay_of[0] for bit in range(fine_bits, bits)])
+    (step, first), *_ = np.linalg.lstsq(np.column_stack([counts, np.ones_like(counts)]), measured, rcond=None)
+    every = np.arange(1 << (bits - fine_bits), dtype=float)
+    return step * every + first * (every > 0)
+
+
+def superpose(delay_of, bits=BITS, fine_bits=0):
+    """d(c) = d(0) + F(c mod 2^fine_bits) + G(c >> fine_bits).
+
+    With fine_bits = 0 every bit is superposed, d(c) = d(0) + sum over the set bits k of
+    (d(2^k) - d(0)). Otherwise F is fine_delay and G is ladder_delay.
+    """
+    missing = [code for code in basis_codes(bits, fine_bits) if code not in delay_of]
+    if missing:
+        raise ValueError(f"no delay for basis codes {missing}")
+    codes = np.arange(1 << bits)
+    if fine_bits == 0:
+        steps = np.array([delay_of[1 << bit] - delay_of[0] for bit in range(bits)])
+        return delay_of[0] + (((codes[:, None] >> np.arange(bits)) & 1) @ steps)
+    fine = fine_delay(delay_of, fine_bits)[codes & ((1 << fine_bits) - 1)]
+    return delay_of[0] + fine + ladder_delay(delay_of, bits, fine_bits)[codes >> fine_bits]
+
+
+def prediction_error(predicted, delay_of, codes):
+    codes = list(codes)
+    if not codes:
+        raise ValueError("no direct code to check the prediction against")
+    return max(abs(predicted[code] - delay_of[code]) for code in codes)
+
+
+def delay_table(path, bits=BITS, fine_bits=0):
+    """Predicted sampling delay of every code from a table of measured codes, and its figures.
+
+    The table's delays are in ps. Codes outside the basis of superpose are the direct
+    check codes.
+    """
+    codes, columns = load_table(path)
+    if codes[0] < 0 or codes[-1] >= 1 << bits:
+        raise ValueError(f"{path}: code outside 0 to {(1 << bits) - 1}")
+    delay_of = dict(zip(codes.tolist(), sampling_delay(columns).tolist()))
+    predicted = superpose(delay_of, bits, fine_bits)
+    checks = [code for code in codes.tolist() if code not in basis_codes(bits, fine_bits)]
+    figures = {
+        "intrinsic_ps": delay_of[0],
+        "range_ps": delay_range(predicted),
+        "worst_step_ps": worst_step(predicted),
+        "monotonic": int(monotonic(predicted)),
+        "prediction_error_ps": prediction_error(predicted, delay_of, checks),
+        "duty_error_ps": slicer_duty_error(columns),
+        "pulse_width_error_ps": pulse_width_error(columns),
+        "check_codes": len(checks),
+        "pulse_error_ps": pulse_error(columns),
+        "pulses_ok": int(pulse_error(columns) < PERIOD_PS / 4.0),
+    }
+    return predicted, figures
+
+
+def write_delay_table(path, predicted, source):
+    with open(path, "w") as handle:
+        handle.write(f"# generated by model.strobe table from {source}: predicted sampling delay per code\n")
+        for code, delay in enumerate(predicted):
+            handle.write(f"{code} {delay * 1e-12:.6e}\n")
+
+
+def load_delay_table(path, bits=BITS):
+    table = read_rows(path, 2)
+    codes = table[:, 0]
+    if codes.size != 1 << bits or np.any(codes != np.arange(1 << bits)):
+        raise ValueError(f"{path}: expected codes 0 to {(1 << bits) - 1} in order")
+    return table[:, 1] * 1e12
+
+
+def compare(predicted_path, sweep_path, bits=BITS):
+    """Worst difference between a predicted table and a sweep of direct codes, in ps."""
+    predicted = load_delay_table(predicted_path, bits)
+    codes, columns = load_table(sweep_path)
+    if codes[0] < 0 or codes[-1] >= 1 << bits:
+        raise ValueError(f"{sweep_path}: code outside 0 to {(1 << bits) - 1}")
+    direct = sampling_delay(columns)
+    difference = predicted[codes] - direct
+    worst = int(np.argmax(np.abs(difference)))
+    return {"sweep_prediction_error_ps": float(abs(difference[worst])),
+            "sweep_prediction_worst_code": int(codes[worst]),
+            "sweep_compared_codes": int(codes.size)}
+
+
+# Supply and temperature sensitivity
+
+# A forward-biased kit diode at fixed current falls by about 1.8 mV per degree. The
+# window is wide enough for every corner and far from zero, so it shows that the deck's
+# temperature moved, and in the right direction.
+THERMOMETER_MV_PER_C = (-2.4, -1.2)
+
+
+def sensitivity(path, vdd, temperature):
+    """ps per mV of VDDQ and ps per degree from rows of supply_v temp_c ck_rise_ps ckb_rise_ps thermometer_v."""
+    rows = read_rows(path, 5)
+    supply, temp, thermometer = rows[:, 0], rows[:, 1], rows[:, 4]
+    delay = sampling_delay({"ck_rise": rows[:, 2], "ckb_rise": rows[:, 3]})
+    at_temperature = np.isclose(temp, temperature) & ~np.isclose(supply, vdd)
+    at_supply = np.isclose(supply, vdd)
+    if np.count_nonzero(at_temperature) != 2 or np.count_nonzero(at_supply) != 2:
+        raise ValueError(f"{path}: need two supplies at {temperature} C and two temperatures at {vdd} V")
+    if not np.any(at_supply & np.isclose(temp, temperature)):
+        raise ValueError(f"{path}: no row at the corner's own supply and temperature")
+
+    low, high = sorted(np.nonzero(at_temperature)[0], key=lambda row: supply[row])
+    ps_per_mv = (delay[high] - delay[low]) / ((supply[high] - supply[low]) * 1e3)
+    cold, hot = sorted(np.nonzero(at_supply)[0], key=lambda row: temp[row])
+    if temp[hot] - temp[cold] <= 0.0:
+        raise ValueError(f"{path}: the two temperatures are equal")
+    ps_per_c = (delay[hot] - delay[cold]) / (temp[hot] - temp[cold])
+    mv_per_c = (thermometer[hot] - thermometer[cold]) * 1e3 / (temp[hot] - temp[cold])
+    if not THERMOMETER_MV_PER_C[0] <= mv_per_c <= THERMOMETER_MV_PER_C[1]:
+        raise ValueError(f"{path}: the thermometer moved {mv_per_c:.3f} mV per degree, "
+                         "so the deck's temperature did not move as asked")
+    nominal = int(np.nonzero(at_supply & np.isclose(temp, temperature))[0][0])
+    return {"ps_per_mv": float(ps_per_mv), "ps_per_c": float(ps_per_c),
+            "delay_ps": float(delay[nominal]), "thermometer_mv_per_c": float(mv_per_c)}
+
+
+def temperature_step(temperature, step=40.0, low=0.0, high=110.0):
+    """The step inside the temperature range that starts or ends at the corner's temperature."""
+    if not low <= temperature <= high:
+        raise ValueError(f"temperature {temperature} C is outside {low} to {high} C")
+    if temperature + step <= high:
+        return temperature, temperature + step
+    if temperature - step >= low:
+        return temperature - step, temperature
+    raise ValueError(f"no {step} C step inside {low} to {high} C")
 
 
 def load_waveforms(path, count):
@@ -162,12 +362,29 @@ def _print(figures):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
+USAGE = ("usage: python3 -m model.strobe summary TABLE | table MEASURED OUT [FINE_BITS] | compare PREDICTED SWEEP"
+         " | nearest PREDICTED DELAY_S | sensitivity ROWS VDD TEMP | step TEMP | gate FILE OPEN VREF VDD | divider FILE START VDD")
+
+
 def main(argv):
     if len(argv) < 2:
-        raise SystemExit("usage: python3 -m model.strobe summary TABLE | gate FILE OPEN VREF VDD | divider FILE START VDD")
+        raise SystemExit(USAGE)
     command = argv[1]
     if command == "summary" and len(argv) == 3:
         _print(summary(argv[2]))
+    elif command == "table" and len(argv) in (4, 5):
+        predicted, figures = delay_table(argv[2], fine_bits=int(argv[4]) if len(argv) == 5 else 0)
+        write_delay_table(argv[3], predicted, argv[2].rsplit("/", 1)[-1])
+        _print(figures)
+    elif command == "compare" and len(argv) == 4:
+        _print(compare(argv[2], argv[3]))
+    elif command == "nearest" and len(argv) == 4:
+        print(f"code = {choose_code(load_delay_table(argv[2]), float(argv[3]) * 1e12)}")
+    elif command == "sensitivity" and len(argv) == 5:
+        _print(sensitivity(argv[2], float(argv[3]), float(argv[4])))
+    elif command == "step" and len(argv) == 3:
+        low, high = temperature_step(float(argv[2]))
+        _print({"temp_low": low, "temp_high": high})
     elif command == "gate" and len(argv) == 6:
         _print(gate(argv[2], float(argv[3]), float(argv[4]), float(argv[5])))
     elif command == "divider" and len(argv) == 5:

@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] ngspice.tcl]
 
 namespace eval strobe {
     variable bits 7
+    variable fine_bits 3
     variable period 1.25e-9
 }
 
@@ -13,8 +14,11 @@ proc strobe::name {base} {
     return ${base}_[pid]
 }
 
-# Bench around strobe_rx_path: supply, VREF, bias, the DQS pad behind 50 ohm and the lane's clock loads
-proc strobe::bench {pad_source gate_source code} {
+# Bench around strobe_rx_path: supply, VREF, bias, the DQS pad behind 50 ohm and the lane's
+# clock loads. With loads (a dict from strobe::deser_loads) the deserialisers are capacitors
+# of the same charge on each clock net; with "meters" they are real and behind zero-volt
+# sources.
+proc strobe::bench {pad_source gate_source code {loads {}}} {
     variable bits
     set vdd [spice::vdd]
     set vref [expr {$vdd / 2.0}]
@@ -41,9 +45,45 @@ $gate_source
     append text "Vslicer_in slicer_in 0 $vref\n"
     append text "Xslicer_rise slicer_in slicer_in ck rise_q rise_qb vddq 0 strongarm\n"
     append text "Xslicer_fall slicer_in slicer_in ckb fall_q fall_qb vddq 0 strongarm\n"
-    append text "Xdeser_rise 0 ck ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 vddq 0 deser4\n"
-    append text "Xdeser_fall 0 ckb ck2 ck4 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser4\n"
+    if {$loads eq {}} {
+        append text "Xdeser_rise 0 ck ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 vddq 0 deser4\n"
+        append text "Xdeser_fall 0 ckb ck2 ck4 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser4\n"
+    } elseif {$loads eq "meters"} {
+        append text "Vdeser_ck ck deser_ck 0\nVdeser_ckb ckb deser_ckb 0\nVdeser_ck2 ck2 deser_ck2 0\nVdeser_ck4 ck4 deser_ck4 0\n"
+        append text "Xdeser_rise 0 deser_ck deser_ck2 deser_ck4 rise_q0 rise_q1 rise_q2 rise_q3 vddq 0 deser4\n"
+        append text "Xdeser_fall 0 deser_ckb deser_ck2 deser_ck4 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser4\n"
+    } else {
+        foreach net {ck ckb ck2 ck4} {
+            append text "Cdeser_$net $net 0 [format %.4g [dict get $loads $net]]\n"
+        }
+    }
     return $text
+}
+
+# strobe::deser_loads -> dict: ck ckb ck2 ck4, the capacitance in farads that draws the same
+# charge on a rising edge as the deserialisers on that net (both of them on ck2 and ck4)
+#
+# The deserialisers cost half of every transient of the strobe bench and only their clock
+# inputs load the strobe path, so the delay table and the sensitivity run with these
+# capacitors. The full sweep keeps the real deserialisers.
+proc strobe::deser_loads {} {
+    variable period
+    set vdd [spice::vdd]
+    set half [expr {$vdd / 2.0}]
+    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" 0 meters]
+    append body ".control\ntran 20p [expr {[strobe::stop_time 0] + 0.5 * $period}]\n"
+    foreach {net edge} {ck 2 ckb 1 ck2 1 ck4 1} {
+        append body "meas tran edge_$net when v($net)=$half rise=$edge\n"
+        append body "let from_$net = edge_$net - 250e-12\nlet to_$net = edge_$net + 250e-12\n"
+        append body "meas tran charge_$net integ i(Vdeser_$net) from=\$&from_$net to=\$&to_$net\n"
+        append body "let farad_$net = charge_$net / $vdd\necho \"FIG $net = \$&farad_$net\"\n"
+    }
+    append body ".endc\n"
+    set loads [spice::run [strobe::name strobe_deser_loads] $body]
+    dict for {net farad} $loads {
+        if {$farad < 2e-15 || $farad > 200e-15} { error "deserialiser load on $net of [format %.3g $farad] F is out of range" }
+    }
+    return $loads
 }
 
 # 800 MHz DQS about VREF, 0.4 V swing and 150 ps edges, first rising edge at delay
@@ -56,60 +96,185 @@ proc strobe::pad_pulse {delay} {
 
 # Delay estimate per corner, used only to end each transient early
 proc strobe::delay_guess {code} {
-    switch -- [dict get [spice::corner] name] {
-        ff { return [expr {2.1e-9 + $code * 14e-12}] }
-        ss { return [expr {3.4e-9 + $code * 24e-12}] }
-        default { return [expr {2.6e-9 + $code * 18e-12}] }
-    }
+    set corner [spice::corner]
+    set process [dict get $corner process]
+    if {$process eq "ss"} { return [expr {0.55e-9 + $code * 17.5e-12}] }
+    if {$process eq "ff" && [dict get $corner temp] <= 50} { return [expr {0.33e-9 + $code * 11e-12}] }
+    return [expr {0.45e-9 + $code * 14.5e-12}]
 }
 
-# strobe::sweep ?codes? -> dict: range_ps worst_step_ps monotonic duty_error_ps skew_ps, table (path), per code ck_rise_<code> ck_fall_<code> ckb_rise_<code> ckb_fall_<code> (s)
-proc strobe::sweep {{codes {}}} {
+# Alter lines that set the code sources to a code at a supply
+proc strobe::code_alters {code vdd} {
     variable bits
-    variable period
-    if {$codes eq {}} {
-        for {set code 0} {$code < (1 << $bits)} {incr code} { lappend codes $code }
+    set lines {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend lines "alter Vcode$bit = [expr {(($code >> $bit) & 1) * $vdd}]"
     }
+    return [join $lines \n]
+}
+
+# Pad edges to clock edges, echoed as ck_rise<suffix> and so on, with the same four of
+# the pad's first edge as ck_rise_first<suffix> and so on. The pad rises, falls and rises
+# again. Rising-pad delays come from the second rise, because the first edge after the
+# quiet start is slower at high codes, and falling-pad delays from the only fall. A
+# pulse that the line swallowed or merged moves the second rise by a strobe period
+# against the first.
+proc strobe::edge_measures {suffix {supply {}}} {
+    set vref [expr {[spice::vdd] / 2.0}]
+    set half [expr {($supply eq {} ? [spice::vdd] : $supply) / 2.0}]
+    set text {}
+    foreach {rise tail} {2 {} 1 _first} {
+        append text "meas tran ck_rise trig v(pad) val=$vref rise=$rise targ v(ck) val=$half rise=$rise
+meas tran ck_fall trig v(pad) val=$vref fall=1 targ v(ck) val=$half fall=1
+meas tran ckb_fall trig v(pad) val=$vref rise=$rise targ v(ckb) val=$half fall=$rise
+meas tran ckb_rise trig v(pad) val=$vref fall=1 targ v(ckb) val=$half rise=1
+"
+        foreach name {ck_rise ck_fall ckb_rise ckb_fall} {
+            append text "echo \"FIG $name$tail$suffix = \$&$name\"\n"
+        }
+    }
+    return $text
+}
+
+# The last edge measured is the pad's second rise, 1.1 periods after the start
+proc strobe::stop_time {code} {
+    variable period
+    return [expr {0.2e-9 + 1.1 * $period + 1.15 * [strobe::delay_guess $code] + 0.15e-9}]
+}
+
+# Runs the codes one after another in one deck and returns ck_rise_<code>, ck_fall_<code>,
+# ckb_rise_<code> and ckb_fall_<code> in seconds, with the loads of strobe::bench
+proc strobe::run_codes {name codes {loads {}}} {
     set vdd [spice::vdd]
-    set half [expr {$vdd / 2.0}]
-    set vref [expr {$vdd / 2.0}]
-    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" 0]
+    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" 0 $loads]
     append body ".control\n"
     foreach code $codes {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            append body "alter Vcode$bit = [expr {(($code >> $bit) & 1) * $vdd}]\n"
-        }
-        set stop [expr {0.2e-9 + 1.6 * $period + 1.15 * [strobe::delay_guess $code] + 0.2e-9}]
-        append body "tran 20p $stop\n"
-
-        # second edges, so the first edge after the DC point is not used
-        append body "meas tran ck_rise trig v(pad) val=$vref rise=2 targ v(ck) val=$half rise=2\n"
-        append body "meas tran ck_fall trig v(pad) val=$vref fall=2 targ v(ck) val=$half fall=2\n"
-        append body "meas tran ckb_fall trig v(pad) val=$vref rise=2 targ v(ckb) val=$half fall=2\n"
-        append body "meas tran ckb_rise trig v(pad) val=$vref fall=2 targ v(ckb) val=$half rise=2\n"
-        foreach name {ck_rise ck_fall ckb_rise ckb_fall} {
-            append body "echo \"FIG ${name}_$code = \$&$name\"\n"
-        }
+        append body "[strobe::code_alters $code $vdd]\n"
+        append body "tran 20p [strobe::stop_time $code]\n"
+        append body [strobe::edge_measures _$code]
     }
     append body ".endc\n"
-    set figures [spice::run [strobe::name strobe_sweep] $body]
+    return [spice::run $name $body]
+}
 
-    set table [file join [spice::workdir] [strobe::name strobe_delays].txt]
-    set handle [open $table w]
-    puts $handle "# strobe delay per code, [dict get [spice::corner] name], generated by strobe::sweep"
-    puts $handle "# code ck_rise_ps ck_fall_ps ckb_rise_ps ckb_fall_ps"
+# Table of the four edge delays per code in ps, as model/strobe.py reads it
+proc strobe::write_codes {path codes figures generator} {
+    set handle [open $path w]
+    puts $handle "# strobe delay per code, [dict get [spice::corner] name], generated by $generator"
+    puts $handle "# code ck_rise_ps ck_fall_ps ckb_rise_ps ckb_fall_ps, then the same of the first edges"
     foreach code $codes {
         set row $code
-        foreach name {ck_rise ck_fall ckb_rise ckb_fall} {
+        foreach name {ck_rise ck_fall ckb_rise ckb_fall ck_rise_first ck_fall_first ckb_rise_first ckb_fall_first} {
             append row [format " %.3f" [expr {[dict get $figures ${name}_$code] * 1e12}]]
         }
         puts $handle $row
     }
     close $handle
+}
 
+# strobe::sweep ?codes? -> dict: range_ps worst_step_ps monotonic (of the sampling delay) edges_monotonic duty_error_ps pulse_width_error_ps skew_ps pulse_error_ps pulses_ok, table (path), per code ck_rise_<code> ck_fall_<code> ckb_rise_<code> ckb_fall_<code> (s)
+proc strobe::sweep {{codes {}}} {
+    variable bits
+    if {$codes eq {}} {
+        for {set code 0} {$code < (1 << $bits)} {incr code} { lappend codes $code }
+    }
+    set figures [strobe::run_codes [strobe::name strobe_sweep] $codes]
+    set table [file join [spice::workdir] [strobe::name strobe_delays].txt]
+    strobe::write_codes $table $codes $figures strobe::sweep
     set result [strobe::model summary $table]
     dict set result table $table
     return [dict merge $figures $result]
+}
+
+# strobe::table ?check_codes? -> dict: delays (128 predicted sampling delays in s, index = code),
+# prediction_error_ps, duty_error_ps (how far apart the two slicers sample), pulse_width_error_ps,
+# range_ps, worst_step_ps, monotonic, intrinsic_ps, pulse_error_ps, pulses_ok, table (path)
+#
+# Code 0, the seven single-bit codes, the all-ones fine code and the check codes run in
+# one deck. model.strobe predicts every code from the first nine: the coarse delay is
+# linear in the number of ladder cells with a term for the first cell, and the fine
+# delay is a polynomial in the number of fine units. The check codes measure the error.
+proc strobe::table {{check_codes {37 91 127}}} {
+    variable bits
+    variable fine_bits
+    set basis [list 0]
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend basis [expr {1 << $bit}] }
+    if {$fine_bits > 1} { lappend basis [expr {(1 << $fine_bits) - 1}] }
+    set checks {}
+    foreach code $check_codes {
+        if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
+            error "check code '$code' is not a code of the line"
+        }
+        if {$code ni $basis && $code ni $checks} { lappend checks $code }
+    }
+    if {[llength $checks] < 3} { error "strobe::table needs at least three check codes outside the basis $basis" }
+    set codes [concat $basis $checks]
+
+    set figures [strobe::run_codes [strobe::name strobe_table] $codes [strobe::deser_loads]]
+    set measured [file join [spice::workdir] [strobe::name strobe_table_measured].txt]
+    strobe::write_codes $measured [lsort -integer $codes] $figures strobe::table
+    set table [file join [spice::workdir] [strobe::name strobe_table].txt]
+    set result [strobe::model table $measured $table $fine_bits]
+    if {[dict get $result check_codes] != [llength $checks]} { error "model.strobe counted [dict get $result check_codes] check codes, not [llength $checks]" }
+
+    set delays {}
+    set handle [open $table r]
+    foreach line [split [read $handle] \n] {
+        if {$line eq {} || [string index $line 0] eq "#"} { continue }
+        lassign $line code delay
+        if {$code != [llength $delays] || ![string is double -strict $delay]} { error "$table: bad row '$line'" }
+        lappend delays $delay
+    }
+    close $handle
+    if {[llength $delays] != (1 << $bits)} { error "$table: [llength $delays] codes instead of [expr {1 << $bits}]" }
+
+    dict set result delays $delays
+    dict set result table $table
+    return $result
+}
+
+# strobe::sensitivity code -> dict: ps_per_mv (sampling delay per mV of VDDQ, from -18 and
+# +18 mV), ps_per_c (per degree over the 40 C step that starts or ends at the corner's
+# temperature), delay_ps, thermometer_mv_per_c, temp_low, temp_high
+#
+# The temperature is moved inside the deck with "option temp", because under signoff the
+# header fixes it. A kit diode at a fixed current beside the bench reads the temperature
+# that the device models see, and model/strobe.py fails the run if it did not move.
+proc strobe::sensitivity {code} {
+    set vdd [spice::vdd]
+    set temp [dict get [spice::corner] temp]
+    set step [strobe::model step $temp]
+    set other [expr {[dict get $step temp_low] == $temp ? [dict get $step temp_high] : [dict get $step temp_low]}]
+    set points [list [list $vdd $temp] [list [expr {$vdd - 0.018}] $temp] \
+        [list [expr {$vdd + 0.018}] $temp] [list $vdd $other]]
+
+    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" $code [strobe::deser_loads]]
+    append body "* thermometer\nIthermometer 0 thermometer 10u\nRthermometer thermometer 0 1meg\n"
+    append body "Xthermometer thermometer 0 sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8\n"
+    append body ".control\n"
+    foreach point $points index {0 1 2 3} {
+        lassign $point supply celsius
+        append body "option temp=$celsius\nalter Vsupply = $supply\nalter Vgate = $supply\n"
+        append body "[strobe::code_alters $code $supply]\n"
+        append body "tran 20p [strobe::stop_time $code]\n"
+        append body [strobe::edge_measures _$index $supply]
+        append body "meas tran thermometer find v(thermometer) at=0.1n\n"
+        append body "echo \"FIG thermometer_$index = \$&thermometer\"\n"
+    }
+    append body ".endc\n"
+    set figures [spice::run [strobe::name strobe_sensitivity] $body]
+
+    set rows [file join [spice::workdir] [strobe::name strobe_sensitivity].txt]
+    set handle [open $rows w]
+    puts $handle "# strobe sensitivity at code $code, [dict get [spice::corner] name], generated by strobe::sensitivity"
+    puts $handle "# supply_v temp_c ck_rise_ps ckb_rise_ps thermometer_v"
+    foreach point $points index {0 1 2 3} {
+        puts $handle [format "%s %s %.3f %.3f %s" {*}$point [expr {[dict get $figures ck_rise_$index] * 1e12}] \
+            [expr {[dict get $figures ckb_rise_$index] * 1e12}] [dict get $figures thermometer_$index]]
+    }
+    close $handle
+    set result [strobe::model sensitivity $rows $vdd $temp]
+    return [dict merge $result $step]
 }
 
 # Runs model/strobe.py and reads its "name = value" lines
