@@ -267,6 +267,73 @@ Erratic divider
    The divider's transmission gates were netlisted with gate and source swapped, so q toggled erratically.
    The divider bench at ss caught it, and the gate check now also checks that the dividers divide.
 
+Strobe path drifting with supply and temperature
+   The 40-stage line put 2.4 to 4.4 ns of open-loop CMOS delay between the strobe pad and the slicers, and
+   training placed the strobe four to seven UI behind the data. At tt and code 50 the path moved −2.8 ps/mV
+   and 1.5 ps/°C, so a 5 % supply step moved the sampling point by about half a UI. The line was rebuilt as
+   a NAND ladder with switched loads for the low bits and the receiver as a faster comparator, which brings
+   code 0 to 417, 515 and 313 ps at tt, ss and ff and the trained path to about 1.1 ns.
+
+Superposition off by 120 ps
+   On the 40-stage line the delay that code 0 and the single-bit codes predict missed code 127 by 122 ps at
+   tt, 120 ps at ss and 107 ps at ff. A switched load also slows the edge into the next stage, so loads on
+   neighbouring nodes do not add. The upper four bits now turn a NAND ladder of identical cells, whose delay
+   is linear in the cell count.
+
+Transmission-gate tap tree too slow
+   A 16:1 tree of minimum transmission gates behind a tapped chain took 400 ps at ss from tap to the next
+   inverter, simulated on its own. The coarse delay is a NAND ladder instead, whose code 0 passes two gates.
+
+Folded receiver too slow for the shorter path
+   The folded receiver took 236 ps at ss into a light load, mostly in its current mirrors. A self-biased
+   complementary comparator in front of the same gated NOR takes 165 ps rising and 184 ps falling at ss.
+
+Ladder output too slow through a buffer
+   A normal-size ladder cell driving a three-stage output stage gave 600 to 670 ps at code 0 at ss. The first
+   cell's return gate is now wide and drives a two-stage output stage directly, giving 515 ps. The first
+   cell's turn gate and the next cell's return gate both drive its wider inputs, so code 0 stays in step with
+   the other codes.
+
+Fine steps do not add
+   Seven fine units gave 108 ps at ss against 116 ps from the three single-bit codes. With more load the
+   return gate's output moves after its input has settled, and the output stage's delay grows less than
+   linearly with its input edge. Leaving the first cell also costs 1.7 ps more than passing another, which
+   plain superposition counts once for every coarse bit. The delay table now also runs the all-ones fine
+   code, and the model fits a polynomial in the unit count and a step per cell with a first-cell term. The
+   worst error over all 128 direct codes is 3.2 ps at tt, 2.8 ps at ss and 2.4 ps at ff.
+
+Two slicer clocks apart
+   The rising slicer's clock came up to 41 ps later than the falling slicer's at tt. The turning cell's
+   return gate switched through the foot of its stack and the passing cells through the top, so odd and even
+   cells differed by 16 ps, and the fine loads slowed the falling edge more than the rising one. The return
+   gate has two mirrored half stacks, the first cell's stacks are wider, and the out driver's PMOS is
+   stronger than the outb driver's. The worst difference is 8 ps at tt, 22 ps at ss and 19 ps at ff.
+
+Duty error taken from the wrong edges
+   The duty error compared the ck pulse width with the pad's. The slicers sample on ck rising after the pad
+   rises and on ckb rising after it falls, and once ck and ckb were skewed the two figures differed by up to
+   25 ps. ``duty_error_ps`` is now the difference of those two delays, and ``pulse_width_error_ps`` keeps the
+   old figure.
+
+One kind of MOS capacitor skews the fine steps
+   With NMOS capacitors alone the fine loads delayed the falling edge more, because their capacitance is high
+   only above the threshold. Each fine unit has an NMOS and a smaller PMOS capacitor.
+
+First edge after the quiet start
+   At code 127 the first rising edge after the quiet start comes 11 ps late at ss. The delay table measures
+   the second rise and the first fall, and a pulse that the line swallowed or merged would show as a whole
+   period between the first and second rises.
+
+Singular matrix at the thermometer
+   The sensitivity deck failed at ff with a singular matrix at the diode that reads the temperature, because
+   the 10 µA source left its node floating during gmin stepping. A 1 MΩ resistor across the diode holds it.
+
+Deserialisers cost half of each strobe transient
+   The two deserialisers on ck and ckb took half of every strobe-bench transient. The delay table and the
+   sensitivity run them as capacitors with the clock charge that the real ones draw (about 5.7 fF on ck and
+   on ckb at ss, measured in a short run each time). The full sweep keeps the real deserialisers, so its
+   agreement with the table includes this difference.
+
 Lane
 ----
 
