@@ -25,7 +25,9 @@ namespace eval rx {
     variable step_edge 10e-12
     variable aperture_units 6
     variable coarse_offsets {-40 120 10}
-    variable fine_span 5
+    # The coarse scan deals its offsets to the two slicers in turn, so each slicer is seen every
+    # 20 ps and its flip can sit up to 10 ps from the pooled estimate: the fine scan covers 12 ps.
+    variable fine_span 12
     variable clock_tolerance_ps 2.0
     variable aperture_step 10e-12
 
@@ -81,7 +83,8 @@ proc rx::clock_source {net periods {first {}}} {
 }
 
 # Sampling clock of one slicer pair as in the lane. A bench edge behind 50 ohm passes two kit
-# inverters, standing in for the chain, and the delay line's output stage. ck and ckb each
+# inverters, standing in for the receiver, then the delay line's first ladder cell turning at
+# code 0 with the fine loads off, and the line's output stage. ck and ckb each
 # clock a slicer and carry a deserialiser and a divider (a dummy held in reset on ckb). A light
 # unit puts capacitors in place of the deserialisers and dividers, with the charge that they
 # draw in a full unit (from rx::load_capacitance), because they cost twenty times the rest in
@@ -93,7 +96,12 @@ proc rx::clock_unit {u source {loads {}}} {
         "Rclock$u $source clock_in$u 50" \
         "Xclock_first$u clock_in$u 0 0 vddq vddq clock_mid$u ${cell_library}__inv_1" \
         "Xclock_chain$u clock_mid$u 0 0 vddq vddq clock_last$u ${cell_library}__inv_2" \
-        "Xoutput$u clock_last$u ck$u ckb$u vddq 0 delay_line_output" \
+        "Xladder$u clock_last$u vddq 0 vddq ladder_next$u ladder_out$u vddq 0 delay_line_cell0" \
+        "Cw_ladder_next$u ladder_next$u 0 4f" \
+        "Xfine0_$u ladder_out$u 0 vddq vddq 0 delay_line_load units=1" \
+        "Xfine1_$u ladder_out$u 0 vddq vddq 0 delay_line_load units=2" \
+        "Xfine2_$u ladder_out$u 0 vddq vddq 0 delay_line_load units=4" \
+        "Xoutput$u ladder_out$u ck$u ckb$u vddq 0 delay_line_output" \
         "Xslicer_rise$u inp_rise$u inn_rise$u ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
         "Xslicer_fall$u inp_fall$u inn_fall$u ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
         "Cw_ck$u ck$u 0 10f" "Cw_ckb$u ckb$u 0 10f" \
