@@ -255,6 +255,10 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     # the start-up path stays off (fast tied low) and the bias is enabled throughout.
     lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
     lappend text "Xbias vddq ibias_dq ibias_dqs vdd_shared 0 bias_gen"
+    # The strobe receiver biases itself through vb, a high-gain node that Newton's method
+    # does not find from zero in the whole deck; both of its internal nodes sit near 0.44 VDDQ.
+    set mid [format %.4f [expr {0.4376 * $vdd}]]
+    lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$mid v(xdqs.xrx.xrx.amp)=$mid"
 
     # pads, channels and the controller
     lappend text "Cpad_dq dq_pad 0 $pad_cap" "Cpad_dqs dqs_pad 0 $pad_cap"
