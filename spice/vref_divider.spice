@@ -2,14 +2,9 @@
 
 * The decoupling is split between vddq and vss, so vref follows VDDQ/2 through a supply
 * ramp and the divider only has to correct the imbalance of its loads. While `fast` is asserted,
-* a 1.5 kohm pair pulls the core node to VDDQ/2 through two identical transmission gates that
-* sit at mid-rail, so their drops are near mirror images. Half-size dummies take back the
-* charge that the gates release.
-
-.subckt vref_divider_tgate a b on onb vddq vss
-XMn a on b vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 192 um, the overdrive at mid-rail is only 0.3 V
-XMp a onb b vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ equal to the NMOS, roughly halves the gate's resistance
-.ends vref_divider_tgate
+* a 1.5 kohm pair switched at the rails holds fmid at VDDQ/2, and one transmission gate ties
+* the core node to fmid. At release the gate opens first and carries no current, so neither
+* the skew of the rail switches nor the charge they release reaches the core.
 
 .subckt vref_divider vref fast vddq vss
 
@@ -32,35 +27,55 @@ XCt0 vddq vref sky130_fd_pr__cap_mim_m3_1 w=31.6 l=32.2 $ 2.05 pF, 8 pF in all h
 XCt1 vddq vref sky130_fd_pr__cap_mim_m3_1 w=31.6 l=32.2 $ 2.05 pF, 8 pF in all holds the write-burst ripple near 3 mV
 XCb0 vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.0 $ 1.98 pF, the vddq side less the ramp trim
 XCb1 vref vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.0 $ 1.98 pF, the vddq side less the ramp trim
-XCct vddq core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, holds the core while the start-up gates open
+XCct vddq core sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, holds the core while the start-up gate opens
 XCcb core vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, equal to the vddq side
 
-* The start-up gates open on the far side of an isolation resistor, because the onb and on
-* edges still land a few hundred picoseconds apart and leave a 4 mV doublet on the core.
-* The 1 ns filter keeps it off vref.
+* The start-up gate opens on the far side of an isolation resistor, because its overlap charge
+* leaves a doublet of up to 30 mV on the core for a few hundred picoseconds. The filter keeps
+* most of it off vref.
 XRiso core vref vss sky130_fd_pr__res_high_po w=1.41 l=1.5 $ 620 ohm, short against the start-up path's own resistance
 
 * start-up path
 * While `fast` is asserted this pair, not the divider, sets vref, so it is sized for matching too.
-XRft vddq ft vss sky130_fd_pr__res_high_po w=14 l=63.3 $ 1.5 kohm a side for a 15 ns start-up, 14 um wide for 0.46 mV sigma on vref
-XRfb fb vss vss sky130_fd_pr__res_high_po w=14 l=63.6 $ 7 ohm above the top, offsets the weaker upper gate at mid-rail
-Xtg_top ft core on onb vddq vss vref_divider_tgate
-Xtg_bottom core fb on onb vddq vss vref_divider_tgate
-XMdn core onb core vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the NMOS width of the two gates on core
-XMdp core on core vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 mult=16 m=16 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ dummy, half the PMOS width of the two gates on core
+* The switches sit at the rails for full gate drive at every corner. The PMOS to NMOS strength
+* ratio still moves by about 20 % over the corners, so both are near 10 ohm, and their difference
+* stays within 2 ohm, or 0.6 mV on vref.
+XMst ft railb vddq vddq sky130_fd_pr__pfet_01v8 w=10 l=0.25 mult=52 m=52 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 520 um for 9 to 12 ohm, l=0.25 because l=0.15 leaks 10 nA/um at ff and 110 C
+XRft ft fmid vss sky130_fd_pr__res_high_po w=14 l=63.3 $ 1.5 kohm a side for a 15 ns start-up, 14 um wide for 0.46 mV sigma on vref
+XRfb fmid fb vss sky130_fd_pr__res_high_po w=14 l=63.3 $ matches the top side
+XMsb fb rail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 um for 7 to 13 ohm, equal to the PMOS in the middle of its corner spread
+
+* The gate between fmid and core carries no current once vref has settled, so its resistance
+* only slows the start-up. At mid-rail the standard devices reach 380 ohm at ss and 0 C for this
+* width, the LVT ones 80 ohm.
+XMgn fmid on core vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64 um, 24 to 80 ohm with the PMOS against 750 ohm, since more width adds overlap charge
+XMgp fmid onb core vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal width, its overlap charge opposes the NMOS's at release
+XMdn core onb core vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 mult=7 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, 7 of the gate's 16 units, set with XMdp for the least release step over the corners
+XMdp core on core vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, 10 of the gate's 16 units, set with XMdn for the least release step over the corners
 
 * gate drive
 XMi0n fastb fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the on driver
 XMi0p fastb fast vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives only the on driver
 XMd0n fast vddq fastd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on pass gate, delays fastd by about one inverter
 XMd0p fast vss fastd vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always-on pass gate, delays fastd by about one inverter
-XMi1n onb fastd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ edge of about 150 ps on 600 fF of gate
-XMi1p onb fastd vddq vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ edge of about 150 ps on 600 fF of gate
+XMi1n onb fastd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ edge of about 120 ps on 300 fF of gate
+XMi1p onb fastd vddq vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ edge of about 120 ps on 300 fF of gate
 XMi2n on fastb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the onb driver
 XMi2p on fastb vddq vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the onb driver
 
+* The rail switches open an inverter after the gate. They must open together, or the one left
+* on pulls fmid towards its rail and the open gate then leaks fmid's charge into the core.
+* fmid ends within 220 mV of mid-rail at every corner.
+XMr0n railb on vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ closes the rail PMOS at power-up with the rail NMOS
+XMr0p railb on vddq vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ edge of about 500 ps on 1.4 pF of rail PMOS gate
+XMr1n rail onb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width for a 1.1 ns edge, so the rail NMOS opens no earlier than the rail PMOS
+XMr1p rail onb vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of the railb driver for a ninth of its load
+
 Cw_ft ft vss 5f $ estimated wire load
 Cw_fb fb vss 5f $ estimated wire load
+Cw_fmid fmid vss 5f $ estimated wire load
+Cw_rail rail vss 5f $ estimated wire load
+Cw_railb railb vss 5f $ estimated wire load
 Cw_on on vss 20f $ estimated wire load
 Cw_onb onb vss 20f $ estimated wire load
 Cw_fastb fastb vss 2f $ estimated wire load
