@@ -170,9 +170,11 @@ proc pic::comparator_offset {} {
 
     # Both replica nodes follow one triangle behind the replica's own 200 ohm, and the
     # selection alternates every slot, so each selection meets the ramp in both directions.
+    # The triangle is centred on vref from an operating point rather than on VDDQ/2, because
+    # the comparator trips near vref and a corner can move vref by more than the ramp's span.
     set slots [expr {4 * $ramp_pairs + 2}]
-    set low [expr {$vdd / 2.0 - $ramp_mv * 1e-3}]
-    set high [expr {$vdd / 2.0 + $ramp_mv * 1e-3}]
+    set low [expr {-$ramp_mv * 1e-3}]
+    set high [expr {$ramp_mv * 1e-3}]
     set turn [expr {(2 * $ramp_pairs + 1) * $slot_ns}]
     set stop [expr {$slots * $slot_ns + 2}]
     set ramp "0n $low [expr {$slot_ns}]n $low ${turn}n $high ${stop}n $low"
@@ -187,7 +189,8 @@ proc pic::comparator_offset {} {
         "Vdd vdd 0 $vdd" \
         "Vfast fast 0 0" \
         "Xdivider vref fast vdd 0 vref_divider" \
-        "Vramp ramp 0 PWL($ramp)" \
+        "Vcentre centre 0 [expr {$vdd / 2.0}]" \
+        "Vramp ramp centre PWL($ramp)" \
         "Rpd ramp vpd 200" \
         "Rpu ramp vpu 200" \
         [pic::slot_sources $slots] \
@@ -195,6 +198,10 @@ proc pic::comparator_offset {} {
         "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
         ".option method=gear" \
         ".control" \
+        "op" \
+        "let centre = v(vref)" \
+        "alter Vcentre dc = \$&centre" \
+        "echo \"FIG vref_op = \$&centre\"" \
         "tran 0.5n ${stop}n" \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata $path v(clk) v(sel) v(vpd) v(vpu) v(vref) v(up)" \
