@@ -120,19 +120,25 @@ proc spice::run {name body {may_fail {}}} {
 
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    # stdout and stderr go to separate files, because ngspice's notes on stderr can land inside
+    # a figure's line when both share one file
+    set errors [file join $dir $name.err]
+    set failed [catch {exec ngspice -b $deck > $log 2> $errors} message]
     cd $here
     set handle [open $log r]
     set text [read $handle]
     close $handle
+    set handle [open $errors r]
+    set both "$text\n[read $handle]"
+    close $handle
 
-    if {$failed} { error "ngspice failed on $name (see $log): $message" }
+    if {$failed} { error "ngspice failed on $name (see $log and $errors): $message" }
     foreach pattern {{\merror\M} {timestep too small} {no such vector} {fatal} {singular matrix}} {
-        if {[regexp -nocase -line -- "^.*$pattern.*\$" $text line]} {
-            error "ngspice reported a fault in $name (see $log): $line"
+        if {[regexp -nocase -line -- "^.*$pattern.*\$" $both line]} {
+            error "ngspice reported a fault in $name (see $log and $errors): $line"
         }
     }
-    foreach {line measure} [regexp -all -inline -line {^\s*meas\S*\s+\S+\s+(\S+).*failed!\s*$} $text] {
+    foreach {line measure} [regexp -all -inline -line {^\s*meas\S*\s+\S+\s+(\S+).*failed!\s*$} $both] {
         if {$measure ni $may_fail} { error "measure $measure failed in $name (see $log)" }
     }
 
