@@ -101,6 +101,16 @@ VREF start-up gates' mismatch
    The start-up gates had ``m=16`` without ``mult``, which gave them four times the kit's mismatch. They now
    carry ``mult=16``.
 
+VREF at the crossed corners (``make crossed``)
+   The start-up transmission gates sat at mid-rail. At ss, 0 °C and 1.71 V both of their devices are near or
+   below threshold with body effect, the top and bottom gates differed by about 75 Ω, and VREF sat 21 mV low at
+   the release. At ff, 110 °C and 1.71 V the top gate's off PMOS leaked about 1.8 µA after the release and VREF
+   drifted 43 mV high within 5 µs, which the start-up check, ending at the release, did not see. The start-up
+   resistors are now switched at the rails with full gate drive (the PMOS at l=0.25, which leaks about 7,000
+   times less than l=0.15 there), and one LVT gate between their midpoint and the core opens first while it
+   carries no current. Standalone runs of ``term::vref_startup`` with the check that calibration makes gave an
+   error at release within 1.1 mV and a settled error within 0.01 mV at tt, ss, ff and the four crossings.
+
 Impedance controller
 --------------------
 
@@ -124,6 +134,12 @@ Start-up wait too short
    The replica loop settles 390 to 470 ns after it is enabled, while ``zq_cal`` first waited only for VREF
    (6 word clocks). Its first decisions would have been made on an unsettled loop. ``zq_cal`` now waits
    60 word clocks (``START_WAIT``), and the calibration bench fails if VREF or the loop settles later.
+
+Comparator trip ramp off VREF
+   At ff, 110 °C and 1.71 V the comparator's trip ramp (±12 mV) was centred on VDDQ/2, while the leaking VREF
+   start-up gate held VREF 43 mV higher, so the comparator never switched and calibration stopped. The ramp is
+   now centred on VREF taken from an operating point of the same deck, so that the step measures the
+   comparator about its real threshold wherever VREF sits.
 
 Slice logic
 -----------
@@ -334,6 +350,12 @@ Deserialisers cost half of each strobe transient
    on ckb at ss, measured in a short run each time). The full sweep keeps the real deserialisers, so its
    agreement with the table includes this difference.
 
+Figure split by a solver note
+   In one replica sweep at ff the line ``FIG vpd_20 = 0.694822`` reached the log as ``FIG v``, eleven gmin
+   stepping notes, then ``pd_20 = 0.694822``, so the bench lost the figure and stopped. ngspice writes its notes
+   to stderr and the figures to stdout, and both went to one file. ``spice::run`` now keeps them in two files,
+   reads figures from stdout only, and looks for faults in both.
+
 Lane
 ----
 
@@ -344,6 +366,20 @@ Collapsed stimulus edges
 Lane transient too slow
    The first lane at a 5 ps maximum step ran at about 50 ms a time point and had used 27 CPU minutes before it
    was stopped. The lane now runs with KLU and a 20 ps maximum step, about 11 minutes a corner.
+
+Time step of the lane (``make timestep``)
+   ``tools/lane_timestep.tcl`` ran a 32-bit write burst of the lane at tt and code 64 once at a 5 ps and once
+   at the lane's 20 ps maximum step, outside CI. At 20 ps the write eye at the pad was 12.1 mV lower (724.3
+   against 736.4 mV), 0.002 UI narrower, and the write energy 0.004 pJ/bit higher; the run took 181 CPU
+   seconds against 426. The lane keeps the 20 ps step, whose eye errs on the low side by under 2 %.
+
+Lane operating point with the self-biased strobe receiver
+   With the self-biased strobe receiver the whole lane deck found no operating point: gmin and source stepping
+   failed, and the transient that ngspice then started from its fallback point ran past 50 CPU minutes, so CI
+   timed out at tt. The receiver's bias node is a high-gain node that Newton's method does not reach from zero
+   in the whole deck, while the block benches converged. A ``.nodeset`` of 0.44 VDDQ on the receiver's
+   bias and amplifier nodes lets the operating point converge at once; the node values are only a starting
+   guess, and the solution is the circuit's own.
 
 Write framing one bit off
    Reading the two deserialiser words falling first gave 27 write errors. The rising word holds the earlier
