@@ -356,6 +356,14 @@ Figure split by a solver note
    to stderr and the figures to stdout, and both went to one file. ``spice::run`` now keeps them in two files,
    reads figures from stdout only, and looks for faults in both.
 
+Receiver burst clocked by a kit inverter
+   The write receiver's 40-bit PRBS burst in its block bench lost one strobe edge a word (13 to 16 errors of
+   40 at tt, ss, ff and the crossings, and no ``ck`` at all at ss, 0 °C and 1.71 V), because the bench still
+   drove the delay line's output stage from a kit inverter after the stage had lost its own input buffer. The
+   inverter left ``ck`` high for a quarter of the period, and the deserialiser's load window missed the ``ck``
+   falling edge that retimes it. The burst now has the clock path of the slicer runs and the lane (first
+   ladder cell, fine loads, output stage) and gives 0 errors in 40 bits at tt, ss, ff and the four crossings.
+
 Lane
 ----
 

@@ -102,7 +102,7 @@ set sensitivity [timed rx::data_sensitivity { rx::data_sensitivity }]
 dict for {key value} $sensitivity { dict set figures data_$key $value }
 set figures [dict merge $figures [timed rx::bias_wake { rx::bias_wake }]]
 
-# PRBS7 burst through rx_data, clocked as in the lane: the delay line's output stage and the
+# PRBS7 burst through rx_data, clocked as in the lane: the slicer units' clock chain and the
 # two dividers, released from reset 5 ns before the first strobe edge. Each bit reaches the
 # slicer inputs at the centre of its slicer's aperture. The pad swings 0.4 V, well under the
 # write swing, so that the burst also shows some margin.
@@ -142,10 +142,7 @@ Rpadsource padsource pad 50
 Cpad pad 0 $rx::pad_cap
 
 [rx::clock_source clock [expr {$periods + 1}] $first_edge]
-Rclock clock clock_in 50
-Xclock_first clock_in 0 0 vddq vddq clock_mid sky130_fd_sc_hd__inv_1
-Xclock_chain clock_mid 0 0 vddq vddq clock_last sky130_fd_sc_hd__inv_2
-Xoutput clock_last ck ckb vddq 0 delay_line_output
+[join [rx::clock_chain {} clock ck ckb] \n]
 Vreset reset_source 0 pwl([join $reset_points { }])
 Rreset reset_source reset_input 50
 Xreset reset_input 0 0 vddq vddq reset sky130_fd_sc_hd__buf_2

@@ -82,31 +82,38 @@ proc rx::clock_source {net periods {first {}}} {
     return "V$net $net 0 pwl([join $points { }])"
 }
 
-# Sampling clock of one slicer pair as in the lane. A bench edge behind 50 ohm passes two kit
-# inverters, standing in for the receiver, then the delay line's first ladder cell turning at
-# code 0 with the fine loads off, and the line's output stage. ck and ckb each
+# Strobe clock as in the lane, from a bench source to ck and ckb. A bench edge behind 50 ohm
+# passes two kit inverters, standing in for the receiver, then the delay line's first ladder
+# cell turning at code 0 with the fine loads off, and the line's output stage. Keep the ladder
+# cell in front of the output stage, because a kit inverter can't drive its wide input: ck then
+# stays high for only a quarter of the period at tt and never rises at ss and 0 C.
+proc rx::clock_chain {suffix source ck ckb} {
+    variable cell_library
+    return [list \
+        "Rclock$suffix $source clock_in$suffix 50" \
+        "Xclock_first$suffix clock_in$suffix 0 0 vddq vddq clock_mid$suffix ${cell_library}__inv_1" \
+        "Xclock_chain$suffix clock_mid$suffix 0 0 vddq vddq clock_last$suffix ${cell_library}__inv_2" \
+        "Xladder$suffix clock_last$suffix vddq 0 vddq ladder_next$suffix ladder_out$suffix vddq 0 delay_line_cell0" \
+        "Cw_ladder_next$suffix ladder_next$suffix 0 4f" \
+        "Xfine0_$suffix ladder_out$suffix 0 vddq vddq 0 delay_line_load units=1" \
+        "Xfine1_$suffix ladder_out$suffix 0 vddq vddq 0 delay_line_load units=2" \
+        "Xfine2_$suffix ladder_out$suffix 0 vddq vddq 0 delay_line_load units=4" \
+        "Xoutput$suffix ladder_out$suffix $ck $ckb vddq 0 delay_line_output"]
+}
+
+# Sampling clock of one slicer pair as in the lane, from rx::clock_chain. ck and ckb each
 # clock a slicer and carry a deserialiser and a divider (a dummy held in reset on ckb). A light
 # unit puts capacitors in place of the deserialisers and dividers, with the charge that they
 # draw in a full unit (from rx::load_capacitance), because they cost twenty times the rest in
 # a transient. Slicer inputs are inp_rise$u inn_rise$u inp_fall$u inn_fall$u, decisions
 # q_rise$u q_fall$u.
 proc rx::clock_unit {u source {loads {}}} {
-    variable cell_library
-    set text [list \
-        "Rclock$u $source clock_in$u 50" \
-        "Xclock_first$u clock_in$u 0 0 vddq vddq clock_mid$u ${cell_library}__inv_1" \
-        "Xclock_chain$u clock_mid$u 0 0 vddq vddq clock_last$u ${cell_library}__inv_2" \
-        "Xladder$u clock_last$u vddq 0 vddq ladder_next$u ladder_out$u vddq 0 delay_line_cell0" \
-        "Cw_ladder_next$u ladder_next$u 0 4f" \
-        "Xfine0_$u ladder_out$u 0 vddq vddq 0 delay_line_load units=1" \
-        "Xfine1_$u ladder_out$u 0 vddq vddq 0 delay_line_load units=2" \
-        "Xfine2_$u ladder_out$u 0 vddq vddq 0 delay_line_load units=4" \
-        "Xoutput$u ladder_out$u ck$u ckb$u vddq 0 delay_line_output" \
+    set text [concat [rx::clock_chain $u $source ck$u ckb$u] [list \
         "Xslicer_rise$u inp_rise$u inn_rise$u ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
         "Xslicer_fall$u inp_fall$u inn_fall$u ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
         "Cw_ck$u ck$u 0 10f" "Cw_ckb$u ckb$u 0 10f" \
         "Cw_q_rise$u q_rise$u 0 3f" "Cw_q_fall$u q_fall$u 0 3f" \
-        "Cw_qb_rise$u qb_rise$u 0 1f" "Cw_qb_fall$u qb_fall$u 0 1f"]
+        "Cw_qb_rise$u qb_rise$u 0 1f" "Cw_qb_fall$u qb_fall$u 0 1f"]]
     if {$loads eq {}} {
         # zero-volt meters give each load's charge to rx::load_capacitance
         lappend text \
