@@ -364,6 +364,21 @@ Receiver burst clocked by a kit inverter
    falling edge that retimes it. The burst now has the clock path of the slicer runs and the lane (first
    ladder cell, fine loads, output stage) and gives 0 errors in 40 bits at tt, ss, ff and the four crossings.
 
+Strobe receiver starved at ss and 0 °C
+   At ss, 0 °C and 1.71 V the PMOS threshold is about VDDQ/2, so the self-biased receiver's PMOS pair barely
+   conducted at VREF and both tails starved: 587 ps rising and 320 ps falling (``make crossed``). An LVT NMOS
+   pair and tail, a PMOS mirror load and a tail floor mirrored from the bias input now carry the current, and
+   standalone runs of ``strobe::receiver`` gave 163 and 169 ps there and a receiver duty error of at most
+   18 ps at tt, ss, ff and the four crossings. The old receiver's delay fell with temperature and cancelled
+   part of the delay line's rise; the new one is nearly flat, so the path's drift at tt went from 0.005 to
+   0.42 ps/°C, and its skew no longer offsets the line's own, so the slicers' duty error at ss went from 21
+   to 40 ps. The link's budget takes both.
+
+Deserialiser loads from an unknown divider state
+   The run that measures the deserialisers' clock loads opened the strobe gate at time zero, so the dividers'
+   state came from the operating point, which left ck2 half way at ff, 0 °C and 1.89 V and put the first ck4
+   edge outside the window. The gate now opens 0.1 ns into the run, before the first pad edge.
+
 Lane
 ----
 
@@ -385,7 +400,7 @@ Lane operating point with the self-biased strobe receiver
    With the self-biased strobe receiver the whole lane deck found no operating point: gmin and source stepping
    failed, and the transient that ngspice then started from its fallback point ran past 50 CPU minutes, so CI
    timed out at tt. The receiver's bias node is a high-gain node that Newton's method does not reach from zero
-   in the whole deck, while the block benches converged. A ``.nodeset`` of 0.44 VDDQ on the receiver's
+   in the whole deck, while the block benches converged. A ``.nodeset`` near the operating point on the receiver's
    bias and amplifier nodes lets the operating point converge at once; the node values are only a starting
    guess, and the solution is the circuit's own.
 

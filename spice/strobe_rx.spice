@@ -2,19 +2,25 @@
 
 .subckt strobe_rx in vref ibias gate out vddq vss
 
-* The comparator biases itself, so the bias input only keeps its diode, which gives
-* bias_gen the load that it was designed for.
+* bias input diode, also the reference of the tail floor
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load of the 50 uA bias output
 
-* NMOS and PMOS pairs share their drains. The VREF side sets both tails through vb,
-* so the tail currents follow process and supply without a reference. amp is low
-* while the pad is above VREF.
-XMn_in amp in ntail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.2 V about VREF steers the NMOS tail at ss
-XMn_ref vb vref ntail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the input device
-XMp_in amp in ptail vddq sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three times the NMOS, so vb sits near mid-rail
-XMp_ref vb vref ptail vddq sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches the input device
-XMn_tail ntail vb vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 270 uA in both tails at ss, sets the delay
-XMp_tail ptail vb vddq vddq sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.9 as=13.9 pd=96.6 ps=96.6 $ twice the NMOS tail for equal currents
+* NMOS pair, PMOS pair and PMOS mirror share their drains. The VREF side's drain vb
+* sets both tails and the mirror, so most of the current follows process and supply
+* without a reference. amp is low while the pad is above VREF.
+* At ss and 0 C the PMOS threshold is about VDDQ/2, so the PMOS pair barely conducts
+* at VREF and can't set the current. The LVT NMOS pair and tail with the mirror load
+* carry it there, and a floor mirrored from the bias input keeps the NMOS tail from
+* following the thresholds alone.
+XMn_in amp in ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ LVT, its Vgs at VREF leaves the tail headroom at ss and 0 C
+XMn_ref vb vref ntail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches the input device
+XMp_in amp in ptail vddq sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.4 as=10.4 pd=72.58 ps=72.58 $ pulls amp up when the pad falls, where the mirror alone is slow at ss and 0 C
+XMp_ref vb vref ptail vddq sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.4 as=10.4 pd=72.58 ps=72.58 $ matches the input device
+XMl_in amp vb vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror load, wider speeds ss and 0 C but widens the duty error at ff
+XMl_ref vb vb vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMl_in, so amp rests at vb
+XMn_tail ntail vb vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ LVT and wide, so vb stays low enough for the mirror to conduct at ss and 0 C
+XMn_floor ntail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=24 m=24 $ 24 units of the bias diode, near triode at ss and 0 C, where it cuts the receiver drift by more than half
+XMp_tail ptail vb vddq vddq sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=144.6 ps=144.6 $ twice the PMOS pair, drops about 25 mV at ss and 0 C
 Cw_amp amp vss 2f $ estimated wire load
 Cw_vb vb vss 2f $ estimated wire load
 Cw_ntail ntail vss 2f $ estimated wire load
@@ -25,7 +31,7 @@ XMgn gateb gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMgp gateb gate vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static control, minimum size
 
 * gated output, out = not amp and gate
-XMon1 out amp vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.70 as=0.70 pd=5.38 ps=5.38 $ ratio to the PMOS pair sets the duty balance with the delay line
+XMon1 out amp vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ ratio to the PMOS pair splits the duty error between ff and ff_hot_low
 XMon2 out gateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds out low while the gate is closed
 XMop1 mid gateb vddq vddq sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ series pair drives the ladder's first two gates
 XMop2 out amp mid vddq sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ switching device next to out

@@ -256,9 +256,11 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
     lappend text "Xbias vddq ibias_dq ibias_dqs vdd_shared 0 bias_gen"
     # The strobe receiver biases itself through vb, a high-gain node that Newton's method
-    # does not find from zero in the whole deck; both of its internal nodes sit near 0.44 VDDQ.
-    set mid [format %.4f [expr {0.4376 * $vdd}]]
-    lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$mid v(xdqs.xrx.xrx.amp)=$mid"
+    # does not find from zero in the whole deck. With DQS low, vb sits near 0.41 VDDQ and
+    # amp near 0.94 VDDQ at tt, ss and ff.
+    set bias [format %.4f [expr {0.41 * $vdd}]]
+    set high [format %.4f [expr {0.94 * $vdd}]]
+    lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$bias v(xdqs.xrx.xrx.amp)=$high"
 
     # pads, channels and the controller
     lappend text "Cpad_dq dq_pad 0 $pad_cap" "Cpad_dqs dqs_pad 0 $pad_cap"

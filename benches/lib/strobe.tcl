@@ -70,10 +70,12 @@ proc strobe::deser_loads {} {
     variable period
     set vdd [spice::vdd]
     set half [expr {$vdd / 2.0}]
-    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" 0 meters]
-    # Four more periods than the first ck edges need: the first ck2 and ck4 rising edges come one
-    # or two strobe periods later, as the dividers leave reset before or after the first ck edge.
-    append body ".control\ntran 20p [expr {[strobe::stop_time 0] + 4.5 * $period}]\n"
+    # The gate opens just before the first pad edge, so both dividers leave reset in a known
+    # state. With the gate open from the start their state came from the operating point,
+    # which can leave ck2 half way and put the first ck4 edge outside the window.
+    set gate "Vgate gate_source 0 PWL(0 0 0.1n 0 0.15n $vdd)\nRgate gate_source gate 100"
+    set body [strobe::bench [strobe::pad_pulse 0.2n] $gate 0 meters]
+    append body ".control\ntran 20p [expr {[strobe::stop_time 0] + 0.5 * $period}]\n"
     foreach {net edge} {ck 2 ckb 1 ck2 1 ck4 1} {
         append body "meas tran edge_$net when v($net)=$half rise=$edge\n"
         append body "let from_$net = edge_$net - 250e-12\nlet to_$net = edge_$net + 250e-12\n"
