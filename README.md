@@ -6,9 +6,10 @@ at 1.6 Gb/s double data rate against an 800 MHz forwarded strobe (DQS), from VDD
 (PIC) tracks to an external 200 Ω resistor. The controller's logic detects two- and three-code dithering and
 holds the centre code, and the codes reach the terminator's thermometer segments only in a data hold window.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice. The calibration
-logic is synthesisable SystemVerilog, simulated in Icarus Verilog on a model built from the transistor
-sweeps. The board channel and the measurement code are a Python package.
+Every block is a hand-written SPICE subcircuit on the kit's devices, simulated in ngspice. The slice's logic
+(calibration, code link, strobe training, PRBS, FIFO, sequencer) is synthesisable SystemVerilog, simulated in
+Icarus Verilog on tables that the model builds from transistor runs. The board channel, the link model and
+the measurement code are a Python package.
 
 ## Block diagram
 
@@ -24,6 +25,9 @@ write  controller 25 Ω, 150 ps ─► channel ─► DQ pad (200 fF) ─► ter
 
 PIC    zq pad (200 Ω external) ◄─ zq_mirror ◄─ zq_amp ×2 ; zq_replica (pull-up, pull-down) ─► zq_comparator ─► zq_cal ─► codes
        vref_divider (VDDQ/2, always on, start-up path)
+
+logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train, prbs7_gen, prbs7_check,
+       regs, sequencer, for eight data pins and the strobe
 ```
 
 The fifteen leaf cells are in `spice/`, one a file. The levels above them (serializer, read strobe,
@@ -34,11 +38,11 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 | mux2_latch | one node of the 8:1 serializer tree, input 1 delayed half a clock inside |
 | tx_driver | predriver and four 100 Ω push-pull segments with poly in series, output enable |
 | terminator | pull-up and pull-down legs of base + 7 × 4 + 3 × 1 units, pass gate and res_high_po |
-| vref_divider | res_high_po VDDQ/2 divider with MIM decoupling and a switched start-up path |
+| vref_divider | res_high_po VDDQ/2 divider with MIM decoupling and a start-up path switched at the rails |
 | preamp | LVT differential pair with poly loads, against VREF |
 | strongarm | StrongARM slicer with an SR latch that holds the decision for a strobe period |
-| strobe_rx | strobe receiver against VREF, to CMOS levels, with a gate that holds it low |
-| delay_line | inverter chain with switched MOS capacitor loads, 7-bit code, complementary outputs |
+| strobe_rx | self-biased complementary comparator against VREF (LVT NMOS pair and tail, PMOS mirror load), with a gate that holds it low |
+| delay_line | 16-cell NAND ladder for the upper four code bits and switched MOS capacitor loads for the lower three, complementary outputs |
 | clk_div2 | divide-by-two with asynchronous reset (400 and 200 MHz) |
 | deser4 | 1:4 deserialiser, shift on the strobe, load at 200 MHz |
 | bias_gen | beta-multiplier bias with start-up and power-down, two 50 µA outputs |
@@ -47,41 +51,71 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 | zq_replica | pull-up and pull-down replicas, each half a terminator leg in the same unit |
 | zq_comparator | clocked StrongARM comparator with an input selector |
 
+The logic's modules are in `rtl/`, one a file, under the top `epidot_logic`. `verif/` holds the
+self-checking testbench (`logic_tb.sv`) with its models of the slice, the training and idle-exit benches that
+the link runs on the model, and the PRBS and calibration benches.
+
+## How the lane is trained
+
+The link bench runs short transistor benches at the corner: the write pulse responses (controller, channel,
+pad, terminator at the held codes, receiver load), the strobe path's delay for code 0 and the seven
+single-bit codes, from which every code's delay is predicted and checked against direct codes, the slicer's
+offset over 32 fixed-seed mismatch samples, its resolution time and aperture, the data path's delay and its
+drift, and the bias wake-up time. `model/link.py` finds the worst-case eye by peak-distortion analysis and
+subtracts a budget at a bit error rate of 1e-12 (Q = 7.03): 2 mV rms input noise, the slicer offset as
+|mean| + 3σ, 3 ps rms random jitter, half the worst delay step, half the strobe duty error and the whole
+aperture. Each code passes or fails on that eye, `dqs_train` runs on the per-code table in Icarus, and the
+trained code gives the margins. The lane then runs the whole transistor deck at the trained code and bit slip,
+and compares the read burst at a read latency fixed beforehand from the serializer and driver delays.
+
+Every margin, drift and idle-exit figure is an estimate of the model with the noise and jitter above. ngspice's
+devices are silent in transient, so the lane's 128 bits each way show that the lane works and prove no error
+rate.
+
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from the CI run (`.ci/run` on a clean clone,
-which runs `signoff run signoff/epidot.toml`). Its verdict is **SIGNOFF OPEN**: every failing item is on
-`signoff/pending`.
+All figures are from the CI run of commit 4fe7bd1 (`.ci/run` on a clean clone, which runs
+`signoff run signoff/epidot.toml`), from the schematic: no layout is drawn yet. Its verdict is
+**SIGNOFF OPEN**: the only failing rows are the four of the OpenROAD flow, which isn't built, and both
+planted faults were caught. Margins, drift and idle exit are estimates of the link model (2 mV rms input
+noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are transistor-level.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | schematic, lane |
 | read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | schematic, lane |
-| write eye at the receiver pad (mV / UI) | 711.4 / 0.948 | 650.7 / 0.943 | 770.6 / 0.949 | 350 mV and 0.55 UI at ss | schematic, lane |
-| write energy (pJ/bit) | 17.96 | 16.19 | 20.16 | 35 (stretch) | schematic, lane |
+| write eye at the receiver pad (mV / UI) | 711.8 / 0.948 | 650.7 / 0.945 | 771.2 / 0.950 | 350 mV and 0.55 UI at ss | schematic, lane |
+| PDA eye at the pad against the lane's (%) | 7.74 | 5.31 | 8.76 | 20 | model and schematic, lane |
+| write energy (pJ/bit) | 17.32 | 15.21 | 19.91 | 35 (stretch) | schematic, lane |
+| trained margin, early / late (UI) | 0.352 / 0.388 | 0.330 / 0.322 | 0.390 / 0.383 | 0.12 | model estimate, link |
+| worse margin after 40 °C and 18 mV of VDDQ noise (UI) | 0.346 | 0.306 | 0.345 | 0.06 (project) | model estimate, link |
+| idle exit to the first error-free word (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
+| trained strobe code / bit slip | 22 / 7 | 12 / 7 | 35 / 7 | | logic on the model, link |
+| predicted against direct strobe codes, worst (ps) | 1.71 | 2.50 | 0.66 | | schematic, link |
+| timing budget each side (ps) | 60.1 | 90.1 | 57.5 | | model, link |
 | termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | schematic, calibration |
 | pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | schematic, calibration |
-| pad return loss, 50 to 800 MHz (dB) | 21.80 | 21.56 | 21.94 | 10 (14 stretch) | schematic, calibration |
-| code-update glitch, one leg at a time (mV) | 34.4 | 26.6 | 40.7 | 50 | schematic, calibration |
+| pad return loss, 50 to 800 MHz (dB) | 22.12 | 21.78 | 22.32 | 10 (14 stretch) | schematic, calibration |
+| code-update glitch, one leg at a time (mV) | 34.6 | 27.0 | 40.8 | 50 | schematic, calibration |
 | reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
-| strobe delay code / bit slip | 50 / 7 | 60 / 5 | 52 / 0 | | schematic, strobe-path sweep in lane |
+| logic bench failures / cases, unknown output bits after reset | 0 / 23, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
 
-The six fixed-seed mismatch samples of the calibration bench at tt give 50.87 to 51.52 Ω (row
+The six fixed-seed mismatch samples of the calibration bench at tt give 50.88 to 51.54 Ω (row
 `term_ohm_mismatch`, limit 45 to 55 Ω), with held codes of 12 and 11 to 12.
 
-The write side compares all 128 bits at the bit slip that the strobe-path sweep predicts. The read side
-finds the burst in the controller's samples by read levelling (the offset with the fewest differing bits),
-as a memory controller does; a PRBS7 burst at a wrong offset differs in about half its bits. ngspice's
-devices are silent in transient, so a run of 128 bits each way shows that the lane works and proves no
-error rate.
+The write side compares all 128 bits at the bit slip that `dqs_train` stored on the model. The read side
+compares the burst at the latency predicted from the serializer's clocks and the driver and channel delay
+(read bit 0 came 102, 153 and 81 ps after its predicted strobe edge at tt, ss and ff). The lane also ran once standalone at the
+crossing of ss transistors, 0 °C and 1.71 V, with 0 errors each way (`doc/crossed_corners.rst`).
 
 Plots, each made by a committed script from a run:
 
 - `doc/plots/channel_loss.png`: board channel |S21|, from the model (`python3 tools/plot_channel.py`).
 - `doc/plots/write_eye_tt.png` and `doc/plots/read_eye_tt.png`: eyes at the DQ pad and at the controller,
   from the schematic lane at tt (`python3 tools/plot_lane.py --run RUNFOLDER --corner tt --vdd 1.8` on the
-  run folder of `signoff sim signoff/epidot.toml lane --corner tt`).
+  run folder of `signoff sim signoff/epidot.toml lane --corner tt` on commit 9c00a15, whose lane figures
+  equal the CI run's).
 
 ## Sign-off
 
@@ -90,48 +124,67 @@ The project needs the `signoff` tool. It runs the benches at the three corners o
 fixed-seed mismatch samples, and holds each figure to the specification's limit. Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`signoff/epidot.toml` lists the fifteen leaf cells and two Tcl command benches:
+`signoff/epidot.toml` lists the fifteen leaf cells, four Tcl command benches, the project's own row
+`margin_drift` and two planted faults:
 
 | bench | what it runs | figures |
 |---|---|---|
 | calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
-| lane | the calibration afresh, a strobe-path sweep for the delay code and bit slip, then one transient of the whole transistor lane: 128 PRBS7 bits written and 128 read with a bus turnaround between | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj |
+| link | the calibration afresh, the step responses, the strobe table, the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, idle_exit_cycles, trained_code, trained_slip, prediction_error_ps, the budget terms |
+| lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct |
+| logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, and the reset test of `epidot_logic` | failures, cases, reset_unknowns |
+
+| planted fault | patch | caught by |
+|---|---|---|
+| code_rx_one_frame | `code_rx` loads a code after one good frame | logic bench, `logic_failures` |
+| delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` |
 
 `signoff/epidot.limits.toml` is an unchanged copy of the locked limits. `signoff/pending` lists every row not
-met, with its measured value and reason, and every part of the specification that isn't built yet.
+met, with its measured value and reason, every part of the specification that isn't built yet, and the
+figures that miss a budget of the architecture.
 
 ## Setting up and running
 
 Two commands do all the set-up on a fresh machine that has the kit under `$PDK_ROOT`, ngspice, Icarus
-Verilog, Tcl and `signoff`:
+Verilog, Verilator, Yosys, Tcl and `signoff`:
 
 ```
-make test    # installs the Python packages and runs the unit tests (CI calls this)
-make lane    # the main job: the whole transistor lane at the typical corner (about 15 minutes)
+make test    # installs the Python packages, lints and synthesises the logic, runs the unit tests (CI calls this)
+make lane    # the main job: the link's steps and the whole transistor lane at the typical corner
 ```
 
-`make calibration` runs the calibration bench, `make signoff` the whole sign-off, `make plots` redraws the plots, and `make channel`
-regenerates the board channel's SPICE ladder from the model. `CORNER=ss make lane` picks another corner.
+`make link`, `make logic` and `make calibration` run one bench, `make signoff` the whole sign-off, `make plots`
+redraws the plots and `make channel` regenerates the board channel's SPICE ladder from the model.
+`CORNER=ss make lane` picks another corner. Two longer runs stay outside CI: `make timestep` (a short lane
+burst at a 5 ps and at the lane's 20 ps maximum step) and `make crossed` (the block benches at the crossings
+of the specification's ranges, see `doc/crossed_corners.rst`).
 
 The Python packages that the specification names (numpy, scipy, scikit-rf) are all served by the package
 index, so none is replaced. matplotlib draws the plots, pillow reduces their palette, and pytest runs the
 tests.
 
 `.ci/run` installs what it uses, runs `make test`, then `signoff run signoff/epidot.toml`, whole, and prints
-`signoff/pending`. SIGNOFF FAIL or ERROR fails CI. The last CI run took 1114 s of wall time on 8 cores (unit tests and set-up about 13 s, sign-off 1101 s).
+`signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
+
+The CI run of commit 4fe7bd1 took 1109 s of wall time on 8 cores (set-up, unit tests, lint and synthesis
+about 30 s, sign-off 1077 s with the planted faults 263 s of it) and 71.4 CPU minutes in all, user and system,
+under the aim of 100. On a 2-core machine the same work needs at least 36 minutes, within CI's limit of
+120. The lane's transient took 478, 470 and 548 CPU seconds at tt, ss and ff by ngspice's `rusage`, 1.41,
+1.39 and 1.62 CPU seconds a simulated bit over its 339 bit times, so ff is still above the 1.5 aimed at
+(`signoff/pending`, `bench_time`). Each lane, the link's steps included, took 13 to 15 CPU minutes in separate runs of `signoff sim`.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | spice/ | the fifteen leaf cells; `spice/levels/` the levels above them and the generated channel ladder |
-| benches/ | `calibration.tcl` and `lane.tcl`, their procedures in `benches/lib/`, block benches in `benches/blocks/` |
-| model/ | Python package: channel, calibration model, measurement code (PRBS7, bit comparison, eye) and bench figures |
-| rtl/ | `zq_cal.sv` |
-| verif/ | the calibration model bench for Icarus |
-| tests/ | unit tests of the model, the calibration model and the measurement code |
-| tools/ | plot scripts |
-| doc/ | `design_review.rst` (the review's findings and their coverage), `design_notes.rst` (failures met and fixed), plots |
+| benches/ | `calibration.tcl`, `link.tcl`, `lane.tcl` and `logic.tcl`, their procedures in `benches/lib/`, block benches in `benches/blocks/` |
+| model/ | Python package: channel, calibration and link models, logic case tables, measurement code (PRBS7, bit comparison, eye, slicer, strobe) and bench figures |
+| rtl/ | the slice's logic under `epidot_logic`, and `check.tcl` (Verilator lint and Yosys synthesis) |
+| verif/ | testbenches for Icarus |
+| tests/ | unit tests; `tests/cases/logic/` the logic bench's cases; `tests/faults/` the planted faults |
+| tools/ | plot scripts, the time-step check and the crossed-corner runner |
+| doc/ | `design_review.rst` (the review's findings and their coverage), `design_notes.rst` (failures met and fixed), `crossed_corners.rst`, plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 
 Block benches (`benches/blocks/*.tcl`) run one block group standalone while designing, for example
