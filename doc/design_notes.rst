@@ -107,9 +107,12 @@ VREF at the crossed corners (``make crossed``)
    the release. At ff, 110 °C and 1.71 V the top gate's off PMOS leaked about 1.8 µA after the release and VREF
    drifted 43 mV high within 5 µs, which the start-up check, ending at the release, did not see. The start-up
    resistors are now switched at the rails with full gate drive (the PMOS at l=0.25, which leaks about 7,000
-   times less than l=0.15 there), and one LVT gate between their midpoint and the core opens first while it
-   carries no current. Standalone runs of ``term::vref_startup`` with the check that calibration makes gave an
-   error at release within 1.1 mV and a settled error within 0.01 mV at tt, ss, ff and the four crossings.
+   times less than l=0.15 there), and one gate between their midpoint and the core, with an LVT NMOS and a
+   standard PMOS, opens first while it carries no current. A first version with an LVT PMOS in that gate was
+   replaced, since the specification keeps low-threshold devices to NMOS. Standalone runs of
+   ``term::vref_startup`` with the check that calibration makes gave VREF ready 21 to 33 ns after power-up,
+   against the release at 100 ns, and within 0.69 mV of VDDQ/2 at the end of the run, at tt, ss, ff and the
+   four crossings.
 
 Impedance controller
 --------------------

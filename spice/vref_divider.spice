@@ -46,12 +46,13 @@ XRfb fmid fb vss sky130_fd_pr__res_high_po w=14 l=63.3 $ matches the top side
 XMsb fb rail vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 80 um for 7 to 13 ohm, equal to the PMOS in the middle of its corner spread
 
 * The gate between fmid and core carries no current once vref has settled, so its resistance
-* only slows the start-up. At mid-rail the standard devices reach 380 ohm at ss and 0 C for this
-* width, the LVT ones 80 ohm.
-XMgn fmid on core vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64 um, 24 to 80 ohm with the PMOS against 750 ohm, since more width adds overlap charge
-XMgp fmid onb core vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal width, its overlap charge opposes the NMOS's at release
+* only slows the start-up. At mid-rail a gate of standard devices of this width reaches 380 ohm
+* at ss and 0 C, one of LVT devices 80 ohm. Only the NMOS is LVT, since low-threshold devices are
+* kept to NMOS where the slow corner needs them, and the standard PMOS adds little there.
+XMgn fmid on core vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 64 um, at most 80 ohm against the path's 750 ohm, since more width adds overlap charge
+XMgp fmid onb core vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal width, its overlap charge opposes the NMOS's at release
 XMdn core onb core vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 mult=7 m=7 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, 7 of the gate's 16 units, set with XMdp for the least release step over the corners
-XMdp core on core vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, 10 of the gate's 16 units, set with XMdn for the least release step over the corners
+XMdp core on core vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 mult=10 m=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy, 10 of the gate's 16 units, set with XMdn for the least release step over the corners
 
 * gate drive
 XMi0n fastb fast vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the on driver
