@@ -104,6 +104,10 @@ noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are transistor-lev
 The six fixed-seed mismatch samples of the calibration bench at tt give 50.88 to 51.54 Ω (row
 `term_ohm_mismatch`, limit 45 to 55 Ω), with held codes of 12 and 11 to 12.
 
+After that run the PMOS of the VREF start-up gate became a standard device (commit 789b80f). On that commit
+`signoff sim` of the calibration bench at tt, ss and ff gave the same nominal figures as the table, and 50.93
+to 51.56 Ω over the mismatch samples at tt; the lane at tt gave the same figures as the table.
+
 The write side compares all 128 bits at the bit slip that `dqs_train` stored on the model. The read side
 compares the burst at the latency predicted from the serializer's clocks and the driver and channel delay
 (read bit 0 came 102, 153 and 81 ps after its predicted strobe edge at tt, ss and ff). The lane also ran once standalone at the
