@@ -65,7 +65,10 @@ holds at every crossing. The locked corners are unchanged, so the crossings stay
 are not rows of the sign-off configuration.
 
 Figures from the schematic, from ``make crossed`` on commit 9c00a15 (36 minutes of wall time and 73 CPU
-minutes on 8 cores, four benches at a time):
+minutes on 8 cores, four benches at a time). The table holds the judged figures that the run printed, laid
+out one row a figure with the values rounded to three significant figures; the bound's source is the one
+that ``tools/crossed_corners.tcl`` names. The VREF start-up gate's PMOS became a standard device after this
+run, and only VREF itself was rerun at the crossings (design notes, VREF at the crossed corners).
 
 .. list-table::
    :header-rows: 1

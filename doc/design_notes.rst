@@ -112,7 +112,9 @@ VREF at the crossed corners (``make crossed``)
    replaced, since the specification keeps low-threshold devices to NMOS. Standalone runs of
    ``term::vref_startup`` with the check that calibration makes gave VREF ready 21 to 33 ns after power-up,
    against the release at 100 ns, and within 0.69 mV of VDDQ/2 at the end of the run, at tt, ss, ff and the
-   four crossings.
+   four crossings. The calibration bench checked VREF only up to the release, which is how the leak went
+   unseen, so it now also fails when VREF settles more than 2 mV from VDDQ/2 after the release; with the old
+   divider at ff, 110 °C and 1.71 V it stops with 21.5 mV.
 
 Impedance controller
 --------------------

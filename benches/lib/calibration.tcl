@@ -136,6 +136,14 @@ proc calibration::run {{terminator 1}} {
     }
     set ready [calibration::python vref $data --tolerance 2e-3 --until [dict get $vref vref_release_ns]e-9]
     calibration::require $ready {vref_ready_ns} "model.calibration vref"
+
+    # VREF must also hold after the release, where a leaking start-up switch moves it while
+    # calibration runs, long after the ready check above has passed
+    calibration::require $vref {vref_error_mv} term::vref_startup
+    if {abs([dict get $vref vref_error_mv]) > 2.0} {
+        error "VREF settles [dict get $vref vref_error_mv] mV from VDDQ/2 after the start-up path is released"
+    }
+    dict set result vref_error_mv [dict get $vref vref_error_mv]
     set wait [calibration::start_wait]
     dict set result start_wait_cycles $wait
     dict set result vref_ready_ns [dict get $ready vref_ready_ns]
