@@ -21,6 +21,7 @@ OFFSET_SIGMAS = 3.0
 # Drift after training
 TEMPERATURE_RISE = 40.0
 SUPPLY_NOISE_MV = 18.0
+DRIFT_FLOOR_UI = 0.06
 
 # Framing: the preamble is 8 bits, so a strobe lag of more than 8 UI cannot frame bit 0,
 # and the training table holds lags 0 to 9
@@ -431,6 +432,24 @@ def drift_margin(early, late, strobe_ps_per_c, data_ps_per_c, strobe_ps_per_mv, 
     return min(early + shift - noise, late - shift - noise), shift, noise
 
 
+def supply_allowance_mv(early, late, shift, strobe_ps_per_mv, data_ps_per_mv, floor=DRIFT_FLOOR_UI):
+    """VDDQ change (mV) since training that leaves the worse side floor UI after the 40 C rise.
+
+    A path difference under 1 fs/mV is read as no supply dependence, and the allowance is then
+    capped at 1 V, more than the supply's whole range.
+    """
+    values = (early, late, shift, strobe_ps_per_mv, data_ps_per_mv)
+    if not all(np.isfinite(value) for value in values):
+        raise LinkError("a margin or sensitivity is not a number")
+    left = min(early + shift, late - shift) - floor
+    if left <= 0:
+        return 0.0
+    slope = abs(strobe_ps_per_mv - data_ps_per_mv)
+    if slope < 1e-3:
+        return 1000.0
+    return min(left * UI / (slope * 1e-12), 1000.0)
+
+
 def agreement_pct(pda_mv, lane_mv):
     if not (np.isfinite(pda_mv) and np.isfinite(lane_mv)) or lane_mv <= 0:
         raise LinkError("the lane's eye height must be a positive number")
@@ -539,6 +558,8 @@ def command_drift(args):
     print(f"drift_temperature_ui = {shift:.4f}")
     print(f"drift_supply_ui = {noise:.4f}")
     print(f"margin_drift_ui = {worse:.4f}")
+    allowance = supply_allowance_mv(args.early_ui, args.late_ui, shift, args.strobe_ps_per_mv, args.data_ps_per_mv)
+    print(f"supply_allowance_mv = {allowance:.1f}")
     return 0
 
 

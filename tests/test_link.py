@@ -262,6 +262,21 @@ def test_drift_margin_in_both_orders():
         link.drift_margin(0.2, 0.3, np.nan, 1.0, 1.0, 3.0)
 
 
+def test_supply_allowance_in_both_orders():
+    # a 30 ps later sampling point leaves min(0.348, 0.152) - 0.06 = 0.092 UI, 57.5 ps at 2 ps/mV
+    shift = 30 / 625
+    assert link.supply_allowance_mv(0.3, 0.2, shift, 3.0, 1.0) == pytest.approx(28.75)
+    assert link.supply_allowance_mv(0.2, 0.3, shift, 3.0, 1.0) == pytest.approx(0.188 * 625 / 2)
+    # the slope's sign does not matter, the shift's does
+    assert link.supply_allowance_mv(0.3, 0.2, shift, 1.0, 3.0) == pytest.approx(28.75)
+    assert link.supply_allowance_mv(0.3, 0.2, -shift, 1.0, 3.0) == pytest.approx(0.188 * 625 / 2)
+    assert link.supply_allowance_mv(0.1, 0.3, 0.0, 3.0, 1.0) == pytest.approx(0.04 * 625 / 2)
+    assert link.supply_allowance_mv(0.05, 0.3, 0.0, 3.0, 1.0) == 0.0
+    assert link.supply_allowance_mv(0.3, 0.2, 0.0, 1.0, 1.0) == 1000.0
+    with pytest.raises(LinkError):
+        link.supply_allowance_mv(0.3, np.nan, 0.0, 1.0, 1.0)
+
+
 def test_agreement_in_both_directions():
     assert link.agreement_pct(100.0, 80.0) == pytest.approx(25.0)
     assert link.agreement_pct(60.0, 80.0) == pytest.approx(25.0)

@@ -264,8 +264,9 @@ proc link::run {} {
         --late-ui=[dict get $margins margin_late_ui] \
         --strobe-ps-per-c=[dict get $strobe_drift ps_per_c] --data-ps-per-c=[dict get $data_drift ps_per_c] \
         --strobe-ps-per-mv=[dict get $strobe_drift ps_per_mv] --data-ps-per-mv=[dict get $data_drift ps_per_mv]]
-    link::require $drift {margin_drift_ui drift_temperature_ui drift_supply_ui} "model.link drift"
+    link::require $drift {margin_drift_ui drift_temperature_ui drift_supply_ui supply_allowance_mv} "model.link drift"
     dict set result margin_drift_ui [dict get $drift margin_drift_ui]
+    dict set result supply_allowance_mv [dict get $drift supply_allowance_mv]
     link::log "drift: strobe [dict get $strobe_drift ps_per_c] ps/C [dict get $strobe_drift ps_per_mv] ps/mV,\
         data [dict get $data_drift ps_per_c] ps/C [dict get $data_drift ps_per_mv] ps/mV;\
         [dict get $drift drift_temperature_ui] UI from 40 C, [dict get $drift drift_supply_ui] UI from 18 mV"
@@ -289,8 +290,8 @@ proc link::run {} {
 
 # Figures that the link bench prints, in order
 proc link::report {result} {
-    foreach key {margin_early_ui margin_late_ui margin_drift_ui idle_exit_cycles trained_code trained_slip \
-            prediction_error_ps} {
+    foreach key {margin_early_ui margin_late_ui margin_drift_ui supply_allowance_mv idle_exit_cycles trained_code \
+            trained_slip train_cycles prediction_error_ps} {
         spice::report $key [dict get $result $key]
     }
     dict for {key value} [dict get $result budget] { spice::report $key $value }
