@@ -1,0 +1,229 @@
+EPIDOT data-pin and strobe slice
+================================
+
+*Datasheet, draft.* Every figure below names the run that made it and whether it comes from the
+model, the schematic or an extracted layout. What has not been verified is listed at the end.
+
+EPIDOT is the data-pin and strobe slice of a synchronous SRAM's I/O ring on SKY130. One data pin (DQ)
+carries 1.6 Gb/s double data rate against an 800 MHz forwarded strobe (DQS), from VDDQ = 1.8 V ±5 %
+over 0 to 110 °C. The pad is held at 50 Ω by a Thevenin terminator of 100 Ω up and 100 Ω down, built
+from thermometer segments of pass gates and poly resistors. A programmable impedance controller (PIC)
+tracks an external 200 Ω resistor on the zq pad and holds the centre of a two- or three-code dither,
+and the held codes reach the terminator's segments only in a data hold window. On writes, a
+preamplifier and two StrongARM slicers sample the pad against VDDQ/2 on both edges of the trained,
+delayed strobe. On reads, an 8:1 latch tree feeds a segmented 25 Ω push-pull driver.
+
+The logic (``epidot_logic``) runs at the 100 MHz word clock and serves eight data pins and their strobe.
+The transistor level covers one data pin and the strobe.
+
+Block diagram
+-------------
+
+::
+
+   read    16 b @100 MHz -> word_split -> 8 b @200 MHz -> mux2_latch tree (200, 400, 800 MHz) -> tx_driver 25 ohm -> DQ pad
+           strobe: mux2_latch @800 MHz -> tx_driver -> DQS pad
+
+   write   DQ pad -> terminator 100 ohm || 100 ohm -> preamp (against VREF) -> strongarm rise / fall -> deser4 x2
+           DQS pad -> terminator -> strobe_rx (gated) -> delay_line (7-bit code) -> ck, ckb -> clk_div2 x2
+           deser4 bytes @200 MHz -> rx_fifo (Gray pointers) -> 16 b @100 MHz
+
+   PIC     zq pad (200 ohm external) <- zq_mirror <- zq_amp x2 ; zq_replica -> zq_comparator -> zq_cal
+           zq_cal -> code_link (one wire along the ring) -> code_rx at every pin -> terminator segments
+           vref_divider: VDDQ/2, powered in idle, with a start-up path
+
+   logic   sequencer, zq_cal, code_link, code_rx, dqs_train, rx_fifo, word_split, prbs7_gen, prbs7_check, regs
+
+Pins
+----
+
+Pads and supplies of the slice:
+
+============  =========  ==========================================================================
+pin           direction  function
+============  =========  ==========================================================================
+dq_pad        inout      data pad: driver output, terminator and receiver input
+dqs_pad       inout      strobe pad: strobe driver output, terminator and strobe receiver input
+zq            analog     external 200 Ω ±1 % to VSS, the PIC's reference
+vddq          supply     1.8 V ±5 %, every block of the slice
+vss           supply     ground, the only substrate tie
+============  =========  ==========================================================================
+
+The logic's ports, at the word clock ``clk`` (100 MHz) unless noted:
+
+====================  =========  =================================================================
+port                  direction  function
+====================  =========  =================================================================
+clk, clk200           in         word clock and the serializer's 200 MHz clock
+rst_n                 in         asynchronous reset, low active
+idle_request          in         enter idle while high, leave it when low
+write_command         in         a write burst of ``write_words`` words follows
+write_words[4:0]      in         burst length in words
+write_ready           out        a write command is taken on this clock
+train_request         out        training asks the controller for a burst of the training pattern
+write_data, valid     out        received words, 16 bits a pin, with their valid
+read_data, valid      in         words to send, 16 bits a pin, with their valid
+read_ready            out        a read word is taken on this clock
+ready                 out        calibrated and trained, bursts may start
+reg_*                 in/out     register port (below)
+status[3:0], cal_fail out        bring-up result: none, end code held, calibration time-out,
+                                 training time-out, no eye
+====================  =========  =================================================================
+
+The ports towards the slice (comparator, replica and terminator codes, strobe gate, delay code, bias
+and PIC enables, deserialised bytes and serializer bytes) are listed in ``rtl/epidot_logic.sv``.
+
+Registers, read one word clock after the address:
+
+=======  ================  =======================================================================
+address  name              contents
+=======  ================  =======================================================================
+0        STATUS            state, status code, held, cal_fail
+1        CODES             pull-down code [12:8], pull-up code [4:0]
+2        STROBE            bit slip [10:8], delay code [6:0]
+3        TRAIN_CYCLES      training time in word clocks
+4        PRBS_ERRORS       PRBS7 word errors since the last clear
+5        PRBS_WORDS        PRBS7 words checked
+6        CONTROL           code override [2], strobe override [1], PRBS mode [0]; write [15] clears
+7        STROBE_OVERRIDE   slip and delay code used under the strobe override
+8        CODE_OVERRIDE     pull-down and pull-up codes used under the code override
+=======  ================  =======================================================================
+
+Modes
+-----
+
+After reset the sequencer starts VREF with its fast path for 10 word clocks, waits 5 for the bias, and
+runs calibration. ``zq_cal`` compares every two word clocks, pull-down and pull-up alternating, and holds
+each code at the centre of its dither. The held codes then travel to every pin while the terminators are
+off (96 word clocks), and training sweeps the strobe delay over bursts of the training pattern that it
+requests from the controller. It stores the delay code and the bit slip, and the slice is ready.
+
+A write burst opens the strobe gate on a word-clock edge inside the controller's DQS low time, one word
+clock after the command is taken. The controller holds DQS low for two word clocks, sends one byte of
+preamble, the data centre-aligned and one word of postamble. The impedance codes are loaded only in hold
+windows, once per 64 word clocks, outside bursts. A read turns the terminators off for its burst and its
+postamble.
+
+Idle turns off the terminator, the driver, the bias and the PIC and closes the strobe gate. It keeps the
+impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
+and needs neither calibration nor training.
+
+.. list-table:: Latencies in word clocks (10 ns)
+   :header-rows: 1
+
+   * - mode
+     - tt
+     - ss
+     - ff
+     - limit
+     - source
+   * - reset to held codes
+     - 90
+     - 96
+     - 116
+     - 512
+     - logic on the model, calibration bench, CI run of commit 4fe7bd1
+   * - training, from its start to the stored code
+     - to come
+     - to come
+     - to come
+     -
+     - logic on the model, link bench
+   * - idle exit to the first error-free word
+     - 11
+     - 11
+     - 11
+     - 16
+     - logic on the model, link bench, CI run of commit 4fe7bd1
+
+Electrical characteristics
+--------------------------
+
+Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
+low). All figures are from the CI run of commit 4fe7bd1 (``signoff run signoff/epidot.toml``) on the
+schematic, with estimated wire loads. Margins, drift and idle exit are estimates of the link model,
+which assumes 2 mV rms input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - tt
+     - ss
+     - ff
+     - limit
+     - source
+   * - termination at VDDQ/2 with the held codes (Ω)
+     - 50.96
+     - 51.59
+     - 51.32
+     - 45 to 55
+     - schematic, calibration
+   * - leg deviation from 20 to 80 % of VDDQ, pull-up / pull-down (%)
+     - 0.78 / 0.87
+     - 0.73 / 1.51
+     - 0.88 / 0.64
+     - 15
+     - schematic, calibration
+   * - pad return loss, 50 to 800 MHz (dB)
+     - 22.12
+     - 21.78
+     - 22.32
+     - 10
+     - schematic, calibration
+   * - receiver input step at a one-code update (mV)
+     - 34.6
+     - 27.0
+     - 40.8
+     - 50
+     - schematic, calibration
+   * - write eye at the receiver pad (mV / UI)
+     - 711.8 / 0.948
+     - 650.7 / 0.945
+     - 771.2 / 0.950
+     - 350 mV and 0.55 UI
+     - schematic, lane
+   * - write and read PRBS7 errors, 128 bits each way
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0
+     - schematic, lane
+   * - write energy (pJ/bit)
+     - 17.32
+     - 15.21
+     - 19.91
+     -
+     - schematic, lane
+   * - trained margin, early / late (UI)
+     - 0.352 / 0.388
+     - 0.330 / 0.322
+     - 0.390 / 0.383
+     - 0.12
+     - model estimate, link
+   * - worse margin after a 40 °C rise with 18 mV of VDDQ noise (UI)
+     - 0.346
+     - 0.306
+     - 0.345
+     - 0.06
+     - model estimate, link
+
+The lane's bit counts show that the lane works and prove no error rate, because ngspice's devices are
+silent in transient.
+
+One training holds over a 40 °C change and 18 mV of VDDQ noise with the margin above. The VDDQ change
+since training that still leaves 0.06 UI on the worse side after such a rise is printed by the link
+bench (``supply_allowance_mv``), and the next CI run fills it in here.
+
+Not verified
+------------
+
+- The terminator's figures above are from its schematic. Its layout and the figures on the extracted
+  netlist are not yet in this draft.
+- The idle state has run only in the logic on the model, not in transistors, and the idle supply
+  current has not been measured.
+- The logic has not been placed and routed.
+- The strobe path's duty error at the slicers (40 ps at ss) and the slicer's aperture (21 to 33 ps) exceed
+  the architecture's 20 ps terms. The link budgets the measured values.
+- The terminator's pad capacitance with its legs off is 317 fF at ss against a 300 fF budget.
+- No compliance with any interface standard is claimed, and the board channel is the project's own model.
