@@ -4,7 +4,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 
-.PHONY: setup test rtl-check lane link logic calibration signoff channel plots crossed timestep clean
+.PHONY: setup test rtl-check lane link logic calibration signoff channel plots crossed timestep layout clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -31,6 +31,10 @@ calibration: setup
 
 signoff: setup
 	signoff run signoff/epidot.toml
+
+# terminator layout from the kit's device generators
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/terminator.tcl
 
 # channel loss from the model, eyes from the last `make lane` at tt
 plots: setup
