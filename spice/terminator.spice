@@ -42,8 +42,6 @@ XMp y a vddq vddq sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp
 * enable
 Xenb en enb vddq vss terminator_inv wn=2 wp=4
 Xenp enb gpd_base vddq vss terminator_inv wn=1 wp=2
-Cw_enb enb vss 20f $ estimated wire load
-Cw_gpd_base gpd_base vss 20f $ estimated wire load
 
 * pull-up leg
 Xpu_base enb pad vddq vss terminator_unit_pu units=68
@@ -67,16 +65,6 @@ Xpu_m6 gpu_m6 pad vddq vss terminator_unit_pu units=8
 Xpu_l0 gpu_l0 pad vddq vss terminator_unit_pu units=2
 Xpu_l1 gpu_l1 pad vddq vss terminator_unit_pu units=2
 Xpu_l2 gpu_l2 pad vddq vss terminator_unit_pu units=2
-Cw_gpu_m0 gpu_m0 vss 5f $ estimated wire load
-Cw_gpu_m1 gpu_m1 vss 5f $ estimated wire load
-Cw_gpu_m2 gpu_m2 vss 5f $ estimated wire load
-Cw_gpu_m3 gpu_m3 vss 5f $ estimated wire load
-Cw_gpu_m4 gpu_m4 vss 5f $ estimated wire load
-Cw_gpu_m5 gpu_m5 vss 5f $ estimated wire load
-Cw_gpu_m6 gpu_m6 vss 5f $ estimated wire load
-Cw_gpu_l0 gpu_l0 vss 2f $ estimated wire load
-Cw_gpu_l1 gpu_l1 vss 2f $ estimated wire load
-Cw_gpu_l2 gpu_l2 vss 2f $ estimated wire load
 
 * pull-down leg
 Xpd_base gpd_base pad vddq vss terminator_unit_pd units=68
@@ -110,17 +98,4 @@ Xpd_m6 gpd_m6 pad vddq vss terminator_unit_pd units=8
 Xpd_l0 gpd_l0 pad vddq vss terminator_unit_pd units=2
 Xpd_l1 gpd_l1 pad vddq vss terminator_unit_pd units=2
 Xpd_l2 gpd_l2 pad vddq vss terminator_unit_pd units=2
-Cw_gpd_m0 gpd_m0 vss 3f $ estimated wire load
-Cw_gpd_m1 gpd_m1 vss 3f $ estimated wire load
-Cw_gpd_m2 gpd_m2 vss 3f $ estimated wire load
-Cw_gpd_m3 gpd_m3 vss 3f $ estimated wire load
-Cw_gpd_m4 gpd_m4 vss 3f $ estimated wire load
-Cw_gpd_m5 gpd_m5 vss 3f $ estimated wire load
-Cw_gpd_m6 gpd_m6 vss 3f $ estimated wire load
-Cw_gpd_l0 gpd_l0 vss 2f $ estimated wire load
-Cw_gpd_l1 gpd_l1 vss 2f $ estimated wire load
-Cw_gpd_l2 gpd_l2 vss 2f $ estimated wire load
-
-* pad tree
-Cw_pad pad vss 40f $ estimated wire load
 .ends terminator
