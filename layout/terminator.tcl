@@ -213,13 +213,13 @@ proc draw_column {leg k} {
     gate_stub $x $top [track_y $gate_band($leg) $group]
     via1 $x [track_y $mid_band $group]
 
-    # pad-side heads to the pad strip: metal1 bar and a via stack up to metal4
+    # pad-side heads joined by a metal1 bar
     rect metal1 [expr {$x - 0.69}] [lindex $pad_bar 0] [expr {$x + 0.69}] [lindex $pad_bar 1]
-    pad_stack $x
 }
 
 proc group_names {} { global groups; return $groups }
 
+# via stack from a column's pad bar up to the metal4 pad strip
 proc pad_stack {x} {
     global pad_bar
     lassign $pad_bar y1 y2
@@ -363,6 +363,7 @@ foreach leg {pu pd} side {1 -1} {
     set top [expr {$diffusion_bottom + $width($leg)}]
 
     for {set k 0} {$k < $columns} {incr k} { draw_column $leg $k }
+    for {set k 1} {$k < $last} {incr k} { pad_stack [column_x $k] }
 
     # tap strip under the sources, in the well for the pull-up
     set tap [expr {$leg eq "pu" ? "nsd" : "psd"}]
