@@ -143,13 +143,17 @@ proc group_of {k} {
 # Rows, from the pad strip outwards
 set head_bottom 0.75
 set resistor_centre [expr {$head_bottom + 5.61}]
-set pad_bar {0.78 2.885}
+set pad_bar {2.2 2.885}
 set top_bar {11.6 11.94}
 set mid_band 12.3
-set strap {16.9 17.8}
-set tap_strip {18.15 18.56}
-set diffusion_bottom 19.0
-set track_pitch 0.4
+set diffusion_bottom 16.4
+set tap_strip [list [expr {$diffusion_bottom - 0.71}] [expr {$diffusion_bottom - 0.3}]]
+
+# The supply strap runs on metal2 across the middle of the transistors, with metal3 and
+# metal4 above it and over the gate lines. Every wire beside a drain adds to the pad's
+# capacitance while the legs are off, so the sources take no stubs of their own.
+set strap(pu) [list [expr {$diffusion_bottom + 0.9}] [expr {$diffusion_bottom + 1.85}]]
+set strap(pd) [list $diffusion_bottom [expr {$diffusion_bottom + 0.77}]]
 proc track_y {base k} { return [expr {$base + 0.4 * $k}] }
 
 # spines
@@ -175,15 +179,17 @@ proc draw_column {leg k} {
     place $resistor [expr {$x - 0.415}] $resistor_centre
     place $resistor [expr {$x + 0.415}] $resistor_centre
 
-    # sources to the supply strap, tied to the tap strip on the way
+    # sources up to the supply strap and down to the tap strip
+    lassign $strap($leg) strap_bottom strap_top
+    lassign $tap_strip tap_bottom tap_top
+    set tap [expr {$leg eq "pu" ? "nsc" : "psc"}]
     foreach side {-0.44 0.44} {
         set source [expr {$x + $side}]
-        rect metal1 [expr {$source - 0.115}] [lindex $strap 0] [expr {$source + 0.115}] [expr {$diffusion_bottom + 0.1}]
-        rect via1 [expr {$source - 0.13}] [expr {[lindex $strap 0] + 0.1}] [expr {$source + 0.13}] [expr {[lindex $strap 1] - 0.1}]
-        rect metal1 [expr {$source - 0.13}] [expr {[lindex $strap 0] + 0.07}] [expr {$source + 0.13}] [expr {[lindex $strap 1] - 0.07}]
-        set tap [expr {$leg eq "pu" ? "nsc" : "psc"}]
-        rect $tap [expr {$source - 0.085}] [expr {[lindex $tap_strip 0] + 0.12}] [expr {$source + 0.085}] [expr {[lindex $tap_strip 1] - 0.12}]
-        rect mcon [expr {$source - 0.085}] [expr {[lindex $tap_strip 0] + 0.12}] [expr {$source + 0.085}] [expr {[lindex $tap_strip 1] - 0.12}]
+        rect via1 [expr {$source - 0.13}] [expr {$strap_bottom + 0.1}] [expr {$source + 0.13}] [expr {$strap_top - 0.1}]
+        rect metal1 [expr {$source - 0.13}] [expr {$strap_bottom + 0.07}] [expr {$source + 0.13}] [expr {$strap_top - 0.07}]
+        rect metal1 [expr {$source - 0.115}] [expr {$tap_bottom + 0.05}] [expr {$source + 0.115}] [expr {$diffusion_bottom + 0.1}]
+        rect $tap [expr {$source - 0.085}] [expr {$tap_bottom + 0.12}] [expr {$source + 0.085}] [expr {$tap_top - 0.12}]
+        rect mcon [expr {$source - 0.085}] [expr {$tap_bottom + 0.12}] [expr {$source + 0.085}] [expr {$tap_top - 0.12}]
     }
 
     # The two gate contacts stand closer than the poly and li spacing rules allow, so poly, li
@@ -207,14 +213,14 @@ proc draw_column {leg k} {
     rect metal1 [expr {$x - 0.54}] [lindex $top_bar 0] [expr {$x + 0.54}] [lindex $top_bar 1]
     rect metal1 [expr {$x - 0.115}] [lindex $top_bar 0] [expr {$x + 0.115}] [expr {$diffusion_bottom + 0.1}]
 
-    # group's gate line and mid strap
+    # group's gate line and mid strap; a weight-1 segment is one pair and needs no strap
     set group [lsearch [group_names] [group_of $k]]
     global gate_band
     gate_stub $x $top [track_y $gate_band($leg) $group]
-    via1 $x [track_y $mid_band $group]
+    if {$group < 8} { via1 $x [track_y $mid_band $group] }
 
     # pad-side heads joined by a metal1 bar
-    rect metal1 [expr {$x - 0.69}] [lindex $pad_bar 0] [expr {$x + 0.69}] [lindex $pad_bar 1]
+    rect metal1 [expr {$x - 0.54}] [lindex $pad_bar 0] [expr {$x + 0.54}] [lindex $pad_bar 1]
 }
 
 proc group_names {} { global groups; return $groups }
@@ -223,11 +229,11 @@ proc group_names {} { global groups; return $groups }
 proc pad_stack {x} {
     global pad_bar
     lassign $pad_bar y1 y2
-    rect via1 [expr {$x - 0.5}] [expr {$y1 + 0.07}] [expr {$x + 0.5}] [expr {$y2 - 0.07}]
-    rect metal2 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
-    rect via2 [expr {$x - 0.5}] [expr {$y1 + 0.07}] [expr {$x + 0.5}] [expr {$y2 - 0.07}]
-    rect metal3 [expr {$x - 0.6}] $y1 [expr {$x + 0.6}] $y2
-    rect via3 [expr {$x - 0.5}] [expr {$y1 + 0.07}] [expr {$x + 0.5}] [expr {$y2 - 0.07}]
+    rect via1 [expr {$x - 0.4}] [expr {$y1 + 0.07}] [expr {$x + 0.4}] [expr {$y2 - 0.07}]
+    rect metal2 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    rect via2 [expr {$x - 0.4}] [expr {$y1 + 0.07}] [expr {$x + 0.4}] [expr {$y2 - 0.07}]
+    rect metal3 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    rect via3 [expr {$x - 0.4}] [expr {$y1 + 0.07}] [expr {$x + 0.4}] [expr {$y2 - 0.07}]
 }
 
 # Local gate logic, one cell a group. Every transistor has its gate contact on the side away
@@ -373,27 +379,34 @@ foreach leg {pu pd} side {1 -1} {
         rect nwell [expr {[column_x 0] - 0.93}] [expr {[lindex $tap_strip 0] - 0.18}] [expr {[column_x $last] + 0.93}] [expr {$top + 0.5}]
     }
 
-    # Supply strap: metal2 on the sources, metal3 and metal4 over the transistors
-    set strap_top [expr {$top + 0.435}]
-    rect metal2 [expr {[column_x 0] - 0.6}] [lindex $strap 0] [expr {[column_x $last] + 0.6}] [lindex $strap 1]
-    rect via2 [expr {[column_x 0] - 0.5}] [expr {[lindex $strap 0] + 0.1}] [expr {[column_x $last] + 0.5}] [expr {[lindex $strap 1] - 0.1}]
-    rect via3 [expr {[column_x 0] - 0.5}] [expr {[lindex $strap 0] + 0.1}] [expr {[column_x $last] + 0.5}] [expr {[lindex $strap 1] - 0.1}]
+    # Supply strap: metal2 on the sources, metal3 and metal4 from there over the gate lines
+    lassign $strap($leg) strap_bottom strap_top
+    set cover [expr {$gate_band($leg) + 4.36}]
+    rect metal2 [expr {[column_x 0] - 0.6}] $strap_bottom [expr {[column_x $last] + 0.6}] $strap_top
+    rect via2 [expr {[column_x 0] - 0.5}] [expr {$strap_bottom + 0.1}] [expr {[column_x $last] + 0.5}] [expr {$strap_top - 0.1}]
+    rect via3 [expr {[column_x 0] - 0.5}] [expr {$strap_bottom + 0.1}] [expr {[column_x $last] + 0.5}] [expr {$strap_top - 0.1}]
     if {$leg eq "pu"} {
-        rect metal3 [expr {[column_x 0] - 0.6}] [lindex $strap 0] [expr {[column_x $last] + 0.6}] $strap_top
-        rect metal4 [lindex $spine(vddq_left) 0] [lindex $strap 0] [lindex $spine(vddq_right) 1] $strap_top
+        rect metal3 [expr {[column_x 0] - 0.6}] $strap_bottom [expr {[column_x $last] + 0.6}] $cover
+        rect metal4 [lindex $spine(vddq_left) 0] $strap_bottom [lindex $spine(vddq_right) 1] $cover
     } else {
         # vss crosses the vddq spines on metal3
-        rect metal3 [lindex $spine(vss_left) 0] [lindex $strap 0] [expr {[column_x $last] + 0.6}] $strap_top
-        rect metal4 [expr {[lindex $spine(vddq_left) 1] + 0.5}] [lindex $strap 0] [expr {[lindex $spine(enb) 1] + 0.87}] $strap_top
+        rect metal3 [lindex $spine(vss_left) 0] $strap_bottom [expr {[column_x $last] + 0.6}] $cover
+        rect metal4 [expr {[lindex $spine(vddq_left) 1] + 0.5}] $strap_bottom [expr {[lindex $spine(enb) 1] + 0.87}] $cover
         set via_x [expr {[lindex $spine(enb) 1] + 0.5}]
-        rect via3 $via_x [expr {[lindex $strap 0] + 0.1}] [expr {$via_x + 0.32}] [expr {$strap_top - 0.1}]
-        rect metal3 [expr {$via_x - 0.05}] [lindex $strap 0] [lindex $spine(vss_right) 1] $strap_top
+        rect via3 $via_x [expr {$strap_bottom + 0.1}] [expr {$via_x + 0.32}] [expr {$cover - 0.1}]
+        rect metal3 [expr {$via_x - 0.05}] $strap_bottom [lindex $spine(vss_right) 1] $cover
     }
 
     # gate lines and mid straps
     for {set g 0} {$g < 11} {incr g} {
-        set y [track_y $mid_band $g]
-        rect metal2 [expr {[column_x 1] - 0.3}] $y [expr {[column_x [expr {$last - 1}]] + 0.3}] [expr {$y + 0.26}]
+        set members {}
+        for {set k 1} {$k < $last} {incr k} {
+            if {[group_of $k] eq [lindex $groups $g]} { lappend members [column_x $k] }
+        }
+        if {[llength $members] > 1} {
+            set y [track_y $mid_band $g]
+            rect metal2 [expr {[lindex $members 0] - 0.3}] $y [expr {[lindex $members end] + 0.3}] [expr {$y + 0.26}]
+        }
         set y [track_y $gate_band($leg) $g]
         set right [expr {$g == 0 && $leg eq "pu" ? [lindex $spine(enb) 1] : [column_x [expr {$last - 1}]] + 0.3}]
         rect metal2 [boundary_x 0] $y $right [expr {$y + 0.26}]
