@@ -16,21 +16,21 @@ set sy 1
 
 proc grid {value} { return [expr {int(round($value * 200.0))}] }
 
-proc rect {layer x1 y1 x2 y2} {
+proc set_box {x1 y1 x2 y2} {
     global sy
     set ya [expr {$sy * $y1}]
     set yb [expr {$sy * $y2}]
     box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($ya, $yb)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($ya, $yb)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    global sy
-    set ya [expr {$sy * $y1}]
-    set yb [expr {$sy * $y2}]
-    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($ya, $yb)}]] \
-        [grid [expr {max($x1, $x2)}]] [grid [expr {max($ya, $yb)}]]
+    set_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
@@ -87,7 +87,7 @@ proc tap_column {type x y y_track} {
     via1 $middle $y_track
 }
 
-# device generators
+# Device generators, at the schematic's sizes
 set resistor [device sky130_fd_pr__res_high_po_0p35 l 7.06 nx 1 guard 0]
 set pass(pu) [device sky130_fd_pr__pfet_01v8 w 2.75 l 0.15 nf 1 guard 0 topc 1 botc 0]
 set pass(pd) [device sky130_fd_pr__nfet_01v8 w 0.77 l 0.15 nf 1 guard 0 topc 1 botc 0]
@@ -101,7 +101,7 @@ proc place_fet {def kind width x y} {
     place $def $x [expr {$y + $width / 2.0 + $offset}]
 }
 
-# gate pad of a generator transistor whose diffusion spans y..y+width, and a stub up to a track
+# stub from a transistor's gate contact, above its diffusion top, up to a track
 proc gate_stub {x top y_track} {
     rect metal1 [expr {$x - 0.07}] [expr {$top + 0.205}] [expr {$x + 0.07}] [expr {$y_track + 0.26}]
     via1 $x $y_track
@@ -113,8 +113,7 @@ proc drain_stub {x bottom y_track} {
     via1 $x $y_track
 }
 
-# Array columns
-set pitch 1.66
+# Array columns: two resistor pitches of 0.83 um each, 65 pairs and a dummy at each end
 set columns 67
 proc column_x {k} { return [expr {$k * 1.66}] }
 proc boundary_x {n} { return [expr {-0.83 + 1.66 * $n}] }
