@@ -4,7 +4,7 @@ CORNER ?= tt
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 
-.PHONY: setup test rtl-check lane link logic calibration signoff channel plots crossed timestep layout clean
+.PHONY: setup test rtl-check lane link logic calibration signoff channel plots crossed timestep layout extracted padcap clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,6 +35,14 @@ signoff: setup
 # terminator layout from the kit's device generators
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/terminator.tcl
+
+# the terminator's flat extracted netlist, build/extracted/terminator.spice
+extracted: layout
+	signoff extract signoff/terminator.toml terminator
+
+# terminator figures on the extracted netlist at one corner, outside CI
+padcap: extracted
+	EPIDOT_CORNER=$(CORNER) EPIDOT_WORKDIR=build/padcap/$(CORNER) tclsh tools/terminator_extracted.tcl
 
 # channel loss from the model, eyes from the last `make lane` at tt
 plots: setup

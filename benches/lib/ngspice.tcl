@@ -74,6 +74,16 @@ proc spice::standalone_header {} {
     } else {
         set files [lsort [glob -nocomplain [file join [spice::root] spice *.spice]]]
     }
+    # EPIDOT_EXTRACTED names drawn cells whose extracted netlist from signoff extract stands in
+    # for their schematic
+    set extracted {}
+    if {[info exists ::env(EPIDOT_EXTRACTED)]} { set extracted $::env(EPIDOT_EXTRACTED) }
+    foreach cell $extracted {
+        set schematic [file join [spice::root] spice $cell.spice]
+        set index [lsearch -exact $files $schematic]
+        if {$index < 0} { error "no schematic of $cell to replace" }
+        set files [lreplace $files $index $index [file join [spice::root] build extracted $cell.spice]]
+    }
     foreach cell $files {
         if {![file exists $cell]} { error "no cell file $cell" }
         lappend lines ".include $cell"
