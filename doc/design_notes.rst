@@ -116,6 +116,52 @@ VREF at the crossed corners (``make crossed``)
    unseen, so it now also fails when VREF settles more than 2 mV from VDDQ/2 after the release; with the old
    divider at ff, 110 °C and 1.71 V it stops with 21.5 mV.
 
+Terminator layout
+-----------------
+
+The layout is drawn by ``layout/terminator.tcl`` (``make layout``) and checked by ``signoff run
+signoff/terminator.toml``. Figures below are from the extracted netlist unless a note says otherwise.
+
+Ideal capacitors in the schematic
+   LVS refused the schematic because its estimated wire loads (``Cw_*``) are ideal capacitors. They were
+   removed once the layout existed, so every bench now simulates the extracted wiring instead.
+
+Gate contacts of a shared-drain pair
+   The two gate contacts of a pair stood 0.44 µm apart, which left poly and local interconnect 0.11 µm apart
+   (poly.2, li.3). Both gates of a pass-gate pair are one net, so poly, li and metal1 now bridge them over the
+   drain. The bridge offsets differ between the NMOS and PMOS generators, and the first version, with the
+   PMOS offsets, failed in the pull-down leg. In the NAND, where the two gates differ, the devices stand
+   1 µm apart on diffusions of their own.
+
+Spacing and enclosure on the first DRC runs
+   A gate bridge and the first gate-line via landing were 0.135 µm apart (met1.2), so the gate lines moved
+   0.8 µm further from the diffusion. The tap strips' end contacts had 0.075 µm of li enclosure (li.5), so the
+   strips were lengthened. The ``en`` and ``enb`` tracks broke m2.2 until their via2 landings went onto a
+   0.4 µm pitch. Metal2 ending flush with via1 broke m2.5 and now overhangs by 0.1 µm. Metal3 of the pad
+   stacks was 1.38 µm wide at a 1.66 µm pitch (m3.2) and is now 1.0 µm. Straps wider than 3 µm need 0.4 µm to
+   the supply spines (met3.3d, met4.5b), so the right-hand spines moved out.
+
+Pad capacitance of 621 fF
+   The first layout gave 621 fF on the pad at tt with the legs off. Every mid strap ran the whole row,
+   metal3 and metal4 supply straps lay over the drains, and source stubs ran beside the drain stubs. The
+   supply strap now crosses the transistors on metal2, with metal3 and metal4 only over it and the gate lines,
+   each group's mid strap covers only that group's columns, and the pad bars are shorter. That gives 545, 576
+   and 517 fF at tt, ss and ff (``make padcap``), still over the 300 fF budget. About 80 fF is the pad strip
+   and 1 to 2 fF a column is mid wiring, which the pad sees through the 4.7 kΩ of a column at 800 MHz.
+
+Pad-side wiring
+   The pad strip is metal4 and metal5 in parallel, 9.21 squares from the pad port to the farthest column
+   (0.047 and 0.029 Ω/sq, 0.165 Ω), and the farthest column's metal1 bar adds 0.61 squares (0.076 Ω), so the
+   shared wiring from the port to the farthest resistor head is 0.241 Ω, under the 0.5 Ω allowed and 0.5 % of
+   the termination. The script prints this sum. Each column's own via stack (two cuts each of via1, via2
+   and via3, about 5.7 Ω) carries only its two units, about 4.7 kΩ, so it adds 0.12 % to them and is
+   calibrated out with them. Extraction is capacitance only, so the simulated termination leaves both out.
+
+Extracted lane slower
+   The extracted terminator has every unit as its own device, 640 devices and 791 capacitors a terminator.
+   The lane's transient at tt went from 478 to 691 CPU seconds (2.04 CPU seconds a simulated bit, measured
+   by ngspice on ``signoff sim signoff/epidot.toml lane --corner tt``).
+
 Impedance controller
 --------------------
 
