@@ -154,8 +154,8 @@ Pad-side wiring
    (0.047 and 0.029 Ω/sq, 0.165 Ω), and the farthest column's metal1 bar adds 0.61 squares (0.076 Ω), so the
    shared wiring from the port to the farthest resistor head is 0.241 Ω, under the 0.5 Ω allowed and 0.5 % of
    the termination. The script prints this sum. Each column's own via stack (two cuts each of via1, via2
-   and via3, about 5.7 Ω) carries only its two units, about 4.7 kΩ, so it adds 0.12 % to them and is
-   calibrated out with them. Extraction is capacitance only, so the simulated termination leaves both out.
+   and via3, about 5.7 Ω) carries only its two units, about 4.7 kΩ, so it adds 0.12 % to the leg, which the
+   replica does not copy. Extraction is capacitance only, so the simulated termination leaves both out.
 
 Extracted lane slower
    The extracted terminator has every unit as its own device, 640 devices and 791 capacitors a terminator.
