@@ -19,6 +19,10 @@ XMout1 ibias1 pgate vddq vddq sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 
 * power-down
 XMoffp pgate en vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds every PMOS gate at vddq when en is low
 XMoffn ngate enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the NMOS gates at vss when en is low
+* Left floating, the outputs' diode loads discharge through their own subthreshold current, and
+* the preamp's tail still drew 4 uA 30 ns after power-down, so both outputs are clamped.
+XMclamp0 ibias0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only discharges the diode node
+XMclamp1 ibias1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, only discharges the diode node
 
 * start-up
 XMkp1 kickp enb vddq vddq sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long and weak, so ngate above one threshold wins

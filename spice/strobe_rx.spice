@@ -1,6 +1,6 @@
 * Write-strobe receiver: self-biased complementary comparator against VREF with a strobe gate
 
-.subckt strobe_rx in vref ibias gate out vddq vss
+.subckt strobe_rx in vref ibias en gate out vddq vss
 
 * bias input diode, also the reference of the tail floor
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load of the 50 uA bias output
@@ -18,9 +18,17 @@ XMp_in amp in ptail vddq sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.4 as=10.4 pd=
 XMp_ref vb vref ptail vddq sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.4 as=10.4 pd=72.58 ps=72.58 $ matches the input device
 XMl_in amp vb vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror load, wider speeds ss and 0 C but widens the duty error at ff
 XMl_ref vb vb vddq vddq sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMl_in, so amp rests at vb
-XMn_tail ntail vb vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ LVT and wide, so vb stays low enough for the mirror to conduct at ss and 0 C
-XMn_floor ntail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=24 m=24 $ 24 units of the bias diode, near triode at ss and 0 C, where it cuts the receiver drift by more than half
+XMn_tail ntail vb foot vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 ad=13.9 as=13.9 pd=96.58 ps=96.58 $ LVT and wide, so vb stays low enough for the mirror to conduct at ss and 0 C
+XMn_floor ntail ibias foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=24 m=24 $ 24 units of the bias diode, near triode at ss and 0 C, where it cuts the receiver drift by more than half
 XMp_tail ptail vb vddq vddq sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 pd=144.6 ps=144.6 $ twice the PMOS pair, drops about 25 mV at ss and 0 C
+
+* power-down
+* The receiver biases itself, so it keeps running when bias_gen is off. With en low the
+* foot switch opens both tails and vb is pulled to vddq, which turns off the PMOS tail and
+* the mirror loads, so nothing conducts in idle.
+XMfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 120 um, about 3 mV of drop at the ff tail current of 1 mA
+XMvb_off vb en vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, only charges vb once the foot is open
+Cw_foot foot vss 5f $ estimated wire load
 Cw_amp amp vss 2f $ estimated wire load
 Cw_vb vb vss 2f $ estimated wire load
 Cw_ntail ntail vss 2f $ estimated wire load

@@ -59,7 +59,7 @@ Xenable enable_input 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
 Xbias en ib0 ib1 vbias 0 bias_gen
 Vibmeter ib0 ibrx 0
 Xvref vref 0 vddq 0 vref_divider
-Xstrobe 0 vref ib1 0 strobe_out vddq 0 strobe_rx
+Xstrobe 0 vref ib1 en 0 strobe_out vddq 0 strobe_rx
 
 Vpadsource padsource 0 dc $half ac 1
 Rpadsource padsource padmeter 50
@@ -135,7 +135,7 @@ Renable enable_source enable_input 50
 Xenable enable_input 0 0 vddq vddq en sky130_fd_sc_hd__buf_2
 Xbias en ib0 ib1 vbias 0 bias_gen
 Xvref vref 0 vddq 0 vref_divider
-Xstrobe 0 vref ib1 0 strobe_out vddq 0 strobe_rx
+Xstrobe 0 vref ib1 en 0 strobe_out vddq 0 strobe_rx
 
 Vpadsource padsource 0 $pad_wave
 Rpadsource padsource pad 50

@@ -96,7 +96,7 @@ proc calibration::pad_load {} {
             lappend estimated "slicer inputs"
         }
         if {[calibration::have_cell strobe_rx]} {
-            lappend lines "Xload_strobe load_vref load_vref load_ibias1 0 load_strobe vddq vss strobe_rx"
+            lappend lines "Xload_strobe load_vref load_vref load_ibias1 vddq 0 load_strobe vddq vss strobe_rx"
         } else {
             lappend estimated "second bias output left open"
         }

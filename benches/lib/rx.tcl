@@ -181,7 +181,7 @@ proc rx::common_mode {} {
         "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
         "Xvref vref 0 vddq 0 vref_divider" \
         "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
-        "Xstrobe 0 vref ibias_strobe 0 strobe_out vddq 0 strobe_rx" \
+        "Xstrobe 0 vref ibias_strobe vddq 0 strobe_out vddq 0 strobe_rx" \
         "Xpreamp vref vref outp outn ibias_data vddq 0 preamp" \
         ".control" "op" \
         "let cm = (v(outp) + v(outn)) / 2" \
@@ -440,7 +440,7 @@ proc rx::data_path {} {
         "Vsupply vddq 0 $vdd" \
         "Xvref vref 0 vddq 0 vref_divider" \
         "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
-        "Xstrobe 0 vref ibias_strobe 0 strobe_out vddq 0 strobe_rx" \
+        "Xstrobe 0 vref ibias_strobe vddq 0 strobe_out vddq 0 strobe_rx" \
         "Vpad pad_source 0 pwl([join [rx::pad_points $vdd] { }])" \
         "Rpad pad_source pad 50" \
         "Cpad pad 0 $pad_cap" \
@@ -516,9 +516,10 @@ proc rx::data_sensitivity {} {
 }
 
 # rx::bias_wake -> dict: bias_wake_ns (bias_gen enable to 95 % of the settled current, the
-# slower of its two outputs), bias_wake0_ns bias_wake1_ns bias_on0_ua bias_on1_ua, and
-# bias_off_ua (bias_gen's own supply current while disabled). ibias0 feeds the preamp and
-# ibias1 the strobe receiver, as in the slice.
+# slowest of its two outputs and the strobe receiver's supply), bias_wake0_ns bias_wake1_ns
+# bias_wake2_ns bias_on0_ua bias_on1_ua bias_on2_ua, and bias_off_ua (bias_gen's own supply
+# current while disabled). ibias0 feeds the preamp and ibias1 the strobe receiver, as in the
+# slice. The receiver biases itself and powers down with bias_gen, so its own wake counts too.
 proc rx::bias_wake {} {
     set vdd [spice::vdd]
     set on 5e-9
@@ -538,11 +539,12 @@ proc rx::bias_wake {} {
         "Vmeter0 ibias0 preamp_bias 0" \
         "Vmeter1 ibias1 strobe_bias 0" \
         "Xpreamp vref vref outp outn preamp_bias vddq 0 preamp" \
-        "Xstrobe 0 vref strobe_bias 0 strobe_out vddq 0 strobe_rx" \
+        "Vmeter2 vddq strobe_supply 0" \
+        "Xstrobe 0 vref strobe_bias en 0 strobe_out strobe_supply 0 strobe_rx" \
         ".control" "tran 10p 100n 0 50p" \
-        [rx::write_waves $waves {v(en) i(vmeter0) i(vmeter1) i(vsupply_bias)}] \
+        [rx::write_waves $waves {v(en) i(vmeter0) i(vmeter1) i(vmeter2) i(vsupply_bias)}] \
         "meas tran vref_mean avg v(vref)" {echo "FIG vref_mean = $&vref_mean"} ".endc"] \n]
     spice::run [rx::name rx_bias] $body
-    return [rx::python wake $waves --vdd $vdd --outputs i(vmeter0) i(vmeter1) --supply i(vsupply_bias) \
+    return [rx::python wake $waves --vdd $vdd --outputs i(vmeter0) i(vmeter1) i(vmeter2) --supply i(vsupply_bias) \
         --settle [expr {$off - 10e-9}] [expr {$off - 1e-9}] --off-before 1e-9 4e-9 --off-after 90e-9 99e-9]
 }

@@ -38,7 +38,7 @@ $gate_source
         append text "Vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) * $vdd}]\n"
         lappend names code$bit
     }
-    append text "Xpath pad vref ibias gate [join $names] ck ckb ck2 ck4 vddq 0 strobe_rx_path\n"
+    append text "Xpath pad vref ibias vddq gate [join $names] ck ckb ck2 ck4 vddq 0 strobe_rx_path\n"
 
     # Lane loads: both slicers and both deserialisers. The slicer inputs sit on their own
     # bench node, because their clock kickback would otherwise move VREF under the receiver.

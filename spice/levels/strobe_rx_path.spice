@@ -1,8 +1,8 @@
 * Write-strobe path: receiver, delay line and the two dividers
 
-.subckt strobe_rx_path pad vref ibias gate code0 code1 code2 code3 code4 code5 code6 ck ckb ck2 ck4 vddq vss
+.subckt strobe_rx_path pad vref ibias bias_en gate code0 code1 code2 code3 code4 code5 code6 ck ckb ck2 ck4 vddq vss
 
-Xrx pad vref ibias gate rx vddq vss strobe_rx
+Xrx pad vref ibias bias_en gate rx vddq vss strobe_rx
 Xline rx code0 code1 code2 code3 code4 code5 code6 ck ckb vddq vss delay_line
 
 * divider reset
