@@ -1,6 +1,7 @@
-# Whole transistor lane at the trained strobe code: a write burst and a read burst of PRBS7
+# Whole transistor lane at the trained strobe code: PRBS7 written and read, then a write across idle
 
 source [file join [file dirname [info script]] lib link.tcl]
+source [file join [file dirname [info script]] lib idle.tcl]
 
 proc lane::main {} {
     # the link's steps: held codes, model, training
@@ -49,6 +50,12 @@ proc lane::main {} {
     foreach key {write_errors read_errors write_bits read_bits write_eye_mv write_eye_ui write_energy_pj pda_error_pct} {
         if {![dict exists $figures $key]} { error "no figure $key" }
         spice::report $key [dict get $figures $key]
+    }
+
+    # a write, idle, the exit and a write, on the logic's schedule
+    set idle [idle::run $link]
+    foreach key {idle_current_ua idle_word_errors idle_word_bits idle_exit_cycles idle_exit_difference} {
+        spice::report $key [dict get $idle $key]
     }
 }
 

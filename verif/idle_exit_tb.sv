@@ -472,6 +472,7 @@ module idle_exit_tb;
     initial begin : run
         integer data_seed;
         int cycles, worst, trained_slip;
+        real worst_phase;
         real exit_time;
         data_seed = 5;
 
@@ -507,6 +508,7 @@ module idle_exit_tb;
 
         // idle, then leave it with the controller at each phase
         worst = 0;
+        worst_phase = 0.0;
         for (int step = 0; step < 10; step++) begin
             phase = step * 1.0;
             @(negedge clk) idle_request = 1'b1;
@@ -526,11 +528,15 @@ module idle_exit_tb;
             if (!first_seen) $fatal(1, "no word within %0d word clocks of the idle exit at phase %.1f ns", LIMIT, phase);
             if (!first_clean) $fatal(1, "the first word after the idle exit at phase %.1f ns has errors", phase);
             cycles = $rtoi((first_time - exit_time) / 10.0 + 0.5);
-            if (cycles > worst) worst = cycles;
+            if (cycles > worst) begin
+                worst = cycles;
+                worst_phase = phase;
+            end
             if (word_errors != 0 || words_received != 4) $fatal(1, "%0d words in error after the idle exit at phase %.1f ns", word_errors, phase);
         end
 
         $display("idle_exit_cycles = %0d", worst);
+        $display("idle_exit_phase_ns = %.1f", worst_phase);
         $display("trained_slip = %0d", trained_slip);
         $display("trained_code = %0d", dut.delay_code);
         $finish;

@@ -299,7 +299,7 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes d0 d1 d2 d3 d4 d5 d6 d7\
         clk200 clk200b clk400 clk400b clk800 clk800b qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3\
         vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
-    lappend text "Xdqs dqs_pad vref ibias_dqs gate [lane::delay_nets $code $delay_bits] en oe $codes\
+    lappend text "Xdqs dqs_pad vref ibias_dqs vddq gate [lane::delay_nets $code $delay_bits] en oe $codes\
         clk800 clk800b ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
 
     # transient and waveforms for the model

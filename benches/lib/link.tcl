@@ -87,7 +87,7 @@ proc link::steps {pu_code pd_code} {
     # reference and bias, the second bias output loaded by a gated strobe receiver as in the slice
     lappend text "Xvref vref 0 vddq 0 vref_divider"
     lappend text "Xbias vddq ibias_dq ibias_dqs vddq 0 bias_gen"
-    lappend text "Xstrobe 0 vref ibias_dqs 0 strobe_out vddq 0 strobe_rx"
+    lappend text "Xstrobe 0 vref ibias_dqs vddq 0 strobe_out vddq 0 strobe_rx"
 
     # write: the controller drives with its termination off, and the pad carries the terminator,
     # the idle driver and the receiver. The slicer clocks are parked low, so the deserialisers
@@ -106,7 +106,7 @@ proc link::steps {pu_code pd_code} {
     lappend text "Xrd_term rd_pad 0 $codes vddq 0 terminator"
     lappend text {*}[link::receiver rd ibias_rd]
     lappend text "Xrd_bias vddq ibias_rd ibias_rd_strobe vddq 0 bias_gen"
-    lappend text "Xrd_strobe 0 vref ibias_rd_strobe 0 rd_strobe_out vddq 0 strobe_rx"
+    lappend text "Xrd_strobe 0 vref ibias_rd_strobe vddq 0 rd_strobe_out vddq 0 strobe_rx"
     lappend text "Cpad_rd rd_pad 0 $lane::pad_cap" "Xchannel_rd rd_far rd_pad channel"
     lappend text [link::controller rd [list 0 0] terminate]
 
@@ -186,7 +186,7 @@ proc link::train {table} {
 
 proc link::idle_exit {bias_wake_ns strobe_delay_ns slip} {
     return [link::icarus idle_exit_tb verif/idle_exit_tb.sv \
-        [list +bias_wake_ns=$bias_wake_ns +strobe_delay_ns=$strobe_delay_ns +slip=$slip] {idle_exit_cycles}]
+        [list +bias_wake_ns=$bias_wake_ns +strobe_delay_ns=$strobe_delay_ns +slip=$slip] {idle_exit_cycles idle_exit_phase_ns}]
 }
 
 # Every step of the link at the corner: the held codes, the block benches for the model, the
@@ -251,7 +251,7 @@ proc link::run {} {
         error "dqs_train holds slip $slip at code $code, whose lag of [dict get $margins lag] UI frames slip\
             [expr {$lane::preamble - [dict get $margins lag]}]"
     }
-    foreach key {margin_early_ui margin_late_ui} { dict set result $key [dict get $margins $key] }
+    foreach key {margin_early_ui margin_late_ui strobe_delay_ns} { dict set result $key [dict get $margins $key] }
     link::log "trained code $code, slip $slip, lag [dict get $margins lag] UI, sampling at\
         [dict get $margins sampling_phase_ui] UI from the eye centre"
 
@@ -276,6 +276,7 @@ proc link::run {} {
     link::require $wake {bias_wake_ns} rx::bias_wake
     set exit [link::timed idle_exit {link::idle_exit [dict get $wake bias_wake_ns] [dict get $margins strobe_delay_ns] $slip}]
     dict set result idle_exit_cycles [dict get $exit idle_exit_cycles]
+    dict set result idle_exit_phase_ns [dict get $exit idle_exit_phase_ns]
 
     # budget terms and the model's eye, for the log and the figures
     dict set result budget {}

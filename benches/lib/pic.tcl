@@ -234,6 +234,19 @@ proc pic::current {{code 16}} {
     return [spice::run pic_current $body]
 }
 
+# pic::idle_current: code; returns a dict with pic_idle_ua, the supply current in idle with the enables
+# low and the comparator clock stopped
+proc pic::idle_current {{code 16}} {
+    set body [join [list [pic::surroundings] [pic::level] [pic::nodesets xpic.] [pic::code_sources $code] \
+        "Ven en 0 0" "Vsel sel 0 0" "Vclk clk 0 0" \
+        ".control" \
+        "op" \
+        "let current_ua = 1e6 * i(Vpic)" \
+        "echo \"FIG pic_idle_ua = \$&current_ua\"" \
+        ".endc"] \n]
+    return [spice::run pic_idle $body]
+}
+
 # pic::hold_and_copy: no arguments; returns a dict with hold_error_mv, amp2_hold_error_mv, copy_error_pd_pct, copy_error_pu_pct and zq_current_ma
 proc pic::hold_and_copy {} {
     set vdd [spice::vdd]

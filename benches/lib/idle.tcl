@@ -1,0 +1,226 @@
+# Idle bench procedures: a write, idle, the exit and a write on the transistor lane, on the logic's own schedule
+
+if {[namespace which -command ::link::run] eq ""} {
+    source [file join [file dirname [info script]] link.tcl]
+}
+
+namespace eval idle {
+    variable testbench verif/idle_lane_tb.sv
+    variable models verif/idle_exit_tb.sv
+    # deck time before the gate first opens, and the word clocks from the bias enable's fall to the
+    # exit request
+    variable lead 2e-9
+    variable idle_words 4
+    # The idle current is averaged from 25 ns after the bias enable falls, where rx::bias_wake
+    # measures bias_gen's own off current.
+    variable settle 25e-9
+    # Outside its two bursts the deck is quiet for about 150 ns, where the lane's 20 ps cap would cost
+    # 7500 steps. We let the step grow to 250 ps there and leave the edges to the truncation error
+    # control. The strobe edges at the dividers then land within 40 ps of a run with the 20 ps cap
+    # (tt), against trained margins of about 200 ps, and the transient costs half as much.
+    variable max_step 250e-12
+    variable word_bits 16
+}
+
+proc idle::log {message} {
+    puts stderr "idle: $message"
+}
+
+# Controller bursts of one line each: preamble, data and postamble, one bit a strobe edge from first
+proc idle::controller_points {bursts} {
+    variable ::lane::ui
+    set strobe {}
+    set data {}
+    foreach {first bits} $bursts {
+        set index 0
+        foreach bit [lane::write_stream $bits] {
+            set time [expr {$first + $index * $ui}]
+            lappend strobe [list $time [expr {$index % 2 == 0}]]
+            lappend data [list [expr {$time - $ui / 2}] $bit]
+            incr index
+        }
+        lappend strobe [list [expr {$first + $index * $ui}] 0]
+        lappend data [list [expr {$first + ($index - 0.5) * $ui}] 0]
+    }
+    set vdd [spice::vdd]
+    return [dict create dqs [lane::pwl_points 0 $strobe $vdd] dq [lane::pwl_points 0 $data $vdd]]
+}
+
+# Both slices, the shared reference and bias, pads, channels and the controller, with the slice's
+# controls on the schedule: a dict of gate, bias and terminator, each a list of {time level}
+proc idle::deck {pu_code pd_code code schedule bursts stop} {
+    variable max_step
+    set vdd [spice::vdd]
+    set codes [lane::code_nets $pu_code $pd_code]
+
+    set text [list [lane::cell_include]]
+    foreach level {channel rx_data strobe_rx_path serializer strobe_tx dq_slice dqs_slice} {
+        lappend text [spice::level $level]
+    }
+
+    # supply and measured branches
+    lappend text "Vsupply vddq 0 $vdd"
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
+        lappend text "V$branch vddq vdd_$branch 0"
+    }
+
+    # reference and bias
+    lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
+    lappend text "Xbias bias_enable ibias_dq ibias_dqs vdd_shared 0 bias_gen"
+    set bias [format %.4f [expr {0.41 * $vdd}]]
+    set high [format %.4f [expr {0.94 * $vdd}]]
+    lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$bias v(xdqs.xrx.xrx.amp)=$high"
+
+    # pads, channels and the controller, which drives both lines low between its bursts
+    lappend text "Cpad_dq dq_pad 0 $lane::pad_cap" "Cpad_dqs dqs_pad 0 $lane::pad_cap"
+    lappend text "Xchannel_dq dq_far dq_pad channel" "Xchannel_dqs dqs_far dqs_pad channel"
+    set points [idle::controller_points $bursts]
+    foreach line {dqs dq} {
+        lappend text [link::controller $line [dict get $points $line] drive]
+    }
+
+    # slice controls
+    lappend text [lane::control gate gate 0 [dict get $schedule gate]]
+    lappend text [lane::control bias bias_enable 1 [dict get $schedule bias]]
+    lappend text [lane::control en en 1 [dict get $schedule terminator]]
+    lappend text [lane::control oe oe 0 {}]
+
+    # The read path stays off: the driver's enable is low, so its serializer's clocks and data
+    # are parked at the rails.
+    set parked {0 0 0 0 0 0 0 0 0 vddq 0 vddq 0 vddq}
+    lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes $parked\
+        qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
+    lappend text "Xdqs dqs_pad vref ibias_dqs bias_enable gate [lane::delay_nets $code $lane::delay_bits] en oe $codes\
+        0 vddq ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
+
+    set waves [idle::wave_names]
+    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text "tran 5p $stop 0 $max_step" "rusage totiter traniter tranpoints trantime"
+    lappend text "wrdata [file join [spice::workdir] idle_waves.txt] [join $waves { }]"
+    lappend text "meas tran vref_mean avg v(vref) from=0 to=$stop"
+    lappend text {echo "FIG vref_mean = $&vref_mean"} ".endc"
+    return [join $text \n]
+}
+
+proc idle::wave_names {} {
+    set names {v(vref) v(dq_pad) v(dqs_pad) v(ck) v(ck4) v(gate) v(en) v(bias_enable)}
+    foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} { lappend names i(v$branch) }
+    return $names
+}
+
+# Runs idle_lane_tb with the given plusargs; a failed run or a warning of the build is an error
+proc idle::logic {plusargs} {
+    variable testbench
+    variable models
+    set image [file join [spice::workdir] idle_lane_tb.vvp]
+    if {![file exists $image]} {
+        set sources [lsort [glob -nocomplain [file join [spice::root] rtl *.sv]]]
+        set files [list [file join [spice::root] $models] [file join [spice::root] $testbench]]
+        if {[catch {exec iverilog -g2012 -s idle_lane_tb -o $image {*}$sources {*}$files} output]} {
+            error "iverilog failed on $testbench: $output"
+        }
+    }
+    if {[catch {exec vvp -n $image {*}$plusargs} output]} {
+        error "$testbench failed: $output"
+    }
+    return $output
+}
+
+# The controls' schedule of the logic in deck time, from model.idle schedule
+proc idle::schedule {text} {
+    variable lead
+    variable settle
+    set path [file join [spice::workdir] idle_schedule.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set output [spice::python_output idle schedule $path --lead $lead --settle $settle]
+    set result [spice::figures $output "model.idle schedule"]
+    link::require $result {origin exit burst0 burst1 window_start window_stop} "model.idle schedule"
+    foreach name {gate bias terminator pic} {
+        if {![regexp -line "^initial $name (\[01\])\$" $output all initial]} { error "model.idle schedule gave no level of $name" }
+        set changes {}
+        foreach {all time level} [regexp -all -inline -line "^change $name (\\S+) (\[01\])\$" $output] {
+            lappend changes [list $time $level]
+        }
+        dict set result $name [dict create initial $initial changes $changes]
+    }
+    return $result
+}
+
+# Transient end: the load of the exit burst's last byte that holds data, with the strobe path's delay and
+# a margin for the bytes to be sampled
+proc idle::stop {first slip strobe_delay} {
+    variable word_bits
+    set last_byte [expr {($lane::frame + $slip + $word_bits - 1) / 8}]
+    return [expr {$first + 8 * $last_byte * $lane::ui + $strobe_delay + 2e-9}]
+}
+
+# The idle bench at the link's codes, trained code and slip: returns idle_current_ua, idle_word_errors,
+# idle_word_bits, idle_exit_cycles and idle_exit_difference
+proc idle::run {link} {
+    variable idle_words
+    variable word_bits
+    foreach key {pu_code pd_code trained_code trained_slip idle_exit_cycles idle_exit_phase_ns strobe_delay_ns} {
+        if {![dict exists $link $key]} { error "the link gave no $key" }
+    }
+    set slip [dict get $link trained_slip]
+    set code [dict get $link trained_code]
+    set bits [dict get [lane::bursts] write]
+    set entry [lrange $bits 0 [expr {$word_bits - 1}]]
+    set exit [lrange $bits $word_bits [expr {2 * $word_bits - 1}]]
+    set plusargs [list +code=$code +slip=$slip +idle_words=$idle_words +phase_ns=[dict get $link idle_exit_phase_ns] \
+        +entry_word=[join $entry {}] +exit_word=[join $exit {}]]
+
+    # the logic's schedule, and the deck on it
+    set planned [idle::logic $plusargs]
+    set schedule [idle::schedule $planned]
+    set controls [dict create]
+    foreach name {gate bias terminator} {
+        dict set controls $name [dict get $schedule $name changes]
+        if {[dict get $schedule $name initial] != ($name ne "gate")} {
+            error "the logic's $name is [dict get $schedule $name initial] as the deck starts"
+        }
+    }
+    set first [dict get $schedule burst1]
+    set stop [idle::stop $first $slip [expr {[dict get $link strobe_delay_ns] * 1e-9}]]
+    set deck [idle::deck [dict get $link pu_code] [dict get $link pd_code] $code $controls \
+        [list [dict get $schedule burst0] $entry $first $exit] $stop]
+    idle::log "exit request at [format %.1f [expr {[dict get $schedule exit] * 1e9}]] ns, exit burst at\
+        [format %.1f [expr {$first * 1e9}]] ns, [format %.1f [expr {$stop * 1e9}]] ns simulated"
+    set start [link::cpu_seconds]
+    set run [spice::run idle_burst $deck]
+    idle::log "transient took [format %.1f [expr {[link::cpu_seconds] - $start}]] CPU seconds"
+
+    # the lane's strobe and bytes played into the logic
+    set waves [file join [spice::workdir] idle_waves.txt]
+    set level [expr {[spice::vdd] / 2}]
+    set replay [file join [spice::workdir] idle_replay.txt]
+    spice::python idle replay --waves $waves --load-clock v(ck4) \
+        --outputs [join [lmap name $lane::stream_outputs {string cat v( $name )}] ,] --level $level \
+        --start 0 --hold $lane::load_hold --origin [dict get $schedule origin] --out $replay
+    set played [idle::logic [list {*}$plusargs +replay=$replay]]
+    set pattern {^(event|burst|exit) .*$}
+    if {[regexp -all -inline -line $pattern $played] ne [regexp -all -inline -line $pattern $planned]} {
+        error "the logic's schedule with the lane's strobe differs from the one that built the deck"
+    }
+    set words [spice::figures $played idle_lane_tb]
+    link::require $words {entry_word_errors first_word_errors first_word_bits idle_exit_cycles} idle_lane_tb
+    idle::log "word before idle: [dict get $words entry_word_errors] bit errors"
+
+    # supply current in idle
+    set pic [pic::idle_current [dict get $link pd_code]]
+    set branches {}
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
+        lappend branches --branch $branch=i(v$branch)
+    }
+    set current [spice::python idle current --waves $waves {*}$branches --start [dict get $schedule window_start] \
+        --stop [dict get $schedule window_stop] --pic-ua [dict get $pic pic_idle_ua]]
+    idle::log "impedance controller with its enables low: [dict get $pic pic_idle_ua] uA"
+
+    set cycles [dict get $words idle_exit_cycles]
+    return [dict create idle_current_ua [dict get $current idle_current_ua] \
+        idle_word_errors [dict get $words first_word_errors] idle_word_bits [dict get $words first_word_bits] \
+        idle_exit_cycles $cycles idle_exit_difference [expr {$cycles - [dict get $link idle_exit_cycles]}]]
+}
