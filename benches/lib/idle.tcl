@@ -149,12 +149,17 @@ proc idle::schedule {text} {
     return $result
 }
 
-# Transient end: the load of the exit burst's last byte that holds data, with the strobe path's delay and
-# a margin for the bytes to be sampled
-proc idle::stop {first slip strobe_delay} {
+# Deserialiser loads of a burst up to the one of the exit word's last data byte
+proc idle::loads {slip} {
     variable word_bits
-    set last_byte [expr {($lane::frame + $slip + $word_bits - 1) / 8}]
-    return [expr {$first + 8 * $last_byte * $lane::ui + $strobe_delay + 2e-9}]
+    return [expr {($lane::frame + $slip + $word_bits - 1) / 8 + 1}]
+}
+
+# Transient end: the load of the exit burst's last data byte comes 8 UI a load after its first strobe
+# edge, behind the channel, the strobe path and the dividers. One more load's time and 1 ns cover the
+# channel's 1.7 ns, the dividers and the sampling hold.
+proc idle::stop {first slip strobe_delay} {
+    return [expr {$first + 8 * [idle::loads $slip] * $lane::ui + $strobe_delay + 1e-9}]
 }
 
 # The idle bench at the link's codes, trained code and slip: returns idle_current_ua, idle_word_errors,
@@ -183,6 +188,8 @@ proc idle::run {link} {
             error "the logic's $name is [dict get $schedule $name initial] as the deck starts"
         }
     }
+    idle::log "model: [dict get $link idle_exit_cycles] word clocks at a controller phase of\
+        [dict get $link idle_exit_phase_ns] ns; strobe path [dict get $link strobe_delay_ns] ns at code $code, slip $slip"
     set first [dict get $schedule burst1]
     set stop [idle::stop $first $slip [expr {[dict get $link strobe_delay_ns] * 1e-9}]]
     set deck [idle::deck [dict get $link pu_code] [dict get $link pd_code] $code $controls \
@@ -197,9 +204,12 @@ proc idle::run {link} {
     set waves [file join [spice::workdir] idle_waves.txt]
     set level [expr {[spice::vdd] / 2}]
     set replay [file join [spice::workdir] idle_replay.txt]
-    spice::python idle replay --waves $waves --load-clock v(ck4) \
+    set loads [spice::python idle replay --waves $waves --load-clock v(ck4) \
         --outputs [join [lmap name $lane::stream_outputs {string cat v( $name )}] ,] --level $level \
-        --start 0 --hold $lane::load_hold --origin [dict get $schedule origin] --out $replay
+        --start 0 --hold $lane::load_hold --origin [dict get $schedule origin] --out $replay]
+    if {[dict get $loads replay_loads] < 2 * [idle::loads $slip]} {
+        error "the lane loaded [dict get $loads replay_loads] bytes in both bursts, [expr {2 * [idle::loads $slip]}] are needed"
+    }
     set played [idle::logic [list {*}$plusargs +replay=$replay]]
     set pattern {^(event|burst|exit) .*$}
     if {[regexp -all -inline -line $pattern $played] ne [regexp -all -inline -line $pattern $planned]} {
