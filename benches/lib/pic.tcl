@@ -237,11 +237,20 @@ proc pic::current {{code 16}} {
 # pic::idle_current: code; returns a dict with pic_idle_ua, the supply current in idle with the enables
 # low and the comparator clock stopped
 proc pic::idle_current {{code 16}} {
-    set body [join [list [pic::surroundings] [pic::level] [pic::nodesets xpic.] [pic::code_sources $code] \
-        "Ven en 0 0" "Vsel sel 0 0" "Vclk clk 0 0" \
+    variable stdcells
+    set vdd [spice::vdd]
+    # An operating point alone can leave the comparator's output latch at its metastable point, where it
+    # drew 144 uA at ff. The latch starts from a decision instead, and the current is averaged over a
+    # short transient after it.
+    set latch xpic.xcore.xcomparator
+    set body [join [list ".include $stdcells" [pic::surroundings] [pic::level] [pic::nodesets xpic.] \
+        [pic::code_sources $code] "Ven en 0 0" "Vsel sel 0 0" "Vclk clk 0 0" \
+        "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
+        ".ic v($latch.q)=0 v($latch.qb)=$vdd" \
         ".control" \
-        "op" \
-        "let current_ua = 1e6 * i(Vpic)" \
+        "tran 0.1n 20n" \
+        "meas tran supply avg i(Vpic) from=10n to=20n" \
+        "let current_ua = 1e6 * supply" \
         "echo \"FIG pic_idle_ua = \$&current_ua\"" \
         ".endc"] \n]
     return [spice::run pic_idle $body]
