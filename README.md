@@ -41,11 +41,11 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 | vref_divider | res_high_po VDDQ/2 divider with MIM decoupling and a start-up path switched at the rails |
 | preamp | LVT differential pair with poly loads, against VREF |
 | strongarm | StrongARM slicer with an SR latch that holds the decision for a strobe period |
-| strobe_rx | self-biased complementary comparator against VREF (LVT NMOS pair and tail, PMOS mirror load), with a gate that holds it low |
+| strobe_rx | self-biased complementary comparator against VREF (LVT NMOS pair and tail, PMOS mirror load), with a gate that holds it low and an enable that powers it down in idle |
 | delay_line | 16-cell NAND ladder for the upper four code bits and switched MOS capacitor loads for the lower three, complementary outputs |
 | clk_div2 | divide-by-two with asynchronous reset (400 and 200 MHz) |
 | deser4 | 1:4 deserialiser, shift on the strobe, load at 200 MHz |
-| bias_gen | beta-multiplier bias with start-up and power-down, two 50 µA outputs |
+| bias_gen | beta-multiplier bias with start-up and power-down, two 50 µA outputs clamped low in power-down |
 | zq_amp | holding amplifier (AMP1 on the zq pad, AMP2 on the mirror drain) |
 | zq_mirror | PMOS and NMOS mirrors that copy the external resistor's current |
 | zq_replica | pull-up and pull-down replicas, each half a terminator leg in the same unit |
@@ -68,9 +68,48 @@ aperture. Each code passes or fails on that eye, `dqs_train` runs on the per-cod
 trained code gives the margins. The lane then runs the whole transistor deck at the trained code and bit slip,
 and compares the read burst at a read latency fixed beforehand from the serializer and driver delays.
 
-Every margin, drift and idle-exit figure is an estimate of the model with the noise and jitter above. ngspice's
+Every margin and drift figure, and the link's idle exit, is an estimate of the model with the noise and jitter
+above. ngspice's
 devices are silent in transient, so the lane's 128 bits each way show that the lane works and prove no error
 rate.
+
+## Idle
+
+Idle turns off both terminators, the drivers, `bias_gen` and the PIC, closes the strobe gate and keeps the
+impedance codes, the strobe code and the bit slip, so leaving it needs neither calibration nor training. VREF
+stays on, and so its divider should draw nearly all of the idle current. The strobe receiver biases itself, so
+it has its own enable, which follows the bias enable.
+
+The lane bench checks this in transistors with a second, short transient after its PRBS run. The testbench
+`verif/idle_lane_tb.sv` runs `epidot_logic` in Icarus with the link's trained code and slip in the override
+registers. Its controller writes one word, requests idle, leaves it four word clocks after the bias enable
+falls and writes one word as soon as the logic takes it, at the controller phase where the model's idle exit
+is slowest. The logic's edges of the strobe gate, the bias enable and the terminator enable drive the deck
+through kit buffers. The driver's enable stays low, so the read path is parked with its clocks stopped. After
+the transient the divided strobe (`ck4`) and the deserialised bytes of the data pin are played back into the
+same logic, which counts the word clocks from the exit request to the first word at the user port and compares
+that word with the one sent. The analog part of the exit time thus comes from the transistors and the logic's
+part from the RTL.
+
+The idle current is the mean of every supply branch of both slices and of the shared VREF and bias, from 25 ns
+after the bias enable falls to the exit request, plus the PIC's supply current at an operating point with its
+enables low and its comparator clock stopped (the PIC is not in the lane's deck). Its limit is the VREF
+divider's budget of 20 µA and 5 µA for leakage at ss and 110 °C.
+
+The figures below are from `signoff sim signoff/epidot.toml lane --corner tt` and from standalone runs of the
+lane at ss and ff (`EPIDOT_CORNER=ss EPIDOT_WORKDIR=DIR tclsh benches/lane.tcl`) on commit 9f39a8e. The same
+runs gave the trained codes and PRBS figures of the results table below, with the write eyes within 0.1 mV
+and the write energy within 0.3 %.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| idle supply current (µA) | 15.63 | 15.05 | 19.92 | 25 (project) | schematic, lane |
+| of which VREF and bias (µA) | 15.03 | 12.00 | 18.66 | | schematic, lane |
+| of which the PIC with its enables low (µA) | 0.010 | 0.152 | 0.029 | | schematic, operating point and 20 ns |
+| first word after the exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors | schematic, lane and RTL |
+| idle exit to the first word at the user port (word clocks) | 11 | 11 | 11 | 16 | schematic, lane and RTL |
+| the same on the model (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
+| idle transient, ngspice's `rusage` (CPU seconds) | 141.5 | 128.3 | 144.8 | | |
 
 ## Results
 
@@ -128,14 +167,15 @@ The project needs the `signoff` tool. It runs the benches at the three corners o
 fixed-seed mismatch samples, and holds each figure to the specification's limit. Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`signoff/epidot.toml` lists the fifteen leaf cells, four Tcl command benches, the project's own row
-`margin_drift` and two planted faults:
+`signoff/epidot.toml` lists the fifteen leaf cells, four Tcl command benches, the project's own rows
+(`margin_drift`, and `idle_first_word`, `idle_exit_lane`, `idle_exit_agreement` and `idle_current` of the lane's
+idle run) and two planted faults:
 
 | bench | what it runs | figures |
 |---|---|---|
 | calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
 | link | the calibration afresh, the step responses, the strobe table, the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, idle_exit_cycles, trained_code, trained_slip, prediction_error_ps, the budget terms |
-| lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct |
+| lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
 | logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, and the reset test of `epidot_logic` | failures, cases, reset_unknowns |
 
 | planted fault | patch | caught by |
