@@ -16,8 +16,10 @@ namespace eval idle {
     variable settle 25e-9
     # Outside its two bursts the deck is quiet for about 150 ns, where the lane's 20 ps cap would cost
     # 7500 steps. We let the step grow to 250 ps there and leave the edges to the truncation error
-    # control. The strobe edges at the dividers then land within 40 ps of a run with the 20 ps cap
-    # (tt), against trained margins of about 200 ps, and the transient costs half as much.
+    # control. At tt the strobe edges at the dividers then land within 40 ps of a run with a 19 ps cap,
+    # against trained margins of about 200 ps, every figure is the same and the transient costs 141
+    # instead of 318 CPU seconds. The reference ran at 19 ps because at 20 ps ngspice stopped with a
+    # time step too small on the breakpoint of the controls' edges at 131.9 ns.
     variable max_step 250e-12
     variable word_bits 16
 }
