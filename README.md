@@ -99,7 +99,9 @@ divider's budget of 20 µA and 5 µA for leakage at ss and 110 °C.
 The figures below are from `signoff sim signoff/epidot.toml lane --corner tt` and from standalone runs of the
 lane at ss and ff (`EPIDOT_CORNER=ss EPIDOT_WORKDIR=DIR tclsh benches/lane.tcl`) on commit 9f39a8e. The same
 runs gave the trained codes and PRBS figures of the results table below, with the write eyes within 0.1 mV
-and the write energy within 0.3 %.
+and the write energy within 0.3 %. The link bench on the same commit (`signoff sim` at tt, standalone at ss
+and ff) gave trained margins of 0.353 / 0.386, 0.332 / 0.318 and 0.393 / 0.383 UI early / late, 0.346, 0.303
+and 0.345 UI after drift, and the model's idle exit of 11 word clocks at every corner.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
