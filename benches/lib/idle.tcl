@@ -111,18 +111,23 @@ proc idle::wave_names {} {
     return $names
 }
 
-# Runs idle_lane_tb with the given plusargs; a failed run or a warning of the build is an error
-proc idle::logic {plusargs} {
+# Builds idle_lane_tb afresh with the RTL and the shared models of the slice
+proc idle::build {} {
     variable testbench
     variable models
     set image [file join [spice::workdir] idle_lane_tb.vvp]
-    if {![file exists $image]} {
-        set sources [lsort [glob -nocomplain [file join [spice::root] rtl *.sv]]]
-        set files [list [file join [spice::root] $models] [file join [spice::root] $testbench]]
-        if {[catch {exec iverilog -g2012 -s idle_lane_tb -o $image {*}$sources {*}$files} output]} {
-            error "iverilog failed on $testbench: $output"
-        }
+    file delete -force $image
+    set sources [lsort [glob -nocomplain [file join [spice::root] rtl *.sv]]]
+    set files [list [file join [spice::root] $models] [file join [spice::root] $testbench]]
+    if {[catch {exec iverilog -g2012 -s idle_lane_tb -o $image {*}$sources {*}$files} output]} {
+        error "iverilog failed on $testbench: $output"
     }
+    return $image
+}
+
+# Runs idle_lane_tb with the given plusargs; a failed run is an error
+proc idle::logic {image plusargs} {
+    variable testbench
     if {[catch {exec vvp -n $image {*}$plusargs} output]} {
         error "$testbench failed: $output"
     }
@@ -181,7 +186,8 @@ proc idle::run {link} {
         +entry_word=[join $entry {}] +exit_word=[join $exit {}]]
 
     # the logic's schedule, and the deck on it
-    set planned [idle::logic $plusargs]
+    set image [idle::build]
+    set planned [idle::logic $image $plusargs]
     set schedule [idle::schedule $planned]
     set controls [dict create]
     foreach name {gate bias terminator} {
@@ -212,7 +218,7 @@ proc idle::run {link} {
     if {[dict get $loads replay_loads] < 2 * [idle::loads $slip]} {
         error "the lane loaded [dict get $loads replay_loads] bytes in both bursts, [expr {2 * [idle::loads $slip]}] are needed"
     }
-    set played [idle::logic [list {*}$plusargs +replay=$replay]]
+    set played [idle::logic $image [list {*}$plusargs +replay=$replay]]
     set pattern {^(event|burst|exit) .*$}
     if {[regexp -all -inline -line $pattern $played] ne [regexp -all -inline -line $pattern $planned]} {
         error "the logic's schedule with the lane's strobe differs from the one that built the deck"
