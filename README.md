@@ -104,7 +104,7 @@ and ff) gave trained margins of 0.353 / 0.386, 0.332 / 0.318 and 0.393 / 0.383 U
 and 0.345 UI after drift, and the model's idle exit of 11 word clocks at every corner.
 
 Leakage sets the idle current at the crossing of ff, 1.71 V and 110 °C, which the locked corners leave out.
-The lane run standalone there (`EPIDOT_CORNER=ff_hot_low`, same commit) drew 125.7 µA in idle, of which
+The lane run standalone there (`EPIDOT_CORNER=ff_hot_low` on commit c18d022, which differs from 9f39a8e in comments only) drew 125.7 µA in idle, of which
 24.4 µA in each terminator, 23.3 and 20.9 µA in the two drivers and 3.3 µA in the PIC, against 25 µA. It
 wrote and read 128 PRBS7 bits each way with 0 errors, and the first word after the exit had 0 errors in 11
 word clocks. This miss stands in `signoff/pending` (`idle_leakage`).
