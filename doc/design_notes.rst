@@ -231,6 +231,43 @@ Pads checked too early
    concatenation of automatic variables returned 1 here, so each variable is tested on its own, and the bench's
    verdict pattern, which let ``\s`` match a newline and read two verdict lines as one, has a unit test.
 
+Idle state in transistors
+-------------------------
+
+Strobe receiver running through idle
+   The first idle run at tt drew 576 µA, 556 µA of it in the strobe receiver. The receiver biases itself,
+   and ``bias_gen`` sets only its tail floor, so turning the bias off did not turn it off. ``strobe_rx`` now
+   has an enable, driven by the bias enable, that opens both tails with a 120 µm foot switch and pulls the
+   bias node to VDDQ with a minimum PMOS. The switch drops 3 to 13 mV, the receiver's delay moved by at most
+   2 ps at the ss 0 °C and ff 110 °C crossings (strobe block bench), and the wake-up that ``rx::bias_wake``
+   measures now includes the receiver: 14.1, 18.8 and 10.6 ns at tt, ss and ff. Idle current is now 15.6 µA
+   at tt.
+
+Bias outputs floating when off
+   With ``bias_gen`` off, its diode loads discharged only through their own subthreshold current, so the
+   preamp still drew 4.4 µA 25 to 40 ns into idle. A minimum NMOS on each output, gated by the inverted
+   enable, now clamps it.
+
+PIC latch at its metastable point
+   The PIC's idle current came from an operating point, which at ff settled the comparator's latch with
+   both outputs at 0.87 V and 144 µA through it. The bench now starts the latch from a decision and averages
+   a 20 ns transient.
+
+Exit word never loaded
+   The idle transient's stop time left out the channel's 1.7 ns flight, so at ss and ff the exit word's last
+   byte was never loaded into the deserialiser. The run now lasts one more byte load, and the bench checks
+   that both bursts' loads happened.
+
+Error count from ``$countones``
+   Icarus returned 9 from ``$countones`` of the XOR of two equal words. The testbench counts the differing
+   bits with a loop.
+
+Idle deck stopping at a 20 ps step limit
+   With the lane's 20 ps maximum step, ngspice stopped the idle deck with "timestep too small" at a
+   control edge at 131.925 ns, with and without the clamps and with gear integration. The idle deck uses a
+   250 ps maximum step, which never hit it. Against a reference at 19 ps at tt, the strobe edges moved by up
+   to 40 ps and every idle figure stayed the same, at 141 instead of 318 CPU seconds.
+
 Calibration logic
 -----------------
 

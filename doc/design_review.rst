@@ -123,7 +123,10 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - serious
      - Draw the terminator and its pad-side wiring in Magic by Tcl, with a configuration of kind analog and
        a layout fault, and run ``calibration`` and ``lane`` on the extracted netlist.
-     - Not built yet: pending. The terminator rows are judged on the schematic until then, and say so.
+     - ``signoff run signoff/terminator.toml`` (DRC, LVS, leg row at tt, ss and ff, and the planted fault
+       ``pad_contact_left_out``, which LVS catches), and the calibration and lane benches on the extracted
+       terminator at every corner: run in CI. The pad-side wiring is 0.241 Ω from drawn squares, and
+       extraction is capacitance only, so no run measures it.
    * - 14
      - The trained strobe path was 2.5 to 4.4 ns of open-loop CMOS delay. A 5 % supply step moved it
        0.46 UI and a 40 °C rise 0.09 UI, against 0.18 UI of budgeted margin, so a die trained at one
