@@ -36,9 +36,11 @@ signoff: setup
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/terminator.tcl
 
-# the terminator's flat extracted netlist, build/extracted/terminator.spice
+# the terminator's flat extracted netlist, build/extracted/terminator.spice, and the same with its
+# parallel units merged, which the slice's benches simulate
 extracted: layout
 	signoff extract signoff/terminator.toml terminator
+	$(PYTHON) tools/merge_extracted.py build/extracted/terminator.spice build/extracted/terminator_merged.spice
 
 # terminator figures on the extracted netlist at one corner, outside CI
 padcap: extracted

@@ -157,10 +157,21 @@ Pad-side wiring
    and via3, about 5.7 Ω) carries only its two units, about 4.7 kΩ, so it adds 0.12 % to the leg, which the
    replica does not copy. Extraction is capacitance only, so the simulated termination leaves both out.
 
-Extracted lane slower
+Extracted terminator doubling CI's CPU time
    The extracted terminator has every unit as its own device, 640 devices and 791 capacitors a terminator.
-   The lane's transient at tt went from 478 to 691 CPU seconds (2.04 CPU seconds a simulated bit, measured
-   by ngspice on ``signoff sim signoff/epidot.toml lane --corner tt``).
+   The lane's transient at tt went from 478 to 691 CPU seconds (``signoff sim signoff/epidot.toml lane
+   --corner tt``), and the whole CI run from 71 to 143 CPU minutes, because the step responses, the
+   calibration's glitch sweep and the idle run all carry two terminators. The units of a group share all
+   their nets, so ``tools/merge_extracted.py`` (run by ``make extracted``) merges each group into one
+   instance with ``m`` and ``mult``, drops the 16 dummies whose terminals are all one net, and keeps every
+   capacitor. That leaves 148 instances, and the benches simulate this netlist. Both legs at code 13
+   (``benches/terminator_legs.spice``) gave 99.1472 and 97.9006 Ω on either netlist at tt.
+
+Resistor multiplier lost through the kit's wrapper
+   The first merged netlist gave 1012 Ω of termination. Magic names the resistors
+   ``sky130_fd_pr__res_high_po_0p35``, the kit's wrapper around the generic model, and inside the
+   terminator's subcircuit ngspice passed one unit's current through such an instance with ``m=68``. The
+   merge now writes the generic model with ``w=0.35``, as the wrapper does and as the schematic is written.
 
 Impedance controller
 --------------------
