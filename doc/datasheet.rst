@@ -108,6 +108,8 @@ Idle turns off the terminator, the driver, the bias and the PIC and closes the s
 impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
 and needs neither calibration nor training.
 
+All latencies are from the CI run of commit d646f6e.
+
 .. list-table:: Latencies in word clocks (10 ns)
    :header-rows: 1
 
@@ -122,11 +124,11 @@ and needs neither calibration nor training.
      - 96
      - 116
      - 512
-     - logic on the model, calibration bench, CI run of commit 4fe7bd1
+     - logic on the model, calibration bench
    * - training, from its start to the stored code
-     - to come
-     - to come
-     - to come
+     - 2580
+     - 2580
+     - 2580
      -
      - logic on the model, link bench
    * - idle exit to the first error-free word
@@ -134,15 +136,23 @@ and needs neither calibration nor training.
      - 11
      - 11
      - 16
-     - logic on the model, link bench, CI run of commit 4fe7bd1
+     - transistor lane and RTL, lane bench; the model gives the same
+   * - first DQS edge after a write command is taken
+     - 2
+     - 2
+     - 2
+     -
+     - RTL (``WRITE_LATENCY``)
 
 Electrical characteristics
 --------------------------
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
-low). All figures are from the CI run of commit 4fe7bd1 (``signoff run signoff/epidot.toml``) on the
-schematic, with estimated wire loads. Margins, drift and idle exit are estimates of the link model,
-which assumes 2 mV rms input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
+low). All figures are from the CI run of commit d646f6e (``signoff run`` on ``signoff/terminator.toml`` and
+``signoff/epidot.toml``). The terminator is simulated from its extracted layout (capacitance only, parallel
+units merged) and every other block from its schematic. Margins, drift and the supply allowance are
+estimates of the link model, which assumes 2 mV rms input noise, 3 ps rms random jitter and a bit error rate
+of 1e-12 (Q = 7.03).
 
 .. list-table::
    :header-rows: 1
@@ -158,72 +168,113 @@ which assumes 2 mV rms input noise, 3 ps rms random jitter and a bit error rate 
      - 51.59
      - 51.32
      - 45 to 55
-     - schematic, calibration
+     - extracted terminator, calibration
+   * - termination over six fixed-seed mismatch samples (Ω)
+     - 50.94 to 51.62
+     -
+     -
+     - 45 to 55
+     - extracted terminator, calibration
    * - leg deviation from 20 to 80 % of VDDQ, pull-up / pull-down (%)
      - 0.78 / 0.87
      - 0.73 / 1.51
      - 0.88 / 0.64
      - 15
-     - schematic, calibration
+     - extracted terminator, calibration
    * - pad return loss, 50 to 800 MHz (dB)
-     - 22.12
-     - 21.78
-     - 22.32
+     - 20.21
+     - 20.37
+     - 19.97
      - 10
-     - schematic, calibration
+     - extracted terminator, calibration
    * - receiver input step at a one-code update (mV)
-     - 34.6
-     - 27.0
-     - 40.8
+     - 21.5
+     - 18.1
+     - 23.8
      - 50
-     - schematic, calibration
-   * - write eye at the receiver pad (mV / UI)
-     - 711.8 / 0.948
-     - 650.7 / 0.945
-     - 771.2 / 0.950
-     - 350 mV and 0.55 UI
-     - schematic, lane
-   * - write and read PRBS7 errors, 128 bits each way
-     - 0 and 0
-     - 0 and 0
-     - 0 and 0
-     - 0
-     - schematic, lane
-   * - write energy (pJ/bit)
-     - 17.32
-     - 15.21
-     - 19.91
+     - extracted terminator, calibration
+   * - pad capacitance, terminator off (fF)
+     - 545
+     - 576
+     - 517
      -
-     - schematic, lane
+     - extracted terminator alone, ``make padcap``
+   * - write eye at the receiver pad (mV / UI)
+     - 709.5 / 0.947
+     - 648.9 / 0.944
+     - 767.9 / 0.948
+     - 350 mV and 0.55 UI
+     - lane
+   * - write PRBS7 bit errors / bits compared
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0
+     - lane
+   * - read PRBS7 bit errors / bits compared
+     - 0 / 128
+     - 0 / 128
+     - 0 / 128
+     - 0
+     - lane
+   * - write energy (pJ/bit)
+     - 17.29
+     - 15.19
+     - 19.86
+     -
+     - lane
+   * - idle supply current, both slices, VREF, bias and PIC (µA)
+     - 15.61
+     - 15.06
+     - 19.92
+     - 25
+     - lane, with the PIC from its own run
+   * - first word after the idle exit, bit errors / bits compared
+     - 0 / 16
+     - 0 / 16
+     - 0 / 16
+     - 0
+     - lane and RTL
    * - trained margin, early / late (UI)
-     - 0.352 / 0.388
-     - 0.330 / 0.322
-     - 0.390 / 0.383
+     - 0.354 / 0.385
+     - 0.327 / 0.324
+     - 0.392 / 0.384
      - 0.12
      - model estimate, link
    * - worse margin after a 40 °C rise with 18 mV of VDDQ noise (UI)
+     - 0.347
+     - 0.304
      - 0.346
-     - 0.306
-     - 0.345
      - 0.06
+     - model estimate, link
+   * - VDDQ change since training that leaves 0.06 UI after a 40 °C rise (mV)
+     - 316.0
+     - 243.8
+     - 386.5
+     -
      - model estimate, link
 
 The lane's bit counts show that the lane works and prove no error rate, because ngspice's devices are
 silent in transient.
 
-One training holds over a 40 °C change and 18 mV of VDDQ noise with the margin above. The VDDQ change
-since training that still leaves 0.06 UI on the worse side after such a rise is printed by the link
-bench (``supply_allowance_mv``), and the next CI run fills it in here.
+One training holds over a 40 °C change with 18 mV of VDDQ noise, with at least 0.304 UI left on the worse
+side. After a 40 °C rise, VDDQ may move 243.8 mV from its value at training (ss) before the worse side falls
+to 0.06 UI, more than the whole supply range of 1.71 to 1.89 V. By the model's estimate, which takes the
+strobe and data paths' sensitivities at the corner as linear, no supply change within the range requires
+training again.
 
 Not verified
 ------------
 
-- The terminator's figures above are from its schematic. Its layout and the figures on the extracted
-  netlist are not yet in this draft.
-- The idle state has run only in the logic on the model, not in transistors, and the idle supply
-  current has not been measured.
+- Only the terminator is drawn. Every other block is simulated from its schematic with estimated wire loads,
+  and the terminator's extraction is capacitance only: its pad-side wiring, 0.241 Ω from drawn squares, is not
+  in any simulation.
+- The terminator's pad capacitance with its legs off (517 to 576 fF) exceeds the architecture's 300 fF budget.
+- The idle current at the crossing of ff, 1.71 V and 110 °C, which the locked corners leave out, is 125.7 µA
+  (lane on the terminator's schematic), against 25 µA, set by the leakage of the terminators and drivers.
 - The logic has not been placed and routed.
 - The strobe path's duty error at the slicers (40 ps at ss) and the slicer's aperture (21 to 33 ps) exceed
   the architecture's 20 ps terms. The link budgets the measured values.
-- The terminator's pad capacitance with its legs off is 317 fF at ss against a 300 fF budget.
+- The write and read figures come from 128 bits each way at one corner each, and the idle exit from one
+  controller phase.
 - No compliance with any interface standard is claimed, and the board channel is the project's own model.

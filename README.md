@@ -96,12 +96,20 @@ after the bias enable falls to the exit request, plus the PIC's supply current a
 enables low and its comparator clock stopped (the PIC is not in the lane's deck). Its limit is the VREF
 divider's budget of 20 µA and 5 µA for leakage at ss and 110 °C.
 
-The figures below are from `signoff sim signoff/epidot.toml lane --corner tt` and from standalone runs of the
-lane at ss and ff (`EPIDOT_CORNER=ss EPIDOT_WORKDIR=DIR tclsh benches/lane.tcl`) on commit 9f39a8e. The same
-runs gave the trained codes and PRBS figures of the results table below, with the write eyes within 0.1 mV
-and the write energy within 0.3 %. The link bench on the same commit (`signoff sim` at tt, standalone at ss
-and ff) gave trained margins of 0.353 / 0.386, 0.332 / 0.318 and 0.393 / 0.383 UI early / late, 0.346, 0.303
-and 0.345 UI after drift, and the model's idle exit of 11 word clocks at every corner.
+The CI run of commit d646f6e, with the extracted terminator, gave these figures:
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| idle supply current (µA) | 15.61 | 15.06 | 19.92 | 25 (project) | extracted terminator, schematic elsewhere; lane |
+| of which the PIC with its enables low (µA) | 0.010 | 0.152 | 0.029 | | schematic, 20 ns transient |
+| first word after the exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors | lane and RTL |
+| the word before idle, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | | lane and RTL, logged |
+| idle exit to the first word at the user port (word clocks) | 11 | 11 | 11 | 16 | lane and RTL |
+| the same on the model (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
+| idle transient, ngspice's `rusage` (CPU seconds) | 123.3 | 111.9 | 117.2 | | |
+
+Runs of the lane on the schematic terminator (commit 9f39a8e, `signoff sim` at tt and standalone at ss and
+ff) put 15.03, 12.00 and 18.66 µA of the idle current in VREF and the bias.
 
 Leakage sets the idle current at the crossing of ff, 1.71 V and 110 °C, which the locked corners leave out.
 The lane run standalone there (`EPIDOT_CORNER=ff_hot_low` on commit c18d022, which differs from 9f39a8e in comments only) drew 125.7 µA in idle, of which
@@ -109,60 +117,86 @@ The lane run standalone there (`EPIDOT_CORNER=ff_hot_low` on commit c18d022, whi
 wrote and read 128 PRBS7 bits each way with 0 errors, and the first word after the exit had 0 errors in 11
 word clocks. This miss stands in `signoff/pending` (`idle_leakage`).
 
-| figure | tt | ss | ff | limit | source |
-|---|---|---|---|---|---|
-| idle supply current (µA) | 15.63 | 15.05 | 19.92 | 25 (project) | schematic, lane |
-| of which VREF and bias (µA) | 15.03 | 12.00 | 18.66 | | schematic, lane |
-| of which the PIC with its enables low (µA) | 0.010 | 0.152 | 0.029 | | schematic, operating point and 20 ns |
-| first word after the exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors | schematic, lane and RTL |
-| idle exit to the first word at the user port (word clocks) | 11 | 11 | 11 | 16 | schematic, lane and RTL |
-| the same on the model (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
-| idle transient, ngspice's `rusage` (CPU seconds) | 141.5 | 128.3 | 144.8 | | |
+## Terminator layout
+
+The terminator is the slice's one drawn block. `layout/terminator.tcl` draws it in Magic from the kit's
+`sky130::` device generators (`make layout`, into `build/layout/terminator.gds`). The pull-up array sits above
+a shared pad strip and the pull-down array below it as its mirror image, 67 columns each at a 1.66 µm pitch:
+65 pass-gate pairs with their two poly units, and a dummy column at each end. Every weight-4 segment has two
+pairs in each half of the row at mirrored places and the weight-1 pairs sit in the middle, so every segment's
+centroid is at the row's centre. Each row has its well or substrate taps, one row of gate logic serves each
+leg, and every port is labelled on metal. The block is 124.46 × 63.42 µm.
+
+![terminator layout](doc/plots/terminator_layout.png)
+
+The pad strip is metal4 and metal5 in parallel. From the pad port to the farthest resistor head it is
+0.241 Ω from drawn squares and the kit's sheet resistance (the script prints the sum), 0.5 % of the
+termination, which the replica does not copy. Extraction is capacitance only.
+
+`signoff/terminator.toml` (kind analog) checks the layout with DRC and LVS, and holds both legs at code 13
+between 79 and 131 Ω on the extracted netlist at tt, ss and ff (`benches/terminator_legs.spice`); the
+planted fault `pad_contact_left_out` drops one column's pad-side via stack from the script, and LVS finds it.
+`make extracted` runs `signoff extract` and then `tools/merge_extracted.py`, which merges each group of
+parallel units into one instance with its count as `m` and `mult`, drops the dummies, and keeps every
+extracted capacitor. `signoff/epidot.toml` names that netlist, so the calibration, link and lane benches
+simulate the extracted terminator at every corner, the mismatch samples included. `make padcap
+CORNER=ss` prints the terminator's figures on Magic's netlist at one corner, with the pad capacitance.
 
 ## Results
 
-All figures are from the CI run of commit 4fe7bd1 (`.ci/run` on a clean clone, which runs
-`signoff run signoff/epidot.toml`), from the schematic: no layout is drawn yet. Its verdict is
-**SIGNOFF OPEN**: the only failing rows are the four of the OpenROAD flow, which isn't built, and both
-planted faults were caught. Margins, drift and idle exit are estimates of the link model (2 mV rms input
-noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are transistor-level.
+All figures are from the CI run of commit d646f6e (`.ci/run` on a clean clone with an empty HOME, which runs
+`signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator is simulated from its
+extracted layout (Magic's capacitance, parallel units merged) and every other block from its schematic; signoff
+labels such mixed figures "on the schematic". The terminator's own configuration ends **SIGNOFF PASS**. The
+slice's ends **SIGNOFF OPEN**: the only failing rows are the four of the OpenROAD flow, which isn't built, and
+every planted fault was caught. Margins, drift, the supply allowance and the link's idle exit are estimates of
+the link model (2 mV rms input noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are
+transistor-level.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | schematic, lane |
-| read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | schematic, lane |
-| write eye at the receiver pad (mV / UI) | 711.8 / 0.948 | 650.7 / 0.945 | 771.2 / 0.950 | 350 mV and 0.55 UI at ss | schematic, lane |
-| PDA eye at the pad against the lane's (%) | 7.74 | 5.31 | 8.76 | 20 | model and schematic, lane |
-| write energy (pJ/bit) | 17.32 | 15.21 | 19.91 | 35 (stretch) | schematic, lane |
-| trained margin, early / late (UI) | 0.352 / 0.388 | 0.330 / 0.322 | 0.390 / 0.383 | 0.12 | model estimate, link |
-| worse margin after 40 °C and 18 mV of VDDQ noise (UI) | 0.346 | 0.306 | 0.345 | 0.06 (project) | model estimate, link |
+| write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
+| read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
+| write eye at the receiver pad (mV / UI) | 709.5 / 0.947 | 648.9 / 0.944 | 767.9 / 0.948 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
+| PDA eye at the pad against the lane's (%) | 7.70 | 5.26 | 8.66 | 20 | model against the lane |
+| write energy (pJ/bit) | 17.29 | 15.19 | 19.86 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
+| trained margin, early / late (UI) | 0.354 / 0.385 | 0.327 / 0.324 | 0.392 / 0.384 | 0.12 | model estimate, link |
+| worse margin after 40 °C and 18 mV of VDDQ noise (UI) | 0.347 | 0.304 | 0.346 | 0.06 (project) | model estimate, link |
+| VDDQ change since training that leaves 0.06 UI after a 40 °C rise (mV) | 316.0 | 243.8 | 386.5 | | model estimate, link |
 | idle exit to the first error-free word (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
 | trained strobe code / bit slip | 22 / 7 | 12 / 7 | 35 / 7 | | logic on the model, link |
-| predicted against direct strobe codes, worst (ps) | 1.71 | 2.50 | 0.66 | | schematic, link |
-| timing budget each side (ps) | 60.1 | 90.1 | 57.5 | | model, link |
-| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | schematic, calibration |
-| pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | schematic, calibration |
-| pad return loss, 50 to 800 MHz (dB) | 22.12 | 21.78 | 22.32 | 10 (14 stretch) | schematic, calibration |
-| code-update glitch, one leg at a time (mV) | 34.6 | 27.0 | 40.8 | 50 | schematic, calibration |
+| training time (word clocks) | 2580 | 2580 | 2580 | | logic on the model, link |
+| predicted against direct strobe codes, worst (ps) | 1.09 | 3.04 | 0.86 | | schematic, link |
+| timing budget each side (ps) | 60.8 | 90.6 | 56.5 | | model, link |
+| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator; calibration |
+| pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | extracted terminator; calibration |
+| pad return loss, 50 to 800 MHz (dB) | 20.21 | 20.37 | 19.97 | 10 (14 stretch) | extracted terminator, schematic receiver and driver; calibration |
+| code-update glitch, one leg at a time (mV) | 21.5 | 18.1 | 23.8 | 50 | extracted terminator, schematic receiver and driver; calibration |
+| both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
 | reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
+| idle supply current (µA) | 15.61 | 15.06 | 19.92 | 25 (project) | extracted terminator, schematic elsewhere; lane |
+| first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
+| idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 11, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
 | logic bench failures / cases, unknown output bits after reset | 0 / 23, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
 
-The six fixed-seed mismatch samples of the calibration bench at tt give 50.88 to 51.54 Ω (row
-`term_ohm_mismatch`, limit 45 to 55 Ω), with held codes of 12 and 11 to 12.
-
-After that run the PMOS of the VREF start-up gate became a standard device (commit 789b80f). On that commit
-`signoff sim` of the calibration bench at tt, ss and ff gave the same nominal figures as the table, and 50.93
-to 51.56 Ω over the mismatch samples at tt; the lane at tt gave the same figures as the table.
+The six fixed-seed mismatch samples of the calibration bench at tt give 50.94 to 51.62 Ω (row
+`term_ohm_mismatch`, limit 45 to 55 Ω). Against the schematic's figures of the CI run of commit 4fe7bd1, the
+extracted terminator leaves the DC figures unchanged (extraction is capacitance only), lowers the return loss
+by about 2 dB and the code-update glitch by 9 to 17 mV, and moves the write eye by less than 4 mV. Its pad
+capacitance with the legs off is 545, 576 and 517 fF at tt, ss and ff (`make padcap`, on Magic's netlist),
+against the architecture's budget of 300 fF (`signoff/pending`).
 
 The write side compares all 128 bits at the bit slip that `dqs_train` stored on the model. The read side
-compares the burst at the latency predicted from the serializer's clocks and the driver and channel delay
-(read bit 0 came 102, 153 and 81 ps after its predicted strobe edge at tt, ss and ff). The lane also ran once standalone at the
-crossing of ss transistors, 0 °C and 1.71 V, with 0 errors each way (`doc/crossed_corners.rst`).
+compares the burst at a latency predicted from the serializer's clocks and the driver and channel delay. The
+lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on commit 9c00a15, with the
+terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
 
 Plots, each made by a committed script from a run:
 
 - `doc/plots/channel_loss.png`: board channel |S21|, from the model (`python3 tools/plot_channel.py`).
+- `doc/plots/terminator_layout.png`: the terminator's layout, from the GDS of `make layout`
+  (`$PYTHON_EXE tools/plot_layout.py`).
 - `doc/plots/write_eye_tt.png` and `doc/plots/read_eye_tt.png`: eyes at the DQ pad and at the controller,
   from the schematic lane at tt (`python3 tools/plot_lane.py --run RUNFOLDER --corner tt --vdd 1.8` on the
   run folder of `signoff sim signoff/epidot.toml lane --corner tt` on commit 9c00a15, whose lane figures
@@ -177,12 +211,12 @@ fixed-seed mismatch samples, and holds each figure to the specification's limit.
 
 `signoff/epidot.toml` lists the fifteen leaf cells, four Tcl command benches, the project's own rows
 (`margin_drift`, and `idle_first_word`, `idle_exit_lane`, `idle_exit_agreement` and `idle_current` of the lane's
-idle run) and two planted faults:
+idle run) and two planted faults; `signoff/terminator.toml` adds the third, in the layout:
 
 | bench | what it runs | figures |
 |---|---|---|
 | calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
-| link | the calibration afresh, the step responses, the strobe table, the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, idle_exit_cycles, trained_code, trained_slip, prediction_error_ps, the budget terms |
+| link | the calibration afresh, the step responses, the strobe table, the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, supply_allowance_mv, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, the budget terms |
 | lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
 | logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, and the reset test of `epidot_logic` | failures, cases, reset_unknowns |
 
@@ -190,6 +224,7 @@ idle run) and two planted faults:
 |---|---|---|
 | code_rx_one_frame | `code_rx` loads a code after one good frame | logic bench, `logic_failures` |
 | delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` |
+| pad_contact_left_out (`signoff/terminator.toml`) | the layout script's loop of pad-side via stacks stops one column early | LVS of the terminator |
 
 `signoff/epidot.limits.toml` is an unchanged copy of the locked limits. `signoff/pending` lists every row not
 met, with its measured value and reason, every part of the specification that isn't built yet, and the
@@ -198,10 +233,11 @@ figures that miss a budget of the architecture.
 ## Setting up and running
 
 Two commands do all the set-up on a fresh machine that has the kit under `$PDK_ROOT`, ngspice, Icarus
-Verilog, Verilator, Yosys, Tcl and `signoff`:
+Verilog, Verilator, Yosys, Magic, Netgen, KLayout, Tcl and `signoff`:
 
 ```
 make test    # installs the Python packages, lints and synthesises the logic, runs the unit tests (CI calls this)
+make extracted  # the terminator's layout and its extracted netlist, which the benches simulate
 make lane    # the main job: the link's steps and the whole transistor lane at the typical corner
 ```
 
@@ -215,15 +251,16 @@ The Python packages that the specification names (numpy, scipy, scikit-rf) are a
 index, so none is replaced. matplotlib draws the plots, pillow reduces their palette, and pytest runs the
 tests.
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run signoff/epidot.toml`, whole, and prints
-`signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
+`.ci/run` installs what it uses, runs `make test`, builds the terminator's layout and extracted netlist
+(`make extracted`), then runs `signoff run signoff/terminator.toml` and `signoff run signoff/epidot.toml`,
+each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
 
-The CI run of commit 4fe7bd1 took 1109 s of wall time on 8 cores (set-up, unit tests, lint and synthesis
-about 30 s, sign-off 1077 s with the planted faults 263 s of it) and 71.4 CPU minutes in all, user and system,
-under the aim of 100. On a 2-core machine the same work needs at least 36 minutes, within CI's limit of
-120. The lane's transient took 478, 470 and 548 CPU seconds at tt, ss and ff by ngspice's `rusage`, 1.41,
-1.39 and 1.62 CPU seconds a simulated bit over its 339 bit times, so ff is still above the 1.5 aimed at
-(`signoff/pending`, `bench_time`). Each lane, the link's steps included, took 13 to 15 CPU minutes in separate runs of `signoff sim`.
+The CI run of commit d646f6e took 1427 s of wall time on 8 cores (the slice's rows 1090 s and its planted
+faults 273 s of it; set-up, unit tests, the layout, its extraction and the terminator's sign-off took the rest)
+and 92.4 CPU minutes in all, user and system, under the aim of 100. On a 2-core machine the same work needs at
+least 47 minutes, within CI's limit of 120. The lane's transient took 595.5, 576.8 and 609.8 CPU seconds at
+tt, ss and ff by ngspice's `rusage`, 1.76, 1.70 and 1.80 CPU seconds a simulated bit over its 339 bit times,
+above the 1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient 111.9 to 123.3 CPU seconds.
 
 ## Repository
 
@@ -235,9 +272,10 @@ under the aim of 100. On a 2-core machine the same work needs at least 36 minute
 | rtl/ | the slice's logic under `epidot_logic`, and `check.tcl` (Verilator lint and Yosys synthesis) |
 | verif/ | testbenches for Icarus |
 | tests/ | unit tests; `tests/cases/logic/` the logic bench's cases; `tests/faults/` the planted faults |
-| tools/ | plot scripts, the time-step check and the crossed-corner runner |
-| doc/ | `design_review.rst` (the review's findings and their coverage), `design_notes.rst` (failures met and fixed), `crossed_corners.rst`, plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | `terminator.tcl`, the terminator drawn in Magic from the kit's generators |
+| tools/ | plot scripts, the extracted netlist's merge, the time-step check and the crossed-corner runner |
+| doc/ | `datasheet.rst`, `design_review.rst` (the review's findings and their coverage), `design_notes.rst` (failures met and fixed), `crossed_corners.rst`, plots |
+| signoff/ | the sign-off configurations of the slice and of the drawn terminator, the locked limits and the pending list |
 
 Block benches (`benches/blocks/*.tcl`) run one block group standalone while designing, for example
 `EPIDOT_CORNER=ss tclsh benches/blocks/tx.tcl`. They are not part of CI.
