@@ -27,7 +27,7 @@ XMp_tail ptail vb vddq vddq sky130_fd_pr__pfet_01v8 w=72 l=0.15 ad=20.9 as=20.9 
 * foot switch opens both tails and vb is pulled to vddq, which turns off the PMOS tail and
 * the mirror loads, so nothing conducts in idle.
 XMfoot foot en vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=24 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 120 um, drops 3 mV at ss and 0 C, where the tail's headroom is least, and 6 to 13 mV elsewhere
-XMvb_off vb en vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum, only charges vb once the foot is open
+XMvb_off vb en vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small, it only charges vb once the foot is open
 Cw_foot foot vss 5f $ estimated wire load
 Cw_amp amp vss 2f $ estimated wire load
 Cw_vb vb vss 2f $ estimated wire load
