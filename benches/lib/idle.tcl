@@ -52,30 +52,10 @@ proc idle::controller_points {bursts} {
 # controls on the schedule: a dict of gate, bias and terminator, each a list of {time level}
 proc idle::deck {pu_code pd_code code schedule bursts stop} {
     variable max_step
-    set vdd [spice::vdd]
     set codes [lane::code_nets $pu_code $pd_code]
+    set text [lane::deck_head bias_enable]
 
-    set text [list [lane::cell_include]]
-    foreach level {channel rx_data strobe_rx_path serializer strobe_tx dq_slice dqs_slice} {
-        lappend text [spice::level $level]
-    }
-
-    # supply and measured branches
-    lappend text "Vsupply vddq 0 $vdd"
-    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
-        lappend text "V$branch vddq vdd_$branch 0"
-    }
-
-    # reference and bias
-    lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
-    lappend text "Xbias bias_enable ibias_dq ibias_dqs vdd_shared 0 bias_gen"
-    set bias [format %.4f [expr {0.41 * $vdd}]]
-    set high [format %.4f [expr {0.94 * $vdd}]]
-    lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$bias v(xdqs.xrx.xrx.amp)=$high"
-
-    # pads, channels and the controller, which drives both lines low between its bursts
-    lappend text "Cpad_dq dq_pad 0 $lane::pad_cap" "Cpad_dqs dqs_pad 0 $lane::pad_cap"
-    lappend text "Xchannel_dq dq_far dq_pad channel" "Xchannel_dqs dqs_far dqs_pad channel"
+    # the controller, which drives both lines low between its bursts
     set points [idle::controller_points $bursts]
     foreach line {dqs dq} {
         lappend text [link::controller $line [dict get $points $line] drive]

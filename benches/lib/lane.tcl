@@ -225,19 +225,11 @@ proc lane::read_bytes {data} {
     return $bytes
 }
 
-proc lane::deck {pu_code pd_code code write_data read_data} {
-    variable ui
-    variable gate_open
-    variable gate_close
-    variable turnaround
-    variable read_start
-    variable stop
-    variable max_step
+# Both slices' cells and levels, the measured supply branches, VREF, the bias with its enable on
+# the given net, and the pads and channels: the lines that every lane deck starts with
+proc lane::deck_head {bias_enable} {
     variable pad_cap
-    variable delay_bits
-    variable serial_phases
     set vdd [spice::vdd]
-    set codes [lane::code_nets $pu_code $pd_code]
 
     set text [list [lane::cell_include]]
     foreach level {channel rx_data strobe_rx_path serializer strobe_tx dq_slice dqs_slice} {
@@ -251,10 +243,8 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     }
 
     # reference and bias
-    # The transient starts from the operating point, which settles VREF and the bias, so
-    # the start-up path stays off (fast tied low) and the bias is enabled throughout.
     lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
-    lappend text "Xbias vddq ibias_dq ibias_dqs vdd_shared 0 bias_gen"
+    lappend text "Xbias $bias_enable ibias_dq ibias_dqs vdd_shared 0 bias_gen"
     # The strobe receiver biases itself through vb, a high-gain node that Newton's method
     # does not find from zero in the whole deck. With DQS low, vb sits near 0.41 VDDQ and
     # amp near 0.94 VDDQ at tt, ss and ff.
@@ -262,9 +252,30 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     set high [format %.4f [expr {0.94 * $vdd}]]
     lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$bias v(xdqs.xrx.xrx.amp)=$high"
 
-    # pads, channels and the controller
+    # pads and channels
     lappend text "Cpad_dq dq_pad 0 $pad_cap" "Cpad_dqs dqs_pad 0 $pad_cap"
     lappend text "Xchannel_dq dq_far dq_pad channel" "Xchannel_dqs dqs_far dqs_pad channel"
+    return $text
+}
+
+proc lane::deck {pu_code pd_code code write_data read_data} {
+    variable ui
+    variable gate_open
+    variable gate_close
+    variable turnaround
+    variable read_start
+    variable stop
+    variable max_step
+    variable delay_bits
+    variable serial_phases
+    set vdd [spice::vdd]
+    set codes [lane::code_nets $pu_code $pd_code]
+
+    # The transient starts from the operating point, which settles VREF and the bias, so
+    # the start-up path stays off (fast tied low) and the bias is enabled throughout.
+    set text [lane::deck_head vddq]
+
+    # the controller
     set strobe {}
     set data {}
     foreach time [lane::strobe_edges] bit [lane::write_stream $write_data] {
