@@ -257,8 +257,10 @@ each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOF
 
 The CI run of commit d646f6e took 1427 s of wall time on 8 cores (the slice's rows 1090 s and its planted
 faults 273 s of it; set-up, unit tests, the layout, its extraction and the terminator's sign-off took the rest)
-and 92.4 CPU minutes in all, user and system, under the aim of 100. On a 2-core machine the same work needs at
-least 47 minutes, within CI's limit of 120. The lane's transient took 595.5, 576.8 and 609.8 CPU seconds at
+and 92.4 CPU minutes in all, user and system, under the aim of 100. A second CI run, of commit f327bbe, whose
+decks are the same text, took 1887 s and 119.8 CPU minutes on the same machine, with every simulation step 20 to
+30 % slower, so the aim is not held with margin (`signoff/pending`, `ci_time`). On a 2-core machine the same
+work needs 47 to 60 minutes, within CI's limit of 120. The lane's transient took 595.5, 576.8 and 609.8 CPU seconds at
 tt, ss and ff by ngspice's `rusage`, 1.76, 1.70 and 1.80 CPU seconds a simulated bit over its 339 bit times,
 above the 1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient 111.9 to 123.3 CPU seconds.
 
