@@ -1,6 +1,7 @@
 # EPIDOT build and test targets
 PYTHON ?= python3
 CORNER ?= tt
+RUN ?= build/signoff/epidot/spec
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 
@@ -46,10 +47,14 @@ extracted: layout
 padcap: extracted
 	EPIDOT_CORNER=$(CORNER) EPIDOT_WORKDIR=build/padcap/$(CORNER) tclsh tools/terminator_extracted.tcl
 
-# channel loss from the model, eyes from the last `make lane` at tt
+# channel loss from the model, and the margin scan, training trace and eyes of the signoff run in RUN,
+# named on every plot by SOURCE (make plots SOURCE="...")
 plots: setup
+	@test -n "$(SOURCE)" || { echo 'plots: name the run, make plots SOURCE="..."' >&2; exit 1; }
 	$(PYTHON) tools/plot_channel.py
-	$(PYTHON) tools/plot_lane.py --run build/signoff/epidot.sim.lane/spec/lane/tt --corner tt --vdd 1.8
+	$(PYTHON) tools/plot_margin.py --run $(RUN) --source "$(SOURCE)"
+	$(PYTHON) tools/plot_training.py --run $(RUN) --source "$(SOURCE)"
+	$(PYTHON) tools/plot_lane.py --run $(RUN) --source "$(SOURCE)"
 
 # a short lane burst at a 5 ps and at the lane's maximum step, outside CI
 timestep: setup

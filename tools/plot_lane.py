@@ -1,16 +1,43 @@
 #!/usr/bin/env python3
-"""Write and read eye diagrams of one lane run."""
+"""Write and read eye diagrams of the lane at every corner, written to doc/plots/write_eye.png and read_eye.png."""
 
-import argparse
 import os
-import subprocess
+import re
 import sys
 
-import numpy as np
+import matplotlib
 
-ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, ROOT)
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import plot_eye
+import plot_run
 from model import lane, measure
+from plot_run import RunError
+
+# Lane bench timing and PRBS seeds
+GATE_OPEN = 10e-9
+TURNAROUND = 122.5e-9
+WRITE_SEED = 127
+READ_SEED = 85
+
+SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$")
+
+
+def supply(path):
+    """VDDQ of a run, from the `.param vdd` line of its header.spice."""
+    header = os.path.join(path, "header.spice")
+    with open(header) as handle:
+        for line in handle:
+            match = SUPPLY.match(line.strip())
+            if match:
+                value = float(match.group(1))
+                if not 1.0 < value < 2.5:
+                    raise RunError(f"{header}: vdd = {match.group(1)} is not a VDDQ")
+                return value
+    raise RunError(f"{header}: no .param vdd")
 
 
 def write_centre(path, level, gate_open):
@@ -46,38 +73,63 @@ def read_centre(path, level, turnaround, sent, expected):
     return edges[offset] + lane.STROBE_PERIOD / 4, errors
 
 
-def plot(wave, t0, vref, out, title):
-    command = [sys.executable, os.path.join(ROOT, "tools", "plot_eye.py"), "--wave", wave,
-               "--vector", "1", "--ui", str(lane.UI), "--t0", repr(float(t0)),
-               "--bits", str(lane.BURST_BITS), "--vref", str(vref), "--out", out, "--title", title]
-    subprocess.run(command, check=True)
+def corner_of(path, name):
+    """Folded write and read eyes of one lane run folder, with the figures that its bench printed."""
+    log = os.path.join(path, "command.log")
+    printed = plot_run.figures(log)
+    value = {key: plot_run.number(printed, key, log)
+             for key in ("write_errors", "write_bits", "read_errors", "read_bits", "write_eye_mv", "write_eye_ui")}
+    level = supply(path) / 2
+    _, read_bits = lane.bursts(lane.BURST_BITS, WRITE_SEED, READ_SEED)
+
+    write_wave = os.path.join(path, "lane_write_pad.txt")
+    time, voltage = measure.read_vector(write_wave, 1)
+    write = plot_eye.fold(time, voltage, lane.UI, write_centre(write_wave, level, GATE_OPEN), lane.BURST_BITS)
+
+    read_wave = os.path.join(path, "lane_read_far.txt")
+    read_t0, errors = read_centre(read_wave, level, TURNAROUND, read_bits, first_edge(path))
+    if errors != value["read_errors"]:
+        raise RunError(f"{path}: {errors} read errors at the controller against read_errors = "
+                       f"{printed['read_errors']} in command.log")
+    time, voltage = measure.read_vector(read_wave, 1)
+    read = plot_eye.fold(time, voltage, lane.UI, read_t0, lane.BURST_BITS)
+
+    return {"name": name, "level": level, "write": write, "read": read,
+            "write_title": f"{name}: {value['write_errors']:.0f} errors in {value['write_bits']:.0f} bits\n"
+                           f"eye {printed['write_eye_mv']} mV by {printed['write_eye_ui']} UI",
+            "read_title": f"{name}: {value['read_errors']:.0f} errors in {value['read_bits']:.0f} bits"}
+
+
+def plot(corners, direction, title, out):
+    figure, axes = plt.subplots(1, len(corners), figsize=(8.0, 3.3), dpi=100, sharey=True, squeeze=False)
+    for row, corner in zip(axes[0], corners):
+        phase, value = corner[direction]
+        row.plot(phase, value, color="tab:blue", linewidth=0.6, alpha=0.35)
+        row.axhline(corner["level"], color="black", linewidth=0.8, linestyle="--")
+        row.set_xlim(-1, 1)
+        row.set_xlabel("from bit centre (UI)", fontsize=8)
+        row.tick_params(labelsize=8)
+        row.grid(True, alpha=0.4)
+        row.set_title(corner[f"{direction}_title"], fontsize=8)
+    axes[0, 0].set_ylabel("voltage (V)")
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    plot_run.save(figure, out)
+    plt.close(figure)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Eye diagrams of a lane run.")
-    parser.add_argument("--run", required=True, help="run folder of the lane bench")
-    parser.add_argument("--corner", required=True)
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--gate-open", type=float, default=10e-9)
-    parser.add_argument("--turnaround", type=float, default=122.5e-9)
-    parser.add_argument("--write-seed", type=int, default=127)
-    parser.add_argument("--read-seed", type=int, default=85)
-    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"))
+    parser = plot_run.arguments("Eye diagrams of the lane from a signoff run.")
     arguments = parser.parse_args(argv)
-
-    level = arguments.vdd / 2
-    write_wave = os.path.join(arguments.run, "lane_write_pad.txt")
-    read_wave = os.path.join(arguments.run, "lane_read_far.txt")
     try:
-        _, read_bits = lane.bursts(lane.BURST_BITS, arguments.write_seed, arguments.read_seed)
-        write_t0 = write_centre(write_wave, level, arguments.gate_open)
-        read_t0, errors = read_centre(read_wave, level, arguments.turnaround, read_bits, first_edge(arguments.run))
-        run = f"schematic, signoff sim signoff/epidot.toml lane --corner {arguments.corner}"
-        plot(write_wave, write_t0, level, os.path.join(arguments.out, f"write_eye_{arguments.corner}.png"),
-             f"Write eye at the DQ pad, 128 PRBS7 bits\n({run})")
-        plot(read_wave, read_t0, level, os.path.join(arguments.out, f"read_eye_{arguments.corner}.png"),
-             f"Read eye at the controller, 128 PRBS7 bits, {errors} errors\n({run})")
-    except (OSError, ValueError, subprocess.CalledProcessError) as problem:
+        source = plot_run.source(arguments.source)
+        paths = [plot_run.folder(arguments.run, "lane", corner) for corner in arguments.corners]
+        corners = [corner_of(path, corner) for path, corner in zip(paths, arguments.corners)]
+        lane_run = (f"transistor lane ({plot_run.common_origin(paths)})\n{lane.BURST_BITS} PRBS7 bits, "
+                    f"VDDQ/2 dashed, {source}")
+        plot(corners, "write", f"Write eye at the DQ pad, {lane_run}", os.path.join(arguments.out, "write_eye.png"))
+        plot(corners, "read", f"Read eye at the controller, {lane_run}", os.path.join(arguments.out, "read_eye.png"))
+    except (OSError, ValueError) as problem:
         print(f"plot_lane: {problem}", file=sys.stderr)
         return 1
     return 0
