@@ -5,7 +5,7 @@ RUN ?= build/signoff/epidot/spec
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 
-.PHONY: setup test rtl-check lane link logic calibration signoff channel plots crossed timestep layout extracted padcap clean
+.PHONY: setup test rtl-check lane link logic flow calibration signoff channel plots crossed timestep layout extracted padcap clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -26,6 +26,11 @@ link: setup
 
 logic: setup
 	signoff sim signoff/epidot.toml logic --corner tt
+
+# the logic through the kit's stock OpenROAD flow, its slack and violations, then its picture
+flow:
+	tclsh flow/flow.tcl
+	$(PYTHON_EXE) tools/plot_logic.py
 
 calibration: setup
 	signoff sim signoff/epidot.toml calibration --corner $(CORNER)
