@@ -37,6 +37,7 @@ module rx_fifo #(
     logic [5:0] base, last_byte;
     logic [3:0] first_edge;
     logic [2:0] shift;
+    logic [5:0] next_edge_count, next_data_count;
     logic take;
 
     // The write side's burst counters are held clear while the gate is closed, and its pointer while the
@@ -55,7 +56,8 @@ module rx_fifo #(
     assign first_edge = 4'(base >> 3) + 4'd1;
     assign shift = base[2:0];
     assign last_byte = {burst_words, 1'b0};
-    assign take = (edge_count >= 6'(first_edge)) && (data_count < last_byte);
+    assign next_edge_count = (edge_count != '1) ? edge_count + 6'd1 : edge_count;
+    assign next_data_count = take ? data_count + 6'd1 : data_count;
 
     always_comb begin
         for (int pin = 0; pin < PINS; pin++) begin
@@ -64,19 +66,22 @@ module rx_fifo #(
         end
     end
 
+    // take is decided one ck4 edge ahead from the counters' next values, so the memory's write enable
+    // starts at a register and fits the 200 MHz strobe clock at the slow corner. first_edge and last_byte
+    // come from the word clock and hold still while ck4 runs.
     always_ff @(posedge ck4 or negedge burst_n) begin
         if (!burst_n) begin
             edge_count <= '0;
             data_count <= '0;
+            take <= 1'b0;
             previous_byte <= '0;
             low_byte <= '0;
         end else begin
             previous_byte <= byte_in;
-            if (edge_count != '1) edge_count <= edge_count + 6'd1;
-            if (take) begin
-                data_count <= data_count + 6'd1;
-                if (!data_count[0]) low_byte <= data_byte;
-            end
+            edge_count <= next_edge_count;
+            data_count <= next_data_count;
+            take <= (next_edge_count >= 6'(first_edge)) && (next_data_count < last_byte);
+            if (take && !data_count[0]) low_byte <= data_byte;
         end
     end
 
