@@ -20,7 +20,8 @@ module prbs7_check #(
     logic [WIDTH-1:0] expected, previous, window, compared, mismatch;
     logic [2*WIDTH-1:0] both;
     logic first;
-    logic [$clog2(WIDTH+1)-1:0] count;
+    logic [$clog2(WIDTH+1)-1:0] count, last_count;
+    logic [15:0] counted;
     logic [16:0] total;
 
     prbs7_gen #(.WIDTH(WIDTH)) pattern (
@@ -44,7 +45,6 @@ module prbs7_check #(
         end
     end
 
-    assign total = {1'b0, errors} + 17'(count);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -61,14 +61,22 @@ module prbs7_check #(
         end
     end
 
-    // error count, saturating
+    // Error count, saturating. The last word's count is registered and added to the count before it on
+    // the way out, so errors shows the same value at every edge as a register would, while the popcount
+    // and the 16-bit add no longer share one word clock (they missed it at the slow corner).
+    assign total = {1'b0, counted} + 17'(last_count);
+    assign errors = total[16] ? 16'hFFFF : total[15:0];
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            errors <= '0;
+            counted <= '0;
+            last_count <= '0;
         end else if (clear) begin
-            errors <= '0;
-        end else if (valid && !restart) begin
-            errors <= total[16] ? 16'hFFFF : total[15:0];
+            counted <= '0;
+            last_count <= '0;
+        end else begin
+            counted <= errors;
+            last_count <= (valid && !restart) ? count : '0;
         end
     end
 
