@@ -29,7 +29,7 @@ logic: setup
 
 # the logic through the kit's stock OpenROAD flow, its slack and violations, then its picture
 flow:
-	tclsh flow/flow.tcl
+	tclsh flow/flow.tcl -gds
 	$(PYTHON_EXE) tools/plot_logic.py
 
 calibration: setup

@@ -22,12 +22,13 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# ck4 is the divided strobe from the receiver, asynchronous to the word clock. Its crossings, the
-# Gray pointers and the word they point to one way and the burst length, bit slip, gate and clear
-# the other, are bounded by one strobe period without clock latency instead of being cut by clock
-# groups, so a slow crossing still shows as a setup miss.
+# ck4 is the divided strobe from the receiver, asynchronous to the word clock. Its crossings are
+# bounded without clock latency instead of being cut by clock groups, so a slow crossing still shows
+# as a setup miss. The Gray pointers and the word they point to get one strobe period. The burst
+# length, bit slip, gate and clear that go the other way settle at least one word clock before the
+# gate opens and ck4 starts, so they get one word clock.
 set_max_delay -ignore_clock_latency $strobe_period -from [get_clocks ck4] -to [get_clocks clk]
-set_max_delay -ignore_clock_latency $strobe_period -from [get_clocks clk] -to [get_clocks ck4]
+set_max_delay -ignore_clock_latency $word_period -from [get_clocks clk] -to [get_clocks ck4]
 set_false_path -hold -from [get_clocks ck4] -to [get_clocks clk]
 set_false_path -hold -from [get_clocks clk] -to [get_clocks ck4]
 
@@ -43,6 +44,10 @@ set word_outputs [get_ports {write_ready train_request write_data* write_valid r
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [concat $data_inputs $strobe_inputs]
 set_load 0.02 [all_outputs]
+
+# The reset and the memory's write enables reach hundreds of registers. A fanout limit makes the
+# resizer build trees for them rather than chains of buffers.
+set_max_fanout 16 [current_design]
 
 # port delays
 set word_clock [at_mean_arrival clk]

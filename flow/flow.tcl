@@ -1,6 +1,6 @@
 # Stock OpenROAD-flow-scripts run of epidot_logic on sky130hd, then the routed logic's slack at the
 # slow and fast corners and its route and antenna violations
-# Usage: tclsh flow/flow.tcl
+# Usage: tclsh flow/flow.tcl [-gds]    (-gds goes on to the flow's final GDS, for the layout picture)
 
 source [file join [file dirname [info script]] .. benches lib ngspice.tcl]
 
@@ -85,15 +85,16 @@ export PRE_CTS_TCL = [file join $flow padding.tcl]
 export PRE_GLOBAL_ROUTE_TCL = [file join $flow padding.tcl]"
 close $handle
 
-# flow, through routing and the final GDS
+# flow, through detailed routing
 set log [file join $work flow.log]
-if {[catch {exec make -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=$config WORK_HOME=$work \
-        FLOW_VARIANT=$variant NUM_CORES=$cores finish >& $log}]} {
+set make [list make -f [file join $::env(FLOW_HOME) Makefile] DESIGN_CONFIG=$config WORK_HOME=$work \
+    FLOW_VARIANT=$variant NUM_CORES=$cores]
+if {[catch {exec {*}$make route >& $log}]} {
     fail "the flow stopped (see $log):\n[tail $log 20]"
 }
 set results [file join $work results sky130hd epidot_logic $variant]
 set reports [file join $work reports sky130hd epidot_logic $variant]
-set odb [file join $results 6_final.odb]
+set odb [file join $results 5_route.odb]
 if {![file exists $odb]} { fail "no routed design at $odb" }
 
 # detailed-route violations
@@ -146,6 +147,13 @@ dict for {corner path} $corners {
 puts stderr [format "flow: die %.1f x %.1f um, %d cells, utilisation %.1f %%" [dict get $size die_width_um] \
     [dict get $size die_height_um] [dict get $size cells] [dict get $size utilisation_pct]]
 puts stderr [format "flow: %.0f s wall, %.0f CPU s" [expr {([clock milliseconds] - $start) / 1000.0}] [cpu_seconds]]
+
+if {"-gds" in $argv} {
+    set gds_log [file join $work gds.log]
+    if {[catch {exec {*}$make finish >& $gds_log}]} {
+        fail "the flow's final GDS failed (see $gds_log):\n[tail $gds_log 20]"
+    }
+}
 
 spice::report setup_slack_ns [dict get $worst setup_slack_ns]
 spice::report hold_slack_ns [dict get $worst hold_slack_ns]
