@@ -30,7 +30,7 @@ set root [spice::root]
 set flow [file join $root flow]
 set work [file join $root build flow]
 set variant epidot
-set cores 4
+set cores [exec nproc]
 set ::env(TMPDIR) /tmp
 
 # kit and tools
@@ -74,6 +74,7 @@ export FAST_LIB_FILES = [dict get $corners fast]
 
 export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.65
+export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -82,7 +83,8 @@ export EPIDOT_SDC = $sdc
 export PRE_DETAIL_PLACE_TCL = [file join $flow padding.tcl]
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = [file join $flow padding.tcl]
 export PRE_CTS_TCL = [file join $flow padding.tcl]
-export PRE_GLOBAL_ROUTE_TCL = [file join $flow padding.tcl]"
+export PRE_GLOBAL_ROUTE_TCL = [file join $flow padding.tcl]
+export POST_GLOBAL_ROUTE_TCL = [file join $flow antenna_margin.tcl]"
 close $handle
 
 # flow, through detailed routing

@@ -35,9 +35,9 @@ module rx_fifo #(
     logic [16*PINS-1:0] write_word;
     logic [DEPTH_BITS:0] write_pointer, write_gray;
     logic [5:0] base, last_byte;
-    logic [3:0] first_edge;
+    logic [3:0] lead_edges;
     logic [2:0] shift;
-    logic [5:0] next_edge_count, next_data_count;
+    logic [5:0] next_edge_count, next_data_count, last_but_one;
     logic take;
 
     // The write side's burst counters are held clear while the gate is closed, and its pointer while the
@@ -53,11 +53,12 @@ module rx_fifo #(
     end
 
     assign base = 6'(FRAME) + 6'(slip);
-    assign first_edge = 4'(base >> 3) + 4'd1;
+    assign lead_edges = 4'(base >> 3);
     assign shift = base[2:0];
     assign last_byte = {burst_words, 1'b0};
     assign next_edge_count = (edge_count != '1) ? edge_count + 6'd1 : edge_count;
     assign next_data_count = take ? data_count + 6'd1 : data_count;
+    assign last_but_one = last_byte - 6'd1;
 
     always_comb begin
         for (int pin = 0; pin < PINS; pin++) begin
@@ -66,9 +67,10 @@ module rx_fifo #(
         end
     end
 
-    // take is decided one ck4 edge ahead from the counters' next values, so the memory's write enable
-    // starts at a register and fits the 200 MHz strobe clock at the slow corner. first_edge and last_byte
-    // come from the word clock and hold still while ck4 runs.
+    // take is decided one ck4 edge ahead, so the memory's write enable starts at a register and fits the
+    // 200 MHz strobe clock at the slow corner. The counters are compared against bounds one lower than
+    // their next values need, which keeps the counters' adders out of the decision. lead_edges and
+    // last_byte come from the word clock and hold still while ck4 runs.
     always_ff @(posedge ck4 or negedge burst_n) begin
         if (!burst_n) begin
             edge_count <= '0;
@@ -80,7 +82,7 @@ module rx_fifo #(
             previous_byte <= byte_in;
             edge_count <= next_edge_count;
             data_count <= next_data_count;
-            take <= (next_edge_count >= 6'(first_edge)) && (next_data_count < last_byte);
+            take <= (edge_count >= 6'(lead_edges)) && (take ? data_count < last_but_one : data_count < last_byte);
             if (take && !data_count[0]) low_byte <= data_byte;
         end
     end
