@@ -30,7 +30,9 @@ set root [spice::root]
 set flow [file join $root flow]
 set work [file join $root build flow]
 set variant epidot
-set cores [exec nproc]
+# signoff runs benches with OMP_NUM_THREADS=1 for ngspice, which nproc also obeys. The flow's
+# routers are threaded, so they get every core that the run may use.
+set cores [exec env -u OMP_NUM_THREADS nproc]
 set ::env(TMPDIR) /tmp
 
 # kit and tools
