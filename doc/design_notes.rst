@@ -535,3 +535,36 @@ Step bench too slow
 Delay choice hung on a table in picoseconds
    A strobe table in ps reached ``model.lane choose``, which built a range of 10^12 lags and ran until it was
    stopped. ``choose_delay`` now refuses delays that are not times in seconds.
+
+Logic through the OpenROAD flow
+-------------------------------
+
+The logic goes through the kit's stock OpenROAD flow with ``tclsh flow/flow.tcl`` and is timed at
+sky130_fd_sc_hd ss (1.60 V, 100 °C) and ff (1.95 V, −40 °C) with a 5 % derate.
+
+Error counter longer than a word clock
+   prbs7_check compared the word on all eight pins, counted the 16 mismatches and added the count to
+   the 16-bit saturating error count in one word clock. With the flow's stock adder mapping onto the
+   kit's full-adder cells this took 15 ns at ss against 10 ns. ABC now maps the adders, which gave
+   about 11 ns, and the count of the last word is registered and added on the way out, so ``errors``
+   keeps its value at every edge and the popcount has a word clock of its own.
+
+Write enable of the FIFO at 200 MHz
+   rx_fifo decided ``take`` from its burst counters in the same ck4 cycle that used it to enable the
+   memory's 1,024 bits, 7.6 ns at ss against the 5 ns strobe period. ``take`` is now a register decided
+   one edge ahead, from the counters compared against bounds one lower than their next values.
+
+Bound on the controls into the ck4 domain
+   The burst length, bit slip and training select reach the ck4 registers through the byte shifter.
+   Bounded by one strobe period they missed by 0.5 ns. They settle at least one word clock before the
+   gate opens and ck4 starts, so their bound is one word clock now. The Gray pointers and the word
+   they point to keep one strobe period.
+
+Reset recovery through buffer chains
+   rst_n reached about 2,000 registers through chains of buffers that the resizer built, and missed
+   recovery by 0.35 to 0.6 ns at ss. A fanout limit of 16 in the SDC makes it build trees.
+
+Detailed routing twice
+   Three to six nets broke the antenna rule after detailed routing, so the flow repaired them and
+   routed again with a second pin-access analysis, about 3.5 minutes. Diodes for every net within
+   20 % of its limit after global routing leave none for the detailed route.
