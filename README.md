@@ -30,6 +30,68 @@ logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train,
        regs, sequencer, for eight data pins and the strobe
 ```
 
+## Results
+
+All figures are from the CI run of commit d646f6e (`.ci/run` on a clean clone with an empty HOME, which runs
+`signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator is simulated from its
+extracted layout (Magic's capacitance, parallel units merged) and every other block from its schematic; signoff
+labels such mixed figures "on the schematic". The terminator's own configuration ends **SIGNOFF PASS**. The
+slice's ends **SIGNOFF OPEN**: the only failing rows are the four of the OpenROAD flow, which isn't built, and
+every planted fault was caught. Margins, drift, the supply allowance and the link's idle exit are estimates of
+the link model (2 mV rms input noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are
+transistor-level.
+
+| figure | tt | ss | ff | limit | source |
+|---|---|---|---|---|---|
+| write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
+| read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
+| write eye at the receiver pad (mV / UI) | 709.5 / 0.947 | 648.9 / 0.944 | 767.9 / 0.948 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
+| PDA eye at the pad against the lane's (%) | 7.70 | 5.26 | 8.66 | 20 | model against the lane |
+| write energy (pJ/bit) | 17.29 | 15.19 | 19.86 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
+| trained margin, early / late (UI) | 0.354 / 0.385 | 0.327 / 0.324 | 0.392 / 0.384 | 0.12 | model estimate, link |
+| worse margin after 40 °C and 18 mV of VDDQ noise (UI) | 0.347 | 0.304 | 0.346 | 0.06 (project) | model estimate, link |
+| VDDQ change since training that leaves 0.06 UI after a 40 °C rise (mV) | 316.0 | 243.8 | 386.5 | | model estimate, link |
+| idle exit to the first error-free word (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
+| trained strobe code / bit slip | 22 / 7 | 12 / 7 | 35 / 7 | | logic on the model, link |
+| training time (word clocks) | 2580 | 2580 | 2580 | | logic on the model, link |
+| predicted against direct strobe codes, worst (ps) | 1.09 | 3.04 | 0.86 | | schematic, link |
+| timing budget each side (ps) | 60.8 | 90.6 | 56.5 | | model, link |
+| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator; calibration |
+| pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | extracted terminator; calibration |
+| pad return loss, 50 to 800 MHz (dB) | 20.21 | 20.37 | 19.97 | 10 (14 stretch) | extracted terminator, schematic receiver and driver; calibration |
+| code-update glitch, one leg at a time (mV) | 21.5 | 18.1 | 23.8 | 50 | extracted terminator, schematic receiver and driver; calibration |
+| both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
+| reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
+| held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
+| idle supply current (µA) | 15.61 | 15.06 | 19.92 | 25 (project) | extracted terminator, schematic elsewhere; lane |
+| first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
+| idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 11, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
+| logic bench failures / cases, unknown output bits after reset | 0 / 23, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
+
+The six fixed-seed mismatch samples of the calibration bench at tt give 50.94 to 51.62 Ω (row
+`term_ohm_mismatch`, limit 45 to 55 Ω). Against the schematic's figures of the CI run of commit 4fe7bd1, the
+extracted terminator leaves the DC figures unchanged (extraction is capacitance only), lowers the return loss
+by about 2 dB and the code-update glitch by 9 to 17 mV, and moves the write eye by less than 4 mV. Its pad
+capacitance with the legs off is 545, 576 and 517 fF at tt, ss and ff (`make padcap`, on Magic's netlist),
+against the architecture's budget of 300 fF (`signoff/pending`).
+
+The write side compares all 128 bits at the bit slip that `dqs_train` stored on the model. The read side
+compares the burst at a latency predicted from the serializer's clocks and the driver and channel delay. The
+lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on commit 9c00a15, with the
+terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
+
+Plots, each made by a committed script from a run:
+
+- `doc/plots/channel_loss.png`: board channel |S21|, from the model (`python3 tools/plot_channel.py`).
+- `doc/plots/terminator_layout.png`: the terminator's layout, from the GDS of `make layout`
+  (`$PYTHON_EXE tools/plot_layout.py`).
+- `doc/plots/write_eye_tt.png` and `doc/plots/read_eye_tt.png`: eyes at the DQ pad and at the controller,
+  from the schematic lane at tt (`python3 tools/plot_lane.py --run RUNFOLDER --corner tt --vdd 1.8` on the
+  run folder of `signoff sim signoff/epidot.toml lane --corner tt` on commit 9c00a15, whose lane figures
+  equal the CI run's).
+
+## Blocks
+
 The fifteen leaf cells are in `spice/`, one a file. The levels above them (serializer, read strobe,
 write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and are included by the benches.
 
@@ -141,66 +203,6 @@ parallel units into one instance with its count as `m` and `mult`, drops the dum
 extracted capacitor. `signoff/epidot.toml` names that netlist, so the calibration, link and lane benches
 simulate the extracted terminator at every corner, the mismatch samples included. `make padcap
 CORNER=ss` prints the terminator's figures on Magic's netlist at one corner, with the pad capacitance.
-
-## Results
-
-All figures are from the CI run of commit d646f6e (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator is simulated from its
-extracted layout (Magic's capacitance, parallel units merged) and every other block from its schematic; signoff
-labels such mixed figures "on the schematic". The terminator's own configuration ends **SIGNOFF PASS**. The
-slice's ends **SIGNOFF OPEN**: the only failing rows are the four of the OpenROAD flow, which isn't built, and
-every planted fault was caught. Margins, drift, the supply allowance and the link's idle exit are estimates of
-the link model (2 mV rms input noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are
-transistor-level.
-
-| figure | tt | ss | ff | limit | source |
-|---|---|---|---|---|---|
-| write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
-| read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
-| write eye at the receiver pad (mV / UI) | 709.5 / 0.947 | 648.9 / 0.944 | 767.9 / 0.948 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
-| PDA eye at the pad against the lane's (%) | 7.70 | 5.26 | 8.66 | 20 | model against the lane |
-| write energy (pJ/bit) | 17.29 | 15.19 | 19.86 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
-| trained margin, early / late (UI) | 0.354 / 0.385 | 0.327 / 0.324 | 0.392 / 0.384 | 0.12 | model estimate, link |
-| worse margin after 40 °C and 18 mV of VDDQ noise (UI) | 0.347 | 0.304 | 0.346 | 0.06 (project) | model estimate, link |
-| VDDQ change since training that leaves 0.06 UI after a 40 °C rise (mV) | 316.0 | 243.8 | 386.5 | | model estimate, link |
-| idle exit to the first error-free word (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
-| trained strobe code / bit slip | 22 / 7 | 12 / 7 | 35 / 7 | | logic on the model, link |
-| training time (word clocks) | 2580 | 2580 | 2580 | | logic on the model, link |
-| predicted against direct strobe codes, worst (ps) | 1.09 | 3.04 | 0.86 | | schematic, link |
-| timing budget each side (ps) | 60.8 | 90.6 | 56.5 | | model, link |
-| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator; calibration |
-| pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | extracted terminator; calibration |
-| pad return loss, 50 to 800 MHz (dB) | 20.21 | 20.37 | 19.97 | 10 (14 stretch) | extracted terminator, schematic receiver and driver; calibration |
-| code-update glitch, one leg at a time (mV) | 21.5 | 18.1 | 23.8 | 50 | extracted terminator, schematic receiver and driver; calibration |
-| both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
-| reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
-| held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
-| idle supply current (µA) | 15.61 | 15.06 | 19.92 | 25 (project) | extracted terminator, schematic elsewhere; lane |
-| first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
-| idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 11, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
-| logic bench failures / cases, unknown output bits after reset | 0 / 23, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
-
-The six fixed-seed mismatch samples of the calibration bench at tt give 50.94 to 51.62 Ω (row
-`term_ohm_mismatch`, limit 45 to 55 Ω). Against the schematic's figures of the CI run of commit 4fe7bd1, the
-extracted terminator leaves the DC figures unchanged (extraction is capacitance only), lowers the return loss
-by about 2 dB and the code-update glitch by 9 to 17 mV, and moves the write eye by less than 4 mV. Its pad
-capacitance with the legs off is 545, 576 and 517 fF at tt, ss and ff (`make padcap`, on Magic's netlist),
-against the architecture's budget of 300 fF (`signoff/pending`).
-
-The write side compares all 128 bits at the bit slip that `dqs_train` stored on the model. The read side
-compares the burst at a latency predicted from the serializer's clocks and the driver and channel delay. The
-lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on commit 9c00a15, with the
-terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
-
-Plots, each made by a committed script from a run:
-
-- `doc/plots/channel_loss.png`: board channel |S21|, from the model (`python3 tools/plot_channel.py`).
-- `doc/plots/terminator_layout.png`: the terminator's layout, from the GDS of `make layout`
-  (`$PYTHON_EXE tools/plot_layout.py`).
-- `doc/plots/write_eye_tt.png` and `doc/plots/read_eye_tt.png`: eyes at the DQ pad and at the controller,
-  from the schematic lane at tt (`python3 tools/plot_lane.py --run RUNFOLDER --corner tt --vdd 1.8` on the
-  run folder of `signoff sim signoff/epidot.toml lane --corner tt` on commit 9c00a15, whose lane figures
-  equal the CI run's).
 
 ## Sign-off
 
