@@ -108,21 +108,28 @@ set handle [open $drc_report r]
 set drc [regexp -all -line {^\s*violation type:} [read $handle]]
 close $handle
 
-# timing, one corner loaded at a time
-set worst [dict create setup_slack_ns {} hold_slack_ns {} antenna_violations {}]
+# timing, one corner loaded at a time, both corners at once
+proc quoted {word} { return '[string map {' '\\''} $word]' }
+set jobs {}
 dict for {corner path} $corners {
     set folder [file join $work timing $corner]
     file mkdir $folder
-    set ::env(EPIDOT_ODB) $odb
-    set ::env(EPIDOT_LIBERTY) $path
-    set ::env(EPIDOT_RCX_RULES) [file join $platform rcx_patterns.rules]
-    set ::env(EPIDOT_SPEF) [file join $folder epidot_logic.spef]
-    set ::env(EPIDOT_SDC) $sdc
-    set ::env(EPIDOT_REPORTS) $folder
-    set timing_log [file join $folder openroad.log]
-    if {[catch {exec openroad -no_init -no_splash -threads 1 -exit [file join $flow routed_timing.tcl] \
-            >& $timing_log}]} {
-        fail "timing at the $corner corner failed (see $timing_log):\n[tail $timing_log 20]"
+    set command [list env EPIDOT_ODB=$odb EPIDOT_LIBERTY=$path \
+        EPIDOT_RCX_RULES=[file join $platform rcx_patterns.rules] \
+        EPIDOT_SPEF=[file join $folder epidot_logic.spef] EPIDOT_SDC=$sdc EPIDOT_REPORTS=$folder \
+        openroad -no_init -no_splash -threads 1 -exit [file join $flow routed_timing.tcl]]
+    set words {}
+    foreach word $command { lappend words [quoted $word] }
+    append jobs "[join $words { }] > [quoted [file join $folder openroad.log]] 2>&1 & pids=\"\$pids \$!\"\n"
+}
+append jobs {status=0; for pid in $pids; do wait $pid || status=1; done; exit $status}
+set timing_failed [catch {exec sh -c $jobs}]
+
+set worst [dict create setup_slack_ns {} hold_slack_ns {} antenna_violations {}]
+dict for {corner path} $corners {
+    set timing_log [file join $work timing $corner openroad.log]
+    if {$timing_failed} {
+        fail "timing failed at one corner or both (see $timing_log):\n[tail $timing_log 20]"
     }
     set handle [open $timing_log r]
     set text [read $handle]
