@@ -1,8 +1,8 @@
 EPIDOT data-pin and strobe slice
 ================================
 
-*Datasheet, draft.* Every figure below names the run that made it and whether it comes from the
-model, the schematic or an extracted layout. What has not been verified is listed at the end.
+Every figure below names the run that made it and whether it comes from the model, the schematic or an
+extracted layout. What has not been verified is listed at the end.
 
 EPIDOT is the data-pin and strobe slice of a synchronous SRAM's I/O ring on SKY130. One data pin (DQ)
 carries 1.6 Gb/s double data rate against an 800 MHz forwarded strobe (DQS), from VDDQ = 1.8 V ±5 %
@@ -108,7 +108,7 @@ Idle turns off the terminator, the driver, the bias and the PIC and closes the s
 impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
 and needs neither calibration nor training.
 
-All latencies are from the CI run of commit d646f6e.
+All latencies are from the CI run of commit f327bbe.
 
 .. list-table:: Latencies in word clocks (10 ns)
    :header-rows: 1
@@ -148,11 +148,11 @@ Electrical characteristics
 --------------------------
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
-low). All figures are from the CI run of commit d646f6e (``signoff run`` on ``signoff/terminator.toml`` and
-``signoff/epidot.toml``). The terminator is simulated from its extracted layout (capacitance only, parallel
-units merged) and every other block from its schematic. Margins, drift and the supply allowance are
-estimates of the link model, which assumes 2 mV rms input noise, 3 ps rms random jitter and a bit error rate
-of 1e-12 (Q = 7.03).
+low). All figures are from the CI run of commit f327bbe (``signoff run`` on ``signoff/terminator.toml`` and
+``signoff/epidot.toml``). The terminator is
+simulated from its extracted layout (capacitance only, parallel units merged) and every other block from its
+schematic. Margins, drift and the supply allowance are estimates of the link model, which assumes 2 mV rms
+input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +263,77 @@ to 0.06 UI, more than the whole supply range of 1.71 to 1.89 V. By the model's e
 strobe and data paths' sensitivities at the corner as linear, no supply change within the range requires
 training again.
 
+Training and margins
+--------------------
+
+Training sweeps the 128 strobe delay codes. At every corner the link model passes or fails each code on the
+budgeted eye, and ``dqs_train`` in Icarus picks the centre of the passing run it keeps.
+
+.. image:: plots/training.png
+   :width: 100%
+
+The margin scan shows the model's worst-case levels at the slicer input against the sampling phase, the eye
+left after the voltage and timing budget, and the trained phase with its early and late margins. These are
+estimates of the model with the noise and jitter stated above.
+
+.. image:: plots/margin_scan.png
+   :width: 100%
+
+The lane's eyes at tt, ss and ff are from 128 PRBS7 bits each way on the transistor lane.
+
+.. image:: plots/write_eye.png
+   :width: 100%
+
+.. image:: plots/read_eye.png
+   :width: 100%
+
+Terminator layout
+-----------------
+
+The terminator is drawn in Magic from the kit's device generators, 124.46 × 63.42 µm, with the pull-up
+array above a metal4 and metal5 pad strip and the pull-down array below it as its mirror image. Its
+segments are interleaved so that every segment's centroid is at the row's centre, and a dummy column closes
+each end. It passes DRC and LVS, and the slice's benches simulate its extracted netlist.
+
+.. image:: plots/terminator_layout.png
+   :width: 100%
+
+Logic implementation
+--------------------
+
+``epidot_logic`` goes through the kit's stock OpenROAD flow on sky130hd (``flow/flow.tcl``) to detailed
+routing, and the routed design is timed with OpenRCX parasitics, one Liberty corner at a time, with a 5 %
+derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from ``make flow`` on commit 7744f92 (8 cores, 607 s of wall time and 47 CPU minutes for the flow and its timing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 1.60 V, 100 °C
+     - ff, 1.95 V, −40 °C
+     - limit
+   * - worst setup slack (ns)
+     - 0.070
+     - 1.201
+     - 0
+   * - worst hold slack (ns)
+     - 0.215
+     - 0.106
+     - 0
+   * - detailed-route violations
+     - 0
+     -
+     - 0
+   * - antenna violations
+     - 0
+     -
+     - 0
+
+The die is 496.4 × 496.4 µm with 12,681 cells at 63.8 % utilisation.
+
+.. image:: plots/logic_layout.png
+   :width: 60%
+
 Not verified
 ------------
 
@@ -272,7 +343,9 @@ Not verified
 - The terminator's pad capacitance with its legs off (517 to 576 fF) exceeds the architecture's 300 fF budget.
 - The idle current at the crossing of ff, 1.71 V and 110 °C, which the locked corners leave out, is 125.7 µA
   (lane on the terminator's schematic), against 25 µA, set by the leakage of the terminators and drivers.
-- The logic has not been placed and routed.
+- The logic is timed at the kit's ss Liberty (1.60 V, 100 °C) and ff Liberty (1.95 V, −40 °C). The slow one
+  is 10 °C cooler than the slice's ss corner, because the kit has no hot ss Liberty above 1.60 V. Both
+  corners use the platform's one set of OpenRCX rules.
 - The strobe path's duty error at the slicers (40 ps at ss) and the slicer's aperture (21 to 33 ps) exceed
   the architecture's 20 ps terms. The link budgets the measured values.
 - The write and read figures come from 128 bits each way at one corner each, and the idle exit from one

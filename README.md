@@ -32,14 +32,14 @@ logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train,
 
 ## Results
 
-All figures are from the CI run of commit d646f6e (`.ci/run` on a clean clone with an empty HOME, which runs
-`signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator is simulated from its
-extracted layout (Magic's capacitance, parallel units merged) and every other block from its schematic; signoff
-labels such mixed figures "on the schematic". The terminator's own configuration ends **SIGNOFF PASS**. The
-slice's ends **SIGNOFF OPEN**: the only failing rows are the four of the OpenROAD flow, which isn't built, and
-every planted fault was caught. Margins, drift, the supply allowance and the link's idle exit are estimates of
-the link model (2 mV rms input noise, 3 ps rms random jitter, BER 1e-12); the lane's figures are
-transistor-level.
+The transistor and model figures below are from the CI run of commit f327bbe (`.ci/run` on a clean clone
+with an empty HOME, which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The
+terminator is simulated from its extracted layout (Magic's capacitance, parallel units merged) and every
+other block from its schematic; signoff labels such mixed figures "on the schematic". The terminator's own
+configuration ends **SIGNOFF PASS**. Margins, drift, the supply
+allowance and the link's idle exit are estimates of the link model (2 mV rms input noise, 3 ps rms random
+jitter, BER 1e-12); the lane's figures are transistor-level, and its bit counts show that the lane works but
+prove no error rate, because ngspice's devices are silent in transient.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
@@ -69,26 +69,38 @@ transistor-level.
 | logic bench failures / cases, unknown output bits after reset | 0 / 23, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
 
 The six fixed-seed mismatch samples of the calibration bench at tt give 50.94 to 51.62 Ω (row
-`term_ohm_mismatch`, limit 45 to 55 Ω). Against the schematic's figures of the CI run of commit 4fe7bd1, the
-extracted terminator leaves the DC figures unchanged (extraction is capacitance only), lowers the return loss
-by about 2 dB and the code-update glitch by 9 to 17 mV, and moves the write eye by less than 4 mV. Its pad
-capacitance with the legs off is 545, 576 and 517 fF at tt, ss and ff (`make padcap`, on Magic's netlist),
-against the architecture's budget of 300 fF (`signoff/pending`).
+`term_ohm_mismatch`, limit 45 to 55 Ω). The terminator's pad capacitance with its legs off is 545, 576 and
+517 fF at tt, ss and ff (`make padcap`, on Magic's netlist), against the architecture's budget of 300 fF
+(`signoff/pending`). The lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on
+commit 9c00a15, with the terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
 
-The write side compares all 128 bits at the bit slip that `dqs_train` stored on the model. The read side
-compares the burst at a latency predicted from the serializer's clocks and the driver and channel delay. The
-lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on commit 9c00a15, with the
-terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
+The logic goes through the kit's stock OpenROAD flow (`flow/flow.tcl`, below) and is timed on the routed
+design at the slow and fast Liberty corners with a 5 % derate:
 
-Plots, each made by a committed script from a run:
+| figure | ss, 1.60 V, 100 °C | ff, 1.95 V, −40 °C | limit | source |
+|---|---|---|---|---|
+| worst setup slack (ns) | 0.070 | 1.201 | 0 | routed logic, OpenRCX parasitics; flow |
+| worst hold slack (ns) | 0.215 | 0.106 | 0 | routed logic, OpenRCX parasitics; flow |
+| detailed-route violations | 0 | | 0 | flow |
+| antenna violations (`check_antennas`) | 0 | | 0 | flow |
 
-- `doc/plots/channel_loss.png`: board channel |S21|, from the model (`python3 tools/plot_channel.py`).
-- `doc/plots/terminator_layout.png`: the terminator's layout, from the GDS of `make layout`
-  (`$PYTHON_EXE tools/plot_layout.py`).
-- `doc/plots/write_eye_tt.png` and `doc/plots/read_eye_tt.png`: eyes at the DQ pad and at the controller,
-  from the schematic lane at tt (`python3 tools/plot_lane.py --run RUNFOLDER --corner tt --vdd 1.8` on the
-  run folder of `signoff sim signoff/epidot.toml lane --corner tt` on commit 9c00a15, whose lane figures
-  equal the CI run's).
+Four planted faults, each a patch applied to a copy, were each caught (table under Sign-off).
+
+![write eyes](doc/plots/write_eye.png)
+
+Plots, each made by a committed script from a run and naming it:
+
+| plot | what | made by |
+|---|---|---|
+| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit f327bbe |
+| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py`, same run, checked against the link's printed figures |
+| `doc/plots/training.png` | pass and lag per strobe code and the code that `dqs_train` chose, per corner | `tools/plot_training.py`, same run |
+| `doc/plots/channel_loss.png` | board channel \|S21\| | `tools/plot_channel.py`, model |
+| `doc/plots/terminator_layout.png` | the terminator's layout | `tools/plot_layout.py` on the GDS of `make layout` |
+| `doc/plots/logic_layout.png` | the routed logic, metal1 to metal5 | `tools/plot_logic.py` on the flow's final GDS (`make flow`) on commit 7744f92 |
+
+`make plots RUN=build/signoff/epidot/spec SOURCE="..."` redraws the eyes, the margin scan and the training
+trace from a sign-off run's folder.
 
 ## Blocks
 
@@ -204,6 +216,32 @@ extracted capacitor. `signoff/epidot.toml` names that netlist, so the calibratio
 simulate the extracted terminator at every corner, the mismatch samples included. `make padcap
 CORNER=ss` prints the terminator's figures on Magic's netlist at one corner, with the pad capacitance.
 
+## Logic place and route
+
+`flow/flow.tcl` writes the stock OpenROAD-flow-scripts configuration for `epidot_logic` on sky130hd into
+`build/flow/` and runs the flow through detailed routing. Yosys reads the SystemVerilog with its built-in
+slang front end. The flow repairs timing at both of its corners (`CORNERS = slow fast`, the kit's
+`ss_100C_1v60` and `ff_n40C_1v95` Liberty) with a hold margin of 0.1 ns and a setup margin of 0.05 ns. The
+script then times the routed design in OpenROAD once for each corner, with only that corner's Liberty loaded,
+OpenRCX parasitics from the platform's rules and `flow/epidot_logic.sdc`, and counts the detailed router's
+violations and `check_antennas`' antenna violations. The Liberty corners bracket the slice's ss (1.71 V,
+110 °C) and ff (1.89 V, 0 °C). The slow one is lower in supply and 10 °C cooler, because the kit has no
+hot ss Liberty above 1.60 V.
+
+The SDC has the 100 MHz word clock `clk`, the 200 MHz serializer clock `clk200` (same source, timed against
+`clk`) and the 200 MHz divided strobe `ck4`, a derate of 5 % early and late, and 0.1 ns of setup and 0.05 ns
+of hold uncertainty. The strobe domain is asynchronous to the word clock. Its crossings are bounded with
+`set_max_delay -ignore_clock_latency` rather than cut, so a slow crossing still shows. The Gray pointers and
+the FIFO word they select get one strobe period, and the burst length, bit slip, gate and clear going the
+other way get one word clock, because they settle at least a word clock before the gate opens. Port delays
+are 30 % of the period against the clock that launches or captures them.
+
+The die is 496.4 × 496.4 µm with 12,681 cells at 63.8 % utilisation (commit 7744f92). The flow showed
+two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write enable at 200 MHz and
+the PRBS error counter's add in one word clock.
+
+![routed logic](doc/plots/logic_layout.png)
+
 ## Sign-off
 
 The project needs the `signoff` tool. It runs the benches at the three corners of the limits (tt; ss at
@@ -211,9 +249,9 @@ The project needs the `signoff` tool. It runs the benches at the three corners o
 fixed-seed mismatch samples, and holds each figure to the specification's limit. Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`signoff/epidot.toml` lists the fifteen leaf cells, four Tcl command benches, the project's own rows
+`signoff/epidot.toml` lists the fifteen leaf cells, five Tcl command benches, the project's own rows
 (`margin_drift`, and `idle_first_word`, `idle_exit_lane`, `idle_exit_agreement` and `idle_current` of the lane's
-idle run) and two planted faults; `signoff/terminator.toml` adds the third, in the layout:
+idle run) and three planted faults; `signoff/terminator.toml` adds the fourth, in the layout:
 
 | bench | what it runs | figures |
 |---|---|---|
@@ -221,11 +259,13 @@ idle run) and two planted faults; `signoff/terminator.toml` adds the third, in t
 | link | the calibration afresh, the step responses, the strobe table, the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, supply_allowance_mv, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, the budget terms |
 | lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
 | logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, and the reset test of `epidot_logic` | failures, cases, reset_unknowns |
+| flow | the kit's OpenROAD flow on `epidot_logic` through detailed routing, then OpenROAD's timing of the routed design at the ss and ff Liberty corners | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations |
 
 | planted fault | patch | caught by |
 |---|---|---|
 | code_rx_one_frame | `code_rx` loads a code after one good frame | logic bench, `logic_failures` |
 | delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` |
+| zq_replica_pd_m0_units | the pull-down replica's first weight-4 line keeps the base line's 34 units, so calibration holds pull-down code 3 | calibration, `term_ohm` (56.53, 61.64 and 52.67 Ω at tt, ss and ff on commit 19b6666, against 45 to 55) |
 | pad_contact_left_out (`signoff/terminator.toml`) | the layout script's loop of pad-side via stacks stops one column early | LVS of the terminator |
 
 `signoff/epidot.limits.toml` is an unchanged copy of the locked limits. `signoff/pending` lists every row not
@@ -234,8 +274,9 @@ figures that miss a budget of the architecture.
 
 ## Setting up and running
 
-Two commands do all the set-up on a fresh machine that has the kit under `$PDK_ROOT`, ngspice, Icarus
-Verilog, Verilator, Yosys, Magic, Netgen, KLayout, Tcl and `signoff`:
+These commands do all the set-up on a fresh machine that has the kit under `$PDK_ROOT`, ngspice, Icarus
+Verilog, Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+Tcl and `signoff`:
 
 ```
 make test    # installs the Python packages, lints and synthesises the logic, runs the unit tests (CI calls this)
@@ -243,8 +284,10 @@ make extracted  # the terminator's layout and its extracted netlist, which the b
 make lane    # the main job: the link's steps and the whole transistor lane at the typical corner
 ```
 
-`make link`, `make logic` and `make calibration` run one bench, `make signoff` the whole sign-off, `make plots`
-redraws the plots and `make channel` regenerates the board channel's SPICE ladder from the model.
+`make link`, `make logic` and `make calibration` run one bench, `make signoff` the whole sign-off, `make flow`
+runs the logic's OpenROAD flow on to its final GDS and draws `doc/plots/logic_layout.png`, `make plots`
+redraws the other plots from a sign-off run and `make channel` regenerates the board channel's SPICE ladder
+from the model.
 `CORNER=ss make lane` picks another corner. Two longer runs stay outside CI: `make timestep` (a short lane
 burst at a 5 ps and at the lane's 20 ps maximum step) and `make crossed` (the block benches at the crossings
 of the specification's ranges, see `doc/crossed_corners.rst`).
@@ -277,6 +320,7 @@ above the 1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient
 | verif/ | testbenches for Icarus |
 | tests/ | unit tests; `tests/cases/logic/` the logic bench's cases; `tests/faults/` the planted faults |
 | layout/ | `terminator.tcl`, the terminator drawn in Magic from the kit's generators |
+| flow/ | `flow.tcl`, the logic through the kit's OpenROAD flow, its SDC and the flow's hook scripts |
 | tools/ | plot scripts, the extracted netlist's merge, the time-step check and the crossed-corner runner |
 | doc/ | `datasheet.rst`, `design_review.rst` (the review's findings and their coverage), `design_notes.rst` (failures met and fixed), `crossed_corners.rst`, plots |
 | signoff/ | the sign-off configurations of the slice and of the drawn terminator, the locked limits and the pending list |
