@@ -108,7 +108,7 @@ Idle turns off the terminator, the driver, the bias and the PIC and closes the s
 impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
 and needs neither calibration nor training.
 
-All latencies are from the CI run of commit f327bbe.
+All latencies are from the CI run of commit 6426fc0.
 
 .. list-table:: Latencies in word clocks (10 ns)
    :header-rows: 1
@@ -148,10 +148,10 @@ Electrical characteristics
 --------------------------
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
-low). All figures are from the CI run of commit f327bbe (``signoff run`` on ``signoff/terminator.toml`` and
-``signoff/epidot.toml``). The terminator is
-simulated from its extracted layout (capacitance only, parallel units merged) and every other block from its
-schematic. Margins, drift and the supply allowance are estimates of the link model, which assumes 2 mV rms
+low). All figures are from the CI run of commit 6426fc0 (``signoff run`` on ``signoff/terminator.toml`` and
+``signoff/epidot.toml``, both SIGNOFF PASS), which gave the same figures as the run of commit f327bbe that
+the plots are drawn from. The terminator is simulated from its extracted layout (capacitance only, parallel
+units merged) and every other block from its schematic. Margins, drift and the supply allowance are estimates of the link model, which assumes 2 mV rms
 input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
 
 .. list-table::

@@ -32,12 +32,13 @@ logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train,
 
 ## Results
 
-The transistor and model figures below are from the CI run of commit f327bbe (`.ci/run` on a clean clone
-with an empty HOME, which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The
-terminator is simulated from its extracted layout (Magic's capacitance, parallel units merged) and every
-other block from its schematic; signoff labels such mixed figures "on the schematic". The terminator's own
-configuration ends **SIGNOFF PASS**. Margins, drift, the supply
-allowance and the link's idle exit are estimates of the link model (2 mV rms input noise, 3 ps rms random
+The figures below are from the CI run of commit 6426fc0 (`.ci/run` on a clean clone with an empty HOME,
+which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). Both configurations end
+**SIGNOFF PASS**: every row of the specification holds, the four `flow_*` rows of the routed logic among
+them, and all four planted faults are caught. The transistor and model figures equal those of the CI run of
+commit f327bbe, from which the plots are drawn. The terminator is simulated from its extracted layout
+(Magic's capacitance, parallel units merged) and every other block from its schematic; signoff labels such
+mixed figures "on the schematic". Margins, drift, the supply allowance and the link's idle exit are estimates of the link model (2 mV rms input noise, 3 ps rms random
 jitter, BER 1e-12); the lane's figures are transistor-level, and its bit counts show that the lane works but
 prove no error rate, because ngspice's devices are silent in transient.
 
@@ -300,12 +301,12 @@ tests.
 (`make extracted`), then runs `signoff run signoff/terminator.toml` and `signoff run signoff/epidot.toml`,
 each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
 
-The CI run of commit d646f6e took 1427 s of wall time on 8 cores (the slice's rows 1090 s and its planted
-faults 273 s of it; set-up, unit tests, the layout, its extraction and the terminator's sign-off took the rest)
-and 92.4 CPU minutes in all, user and system, under the aim of 100. A second CI run, of commit f327bbe, whose
-decks are the same text, took 1887 s and 119.8 CPU minutes on the same machine, with every simulation step 20 to
-30 % slower, so the aim is not held with margin (`signoff/pending`, `ci_time`). On a 2-core machine the same
-work needs 47 to 60 minutes, within CI's limit of 120. The lane's transient took 595.5, 576.8 and 609.8 CPU seconds at
+The CI run of commit 6426fc0 took 2356 s of wall time on 8 cores (the slice's rows 1544 s and its planted
+faults 747 s of it) and 181.9 CPU minutes in all, user and system, against the aims of 30 minutes and 100 CPU
+minutes (`signoff/pending`, `ci_time`). The flow bench took 1057 s and 68 CPU minutes of it while it shared
+the cores with the transistor benches, against 607 s and 47 CPU minutes alone. Before the flow, the CI run of
+commit d646f6e took 1427 s and 92.4 CPU minutes. On a 2-core machine the work of the last run needs at least
+91 minutes, within CI's limit of 120 but without much margin. The lane's transient took 595.5, 576.8 and 609.8 CPU seconds at
 tt, ss and ff by ngspice's `rusage`, 1.76, 1.70 and 1.80 CPU seconds a simulated bit over its 339 bit times,
 above the 1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient 111.9 to 123.3 CPU seconds.
 
