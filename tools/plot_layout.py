@@ -27,6 +27,32 @@ LAYERS = {
 }
 
 
+def open_view(path, add_views):
+    """A white, gridless view of the GDS at path, every level of hierarchy shown."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    index = view.load_layout(path, add_views)
+    view.max_hier()
+    return view, index
+
+
+def write_image(view, index, out, width, flat=False):
+    """Fits the top cell with a 1 % border and writes it width pixels wide; flat keeps the few colours of
+    solid layers (no oversampling), so the PNG stays small."""
+    layout = view.cellview(index).layout()
+    box = view.active_cellview().cell.dbbox()
+    height = int(width * box.height() / box.width())
+    view.zoom_box(box.enlarged(db.DVector(box.width() * 0.01, box.height() * 0.01)))
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    if flat:
+        view.save_image_with_options(out, width, height, 0, 1, 0, db.DBox(), False)
+    else:
+        view.save_image(out, width, height)
+    print(f"wrote {out}, {box.width():.1f} x {box.height():.1f} um, {layout.top_cell().name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the terminator layout from its GDS.")
     parser.add_argument("--gds", default=os.path.join(ROOT, "build", "layout", "terminator.gds"))
@@ -34,12 +60,7 @@ def main(argv=None):
     parser.add_argument("--width", type=int, default=1400)
     arguments = parser.parse_args(argv)
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(arguments.gds, True)
-    view.max_hier()
+    view, index = open_view(arguments.gds, True)
 
     # Layers not listed are hidden, so the upper metals don't bury the devices.
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout",
@@ -53,13 +74,7 @@ def main(argv=None):
         node.visible = (node.source_layer, node.source_datatype) in shown
         iterator.next()
 
-    layout = view.cellview(index).layout()
-    box = view.active_cellview().cell.dbbox()
-    height = int(arguments.width * box.height() / box.width())
-    view.zoom_box(box.enlarged(db.DVector(box.width() * 0.01, box.height() * 0.01)))
-    os.makedirs(os.path.dirname(arguments.out), exist_ok=True)
-    view.save_image(arguments.out, arguments.width, height)
-    print(f"wrote {arguments.out}, {box.width():.1f} x {box.height():.1f} um, {layout.top_cell().name}")
+    write_image(view, index, arguments.out, arguments.width)
 
 
 if __name__ == "__main__":

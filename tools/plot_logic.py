@@ -7,8 +7,9 @@ Run with $PYTHON_EXE, which has the klayout module, after `make flow`.
 import argparse
 import os
 
-import klayout.db as db
 import klayout.lay as lay
+
+from plot_layout import open_view, write_image
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 GDS = os.path.join(ROOT, "build", "flow", "results", "sky130hd", "epidot_logic", "epidot", "6_final.gds")
@@ -30,15 +31,9 @@ def main(argv=None):
     parser.add_argument("--width", type=int, default=640)
     arguments = parser.parse_args(argv)
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.load_layout(arguments.gds, False)
-    view.max_hier()
+    view, index = open_view(arguments.gds, False)
 
     # Only the listed layers are drawn, each solid in its own colour, so the wiring stays legible.
-    layout = view.cellview(index).layout()
     view.clear_layers()
     for name, (number, datatype), colour in LAYERS:
         properties = lay.LayerPropertiesNode()
@@ -50,13 +45,7 @@ def main(argv=None):
         properties.width = 0
         view.insert_layer(view.end_layers(), properties)
 
-    box = view.active_cellview().cell.dbbox()
-    height = int(arguments.width * box.height() / box.width())
-    view.zoom_box(box.enlarged(db.DVector(box.width() * 0.01, box.height() * 0.01)))
-    os.makedirs(os.path.dirname(arguments.out), exist_ok=True)
-    # Without oversampling the image keeps its few flat colours and stays small.
-    view.save_image_with_options(arguments.out, arguments.width, height, 0, 1, 0, db.DBox(), False)
-    print(f"wrote {arguments.out}, {box.width():.1f} x {box.height():.1f} um, {layout.top_cell().name}")
+    write_image(view, index, arguments.out, arguments.width, flat=True)
 
 
 if __name__ == "__main__":
