@@ -3,7 +3,8 @@ read_db $::env(EPIDOT_ODB)
 read_liberty $::env(EPIDOT_LIBERTY)
 
 # The platform has OpenRCX rules, so the parasitics are extracted from the routed wires. The rules
-# hold one nominal model, so both corners get the same wires.
+# hold one nominal model, so both corners get the same wires. They are read before the SDC too,
+# because its port delays take the clock tree's arrival; without them the slacks move by 8 to 16 ps.
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(EPIDOT_RCX_RULES)
 write_spef $::env(EPIDOT_SPEF)
