@@ -3,6 +3,7 @@
 # Usage: tclsh flow/flow.tcl [-gds]    (-gds goes on to the flow's final GDS, for the layout picture)
 
 source [file join [file dirname [info script]] .. benches lib ngspice.tcl]
+source [file join [file dirname [info script]] check_setup.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -142,6 +143,12 @@ dict for {corner path} $corners {
     foreach key {setup_slack_ns hold_slack_ns antenna_violations cells die_width_um die_height_um utilisation_pct} {
         if {![dict exists $found $key]} { fail "$corner corner: no $key in $timing_log" }
     }
+
+    # an unclocked or unconstrained endpoint would drop out of the slacks above
+    if {[catch {check_setup::require_clean [file join $work timing $corner check_setup.rpt]} message]} {
+        fail "$corner corner: $message"
+    }
+
     puts stderr [format "flow: %s corner, setup slack %.3f ns, hold slack %.3f ns" $corner \
         [dict get $found setup_slack_ns] [dict get $found hold_slack_ns]]
     foreach key {setup_slack_ns hold_slack_ns} {
