@@ -1,4 +1,5 @@
-# Logic command bench, run from the project root: the self-checking testbench cases and the reset test
+# Logic command bench, run from the project root: the self-checking testbench cases, the reset test and the
+# code line sweep
 
 source [file join [file dirname [info script]] lib logic.tcl]
 
@@ -16,4 +17,5 @@ foreach case [dict get $result results] {
 spice::report failures [dict get $result failures]
 spice::report cases [dict get $result cases]
 spice::report reset_unknowns [dict get $result reset_unknowns]
+foreach key $logic::code_line_figures { spice::report $key [dict get $result $key] }
 puts stderr "logic: [format %.1f [logic::cpu_seconds]] CPU seconds"

@@ -1,11 +1,12 @@
 // One-wire sender of the held impedance codes to every pin, one bit a word clock, frames repeated
 // without end. A frame is a start bit (0), the pull-down code and then the pull-up code, each least
 // significant bit first, an even parity bit over both codes, a stop bit (1) and an idle gap of ones.
-// The codes are taken afresh only every REPEATS frames, so each code goes out in at least two frames
-// in a row, which is what a receiver needs, even while a noisy comparator moves the held codes.
+// The stop bit and the gap make a run of at least eleven ones, longer than any run inside a frame, which
+// is what code_rx needs to find frame starts. The codes are taken afresh only every REPEATS frames, so
+// each code goes out in at least two frames in a row even while a noisy comparator moves the held codes.
 
 module code_link #(
-    parameter int GAP = 4,
+    parameter int GAP = 10,
     parameter int REPEATS = 3
 ) (
     input  logic       clk,

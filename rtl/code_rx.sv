@@ -1,11 +1,13 @@
-// Per-pin receiver of the impedance codes from code_link. A code is taken only when two frames in a
-// row arrive with good parity and stop bit and carry the same codes, so a glitch or a frame read a bit
-// late never reaches the legs. With the terminator on, the thermometer lines change only in a load window
+// Per-pin receiver of the impedance codes from code_link. A frame starts only at a zero after at least
+// IDLE_MIN ones. Only the stop bit and gap make such a run, because even parity leaves at most ten ones in a
+// row inside a frame, so a flipped, dropped or added bit misframes at most one frame before the next gap puts
+// the receiver back in step. A code is taken only when two frames in a row arrive with good parity and stop
+// bit and carry the same codes. With the terminator on, the thermometer lines change only in a load window
 // from the sequencer (gate closed, no burst on its way, at most one each 64 word clocks), pull-up and
 // pull-down in alternate windows; with it off, both legs load at once.
 
 module code_rx #(
-    parameter int IDLE_MIN = 2,
+    parameter int IDLE_MIN = 11,
     parameter logic [4:0] START_CODE = 5'd16
 ) (
     input  logic       clk,
@@ -19,10 +21,12 @@ module code_rx #(
     output logic [2:0] pd_minor
 );
 
+    localparam int ONES_BITS = $clog2(IDLE_MIN + 1);
+
     // frame receiver
     logic line_q, receiving, frame_done, frame_good;
     logic [3:0] bit_count;
-    logic [1:0] ones;
+    logic [ONES_BITS-1:0] ones;
     logic [10:0] frame;
     logic [11:0] received;
 
@@ -45,13 +49,13 @@ module code_rx #(
                 bit_count <= bit_count + 4'd1;
                 if (frame_done) begin
                     receiving <= 1'b0;
-                    ones <= line_q ? 2'd1 : 2'd0;
+                    ones <= ONES_BITS'(line_q);
                 end
-            end else if (!line_q && ones >= 2'(IDLE_MIN)) begin
+            end else if (!line_q && ones == ONES_BITS'(IDLE_MIN)) begin
                 receiving <= 1'b1;
                 bit_count <= '0;
             end else if (line_q) begin
-                if (ones != 2'd3) ones <= ones + 2'd1;
+                if (ones != ONES_BITS'(IDLE_MIN)) ones <= ones + 1'b1;
             end else begin
                 ones <= '0;
             end
@@ -80,14 +84,14 @@ module code_rx #(
 
     // thermometer lines
     function automatic logic [9:0] thermometer(input logic [4:0] code);
-        logic [9:0] lines;
-        for (int k = 0; k < 7; k++) lines[k] = (3'(k) < code[4:2]);
-        for (int k = 0; k < 3; k++) lines[7 + k] = (2'(k) < code[1:0]);
-        return lines;
+        return {~(3'b111 << code[1:0]), ~(7'h7f << code[4:2])};
     endfunction
 
+    logic [9:0] pu_lines, pd_lines;
     logic pull_up_turn, load_pu, load_pd;
 
+    assign pu_lines = thermometer(confirmed[9:5]);
+    assign pd_lines = thermometer(confirmed[4:0]);
     assign load_pu = confirmed_valid && (!terminator_on || (load_window && pull_up_turn));
     assign load_pd = confirmed_valid && (!terminator_on || (load_window && !pull_up_turn));
 
@@ -97,8 +101,8 @@ module code_rx #(
             {pd_minor, pd_major} <= thermometer(START_CODE);
             pull_up_turn <= 1'b1;
         end else begin
-            if (load_pu) {pu_minor, pu_major} <= thermometer(confirmed[9:5]);
-            if (load_pd) {pd_minor, pd_major} <= thermometer(confirmed[4:0]);
+            if (load_pu) {pu_minor, pu_major} <= pu_lines;
+            if (load_pd) {pd_minor, pd_major} <= pd_lines;
             if (terminator_on && load_window) pull_up_turn <= !pull_up_turn;
         end
     end

@@ -8,7 +8,7 @@ module sequencer #(
     parameter int VREF_WAIT = 10,
     parameter int BIAS_WAIT = 5,
     parameter int CAL_TIMEOUT = 512,
-    parameter int CODE_WAIT = 96,
+    parameter int CODE_WAIT = 120,
     parameter int WRITE_LATENCY = 2,
     parameter int TRAIN_WORDS = 8,
     parameter int DRAIN = 6
@@ -118,7 +118,9 @@ module sequencer #(
                     end
                 end
 
-                // the held codes reach every pin while the terminators are off
+                // The held codes reach every pin while the terminators are off. A hold can wait three frames
+                // of 23 bits for code_link's next take, and a pin takes it at the end of the second frame after
+                // that, up to 108 word clocks after the hold. The terminators rise at CODE_WAIT + 2.
                 CODES: begin
                     if (timer == 10'(CODE_WAIT - 1)) begin
                         if (strobe_override) begin

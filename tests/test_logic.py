@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -174,11 +175,11 @@ def test_garbled_code_tables_fail(tmp_path, edit):
 
 # testbenches in Icarus
 
-def icarus(tmp_path, top, files):
+def icarus(tmp_path, top, files, rtl=ROOT / "rtl"):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
     image = tmp_path / f"{top}.vvp"
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    sources = sorted(str(path) for path in Path(rtl).glob("*.sv"))
     build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image), *sources,
                             *(str(ROOT / file) for file in files)], capture_output=True, text=True)
     assert build.returncode == 0 and build.stderr == "", build.stderr
@@ -260,3 +261,97 @@ def test_bench_reads_one_verdict_per_case():
                                   "pass idle_ff\n", "PASS reset (3 checks)\n"])
 def test_bench_refuses_a_missing_or_doubled_verdict(text):
     assert verdict("idle_ff", text).startswith("error:")
+# code line sweep
+
+def code_line(tmp_path, rtl, pairs):
+    run = run_image(icarus(tmp_path, "code_line_tb", ["verif/code_line_tb.sv"], rtl), f"+pairs={pairs}")
+    assert run.returncode == 0, run.stdout
+    return {key: int(value) for key, value in figures(run.stdout).items()}
+
+
+def rtl_copy(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    return tmp_path / "rtl"
+
+
+def test_code_line_sweep_finds_no_wrong_load_on_the_design(tmp_path):
+    # 8 pairs, each with every bit of a 23-bit frame flipped, dropped and repeated
+    assert code_line(tmp_path, ROOT / "rtl", 8) == {"code_line_pairs": 8, "code_line_cases": 8 * 3 * 23,
+                                                    "code_wrong_loads": 0, "code_pairs_not_restored": 0}
+
+
+def shorter_idle_run(rtl):
+    """The framing before the longer gap in a copy of the RTL: a start after two ones, a gap of four."""
+    for name, old, new in (("code_rx.sv", "IDLE_MIN = 11", "IDLE_MIN = 2"), ("code_link.sv", "GAP = 10", "GAP = 4")):
+        text = (rtl / name).read_text()
+        assert old in text
+        (rtl / name).write_text(text.replace(old, new))
+    return rtl
+
+
+def test_code_line_sweep_catches_the_short_idle_run(tmp_path):
+    rtl = shorter_idle_run(rtl_copy(tmp_path))
+    result = code_line(tmp_path, rtl, 32)
+    assert result["code_line_cases"] == 32 * 3 * 17
+    assert result["code_wrong_loads"] > 0 and result["code_pairs_not_restored"] > 0
+
+
+def test_code_line_sweep_catches_a_one_frame_receiver(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    patch = subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "logic_code_rx_one_frame.patch")],
+                           cwd=tmp_path, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    assert code_line(tmp_path, rtl, 8)["code_wrong_loads"] > 0
+
+
+def code_latency(tmp_path, rtl):
+    run = run_image(icarus(tmp_path, "code_latency_tb", ["verif/code_latency_tb.sv"], rtl))
+    assert run.returncode == 0, run.stdout
+    return int(figures(run.stdout)["code_latency_cycles"])
+
+
+def test_code_wait_covers_the_slowest_code_transfer(tmp_path):
+    # three frames of 23 bits to the next take, a frame and 12 bits to the second stop bit, and 4 through
+    # the returning line's flop, the receiver's input flop, its frame check and the load
+    latency = code_latency(tmp_path, ROOT / "rtl")
+    assert latency == 69 + 35 + 4
+    code_wait = int(re.search(r"parameter int CODE_WAIT = (\d+)", (ROOT / "rtl" / "sequencer.sv").read_text())[1])
+    assert code_wait + 2 >= latency
+
+
+def test_code_latency_follows_the_frame_length(tmp_path):
+    rtl = shorter_idle_run(rtl_copy(tmp_path))
+    assert code_latency(tmp_path, rtl) == 51 + 29 + 4
+
+
+def code_line_result(text, pairs):
+    script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'
+              f'if {{[catch {{logic::code_line_result {{{text}}} {pairs}}} result]}} {{ puts "error: $result" }} '
+              f'else {{ puts $result }}\n')
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+CODE_LINE_TEXT = "code_line_pairs = 4\ncode_line_cases = 276\ncode_wrong_loads = 3\ncode_pairs_not_restored = 1\n"
+
+
+def test_bench_reads_the_code_line_figures():
+    assert code_line_result("note\n" + CODE_LINE_TEXT, 4) == \
+        "code_line_cases 276 code_wrong_loads 3 code_pairs_not_restored 1"
+
+
+@pytest.mark.parametrize("text, pairs", [
+    (CODE_LINE_TEXT.replace("code_wrong_loads = 3\n", ""), 4),
+    (CODE_LINE_TEXT + "code_wrong_loads = 0\n", 4),
+    (CODE_LINE_TEXT.replace("= 1\n", "= one\n"), 4),
+    (CODE_LINE_TEXT.replace("= 3\n", "= 2.5\n"), 4),
+    (CODE_LINE_TEXT.replace("= 3\n", "= -3\n"), 4),
+    (CODE_LINE_TEXT, 1024),
+    (CODE_LINE_TEXT.replace("= 276", "= 11"), 4),
+    ("", 4),
+])
+def test_bench_refuses_missing_or_garbled_code_line_figures(text, pairs):
+    assert code_line_result(text, pairs).startswith("error:")
+
+

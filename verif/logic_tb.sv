@@ -119,7 +119,7 @@ module logic_tb;
         end
     endtask
 
-    // unknown output bits after reset, counted at every word clock
+    // unknown output bits after reset, counted at both edges of every clock
     bit reset_done = 0;
     int unknown_bits = 0;
     // every output of the logic, zero-extended
@@ -129,7 +129,7 @@ module logic_tb;
         code_line, terminator_on, pu_major, pu_minor, pd_major, pd_minor, strobe_gate, delay_code,
         tx_byte, drive_enable, strobe_enable, status, cal_fail};
 
-    always @(negedge clk) begin
+    always @(clk_in or clk200_in or ck4) begin
         if (reset_done && $isunknown(outputs)) begin
             for (int i = 0; i < $bits(outputs); i++) if ($isunknown(outputs[i])) unknown_bits++;
         end
@@ -542,16 +542,16 @@ module logic_tb;
     always @(posedge clk) line_delayed <= code_line;
     always @* line_return_drive = line_force_high ? 1'b1 : ((line_advance ? code_line : line_delayed) ^ line_flip);
 
-    // Edge at which the sender starts a frame. Frame bit b (0 the start bit, 1 to 10 the codes, 11 the
-    // parity, 12 the stop bit) is on the returning line from start + 10 + 10 b and is sampled by the
-    // receivers at start + 20 + 10 b.
+    // Edge at which the sender starts a frame, the first zero after the eleven ones of stop bit and gap.
+    // Frame bit b (0 the start bit, 1 to 10 the codes, 11 the parity, 12 the stop bit) is on the returning
+    // line from start + 10 + 10 b and is sampled by the receivers at start + 20 + 10 b.
     task automatic next_frame(output real start);
         int ones;
         ones = 0;
         forever begin
             @(posedge clk);
             #1;
-            if (code_line === 1'b0 && ones >= 4) break;
+            if (code_line === 1'b0 && ones >= 11) break;
             ones = (code_line === 1'b1) ? ones + 1 : 0;
         end
         start = $realtime - 1.0;

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] ngspice.tcl]
 namespace eval logic {
     variable testbench_files {verif/idle_exit_tb.sv verif/logic_tb.sv}
     variable top logic_tb
+    variable code_line_figures {code_line_cases code_wrong_loads code_pairs_not_restored}
 }
 
 proc logic::sources {} {
@@ -56,6 +57,32 @@ proc logic::run_case {image case} {
     return [dict create name $name verdict [logic::verdict $name $output] output $output]
 }
 
+# Figures of the code line sweep over `pairs` code pairs. Each must be printed once as a whole number, for
+# the number of pairs asked and with at least three cases a pair.
+proc logic::code_line_result {text pairs} {
+    variable code_line_figures
+    set result [dict create]
+    foreach key [concat code_line_pairs $code_line_figures] {
+        set found [regexp -all -inline -line "^$key = (\\d+)\$" $text]
+        if {[llength $found] != 2} { error "code line sweep printed no single whole $key: $text" }
+        dict set result $key [lindex $found 1]
+    }
+    if {[dict get $result code_line_pairs] != $pairs} {
+        error "code line sweep ran [dict get $result code_line_pairs] code pairs, not $pairs"
+    }
+    if {[dict get $result code_line_cases] < 3 * $pairs} {
+        error "code line sweep ran [dict get $result code_line_cases] cases, too few for $pairs code pairs"
+    }
+    return [dict remove $result code_line_pairs]
+}
+
+# code_link into code_rx for every code pair with each frame bit spoiled in turn
+proc logic::code_line {} {
+    set image [logic::compile [file join [spice::workdir] code_line_tb.vvp] code_line_tb verif/code_line_tb.sv]
+    if {[catch {exec vvp -n $image 2>@1} output]} { error "code line sweep could not run: $output" }
+    return [logic::code_line_result $output 1024]
+}
+
 # CPU seconds of this process and of the children that it has waited for
 proc logic::cpu_seconds {} {
     set handle [open /proc/self/stat r]
@@ -86,5 +113,7 @@ proc logic::run {} {
         if {[llength $figures]} { lappend unknowns [lindex $figures 1] }
     }
     if {[llength $unknowns] != 1} { error "[llength $unknowns] cases printed reset_unknowns, not exactly one" }
-    return [dict create results $results failures $failures cases [llength $cases] reset_unknowns [lindex $unknowns 0]]
+    set result [dict create results $results failures $failures cases [llength $cases] \
+        reset_unknowns [lindex $unknowns 0]]
+    return [dict merge $result [logic::code_line]]
 }
