@@ -28,7 +28,8 @@ SCENARIOS = ("calibration", "idle", "code_glitch", "code_shift", "code_windows",
 CALIBRATION_DEFAULTS = {
     "crossing_pd": 12.4, "crossing_pu": 12.4, "external": "nominal", "vdd": 1.8,
     "offset_pd_mv": 0.0, "offset_pu_mv": 0.0, "band_mv": 0.0, "seed": 1,
-    "vref_tau_ns": 10.0, "vref_slow_tau_ns": 340.0, "loop_tau_ns": 100.0, "code_tolerance": 0,
+    "vref_tau_ns": 10.0, "vref_slow_tau_ns": 340.0, "loop_tau_ns": 100.0, "hysteresis_mv": 0.0,
+    "crossing_tolerance": 0.0,
 }
 TRAINING_DEFAULTS = {"eyes": [[20, 100, 4]], "error_rate": 0.25, "strobe_delay_ns": 2.0}
 
@@ -66,12 +67,42 @@ def replica_sweep(crossing_pd, crossing_pu, external="nominal", vdd=1.8):
     return node_drop(crossing_pd), vdd - node_drop(crossing_pu), vref
 
 
+def dither_centre(margin, hysteresis):
+    """Code held by a loop whose comparator has hysteresis, from its margins (volts above the threshold,
+    falling with code).
+
+    The comparator turns only when the margin passes the hysteresis, so the loop runs from the highest
+    code clearly above (bottom) to the lowest code clearly below (top) and back. One code apart that is a
+    two-code dither, held at its lower code; two codes apart a three-code dither, held at its centre.
+    """
+    margin = np.asarray(margin, dtype=float)
+    above = np.flatnonzero(margin > hysteresis)
+    below = np.flatnonzero(margin < -hysteresis)
+    if above.size == 0 or below.size == 0:
+        raise CaseError("the dither reaches an end code")
+    bottom, top = int(above.max()), int(below.min())
+    if top - bottom not in (1, 2):
+        raise CaseError(f"codes {bottom} to {top} make no two- or three-code dither")
+    return (bottom + top) // 2
+
+
 def expected_calibration(settings):
     vpd, vpu, vref = replica_sweep(settings["crossing_pd"], settings["crossing_pu"], settings["external"],
                                    settings["vdd"])
-    result = calibration.calibrate(vpd, vpu, vref, settings["offset_pd_mv"] * 1e-3, settings["offset_pu_mv"] * 1e-3)
+    offset_pd = settings["offset_pd_mv"] * 1e-3
+    offset_pu = settings["offset_pu_mv"] * 1e-3
+    result = calibration.calibrate(vpd, vpu, vref, offset_pd, offset_pu)
     failed = bool(result["pd_fail"] or result["pu_fail"])
-    return {"vpd": vpd, "vpu": vpu, "pd": result["pd_held"], "pu": result["pu_held"], "cal_fail": int(failed)}
+    expected = {"vpd": vpd, "vpu": vpu, "pd": result["pd_held"], "pu": result["pu_held"], "cal_fail": int(failed),
+                "pd_crossing": result["pd_crossing"], "pu_crossing": result["pu_crossing"]}
+
+    # the pull-up margin rises with code, so it is negated
+    hysteresis = settings["hysteresis_mv"] * 1e-3
+    if hysteresis > 0:
+        expected["pd"] = dither_centre(vpd - vref - offset_pd, hysteresis)
+        expected["pu"] = dither_centre(-(vpu - vref - offset_pu), hysteresis)
+        expected["cal_fail"] = 0
+    return expected
 
 
 # Training
@@ -177,8 +208,10 @@ def read_case(path):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise CaseError(f"{path}: [testbench] {key} must be a number")
     expect = case.get("expect", {})
-    if set(expect) - {"train_status"}:
-        raise CaseError(f"{path}: [expect] may only hold train_status")
+    if set(expect) - {"train_status", "first_hold_settled"}:
+        raise CaseError(f"{path}: [expect] may only hold train_status and first_hold_settled")
+    if not isinstance(expect.get("first_hold_settled", True), bool):
+        raise CaseError(f"{path}: [expect] first_hold_settled must be true or false")
     return case
 
 
@@ -189,15 +222,21 @@ def build(case, out, name):
     cal = section(case, "calibration", CALIBRATION_DEFAULTS)
     train = section(case, "training", TRAINING_DEFAULTS)
     for key in ("crossing_pd", "crossing_pu", "vdd", "offset_pd_mv", "offset_pu_mv", "band_mv", "vref_tau_ns",
-                "vref_slow_tau_ns", "loop_tau_ns", "strobe_delay_ns", "error_rate"):
+                "vref_slow_tau_ns", "loop_tau_ns", "hysteresis_mv", "crossing_tolerance", "strobe_delay_ns",
+                "error_rate"):
         value = cal.get(key, train.get(key))
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise CaseError(f"{key} must be a number, not {value!r}")
     for key in ("vref_tau_ns", "vref_slow_tau_ns", "loop_tau_ns"):
         if cal[key] <= 0:
             raise CaseError(f"{key} must be positive")
+    for key in ("hysteresis_mv", "crossing_tolerance"):
+        if cal[key] < 0:
+            raise CaseError(f"{key} must not be negative")
 
     expected = expected_calibration(cal)
+    if cal["crossing_tolerance"] > 0 and (expected["pd_crossing"] is None or expected["pu_crossing"] is None):
+        raise CaseError("a crossing tolerance needs replicas that cross VREF inside the code range")
     pic_table = out / "pic_table.txt"
     lines = [f"# replica sweep for {name}: code vpd vpu at the settled VREF"]
     lines += [f"{code} {expected['vpd'][code]:.6f} {expected['vpu'][code]:.6f}" for code in range(CODES)]
@@ -229,11 +268,16 @@ def build(case, out, name):
     args = {
         "case": name, "scenario": case["scenario"], "pic_table": pic_table, "train_table": train_table,
         "vdd": cal["vdd"], "offset_pd": cal["offset_pd_mv"] * 1e-3, "offset_pu": cal["offset_pu_mv"] * 1e-3,
-        "band": cal["band_mv"] * 1e-3, "seed": cal["seed"], "vref_tau_ns": cal["vref_tau_ns"],
-        "vref_slow_tau_ns": cal["vref_slow_tau_ns"], "loop_tau_ns": cal["loop_tau_ns"],
-        "code_tolerance": cal["code_tolerance"], "error_rate": train["error_rate"],
+        "band": cal["band_mv"] * 1e-3, "hysteresis": cal["hysteresis_mv"] * 1e-3, "seed": cal["seed"],
+        "vref_tau_ns": cal["vref_tau_ns"], "vref_slow_tau_ns": cal["vref_slow_tau_ns"],
+        "loop_tau_ns": cal["loop_tau_ns"], "crossing_tolerance": cal["crossing_tolerance"],
+        "crossing_pd": -1 if expected["pd_crossing"] is None else round(expected["pd_crossing"], 4),
+        "crossing_pu": -1 if expected["pu_crossing"] is None else round(expected["pu_crossing"], 4),
+        "error_rate": train["error_rate"],
         "strobe_delay_ns": train["strobe_delay_ns"],
         "expect_pd": expected["pd"], "expect_pu": expected["pu"], "expect_cal_fail": expected["cal_fail"],
+        "check_first_hold": int(case.get("expect", {}).get("first_hold_settled", True)
+                                and cal["crossing_tolerance"] == 0),
         "expect_status": status, "expect_train_status": train_status,
         "expect_code": -1 if code is None else code, "expect_slip": -1 if slip is None else slip,
     }

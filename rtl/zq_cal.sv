@@ -124,12 +124,16 @@ endmodule
 // The calibration bench compiles zq_cal.sv alone, so the loop stays in this file.
 /* verilator lint_off DECLFILENAME */
 // One counter and its dither selector, after the selector of "Programmable Digital On-Chip Terminator",
-// section 3. The window holds the three codes compared before and the code under test now. A two-code
-// dither (N, N+1, N, N+1) holds N, the code whose decision said "up": in both legs N is the highest code whose
-// replica is still above 200 ohm, so the held leg errs by 0 to +1 LSB, always on the same side, and the held
-// code follows from the decision table alone. A three-code dither (N, N+1, N, N-1 or its mirror) holds N.
-// The centre must sit at both ends of the window's first three codes, because a clean approach
-// (N+2, N+1, N, N+1) would otherwise read as a three-code dither one code too high.
+// section 3. Until the first hold, a window of the three codes compared before and the code under test now
+// finds the dither. A two-code dither (N, N+1, N, N+1) holds N, the code whose decision said "up": in both
+// legs N is the highest code whose replica is still above 200 ohm, so the held leg errs by 0 to +1 LSB, always
+// on the same side, and the held code follows from the decision table alone. A three-code dither (N, N+1, N,
+// N-1 or its mirror) holds N. The centre must sit at both ends of the window's first three codes, because a
+// clean approach (N+2, N+1, N, N+1) would otherwise read as a three-code dither one code too high.
+// After the first hold the register follows the mean of each block of 32 codes under test. That mean is
+// N + 1/2 for a two-code dither and N for a three-code one, so the code is the mean plus a quarter, rounded
+// down. The first block loads it, and later blocks only when the mean lies a code or more below the held
+// code or one and a half codes above, which keeps a noisy loop's held code still.
 module zq_cal_loop #(
     parameter logic [4:0] START_CODE = 5'd16
 ) (
@@ -143,10 +147,17 @@ module zq_cal_loop #(
     output logic       at_rail
 );
 
+    localparam int BLOCK = 32;
+
     logic [4:0] oldest, older, previous;
     logic [1:0] rail_hits;
     logic step_one_a, step_one_b, centre_repeats;
     logic two_code, three_code, out_of_range;
+    logic settled, block_done, block_first, keep;
+    logic [4:0] block_count;
+    logic [9:0] block_sum;
+    logic [10:0] held_sum;
+    logic [4:0] rounded;
 
     // dither patterns
     assign centre_repeats = (oldest == previous);
@@ -155,6 +166,12 @@ module zq_cal_loop #(
     assign two_code = centre_repeats && step_one_a && (count == older);
     assign three_code = centre_repeats && step_one_a && step_one_b && (count != older);
     assign out_of_range = ((count == 5'd31) && raise) || ((count == 5'd0) && !raise);
+
+    // block sum against the held code, both in thirty-seconds of a code
+    assign settled = held && !at_rail;
+    assign held_sum = {1'b0, code, 5'd0};
+    assign keep = ({1'b0, block_sum} + 11'd32 > held_sum) && ({1'b0, block_sum} < held_sum + 11'd48);
+    assign rounded = 5'((block_sum + 10'd8) >> 5);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -179,11 +196,11 @@ module zq_cal_loop #(
             end
 
             // hold register
-            if (two_code) begin
+            if (!settled && two_code) begin
                 code <= (oldest < older) ? oldest : older;
                 held <= 1'b1;
                 at_rail <= 1'b0;
-            end else if (three_code) begin
+            end else if (!settled && three_code) begin
                 code <= oldest;
                 held <= 1'b1;
                 at_rail <= 1'b0;
@@ -198,6 +215,32 @@ module zq_cal_loop #(
             end else if (rail_hits != 2'd2) begin
                 rail_hits <= rail_hits + 2'd1;
             end
+        end else if (block_done && (block_first || !keep)) begin
+            code <= rounded;
+        end
+    end
+
+    // Blocks of codes under test after the first hold. A loop decides once every four word clocks, so a
+    // block is always done between two decisions.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            block_sum <= '0;
+            block_count <= '0;
+            block_done <= 1'b0;
+            block_first <= 1'b1;
+        end else if (!settled) begin
+            block_sum <= '0;
+            block_count <= '0;
+            block_done <= 1'b0;
+            block_first <= 1'b1;
+        end else if (block_done) begin
+            block_sum <= '0;
+            block_done <= 1'b0;
+            block_first <= 1'b0;
+        end else if (decide) begin
+            block_sum <= block_sum + {5'd0, count};
+            block_count <= block_count + 5'd1;
+            block_done <= (block_count == 5'(BLOCK - 1));
         end
     end
 

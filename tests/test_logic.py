@@ -92,6 +92,52 @@ def test_unknown_external_resistor_fails():
         logic.replica_sweep(12.0, 12.0, external="floating")
 
 
+# held codes with a comparator that has hysteresis
+
+@pytest.mark.parametrize("margin_mv, centre, two_code", [
+    # code 2 just below the threshold: a three-code dither 1, 2, 3 against a two-code 1, 2
+    ([45, 25, -4, -24, -44], 2, 1),
+    # code 2 just above it: the same three-code dither against a two-code 2, 3
+    ([44, 24, 4, -25, -45], 2, 2),
+])
+def test_hysteresis_holds_the_centre_of_a_three_code_dither(margin_mv, centre, two_code):
+    margin = np.array(margin_mv) * 1e-3
+    assert logic.dither_centre(margin, 10e-3) == centre
+    assert logic.dither_centre(margin, 1e-6) == two_code
+
+
+def test_hysteresis_within_a_code_step_leaves_a_two_code_dither():
+    assert logic.dither_centre(np.array([45, 25, 12, -15, -35]) * 1e-3, 10e-3) == 2
+
+
+@pytest.mark.parametrize("margin_mv", [[30, 5, -5, -30], [40, 30, 20, 15], [-15, -20, -30, -40]])
+def test_hysteresis_without_a_two_or_three_code_dither_fails(margin_mv):
+    with pytest.raises(logic.CaseError):
+        logic.dither_centre(np.array(margin_mv) * 1e-3, 10e-3)
+
+
+def test_three_code_case_expects_the_centre_one_code_above_the_two_code_dither(tmp_path):
+    case = logic.read_case(ROOT / "tests" / "cases" / "logic" / "three_code_dither.toml")
+    plusargs = logic.build(case, tmp_path, "three_code_dither")
+    assert "+expect_pd=12" in plusargs and "+expect_pu=13" in plusargs and "+hysteresis=0.01" in plusargs
+    plain = logic.expected_calibration({**logic.CALIBRATION_DEFAULTS, **case["calibration"], "hysteresis_mv": 0.0})
+    assert (plain["pd"], plain["pu"]) == (11, 12)
+
+
+@pytest.mark.parametrize("name, first_hold", [("slow_reference", 1), ("vref_without_startup", 0),
+                                              ("random_comparator", 0), ("calibration_tt", 1)])
+def test_first_hold_is_checked_only_on_a_settled_deterministic_loop(tmp_path, name, first_hold):
+    plusargs = logic.build(logic.read_case(ROOT / "tests" / "cases" / "logic" / f"{name}.toml"), tmp_path, name)
+    assert f"+check_first_hold={first_hold}" in plusargs
+
+
+def test_noisy_case_passes_its_crossings(tmp_path):
+    plusargs = dict(arg[1:].split("=") for arg in logic.build(
+        logic.read_case(ROOT / "tests" / "cases" / "logic" / "random_comparator.toml"), tmp_path, "noisy"))
+    assert float(plusargs["crossing_tolerance"]) == 1.0
+    assert 12.45 < float(plusargs["crossing_pd"]) < 12.55 and 12.45 < float(plusargs["crossing_pu"]) < 12.55
+
+
 # cases
 
 @pytest.mark.parametrize("case", CASES, ids=[case.stem for case in CASES])
@@ -123,6 +169,11 @@ def test_case_command_prints_the_expected_codes(tmp_path):
     'scenario = "calibration"\n[calibration]\ncrossing_pd = "x"\n',
     'scenario = "calibration"\n[calibration]\nvref_tau_ns = 0\n',
     'scenario = "calibration\n',
+    'scenario = "calibration"\n[calibration]\nhysteresis_mv = -1.0\n',
+    'scenario = "calibration"\n[calibration]\ncrossing_tolerance = -1.0\n',
+    'scenario = "calibration"\n[calibration]\ncrossing_tolerance = 1.0\nexternal = "open"\n',
+    'scenario = "calibration"\n[calibration]\ncrossing_pd = 11.8\ncrossing_pu = 11.8\nhysteresis_mv = 30.0\n',
+    'scenario = "calibration"\n[expect]\nfirst_hold_settled = 1\n',
 ])
 def test_garbled_cases_fail(tmp_path, text):
     case = tmp_path / "bad.toml"
@@ -241,26 +292,6 @@ def test_idle_exit_testbench_fails_on_missing_or_garbled_plusargs(tmp_path, plus
     assert run.returncode != 0 and "idle_exit_cycles" not in run.stdout
 
 
-# bench verdicts
-
-def verdict(name, text):
-    script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'
-              f'if {{[catch {{logic::verdict {{{name}}} {{{text}}}}} result]}} {{ puts "error: $result" }} '
-              f'else {{ puts $result }}\n')
-    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return run.stdout.strip()
-
-
-def test_bench_reads_one_verdict_per_case():
-    assert verdict("idle_ff", "  idle_ff: note\nPASS idle_ff (36 checks)\n") == "PASS"
-    assert verdict("idle_ff", "FAIL idle_ff (2 of 36 checks)\n") == "FAIL"
-
-
-@pytest.mark.parametrize("text", ["", "PASS idle_fff (3 checks)\n", "PASS idle_ff\nFAIL idle_ff\n",
-                                  "pass idle_ff\n", "PASS reset (3 checks)\n"])
-def test_bench_refuses_a_missing_or_doubled_verdict(text):
-    assert verdict("idle_ff", text).startswith("error:")
 # code line sweep
 
 def code_line(tmp_path, rtl, pairs):
@@ -355,3 +386,23 @@ def test_bench_refuses_missing_or_garbled_code_line_figures(text, pairs):
     assert code_line_result(text, pairs).startswith("error:")
 
 
+# bench verdicts
+
+def verdict(name, text):
+    script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'
+              f'if {{[catch {{logic::verdict {{{name}}} {{{text}}}}} result]}} {{ puts "error: $result" }} '
+              f'else {{ puts $result }}\n')
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+def test_bench_reads_one_verdict_per_case():
+    assert verdict("idle_ff", "  idle_ff: note\nPASS idle_ff (36 checks)\n") == "PASS"
+    assert verdict("idle_ff", "FAIL idle_ff (2 of 36 checks)\n") == "FAIL"
+
+
+@pytest.mark.parametrize("text", ["", "PASS idle_fff (3 checks)\n", "PASS idle_ff\nFAIL idle_ff\n",
+                                  "pass idle_ff\n", "PASS reset (3 checks)\n"])
+def test_bench_refuses_a_missing_or_doubled_verdict(text):
+    assert verdict("idle_ff", text).startswith("error:")

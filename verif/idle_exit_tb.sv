@@ -5,7 +5,8 @@
 
 // Impedance controller: VREF from power-up, the replica loop and the clocked comparator. The replica
 // voltages come from a sweep at the settled VREF and scale with the mirrored current, which follows VREF
-// and the loop enable. Within band of its threshold the comparator answers at random (seeded).
+// and the loop enable. Within band of its threshold the comparator answers at random (seeded), and with
+// hysteresis each selection keeps its last answer until the margin passes the threshold by that much.
 module model_pic (
     input  logic       compare_clock,
     input  logic       select,
@@ -25,7 +26,10 @@ module model_pic (
     real offset_pd = 0.0;
     real offset_pu = 0.0;
     real band = 0.0;
+    real hysteresis = 0.0;
     integer seed = 1;
+    logic last_pd = 1'b0;
+    logic last_pu = 1'b0;
     real vref = 0.0;
     real loop = 0.0;
 
@@ -78,16 +82,18 @@ module model_pic (
         scale = loop * vref / (vdd / 2);
         if (select === 1'b1) begin
             node = vdd - (vdd - vpu[replica_pu]) * scale;
-            margin = node - vref - offset_pu;
+            margin = node - vref - offset_pu + (last_pu ? hysteresis : -hysteresis);
         end else begin
             node = vpd[replica_pd] * scale;
-            margin = node - vref - offset_pd;
+            margin = node - vref - offset_pd + (last_pd ? hysteresis : -hysteresis);
         end
         if (margin < band && margin > -band) begin
             answer = $random(seed) & 1;
         end else begin
             answer = (margin > 0);
         end
+        if (select === 1'b1) last_pu = answer;
+        else last_pd = answer;
         #1.5 up = answer;
     end
 

@@ -438,39 +438,92 @@ module logic_tb;
         end
     endtask
 
-    // Codes as zq_cal holds them 512 word clocks after reset, and as the pads hold them a few hold
-    // windows later
+    // First hold, and the codes that every pad has taken when the terminators first come on
+    int first_pd = -1;
+    int first_pu = -1;
+    int first_pads_pd [PADS];
+    int first_pads_pu [PADS];
+    bit terminators_came_on = 0;
+
+    always @(posedge clk) begin
+        if (reset_done && first_pd < 0 && dut.held === 1'b1) begin
+            first_pd = dut.pd_code;
+            first_pu = dut.pu_code;
+        end
+    end
+
+    always @(posedge terminator_on) begin
+        if (reset_done && !terminators_came_on) begin
+            #1;
+            for (int pad = 0; pad < PADS; pad++) begin
+                first_pads_pd[pad] = pad_code(pad, 0);
+                first_pads_pu[pad] = pad_code(pad, 1);
+            end
+            terminators_came_on = 1;
+        end
+    end
+
+    function automatic bit near(input int code, input real crossing, input real tolerance);
+        return code >= crossing - tolerance && code <= crossing + tolerance;
+    endfunction
+
+    // The first hold and the pads' first codes must equal the settled model's codes, unless the case makes
+    // its first hold on an unsettled loop, and so must the held codes at 512 word clocks. A noisy comparator
+    // has no exact answer, so its held codes must instead lie within the tolerance of the crossing. Either
+    // way they must then stay put over four refreshes of 128 word clocks, and every pad must follow them.
     task automatic check_calibration();
         logic [15:0] codes;
-        int pd, pu, tolerance, expect_pd, expect_pu;
-        bit near;
-        tolerance = int_arg("code_tolerance");
+        int pd, pu, expect_pd, expect_pu, changes;
+        real tolerance, crossing_pd, crossing_pu;
+        tolerance = real_arg("crossing_tolerance");
         expect_pd = int_arg("expect_pd");
         expect_pu = int_arg("expect_pu");
         check(state() == READY, $sformatf("state %0d after bring-up, not ready", state()));
         check(held_time > 0 && held_time - reset_time <= 5120.0,
             $sformatf("codes held %0.0f word clocks after reset, limit 512", (held_time - reset_time) / 10.0));
+        repeat (2) @(posedge clk);
+        check(terminators_came_on, "the terminators did not come on after bring-up");
+        if (int_arg("check_first_hold")) begin
+            check(first_pd == expect_pd && first_pu == expect_pu, $sformatf(
+                "first hold pd %0d pu %0d, the settled model pd %0d pu %0d", first_pd, first_pu, expect_pd, expect_pu));
+            for (int pad = 0; pad < PADS; pad++) begin
+                check(first_pads_pd[pad] == expect_pd && first_pads_pu[pad] == expect_pu, $sformatf(
+                    "pad %0d had pd %0d pu %0d when the terminators came on, the settled model pd %0d pu %0d", pad,
+                    first_pads_pd[pad], first_pads_pu[pad], expect_pd, expect_pu));
+            end
+        end
+
         if ($realtime < reset_time + 5100.0) #(reset_time + 5100.0 - $realtime);
         read_register(CODES, codes);
         pu = codes[4:0];
         pd = codes[12:8];
-        check(pd >= expect_pd - tolerance && pd <= expect_pd + tolerance,
-            $sformatf("pull-down holds %0d at 512 word clocks, the model %0d", pd, expect_pd));
-        check(pu >= expect_pu - tolerance && pu <= expect_pu + tolerance,
-            $sformatf("pull-up holds %0d at 512 word clocks, the model %0d", pu, expect_pu));
+        if (tolerance == 0.0) begin
+            check(pd == expect_pd && pu == expect_pu,
+                $sformatf("held pd %0d pu %0d at 512 word clocks, the model pd %0d pu %0d", pd, pu, expect_pd, expect_pu));
+        end else begin
+            crossing_pd = real_arg("crossing_pd");
+            crossing_pu = real_arg("crossing_pu");
+            check(near(pd, crossing_pd, tolerance) && near(pu, crossing_pu, tolerance), $sformatf(
+                "held pd %0d pu %0d at 512 word clocks, crossings %0.2f and %0.2f, tolerance %0.1f codes", pd, pu,
+                crossing_pd, crossing_pu, tolerance));
+        end
         check(cal_fail === 1'(int_arg("expect_cal_fail")), $sformatf("cal_fail is %b", cal_fail));
         check(status == 4'(int_arg("expect_status")), $sformatf("status %0d, expected %0d", status, int_arg("expect_status")));
         check(terminator_on === 1'b1, "terminators off when ready");
 
-        repeat (300) @(posedge clk);
-        for (int pad = 0; pad < PADS; pad++) begin
-            near = pad_code(pad, 0) >= expect_pd - tolerance && pad_code(pad, 0) <= expect_pd + tolerance
-                && pad_code(pad, 1) >= expect_pu - tolerance && pad_code(pad, 1) <= expect_pu + tolerance;
-            check(near, $sformatf("pad %0d holds pd %0d pu %0d, the model pd %0d pu %0d", pad,
-                pad_code(pad, 0), pad_code(pad, 1), expect_pd, expect_pu));
+        changes = 0;
+        repeat (4 * 128) begin
+            @(posedge clk);
+            if (dut.pd_code != 5'(pd) || dut.pu_code != 5'(pu)) changes++;
         end
-        $display("  %s: held pd %0d pu %0d, first hold %0.0f word clocks after reset, cal_fail %b", case_name,
-            pd, pu, (held_time - reset_time) / 10.0, cal_fail);
+        check(changes == 0, $sformatf("held codes moved off pd %0d pu %0d in %0d of the next 512 word clocks", pd, pu,
+            changes));
+        for (int pad = 0; pad < PADS; pad++) begin
+            check(pad_code(pad, 0) == pd && pad_code(pad, 1) == pu, $sformatf(
+                "pad %0d holds pd %0d pu %0d, zq_cal pd %0d pu %0d", pad, pad_code(pad, 0), pad_code(pad, 1), pd, pu));
+        end
+        $display("  %s: held pd %0d pu %0d, first hold pd %0d pu %0d at %0.0f word clocks after reset, cal_fail %b",
+            case_name, pd, pu, first_pd, first_pu, (held_time - reset_time) / 10.0, cal_fail);
     endtask
 
     // Scenarios
@@ -924,6 +977,7 @@ module logic_tb;
         pic.offset_pd = real_arg("offset_pd");
         pic.offset_pu = real_arg("offset_pu");
         pic.band = real_arg("band");
+        pic.hysteresis = real_arg("hysteresis");
         pic.seed = int_arg("seed");
         pic.tau_fast = real_arg("vref_tau_ns");
         pic.tau_slow = real_arg("vref_slow_tau_ns");
