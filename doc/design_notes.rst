@@ -568,3 +568,80 @@ Detailed routing twice
    Three to six nets broke the antenna rule after detailed routing, so the flow repaired them and
    routed again with a second pin-access analysis, about 3.5 minutes. Diodes for every net within
    20 % of its limit after global routing leave none for the detailed route.
+
+Code line and held codes
+------------------------
+
+Code line framed inside the codes
+   ``code_rx`` started a frame at any zero after two ones, which the codes, the parity and the stop bit can
+   supply too. One flipped, dropped or repeated bit could leave a pin framing inside the codes, where every
+   frame passed parity and stop and repeated, so the pin took a wrong code and kept it. Driving ``code_link``
+   into ``code_rx`` for all 1,024 code pairs, with each bit of a frame flipped, dropped and repeated in turn,
+   gave 108 wrong loads and 72 pairs whose pins did not come back. The gap is now ten ones, so the stop bit
+   and the gap make a run of at least eleven, and ``code_rx`` starts a frame only after eleven ones. Even
+   parity leaves at most ten ones in a row inside a frame, so a spoiled bit misframes at most one frame and
+   the next gap puts the pin back in step. The same sweep gives 0 and 0 over 70,656 cases, and the logic
+   bench prints both counts.
+
+Code wait for the longer frame
+   The frame grew from 17 to 23 bits. At worst ``code_link`` takes its codes at the very edge of a hold, so
+   the new codes leave with the next take three frames later (69 word clocks), the second frame's stop bit
+   goes out 35 word clocks after that, and a pin loads 4 later through the returning line's flop,
+   ``code_rx``'s input flop, its frame check and its load. That is 108 word clocks after the hold, against 84
+   with the old frame. The terminators come on CODE_WAIT + 2 word clocks after the hold, so CODE_WAIT must
+   be at least 106. It is now 120, which keeps the 14 word clocks of margin that 96 had. With the
+   terminators on, a changed code reaches both legs of a pin at most two hold windows (128 word clocks)
+   after that, later only while writes keep the gate open. ``verif/code_latency_tb.sv`` measures the 108
+   word clocks over every phase of the takes, and a unit test holds CODE_WAIT to it.
+
+Noisy comparator moved the held code
+   The dither window reloaded the hold register whenever it saw a dither. With a comparator that answers at
+   random within 12 mV of its threshold, the loop walks over codes 11 to 14 and the window sees two- and
+   three-code dithers at 11, 12 and 13 in turn. In the random-comparator case the held codes moved in 466 of
+   512 word clocks and sat 1.5 codes off the crossing. Centring on the lowest and highest of the last eight
+   codes would follow the walk too, because eight decisions on 11 and 12 alone are common in it. The window now
+   makes only the first hold, so the lock time and the first codes stay as the calibration model predicts.
+   After it, each block of 32 decisions gives the mean code, which is N + 1/2 for a clean two-code dither and N
+   for a three-code one, so the held code is the mean plus a quarter, rounded down. The first block loads it,
+   and later blocks only when the mean lies a code or more below the held code or one and a half codes above.
+   Over 40 seeds of the random-comparator case every held code was within one code of the crossing at 512 word
+   clocks and unchanged over the next four blocks, against none of the 40 before. Note that a clean dither that
+   moves by one code can leave the held code one code off the two-code rule (a two-code dither moving down, a
+   three-code dither moving up), still within a code of the crossing. Moves of two codes or more are followed
+   exactly.
+
+Three-code rule untested
+   Every deterministic case settled into a two-code dither, so the three-code rule could be removed unseen.
+   The comparator model now has hysteresis, and in ``three_code_dither`` each selection answers by the
+   direction from which its code is approached, so both loops dither over three codes and must hold the
+   centre, one code above the two-code rule's code. Without the three-code rule neither loop holds and the
+   case fails.
+
+First hold on an unsettled loop went unchecked
+   ``slow_reference`` read the codes only at 512 word clocks, after the loop had recovered, so it passed with
+   no start-up wait. Every calibration case now also checks the first hold, and the codes that the pins hold
+   when the terminators first come on, against the settled model. With START_WAIT cut to 1 the calibration
+   cases fail, and ``slow_reference`` holds 10 and 10 first against 12 and 12. Its old reference, VREF with
+   no start-up path at all (340 ns), is beyond the 60-clock wait: the first hold came out 12 and 9.
+   ``slow_reference`` now has a start-up path three times slower than designed (30 ns), which the wait
+   covers. The old reference stays as ``vref_without_startup``, which holds only the codes at 512 word clocks
+   and the pins after them to the settled model.
+
+Reset test sampled one edge
+   Unknown outputs were counted at the falling edge of the word clock only, so a clk200 output that was
+   unknown between word-clock edges went unseen. A copy of ``word_split`` whose ``strobe_enable`` was unknown
+   after every other clk200 edge read 0 unknown bits. The reset test now counts at both edges of clk, clk200
+   and ck4, and reads 11,522 on that copy.
+
+Code receiver slow in Icarus
+   ``code_rx`` decoded its confirmed codes with a loop function inside its load, which ran at every word clock
+   in nine receivers. The decode is now a continuous assignment of shifts, and a receiver simulates about
+   five times faster.
+
+check_setup report unread
+   ``flow/routed_timing.tcl`` wrote ``check_setup.rpt`` and nothing read it, so an unclocked register or an
+   unconstrained endpoint would only have dropped out of the slacks. The flow bench now reads the report at
+   each corner and fails on any complaint, on a line it can't parse, on a complaint whose count disagrees with
+   its list, and on a missing report. The format was taken from OpenSTA on a two-clock netlist, whose reports
+   are the unit tests' inputs. The synthesised ``epidot_logic`` with ``flow/epidot_logic.sdc`` gave an empty
+   report in OpenROAD, before placement. The routed design's report has not been read yet.
