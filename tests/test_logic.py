@@ -355,13 +355,17 @@ def test_code_latency_follows_the_frame_length(tmp_path):
     assert code_latency(tmp_path, rtl) == 51 + 29 + 4
 
 
-def code_line_result(text, pairs):
+def logic_tcl(call):
+    """What a call of the logic bench's procedures returns, or its error as 'error: ...'."""
     script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'
-              f'if {{[catch {{logic::code_line_result {{{text}}} {pairs}}} result]}} {{ puts "error: $result" }} '
-              f'else {{ puts $result }}\n')
+              f'if {{[catch {{{call}}} result]}} {{ puts "error: $result" }} else {{ puts $result }}\n')
     run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return run.stdout.strip()
+
+
+def code_line_result(text, pairs):
+    return logic_tcl(f"logic::code_line_result {{{text}}} {pairs}")
 
 
 CODE_LINE_TEXT = "code_line_pairs = 4\ncode_line_cases = 276\ncode_wrong_loads = 3\ncode_pairs_not_restored = 1\n"
@@ -389,12 +393,7 @@ def test_bench_refuses_missing_or_garbled_code_line_figures(text, pairs):
 # bench verdicts
 
 def verdict(name, text):
-    script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'
-              f'if {{[catch {{logic::verdict {{{name}}} {{{text}}}}} result]}} {{ puts "error: $result" }} '
-              f'else {{ puts $result }}\n')
-    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return run.stdout.strip()
+    return logic_tcl(f"logic::verdict {{{name}}} {{{text}}}")
 
 
 def test_bench_reads_one_verdict_per_case():

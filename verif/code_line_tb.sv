@@ -32,6 +32,7 @@ module code_line_tb;
 
     int frame;
     int sent;
+    bit counting = 0;
     bit checking = 0;
     bit pair_failed;
     int wrong_loads = 0;
@@ -66,7 +67,7 @@ module code_line_tb;
                 held = 32 * (4 * $countones(pu_major) + $countones(pu_minor)) + 4 * $countones(pd_major)
                     + $countones(pd_minor);
             end
-            if (checking && held != sent) wrong_loads++;
+            if (counting && held != sent) wrong_loads++;
         end
 
         assign in_step[k] = (held == sent);
@@ -125,8 +126,10 @@ module code_line_tb;
                 covered[k] = '0;
             end
             history = '1;
+            counting = 0;
             rst_n = 1'b0;
             @(negedge clk) rst_n = 1'b1;
+            counting = 1;
 
             // first load on a clean line
             repeat (SYNC_FRAMES * frame) begin
