@@ -568,3 +568,38 @@ Detailed routing twice
    Three to six nets broke the antenna rule after detailed routing, so the flow repaired them and
    routed again with a second pin-access analysis, about 3.5 minutes. Diodes for every net within
    20 % of its limit after global routing leave none for the detailed route.
+
+Receiver offset
+---------------
+
+The link charges the offset of the whole receiver, the preamp with its two slicers, referred to the pad.
+Figures below are from ``signoff sim signoff/epidot.toml link`` on the schematic.
+
+Preamp left out of the voltage budget
+   The budget charged the slicers' own offset, from a run of slicers alone, and 2 mV of input noise, both
+   at the slicer input. The preamp's LVT pair (12/0.15 µm) has a threshold difference of about 5.8 mV σ
+   from the kit's 5.46 mV·µm, which reaches the slicer input at a gain of 3.1 to 3.4. The link now runs 32
+   fixed-seed samples of the preamp with both slicers, each sample on a pad of its own that a ramp drives
+   through 50 Ω against the VREF divider, and takes each slicer's trip as pad minus VREF. The budget
+   charges |mean| + 3σ of the 64 trips and Q times the 2 mV noise at the pad, and carries both to the
+   slicer input with the mean of the preamps' gains, fitted over the same ramps. At tt the receiver's
+   offset is −0.17 mV with a σ of 5.40 mV at a gain of 3.35, so the voltage budget at the slicer input
+   went from about 27 to 102 mV. The trained margins, early and late, went from 0.354 and 0.385 UI to
+   0.343 and 0.350 UI at tt, from 0.327 and 0.324 UI to 0.298 and 0.309 UI at ss, and from 0.392 and
+   0.384 UI to 0.370 and 0.372 UI at ff. They stay above the 0.18 UI that the architecture aims at, so
+   the pair keeps its size.
+
+Decks that share the header's seed
+   A second ``.option seed`` in a deck changed none of its draws, because ngspice keeps the first seed
+   option that it reads, which is the header's ``seed=1``. Decks of the same size would then all draw
+   the same mismatch. Each offset deck now sets its own fixed seed with ``pre_setseed`` in its control
+   section, which runs before the netlist is expanded, and ``model.rx offset`` fails when two decks give
+   identical trips. It logs each deck's mean trip, which at tt is +0.52, +1.31, −1.05 and −1.47 mV.
+
+Cost of 32 receiver samples
+   One deck of all 32 samples spent 47 CPU seconds before its transient, 25 s of it in ngspice's
+   subcircuit and parameter expansion, where a deck of eight spends about 6 s. The transient's own cost
+   grows with the devices and the decisions, so the samples run in four decks of eight with KLU, and each
+   ramp crosses 60 mV at the pad in 12 decisions. The 5 mV step adds about 1.4 mV rms of rounding in
+   quadrature to the spread, which errs on the safe side. The offset step takes 129, 140 and 162 CPU
+   seconds at tt, ss and ff, against 165, 182 and 189 for the slicers-only run that it replaces.

@@ -267,9 +267,10 @@ def open_span(phase, margin):
 class Budget:
     """Noise, offset and timing terms that the eye must leave room for, each side.
 
-    Voltage, at the slicer input where the decision is made: Q times the 2 mV rms input
-    noise, and the slicer offset as |mean| + 3 sigma. The offset is fixed on each die, so
-    no Q multiplies it; 3 sigma covers all but 0.3 % of dice from the bench's samples.
+    Voltage: Q times the 2 mV rms input noise, and the receiver's offset (the preamp with its
+    slicers) as |mean| + 3 sigma, both at the pad. The offset is fixed on each die, so no Q
+    multiplies it; 3 sigma covers all but 0.3 % of dice from the bench's samples. The eye is
+    taken at the slicer input, so both terms reach it through the preamp's gain.
 
     Timing: Q times the 3 ps rms random jitter; half the worst delay-line step, the most by
     which a code can miss the best phase; half the strobe duty error, because the two slicers
@@ -282,26 +283,41 @@ class Budget:
     aperture_ps: float
     step_ps: float
     duty_ps: float
+    gain: float = 1.0
 
     def __post_init__(self):
-        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps"):
+        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "gain"):
             value = getattr(self, name)
             if not np.isfinite(value):
                 raise LinkError(f"budget term {name} is not a number")
             if name != "offset_mean_mv" and value < 0:
                 raise LinkError(f"budget term {name} is negative")
+        if self.gain == 0:
+            raise LinkError("the preamp's gain is zero")
 
     @property
-    def noise_mv(self):
+    def noise_pad_mv(self):
         return Q * INPUT_NOISE * 1e3
 
     @property
-    def offset_mv(self):
+    def offset_pad_mv(self):
         return abs(self.offset_mean_mv) + OFFSET_SIGMAS * self.offset_sigma_mv
 
     @property
+    def voltage_pad_mv(self):
+        return self.noise_pad_mv + self.offset_pad_mv
+
+    @property
+    def noise_mv(self):
+        return self.gain * self.noise_pad_mv
+
+    @property
+    def offset_mv(self):
+        return self.gain * self.offset_pad_mv
+
+    @property
     def voltage_mv(self):
-        return self.noise_mv + self.offset_mv
+        return self.gain * self.voltage_pad_mv
 
     @property
     def jitter_ps(self):
@@ -312,7 +328,9 @@ class Budget:
         return self.jitter_ps + self.step_ps / 2 + self.duty_ps / 2 + self.aperture_ps
 
     def terms(self):
-        return {"budget_noise_mv": self.noise_mv, "budget_offset_mv": self.offset_mv,
+        return {"budget_noise_pad_mv": self.noise_pad_mv, "budget_offset_pad_mv": self.offset_pad_mv,
+                "budget_voltage_pad_mv": self.voltage_pad_mv, "budget_gain": self.gain,
+                "budget_noise_mv": self.noise_mv, "budget_offset_mv": self.offset_mv,
                 "budget_voltage_mv": self.voltage_mv, "budget_jitter_ps": self.jitter_ps,
                 "budget_step_ps": self.step_ps / 2, "budget_duty_ps": self.duty_ps / 2,
                 "budget_aperture_ps": self.aperture_ps, "budget_timing_ps": self.timing_ps}
@@ -503,7 +521,7 @@ def write_link(args):
 
 
 def budget_of(args):
-    return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps)
+    return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps, args.gain)
 
 
 # Command line
@@ -519,6 +537,8 @@ def command_codes(args):
                      f"data path {args.data_delay * 1e12:.1f} ps, budgeted eye "
                      + ("closed" if eye is None else f"{eye[0]:+.3f} to {eye[1]:+.3f} UI"))
 
+    print(f"rx_offset_mean_mv = {args.offset_mean_mv:.3f}")
+    print(f"rx_offset_sigma_mv = {args.offset_sigma_mv:.3f}")
     for name, value in budget.terms().items():
         print(f"{name} = {value:.3f}")
     print(f"pda_slicer_eye_mv = {best_height(levels) * 1e3:.1f}")
@@ -600,8 +620,9 @@ def main(argv=None):
     budget = argparse.ArgumentParser(add_help=False, parents=[write])
     budget.add_argument("--strobe-table", required=True, help="rows of code and sampling delay (s)")
     budget.add_argument("--data-delay", type=float, required=True, help="pad to slicer input (s)")
-    budget.add_argument("--offset-mean-mv", type=float, required=True)
-    budget.add_argument("--offset-sigma-mv", type=float, required=True)
+    budget.add_argument("--offset-mean-mv", type=float, required=True, help="receiver offset at the pad")
+    budget.add_argument("--offset-sigma-mv", type=float, required=True, help="receiver offset at the pad")
+    budget.add_argument("--gain", type=float, default=1.0, help="preamp, pad to slicer input")
     budget.add_argument("--aperture-ps", type=float, required=True)
     budget.add_argument("--step-ps", type=float, required=True, help="worst delay-line step")
     budget.add_argument("--duty-ps", type=float, required=True, help="strobe duty error")

@@ -265,14 +265,42 @@ def offset_statistics(offsets_mv):
     return float(np.mean(values)), float(np.std(values, ddof=1))
 
 
-def slicer_names(waves):
-    """(slicer, clock, decision) of every slicer in an offset run: the rising-edge slicers sit on
-    one ramp and the falling-edge slicers on the other."""
-    units = sorted(int(name[len("v(q_rise"):-1]) for name in waves if name.startswith("v(q_rise"))
-    if not units:
+def sample_numbers(waves):
+    """Numbers of the receiver samples in an offset record, from their rising-edge decisions."""
+    samples = sorted(int(name[len("v(q_rise"):-1]) for name in waves
+                     if name.startswith("v(q_rise") and name[len("v(q_rise"):-1].isdigit())
+    if not samples:
         raise RxError("no slicer decisions in the record")
-    return [("rise", f"v(ck{unit})", f"v(q_rise{unit})") for unit in units] + \
-           [("fall", f"v(ckb{unit})", f"v(q_fall{unit})") for unit in units]
+    return samples
+
+
+def preamp_gain(time, x, output, clock, vdd, period, start, stop):
+    """Slope of the preamp's differential output against its input, fitted over the ramp at a
+    quarter period before each clock edge, where neither slicer is switching."""
+    edges = crossings(time, clock, vdd / 2, 1)
+    instants = edges[(edges >= start) & (edges <= stop)] - period / 4
+    if instants.size < 3:
+        raise RxError("too few clock edges on the ramp to fit the preamp's gain")
+    inputs = at(time, x, instants)
+    if np.ptp(inputs) <= 0:
+        raise RxError("the ramp does not move the preamp's input")
+    return float(np.polyfit(inputs, at(time, output, instants), 1)[0])
+
+
+def receiver_offsets(waves, vdd, period, start, stop):
+    """Rising- and falling-edge slicer trips at the pad (pad - VREF, volts) and the preamp's gain
+    of every sample, in sample order."""
+    time = waves["time"]
+    vref = column(waves, "v(vref)")
+    rise, fall, gain = [], [], []
+    for sample in sample_numbers(waves):
+        x = column(waves, f"v(pad{sample})") - vref
+        for trips, clock, q in ((rise, f"v(ck{sample})", f"v(q_rise{sample})"),
+                                (fall, f"v(ckb{sample})", f"v(q_fall{sample})")):
+            trips.append(slicer_trip(time, x, column(waves, clock), column(waves, q), vdd, period, start, stop))
+        output = column(waves, f"v(outp{sample})") - column(waves, f"v(outn{sample})")
+        gain.append(preamp_gain(time, x, output, column(waves, f"v(ck{sample})"), vdd, period, start, stop))
+    return np.array(rise), np.array(fall), np.array(gain)
 
 
 # Data path
@@ -439,25 +467,44 @@ def command_aperture(args):
     return figures
 
 
+def distinct_decks(decks):
+    """Refuses decks whose trips are all identical, which is what two decks that drew the same
+    mismatch give."""
+    for first in range(len(decks)):
+        for second in range(first + 1, len(decks)):
+            if decks[first].shape == decks[second].shape and np.array_equal(decks[first], decks[second]):
+                raise RxError(f"offset decks {first} and {second} drew the same mismatch")
+
+
 def command_offset(args):
-    waves = read_waves(args.waves)
-    time = waves["time"]
-    ramps = {slicer: column(waves, f"v(ramp_{slicer}_inp)") - column(waves, f"v(ramp_{slicer}_inn)")
-             for slicer in SLICERS}
-    if not (ramps["rise"][-1] > ramps["rise"][0] and ramps["fall"][-1] < ramps["fall"][0]):
-        raise RxError("the rising-edge slicers' ramp must rise and the falling-edge slicers' ramp fall")
-    period = np.median(np.diff(crossings(time, column(waves, "v(ck0)"), args.vdd / 2, 1)))
-    trips = {slicer: [] for slicer in SLICERS}
-    for slicer, clock, q in slicer_names(waves):
-        trip = slicer_trip(time, ramps[slicer], column(waves, clock), column(waves, q), args.vdd, period,
-                           args.start, args.stop)
-        trips[slicer].append(1e3 * trip)
-    offsets = trips["rise"] + trips["fall"]
-    if any(len(set(values)) == 1 for values in trips.values()):
-        raise RxError("every slicer on one ramp trips at the same input, so the run had no mismatch")
+    """The receiver's offset at the pad, each slicer on its own edge behind the shared preamp,
+    pooled over every sample of every deck."""
+    rise, fall, gain, decks = [], [], [], []
+    for path in args.waves:
+        waves = read_waves(path)
+        period = np.median(np.diff(crossings(waves["time"], column(waves, "v(ck0)"), args.vdd / 2, 1)))
+        trips = receiver_offsets(waves, args.vdd, period, args.start, args.stop)
+        for values, part in zip((rise, fall, gain), trips):
+            values.extend(part)
+        decks.append(np.concatenate(trips[:2]))
+    distinct_decks(decks)
+    rise, fall, gain = np.array(rise), np.array(fall), np.array(gain)
+    if np.any(gain <= 0):
+        raise RxError(f"a preamp gain of {np.min(gain):.3g} inverts, so its outputs or inputs are swapped")
+    if np.ptp(rise) < 1e-6 or np.ptp(fall) < 1e-6:
+        raise RxError("every slicer on one edge trips at the same input, so the run had no mismatch")
+    print("model.rx offset: mean trip of each deck " +
+          ", ".join(f"{1e3 * np.mean(deck):+.3f}" for deck in decks) + " mV", file=sys.stderr)
+
+    offsets = 1e3 * np.concatenate((rise, fall))
     mean, sigma = offset_statistics(offsets)
-    return {"offset_mean_mv": mean, "offset_sigma_mv": sigma, "offset_samples": len(offsets),
-            "offset_worst_mv": float(np.max(np.abs(offsets)))}
+    figures = {"rx_offset_mean_mv": mean, "rx_offset_sigma_mv": sigma, "offset_samples": rise.size,
+               "offset_decks": len(decks), "rx_offset_worst_mv": float(np.max(np.abs(offsets)))}
+    for name, trips in (("rise", rise), ("fall", fall)):
+        figures[f"rx_offset_{name}_mean_mv"], figures[f"rx_offset_{name}_sigma_mv"] = offset_statistics(1e3 * trips)
+    figures["rx_gain"] = float(np.mean(gain))
+    figures["rx_gain_low"] = float(np.min(gain))
+    return figures
 
 
 def command_delay(args):
@@ -532,8 +579,8 @@ def parser():
     command.add_argument("--pooled", action="store_true", help="one flip per family over both slicers")
     command.set_defaults(run=command_aperture)
 
-    command = commands.add_parser("offset")
-    command.add_argument("waves")
+    command = commands.add_parser("offset", help="receiver offset at the pad and the preamp's gain")
+    command.add_argument("waves", nargs="+", help="one record for each deck")
     command.add_argument("--vdd", type=float, required=True)
     for name in ("--start", "--stop"):
         command.add_argument(name, type=float, required=True)

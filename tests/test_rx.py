@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import rx
+from model import link, rx
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -287,36 +287,102 @@ def test_slicer_trip_on_either_ramp(threshold, rising):
     assert rx.slicer_trip(time, x, clock, q, VDD, PERIOD, start, stop) == pytest.approx(threshold, abs=0.5e-3)
 
 
-def test_offset_command_pools_both_ramps(tmp_path):
-    rise = [2.5e-3, -4.5e-3, 6.5e-3]
-    fall = [-1.5e-3, 0.5e-3, 8.5e-3]
-    time, clock, up, rise_q, start, stop = offset_record(rise, True)
-    _, _, down, fall_q, _, _ = offset_record(fall, False)
-    columns = {"time": time, "v(ramp_rise_inp)": 1.4 + up / 2, "v(ramp_rise_inn)": 1.4 - up / 2,
-               "v(ramp_fall_inp)": 1.4 + down / 2, "v(ramp_fall_inn)": 1.4 - down / 2}
-    for unit in range(3):
-        columns[f"v(ck{unit})"] = clock
-        columns[f"v(ckb{unit})"] = clock
-        columns[f"v(q_rise{unit})"] = rise_q[unit]
-        columns[f"v(q_fall{unit})"] = fall_q[unit]
-    path = write_waves(tmp_path / "offset.txt", columns)
-    result = figures(run("offset", str(path), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop)))
-    values = np.array(rise + fall) * 1e3
+def receiver_deck(rise, fall, gains, span_mv=40.0, decisions=40):
+    """An offset deck's record: sample s has its own pad on a ramp of span_mv (rising for even s,
+    falling for odd s) against a VREF of 0.9 V, a preamp of gain gains[s], and two slicers that
+    decide pad - VREF > their trip on the edges of ck and ckb. At ck's edges the pad sits half a
+    millivolt off the whole millivolts and at ckb's edges on them, so rising-edge trips on whole
+    millivolts and falling-edge trips half a millivolt off them are found exactly."""
+    first = 0.5e-9
+    start, stop = first + PERIOD / 2, first + PERIOD / 2 + decisions * PERIOD
+    time = np.arange(0, stop + PERIOD, 5e-12)
+    ck = square(time, first, PERIOD, 50e-12)
+    ckb = square(time, first + PERIOD / 2, PERIOD, 50e-12)
+    span = span_mv * 1e-3
+    columns = {"time": time, "v(vref)": np.full(time.size, 0.9)}
+    for sample, (rise_trip, fall_trip, gain) in enumerate(zip(rise, fall, gains)):
+        direction = 1 if sample % 2 == 0 else -1
+        x = np.interp(time, [0, start, stop], [-direction * span / 2, -direction * span / 2, direction * span / 2])
+        columns[f"v(pad{sample})"] = 0.9 + x
+        columns[f"v(outp{sample})"] = 1.4 + gain * x / 2
+        columns[f"v(outn{sample})"] = 1.4 - gain * x / 2
+        columns[f"v(ck{sample})"] = ck
+        columns[f"v(ckb{sample})"] = ckb
+        for name, clock, trip in (("rise", ck, rise_trip), ("fall", ckb, fall_trip)):
+            edges = rx.crossings(time, clock, VDD / 2, 1)
+            columns[f"v(q_{name}{sample})"] = steps(time, [(edge + 200e-12, int(value > trip * 1e-3))
+                                                           for edge, value in zip(edges, np.interp(edges, time, x))], 0)
+    return columns, start, stop
+
+
+RISE_TRIPS = [3.0, -6.0, 7.0, -1.0]
+FALL_TRIPS = [2.5, -4.5, 10.5, 1.5]
+GAINS = [3.0, 2.5, 3.5, 3.2]
+
+
+def offset_run(tmp_path, *decks, start, stop):
+    paths = [str(write_waves(tmp_path / f"offset{index}.txt", columns)) for index, columns in enumerate(decks)]
+    return run("offset", *paths, "--vdd", str(VDD), "--start", str(start), "--stop", str(stop))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_receiver_offset_of_known_trips_and_gains(tmp_path, order):
+    deck, start, stop = receiver_deck(RISE_TRIPS[::order], FALL_TRIPS[::order], GAINS[::order])
+    result = figures(offset_run(tmp_path, deck, start=start, stop=stop))
+    offsets = np.array(RISE_TRIPS + FALL_TRIPS)
+    assert result["offset_samples"] == 4
+    assert result["offset_decks"] == 1
+    assert result["rx_offset_mean_mv"] == pytest.approx(np.mean(offsets), abs=1e-4)
+    assert result["rx_offset_sigma_mv"] == pytest.approx(np.std(offsets, ddof=1), abs=1e-4)
+    assert result["rx_offset_rise_mean_mv"] == pytest.approx(np.mean(RISE_TRIPS), abs=1e-4)
+    assert result["rx_offset_fall_mean_mv"] == pytest.approx(np.mean(FALL_TRIPS), abs=1e-4)
+    assert result["rx_offset_worst_mv"] == pytest.approx(10.5, abs=1e-4)
+    assert result["rx_gain"] == pytest.approx(np.mean(GAINS), rel=1e-4)
+    assert result["rx_gain_low"] == pytest.approx(2.5, rel=1e-4)
+
+
+def test_receiver_offset_pools_decks_that_differ(tmp_path):
+    first, start, stop = receiver_deck(RISE_TRIPS, FALL_TRIPS, GAINS)
+    second, _, _ = receiver_deck([-2.0, 5.0], [-3.5, 4.5], [3.0, 3.0])
+    result = figures(offset_run(tmp_path, first, second, start=start, stop=stop))
+    offsets = np.array(RISE_TRIPS + [-2.0, 5.0] + FALL_TRIPS + [-3.5, 4.5])
     assert result["offset_samples"] == 6
-    assert result["offset_mean_mv"] == pytest.approx(np.mean(values), abs=0.3)
-    assert result["offset_sigma_mv"] == pytest.approx(np.std(values, ddof=1), abs=0.3)
-    assert result["offset_worst_mv"] == pytest.approx(8.5, abs=0.5)
+    assert result["offset_decks"] == 2
+    assert result["rx_offset_mean_mv"] == pytest.approx(np.mean(offsets), abs=1e-4)
+    assert result["rx_offset_sigma_mv"] == pytest.approx(np.std(offsets, ddof=1), abs=1e-4)
 
-    same = dict(columns)
-    for unit in range(3):
-        same[f"v(q_rise{unit})"] = rise_q[0]
-        same[f"v(q_fall{unit})"] = offset_record([rise[0]], False)[3][0]
-    alike = write_waves(tmp_path / "alike.txt", same)
-    assert run("offset", str(alike), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop)).returncode != 0
 
-    columns["v(ramp_fall_inp)"], columns["v(ramp_fall_inn)"] = columns["v(ramp_fall_inn)"], columns["v(ramp_fall_inp)"]
-    swapped = write_waves(tmp_path / "swapped.txt", columns)
-    assert run("offset", str(swapped), "--vdd", str(VDD), "--start", str(start), "--stop", str(stop)).returncode != 0
+def test_receiver_offset_fails_on_two_decks_with_the_same_draws(tmp_path):
+    deck, start, stop = receiver_deck(RISE_TRIPS, FALL_TRIPS, GAINS)
+    result = offset_run(tmp_path, deck, deck, start=start, stop=stop)
+    assert result.returncode != 0
+    assert "same mismatch" in result.stderr
+
+
+def test_receiver_offset_fails_on_swapped_preamp_outputs(tmp_path):
+    deck, start, stop = receiver_deck(RISE_TRIPS, FALL_TRIPS, GAINS)
+    deck["v(outp1)"], deck["v(outn1)"] = deck["v(outn1)"], deck["v(outp1)"]
+    assert offset_run(tmp_path, deck, start=start, stop=stop).returncode != 0
+
+
+def test_receiver_offset_fails_on_a_trip_off_the_ramp(tmp_path):
+    deck, start, stop = receiver_deck([3.0, -6.0, 25.0, -1.0], FALL_TRIPS, GAINS)
+    assert offset_run(tmp_path, deck, start=start, stop=stop).returncode != 0
+
+
+def test_receiver_offset_fails_without_mismatch(tmp_path):
+    deck, start, stop = receiver_deck([2.0] * 4, [2.5] * 4, GAINS)
+    result = offset_run(tmp_path, deck, start=start, stop=stop)
+    assert result.returncode != 0
+    assert "no mismatch" in result.stderr
+
+
+def test_receiver_offset_fails_without_vref(tmp_path):
+    deck, start, stop = receiver_deck(RISE_TRIPS, FALL_TRIPS, GAINS)
+    del deck["v(vref)"]
+    result = offset_run(tmp_path, deck, start=start, stop=stop)
+    assert result.returncode != 0
+    assert "v(vref)" in result.stderr
 
 
 def test_offset_statistics_known_answer():
@@ -330,6 +396,41 @@ def test_offset_statistics_need_three_finite_samples():
         rx.offset_statistics([1.0, 2.0])
     with pytest.raises(rx.RxError):
         rx.offset_statistics([1.0, math.nan, 2.0])
+
+
+# the receiver's terms in the link budget
+
+def receiver_budget(gain):
+    return link.Budget(offset_mean_mv=-2.0, offset_sigma_mv=1.0, aperture_ps=15.0, step_ps=20.0, duty_ps=10.0,
+                       gain=gain)
+
+
+def test_budget_carries_the_pad_terms_through_the_gain():
+    terms = receiver_budget(3.0).terms()
+    assert terms["budget_noise_pad_mv"] == pytest.approx(14.06)
+    assert terms["budget_offset_pad_mv"] == pytest.approx(5.0)
+    assert terms["budget_voltage_pad_mv"] == pytest.approx(19.06)
+    assert terms["budget_gain"] == pytest.approx(3.0)
+    assert terms["budget_noise_mv"] == pytest.approx(42.18)
+    assert terms["budget_offset_mv"] == pytest.approx(15.0)
+    assert terms["budget_voltage_mv"] == pytest.approx(57.18)
+    assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 15.0)
+
+
+@pytest.mark.parametrize("gain", [0.0, -3.0, math.nan])
+def test_budget_refuses_a_gain_that_is_not_positive(gain):
+    with pytest.raises(link.LinkError):
+        receiver_budget(gain)
+
+
+def test_budgeted_eye_narrows_with_the_gain():
+    phase = np.linspace(-1, 1, 201)
+    levels = link.Scan(phase, 0.2 * (1 - np.abs(phase)), -0.2 * (1 - np.abs(phase)))
+    unity, _ = link.budgeted_eye(levels, receiver_budget(1.0))
+    tripled, _ = link.budgeted_eye(levels, receiver_budget(3.0))
+    # open where 0.2 V (1 - |p|) exceeds the budget
+    assert unity[1] == pytest.approx(1 - 19.06e-3 / 0.2, abs=1e-3)
+    assert tripled[1] == pytest.approx(1 - 57.18e-3 / 0.2, abs=1e-3)
 
 
 # data path delay and drift

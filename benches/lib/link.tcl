@@ -157,7 +157,8 @@ proc link::step_options {steps} {
 # Options of model.link that name the step files and the budget's inputs
 proc link::model_options {steps table data_delay slicer strobe} {
     return [list {*}[link::step_options $steps] --strobe-table $table --data-delay=$data_delay \
-        --offset-mean-mv=[dict get $slicer offset_mean_mv] --offset-sigma-mv=[dict get $slicer offset_sigma_mv] \
+        --offset-mean-mv=[dict get $slicer rx_offset_mean_mv] --offset-sigma-mv=[dict get $slicer rx_offset_sigma_mv] \
+        --gain=[dict get $slicer rx_gain] \
         --aperture-ps=[dict get $slicer aperture_ps] --step-ps=[dict get $strobe worst_step_ps] \
         --duty-ps=[dict get $strobe duty_error_ps]]
 }
@@ -212,7 +213,7 @@ proc link::run {} {
         error "strobe::table gave no delays for the 128 codes"
     }
     set slicer [link::timed slicer {rx::slicer}]
-    link::require $slicer {offset_sigma_mv offset_mean_mv offset_samples resolve_ps aperture_ps} rx::slicer
+    link::require $slicer {rx_offset_mean_mv rx_offset_sigma_mv rx_gain offset_samples resolve_ps aperture_ps} rx::slicer
     set data_delay [link::timed data_delay {rx::data_delay}]
     if {![string is double -strict $data_delay] || $data_delay <= 0 || $data_delay > 1e-9} {
         error "rx::data_delay gave '$data_delay', not a delay in seconds"
@@ -281,7 +282,8 @@ proc link::run {} {
     # budget terms and the model's eye, for the log and the figures
     dict set result budget {}
     foreach key [dict keys $model] {
-        if {[string match budget_* $key] || [string match pda_* $key] || [string match eye_* $key]} {
+        if {[string match budget_* $key] || [string match pda_* $key] || [string match eye_* $key]
+                || [string match rx_* $key]} {
             dict set result budget $key [dict get $model $key]
         }
     }

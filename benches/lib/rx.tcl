@@ -31,10 +31,14 @@ namespace eval rx {
     variable clock_tolerance_ps 2.0
     variable aperture_step 10e-12
 
-    # offset: ramps over +-ramp_mv in ramp_periods decisions, on 16 units
-    variable offset_units 16
-    variable ramp_mv 20.0
-    variable ramp_periods 20
+    # receiver offset: samples of the preamp with its two slicers in decks of deck_samples,
+    # each on a pad ramp of ramp_mv in all over ramp_periods decisions from the bench clock's
+    # first edge at ramp_lead
+    variable offset_samples 32
+    variable deck_samples 8
+    variable ramp_mv 60.0
+    variable ramp_lead 0.5e-9
+    variable ramp_periods 12
     variable offset_step 20e-12
 
     # data path: write swing and edge at the pad
@@ -105,12 +109,18 @@ proc rx::clock_chain {suffix source ck ckb} {
 # clock a slicer and carry a deserialiser and a divider (a dummy held in reset on ckb). A light
 # unit puts capacitors in place of the deserialisers and dividers, with the charge that they
 # draw in a full unit (from rx::load_capacitance), because they cost twenty times the rest in
-# a transient. Slicer inputs are inp_rise$u inn_rise$u inp_fall$u inn_fall$u, decisions
-# q_rise$u q_fall$u.
-proc rx::clock_unit {u source {loads {}}} {
+# a transient. Slicer inputs are inp_rise$u inn_rise$u inp_fall$u inn_fall$u, or the pair of
+# nets in inputs for both slicers, and decisions q_rise$u q_fall$u.
+proc rx::clock_unit {u source {loads {}} {inputs {}}} {
+    set rise [list inp_rise$u inn_rise$u]
+    set fall [list inp_fall$u inn_fall$u]
+    if {$inputs ne {}} {
+        set rise $inputs
+        set fall $inputs
+    }
     set text [concat [rx::clock_chain $u $source ck$u ckb$u] [list \
-        "Xslicer_rise$u inp_rise$u inn_rise$u ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
-        "Xslicer_fall$u inp_fall$u inn_fall$u ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
+        "Xslicer_rise$u [join $rise { }] ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
+        "Xslicer_fall$u [join $fall { }] ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
         "Cw_ck$u ck$u 0 10f" "Cw_ckb$u ckb$u 0 10f" \
         "Cw_q_rise$u q_rise$u 0 3f" "Cw_q_fall$u q_fall$u 0 3f" \
         "Cw_qb_rise$u qb_rise$u 0 1f" "Cw_qb_fall$u qb_fall$u 0 1f"]]
@@ -348,50 +358,71 @@ proc rx::aperture {cm loads clock reference} {
     return [rx::aperture_run rx_aperture_fine $cm $loads $clock $trials $reference]
 }
 
-# Offset of every slicer of offset_units light units from the kit's mismatch, with the
-# header's fixed seed. The rising-edge slicers meet a rising ramp and the falling-edge ones a
-# falling ramp, each through its own resistors, at half the cost of a triangle for every
-# slicer. Any hysteresis would then enter each trip with one sign or the other, which leaves
-# the mean alone and widens the spread. The nominal slicer has less than 0.3 mV at ss and ff.
-proc rx::offset {cm loads} {
+# One deck of receiver offset samples. Each sample is a preamp on a pad of its own, fed from
+# a ramp source through 50 ohm, against the shared VREF divider, with both slicers clocked from
+# a light unit's clock chain. Even samples meet a rising ramp and odd ones a falling ramp, so
+# any hysteresis widens the spread and leaves the mean alone. bias_gen serves two preamps, one
+# on each output.
+proc rx::offset_deck {name loads count seed} {
     variable period
-    variable first_edge
-    variable offset_units
+    variable pad_cap
     variable ramp_mv
+    variable ramp_lead
     variable ramp_periods
     variable offset_step
     set vdd [spice::vdd]
     set span [expr {$ramp_mv * 1e-3}]
-    set start [expr {$first_edge + 0.5 * $period}]
-    set stop [expr {$start + $ramp_periods * $period}]
+    set stop [expr {$ramp_lead + $ramp_periods * $period}]
+    if {$count % 2} { error "offset samples come in pairs, one on each bias_gen output" }
 
-    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=1" \
-        [rx::clock_source clock [expr {$ramp_periods + 2}]]]
-    set vectors {}
-    foreach slicer {rise fall} direction {1 -1} {
-        foreach side {inp inn} sign {1 -1} {
-            set from [expr {$cm - $direction * $sign * $span / 2.0}]
-            set to [expr {$cm + $direction * $sign * $span / 2.0}]
-            lappend text "Vramp_${slicer}_$side ramp_${slicer}_$side 0\
-                pwl(0 $from [rx::seconds $start] $from [rx::seconds $stop] $to)"
-            lappend vectors v(ramp_${slicer}_$side)
-        }
+    # The ramps run from time zero to stop, so each slicer decides ramp_periods times on them
+    # while its clock lags the bench edge by less than half a period.
+    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=1" ".option klu" \
+        [rx::clock_source clock [expr {$ramp_periods + 1}] $ramp_lead] "Xvref vref 0 vddq 0 vref_divider"]
+    foreach ramp {up down} direction {1 -1} {
+        set from [expr {$vdd / 2.0 - $direction * $span / 2.0}]
+        set to [expr {$vdd / 2.0 + $direction * $span / 2.0}]
+        lappend text "Vramp_$ramp ramp_$ramp 0 pwl(0 $from [rx::seconds $stop] $to)"
     }
-    for {set u 0} {$u < $offset_units} {incr u} {
-        lappend text [rx::clock_unit $u clock $loads]
-        foreach slicer {rise fall} {
-            foreach side {inp inn} { lappend text [rx::slicer_input ${side}_$slicer$u ramp_${slicer}_$side] }
-        }
-        lappend vectors v(ck$u) v(ckb$u) v(q_rise$u) v(q_fall$u)
+    set vectors {v(vref)}
+    for {set s 0} {$s < $count} {incr s} {
+        if {$s % 2 == 0} { lappend text "Xbias$s vddq ibias$s ibias[expr {$s + 1}] vddq 0 bias_gen" }
+        lappend text \
+            "Rpad$s ramp_[expr {$s % 2 ? {down} : {up}}] pad$s 50" "Cpad$s pad$s 0 $pad_cap" \
+            "Xpreamp$s pad$s vref outp$s outn$s ibias$s vddq 0 preamp" \
+            "Cw_outp$s outp$s 0 8f" "Cw_outn$s outn$s 0 8f" \
+            [rx::clock_unit $s clock $loads [list outp$s outn$s]]
+        lappend vectors v(pad$s) v(outp$s) v(outn$s) v(ck$s) v(ckb$s) v(q_rise$s) v(q_fall$s)
     }
-    set waves [file join [spice::workdir] [rx::name rx_offset].txt]
-    lappend text ".control" "tran 5p [expr {$stop + $period}] 0 $offset_step" "rusage traniter tranpoints trantime" \
-        [rx::write_waves $waves $vectors] "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"} ".endc"
-    spice::run [rx::name rx_offset] [join $text \n]
-    return [rx::python offset $waves --vdd $vdd --start $start --stop $stop]
+
+    # The header's ".option seed=1" would give every deck the same draws, and ngspice keeps the
+    # first seed option it reads. pre_setseed runs before the netlist is expanded, so it gives
+    # each deck a fixed seed of its own.
+    set waves [file join [spice::workdir] [rx::name $name].txt]
+    lappend text ".control" "pre_setseed $seed" "tran 5p [rx::seconds [expr {$stop + 0.75 * $period}]] 0 $offset_step" \
+        "rusage traniter tranpoints trantime" [rx::write_waves $waves $vectors] \
+        "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"} ".endc"
+    spice::run [rx::name $name] [join $text \n]
+    return [list $waves $stop]
 }
 
-# rx::slicer -> dict: offset_sigma_mv offset_mean_mv offset_samples offset_worst_mv resolve_ps
+# Receiver offset at the pad from offset_samples samples of the preamp with its two slicers.
+# Deck k draws its mismatch from seed k + 1. ngspice's set-up grows with the square of the
+# device count, so decks of deck_samples cost less than one deck of them all.
+proc rx::offset {loads} {
+    variable offset_samples
+    variable deck_samples
+    set files {}
+    for {set deck 0} {$deck * $deck_samples < $offset_samples} {incr deck} {
+        set count [expr {min($deck_samples, $offset_samples - $deck * $deck_samples)}]
+        lassign [rx::offset_deck rx_offset$deck $loads $count [expr {$deck + 1}]] waves stop
+        lappend files $waves
+    }
+    return [rx::python offset {*}$files --vdd [spice::vdd] --start 0 --stop $stop]
+}
+
+# rx::slicer -> dict: rx_offset_mean_mv rx_offset_sigma_mv rx_gain offset_samples (the
+# receiver's offset at the pad and the preamp's gain, from model.rx offset), resolve_ps
 # aperture_ps aperture_start_ps aperture_end_ps (window of the wider slicer, from its clock
 # edge), each slicer's figures, the clock delays and the light units' loads
 proc rx::slicer {} {
@@ -401,7 +432,7 @@ proc rx::slicer {} {
     set clock [rx::python clock $nominal --vdd [spice::vdd]]
     set loads [rx::load_capacitance $nominal]
     set aperture [rx::aperture $cm $loads $clock $nominal]
-    set offset [rx::offset $cm $loads]
+    set offset [rx::offset $loads]
     set result [dict create common_mode_v $cm]
     foreach part [list $resolve $aperture $offset] {
         set result [dict merge $result $part]
