@@ -537,10 +537,11 @@ def command_codes(args):
                      f"data path {args.data_delay * 1e12:.1f} ps, budgeted eye "
                      + ("closed" if eye is None else f"{eye[0]:+.3f} to {eye[1]:+.3f} UI"))
 
-    print(f"rx_offset_mean_mv = {args.offset_mean_mv:.3f}")
-    print(f"rx_offset_sigma_mv = {args.offset_sigma_mv:.3f}")
+    # the receiver's terms keep the bench's digits, so that the budget can be rebuilt from the log
+    print(f"rx_offset_mean_mv = {args.offset_mean_mv:.6g}")
+    print(f"rx_offset_sigma_mv = {args.offset_sigma_mv:.6g}")
     for name, value in budget.terms().items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.6g}" if name == "budget_gain" else f"{name} = {value:.3f}")
     print(f"pda_slicer_eye_mv = {best_height(levels) * 1e3:.1f}")
     print(f"pda_pad_eye_mv = {best_height(link.pad_scan()) * 1e3:.1f}")
     print(f"data_delay_ps = {args.data_delay * 1e12:.1f}")
