@@ -47,7 +47,23 @@ proc lane::main {} {
     link::require $agreement {pda_error_pct pda_pad_eye_mv} "model.link agreement"
     lane::log "PDA eye at the pad [dict get $agreement pda_pad_eye_mv] mV against [dict get $figures write_eye_mv] mV"
     dict set figures pda_error_pct [dict get $agreement pda_error_pct]
-    foreach key {write_errors read_errors write_bits read_bits write_eye_mv write_eye_ui write_energy_pj pda_error_pct} {
+
+    # the slicers' sampling phases and eye against the model's
+    set slicers [lane::slicers [dict get $bits write] [expr {$lane::preamble - $slip}] [dict get $link aperture_centre_ps]]
+    set sampling [spice::python link sampling {*}[dict get $link options] --code $code --split-ps=[dict get $link split_ps] \
+        --lane-rise-ui=[dict get $slicers slicer_phase_rise_ui] --lane-fall-ui=[dict get $slicers slicer_phase_fall_ui] \
+        --lane-rise-mv=[dict get $slicers slicer_eye_rise_mv] --lane-fall-mv=[dict get $slicers slicer_eye_fall_mv]]
+    set keys {sampling_phase_error_ui sampling_phase_error_rise_ui sampling_phase_error_fall_ui slicer_eye_mv
+        model_slicer_eye_mv slicer_eye_error_pct}
+    link::require $sampling $keys "model.link sampling"
+    lane::log "slicers sample at [dict get $slicers slicer_phase_rise_ui] and [dict get $slicers slicer_phase_fall_ui] UI\
+        from their eye centres, the model at [dict get $sampling model_phase_rise_ui] and\
+        [dict get $sampling model_phase_fall_ui] UI; slicer eyes [dict get $slicers slicer_eye_rise_mv] and\
+        [dict get $slicers slicer_eye_fall_mv] mV"
+    foreach key $keys { dict set figures $key [dict get $sampling $key] }
+
+    foreach key [list write_errors read_errors write_bits read_bits write_eye_mv write_eye_ui write_energy_pj pda_error_pct \
+            {*}$keys] {
         if {![dict exists $figures $key]} { error "no figure $key" }
         spice::report $key [dict get $figures $key]
     }

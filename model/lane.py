@@ -178,6 +178,38 @@ def read_offset(edges, rising, expected, ui=UI):
     return offset
 
 
+# Slicer sampling instants
+
+def strobe_edges(time, ck, ckb, level, start):
+    """Rising edges of ck and ckb after start in time order, and the slicer each clocks (0 for the
+    rising slicer on ck, 1 for the falling slicer on ckb). The two must alternate from ck."""
+    rising = crossings(time, ck, level, +1)
+    falling = crossings(time, ckb, level, +1)
+    rising, falling = rising[rising > start], falling[falling > start]
+    edges = np.concatenate((rising, falling))
+    slicers = np.concatenate((np.zeros(rising.size, dtype=int), np.ones(falling.size, dtype=int)))
+    order = np.argsort(edges, kind="stable")
+    edges, slicers = edges[order], slicers[order]
+    if edges.size == 0 or slicers[0] != 0 or np.any(np.diff(slicers) == 0) or np.any(np.diff(edges) <= 0):
+        raise LaneError("the slicer clocks do not alternate from a rising edge of ck")
+    return edges, slicers
+
+
+def slicer_instants(edges, slicers, bits, lag, centre, preamble=PREAMBLE_BITS):
+    """Sampling instant and slicer of each data bit.
+
+    Strobe edge k takes burst bit k + lag, and data bit 0 follows the preamble, so data bit j is
+    taken at edge j + preamble - lag. The slicer decides at the centre of its aperture window,
+    centre after its clock edge.
+    """
+    first = preamble - lag
+    if first < 0 or first + bits > edges.size:
+        raise LaneError(f"{edges.size} strobe edges cannot take {bits} data bits from edge {first}")
+    if not np.isfinite(centre):
+        raise LaneError("the aperture centre is not a number")
+    return edges[first:first + bits] + centre, slicers[first:first + bits]
+
+
 # Write energy
 
 def write_energy(charges, vdd, pic_current, bits=BURST_BITS, ui=UI, share=8):
@@ -322,6 +354,26 @@ def command_eye(args):
     print(f"write_eye_ui = {result.width_ui:.3f}")
 
 
+def command_slicers(args):
+    waves = read_waves(args.waves)
+    time = column(waves, waves_time(waves))
+    sent = parse_bits(args.bits)
+    edges, slicers = strobe_edges(time, column(waves, args.ck), column(waves, args.ckb), args.level, args.start)
+    instants, which = slicer_instants(edges, slicers, sent.size, args.lag, args.aperture_centre_ps * 1e-12)
+    from model import measure
+    for slicer, name in enumerate(("rise", "fall")):
+        chosen = which == slicer
+        try:
+            eye = measure.clocked_eye(time, column(waves, args.slicer), instants[chosen], UI, sent[chosen])
+        except ValueError as problem:
+            raise LaneError(f"{name} slicer: {problem}") from None
+        print(f"{name} slicer: eye from {eye.left_ui:+.3f} to {eye.right_ui:+.3f} UI of its sampling instants",
+              file=sys.stderr)
+        print(f"slicer_phase_{name}_ui = {eye.position_ui:.4f}")
+        print(f"slicer_eye_{name}_mv = {eye.height_mv:.1f}")
+        print(f"slicer_width_{name}_ui = {eye.width_ui:.4f}")
+
+
 def command_bursts(args):
     write, read = bursts(args.bits, args.write_seed, args.read_seed)
     print("write " + "".join(map(str, write)))
@@ -388,6 +440,19 @@ def main(argv=None):
     eye.add_argument("--vref", type=float, required=True, help="receiver threshold")
     eye.add_argument("--start", type=float, required=True)
     eye.set_defaults(run=command_eye)
+
+    slicer = commands.add_parser("slicers", help="where each slicer samples in the slicer-input eye")
+    slicer.add_argument("--waves", required=True)
+    slicer.add_argument("--slicer", required=True, help="differential slicer input")
+    slicer.add_argument("--ck", required=True)
+    slicer.add_argument("--ckb", required=True)
+    slicer.add_argument("--bits", required=True, help="data bits written")
+    slicer.add_argument("--level", type=float, required=True, help="clock threshold")
+    slicer.add_argument("--start", type=float, required=True, help="gate opening")
+    slicer.add_argument("--lag", type=int, required=True, help="whole UI of strobe lag at the trained code")
+    slicer.add_argument("--aperture-centre-ps", type=float, required=True,
+                        help="centre of the slicer's aperture window after its clock edge")
+    slicer.set_defaults(run=command_slicers)
 
     burst = commands.add_parser("bursts")
     burst.add_argument("--bits", type=int, default=BURST_BITS)

@@ -18,10 +18,16 @@ INPUT_NOISE = 2e-3
 RANDOM_JITTER = 3e-12
 OFFSET_SIGMAS = 3.0
 
-# Drift after training
-TEMPERATURE_RISE = 40.0
+# Drift after training, inside the temperature range
+TEMPERATURE_STEP = 40.0
+TEMPERATURE_LOW = 0.0
+TEMPERATURE_HIGH = 110.0
 SUPPLY_NOISE_MV = 18.0
 DRIFT_FLOOR_UI = 0.06
+
+# The slicer's aperture window comes as its start and end, and its width once more, which
+# must agree to the digits that the receiver bench prints
+APERTURE_TOLERANCE_PS = 0.01
 
 # Framing: the preamble is 8 bits, so a strobe lag of more than 8 UI cannot frame bit 0,
 # and the training table holds lags 0 to 9
@@ -274,8 +280,8 @@ class Budget:
     Timing: Q times the 3 ps rms random jitter; half the worst delay-line step, the most by
     which a code can miss the best phase; half the strobe duty error, because the two slicers
     sample that far either side of the mean sampling delay that the strobe table holds; and
-    the whole slicer aperture, because the slicer decides somewhere inside it after its clock
-    edge.
+    half the slicer aperture, because the sampling instant is placed at the aperture window's
+    centre and the slicer decides somewhere inside the window.
     """
     offset_mean_mv: float
     offset_sigma_mv: float
@@ -309,13 +315,13 @@ class Budget:
 
     @property
     def timing_ps(self):
-        return self.jitter_ps + self.step_ps / 2 + self.duty_ps / 2 + self.aperture_ps
+        return self.jitter_ps + self.step_ps / 2 + self.duty_ps / 2 + self.aperture_ps / 2
 
     def terms(self):
         return {"budget_noise_mv": self.noise_mv, "budget_offset_mv": self.offset_mv,
                 "budget_voltage_mv": self.voltage_mv, "budget_jitter_ps": self.jitter_ps,
                 "budget_step_ps": self.step_ps / 2, "budget_duty_ps": self.duty_ps / 2,
-                "budget_aperture_ps": self.aperture_ps, "budget_timing_ps": self.timing_ps}
+                "budget_aperture_ps": self.aperture_ps / 2, "budget_timing_ps": self.timing_ps}
 
 
 # Write link
@@ -363,6 +369,21 @@ def best_height(levels):
     return float(np.max(levels.height))
 
 
+def eye_centre(levels, threshold=0.0):
+    """Phase (UI) midway between the edges of the eye at the decision threshold, with no budget."""
+    span = open_span(levels.phase, np.minimum(levels.high - threshold, threshold - levels.low))
+    if span is None:
+        raise LinkError("the eye is closed at the threshold")
+    return (span[0] + span[1]) / 2
+
+
+def height_at(levels, phase):
+    """Worst-case eye height (V) at a phase (UI) of the scan."""
+    if not (np.isfinite(phase) and levels.phase[0] <= phase <= levels.phase[-1]):
+        raise LinkError(f"phase {phase} UI lies outside the scan")
+    return float(np.interp(phase, levels.phase, levels.height))
+
+
 # Strobe codes
 
 def read_strobe_table(path):
@@ -380,21 +401,22 @@ def read_strobe_table(path):
     return delays
 
 
-def code_phases(delays, data_delay):
+def code_phases(delays, data_delay, aperture_centre):
     """Lag (whole UI) and sampling phase (UI from the eye centre) of each code.
 
-    A code samples (strobe delay - data delay) after the data eye's centre at the slicer,
-    which is lag whole UI plus a phase within half a UI of the centre.
+    The slicer samples at the centre of its aperture window, aperture_centre after its clock
+    edge, so a code samples (strobe delay + aperture centre - data delay) after the data eye's
+    centre at the slicer, which is lag whole UI plus a phase within half a UI of the centre.
     """
-    offset = (np.asarray(delays) - data_delay) / UI
+    offset = (np.asarray(delays) + aperture_centre - data_delay) / UI
     lag = np.round(offset).astype(int)
     return lag, offset - lag
 
 
-def code_table(delays, data_delay, eye):
+def code_table(delays, data_delay, eye, aperture_centre):
     """Pass and lag of every code. A code passes when its phase lies inside the budgeted eye
     and its lag can frame bit 0 after the preamble."""
-    lag, phase = code_phases(delays, data_delay)
+    lag, phase = code_phases(delays, data_delay, aperture_centre)
     inside = np.zeros(lag.size, dtype=bool) if eye is None else (phase >= eye[0]) & (phase <= eye[1])
     framed = (lag >= 0) & (lag <= PREAMBLE_BITS)
     return (inside & framed).astype(int), np.clip(lag, 0, TABLE_LAG_LIMIT), phase
@@ -416,32 +438,62 @@ def margins(phase, eye):
     return phase - eye[0], eye[1] - phase
 
 
-def drift_margin(early, late, strobe_ps_per_c, data_ps_per_c, strobe_ps_per_mv, data_ps_per_mv):
-    """Worse side's margin (UI) after a 40 C rise since training, with 18 mV of VDDQ noise.
+def temperature_steps(temperature, step=TEMPERATURE_STEP, low=TEMPERATURE_LOW, high=TEMPERATURE_HIGH):
+    """Rise and fall (C) since training, each step long or as far as the range allows.
 
-    The rise moves the sampling point by (strobe - data) ps/C * 40 C, later when the strobe
-    path slows more than the data path, which takes from the late margin and adds to the
-    early one. Supply noise moves it by |strobe - data| ps/mV * 18 mV either way, so it
-    takes from both sides.
+    At 110 C no rise fits and at 0 C no fall, and at 25 C a 40 C rise fits whole while a fall
+    stops at 0 C after 25 C.
     """
-    values = (early, late, strobe_ps_per_c, data_ps_per_c, strobe_ps_per_mv, data_ps_per_mv)
+    if not (np.isfinite(temperature) and low <= temperature <= high):
+        raise LinkError(f"temperature {temperature} C lies outside {low} to {high} C")
+    return min(step, high - temperature), min(step, temperature - low)
+
+
+def drift_shifts(strobe_ps_per_c, data_ps_per_c, rise_c, fall_c):
+    """Moves of the sampling point (UI, later positive) after the rise and after the fall.
+
+    The sampling point moves by (strobe - data) ps/C for every degree, later on a rise when the
+    strobe path slows more than the data path, and earlier on a fall.
+    """
+    values = (strobe_ps_per_c, data_ps_per_c, rise_c, fall_c)
     if not all(np.isfinite(value) for value in values):
-        raise LinkError("a margin or sensitivity is not a number")
-    shift = (strobe_ps_per_c - data_ps_per_c) * TEMPERATURE_RISE * 1e-12 / UI
-    noise = abs(strobe_ps_per_mv - data_ps_per_mv) * SUPPLY_NOISE_MV * 1e-12 / UI
-    return min(early + shift - noise, late - shift - noise), shift, noise
+        raise LinkError("a sensitivity or temperature step is not a number")
+    if rise_c < 0 or fall_c < 0:
+        raise LinkError("a temperature step is negative")
+    per_c = (strobe_ps_per_c - data_ps_per_c) * 1e-12 / UI
+    return per_c * rise_c, -per_c * fall_c
 
 
-def supply_allowance_mv(early, late, shift, strobe_ps_per_mv, data_ps_per_mv, floor=DRIFT_FLOOR_UI):
-    """VDDQ change (mV) since training that leaves the worse side floor UI after the 40 C rise.
+def noise_shift(strobe_ps_per_mv, data_ps_per_mv, supply_mv=SUPPLY_NOISE_MV):
+    """Move of the sampling point (UI) either way from supply noise."""
+    if not (np.isfinite(strobe_ps_per_mv) and np.isfinite(data_ps_per_mv)):
+        raise LinkError("a supply sensitivity is not a number")
+    return abs(strobe_ps_per_mv - data_ps_per_mv) * supply_mv * 1e-12 / UI
+
+
+def shifted_margin(early, late, shift):
+    """Worse side's margin (UI) once the sampling point has moved by shift UI, later positive."""
+    if not all(np.isfinite(value) for value in (early, late, shift)):
+        raise LinkError("a margin or shift is not a number")
+    return min(early + shift, late - shift)
+
+
+def drift_margin(early, late, shifts, noise):
+    """Worse side's margin (UI) after the worse of the temperature shifts, with noise taken from
+    both sides."""
+    return min(shifted_margin(early, late, shift) for shift in shifts) - noise
+
+
+def supply_allowance_mv(early, late, shifts, strobe_ps_per_mv, data_ps_per_mv, floor=DRIFT_FLOOR_UI):
+    """VDDQ change (mV) since training that leaves the worse side floor UI after the worse
+    temperature shift, extrapolated linearly from the paths' slopes.
 
     A path difference under 1 fs/mV is read as no supply dependence, and the allowance is then
     capped at 1 V, more than the supply's whole range.
     """
-    values = (early, late, shift, strobe_ps_per_mv, data_ps_per_mv)
-    if not all(np.isfinite(value) for value in values):
-        raise LinkError("a margin or sensitivity is not a number")
-    left = min(early + shift, late - shift) - floor
+    left = min(shifted_margin(early, late, shift) for shift in shifts) - floor
+    if not (np.isfinite(strobe_ps_per_mv) and np.isfinite(data_ps_per_mv)):
+        raise LinkError("a supply sensitivity is not a number")
     if left <= 0:
         return 0.0
     slope = abs(strobe_ps_per_mv - data_ps_per_mv)
@@ -450,10 +502,32 @@ def supply_allowance_mv(early, late, shift, strobe_ps_per_mv, data_ps_per_mv, fl
     return min(left * UI / (slope * 1e-12), 1000.0)
 
 
-def agreement_pct(pda_mv, lane_mv):
-    if not (np.isfinite(pda_mv) and np.isfinite(lane_mv)) or lane_mv <= 0:
-        raise LinkError("the lane's eye height must be a positive number")
-    return abs(pda_mv - lane_mv) / lane_mv * 100
+def agreement_pct(model_mv, lane_mv):
+    """Difference of two eye heights as a per cent of the smaller."""
+    if not (np.isfinite(model_mv) and np.isfinite(lane_mv)) or min(model_mv, lane_mv) <= 0:
+        raise LinkError("both eye heights must be positive numbers")
+    return abs(model_mv - lane_mv) / min(model_mv, lane_mv) * 100
+
+
+def slicer_phases(phase, split_ps):
+    """Sampling phases (UI) of the rising and falling slicers, split_ps either side of the
+    code's mean, the rising slicer later when split_ps is positive."""
+    if not (np.isfinite(phase) and np.isfinite(split_ps)):
+        raise LinkError("the sampling phase or the slicers' split is not a number")
+    split = split_ps * 1e-12 / UI
+    return {"rise": phase + split, "fall": phase - split}
+
+
+def phase_errors(lane, model):
+    """The lane's slicer phases less the model's, each slicer's, and the larger in magnitude."""
+    errors = {}
+    for slicer in ("rise", "fall"):
+        if slicer not in lane or slicer not in model:
+            raise LinkError(f"no {slicer} slicer phase")
+        if not (np.isfinite(lane[slicer]) and np.isfinite(model[slicer])):
+            raise LinkError(f"the {slicer} slicer phase is not a number")
+        errors[slicer] = lane[slicer] - model[slicer]
+    return errors, max(errors.values(), key=abs)
 
 
 # Files
@@ -506,21 +580,39 @@ def budget_of(args):
     return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps)
 
 
+def aperture_centre(args):
+    """Centre (s) of the slicer's aperture window after its clock edge, checked against the width."""
+    start, end, width = args.aperture_start_ps, args.aperture_end_ps, args.aperture_ps
+    if not all(np.isfinite(value) for value in (start, end, width)) or end <= start:
+        raise LinkError("the aperture window must end after it starts")
+    if abs((end - start) - width) > APERTURE_TOLERANCE_PS:
+        raise LinkError(f"the aperture window {start} to {end} ps is not {width} ps wide")
+    return (start + end) / 2 * 1e-12
+
+
+def trained_code(args):
+    if not 0 <= args.code < CODES:
+        raise LinkError(f"code {args.code} lies outside 0 to {CODES - 1}")
+    return args.code
+
+
 # Command line
 
 def command_codes(args):
     link = write_link(args)
     budget = budget_of(args)
     delays = read_strobe_table(args.strobe_table)
+    centre = aperture_centre(args)
     levels = link.slicer_scan(args.data_delay)
     voltage_eye, eye = budgeted_eye(levels, budget)
-    passes, lags, phases = code_table(delays, args.data_delay, eye)
+    passes, lags, phases = code_table(delays, args.data_delay, eye, centre)
     write_code_table(args.out, passes, lags, "strobe codes from model.link: "
                      f"data path {args.data_delay * 1e12:.1f} ps, budgeted eye "
                      + ("closed" if eye is None else f"{eye[0]:+.3f} to {eye[1]:+.3f} UI"))
 
     for name, value in budget.terms().items():
         print(f"{name} = {value:.3f}")
+    print(f"aperture_centre_ps = {centre * 1e12:.2f}")
     print(f"pda_slicer_eye_mv = {best_height(levels) * 1e3:.1f}")
     print(f"pda_pad_eye_mv = {best_height(link.pad_scan()) * 1e3:.1f}")
     print(f"data_delay_ps = {args.data_delay * 1e12:.1f}")
@@ -539,27 +631,40 @@ def command_margins(args):
     link = write_link(args)
     budget = budget_of(args)
     delays = read_strobe_table(args.strobe_table)
-    if not 0 <= args.code < CODES:
-        raise LinkError(f"code {args.code} lies outside 0 to {CODES - 1}")
+    code = trained_code(args)
+    centre = aperture_centre(args)
     _, eye = budgeted_eye(link.slicer_scan(args.data_delay), budget)
-    lags, phases = code_phases(delays, args.data_delay)
-    early, late = margins(phases[args.code], eye)
-    print(f"lag = {lags[args.code]}")
-    print(f"sampling_phase_ui = {phases[args.code]:.4f}")
-    print(f"strobe_delay_ns = {delays[args.code] * 1e9:.4f}")
+    lags, phases = code_phases(delays, args.data_delay, centre)
+    early, late = margins(phases[code], eye)
+    print(f"lag = {lags[code]}")
+    print(f"sampling_phase_ui = {phases[code]:.4f}")
+    print(f"strobe_delay_ns = {delays[code] * 1e9:.4f}")
     print(f"margin_early_ui = {early:.4f}")
     print(f"margin_late_ui = {late:.4f}")
     return 0
 
 
 def command_drift(args):
-    worse, shift, noise = drift_margin(args.early_ui, args.late_ui, args.strobe_ps_per_c, args.data_ps_per_c,
-                                       args.strobe_ps_per_mv, args.data_ps_per_mv)
-    print(f"drift_temperature_ui = {shift:.4f}")
+    rise_c, fall_c = temperature_steps(args.temperature)
+    shifts = drift_shifts(args.strobe_ps_per_c, args.data_ps_per_c, rise_c, fall_c)
+    noise = noise_shift(args.strobe_ps_per_mv, args.data_ps_per_mv)
+    print(f"drift_rise_c = {rise_c:g}")
+    print(f"drift_fall_c = {fall_c:g}")
+    print(f"drift_rise_ui = {shifts[0]:.4f}")
+    print(f"drift_fall_ui = {shifts[1]:.4f}")
     print(f"drift_supply_ui = {noise:.4f}")
-    print(f"margin_drift_ui = {worse:.4f}")
-    allowance = supply_allowance_mv(args.early_ui, args.late_ui, shift, args.strobe_ps_per_mv, args.data_ps_per_mv)
+    print(f"margin_drift_ui = {drift_margin(args.early_ui, args.late_ui, shifts, noise):.4f}")
+    allowance = supply_allowance_mv(args.early_ui, args.late_ui, shifts, args.strobe_ps_per_mv, args.data_ps_per_mv)
     print(f"supply_allowance_mv = {allowance:.1f}")
+
+    # the strobe path's direct point at the other supply limit in place of its linear slope
+    if not (np.isfinite(args.limit_mv) and abs(args.limit_mv) >= 1.0 and np.isfinite(args.limit_shift_ps)):
+        raise LinkError("the supply limit point needs a supply step of at least 1 mV and a finite shift")
+    secant = args.limit_shift_ps / args.limit_mv
+    print(f"limit_shift_linear_ps = {args.strobe_ps_per_mv * args.limit_mv:.2f}")
+    print(f"limit_shift_direct_ps = {args.limit_shift_ps:.2f}")
+    direct = supply_allowance_mv(args.early_ui, args.late_ui, shifts, secant, args.data_ps_per_mv)
+    print(f"supply_allowance_direct_mv = {direct:.1f}")
     return 0
 
 
@@ -568,6 +673,30 @@ def command_agreement(args):
     pda_mv = best_height(link.pad_scan()) * 1e3
     print(f"pda_pad_eye_mv = {pda_mv:.1f}")
     print(f"pda_error_pct = {agreement_pct(pda_mv, args.lane_eye_mv):.2f}")
+    return 0
+
+
+def command_sampling(args):
+    """The model's slicer phases in its slicer-input eye against the lane's, and the eye heights there."""
+    link = write_link(args)
+    delays = read_strobe_table(args.strobe_table)
+    code = trained_code(args)
+    _, phases = code_phases(delays, args.data_delay, aperture_centre(args))
+    levels = link.slicer_scan(args.data_delay)
+    centre = eye_centre(levels)
+    sampled = slicer_phases(phases[code], args.split_ps)
+    model = {slicer: phase - centre for slicer, phase in sampled.items()}
+    lane = {"rise": args.lane_rise_ui, "fall": args.lane_fall_ui}
+    errors, worst = phase_errors(lane, model)
+    model_mv = min(height_at(levels, phase) for phase in sampled.values()) * 1e3
+    lane_mv = min(args.lane_rise_mv, args.lane_fall_mv)
+    for slicer in ("rise", "fall"):
+        print(f"model_phase_{slicer}_ui = {model[slicer]:.4f}")
+        print(f"sampling_phase_error_{slicer}_ui = {errors[slicer]:.4f}")
+    print(f"sampling_phase_error_ui = {worst:.4f}")
+    print(f"slicer_eye_mv = {lane_mv:.1f}")
+    print(f"model_slicer_eye_mv = {model_mv:.1f}")
+    print(f"slicer_eye_error_pct = {agreement_pct(model_mv, lane_mv):.2f}")
     return 0
 
 
@@ -602,7 +731,9 @@ def main(argv=None):
     budget.add_argument("--data-delay", type=float, required=True, help="pad to slicer input (s)")
     budget.add_argument("--offset-mean-mv", type=float, required=True)
     budget.add_argument("--offset-sigma-mv", type=float, required=True)
-    budget.add_argument("--aperture-ps", type=float, required=True)
+    budget.add_argument("--aperture-ps", type=float, required=True, help="aperture window's width")
+    budget.add_argument("--aperture-start-ps", type=float, required=True, help="window start after the clock edge")
+    budget.add_argument("--aperture-end-ps", type=float, required=True, help="window end after the clock edge")
     budget.add_argument("--step-ps", type=float, required=True, help="worst delay-line step")
     budget.add_argument("--duty-ps", type=float, required=True, help="strobe duty error")
 
@@ -614,14 +745,29 @@ def main(argv=None):
     margin.add_argument("--code", type=int, required=True)
     margin.set_defaults(run=command_margins)
 
-    drift = commands.add_parser("drift", help="worse margin after a 40 C rise and 18 mV of supply noise")
+    drift = commands.add_parser("drift", help="worse margin after a 40 C rise or fall and 18 mV of supply noise")
     for name in ("early-ui", "late-ui", "strobe-ps-per-c", "data-ps-per-c", "strobe-ps-per-mv", "data-ps-per-mv"):
         drift.add_argument(f"--{name}", type=float, required=True)
+    drift.add_argument("--temperature", type=float, required=True, help="training temperature (C)")
+    drift.add_argument("--limit-mv", type=float, required=True, help="other supply limit less the corner's (mV)")
+    drift.add_argument("--limit-shift-ps", type=float, required=True,
+                       help="strobe path's delay change at the other supply limit, direct")
     drift.set_defaults(run=command_drift)
 
     agreement = commands.add_parser("agreement", parents=[write], help="PDA eye at the pad against the lane")
     agreement.add_argument("--lane-eye-mv", type=float, required=True)
     agreement.set_defaults(run=command_agreement)
+
+    sampling = commands.add_parser("sampling", parents=[budget], help="slicer phases against the lane's")
+    sampling.add_argument("--code", type=int, required=True)
+    sampling.add_argument("--split-ps", type=float, required=True,
+                          help="rising slicer's clock less the code's mean sampling delay")
+    for slicer in ("rise", "fall"):
+        sampling.add_argument(f"--lane-{slicer}-ui", type=float, required=True,
+                              help=f"{slicer} slicer's sampling instant less its eye centre in the lane")
+        sampling.add_argument(f"--lane-{slicer}-mv", type=float, required=True,
+                              help=f"{slicer} slicer's eye height at its sampling instant in the lane")
+    sampling.set_defaults(run=command_sampling)
 
     read = commands.add_parser("read", parents=[steps_file], help="read pulse at the controller")
     read.add_argument("--far", default="v(rd_far)")

@@ -141,29 +141,91 @@ def eye(t, v, ui, t0, bits, vref, sent, step=1 / 256, span=0.75):
     if sent.min() == sent.max():
         raise ValueError("sent bits need both ones and zeros to open an eye")
 
-    count = int(round(span / step))
-    phases = np.arange(-count, count + 1) * step
-    times = t0 + (np.arange(bits)[None, :] + phases[:, None]) * ui
-    values = interpolate(t, v, times)
-    lowest_one = values[:, sent == 1].min(axis=1)
-    highest_zero = values[:, sent == 0].max(axis=1)
+    phases, lowest_one, highest_zero = _phase_scan(t, v, t0 + np.arange(bits) * ui, ui, sent, step, span)
 
     height = lowest_one - highest_zero
     ties = np.flatnonzero(height >= height.max() - 1e-9)
     best = ties[np.argmin(np.abs(ties - ties.mean()))]
 
-    margin = np.minimum(lowest_one - vref, vref - highest_zero)
-    start, stop = _longest_run(margin > 0)
-    if stop == start:
-        width = 0.0
-    elif start == 0 or stop == len(phases):
-        raise ValueError("eye still open at the edge of the phase scan, so t0 is off")
-    else:
-        left = phases[start - 1] + step * margin[start - 1] / (margin[start - 1] - margin[start])
-        right = phases[stop - 1] + step * margin[stop - 1] / (margin[stop - 1] - margin[stop])
-        width = right - left
-
+    edges = _open_edges(phases, np.minimum(lowest_one - vref, vref - highest_zero), step, "t0 is off")
+    width = 0.0 if edges is None else edges[1] - edges[0]
     return Eye(height_mv=height[best] * 1e3, width_ui=width, phase_ui=phases[best])
+
+
+@dataclass
+class ClockedEye:
+    height_mv: float
+    left_ui: float
+    right_ui: float
+
+    @property
+    def width_ui(self):
+        return self.right_ui - self.left_ui
+
+    @property
+    def position_ui(self):
+        """Sampling instants less the eye's centre, positive when they sample late."""
+        return -(self.left_ui + self.right_ui) / 2
+
+
+def clocked_eye(t, v, instants, ui, sent, threshold=0.0, step=1 / 256, span=0.75):
+    """Eye of a bit stream about the instants at which a slicer sampled each bit.
+
+    Bit k is read at instants[k] + p * ui for phases p from -span to +span UI. The height is
+    the lowest one less the highest zero at p = 0, in mV, and so it is negative when a bit was
+    decided wrong. The eye's left and right edges are the ends, in UI from the instants, of the
+    run of phases that holds p = 0 and in which every one lies above threshold and every zero
+    below it, placed by linear interpolation between phase steps. A closed eye, or one still
+    open at the edge of the scan, is refused.
+    """
+    if not (np.isfinite(ui) and ui > 0):
+        raise ValueError("unit interval must be a positive number")
+    if not np.isfinite(threshold):
+        raise ValueError("threshold must be a finite number")
+    if not (0 < step < span <= 1):
+        raise ValueError("phase step and span must satisfy 0 < step < span <= 1")
+    sent = binary(sent, "sent bits")
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != sent.shape:
+        raise ValueError(f"{instants.size} sampling instants for {sent.size} bits")
+    if not np.all(np.isfinite(instants)) or np.any(np.diff(instants) <= 0):
+        raise ValueError("sampling instants must be finite and rise")
+    if sent.min() == sent.max():
+        raise ValueError("sent bits need both ones and zeros to open an eye")
+
+    phases, lowest_one, highest_zero = _phase_scan(t, v, instants, ui, sent, step, span)
+    centre = len(phases) // 2
+    margin = np.minimum(lowest_one - threshold, threshold - highest_zero)
+    if margin[centre] <= 0:
+        raise ValueError("the eye is closed at the sampling instants")
+    start = centre
+    while start > 0 and margin[start - 1] > 0:
+        start -= 1
+    stop = centre + 1
+    while stop < len(phases) and margin[stop] > 0:
+        stop += 1
+    left, right = _open_edges(phases, margin, step, "the instants are off", (start, stop))
+    return ClockedEye(height_mv=(lowest_one[centre] - highest_zero[centre]) * 1e3, left_ui=left, right_ui=right)
+
+
+def _phase_scan(t, v, instants, ui, sent, step, span):
+    """Phases and, at each, the lowest one and the highest zero among the bits read at instants + phase."""
+    count = int(round(span / step))
+    phases = np.arange(-count, count + 1) * step
+    values = interpolate(t, v, instants[None, :] + phases[:, None] * ui)
+    return phases, values[:, sent == 1].min(axis=1), values[:, sent == 0].max(axis=1)
+
+
+def _open_edges(phases, margin, step, cause, run=None):
+    """Interpolated ends of a run of positive margin, the longest unless given; None when none is open."""
+    start, stop = _longest_run(margin > 0) if run is None else run
+    if stop == start:
+        return None
+    if start == 0 or stop == len(phases):
+        raise ValueError(f"eye still open at the edge of the phase scan, so {cause}")
+    left = phases[start - 1] + step * margin[start - 1] / (margin[start - 1] - margin[start])
+    right = phases[stop - 1] + step * margin[stop - 1] / (margin[stop - 1] - margin[stop])
+    return left, right
 
 
 def _longest_run(flags):

@@ -235,13 +235,36 @@ def compare(predicted_path, sweep_path, bits=BITS):
 # temperature moved, and in the right direction.
 THERMOMETER_MV_PER_C = (-2.4, -1.2)
 
+# VDDQ range
+SUPPLY_LOW = 1.71
+SUPPLY_HIGH = 1.89
 
-def sensitivity(path, vdd, temperature):
-    """ps per mV of VDDQ and ps per degree from rows of supply_v temp_c ck_rise_ps ckb_rise_ps thermometer_v."""
+
+def supply_limit(vdd, low=SUPPLY_LOW, high=SUPPLY_HIGH):
+    """The supply limit farther from vdd, the lower one when both are as far.
+
+    The path's delay bends upwards as the supply falls, so a step down departs more from a
+    straight line than a step up of the same size.
+    """
+    if not (np.isfinite(vdd) and low <= vdd <= high):
+        raise ValueError(f"supply {vdd} V is outside {low} to {high} V")
+    return low if vdd - low >= high - vdd - 1e-9 else high
+
+
+def sensitivity(path, vdd, temperature, limit=None):
+    """ps per mV of VDDQ and ps per degree from rows of supply_v temp_c ck_rise_ps ckb_rise_ps thermometer_v.
+
+    With limit, one more row at that supply and the corner's temperature gives the direct
+    delay change there, beside the linear one.
+    """
     rows = read_rows(path, 5)
     supply, temp, thermometer = rows[:, 0], rows[:, 1], rows[:, 4]
     delay = sampling_delay({"ck_rise": rows[:, 2], "ckb_rise": rows[:, 3]})
-    at_temperature = np.isclose(temp, temperature) & ~np.isclose(supply, vdd)
+    at_limit = np.zeros(supply.size, dtype=bool) if limit is None else np.isclose(supply, limit)
+    if limit is not None and (np.isclose(limit, vdd) or np.count_nonzero(at_limit & np.isclose(temp, temperature)) != 1
+                              or np.count_nonzero(at_limit) != 1):
+        raise ValueError(f"{path}: need one row at the supply limit {limit} V and {temperature} C")
+    at_temperature = np.isclose(temp, temperature) & ~np.isclose(supply, vdd) & ~at_limit
     at_supply = np.isclose(supply, vdd)
     if np.count_nonzero(at_temperature) != 2 or np.count_nonzero(at_supply) != 2:
         raise ValueError(f"{path}: need two supplies at {temperature} C and two temperatures at {vdd} V")
@@ -259,8 +282,25 @@ def sensitivity(path, vdd, temperature):
         raise ValueError(f"{path}: the thermometer moved {mv_per_c:.3f} mV per degree, "
                          "so the deck's temperature did not move as asked")
     nominal = int(np.nonzero(at_supply & np.isclose(temp, temperature))[0][0])
-    return {"ps_per_mv": float(ps_per_mv), "ps_per_c": float(ps_per_c),
-            "delay_ps": float(delay[nominal]), "thermometer_mv_per_c": float(mv_per_c)}
+    figures = {"ps_per_mv": float(ps_per_mv), "ps_per_c": float(ps_per_c),
+               "delay_ps": float(delay[nominal]), "split_ps": float(rows[nominal, 2] - delay[nominal]),
+               "thermometer_mv_per_c": float(mv_per_c)}
+    if limit is not None:
+        step_mv = (limit - vdd) * 1e3
+        figures.update(limit_v=float(limit), limit_mv=float(step_mv),
+                       limit_shift_ps=float(delay[int(np.nonzero(at_limit)[0][0])] - delay[nominal]),
+                       limit_linear_ps=float(ps_per_mv * step_mv))
+    return figures
+
+
+def check_code(predicted, code, direct):
+    """Predicted and direct sampling delay (ps) of one code, and the size of their difference."""
+    if not 0 <= code < len(predicted):
+        raise ValueError(f"code {code} is not in the table")
+    if not np.isfinite(direct) or direct <= 0.0:
+        raise ValueError(f"direct delay {direct} ps is not a delay")
+    return {"predicted_ps": float(predicted[code]), "direct_ps": float(direct),
+            "code_error_ps": float(abs(predicted[code] - direct))}
 
 
 def temperature_step(temperature, step=40.0, low=0.0, high=110.0):
@@ -363,7 +403,8 @@ def _print(figures):
 
 
 USAGE = ("usage: python3 -m model.strobe summary TABLE | table MEASURED OUT [FINE_BITS] | compare PREDICTED SWEEP"
-         " | nearest PREDICTED DELAY_S | sensitivity ROWS VDD TEMP | step TEMP | gate FILE OPEN VREF VDD | divider FILE START VDD")
+         " | nearest PREDICTED DELAY_S | check PREDICTED CODE DELAY_PS | sensitivity ROWS VDD TEMP [LIMIT]"
+         " | step TEMP | limit VDD | gate FILE OPEN VREF VDD | divider FILE START VDD")
 
 
 def main(argv):
@@ -380,11 +421,16 @@ def main(argv):
         _print(compare(argv[2], argv[3]))
     elif command == "nearest" and len(argv) == 4:
         print(f"code = {choose_code(load_delay_table(argv[2]), float(argv[3]) * 1e12)}")
-    elif command == "sensitivity" and len(argv) == 5:
-        _print(sensitivity(argv[2], float(argv[3]), float(argv[4])))
+    elif command == "check" and len(argv) == 5:
+        _print(check_code(load_delay_table(argv[2]), int(argv[3]), float(argv[4])))
+    elif command == "sensitivity" and len(argv) in (5, 6):
+        limit = float(argv[5]) if len(argv) == 6 else None
+        _print(sensitivity(argv[2], float(argv[3]), float(argv[4]), limit))
     elif command == "step" and len(argv) == 3:
         low, high = temperature_step(float(argv[2]))
         _print({"temp_low": low, "temp_high": high})
+    elif command == "limit" and len(argv) == 3:
+        _print({"limit_v": supply_limit(float(argv[2]))})
     elif command == "gate" and len(argv) == 6:
         _print(gate(argv[2], float(argv[3]), float(argv[4]), float(argv[5])))
     elif command == "divider" and len(argv) == 5:

@@ -265,3 +265,109 @@ def test_command_line_fails_on_missing_file(tmp_path, capsys):
                       "--start", "0", "--hold", "1e-9", "--word", "0", "--slip", "0"]) == 1
     assert lane.main(["choose", "--sweep", str(tmp_path / "none.json"),
                       "--data-delay", "1e-10", "--frame", "8"]) == 1
+
+
+# Slicer sampling instants
+
+def ramp_stream(bits, centres, swing=0.4, edge=0.2 * UI):
+    """Differential NRZ record with bit k centred at centres[k], each change a ramp of edge."""
+    times, values = [centres[0] - UI], [swing * (2 * bits[0] - 1) / 2]
+    for k in range(1, len(bits)):
+        boundary = (centres[k - 1] + centres[k]) / 2
+        times += [boundary - edge / 2, boundary + edge / 2]
+        values += [swing * (2 * bits[k - 1] - 1) / 2, swing * (2 * bits[k] - 1) / 2]
+    times.append(centres[-1] + UI)
+    values.append(values[-1])
+    return np.array(times), np.array(values)
+
+
+def clock(edges, time, rising_first, edge=50e-12, high=1.8):
+    """A clock that rises at every other edge from the first and falls at the others."""
+    points_t, points_v = [0.0], [0.0 if rising_first else high]
+    level = points_v[0]
+    for edge_time in edges:
+        next_level = high - level
+        points_t += [edge_time - edge / 2, edge_time + edge / 2]
+        points_v += [level, next_level]
+        level = next_level
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def slicer_waves(path, data, lag, late_rise=0.1, late_fall=-0.05, centre=10e-12):
+    """The lane's write burst at the slicer input with the strobe edges that take it. Edge k takes
+    burst bit k + lag at its centre; the rising slicer's clock comes late_rise UI and the falling
+    slicer's late_fall UI after the bit's centre, less the aperture centre."""
+    burst = np.concatenate([np.arange(8) % 2, data, np.zeros(16, dtype=int)])
+    strobe = 20e-9 + 1.0e-9 + np.arange(burst.size) * UI
+    late = np.where(np.arange(burst.size) % 2 == 0, late_rise, late_fall) * UI
+    edges = strobe + late
+    time = np.arange(0.0, 130e-9, 2e-12)
+    stream_t, stream_v = ramp_stream(burst, strobe[0] + centre + (np.arange(burst.size) - lag) * UI)
+    slicer = np.interp(time, stream_t, stream_v)
+    ck = clock(edges, time, True)
+    ckb = 1.8 - ck
+    with open(path, "w") as handle:
+        handle.write(" time v(ck) v(ckb) dq_slicer\n")
+        for row in np.column_stack([time, ck, ckb, slicer]):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def slicer_options(path, data, lag):
+    return ["slicers", "--waves", str(path), "--slicer", "dq_slicer", "--ck", "v(ck)", "--ckb", "v(ckb)",
+            "--bits", "".join(str(bit) for bit in data), "--level", "0.9", "--start", "10e-9",
+            "--lag", str(lag), "--aperture-centre-ps=10"]
+
+
+def test_strobe_edges_alternate_from_ck():
+    time = np.linspace(0.0, 10e-9, 10001)
+    edges = 2e-9 + np.arange(6) * UI
+    ck = clock(edges, time, True)
+    found, slicers = lane.strobe_edges(time, ck, 1.8 - ck, 0.9, 1e-9)
+    assert found == pytest.approx(edges, abs=1e-13)
+    assert slicers.tolist() == [0, 1, 0, 1, 0, 1]
+    # ck and ckb swapped start with the wrong slicer
+    with pytest.raises(LaneError):
+        lane.strobe_edges(time, 1.8 - ck, ck, 0.9, 1e-9)
+    with pytest.raises(LaneError):
+        lane.strobe_edges(time, ck, ck, 0.9, 1e-9)
+
+
+def test_slicer_instants_frame_after_the_preamble():
+    edges = 1e-9 * np.arange(20)
+    slicers = np.arange(20) % 2
+    instants, which = lane.slicer_instants(edges, slicers, 10, 2, 5e-12)
+    assert instants[0] == pytest.approx(6e-9 + 5e-12)
+    assert which.tolist() == [0, 1] * 5
+    instants, which = lane.slicer_instants(edges, slicers, 10, 1, 0.0)
+    assert instants[0] == pytest.approx(7e-9) and which[0] == 1
+    with pytest.raises(LaneError):
+        lane.slicer_instants(edges, slicers, 15, 2, 0.0)
+    with pytest.raises(LaneError):
+        lane.slicer_instants(edges, slicers, 10, 9, 0.0)
+
+
+@pytest.mark.parametrize("late_rise, late_fall", [(0.1, -0.05), (-0.05, 0.1)])
+def test_slicers_find_where_each_samples(tmp_path, capsys, late_rise, late_fall):
+    data = lane.bursts(128, 127, 85)[0]
+    path = tmp_path / "waves.txt"
+    slicer_waves(path, data, 2, late_rise, late_fall)
+    assert lane.main(slicer_options(path, data, 2)) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["slicer_phase_rise_ui"] == pytest.approx(late_rise, abs=0.005)
+    assert printed["slicer_phase_fall_ui"] == pytest.approx(late_fall, abs=0.005)
+    assert printed["slicer_eye_rise_mv"] == pytest.approx(400.0, abs=0.5)
+    assert printed["slicer_width_fall_ui"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_slicers_fail_on_a_wrong_lag_or_a_missing_vector(tmp_path, capsys):
+    data = lane.bursts(128, 127, 85)[0]
+    path = tmp_path / "waves.txt"
+    slicer_waves(path, data, 2)
+    assert lane.main(slicer_options(path, data, 1)) == 1
+    options = slicer_options(path, data, 2)
+    options[options.index("dq_slicer")] = "v(nothing)"
+    assert lane.main(options) == 1
+    assert "lane:" in capsys.readouterr().err

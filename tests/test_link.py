@@ -147,7 +147,9 @@ def test_budget_terms():
     assert terms["budget_offset_mv"] == pytest.approx(5.0)
     assert terms["budget_voltage_mv"] == pytest.approx(19.06)
     assert terms["budget_jitter_ps"] == pytest.approx(21.09)
-    assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 15.0)
+    # half the aperture each side of its centre, like half the step and half the duty error
+    assert terms["budget_aperture_ps"] == pytest.approx(7.5)
+    assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 7.5)
 
 
 @pytest.mark.parametrize("name", ["offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps"])
@@ -165,7 +167,7 @@ def test_triangle_eye_edges():
     # open while A (1/2 - |p|) exceeds the voltage budget
     voltage, eye = link.budgeted_eye(levels, budget())
     edge = 0.5 - 19.06e-3 / AMPLITUDE
-    shrink = 51.09e-12 / UI
+    shrink = 43.59e-12 / UI
     assert voltage == (pytest.approx(-edge, abs=1e-4), pytest.approx(edge, abs=1e-4))
     assert eye == (pytest.approx(shrink - edge, abs=1e-4), pytest.approx(edge - shrink, abs=1e-4))
 
@@ -227,17 +229,30 @@ def test_pad_eye_height():
 
 def test_code_phases_and_lags():
     delays = 150e-12 + np.array([3.2, 3.6, 4.4, 9.7]) * UI
-    lag, phase = link.code_phases(delays, 150e-12)
+    lag, phase = link.code_phases(delays, 150e-12, 0.0)
     assert lag.tolist() == [3, 4, 4, 10]
     assert phase == pytest.approx([0.2, -0.4, 0.4, -0.3])
 
 
+def test_code_phases_sample_at_the_aperture_centre():
+    # a window from 10 to 40 ps after the clock edge samples 25 ps, 0.04 UI, late
+    delays = 150e-12 + np.array([3.2, 3.48, 9.7]) * UI
+    lag, phase = link.code_phases(delays, 150e-12, 25e-12)
+    assert lag.tolist() == [3, 4, 10]
+    assert phase == pytest.approx([0.24, -0.48, -0.26])
+    _, early = link.code_phases(delays, 150e-12, -25e-12)
+    assert early == pytest.approx([0.16, 0.44, -0.34])
+
+
 def test_code_table_passes_inside_the_eye_and_frames_bit_zero():
     delays = 100e-12 + np.array([2.1, 2.45, 3.0, 3.6, 8.2, 9.1, -0.9]) * UI
-    passes, lags, _ = link.code_table(delays, 100e-12, (-0.3, 0.35))
+    passes, lags, _ = link.code_table(delays, 100e-12, (-0.3, 0.35), 0.0)
     assert passes.tolist() == [1, 0, 1, 0, 1, 0, 0]
     assert lags.tolist() == [2, 2, 3, 4, 8, 9, 0]
-    assert link.code_table(delays, 100e-12, None)[0].tolist() == [0] * 7
+    assert link.code_table(delays, 100e-12, None, 0.0)[0].tolist() == [0] * 7
+    # 0.1 UI of aperture centre moves code 0 to +0.2 and code 1 to -0.45, and code 3 to -0.3
+    passes, _, _ = link.code_table(delays, 100e-12, (-0.3, 0.35), 0.1 * UI)
+    assert passes.tolist() == [1, 0, 1, 1, 1, 0, 0]
 
 
 def test_margins_sides():
@@ -247,41 +262,112 @@ def test_margins_sides():
         link.margins(0.0, None)
 
 
-def test_drift_margin_in_both_orders():
-    # 0.75 ps/C over 40 C is 30 ps later, 2 ps/mV over 18 mV is 36 ps either way
-    worse, shift, noise = link.drift_margin(0.3, 0.2, 1.0, 0.25, 3.0, 1.0)
-    assert shift == pytest.approx(30 / 625) and noise == pytest.approx(36 / 625)
-    assert worse == pytest.approx(0.2 - 66 / 625)
-    worse, _, _ = link.drift_margin(0.2, 0.3, 1.0, 0.25, 3.0, 1.0)
-    assert worse == pytest.approx(0.2 + 30 / 625 - 36 / 625)
-    # a data path that drifts more moves the sampling point early
-    worse, shift, _ = link.drift_margin(0.2, 0.3, 0.25, 1.0, 1.0, 3.0)
-    assert shift == pytest.approx(-30 / 625)
-    assert worse == pytest.approx(0.2 - 66 / 625)
+@pytest.mark.parametrize("temperature, steps", [(25.0, (40.0, 25.0)), (110.0, (0.0, 40.0)),
+                                                (0.0, (40.0, 0.0)), (55.0, (40.0, 40.0))])
+def test_temperature_steps_stay_inside_the_range(temperature, steps):
+    assert link.temperature_steps(temperature) == steps
+
+
+@pytest.mark.parametrize("temperature", [-5.0, 125.0, np.nan])
+def test_temperature_steps_refuse_a_corner_outside_the_range(temperature):
     with pytest.raises(LinkError):
-        link.drift_margin(0.2, 0.3, np.nan, 1.0, 1.0, 3.0)
+        link.temperature_steps(temperature)
+
+
+def test_drift_shifts_rise_later_and_fall_earlier():
+    # 0.75 ps/C between the paths: 30 ps later after 40 C up, 18.75 ps earlier after 25 C down
+    rise, fall = link.drift_shifts(1.0, 0.25, 40.0, 25.0)
+    assert rise == pytest.approx(30 / 625) and fall == pytest.approx(-18.75 / 625)
+    rise, fall = link.drift_shifts(0.25, 1.0, 40.0, 25.0)
+    assert rise == pytest.approx(-30 / 625) and fall == pytest.approx(18.75 / 625)
+    with pytest.raises(LinkError):
+        link.drift_shifts(1.0, np.nan, 40.0, 0.0)
+    with pytest.raises(LinkError):
+        link.drift_shifts(1.0, 0.25, -40.0, 0.0)
+
+
+def test_drift_margin_takes_the_worse_of_rise_and_fall_in_both_orders():
+    # 2 ps/mV over 18 mV is 36 ps either way
+    noise = link.noise_shift(3.0, 1.0)
+    assert noise == pytest.approx(36 / 625)
+    assert link.noise_shift(1.0, 3.0) == pytest.approx(noise)
+    shifts = (30 / 625, -18.75 / 625)
+    # a late margin of 0.2 suffers the rise, an early one of 0.2 the fall
+    assert link.drift_margin(0.3, 0.2, shifts, noise) == pytest.approx(0.2 - 30 / 625 - 36 / 625)
+    assert link.drift_margin(0.2, 0.3, shifts, noise) == pytest.approx(0.2 - 18.75 / 625 - 36 / 625)
+    assert link.drift_margin(0.2, 0.3, shifts[::-1], noise) == pytest.approx(0.2 - 18.75 / 625 - 36 / 625)
+    # at ss only the fall counts, and at ff only the rise
+    assert link.drift_margin(0.3, 0.2, (0.0, -30 / 625), noise) == pytest.approx(0.2 - 36 / 625)
+    assert link.drift_margin(0.2, 0.3, (0.0, -30 / 625), noise) == pytest.approx(0.2 - 30 / 625 - 36 / 625)
+    with pytest.raises(LinkError):
+        link.drift_margin(0.2, np.nan, shifts, noise)
 
 
 def test_supply_allowance_in_both_orders():
     # a 30 ps later sampling point leaves min(0.348, 0.152) - 0.06 = 0.092 UI, 57.5 ps at 2 ps/mV
     shift = 30 / 625
-    assert link.supply_allowance_mv(0.3, 0.2, shift, 3.0, 1.0) == pytest.approx(28.75)
-    assert link.supply_allowance_mv(0.2, 0.3, shift, 3.0, 1.0) == pytest.approx(0.188 * 625 / 2)
-    # the slope's sign does not matter, the shift's does
-    assert link.supply_allowance_mv(0.3, 0.2, shift, 1.0, 3.0) == pytest.approx(28.75)
-    assert link.supply_allowance_mv(0.3, 0.2, -shift, 1.0, 3.0) == pytest.approx(0.188 * 625 / 2)
-    assert link.supply_allowance_mv(0.1, 0.3, 0.0, 3.0, 1.0) == pytest.approx(0.04 * 625 / 2)
-    assert link.supply_allowance_mv(0.05, 0.3, 0.0, 3.0, 1.0) == 0.0
-    assert link.supply_allowance_mv(0.3, 0.2, 0.0, 1.0, 1.0) == 1000.0
+    assert link.supply_allowance_mv(0.3, 0.2, (shift, 0.0), 3.0, 1.0) == pytest.approx(28.75)
+    assert link.supply_allowance_mv(0.2, 0.3, (shift, 0.0), 3.0, 1.0) == pytest.approx(0.14 * 625 / 2)
+    # a fall moves the other way, and of a rise and a fall the worse counts
+    assert link.supply_allowance_mv(0.3, 0.2, (0.0, -shift), 3.0, 1.0) == pytest.approx(0.14 * 625 / 2)
+    assert link.supply_allowance_mv(0.2, 0.3, (0.0, -shift), 3.0, 1.0) == pytest.approx(28.75)
+    assert link.supply_allowance_mv(0.3, 0.2, (shift, -shift), 3.0, 1.0) == pytest.approx(28.75)
+    # the slope's sign does not matter
+    assert link.supply_allowance_mv(0.3, 0.2, (shift, 0.0), 1.0, 3.0) == pytest.approx(28.75)
+    assert link.supply_allowance_mv(0.1, 0.3, (0.0, 0.0), 3.0, 1.0) == pytest.approx(0.04 * 625 / 2)
+    assert link.supply_allowance_mv(0.05, 0.3, (0.0, 0.0), 3.0, 1.0) == 0.0
+    assert link.supply_allowance_mv(0.3, 0.2, (0.0, 0.0), 1.0, 1.0) == 1000.0
     with pytest.raises(LinkError):
-        link.supply_allowance_mv(0.3, np.nan, 0.0, 1.0, 1.0)
+        link.supply_allowance_mv(0.3, np.nan, (0.0, 0.0), 1.0, 1.0)
 
 
-def test_agreement_in_both_directions():
+def test_agreement_divides_by_the_smaller_eye_in_both_orders():
     assert link.agreement_pct(100.0, 80.0) == pytest.approx(25.0)
-    assert link.agreement_pct(60.0, 80.0) == pytest.approx(25.0)
+    assert link.agreement_pct(80.0, 100.0) == pytest.approx(25.0)
+    assert link.agreement_pct(60.0, 80.0) == pytest.approx(100 / 3)
+    for heights in ((60.0, 0.0), (0.0, 60.0), (np.nan, 60.0)):
+        with pytest.raises(LinkError):
+            link.agreement_pct(*heights)
+
+
+def test_slicer_phases_split_either_side():
+    # 12.5 ps is 0.02 UI, the rising slicer later
+    assert link.slicer_phases(0.1, 12.5) == {"rise": pytest.approx(0.12), "fall": pytest.approx(0.08)}
+    assert link.slicer_phases(0.1, -12.5) == {"rise": pytest.approx(0.08), "fall": pytest.approx(0.12)}
     with pytest.raises(LinkError):
-        link.agreement_pct(60.0, 0.0)
+        link.slicer_phases(np.nan, 1.0)
+
+
+def test_phase_errors_keep_the_larger_with_its_sign_in_both_orders():
+    model = {"rise": 0.02, "fall": -0.01}
+    errors, worst = link.phase_errors({"rise": 0.05, "fall": -0.07}, model)
+    assert errors == {"rise": pytest.approx(0.03), "fall": pytest.approx(-0.06)}
+    assert worst == pytest.approx(-0.06)
+    _, worst = link.phase_errors({"rise": -0.04, "fall": 0.0}, model)
+    assert worst == pytest.approx(-0.06)
+    _, worst = link.phase_errors({"rise": 0.1, "fall": -0.02}, model)
+    assert worst == pytest.approx(0.08)
+    with pytest.raises(LinkError):
+        link.phase_errors({"rise": 0.1}, model)
+    with pytest.raises(LinkError):
+        link.phase_errors({"rise": 0.1, "fall": np.nan}, model)
+
+
+def test_eye_centre_and_height_of_a_shifted_triangle():
+    # a triangle eye whose centre the slicer delay puts 0.2 UI late
+    model = link_with_delay(40)
+    levels = model.slicer_scan(40 * GRID - 0.2 * UI)
+    assert link.eye_centre(levels) == pytest.approx(0.2, abs=1e-3)
+    assert link.height_at(levels, 0.2) == pytest.approx(AMPLITUDE, abs=1e-3)
+    assert link.height_at(levels, 0.45) == pytest.approx(AMPLITUDE * 0.5, abs=1e-3)
+    with pytest.raises(LinkError):
+        link.height_at(levels, 1.5)
+
+
+def test_eye_centre_of_a_closed_eye_fails():
+    levels = link.Scan(np.linspace(-1, 1, 11), np.full(11, -0.1), np.full(11, 0.1))
+    with pytest.raises(LinkError):
+        link.eye_centre(levels)
 
 
 # Beyond the record
@@ -375,9 +461,10 @@ def write_table(path, delays, rows=None):
 
 
 def budget_options(tmp_path, data_delay=80e-12):
+    # the aperture window, 5 to 20 ps after the clock edge, centres the sampling instant 0.02 UI late
     return [*step_options(tmp_path), "--strobe-table", str(tmp_path / "table.txt"), "--data-delay", str(data_delay),
             "--offset-mean-mv", "-2", "--offset-sigma-mv", "1", "--aperture-ps", "15",
-            "--step-ps", "20", "--duty-ps", "10"]
+            "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps", "20", "--duty-ps", "10"]
 
 
 def figures(text):
@@ -394,21 +481,23 @@ def test_codes_and_margins_from_files(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["pda_slicer_eye_mv"] == pytest.approx(400.0, abs=0.2)
     assert printed["data_delay_steps_ps"] == pytest.approx(80.0, abs=0.5)
-    edge = 0.5 - 19.06 / 400 - 51.09 / 625
+    edge = 0.5 - 19.06 / 400 - 43.59 / 625
     assert printed["eye_budgeted_late_ui"] == pytest.approx(edge, abs=1e-3)
+    assert printed["aperture_centre_ps"] == pytest.approx(12.5)
 
     rows = link.read_rows(out, 3)
     assert rows[:, 0].tolist() == list(range(128))
-    # phases of codes 8 and 12 are -0.2 and 0, so both pass at lag 2; code 17 at +0.25 fails
+    # phases of codes 8 and 12 are +0.02 and +0.22, so both pass at lag 2; code 15 at +0.37 passes
+    # and code 16 at +0.42 fails
     assert rows[8, 1:].tolist() == [1, 2] and rows[12, 1:].tolist() == [1, 2]
-    assert rows[17, 1] == 0
+    assert rows[15, 1] == 1 and rows[16, 1] == 0
     assert printed["passing_codes"] == int(rows[:, 1].sum())
 
     assert link.main(["margins", *budget_options(tmp_path), "--code", "6"]) == 0
     printed = figures(capsys.readouterr().out)
-    assert printed["sampling_phase_ui"] == pytest.approx(-0.1, abs=1e-3)
-    assert printed["margin_early_ui"] == pytest.approx(edge - 0.1, abs=2e-3)
-    assert printed["margin_late_ui"] == pytest.approx(edge + 0.1, abs=2e-3)
+    assert printed["sampling_phase_ui"] == pytest.approx(-0.08, abs=1e-3)
+    assert printed["margin_early_ui"] == pytest.approx(edge - 0.08, abs=2e-3)
+    assert printed["margin_late_ui"] == pytest.approx(edge + 0.08, abs=2e-3)
 
 
 def test_agreement_and_read_from_files(tmp_path, capsys):
@@ -417,6 +506,8 @@ def test_agreement_and_read_from_files(tmp_path, capsys):
     printed = figures(capsys.readouterr().out)
     assert printed["pda_pad_eye_mv"] == pytest.approx(1200.0, abs=0.5)
     assert printed["pda_error_pct"] == pytest.approx(20.0, abs=0.1)
+    assert link.main(["agreement", *step_options(tmp_path), "--lane-eye-mv", "1500"]) == 0
+    assert figures(capsys.readouterr().out)["pda_error_pct"] == pytest.approx(25.0, abs=0.1)
     assert link.main(["read", *step_options(tmp_path), "--far", "v(dq_pad)"]) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["read_delay_ps"] == pytest.approx(700.0 + 312.5, abs=0.5)
@@ -449,3 +540,81 @@ def test_missing_or_garbled_inputs_fail(tmp_path, capsys):
     swapped[1], swapped[3] = swapped[3], swapped[1]
     assert link.main(["codes", *swapped, *out]) == 1
     assert "link codes:" in capsys.readouterr().err
+
+
+def test_drift_from_the_command_line_in_both_orders(capsys):
+    # 0.75 ps/C between the paths, 2 ps/mV of noise slope, and at 180 mV below the corner the
+    # strobe path moves 720 ps where its -3 ps/mV slope gives 540 ps
+    options = ["--strobe-ps-per-c=1.0", "--data-ps-per-c=0.25", "--strobe-ps-per-mv=-3", "--data-ps-per-mv=-1",
+               "--limit-mv=-180", "--limit-shift-ps=720"]
+    assert link.main(["drift", "--early-ui=0.3", "--late-ui=0.2", "--temperature=0", *options]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert (printed["drift_rise_c"], printed["drift_fall_c"]) == (40.0, 0.0)
+    assert printed["drift_rise_ui"] == pytest.approx(0.048, abs=1e-4)
+    assert printed["drift_supply_ui"] == pytest.approx(0.0576, abs=1e-4)
+    assert printed["margin_drift_ui"] == pytest.approx(0.152 - 0.0576, abs=1e-4)
+    assert printed["supply_allowance_mv"] == pytest.approx(28.75, abs=0.06)
+    assert printed["limit_shift_linear_ps"] == pytest.approx(540.0)
+    assert printed["limit_shift_direct_ps"] == pytest.approx(720.0)
+    assert printed["supply_allowance_direct_mv"] == pytest.approx(0.092 * 625 / 3, abs=0.05)
+
+    # at 110 C only a fall fits, which moves the sampling point early
+    assert link.main(["drift", "--early-ui=0.3", "--late-ui=0.2", "--temperature=110", *options]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert (printed["drift_rise_c"], printed["drift_fall_c"]) == (0.0, 40.0)
+    assert printed["drift_fall_ui"] == pytest.approx(-0.048, abs=1e-4)
+    assert printed["margin_drift_ui"] == pytest.approx(0.2 - 0.0576, abs=1e-4)
+    assert link.main(["drift", "--early-ui=0.2", "--late-ui=0.3", "--temperature=110", *options]) == 0
+    assert figures(capsys.readouterr().out)["margin_drift_ui"] == pytest.approx(0.152 - 0.0576, abs=1e-4)
+
+
+def test_drift_fails_on_garbled_input(capsys):
+    options = ["--early-ui=0.3", "--late-ui=0.2", "--strobe-ps-per-c=1.0", "--data-ps-per-c=0.25",
+               "--strobe-ps-per-mv=-3", "--data-ps-per-mv=-1"]
+    assert link.main(["drift", *options, "--temperature=125", "--limit-mv=-180", "--limit-shift-ps=720"]) == 1
+    assert link.main(["drift", *options, "--temperature=25", "--limit-mv=0", "--limit-shift-ps=720"]) == 1
+    assert link.main(["drift", *options, "--temperature=25", "--limit-mv=-90", "--limit-shift-ps=nan"]) == 1
+    assert "link drift:" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        link.main(["drift", *options, "--temperature=25", "--limit-mv=-90"])
+
+
+def sampling_options(tmp_path, **lane):
+    phases = {"rise": -0.02, "fall": -0.12, **lane}
+    return ["sampling", *budget_options(tmp_path), "--code", "6", "--split-ps=6.25",
+            f"--lane-rise-ui={phases['rise']}", f"--lane-fall-ui={phases['fall']}",
+            "--lane-rise-mv=300", "--lane-fall-mv=340"]
+
+
+def test_sampling_against_the_lane_from_files(tmp_path, capsys):
+    write_steps(tmp_path)
+    write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
+    # code 6 samples at -0.1 + 0.02 UI in a triangle eye centred at 0, the slicers 0.01 UI either side
+    assert link.main(sampling_options(tmp_path)) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["model_phase_rise_ui"] == pytest.approx(-0.07, abs=1e-3)
+    assert printed["model_phase_fall_ui"] == pytest.approx(-0.09, abs=1e-3)
+    assert printed["sampling_phase_error_rise_ui"] == pytest.approx(0.05, abs=1e-3)
+    assert printed["sampling_phase_error_fall_ui"] == pytest.approx(-0.03, abs=1e-3)
+    assert printed["sampling_phase_error_ui"] == pytest.approx(0.05, abs=1e-3)
+    # the triangle's worst-case height is A (1 - 2 |p|) at phase p from its centre
+    assert printed["model_slicer_eye_mv"] == pytest.approx(400 * (1 - 0.18), abs=1.0)
+    assert printed["slicer_eye_mv"] == pytest.approx(300.0)
+    assert printed["slicer_eye_error_pct"] == pytest.approx(28 / 3, abs=0.4)
+
+    # the falling slicer now the farther off
+    assert link.main(sampling_options(tmp_path, rise=-0.05, fall=-0.16)) == 0
+    assert figures(capsys.readouterr().out)["sampling_phase_error_ui"] == pytest.approx(-0.07, abs=1e-3)
+
+
+def test_sampling_fails_on_a_bad_aperture_window(tmp_path, capsys):
+    write_steps(tmp_path)
+    write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
+    options = sampling_options(tmp_path)
+    wider = [option.replace("--aperture-end-ps=20", "--aperture-end-ps=30") for option in options]
+    assert link.main(wider) == 1
+    reversed_window = [option.replace("--aperture-start-ps=5", "--aperture-start-ps=35") for option in options]
+    assert link.main(reversed_window) == 1
+    options[options.index("--code") + 1] = "200"
+    assert link.main(options) == 1
+    assert "link sampling:" in capsys.readouterr().err

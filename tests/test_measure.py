@@ -199,6 +199,68 @@ def test_eye_refuses_bad_input(sent):
         measure.eye(t, broken, UI, T0, 127, 0.8, sent)
 
 
+# Eye about a slicer's sampling instants
+
+def test_clocked_eye_of_late_instants_in_an_uneven_eye(sent):
+    # At 75 % of the swing the eye spans -0.4 to +0.475 UI of each bit's centre, so instants
+    # 0.1 UI late sit 0.0625 UI after its centre, on the flat tops
+    t, v = stream(levels_of(sent), rise=0.4, fall=0.1)
+    instants = T0 + (np.arange(127) + 0.1) * UI
+    result = measure.clocked_eye(t, v, instants, UI, sent, threshold=LOW + 0.75 * (HIGH - LOW))
+    assert result.left_ui == pytest.approx(-0.5, abs=0.004)
+    assert result.right_ui == pytest.approx(0.375, abs=0.004)
+    assert result.width_ui == pytest.approx(0.875, abs=0.004)
+    assert result.position_ui == pytest.approx(0.0625, abs=0.004)
+    assert result.height_mv == pytest.approx(800, abs=0.1)
+
+
+def test_clocked_eye_at_a_low_threshold_moves_the_other_way(sent):
+    # at 25 % the eye spans -0.475 to +0.4 UI, so instants on the bit centres sit 0.0375 UI late
+    t, v = stream(levels_of(sent), rise=0.4, fall=0.1)
+    result = measure.clocked_eye(t, v, T0 + np.arange(127) * UI, UI, sent, threshold=LOW + 0.25 * (HIGH - LOW))
+    assert result.position_ui == pytest.approx(0.0375, abs=0.004)
+    result = measure.clocked_eye(t, v, T0 + np.arange(127) * UI, UI, sent, threshold=LOW + 0.75 * (HIGH - LOW))
+    assert result.position_ui == pytest.approx(-0.0375, abs=0.004)
+
+
+def test_clocked_eye_height_at_the_instants(sent):
+    # 0.35 UI late a zero before a one has risen an eighth of the swing on the 0.4 UI ramp
+    t, v = stream(levels_of(sent), rise=0.4, fall=0.1)
+    result = measure.clocked_eye(t, v, T0 + (np.arange(127) + 0.35) * UI, UI, sent, threshold=0.8, span=1.0)
+    assert result.height_mv == pytest.approx(700, abs=0.5)
+
+
+def test_clocked_eye_takes_each_instant_as_it_is(sent):
+    # instants that wander by up to 0.1 UI against steady data narrow the eye by about 0.2 UI
+    wander = 0.1 * np.sin(np.arange(127))
+    levels = levels_of(sent)
+    t, v = stream(levels, rise=0.2, fall=0.2)
+    steady = measure.clocked_eye(t, v, T0 + np.arange(127) * UI, UI, sent, threshold=0.8)
+    moved = measure.clocked_eye(t, v, T0 + (np.arange(127) + wander) * UI, UI, sent, threshold=0.8)
+    assert steady.position_ui == pytest.approx(0.0, abs=0.004)
+    assert moved.width_ui < steady.width_ui - 0.15
+
+
+def test_clocked_eye_refuses_a_closed_eye_or_bad_input(sent):
+    levels = levels_of(sent)
+    levels[40] = LOW if sent[40] else HIGH
+    t, v = stream(levels)
+    instants = T0 + np.arange(127) * UI
+    with pytest.raises(ValueError):
+        measure.clocked_eye(t, v, instants, UI, sent, threshold=0.8)
+    t, v = stream(levels_of(sent))
+    with pytest.raises(ValueError):
+        measure.clocked_eye(t, v, instants[:-1], UI, sent, threshold=0.8)
+    with pytest.raises(ValueError):
+        measure.clocked_eye(t, v, instants[::-1], UI, sent, threshold=0.8)
+    with pytest.raises(ValueError):
+        measure.clocked_eye(t, v, instants, UI, sent, threshold=float("nan"))
+    with pytest.raises(ValueError):
+        measure.clocked_eye(t, v, instants - 3 * UI, UI, sent, threshold=0.8)
+    with pytest.raises(ValueError):
+        measure.clocked_eye(t, v, instants, UI, 1 - sent, threshold=0.8)
+
+
 # Files and command line
 
 def write_wave(path, t, v):

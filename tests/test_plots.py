@@ -117,7 +117,7 @@ def bench_log(folder, data_delay, capsys):
     options = ["--rise-steps", str(folder / "link_rise.txt"), "--fall-steps", str(folder / "link_fall.txt"),
                "--edge-at", str(plot_margin.EDGE_AT), "--strobe-table", str(folder / "strobe_table.txt"),
                f"--data-delay={data_delay!r}", "--offset-mean-mv=-2", "--offset-sigma-mv=1", "--aperture-ps=15",
-               "--step-ps=20", "--duty-ps=10"]
+               "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps=20", "--duty-ps=10"]
     capsys.readouterr()
     assert link.main(["codes", *options, "--out", str(folder / "link_codes.txt")]) == 0
     codes = capsys.readouterr().out
@@ -143,16 +143,16 @@ def replace_figure(folder, name, value):
 
 def test_margin_scan_of_a_ramp_eye(link_run):
     corner = plot_margin.rebuild(str(link_run))
-    # 19.06 mV of voltage budget on a 400 mV ramp eye, then 51.09 ps of timing budget
-    end = 0.5 - 19.06 / 400 - 51.09 / 625
+    # 19.06 mV of voltage budget on a 400 mV ramp eye, then 43.59 ps of timing budget
+    end = 0.5 - 19.06 / 400 - 43.59 / 625
     assert corner.eye[0] == pytest.approx(-end, abs=1e-3)
     assert corner.eye[1] == pytest.approx(end, abs=1e-3)
     assert corner.voltage_eye[1] == pytest.approx(0.5 - 19.06 / 400, abs=1e-3)
-    # code 10 samples 0.1 UI after the eye centre at lag 2
+    # code 10 samples 0.1 UI after the eye centre at lag 2, and 0.02 UI more at the aperture's centre
     assert (corner.code, corner.lag) == (CODE, 2)
-    assert corner.phase == pytest.approx(0.1, abs=1e-3)
-    assert corner.early == pytest.approx(end + 0.1, abs=2e-3)
-    assert corner.late == pytest.approx(end - 0.1, abs=2e-3)
+    assert corner.phase == pytest.approx(0.12, abs=1e-3)
+    assert corner.early == pytest.approx(end + 0.12, abs=2e-3)
+    assert corner.late == pytest.approx(end - 0.12, abs=2e-3)
 
 
 @pytest.mark.parametrize("name", ["margin_late_ui", "margin_early_ui", "eye_budgeted_early_ui",
@@ -165,11 +165,15 @@ def test_margin_scan_fails_on_a_figure_it_does_not_reproduce(link_run, name):
 
 
 def test_margin_scan_fails_on_a_changed_budget_or_table(link_run):
-    replace_figure(link_run, "budget_aperture_ps", "16.000")
+    replace_figure(link_run, "budget_aperture_ps", "8.000")
+    with pytest.raises(RunError):
+        plot_margin.rebuild(str(link_run))
+    replace_figure(link_run, "budget_aperture_ps", "7.500")
+    replace_figure(link_run, "aperture_centre_ps", "25.00")
     with pytest.raises(RunError):
         plot_margin.rebuild(str(link_run))
 
-    replace_figure(link_run, "budget_aperture_ps", "15.000")
+    replace_figure(link_run, "aperture_centre_ps", "12.50")
     plot_margin.rebuild(str(link_run))
     rows = (link_run / "link_codes.txt").read_text().splitlines()
     rows[-1] = f"{link.CODES - 1} 1 9"

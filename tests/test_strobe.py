@@ -406,11 +406,15 @@ def write_sensitivity(path, rows):
     return path
 
 
-def sensitivity_rows(vdd=1.8, temp=25.0, other=65.0, ps_per_mv=-2.0, ps_per_c=1.5, mv_per_c=-1.8):
+def sensitivity_rows(vdd=1.8, temp=25.0, other=65.0, ps_per_mv=-2.0, ps_per_c=1.5, mv_per_c=-1.8, limit=None,
+                     bend=0.0):
+    # the delay bends by bend ps for every (10 mV)^2 of supply step, which the +-18 mV slope cancels
     def row(supply, celsius):
-        delay = 1000.0 + ps_per_mv * (supply - vdd) * 1e3 + ps_per_c * (celsius - temp)
+        step = (supply - vdd) * 1e3
+        delay = 1000.0 + ps_per_mv * step + bend * (step / 10.0) ** 2 + ps_per_c * (celsius - temp)
         return (supply, celsius, delay - 4.0, delay + 4.0, 0.7 + mv_per_c * 1e-3 * (celsius - temp))
-    return [row(vdd, temp), row(vdd - 0.018, temp), row(vdd + 0.018, temp), row(vdd, other)]
+    rows = [row(vdd, temp), row(vdd - 0.018, temp), row(vdd + 0.018, temp), row(vdd, other)]
+    return rows if limit is None else rows + [row(limit, temp)]
 
 
 @pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
@@ -421,7 +425,75 @@ def test_sensitivity_of_known_slopes_in_either_order(tmp_path, order):
     assert figures["ps_per_mv"] == pytest.approx(-2.0)
     assert figures["ps_per_c"] == pytest.approx(1.5)
     assert figures["delay_ps"] == pytest.approx(1000.0)
+    assert figures["split_ps"] == pytest.approx(-4.0)
     assert figures["thermometer_mv_per_c"] == pytest.approx(-1.8)
+    assert "limit_shift_ps" not in figures
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2, 3, 4], [4, 3, 2, 1, 0]])
+def test_sensitivity_at_the_supply_limit_direct_and_linear(tmp_path, order):
+    # 90 mV down: 180 ps on the slope, and 40.5 ps more from the bend
+    rows = sensitivity_rows(limit=1.71, bend=0.5)
+    path = write_sensitivity(tmp_path / "rows.txt", [rows[index] for index in order])
+    figures = strobe.sensitivity(path, 1.8, 25.0, 1.71)
+    assert figures["ps_per_mv"] == pytest.approx(-2.0)
+    assert figures["limit_mv"] == pytest.approx(-90.0)
+    assert figures["limit_linear_ps"] == pytest.approx(180.0)
+    assert figures["limit_shift_ps"] == pytest.approx(220.5)
+    # at ss the limit lies above
+    rows = sensitivity_rows(vdd=1.71, temp=110.0, other=70.0, limit=1.89, bend=0.5)
+    figures = strobe.sensitivity(write_sensitivity(tmp_path / "ss.txt", rows), 1.71, 110.0, 1.89)
+    assert figures["limit_linear_ps"] == pytest.approx(-360.0)
+    assert figures["limit_shift_ps"] == pytest.approx(-360.0 + 162.0)
+
+
+def test_sensitivity_needs_exactly_one_row_at_the_limit(tmp_path):
+    rows = sensitivity_rows(limit=1.71)
+    with pytest.raises(ValueError):
+        strobe.sensitivity(write_sensitivity(tmp_path / "none.txt", rows[:4]), 1.8, 25.0, 1.71)
+    with pytest.raises(ValueError):
+        strobe.sensitivity(write_sensitivity(tmp_path / "two.txt", rows + rows[4:]), 1.8, 25.0, 1.71)
+    with pytest.raises(ValueError):
+        strobe.sensitivity(write_sensitivity(tmp_path / "rows.txt", rows), 1.8, 25.0, 1.8)
+
+
+@pytest.mark.parametrize("vdd, limit", [(1.8, 1.71), (1.71, 1.89), (1.89, 1.71), (1.75, 1.89), (1.85, 1.71)])
+def test_supply_limit_is_the_farther_one_and_the_lower_on_a_tie(vdd, limit):
+    assert strobe.supply_limit(vdd) == limit
+
+
+@pytest.mark.parametrize("vdd", [1.6, 2.0, float("nan")])
+def test_supply_limit_outside_the_range_fails(vdd):
+    with pytest.raises(ValueError):
+        strobe.supply_limit(vdd)
+
+
+@pytest.mark.parametrize("direct", [1010.0, 990.0])
+def test_check_code_takes_the_size_of_either_error(direct):
+    predicted = 1000.0 + 10.0 * np.arange(128)
+    assert strobe.check_code(predicted, 0, direct)["code_error_ps"] == pytest.approx(10.0)
+    assert strobe.check_code(predicted, 2, direct + 20.0)["predicted_ps"] == pytest.approx(1020.0)
+
+
+def test_check_code_refuses_a_foreign_code_or_delay():
+    predicted = 1000.0 + 10.0 * np.arange(128)
+    for code, direct in ((128, 1000.0), (-1, 1000.0), (3, float("nan")), (3, -5.0)):
+        with pytest.raises(ValueError):
+            strobe.check_code(predicted, code, direct)
+
+
+def test_check_and_limit_commands(tmp_path):
+    table = tmp_path / "table.txt"
+    strobe.write_delay_table(table, 500.0 + 12.5 * np.arange(128), "test")
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "check", str(table), "22", "778.5"],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    assert "code_error_ps = 3.5" in result.stdout
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "limit", "1.8"],
+                            cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.strip() == "limit_v = 1.71"
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "check", str(tmp_path / "absent.txt"), "22", "778.5"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
 
 
 def test_sensitivity_with_the_step_below_the_corner(tmp_path):

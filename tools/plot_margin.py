@@ -55,11 +55,11 @@ def printed_data_path(path):
 
 def budget_of(printed, log):
     """The budget from the terms that the link bench printed. The log holds the offset term
-    only, |mean| + 3 sigma, so it stands in as the mean with no sigma, and the step and duty
-    terms are already halved."""
+    only, |mean| + 3 sigma, so it stands in as the mean with no sigma, and the step, duty and
+    aperture terms are already halved."""
     def value(name):
         return plot_run.number(printed, name, log)
-    return link.Budget(value("budget_offset_mv"), 0.0, value("budget_aperture_ps"),
+    return link.Budget(value("budget_offset_mv"), 0.0, 2 * value("budget_aperture_ps"),
                        2 * value("budget_step_ps"), 2 * value("budget_duty_ps"))
 
 
@@ -103,7 +103,8 @@ def rebuild(path, name=None):
     if code != int(code) or not 0 <= code < link.CODES:
         raise RunError(f"{log}: trained_code {printed['trained_code']} is not a code")
     code = int(code)
-    lags, phases = link.code_phases(delays, data_delay)
+    centre = plot_run.number(printed, "aperture_centre_ps", log) * 1e-12
+    lags, phases = link.code_phases(delays, data_delay, centre)
     early, late = link.margins(phases[code], eye)
 
     # every figure that the rebuild can reproduce
@@ -117,7 +118,7 @@ def rebuild(path, name=None):
     codes_file = os.path.join(path, "link_codes.txt")
     if not plot_run.agrees(printed_data_path(codes_file), data_delay * 1e12):
         wrong.append(f"data path {printed_data_path(codes_file)} ps against {data_delay * 1e12:.4g} ps")
-    passes, capped, _ = link.code_table(delays, data_delay, eye)
+    passes, capped, _ = link.code_table(delays, data_delay, eye, centre)
     table = read_rows(codes_file, 3)
     if table.shape[0] != link.CODES or np.any(table[:, 0] != np.arange(link.CODES)):
         raise RunError(f"{codes_file}: the table must hold codes 0 to {link.CODES - 1} in order")

@@ -149,6 +149,16 @@ proc lane::controller {line points} {
     return [join $text \n]
 }
 
+# The controller held in one state, its switch gates tied to the rails
+proc lane::held_controller {line points state} {
+    if {$state eq "drive"} {
+        set gates {" drive " " vddq " " driveb " " 0 " " odtb " " vddq " " odt " " 0 "}
+    } else {
+        set gates {" drive " " 0 " " driveb " " vddq " " odtb " " 0 " " odt " " vddq "}
+    }
+    return [string map $gates [lane::controller $line $points]]
+}
+
 proc lane::log {message} {
     puts stderr "lane: $message"
 }
@@ -313,11 +323,13 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     lappend text "Xdqs dqs_pad vref ibias_dqs vddq gate [lane::delay_nets $code $delay_bits] en oe $codes\
         clk800 clk800b ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
 
-    # transient and waveforms for the model
+    # transient and waveforms for the model, the slicer input as one difference
     set waves [lane::wave_names]
-    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale"
+    lappend text "save [join $waves { }] v(xdq.xrx.outp) v(xdq.xrx.outn)"
     lappend text "tran 5p $stop 0 $max_step" "rusage totiter traniter tranpoints trantime"
-    lappend text "wrdata [file join [spice::workdir] lane_waves.txt] [join $waves { }]"
+    lappend text "let dq_slicer = v(xdq.xrx.outp) - v(xdq.xrx.outn)"
+    lappend text "wrdata [file join [spice::workdir] lane_waves.txt] [join $waves { }] dq_slicer"
     lappend text "unset wr_vecnames" "unset wr_singlescale"
     lappend text "wrdata [file join [spice::workdir] lane_write_pad.txt] v(dq_pad) v(dqs_pad)"
     lappend text "wrdata [file join [spice::workdir] lane_read_far.txt] v(dq_far) v(dqs_far)"
@@ -331,6 +343,22 @@ proc lane::wave_names {} {
     foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
     foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} { lappend names i(v$branch) }
     return $names
+}
+
+# Where each slicer sampled the written bits in its input eye, its aperture centre after its
+# clock edge: slicer_phase_<slicer>_ui (sampling instant less the eye centre) and
+# slicer_eye_<slicer>_mv (eye height at the instants), for the rise and fall slicers
+proc lane::slicers {write_data lag centre_ps} {
+    variable gate_open
+    set result [spice::python lane slicers --waves [file join [spice::workdir] lane_waves.txt] --slicer dq_slicer \
+        --ck v(ck) --ckb v(ckb) --bits [join $write_data {}] --level [expr {[spice::vdd] / 2}] \
+        --start $gate_open --lag $lag --aperture-centre-ps=$centre_ps]
+    foreach slicer {rise fall} {
+        foreach key [list slicer_phase_${slicer}_ui slicer_eye_${slicer}_mv] {
+            if {![dict exists $result $key]} { error "model.lane slicers gave no $key" }
+        }
+    }
+    return $result
 }
 
 # Impedance controller current in amperes, shared by the eight data pins and the strobe

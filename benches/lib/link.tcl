@@ -90,7 +90,7 @@ proc link::steps {pu_code pd_code} {
     lappend text "Xstrobe 0 vref ibias_dqs vddq 0 strobe_out vddq 0 strobe_rx"
 
     # write: the controller drives with its termination off, and the pad carries the terminator,
-    # the idle driver and the receiver. The slicer clocks are parked low, so the deserialisers
+    # the idle driver and the receiver. The slicer clocks are parked, so the deserialisers
     # behind the slicers would see no edge and are left out.
     lappend text [link::controller dq $rising drive]
     lappend text "Xchannel_dq dq_far dq_pad channel" "Cpad_dq dq_pad 0 $lane::pad_cap"
@@ -130,11 +130,13 @@ proc link::steps {pu_code pd_code} {
     return [dict create rise [dict get $files rise] fall [dict get $files fall] edge_at $edge_at]
 }
 
-# Preamp on a pad with both slicers as its load, their clocks parked low, and the wire loads of
-# the receive level
+# Preamp on a pad with both slicers as its load and the wire loads of the receive level. The
+# rising slicer's clock is parked high and the falling slicer's low, because ck and ckb keep one
+# of the two evaluating at every instant of a burst, and an evaluating slicer's input pair
+# loads the preamp more than one in reset.
 proc link::receiver {name bias} {
     return [list "X${name}_preamp ${name}_pad vref ${name}_outp ${name}_outn $bias vddq 0 preamp" \
-        "X${name}_rise ${name}_outp ${name}_outn 0 ${name}_qr ${name}_qrb vddq 0 strongarm" \
+        "X${name}_rise ${name}_outp ${name}_outn vddq ${name}_qr ${name}_qrb vddq 0 strongarm" \
         "X${name}_fall ${name}_outp ${name}_outn 0 ${name}_qf ${name}_qfb vddq 0 strongarm" \
         "Cw_${name}_outp ${name}_outp 0 8f \$ estimated wire load" \
         "Cw_${name}_outn ${name}_outn 0 8f \$ estimated wire load"]
@@ -142,12 +144,7 @@ proc link::receiver {name bias} {
 
 # The lane's controller held in one state, its switch gates tied to the rails
 proc link::controller {line points state} {
-    if {$state eq "drive"} {
-        set gates {" drive " " vddq " " driveb " " 0 " " odtb " " vddq " " odt " " 0 "}
-    } else {
-        set gates {" drive " " 0 " " driveb " " vddq " " odtb " " 0 " " odt " " vddq "}
-    }
-    return [string map $gates [lane::controller $line $points]]
+    return [lane::held_controller $line $points $state]
 }
 
 proc link::step_options {steps} {
@@ -160,6 +157,11 @@ proc link::model_options {steps table data_delay slicer strobe} {
         --offset-mean-mv=[dict get $slicer offset_mean_mv] --offset-sigma-mv=[dict get $slicer offset_sigma_mv] \
         --aperture-ps=[dict get $slicer aperture_ps] --step-ps=[dict get $strobe worst_step_ps] \
         --duty-ps=[dict get $strobe duty_error_ps]]
+}
+
+# Options of model.link that place the sampling instant in the slicer's aperture window
+proc link::aperture_options {slicer} {
+    return [list --aperture-start-ps=[dict get $slicer aperture_start_ps] --aperture-end-ps=[dict get $slicer aperture_end_ps]]
 }
 
 # Builds a testbench with the RTL in Icarus and runs it with plusargs; its "name = number" lines
@@ -205,7 +207,7 @@ proc link::run {} {
 
     # block benches for the model
     set steps [link::timed steps {link::steps [dict get $result pu_code] [dict get $result pd_code]}]
-    set strobe [link::timed strobe_table {strobe::table}]
+    set strobe [link::timed strobe_table {strobe::table [dict get $result pu_code] [dict get $result pd_code]}]
     link::require $strobe {prediction_error_ps duty_error_ps worst_step_ps range_ps monotonic} strobe::table
     if {![dict exists $strobe table] || ![file exists [dict get $strobe table]]} { error "strobe::table gave no table file" }
     if {![dict exists $strobe delays] || [llength [dict get $strobe delays]] != 128} {
@@ -213,6 +215,7 @@ proc link::run {} {
     }
     set slicer [link::timed slicer {rx::slicer}]
     link::require $slicer {offset_sigma_mv offset_mean_mv offset_samples resolve_ps aperture_ps} rx::slicer
+    link::require $slicer {aperture_start_ps aperture_end_ps} rx::slicer
     set data_delay [link::timed data_delay {rx::data_delay}]
     if {![string is double -strict $data_delay] || $data_delay <= 0 || $data_delay > 1e-9} {
         error "rx::data_delay gave '$data_delay', not a delay in seconds"
@@ -224,14 +227,16 @@ proc link::run {} {
     dict set result read_delay [expr {[dict get $read read_delay_ps] * 1e-12}]
     dict set result read_pda_eye_mv [dict get $read read_pda_eye_mv]
     dict set result delays [dict get $strobe delays]
-    dict set result prediction_error_ps [dict get $strobe prediction_error_ps]
 
     # per-code table on the model, and training in Icarus
     set options [link::model_options $steps [dict get $strobe table] $data_delay $slicer $strobe]
     set codes_file [file join [spice::workdir] link_codes.txt]
+    lappend options {*}[link::aperture_options $slicer]
     set model [link::timed model {spice::python link codes {*}$options --out $codes_file}]
-    link::require $model {passing_codes budget_voltage_mv budget_timing_ps pda_slicer_eye_mv} model.link
+    link::require $model {passing_codes budget_voltage_mv budget_timing_ps pda_slicer_eye_mv aperture_centre_ps} model.link
     dict set result model $model
+    dict set result options $options
+    dict set result aperture_centre_ps [dict get $model aperture_centre_ps]
     link::log "data path [format %.1f [expr {$data_delay * 1e12}]] ps (block bench),\
         [dict get $model data_delay_steps_ps] ps in the step responses; [dict get $model passing_codes] codes pass"
     set training [link::timed training {link::train $codes_file}]
@@ -251,25 +256,44 @@ proc link::run {} {
         error "dqs_train holds slip $slip at code $code, whose lag of [dict get $margins lag] UI frames slip\
             [expr {$lane::preamble - [dict get $margins lag]}]"
     }
-    foreach key {margin_early_ui margin_late_ui strobe_delay_ns} { dict set result $key [dict get $margins $key] }
+    foreach key {margin_early_ui margin_late_ui strobe_delay_ns sampling_phase_ui lag} {
+        dict set result $key [dict get $margins $key]
+    }
     link::log "trained code $code, slip $slip, lag [dict get $margins lag] UI, sampling at\
         [dict get $margins sampling_phase_ui] UI from the eye centre"
 
-    # drift after training
-    set strobe_drift [link::timed strobe_sensitivity {strobe::sensitivity $code}]
-    link::require $strobe_drift {ps_per_mv ps_per_c} strobe::sensitivity
+    # drift after training; the sensitivity's first point is the trained code's direct run
+    set strobe_drift [link::timed strobe_sensitivity {strobe::sensitivity $code [dict get $result pu_code] \
+        [dict get $result pd_code] [dict get $strobe loads]}]
+    link::require $strobe_drift {ps_per_mv ps_per_c delay_ps split_ps limit_v limit_mv limit_shift_ps} strobe::sensitivity
+    set check [strobe::model check [dict get $strobe table] $code [dict get $strobe_drift delay_ps]]
+    link::require $check {code_error_ps predicted_ps direct_ps} "model.strobe check"
+    dict set result trained_code_error_ps [dict get $check code_error_ps]
+    dict set result prediction_error_ps [expr {max([dict get $strobe prediction_error_ps], [dict get $check code_error_ps])}]
+    dict set result split_ps [dict get $strobe_drift split_ps]
+    link::log "trained code $code: [dict get $check predicted_ps] ps predicted, [dict get $check direct_ps] ps direct,\
+        rising slicer [dict get $strobe_drift split_ps] ps from the mean"
     set data_drift [link::timed data_sensitivity {rx::data_sensitivity}]
     link::require $data_drift {ps_per_mv ps_per_c} rx::data_sensitivity
     set drift [spice::python link drift --early-ui=[dict get $margins margin_early_ui] \
         --late-ui=[dict get $margins margin_late_ui] \
         --strobe-ps-per-c=[dict get $strobe_drift ps_per_c] --data-ps-per-c=[dict get $data_drift ps_per_c] \
-        --strobe-ps-per-mv=[dict get $strobe_drift ps_per_mv] --data-ps-per-mv=[dict get $data_drift ps_per_mv]]
-    link::require $drift {margin_drift_ui drift_temperature_ui drift_supply_ui supply_allowance_mv} "model.link drift"
-    dict set result margin_drift_ui [dict get $drift margin_drift_ui]
-    dict set result supply_allowance_mv [dict get $drift supply_allowance_mv]
+        --strobe-ps-per-mv=[dict get $strobe_drift ps_per_mv] --data-ps-per-mv=[dict get $data_drift ps_per_mv] \
+        --temperature=[dict get [spice::corner] temp] --limit-mv=[dict get $strobe_drift limit_mv] \
+        --limit-shift-ps=[dict get $strobe_drift limit_shift_ps]]
+    link::require $drift {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui
+        supply_allowance_mv limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} "model.link drift"
+    foreach key {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_allowance_mv
+            limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} {
+        dict set result $key [dict get $drift $key]
+    }
+    dict set result supply_limit_v [dict get $strobe_drift limit_v]
     link::log "drift: strobe [dict get $strobe_drift ps_per_c] ps/C [dict get $strobe_drift ps_per_mv] ps/mV,\
         data [dict get $data_drift ps_per_c] ps/C [dict get $data_drift ps_per_mv] ps/mV;\
-        [dict get $drift drift_temperature_ui] UI from 40 C, [dict get $drift drift_supply_ui] UI from 18 mV"
+        [dict get $drift drift_rise_ui] UI from a [dict get $drift drift_rise_c] C rise,\
+        [dict get $drift drift_fall_ui] UI from a [dict get $drift drift_fall_c] C fall,\
+        [dict get $drift drift_supply_ui] UI from 18 mV; at [dict get $strobe_drift limit_v] V the strobe path moves\
+        [dict get $drift limit_shift_direct_ps] ps against [dict get $drift limit_shift_linear_ps] ps linear"
 
     # idle exit on the model
     set wake [link::timed bias_wake {rx::bias_wake}]
@@ -292,7 +316,9 @@ proc link::run {} {
 # Figures that the link bench prints, in order
 proc link::report {result} {
     foreach key {margin_early_ui margin_late_ui margin_drift_ui supply_allowance_mv idle_exit_cycles trained_code \
-            trained_slip train_cycles prediction_error_ps} {
+            trained_slip train_cycles prediction_error_ps trained_code_error_ps aperture_centre_ps drift_rise_c \
+            drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_limit_v limit_shift_linear_ps \
+            limit_shift_direct_ps supply_allowance_direct_mv} {
         spice::report $key [dict get $result $key]
     }
     dict for {key value} [dict get $result budget] { spice::report $key $value }

@@ -1,11 +1,16 @@
 # Write-strobe path procedures, shared by the strobe block bench and the lane bench
 
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] lane.tcl]
 
 namespace eval strobe {
     variable bits 7
     variable fine_bits 3
     variable period 1.25e-9
+
+    # lane drive: first controller edge, and the board channel's delay to the pad
+    variable first_edge 0.1e-9
+    variable flight 1.7e-9
 }
 
 # Standalone runs of several benches share one folder per corner, so names carry the process id there
@@ -14,11 +19,11 @@ proc strobe::name {base} {
     return ${base}_[pid]
 }
 
-# Bench around strobe_rx_path: supply, VREF, bias, the DQS pad behind 50 ohm and the lane's
-# clock loads. With loads (a dict from strobe::deser_loads) the deserialisers are capacitors
-# of the same charge on each clock net; with "meters" they are real and behind zero-volt
-# sources.
-proc strobe::bench {pad_source gate_source code {loads {}}} {
+# Bench around strobe_rx_path: supply, VREF, bias, the DQS pad as the drive text leaves it
+# (strobe::lane_drive or strobe::source_drive) and the lane's clock loads. With loads (a dict
+# from strobe::deser_loads) the deserialisers are capacitors of the same charge on each clock
+# net; with "meters" they are real and behind zero-volt sources.
+proc strobe::bench {drive gate_source code {loads {}}} {
     variable bits
     set vdd [spice::vdd]
     set vref [expr {$vdd / 2.0}]
@@ -28,9 +33,7 @@ Xvref vref 0 vddq 0 vref_divider
 Xbias vddq preamp_bias bias_out vddq 0 bias_gen
 Vbias_probe bias_out ibias 0
 XMpreamp_bias preamp_bias preamp_bias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-$pad_source
-Rpad pad_source pad 50
-Cpad pad 0 200f
+$drive
 $gate_source
 "
     set names {}
@@ -65,7 +68,8 @@ $gate_source
 #
 # The deserialisers cost half of every transient of the strobe bench and only their clock
 # inputs load the strobe path, so the delay table and the sensitivity run with these
-# capacitors. The full sweep keeps the real deserialisers.
+# capacitors. The full sweep keeps the real deserialisers. The charge does not depend on how
+# the pad is driven, so this run keeps the bench source and saves the channel's flight time.
 proc strobe::deser_loads {} {
     variable period
     set vdd [spice::vdd]
@@ -74,8 +78,8 @@ proc strobe::deser_loads {} {
     # state. With the gate open from the start their state came from the operating point,
     # which can leave ck2 half way and put the first ck4 edge outside the window.
     set gate "Vgate gate_source 0 PWL(0 0 0.1n 0 0.15n $vdd)\nRgate gate_source gate 100"
-    set body [strobe::bench [strobe::pad_pulse 0.2n] $gate 0 meters]
-    append body ".control\ntran 20p [expr {[strobe::stop_time 0] + 0.5 * $period}]\n"
+    set body [strobe::bench [strobe::source_drive [strobe::pad_pulse 0.2n]] $gate 0 meters]
+    append body ".control\ntran 20p [expr {[strobe::stop_time 0] - $strobe::flight + 0.5 * $period}]\n"
     foreach {net edge} {ck 2 ckb 1 ck2 1 ck4 1} {
         append body "meas tran edge_$net when v($net)=$half rise=$edge\n"
         append body "let from_$net = edge_$net - 250e-12\nlet to_$net = edge_$net + 250e-12\n"
@@ -96,6 +100,46 @@ proc strobe::pad_pulse {delay} {
     set vref [expr {[spice::vdd] / 2.0}]
     set width [expr {$period / 2.0 - 150e-12}]
     return "Vpad pad_source 0 PULSE([expr {$vref - 0.2}] [expr {$vref + 0.2}] $delay 150p 150p $width $period)"
+}
+
+# A bench source behind 50 ohm on the pad and its 200 fF
+proc strobe::source_drive {source} {
+    return "$source\nRpad pad_source pad 50\nCpad pad 0 $lane::pad_cap"
+}
+
+# The DQS pad as in the lane: the controller's strobe behind its 25 ohm through the board
+# channel, the pad's 200 fF, the terminator at the held codes and the idle read driver
+proc strobe::lane_drive {pu_code pd_code supply {stop {}}} {
+    return [join [list [spice::level channel] \
+        [lane::held_controller dqs [strobe::controller_points $supply $stop] drive] \
+        "Xchannel dqs_far pad channel" \
+        "Cpad pad 0 $lane::pad_cap" \
+        "Xterm pad vddq [lane::code_nets $pu_code $pd_code] vddq 0 terminator" \
+        "Xdrv 0 0 pad vddq 0 tx_driver"] \n]
+}
+
+# Controller strobe from low, toggling every half period from first_edge until stop, by
+# default until the last edge that can reach the pad within any code's transient
+proc strobe::controller_points {supply {stop {}}} {
+    variable period
+    variable first_edge
+    variable flight
+    variable bits
+    set changes {}
+    if {$stop eq {}} { set stop [expr {[strobe::stop_time [expr {(1 << $bits) - 1}]] - $flight}] }
+    for {set k 0} {$first_edge + $k * $period / 2.0 < $stop} {incr k} {
+        lappend changes [list [expr {$first_edge + $k * $period / 2.0}] [expr {1 - $k % 2}]]
+    }
+    return [lane::pwl_points 0 $changes $supply]
+}
+
+# Alter line that sets the controller's levels to a supply and ends its strobe with the last
+# edge that reaches the pad before a code's transient ends. Later edges would only cost time
+# steps in the channel.
+proc strobe::controller_alter {supply code} {
+    variable flight
+    set stop [expr {[strobe::stop_time $code] - $flight}]
+    return "alter @vdqs_controller\[pwl\] = \[ [join [strobe::controller_points $supply $stop] { }] \]"
 }
 
 # Delay estimate per corner, used only to end each transient early
@@ -122,16 +166,15 @@ proc strobe::code_alters {code vdd} {
 # again. Rising-pad delays come from the second rise, because the first edge after the
 # quiet start is slower at high codes, and falling-pad delays from the only fall. A
 # pulse that the line swallowed or merged moves the second rise by a strobe period
-# against the first.
+# against the first. Pad and clocks cross at half the supply.
 proc strobe::edge_measures {suffix {supply {}}} {
-    set vref [expr {[spice::vdd] / 2.0}]
     set half [expr {($supply eq {} ? [spice::vdd] : $supply) / 2.0}]
     set text {}
     foreach {rise tail} {2 {} 1 _first} {
-        append text "meas tran ck_rise trig v(pad) val=$vref rise=$rise targ v(ck) val=$half rise=$rise
-meas tran ck_fall trig v(pad) val=$vref fall=1 targ v(ck) val=$half fall=1
-meas tran ckb_fall trig v(pad) val=$vref rise=$rise targ v(ckb) val=$half fall=$rise
-meas tran ckb_rise trig v(pad) val=$vref fall=1 targ v(ckb) val=$half rise=1
+        append text "meas tran ck_rise trig v(pad) val=$half rise=$rise targ v(ck) val=$half rise=$rise
+meas tran ck_fall trig v(pad) val=$half fall=1 targ v(ck) val=$half fall=1
+meas tran ckb_fall trig v(pad) val=$half rise=$rise targ v(ckb) val=$half fall=$rise
+meas tran ckb_rise trig v(pad) val=$half fall=1 targ v(ckb) val=$half rise=1
 "
         foreach name {ck_rise ck_fall ckb_rise ckb_fall} {
             append text "echo \"FIG $name$tail$suffix = \$&$name\"\n"
@@ -140,20 +183,24 @@ meas tran ckb_rise trig v(pad) val=$vref fall=1 targ v(ckb) val=$half rise=1
     return $text
 }
 
-# The last edge measured is the pad's second rise, 1.1 periods after the start
+# The last edge measured is the pad's second rise, one channel flight and 1.1 periods
+# after the controller's first edge
 proc strobe::stop_time {code} {
     variable period
-    return [expr {0.2e-9 + 1.1 * $period + 1.15 * [strobe::delay_guess $code] + 0.15e-9}]
+    variable first_edge
+    variable flight
+    return [expr {$first_edge + $flight + 1.1 * $period + 1.15 * [strobe::delay_guess $code] + 0.15e-9}]
 }
 
-# Runs the codes one after another in one deck and returns ck_rise_<code>, ck_fall_<code>,
-# ckb_rise_<code> and ckb_fall_<code> in seconds, with the loads of strobe::bench
-proc strobe::run_codes {name codes {loads {}}} {
+# Runs the codes one after another in one deck, the pad driven as in the lane with the
+# terminator at the held codes, and returns ck_rise_<code>, ck_fall_<code>, ckb_rise_<code>
+# and ckb_fall_<code> in seconds, with the loads of strobe::bench
+proc strobe::run_codes {name codes pu_code pd_code {loads {}}} {
     set vdd [spice::vdd]
-    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" 0 $loads]
+    set body [strobe::bench [strobe::lane_drive $pu_code $pd_code $vdd] "Vgate gate 0 $vdd" 0 $loads]
     append body ".control\n"
     foreach code $codes {
-        append body "[strobe::code_alters $code $vdd]\n"
+        append body "[strobe::controller_alter $vdd $code]\n[strobe::code_alters $code $vdd]\n"
         append body "tran 20p [strobe::stop_time $code]\n"
         append body [strobe::edge_measures _$code]
     }
@@ -176,13 +223,13 @@ proc strobe::write_codes {path codes figures generator} {
     close $handle
 }
 
-# strobe::sweep ?codes? -> dict: range_ps worst_step_ps monotonic (of the sampling delay) edges_monotonic duty_error_ps pulse_width_error_ps skew_ps pulse_error_ps pulses_ok, table (path), per code ck_rise_<code> ck_fall_<code> ckb_rise_<code> ckb_fall_<code> (s)
-proc strobe::sweep {{codes {}}} {
+# strobe::sweep pu_code pd_code ?codes? -> dict: range_ps worst_step_ps monotonic (of the sampling delay) edges_monotonic duty_error_ps pulse_width_error_ps skew_ps pulse_error_ps pulses_ok, table (path), per code ck_rise_<code> ck_fall_<code> ckb_rise_<code> ckb_fall_<code> (s)
+proc strobe::sweep {pu_code pd_code {codes {}}} {
     variable bits
     if {$codes eq {}} {
         for {set code 0} {$code < (1 << $bits)} {incr code} { lappend codes $code }
     }
-    set figures [strobe::run_codes [strobe::name strobe_sweep] $codes]
+    set figures [strobe::run_codes [strobe::name strobe_sweep] $codes $pu_code $pd_code]
     set table [file join [spice::workdir] [strobe::name strobe_delays].txt]
     strobe::write_codes $table $codes $figures strobe::sweep
     set result [strobe::model summary $table]
@@ -190,15 +237,18 @@ proc strobe::sweep {{codes {}}} {
     return [dict merge $figures $result]
 }
 
-# strobe::table ?check_codes? -> dict: delays (128 predicted sampling delays in s, index = code),
-# prediction_error_ps, duty_error_ps (how far apart the two slicers sample), pulse_width_error_ps,
-# range_ps, worst_step_ps, monotonic, intrinsic_ps, pulse_error_ps, pulses_ok, table (path)
+# strobe::table pu_code pd_code ?check_codes? -> dict: delays (128 predicted sampling delays in s,
+# index = code), prediction_error_ps, duty_error_ps (how far apart the two slicers sample),
+# pulse_width_error_ps, range_ps, worst_step_ps, monotonic, intrinsic_ps, pulse_error_ps,
+# pulses_ok, table (path), loads (the deserialisers' capacitors, for strobe::sensitivity)
 #
 # Code 0, the seven single-bit codes, the all-ones fine code and the check codes run in
-# one deck. model.strobe predicts every code from the first nine: the coarse delay is
-# linear in the number of ladder cells with a term for the first cell, and the fine
-# delay is a polynomial in the number of fine units. The check codes measure the error.
-proc strobe::table {{check_codes {37 91 127}}} {
+# one deck, with the pad driven as in the lane and its terminator at the held codes.
+# model.strobe predicts every code from the first nine: the coarse delay is linear in the
+# number of ladder cells with a term for the first cell, and the fine delay is a polynomial
+# in the number of fine units. The check codes measure the error. The link adds the trained
+# code's direct run to them after training, so two codes here are enough.
+proc strobe::table {pu_code pd_code {check_codes {91 127}}} {
     variable bits
     variable fine_bits
     set basis [list 0]
@@ -211,10 +261,11 @@ proc strobe::table {{check_codes {37 91 127}}} {
         }
         if {$code ni $basis && $code ni $checks} { lappend checks $code }
     }
-    if {[llength $checks] < 3} { error "strobe::table needs at least three check codes outside the basis $basis" }
+    if {[llength $checks] < 2} { error "strobe::table needs at least two check codes outside the basis $basis" }
     set codes [concat $basis $checks]
 
-    set figures [strobe::run_codes [strobe::name strobe_table] $codes [strobe::deser_loads]]
+    set loads [strobe::deser_loads]
+    set figures [strobe::run_codes [strobe::name strobe_table] $codes $pu_code $pd_code $loads]
     set measured [file join [spice::workdir] [strobe::name strobe_table_measured].txt]
     strobe::write_codes $measured [lsort -integer $codes] $figures strobe::table
     set table [file join [spice::workdir] [strobe::name strobe_table].txt]
@@ -234,36 +285,46 @@ proc strobe::table {{check_codes {37 91 127}}} {
 
     dict set result delays $delays
     dict set result table $table
+    dict set result loads $loads
     return $result
 }
 
-# strobe::sensitivity code -> dict: ps_per_mv (sampling delay per mV of VDDQ, from -18 and
-# +18 mV), ps_per_c (per degree over the 40 C step that starts or ends at the corner's
-# temperature), delay_ps, thermometer_mv_per_c, temp_low, temp_high
+# strobe::sensitivity code pu_code pd_code ?loads? -> dict: ps_per_mv (sampling delay per mV of
+# VDDQ, from -18 and +18 mV), ps_per_c (per degree over the 40 C step that starts or ends at
+# the corner's temperature), delay_ps and split_ps (the code's direct sampling delay and the
+# rising slicer's clock less it), limit_v, limit_shift_ps and limit_linear_ps (the delay change
+# at the other supply limit, direct and from ps_per_mv), thermometer_mv_per_c, temp_low,
+# temp_high
 #
-# The temperature is moved inside the deck with "option temp", because under signoff the
-# header fixes it. A kit diode at a fixed current beside the bench reads the temperature
-# that the device models see, and model/strobe.py fails the run if it did not move.
-proc strobe::sensitivity {code} {
+# The pad is driven as in the lane, and the controller's levels follow VDDQ. The temperature is
+# moved inside the deck with "option temp", because under signoff the header fixes it. A kit
+# diode at a fixed current beside the bench reads the temperature that the device models see,
+# and model/strobe.py fails the run if it did not move. The first point repeats the table's
+# conditions, so it is also the code's direct check against the prediction.
+proc strobe::sensitivity {code pu_code pd_code {loads {}}} {
     set vdd [spice::vdd]
     set temp [dict get [spice::corner] temp]
     set step [strobe::model step $temp]
     set other [expr {[dict get $step temp_low] == $temp ? [dict get $step temp_high] : [dict get $step temp_low]}]
+    set limit [dict get [strobe::model limit $vdd] limit_v]
     set points [list [list $vdd $temp] [list [expr {$vdd - 0.018}] $temp] \
-        [list [expr {$vdd + 0.018}] $temp] [list $vdd $other]]
+        [list [expr {$vdd + 0.018}] $temp] [list $vdd $other] [list $limit $temp]]
+    if {$loads eq {}} { set loads [strobe::deser_loads] }
 
-    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" $code [strobe::deser_loads]]
+    set body [strobe::bench [strobe::lane_drive $pu_code $pd_code $vdd] "Vgate gate 0 $vdd" $code $loads]
     append body "* thermometer\nIthermometer 0 thermometer 10u\nRthermometer thermometer 0 1meg\n"
     append body "Xthermometer thermometer 0 sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8\n"
     append body ".control\n"
-    foreach point $points index {0 1 2 3} {
+    set index 0
+    foreach point $points {
         lassign $point supply celsius
         append body "option temp=$celsius\nalter Vsupply = $supply\nalter Vgate = $supply\n"
-        append body "[strobe::code_alters $code $supply]\n"
+        append body "[strobe::controller_alter $supply $code]\n[strobe::code_alters $code $supply]\n"
         append body "tran 20p [strobe::stop_time $code]\n"
         append body [strobe::edge_measures _$index $supply]
         append body "meas tran thermometer find v(thermometer) at=0.1n\n"
         append body "echo \"FIG thermometer_$index = \$&thermometer\"\n"
+        incr index
     }
     append body ".endc\n"
     set figures [spice::run [strobe::name strobe_sensitivity] $body]
@@ -272,12 +333,14 @@ proc strobe::sensitivity {code} {
     set handle [open $rows w]
     puts $handle "# strobe sensitivity at code $code, [dict get [spice::corner] name], generated by strobe::sensitivity"
     puts $handle "# supply_v temp_c ck_rise_ps ckb_rise_ps thermometer_v"
-    foreach point $points index {0 1 2 3} {
+    set index 0
+    foreach point $points {
         puts $handle [format "%s %s %.3f %.3f %s" {*}$point [expr {[dict get $figures ck_rise_$index] * 1e12}] \
             [expr {[dict get $figures ckb_rise_$index] * 1e12}] [dict get $figures thermometer_$index]]
+        incr index
     }
     close $handle
-    set result [strobe::model sensitivity $rows $vdd $temp]
+    set result [strobe::model sensitivity $rows $vdd $temp $limit]
     return [dict merge $result $step]
 }
 
