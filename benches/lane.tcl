@@ -13,6 +13,13 @@ proc lane::main {} {
     set framing [spice::python lane framing --lag [expr {$lane::preamble - $slip}] --frame $lane::frame]
     set choice [dict create word [dict get $framing word] slip [dict get $framing slip]]
     lane::log "link steps, CPU seconds by step: [dict get $link seconds]"
+    set summary {}
+    foreach key {margin_early_ui margin_late_ui margin_drift_ui drift_rise_ui drift_fall_ui supply_allowance_mv
+            supply_allowance_direct_mv limit_shift_linear_ps limit_shift_direct_ps prediction_error_ps
+            trained_code_error_ps aperture_centre_ps} {
+        lappend summary "$key [dict get $link $key]"
+    }
+    lane::log "link figures: [join $summary {, }]"
 
     # the strobe-path prediction beside the trained code
     set sweep [dict create]

@@ -461,7 +461,7 @@ def drift_shifts(strobe_ps_per_c, data_ps_per_c, rise_c, fall_c):
     if rise_c < 0 or fall_c < 0:
         raise LinkError("a temperature step is negative")
     per_c = (strobe_ps_per_c - data_ps_per_c) * 1e-12 / UI
-    return per_c * rise_c, -per_c * fall_c
+    return per_c * rise_c + 0.0, -per_c * fall_c + 0.0
 
 
 def noise_shift(strobe_ps_per_mv, data_ps_per_mv, supply_mv=SUPPLY_NOISE_MV):
@@ -590,7 +590,7 @@ def aperture_centre(args):
     return (start + end) / 2 * 1e-12
 
 
-def trained_code(args):
+def code_of(args):
     if not 0 <= args.code < CODES:
         raise LinkError(f"code {args.code} lies outside 0 to {CODES - 1}")
     return args.code
@@ -631,7 +631,7 @@ def command_margins(args):
     link = write_link(args)
     budget = budget_of(args)
     delays = read_strobe_table(args.strobe_table)
-    code = trained_code(args)
+    code = code_of(args)
     centre = aperture_centre(args)
     _, eye = budgeted_eye(link.slicer_scan(args.data_delay), budget)
     lags, phases = code_phases(delays, args.data_delay, centre)
@@ -680,12 +680,12 @@ def command_sampling(args):
     """The model's slicer phases in its slicer-input eye against the lane's, and the eye heights there."""
     link = write_link(args)
     delays = read_strobe_table(args.strobe_table)
-    code = trained_code(args)
+    code = code_of(args)
     _, phases = code_phases(delays, args.data_delay, aperture_centre(args))
     levels = link.slicer_scan(args.data_delay)
-    centre = eye_centre(levels)
+    middle = eye_centre(levels)
     sampled = slicer_phases(phases[code], args.split_ps)
-    model = {slicer: phase - centre for slicer, phase in sampled.items()}
+    model = {slicer: phase - middle for slicer, phase in sampled.items()}
     lane = {"rise": args.lane_rise_ui, "fall": args.lane_fall_ui}
     errors, worst = phase_errors(lane, model)
     model_mv = min(height_at(levels, phase) for phase in sampled.values()) * 1e3

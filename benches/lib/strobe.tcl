@@ -142,6 +142,22 @@ proc strobe::controller_alter {supply code} {
     return "alter @vdqs_controller\[pwl\] = \[ [join [strobe::controller_points $supply $stop] { }] \]"
 }
 
+# The strobe gate, closed at the operating point as in the lane and opened before the
+# controller's first edge. With the gate open the receiver's operating point needed gmin
+# stepping for every code at ff, several times the cost of the solution with it closed.
+proc strobe::gate_opening {supply} {
+    return "Vgate gate_source 0 PWL([strobe::gate_points $supply])\nRgate gate_source gate 100"
+}
+
+proc strobe::gate_alter {supply} {
+    return "alter @vgate\[pwl\] = \[ [strobe::gate_points $supply] \]"
+}
+
+proc strobe::gate_points {supply} {
+    variable first_edge
+    return [list 0 0 [expr {$first_edge / 2.0}] 0 $first_edge $supply]
+}
+
 # Delay estimate per corner, used only to end each transient early
 proc strobe::delay_guess {code} {
     set corner [spice::corner]
@@ -197,7 +213,7 @@ proc strobe::stop_time {code} {
 # and ckb_fall_<code> in seconds, with the loads of strobe::bench
 proc strobe::run_codes {name codes pu_code pd_code {loads {}}} {
     set vdd [spice::vdd]
-    set body [strobe::bench [strobe::lane_drive $pu_code $pd_code $vdd] "Vgate gate 0 $vdd" 0 $loads]
+    set body [strobe::bench [strobe::lane_drive $pu_code $pd_code $vdd] [strobe::gate_opening $vdd] 0 $loads]
     append body ".control\n"
     foreach code $codes {
         append body "[strobe::controller_alter $vdd $code]\n[strobe::code_alters $code $vdd]\n"
@@ -311,14 +327,14 @@ proc strobe::sensitivity {code pu_code pd_code {loads {}}} {
         [list [expr {$vdd + 0.018}] $temp] [list $vdd $other] [list $limit $temp]]
     if {$loads eq {}} { set loads [strobe::deser_loads] }
 
-    set body [strobe::bench [strobe::lane_drive $pu_code $pd_code $vdd] "Vgate gate 0 $vdd" $code $loads]
+    set body [strobe::bench [strobe::lane_drive $pu_code $pd_code $vdd] [strobe::gate_opening $vdd] $code $loads]
     append body "* thermometer\nIthermometer 0 thermometer 10u\nRthermometer thermometer 0 1meg\n"
     append body "Xthermometer thermometer 0 sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8\n"
     append body ".control\n"
     set index 0
     foreach point $points {
         lassign $point supply celsius
-        append body "option temp=$celsius\nalter Vsupply = $supply\nalter Vgate = $supply\n"
+        append body "option temp=$celsius\nalter Vsupply = $supply\n[strobe::gate_alter $supply]\n"
         append body "[strobe::controller_alter $supply $code]\n[strobe::code_alters $code $supply]\n"
         append body "tran 20p [strobe::stop_time $code]\n"
         append body [strobe::edge_measures _$index $supply]
@@ -361,7 +377,7 @@ proc strobe::gate_check {{code 0}} {
     set stop [expr {$open + 8.0 * $period + 1.2 * [strobe::delay_guess $code]}]
     set pad [strobe::parked_pad $vref $start $stop]
     set gate "Vgate gate_source 0 PWL(0 0 $open 0 [expr {$open + 100e-12}] $vdd)\nRgate gate_source gate 100"
-    set body [strobe::bench $pad $gate $code]
+    set body [strobe::bench [strobe::source_drive $pad] $gate $code]
     set data [file join [spice::workdir] [strobe::name strobe_gate].txt]
     append body ".control\ntran 10p $stop\nwrdata $data v(pad) v(ck) v(ck2) v(ck4)\n"
     append body "meas tran vpad_max max v(pad)\necho \"FIG pad_max_v = \$&vpad_max\"\n.endc\n"
@@ -392,7 +408,7 @@ proc strobe::receiver {} {
     set vdd [spice::vdd]
     set vref [expr {$vdd / 2.0}]
     set half [expr {$vdd / 2.0}]
-    set body [strobe::bench [strobe::pad_pulse 0.2n] "Vgate gate 0 $vdd" 0]
+    set body [strobe::bench [strobe::source_drive [strobe::pad_pulse 0.2n]] "Vgate gate 0 $vdd" 0]
     append body ".control\ntran 10p 3n\n"
     append body "meas tran rx_rise trig v(pad) val=$vref rise=2 targ v(xpath.rx) val=$half rise=2\n"
     append body "meas tran rx_fall trig v(pad) val=$vref fall=2 targ v(xpath.rx) val=$half fall=2\n"
