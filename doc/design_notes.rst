@@ -568,3 +568,102 @@ Detailed routing twice
    Three to six nets broke the antenna rule after detailed routing, so the flow repaired them and
    routed again with a second pin-access analysis, about 3.5 minutes. Diodes for every net within
    20 % of its limit after global routing leave none for the detailed route.
+
+Timing model against the lane
+-----------------------------
+
+The link's timing is checked against the transistor lane on the write side. The lane records the slicer
+input (``dq_slicer``, the preamp's differential output) and both slicer clocks. Each slicer's sampling instant
+is its clock edge plus the centre of its aperture window, and over the 128 written bits we find where the
+instants sit in that slicer's own input eye, taking the eye's edges at the slicer's zero threshold. The model
+does the same with its peak-distortion eye at the slicer input and the trained code's sampling phase,
+split between the two slicers by the trained code's direct run. Row ``sampling_phase`` holds the lane less
+the model within ±0.05 UI, the larger slicer with its sign. These runs were made with ``signoff sim``
+and the extracted terminator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sampling phase error, rise / fall (UI)
+     - slicer eye, lane / model (mV)
+     - other supply limit
+     - strobe path's change there, direct / linear (ps)
+   * - tt
+     - −0.018 / −0.002
+     - 1046 / 1189
+     - 1.71 V
+     - 60.8 / 54.1
+   * - ss
+     - −0.027 / −0.006
+     - 1120 / 1195
+     - 1.89 V
+     - −97.2 / −120.2
+   * - ff
+     - −0.012 / −0.008
+     - 1142 / 1311
+     - 1.71 V
+     - 115.2 / 87.7
+
+Strobe table on a bench source
+   The strobe table and its sensitivity drove the DQS pad from a ±0.2 V source with 150 ps edges behind 50 Ω.
+   In the lane the pad swings from 0.46 to 1.27 V at tt through the channel and the terminator, and its
+   mid-level sits 35 mV under VREF. Driven as in the lane (the lane's controller behind its 25 Ω, the channel,
+   the pad's 200 fF, the terminator at the held codes and the idle read driver), the mean sampling delay at tt
+   came out 7 to 11 ps shorter, and the two slicer clocks nearly twice as far apart (duty error 27.1 ps
+   against 15.4 ps at tt, 70 ps against 39 ps at ss). Both runs now drive the pad as the lane does. In the
+   lane the trained code's mean sampling delay then comes within 4 ps of its direct run at tt, 6 ps at ss and
+   0.1 ps at ff. The deserialiser loads are still measured behind the bench source, because their charge does
+   not depend on the drive.
+
+Cost of the channel in the strobe table
+   The channel adds its 1.7 ns flight to every transient of the table and the sensitivity, and at a 20 ps
+   maximum step that is about 95 time points a run. On the same machine at tt the table's deck went from 62 to
+   118 CPU seconds and the sensitivity's from 33 (with its own run of the deserialiser loads) to 51. KLU made
+   each transient faster, but its operating point needed gmin stepping in every run and the deck took 155 s,
+   so the strobe bench keeps the default solver. A 40 ps maximum step moved the delays by 8 to 30 ps, so the
+   step stays at 20 ps. To pay back part of it, the controller stops toggling once its edges can no longer
+   reach the pad before the run ends, the table and the sensitivity share one run of the deserialiser loads,
+   and the trained code's direct point, which is the sensitivity's first point, takes the place of check code
+   37.
+
+Operating point of the open strobe receiver at ff
+   With the strobe gate tied open, the receiver's operating point at ff needed dynamic and then true gmin
+   stepping for every code, about 16 CPU seconds each once the channel and the extracted terminator were on
+   the pad. The gate is now closed at the operating point, as in the lane, and opens 0.1 ns into the run, long
+   before the first edge reaches the pad. The operating point then takes 3 to 4 s, and the delays agree within
+   0.01 ps.
+
+Slicer-input eye late in the lane
+   In the first lane runs the slicers sampled 0.050, 0.058 and 0.037 UI earlier in their input eye than the
+   model said at tt, ss and ff. Against the DQ pad's own eye the slicer clocks came within 3 ps of the model,
+   so the difference was in the data path. The link's step responses parked both slicer clocks low, but ck and
+   ckb keep one slicer evaluating at every instant of a burst, and an evaluating slicer's input pair loads the
+   preamp more. At tt the slicer input crossed zero 42 and 51 ps after the pad with both slicers in reset and
+   58 and 75 ps with one evaluating, against about 74 ps in the lane. The step responses now park the rising
+   slicer's clock high and the falling slicer's low, and the error fell to the figures in the table above. At
+   ss the first passing code had moved from 1 to 0 before this fix, so the first eye's run touched the end of
+   the range and training took the second eye (code 45, lag 2, slip 6). With the fix it trains code 12 again.
+
+Sampling instant at the clock's crossing
+   The model put the sampling instant at the slicer clock's 50 % crossing and budgeted the whole aperture
+   window on each side. The window opens 5.1 ps and closes 30.1 ps after the crossing at tt (9.1 and 42.0 ps
+   at ss), so the instant now sits at the window's centre and half the window is budgeted each side.
+
+Drift taken for a rise only
+   The drift margin took a 40 °C rise at every corner, which runs past 110 °C at ss. It now takes the worse of
+   a rise and a fall that stay inside 0 to 110 °C: at ss only a 40 °C fall, at ff only a 40 °C rise, and at tt
+   both a 40 °C rise and a 25 °C fall to 0 °C. Each uses the slope measured over the one 40 °C step that fits
+   at the corner, so the fall at tt is extrapolated linearly over 25 °C.
+
+Supply allowance extrapolated
+   ``supply_allowance_mv`` extrapolates the ±18 mV slope of both paths to a few hundred mV. The sensitivity
+   run now has a fifth point at the corner's other supply limit (1.89 V at ss, 1.71 V at ff, and 1.71 V at tt,
+   because the delay bends upward as the supply falls, so the lower limit departs more from the line). The
+   strobe path's delay change there and its linear value are printed, and ``supply_allowance_direct_mv``
+   repeats the allowance with the strobe path's secant slope to that point (296 against 263 mV at tt, 225
+   against 279 mV at ss and 414 against 314 mV at ff).
+
+PDA agreement against the larger eye
+   ``pda_error_pct`` divided the difference by the lane's eye whichever was lower. It now divides by the
+   smaller eye, which raises it from 7.70 to 8.34 % at tt.
