@@ -293,14 +293,18 @@ def sensitivity(path, vdd, temperature, limit=None):
     return figures
 
 
-def check_code(predicted, code, direct):
-    """Predicted and direct sampling delay (ps) of one code, and the size of their difference."""
+def check_code(predicted, code, direct, table_error):
+    """Predicted and direct sampling delay (ps) of one code, the size of their difference, and the
+    prediction error with this code among the table's own check codes, whose worst is table_error."""
     if not 0 <= code < len(predicted):
         raise ValueError(f"code {code} is not in the table")
     if not np.isfinite(direct) or direct <= 0.0:
         raise ValueError(f"direct delay {direct} ps is not a delay")
-    return {"predicted_ps": float(predicted[code]), "direct_ps": float(direct),
-            "code_error_ps": float(abs(predicted[code] - direct))}
+    if not np.isfinite(table_error) or table_error < 0.0:
+        raise ValueError(f"prediction error {table_error} ps is not a size")
+    error = float(abs(predicted[code] - direct))
+    return {"predicted_ps": float(predicted[code]), "direct_ps": float(direct), "code_error_ps": error,
+            "prediction_error_ps": max(error, float(table_error))}
 
 
 def temperature_step(temperature, step=40.0, low=0.0, high=110.0):
@@ -403,7 +407,7 @@ def _print(figures):
 
 
 USAGE = ("usage: python3 -m model.strobe summary TABLE | table MEASURED OUT [FINE_BITS] | compare PREDICTED SWEEP"
-         " | nearest PREDICTED DELAY_S | check PREDICTED CODE DELAY_PS | sensitivity ROWS VDD TEMP [LIMIT]"
+         " | nearest PREDICTED DELAY_S | check PREDICTED CODE DELAY_PS TABLE_ERROR_PS | sensitivity ROWS VDD TEMP [LIMIT]"
          " | step TEMP | limit VDD | gate FILE OPEN VREF VDD | divider FILE START VDD")
 
 
@@ -421,8 +425,8 @@ def main(argv):
         _print(compare(argv[2], argv[3]))
     elif command == "nearest" and len(argv) == 4:
         print(f"code = {choose_code(load_delay_table(argv[2]), float(argv[3]) * 1e12)}")
-    elif command == "check" and len(argv) == 5:
-        _print(check_code(load_delay_table(argv[2]), int(argv[3]), float(argv[4])))
+    elif command == "check" and len(argv) == 6:
+        _print(check_code(load_delay_table(argv[2]), int(argv[3]), float(argv[4]), float(argv[5])))
     elif command == "sensitivity" and len(argv) in (5, 6):
         limit = float(argv[5]) if len(argv) == 6 else None
         _print(sensitivity(argv[2], float(argv[3]), float(argv[4]), limit))

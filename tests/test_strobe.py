@@ -471,28 +471,35 @@ def test_supply_limit_outside_the_range_fails(vdd):
 @pytest.mark.parametrize("direct", [1010.0, 990.0])
 def test_check_code_takes_the_size_of_either_error(direct):
     predicted = 1000.0 + 10.0 * np.arange(128)
-    assert strobe.check_code(predicted, 0, direct)["code_error_ps"] == pytest.approx(10.0)
-    assert strobe.check_code(predicted, 2, direct + 20.0)["predicted_ps"] == pytest.approx(1020.0)
+    assert strobe.check_code(predicted, 0, direct, 1.0)["code_error_ps"] == pytest.approx(10.0)
+    assert strobe.check_code(predicted, 2, direct + 20.0, 1.0)["predicted_ps"] == pytest.approx(1020.0)
 
 
-def test_check_code_refuses_a_foreign_code_or_delay():
+def test_check_code_keeps_the_worse_of_the_code_and_the_table_in_both_orders():
     predicted = 1000.0 + 10.0 * np.arange(128)
-    for code, direct in ((128, 1000.0), (-1, 1000.0), (3, float("nan")), (3, -5.0)):
+    assert strobe.check_code(predicted, 5, 1052.5, 1.5)["prediction_error_ps"] == pytest.approx(2.5)
+    assert strobe.check_code(predicted, 5, 1051.5, 2.5)["prediction_error_ps"] == pytest.approx(2.5)
+
+
+def test_check_code_refuses_a_foreign_code_delay_or_error():
+    predicted = 1000.0 + 10.0 * np.arange(128)
+    for code, direct, error in ((128, 1000.0, 1.0), (-1, 1000.0, 1.0), (3, float("nan"), 1.0), (3, -5.0, 1.0),
+                                (3, 1030.0, float("nan")), (3, 1030.0, -1.0)):
         with pytest.raises(ValueError):
-            strobe.check_code(predicted, code, direct)
+            strobe.check_code(predicted, code, direct, error)
 
 
 def test_check_and_limit_commands(tmp_path):
     table = tmp_path / "table.txt"
     strobe.write_delay_table(table, 500.0 + 12.5 * np.arange(128), "test")
-    result = subprocess.run([sys.executable, "-m", "model.strobe", "check", str(table), "22", "778.5"],
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "check", str(table), "22", "778.5", "1.2"],
                             cwd=ROOT, capture_output=True, text=True, check=True)
-    assert "code_error_ps = 3.5" in result.stdout
+    assert "code_error_ps = 3.5" in result.stdout and "prediction_error_ps = 3.5" in result.stdout
     result = subprocess.run([sys.executable, "-m", "model.strobe", "limit", "1.8"],
                             cwd=ROOT, capture_output=True, text=True, check=True)
     assert result.stdout.strip() == "limit_v = 1.71"
-    result = subprocess.run([sys.executable, "-m", "model.strobe", "check", str(tmp_path / "absent.txt"), "22", "778.5"],
-                            cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "check", str(tmp_path / "absent.txt"), "22", "778.5",
+                             "1.2"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
 
 

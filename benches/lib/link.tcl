@@ -266,10 +266,11 @@ proc link::run {} {
     set strobe_drift [link::timed strobe_sensitivity {strobe::sensitivity $code [dict get $result pu_code] \
         [dict get $result pd_code] [dict get $strobe loads]}]
     link::require $strobe_drift {ps_per_mv ps_per_c delay_ps split_ps limit_v limit_mv limit_shift_ps} strobe::sensitivity
-    set check [strobe::model check [dict get $strobe table] $code [dict get $strobe_drift delay_ps]]
-    link::require $check {code_error_ps predicted_ps direct_ps} "model.strobe check"
+    set check [strobe::model check [dict get $strobe table] $code [dict get $strobe_drift delay_ps] \
+        [dict get $strobe prediction_error_ps]]
+    link::require $check {code_error_ps predicted_ps direct_ps prediction_error_ps} "model.strobe check"
     dict set result trained_code_error_ps [dict get $check code_error_ps]
-    dict set result prediction_error_ps [expr {max([dict get $strobe prediction_error_ps], [dict get $check code_error_ps])}]
+    dict set result prediction_error_ps [dict get $check prediction_error_ps]
     dict set result split_ps [dict get $strobe_drift split_ps]
     link::log "trained code $code: [dict get $check predicted_ps] ps predicted, [dict get $check direct_ps] ps direct,\
         rising slicer [dict get $strobe_drift split_ps] ps from the mean"
