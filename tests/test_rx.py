@@ -414,7 +414,8 @@ def test_budget_carries_the_pad_terms_through_the_gain():
     assert terms["budget_noise_mv"] == pytest.approx(42.18)
     assert terms["budget_offset_mv"] == pytest.approx(15.0)
     assert terms["budget_voltage_mv"] == pytest.approx(57.18)
-    assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 15.0)
+    # half of each of the step, the duty error and the aperture
+    assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 7.5)
 
 
 @pytest.mark.parametrize("gain", [0.0, -3.0, math.nan])
