@@ -214,6 +214,7 @@ proc link::run {} {
     if {![dict exists $strobe delays] || [llength [dict get $strobe delays]] != 128} {
         error "strobe::table gave no delays for the 128 codes"
     }
+    dict set result delay_range_ps [dict get $strobe range_ps]
     set slicer [link::timed slicer {rx::slicer}]
     link::require $slicer {rx_offset_mean_mv rx_offset_sigma_mv rx_gain offset_samples resolve_ps aperture_ps} rx::slicer
     link::require $slicer {aperture_start_ps aperture_end_ps} rx::slicer
@@ -321,7 +322,7 @@ proc link::report {result} {
     foreach key {margin_early_ui margin_late_ui margin_drift_ui supply_allowance_mv idle_exit_cycles trained_code \
             trained_slip train_cycles prediction_error_ps trained_code_error_ps aperture_centre_ps drift_rise_c \
             drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_limit_v limit_shift_linear_ps \
-            limit_shift_direct_ps supply_allowance_direct_mv} {
+            limit_shift_direct_ps supply_allowance_direct_mv delay_range_ps} {
         spice::report $key [dict get $result $key]
     }
     dict for {key value} [dict get $result budget] { spice::report $key $value }
