@@ -8,7 +8,20 @@ Xamp1 amp1_in vref gp en vddq vss zq_amp
 Xamp2 amp2_in vref gn en vddq vss zq_amp
 
 * mirrors
-Xmirror zq vpd vpu vn gp gn en vddq vss zq_mirror
+Xmirror zq vpd vpu vn gp gn en vddq vss strap_p source_pd source_pn strap_n source_nu zq_mirror
+
+* Mirror straps
+* Each mirror array lies under one metal5 strap that its rail feeds at the middle, and every device
+* is spread over the whole array in common centroid. The strap's drop is then common to the devices,
+* and for current drawn evenly along it equals that of a twelfth of its length carrying all of it.
+* The layout rule lets a copy's source differ from its input device's by at most 20 mOhm, 0.73
+* squares of the strap. We put that limit on every copy, the side that lowers the copied current
+* and so raises the termination. Metal5 is 27.5 mOhm/sq in the kit's model at 30 C.
+Rstrap_p vddq strap_p sky130_fd_pr__res_generic_m5 w=40 l=19.33 $ 40 x 232 um over four rows of 180 fingers at 1.29 um, 5.8 squares and 160 mOhm end to end, 0.48 squares and 13 mOhm as an even draw
+Rrule_pd strap_p source_pd sky130_fd_pr__res_generic_m5 w=40 l=29.2 $ rule limit on the pull-down copy, 0.73 squares, 20 mOhm
+Rrule_pn strap_p source_pn sky130_fd_pr__res_generic_m5 w=40 l=29.2 $ rule limit on the copy into the NMOS mirror, 0.73 squares, 20 mOhm
+Rstrap_n strap_n vss sky130_fd_pr__res_generic_m5 w=20 l=5.17 $ 20 x 62 um over two rows of 48 fingers at 1.29 um, 3.1 squares and 85 mOhm end to end, 0.26 squares and 7 mOhm as an even draw
+Rrule_nu strap_n source_nu sky130_fd_pr__res_generic_m5 w=20 l=14.6 $ rule limit on the pull-up copy, 0.73 squares, 20 mOhm
 
 * comparator
 Xcomparator vpu vpd vref sel clk up vddq vss zq_comparator
