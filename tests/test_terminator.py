@@ -250,3 +250,38 @@ def test_command_line_garbled_input_exits_nonzero(tmp_path):
     result = subprocess.run([sys.executable, "-m", "model.terminator", "dc", str(path), str(VDD)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# board channel of the glitch bench
+
+def channel_script(root, call):
+    # A root without spice/levels/channel.spice stands for a clone whose ladder was never written
+    return (f'source {{{ROOT / "benches" / "lib" / "terminator.tcl"}}}\n'
+            f'proc spice::root {{}} {{ return {{{root}}} }}\n'
+            f'if {{[catch {{{call}}} result]}} {{ puts "error: $result" }} else {{ puts "result: $result" }}\n')
+
+
+def run_tcl(script, workdir):
+    environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": "/nonexistent", "EPIDOT_WORKDIR": str(workdir)}
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
+def test_channel_is_the_project_ladder(tmp_path):
+    output = run_tcl(channel_script(ROOT, "term::channel near pad"), tmp_path)
+    assert output.startswith("result: ")
+    assert str(ROOT / "spice" / "levels" / "channel.spice") in output
+    assert "Xchannel near pad channel" in output
+    assert "Tchannel" not in output
+
+
+def test_missing_channel_ladder_fails(tmp_path):
+    output = run_tcl(channel_script(tmp_path, "term::channel near pad"), tmp_path / "work")
+    assert output.startswith("error: no channel ladder")
+
+
+def test_glitch_bench_fails_without_the_channel_ladder(tmp_path):
+    output = run_tcl(channel_script(tmp_path, "term::glitch 12 12"), tmp_path / "work")
+    assert output.startswith("error: no channel ladder")
+    assert not list((tmp_path / "work").glob("*.sp"))

@@ -45,7 +45,7 @@ proc bench {} {
 
     # code update glitch
     set glitch [term::glitch $pu_code $pd_code]
-    foreach key {glitch_mv glitch_at_ns glitch_case_count channel_is_ladder} {
+    foreach key {glitch_mv glitch_at_ns glitch_case_count} {
         spice::report $key [dict get $glitch $key]
     }
 

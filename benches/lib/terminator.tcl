@@ -108,13 +108,13 @@ echo \"FIG swept = 1\"
     return [term::python return_loss $data 50e6 800e6 50]
 }
 
-# Board channel from the controller to the pad, the project's ladder when it exists
+# Board channel from the controller to the pad: the project's ladder, which make channel writes
 proc term::channel {near far} {
     set path [file join [spice::root] spice levels channel.spice]
-    if {[file exists $path]} {
-        return [list [spice::level channel] "Xchannel $near $far channel" ladder]
+    if {![file exists $path]} {
+        error "no channel ladder at $path (make channel writes it)"
     }
-    return [list "" "Tchannel $near 0 $far 0 Z0=50 TD=1.7n" tline]
+    return [list [spice::level channel] "Xchannel $near $far channel"]
 }
 
 # One line's PWL that passes through the updates, with edges of 100 ps into its buffer
@@ -129,7 +129,7 @@ proc term::line_pwl {events initial} {
     return "PWL([join $points { }])"
 }
 
-# term::glitch pu_code pd_code ?boundaries {4 8 .. 28}? ?pad_load? -> dict glitch_mv glitch_at_ns glitch_case_count channel_is_ladder
+# term::glitch pu_code pd_code ?boundaries {4 8 .. 28}? ?pad_load? -> dict glitch_mv glitch_at_ns glitch_case_count
 proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load ""}} {
     variable lines
     variable pad_ff
@@ -138,7 +138,7 @@ proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load "
     set vdd [spice::vdd]
     set name terminator_glitch_${pu_code}_$pd_code
     set data [spice::datafile $name]
-    lassign [term::channel near pad] include instance channel_kind
+    lassign [term::channel near pad] include instance
 
     # Each leg steps up and back across every boundary in turn, with the pad held high and then
     # low. The first update waits 30 ns after a level change for the channel's slow tail.
@@ -213,7 +213,6 @@ echo \"FIG swept = 1\"
     set events [lmap update $updates { expr {$update * 1e-9} }]
     set result [term::python glitch $data [join $events ,] 0.5e-9 [expr {($spacing - 0.5) * 1e-9}]]
     dict set result glitch_case_count [llength $updates]
-    dict set result channel_is_ladder [expr {$channel_kind eq "ladder"}]
     return $result
 }
 
