@@ -4,6 +4,7 @@ CORNER ?= tt
 RUN ?= build/signoff/epidot/spec
 export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
+EXTRACTED := build/extracted/terminator_merged.spice
 
 .PHONY: setup test rtl-check lane link logic flow calibration signoff channel plots crossed timestep layout extracted padcap clean
 
@@ -18,10 +19,10 @@ rtl-check:
 	tclsh rtl/check.tcl
 
 # the whole transistor lane at one corner
-lane: setup
+lane: setup $(EXTRACTED)
 	signoff sim signoff/epidot.toml lane --corner $(CORNER)
 
-link: setup
+link: setup $(EXTRACTED)
 	signoff sim signoff/epidot.toml link --corner $(CORNER)
 
 logic: setup
@@ -32,10 +33,10 @@ flow:
 	tclsh flow/flow.tcl -gds
 	$(PYTHON_EXE) tools/plot_logic.py
 
-calibration: setup
+calibration: setup $(EXTRACTED)
 	signoff sim signoff/epidot.toml calibration --corner $(CORNER)
 
-signoff: setup
+signoff: setup $(EXTRACTED)
 	signoff run signoff/epidot.toml
 
 # terminator layout from the kit's device generators
@@ -47,6 +48,11 @@ layout:
 extracted: layout
 	signoff extract signoff/terminator.toml terminator
 	$(PYTHON) tools/merge_extracted.py build/extracted/terminator.spice build/extracted/terminator_merged.spice
+
+# The slice's benches simulate the extracted terminator, so they build it first in a fresh clone, and
+# again when its layout script or merge has changed
+$(EXTRACTED): layout/terminator.tcl tools/merge_extracted.py signoff/terminator.toml
+	$(MAKE) extracted
 
 # terminator figures on the extracted netlist at one corner, outside CI
 padcap: extracted
