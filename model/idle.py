@@ -1,6 +1,8 @@
-"""Idle bench arithmetic: the logic's schedule as deck times, the lane's strobe replayed to the logic, idle current."""
+"""Idle bench arithmetic: the logic's schedule as deck times, the lane's strobe replayed to the logic, the held
+states and the idle current."""
 
 import argparse
+import os
 import sys
 
 import numpy as np
@@ -9,6 +11,23 @@ from model.lane import LaneError, column, crossings, read_waves, waves_time
 
 CONTROLS = ("gate", "bias", "terminator", "pic", "drive")
 SETUP = 100e-12
+
+# The nodes that keep a state while the slice is idle, by cell. An operating point left to itself
+# can put such a loop at its metastable point, so the idle hold starts from the transient's states.
+# A serializer latch holds only in its third stage, because its clock is parked low in idle and the
+# first two stages follow their inputs. Holding those too stalled Newton's method at every start.
+STORAGE = {
+    "clk_div2": ("master", "masterb", "slave", "slaveb", "back"),
+    "deser4_dff": ("m", "mb", "s", "q"),
+    "mux2_latch": ("c", "c_n"),
+    "strongarm": ("outa", "outb", "ra", "rb", "q", "qb"),
+}
+
+# A held node must sit this close to a rail, as a fraction of VDDQ
+RAIL_MARGIN = 0.2
+
+# The two halves of the averaging window may differ by this fraction of the larger one
+HALVES_LIMIT = 0.05
 
 
 class IdleError(ValueError):
@@ -149,6 +168,147 @@ def idle_current(waves, branches, start, stop):
     return means, halves
 
 
+def settled(halves, limit=HALVES_LIMIT):
+    """Difference of the window's two halves as a fraction of the larger one, which must not pass limit."""
+    first, second = (float(value) for value in halves)
+    if not (np.isfinite(first) and np.isfinite(second)):
+        raise IdleError("a half of the window has no finite current")
+    larger = max(abs(first), abs(second))
+    if larger == 0:
+        raise IdleError("the supply current is zero in both halves of the window")
+    difference = abs(second - first) / larger
+    if difference > limit:
+        raise IdleError(f"the idle current has not settled: the window's halves are {first * 1e6:.3f} and "
+                        f"{second * 1e6:.3f} uA, {100 * difference:.1f} % apart against {100 * limit:.0f} %")
+    return difference
+
+
+# Held states
+
+def spice_lines(path, kit, seen=None):
+    """Lines of a deck and of the files that it includes, as lists of lower-case words.
+
+    Continuation lines are joined and comments dropped. Files under kit hold the PDK's
+    models and standard cells, none of them a cell of the slice, and are not read.
+    """
+    path = os.path.realpath(path)
+    seen = set() if seen is None else seen
+    if path in seen:
+        return []
+    seen.add(path)
+    with open(path) as handle:
+        text = handle.read()
+    logical = []
+    for line in text.splitlines():
+        line = line.split("$ ")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not logical:
+                raise IdleError(f"{path}: a continuation line opens the file")
+            logical[-1] += " " + line[1:]
+        else:
+            logical.append(line)
+    result = []
+    for line in logical:
+        words = line.split()
+        if words[0].lower() != ".include":
+            result.append([word.lower() for word in words])
+            continue
+        if len(words) != 2:
+            raise IdleError(f"{path}: garbled include '{line}'")
+        target = os.path.join(os.path.dirname(path), words[1].strip("\"'"))
+        if not os.path.realpath(target).startswith(os.path.realpath(kit) + os.sep):
+            result.extend(spice_lines(target, kit, seen))
+    return result
+
+
+def read_cells(lines):
+    """Subcircuits as a dict of name to (ports, instances), and the deck's own instances.
+
+    An instance is (name, nets, cell) for every X line; a cell that no file defines is a
+    device of the kit or one of its standard cells.
+    """
+    cells = {}
+    top = []
+    current = None
+    for words in lines:
+        key = words[0]
+        if key == ".subckt":
+            if current is not None or len(words) < 2:
+                raise IdleError(f"garbled or nested subcircuit '{' '.join(words)}'")
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+        elif key == ".ends":
+            if current is None:
+                raise IdleError(".ends without a subcircuit")
+            if current[0] in cells:
+                raise IdleError(f"subcircuit {current[0]} is defined twice")
+            cells[current[0]] = (current[1], current[2])
+            current = None
+        elif key.startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if len(nets) < 2:
+                raise IdleError(f"garbled instance '{' '.join(words)}'")
+            (top if current is None else current[2]).append((key, nets[:-1], nets[-1]))
+    if current is not None:
+        raise IdleError(f"subcircuit {current[0]} has no .ends")
+    return cells, top
+
+
+def storage_nodes(cells, top, storage=STORAGE):
+    """Every storage node of the deck, named as ngspice names it (xdq.xrx.xdeser_rise.xshift3.m)."""
+    found = []
+
+    def visit(instances, prefix, outer):
+        for name, nets, cell in instances:
+            if cell not in cells:
+                continue
+            ports, inner = cells[cell]
+            if len(ports) != len(nets):
+                raise IdleError(f"{prefix}{name} connects {len(nets)} nets to the {len(ports)} ports of {cell}")
+            path = f"{prefix}{name}."
+            ports_to_nets = {port: outer(net) for port, net in zip(ports, nets)}
+
+            def local(net, path=path, ports_to_nets=ports_to_nets):
+                if net == "0":
+                    return net
+                return ports_to_nets.get(net, path + net)
+
+            if cell in storage:
+                known = set(ports).union(*(set(inner_nets) for _, inner_nets, _ in inner))
+                for node in storage[cell]:
+                    if node not in known:
+                        raise IdleError(f"cell {cell} has no node {node}")
+                    found.append(local(node))
+            visit(inner, path, local)
+
+    visit(top, "", lambda net: net)
+    if not found:
+        raise IdleError("the deck holds no cell with a storage node")
+    return sorted(set(found))
+
+
+def held_states(names, transient, hold, vdd, margin=RAIL_MARGIN):
+    """Check that every storage node sits at a rail at the end of the transient and at the same
+    rail in the hold. transient and hold map each name to its voltage."""
+    if not names:
+        raise IdleError("no storage node to compare")
+    problems = []
+    for name in names:
+        if name not in transient or name not in hold:
+            raise IdleError(f"no voltage of storage node {name}")
+        before, after = transient[name], hold[name]
+        if not (np.isfinite(before) and np.isfinite(after)):
+            raise IdleError(f"storage node {name} has no finite voltage")
+        if margin * vdd < before < (1 - margin) * vdd:
+            problems.append(f"{name} at {before:.3f} V in the transient")
+        elif abs(after - before) > margin * vdd:
+            problems.append(f"{name} at {before:.3f} V in the transient and {after:.3f} V in the hold")
+    if problems:
+        raise IdleError(f"{len(problems)} of {len(names)} storage nodes are not held: " + "; ".join(problems[:5]))
+    return len(names)
+
+
 # Command line
 
 def command_schedule(args):
@@ -193,8 +353,46 @@ def command_current(args):
     for name, value in means.items():
         print(f"{name}: {value * 1e6:.3f} uA", file=sys.stderr)
     print(f"window halves: {halves[0] * 1e6:.3f} and {halves[1] * 1e6:.3f} uA", file=sys.stderr)
+    difference = settled(halves, args.halves_limit)
+    print(f"idle_first_half_ua = {halves[0] * 1e6:.4f}")
+    print(f"idle_second_half_ua = {halves[1] * 1e6:.4f}")
+    print(f"idle_halves_pct = {difference * 100:.4f}")
     print(f"idle_slice_ua = {sum(means.values()) * 1e6:.4f}")
     print(f"idle_current_ua = {sum(means.values()) * 1e6 + args.pic_ua:.4f}")
+
+
+def command_storage(args):
+    cells, top = read_cells(spice_lines(args.deck, args.kit))
+    for name in storage_nodes(cells, top):
+        print(f"storage {name}")
+
+
+def read_states(path):
+    """Storage nodes and their voltages, one 'name volts' row a node."""
+    states = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("#"):
+                continue
+            if len(words) != 2 or words[0] in states:
+                raise IdleError(f"{path}: garbled or repeated row '{line.strip()}'")
+            try:
+                states[words[0]] = float(words[1])
+            except ValueError:
+                raise IdleError(f"{path}: not a voltage in '{line.strip()}'") from None
+    if not states:
+        raise IdleError(f"{path}: no storage node")
+    return states
+
+
+def command_held(args):
+    transient = read_states(args.states)
+    waves = read_waves(args.waves)
+    for index in (0, -1):
+        hold = {name: column(waves, f"v({name})")[index] for name in transient}
+        count = held_states(list(transient), transient, hold, args.vdd)
+    print(f"held_nodes = {count}")
 
 
 def main(argv=None):
@@ -224,7 +422,20 @@ def main(argv=None):
     current.add_argument("--start", type=float, required=True)
     current.add_argument("--stop", type=float, required=True)
     current.add_argument("--pic-ua", type=float, required=True)
+    current.add_argument("--halves-limit", type=float, default=HALVES_LIMIT,
+                         help="largest difference of the window's halves, a fraction of the larger")
     current.set_defaults(run=command_current)
+
+    storage = commands.add_parser("storage")
+    storage.add_argument("deck", help="deck whose storage nodes are listed")
+    storage.add_argument("--kit", required=True, help="PDK folder, whose files are not read")
+    storage.set_defaults(run=command_storage)
+
+    held = commands.add_parser("held")
+    held.add_argument("--states", required=True, help="storage nodes and their voltages in the transient")
+    held.add_argument("--waves", required=True, help="the hold's waveforms, with every storage node")
+    held.add_argument("--vdd", type=float, required=True)
+    held.set_defaults(run=command_held)
 
     args = parser.parse_args(argv)
     try:

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import idle
 from model.idle import IdleError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SCHEDULE = """\
 event drive 2.500 0
@@ -185,3 +189,185 @@ def test_current_command_adds_the_controller(tmp_path, capsys):
                       "--stop", "30e-9", "--pic-ua", "nan"]) == 1
     assert idle.main(["current", "--waves", str(tmp_path / "none.txt"), "--branch", "a=i(va)",
                       "--start", "10e-9", "--stop", "30e-9", "--pic-ua", "0"]) == 1
+
+
+def test_current_command_prints_the_halves_and_refuses_a_drifting_window(tmp_path, capsys):
+    time = np.linspace(0, 1e-6, 101)
+    path = tmp_path / "hold.txt"
+    write_waves(path, {"time": time, "i(va)": np.full_like(time, 15e-6)})
+    arguments = ["current", "--waves", str(path), "--branch", "a=i(va)", "--start", "0", "--stop", "1e-6",
+                 "--pic-ua", "0"]
+    assert idle.main(arguments) == 0
+    out = capsys.readouterr().out
+    assert "idle_first_half_ua = 15.0000" in out and "idle_second_half_ua = 15.0000" in out
+    assert "idle_halves_pct = 0.0000" in out
+
+    # 15 uA falling to 12 uA over the window: the halves are 14.25 and 12.75 uA, 10.5 % apart
+    write_waves(path, {"time": time, "i(va)": 15e-6 - 3e-6 * time / 1e-6})
+    assert idle.main(arguments) == 1
+    assert "idle_current_ua" not in capsys.readouterr().out
+
+
+# Settling of the idle current
+
+def test_settled_window_passes():
+    assert idle.settled((15.0e-6, 15.3e-6)) == pytest.approx(0.3 / 15.3)
+
+
+@pytest.mark.parametrize("halves", [(15e-6, 16.5e-6), (16.5e-6, 15e-6)])
+def test_drifting_window_fails_in_either_direction(halves):
+    # 1.5 uA on 16.5 uA is 9.1 %
+    with pytest.raises(IdleError, match="9.1 %"):
+        idle.settled(halves)
+
+
+def test_settling_limit_is_five_percent_of_the_larger_half():
+    assert idle.settled((19.1e-6, 20e-6)) == pytest.approx(0.045)
+    with pytest.raises(IdleError):
+        idle.settled((18.9e-6, 20e-6))
+    with pytest.raises(IdleError):
+        idle.settled((20e-6, 18.9e-6))
+
+
+@pytest.mark.parametrize("halves", [(float("nan"), 15e-6), (15e-6, float("inf")), (0.0, 0.0)])
+def test_settling_refuses_a_missing_current(halves):
+    with pytest.raises(IdleError):
+        idle.settled(halves)
+
+
+# Storage nodes
+
+CELLS = """\
+* two storage cells, a flip-flop and a latch pair
+.subckt dff d q cp vddq vss
+XM1 d cp m vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ pass gate
+XM2 mb m vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XM3 q s vss vss sky130_fd_pr__nfet_01v8
++ w=0.75 l=0.15
+XM4 s mb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ; slave
+.ends dff
+
+.subckt pair d q0 q1 clk vddq vss
+Xfirst d inner clk vddq vss dff
+Xsecond inner q1 clk vddq 0 dff
+Xbuffer inner 0 0 vddq vddq q0 sky130_fd_sc_hd__buf_2
+.ends pair
+"""
+
+STORAGE = {"dff": ("m", "mb", "s", "q")}
+
+
+def write_deck(tmp_path, cells=CELLS, kit_text="* kit\n.subckt dff a b\n.ends dff\n"):
+    kit = tmp_path / "kit"
+    kit.mkdir()
+    (kit / "models.spice").write_text(kit_text)
+    (tmp_path / "cells.spice").write_text(cells)
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"* EPIDOT deck\n.include {kit / 'models.spice'}\n.include {tmp_path / 'cells.spice'}\n"
+                    "Vsupply vddq 0 1.8\nXtop data out0 out1 clock vddq 0 pair\n.end\n")
+    return deck, kit
+
+
+def test_storage_nodes_are_named_as_ngspice_names_them(tmp_path):
+    deck, kit = write_deck(tmp_path)
+    cells, top = idle.read_cells(idle.spice_lines(deck, kit))
+    assert idle.storage_nodes(cells, top, STORAGE) == [
+        "out1", "xtop.inner",
+        "xtop.xfirst.m", "xtop.xfirst.mb", "xtop.xfirst.s",
+        "xtop.xsecond.m", "xtop.xsecond.mb", "xtop.xsecond.s"]
+
+
+def test_storage_nodes_skip_the_kit(tmp_path):
+    # the kit's file defines a cell of the same name, which would clash if it were read
+    deck, kit = write_deck(tmp_path)
+    cells, _ = idle.read_cells(idle.spice_lines(deck, kit))
+    assert cells["dff"][0] == ["d", "q", "cp", "vddq", "vss"]
+    with pytest.raises(IdleError, match="twice"):
+        idle.read_cells(idle.spice_lines(deck, tmp_path / "elsewhere"))
+
+
+def test_storage_nodes_of_the_slice_cells():
+    cells, _ = idle.read_cells(idle.spice_lines(ROOT / "spice" / "deser4.spice", "/nonexistent"))
+    top = [("xdeser", ["d", "clk", "clk2", "clk4", "q0", "q1", "q2", "q3", "vddq", "vss"], "deser4")]
+    nodes = idle.storage_nodes(cells, top)
+    # nine flip-flops of four nodes each, the outputs named by the nets that they drive
+    assert len(nodes) == 36
+    assert {"q0", "q3", "xdeser.load", "xdeser.s0", "xdeser.xshift3.m", "xdeser.xword0.s"} <= set(nodes)
+
+
+@pytest.mark.parametrize("cells, message", [
+    (CELLS.replace(".ends pair", ""), "no .ends"),
+    (CELLS.replace("Xsecond inner q1 clk vddq 0 dff", "Xsecond inner q1 clk 0 dff"), "ports"),
+    (CELLS.replace("XM2 mb m", "XM2 mbar m").replace("XM4 s mb", "XM4 s mbar"), "no node mb"),
+    ("+ w=1\n" + CELLS, "continuation"),
+    (CELLS.replace("Xfirst d inner clk vddq vss dff", "Xfirst"), "garbled"),
+    ("* no cells\n", "no cell with a storage node"),
+])
+def test_storage_nodes_refuse_a_garbled_netlist(tmp_path, cells, message):
+    deck, kit = write_deck(tmp_path, cells)
+    with pytest.raises(IdleError, match=message):
+        cells, top = idle.read_cells(idle.spice_lines(deck, kit))
+        idle.storage_nodes(cells, top, STORAGE)
+
+
+def test_storage_command_fails_on_a_missing_include(tmp_path, capsys):
+    deck, kit = write_deck(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    assert idle.main(["storage", str(deck), "--kit", str(kit)]) == 1
+    assert "storage" not in capsys.readouterr().out
+
+
+# Held states
+
+NAMES = ["xtop.xfirst.m", "xtop.xfirst.mb", "out1"]
+TRANSIENT = {"xtop.xfirst.m": 1.8, "xtop.xfirst.mb": 0.0, "out1": 1.79}
+
+
+def test_held_states_pass_when_every_node_keeps_its_rail():
+    hold = {"xtop.xfirst.m": 1.75, "xtop.xfirst.mb": 0.02, "out1": 1.8}
+    assert idle.held_states(NAMES, TRANSIENT, hold, 1.8) == 3
+
+
+def test_held_states_fail_on_a_flipped_latch():
+    hold = {"xtop.xfirst.m": 0.0, "xtop.xfirst.mb": 1.8, "out1": 1.8}
+    with pytest.raises(IdleError, match="2 of 3"):
+        idle.held_states(NAMES, TRANSIENT, hold, 1.8)
+
+
+def test_held_states_fail_on_a_node_between_the_rails():
+    with pytest.raises(IdleError, match="in the transient"):
+        idle.held_states(NAMES, dict(TRANSIENT, out1=0.9), dict(TRANSIENT, out1=0.9), 1.8)
+    with pytest.raises(IdleError, match="in the hold"):
+        idle.held_states(NAMES, TRANSIENT, dict(TRANSIENT, out1=0.9), 1.8)
+
+
+@pytest.mark.parametrize("hold", [{"xtop.xfirst.m": 1.8, "out1": 1.8}, dict(TRANSIENT, out1=float("nan"))])
+def test_held_states_refuse_a_missing_voltage(hold):
+    with pytest.raises(IdleError):
+        idle.held_states(NAMES, TRANSIENT, hold, 1.8)
+
+
+def test_held_command_compares_the_start_and_end_of_the_hold(tmp_path, capsys):
+    states = tmp_path / "states.txt"
+    states.write_text("# node volts\n" + "".join(f"{name} {volts}\n" for name, volts in TRANSIENT.items()))
+    time = np.linspace(0, 1e-6, 11)
+    waves = {"time": time, "v(xtop.xfirst.m)": np.full_like(time, 1.8), "v(xtop.xfirst.mb)": np.zeros_like(time),
+             "v(out1)": np.full_like(time, 1.8)}
+    path = tmp_path / "hold.txt"
+    write_waves(path, waves)
+    arguments = ["held", "--states", str(states), "--waves", str(path), "--vdd", "1.8"]
+    assert idle.main(arguments) == 0
+    assert "held_nodes = 3" in capsys.readouterr().out
+
+    # a latch that relaxes to the other rail during the hold
+    waves["v(xtop.xfirst.m)"] = np.linspace(1.8, 0.0, 11)
+    write_waves(path, waves)
+    assert idle.main(arguments) == 1
+
+    # a node that the hold did not record, and a garbled states file
+    del waves["v(out1)"]
+    waves["v(xtop.xfirst.m)"] = np.full_like(time, 1.8)
+    write_waves(path, waves)
+    assert idle.main(arguments) == 1
+    states.write_text("xtop.xfirst.m high\n")
+    assert idle.main(arguments) == 1

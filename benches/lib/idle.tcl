@@ -11,9 +11,13 @@ namespace eval idle {
     # exit request
     variable lead 2e-9
     variable idle_words 4
-    # The idle current is averaged from 25 ns after the bias enable falls, where rx::bias_wake
-    # measures bias_gen's own off current.
+    # The storage nodes are read in the middle of the window from 25 ns after the bias enable falls,
+    # where rx::bias_wake measures bias_gen's own off current, to the exit request.
     variable settle 25e-9
+    # The idle current comes from a hold of 1 us that starts at an operating point, so nothing moves
+    # in it and the step may grow to 50 ns.
+    variable hold_time 1e-6
+    variable hold_step 50e-9
     # Outside its two bursts the deck is quiet for about 150 ns, where the lane's 20 ps cap would cost
     # 7500 steps. We let the step grow to 250 ps there and leave the edges to the truncation error
     # control. At tt the strobe edges at the dividers then land within 40 ps of a run with a 19 ps cap,
@@ -49,9 +53,9 @@ proc idle::controller_points {bursts} {
 }
 
 # Both slices, the shared reference and bias, pads, channels and the controller, with the slice's
-# controls on the schedule: a dict of gate, bias and terminator, each a list of {time level}
-proc idle::deck {pu_code pd_code code schedule bursts stop} {
-    variable max_step
+# controls on the schedule: a dict of gate, bias and terminator, each a dict of its initial level and
+# its changes, a list of {time level}
+proc idle::circuit {pu_code pd_code code schedule bursts} {
     set codes [lane::code_nets $pu_code $pd_code]
     set text [lane::deck_head bias_enable]
 
@@ -62,9 +66,9 @@ proc idle::deck {pu_code pd_code code schedule bursts stop} {
     }
 
     # slice controls
-    lappend text [lane::control gate gate 0 [dict get $schedule gate]]
-    lappend text [lane::control bias bias_enable 1 [dict get $schedule bias]]
-    lappend text [lane::control en en 1 [dict get $schedule terminator]]
+    foreach {name net} {gate gate bias bias_enable terminator en} {
+        lappend text [lane::control $name $net [dict get $schedule $name initial] [dict get $schedule $name changes]]
+    }
     lappend text [lane::control oe oe 0 {}]
 
     # The read path stays off: the driver's enable is low, so its serializer's clocks and data
@@ -74,21 +78,73 @@ proc idle::deck {pu_code pd_code code schedule bursts stop} {
         qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
     lappend text "Xdqs dqs_pad vref ibias_dqs bias_enable gate [lane::delay_nets $code $lane::delay_bits] en oe $codes\
         0 vddq ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
+    return $text
+}
 
+# The transient on the schedule, which also reads every storage node at the given time
+proc idle::deck {circuit stop storage at} {
+    variable max_step
+    set text $circuit
     set waves [idle::wave_names]
-    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale"
+    lappend text "save [join $waves { }] [join [lmap node $storage {string cat v( $node )}] { }]"
     lappend text "tran 5p $stop 0 $max_step" "rusage totiter traniter tranpoints trantime"
     lappend text "wrdata [file join [spice::workdir] idle_waves.txt] [join $waves { }]"
     lappend text "meas tran vref_mean avg v(vref) from=0 to=$stop"
-    lappend text {echo "FIG vref_mean = $&vref_mean"} ".endc"
+    lappend text {echo "FIG vref_mean = $&vref_mean"}
+    set index 0
+    foreach node $storage {
+        lappend text "meas tran state$index find v($node) at=$at" "echo \"FIG state$index = \$&state$index\""
+        incr index
+    }
+    lappend text ".endc"
     return [join $text \n]
+}
+
+# Storage nodes of a circuit, as ngspice names them
+proc idle::storage {circuit} {
+    set path [file join [spice::workdir] idle_circuit.sp]
+    set handle [open $path w]
+    puts $handle "* EPIDOT idle circuit, read for its storage nodes\n[spice::header]\n[join $circuit \n]\n.end"
+    close $handle
+    set output [spice::python_output idle storage $path --kit $::env(PDK_ROOT)]
+    set nodes [lmap {all node} [regexp -all -inline -line {^storage (\S+)$} $output] { set node }]
+    if {[llength $nodes] == 0} { error "model.idle storage found no storage node in $path" }
+    return $nodes
+}
+
+# The idle state held from an operating point with every control at its idle level and the storage
+# nodes at the transient's states (a dict of node to volts); returns the hold's waveform file.
+# The states go in as initial conditions, which hold the nodes through the operating point and free
+# them for the transient. As nodesets they were lost on the way to the operating point, and the data
+# receiver then drew 0.3 mA.
+proc idle::hold {pu_code pd_code code states} {
+    variable hold_time
+    variable hold_step
+    set schedule [dict create]
+    foreach name {gate bias terminator} { dict set schedule $name [dict create initial 0 changes {}] }
+    set text [idle::circuit $pu_code $pd_code $code $schedule {}]
+    dict for {node volts} $states { lappend text ".ic v($node)=$volts" }
+
+    set waves [list {*}[idle::branch_names] v(vref) {*}[lmap node [dict keys $states] {string cat v( $node )}]]
+    set path [file join [spice::workdir] idle_hold_waves.txt]
+    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text "tran $hold_step $hold_time 0 $hold_step" "rusage totiter traniter tranpoints trantime"
+    lappend text "wrdata $path [join $waves { }]"
+    lappend text "meas tran vref_mean avg v(vref) from=0 to=$hold_time"
+    lappend text {echo "FIG vref_mean = $&vref_mean"} ".endc"
+    spice::run idle_hold [join $text \n]
+    return $path
+}
+
+proc idle::branch_names {} {
+    return [lmap branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {string cat i(v $branch )}]
 }
 
 proc idle::wave_names {} {
     set names {v(vref) v(dq_pad) v(dqs_pad) v(ck) v(ck4) v(gate) v(en) v(bias_enable)}
     foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
-    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} { lappend names i(v$branch) }
-    return $names
+    return [list {*}$names {*}[idle::branch_names]]
 }
 
 # Builds idle_lane_tb afresh with the RTL and the shared models of the slice
@@ -169,24 +225,33 @@ proc idle::run {link} {
     set image [idle::build]
     set planned [idle::logic $image $plusargs]
     set schedule [idle::schedule $planned]
-    set controls [dict create]
     foreach name {gate bias terminator} {
-        dict set controls $name [dict get $schedule $name changes]
         if {[dict get $schedule $name initial] != ($name ne "gate")} {
             error "the logic's $name is [dict get $schedule $name initial] as the deck starts"
         }
     }
     idle::log "model: [dict get $link idle_exit_cycles] word clocks at a controller phase of\
         [dict get $link idle_exit_phase_ns] ns; strobe path [dict get $link strobe_delay_ns] ns at code $code, slip $slip"
+    set pu_code [dict get $link pu_code]
+    set pd_code [dict get $link pd_code]
     set first [dict get $schedule burst1]
     set stop [idle::stop $first $slip [expr {[dict get $link strobe_delay_ns] * 1e-9}]]
-    set deck [idle::deck [dict get $link pu_code] [dict get $link pd_code] $code $controls \
-        [list [dict get $schedule burst0] $entry $first $exit] $stop]
+    set circuit [idle::circuit $pu_code $pd_code $code $schedule [list [dict get $schedule burst0] $entry $first $exit]]
+    set storage [idle::storage $circuit]
+    set at [expr {([dict get $schedule window_start] + [dict get $schedule window_stop]) / 2}]
     idle::log "exit request at [format %.1f [expr {[dict get $schedule exit] * 1e9}]] ns, exit burst at\
-        [format %.1f [expr {$first * 1e9}]] ns, [format %.1f [expr {$stop * 1e9}]] ns simulated"
+        [format %.1f [expr {$first * 1e9}]] ns, [format %.1f [expr {$stop * 1e9}]] ns simulated,\
+        [llength $storage] storage nodes read at [format %.1f [expr {$at * 1e9}]] ns"
     set start [link::cpu_seconds]
-    set run [spice::run idle_burst $deck]
+    set run [spice::run idle_burst [idle::deck $circuit $stop $storage $at]]
     idle::log "transient took [format %.1f [expr {[link::cpu_seconds] - $start}]] CPU seconds"
+    set states [dict create]
+    set index 0
+    foreach node $storage {
+        if {![dict exists $run state$index]} { error "the transient gave no voltage of storage node $node" }
+        dict set states $node [dict get $run state$index]
+        incr index
+    }
 
     # the lane's strobe and bytes played into the logic
     set waves [file join [spice::workdir] idle_waves.txt]
@@ -207,15 +272,30 @@ proc idle::run {link} {
     link::require $words {entry_word_errors first_word_errors first_word_bits idle_exit_cycles} idle_lane_tb
     idle::log "word before idle: [dict get $words entry_word_errors] bit errors"
 
-    # supply current in idle
-    set pic [pic::idle_current [dict get $link pd_code]]
+    # idle held from an operating point on the transient's states
+    set path [file join [spice::workdir] idle_states.txt]
+    set handle [open $path w]
+    puts $handle "# storage node and its voltage in the idle transient at [format %.4e $at] s"
+    dict for {node volts} $states { puts $handle "$node $volts" }
+    close $handle
+    set start [link::cpu_seconds]
+    set hold [idle::hold $pu_code $pd_code $code $states]
+    idle::log "hold took [format %.1f [expr {[link::cpu_seconds] - $start}]] CPU seconds"
+    set held [spice::python idle held --states $path --waves $hold --vdd [spice::vdd]]
+    link::require $held {held_nodes} "model.idle held"
+
+    # supply current in the hold, whose two halves must agree
+    set pic [pic::idle_current $pd_code]
     set branches {}
     foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
         lappend branches --branch $branch=i(v$branch)
     }
-    set current [spice::python idle current --waves $waves {*}$branches --start [dict get $schedule window_start] \
-        --stop [dict get $schedule window_stop] --pic-ua [dict get $pic pic_idle_ua]]
+    set current [spice::python idle current --waves $hold {*}$branches --start 0 --stop $idle::hold_time \
+        --pic-ua [dict get $pic pic_idle_ua]]
+    link::require $current {idle_current_ua idle_first_half_ua idle_second_half_ua idle_halves_pct} "model.idle current"
     idle::log "impedance controller with its enables low: [dict get $pic pic_idle_ua] uA"
+    idle::log "hold halves [dict get $current idle_first_half_ua] and [dict get $current idle_second_half_ua] uA,\
+        [dict get $current idle_halves_pct] % apart"
 
     set cycles [dict get $words idle_exit_cycles]
     return [dict create idle_current_ua [dict get $current idle_current_ua] \
