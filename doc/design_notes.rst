@@ -568,3 +568,53 @@ Detailed routing twice
    Three to six nets broke the antenna rule after detailed routing, so the flow repaired them and
    routed again with a second pin-access analysis, about 3.5 minutes. Diodes for every net within
    20 % of its limit after global routing leave none for the detailed route.
+
+Mirror straps and idle hold
+---------------------------
+
+Mirror copies without rail resistance
+   The PIC level joined every mirror source straight to the rails, so the schematic could not show the
+   copy error of its straps. Each mirror now sits under one metal5 strap fed at its middle, 40 × 232 µm
+   over the PMOS array and 20 × 62 µm over the NMOS one. With every device spread over its array in
+   common centroid, the strap's drop is common to the devices. The layout rule allows 20 mΩ between a
+   copy's source and its input device's, and the level puts that on every copy, on the side that raises
+   the termination. The PIC bench's copy error (drains held equal) is below.
+
+   ====== ========================= =========================
+   corner pull-down copy, without / pull-up copy, without /
+          with the straps (%)       with the straps (%)
+   ====== ========================= =========================
+   tt     0.000 / −0.093            −0.020 / −0.191
+   ss     0.000 / −0.118            −0.021 / −0.238
+   ff     0.000 / −0.073            −0.014 / −0.150
+   ====== ========================= =========================
+
+   The held codes did not move, and ``term_ohm`` stays at 50.96, 51.59 and 51.32 Ω at tt, ss and ff.
+
+Idle current read before it settled
+   The idle current was averaged over 15 ns from 25 ns after the bias enable fell, with nothing to show
+   that it had settled. Held for 1 µs, the receivers' branches fell by a further 0.34 µA at tt (the data
+   receiver from 0.134 to 0.011 µA, the strobe receiver from 0.243 to 0.022 µA), so the figure drops from
+   15.61 to 15.27 µA. The current now comes from a 1 µs hold at the idle operating point, and the bench
+   fails if the two halves of the hold differ by more than 5 %. At the idle deck's 15 ms a Newton
+   iteration, 1 µs more of its transient at the 250 ps step would cost about 120 CPU seconds, and the
+   hold costs 15 at tt.
+
+Idle operating point away from the latches' states
+   An operating point of the idle deck left to itself put a serializer latch at its metastable point, with
+   163 µA in the driver's branch. With the transient's states as nodesets the operating point still lost
+   them, and the data receiver drew 0.3 mA. The storage nodes of the latches, slicers, deserialisers and
+   dividers are now initial conditions read from the transient, which hold them through the operating
+   point, and the bench fails if any of them leaves its rail during the hold. The serializer's first two
+   latch stages follow their inputs while the clocks are parked low, and holding them as well sent
+   Newton's method into gmin stepping (1,380 iterations and 150 CPU seconds against 131 and 15), so only
+   the third stage is held.
+
+Glitch bench on an ideal line
+   When the channel ladder was missing, the glitch bench ran on an ideal 50 Ω line of 1.7 ns and gave a
+   figure all the same. It now fails with a message that names ``make channel``.
+
+Lane target on a fresh clone
+   ``make lane`` failed on a fresh clone, because the benches simulate the extracted terminator and only
+   ``make extracted`` built it. The lane, link, calibration and sign-off targets now build it first when it
+   is missing or older than its layout script, its merge or ``signoff/terminator.toml``.
