@@ -608,7 +608,9 @@ Idle operating point away from the latches' states
    point, and the bench fails if any of them leaves its rail during the hold. The serializer's first two
    latch stages follow their inputs while the clocks are parked low, and holding them as well sent
    Newton's method into gmin stepping (1,380 iterations and 150 CPU seconds against 131 and 15), so only
-   the third stage is held.
+   the third stage is held. At ss the hold still went into gmin stepping (1,334 iterations and 137 CPU
+   seconds), led astray by the lane deck's nodesets for the strobe receiver's bias, which suit the bias
+   on. The hold leaves them out and converges in about 100 iterations at tt and ss.
 
 Glitch bench on an ideal line
    When the channel ladder was missing, the glitch bench ran on an ideal 50 Ω line of 1.7 ns and gave a

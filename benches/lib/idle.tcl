@@ -123,7 +123,11 @@ proc idle::hold {pu_code pd_code code states} {
     variable hold_step
     set schedule [dict create]
     foreach name {gate bias terminator} { dict set schedule $name [dict create initial 0 changes {}] }
-    set text [idle::circuit $pu_code $pd_code $code $schedule {}]
+    set circuit [idle::circuit $pu_code $pd_code $code $schedule {}]
+
+    # The deck head's nodesets place the strobe receiver's bias for the bias on. In idle it is off, and
+    # at ss they sent the operating point into gmin stepping, 1,334 iterations against 111 without them.
+    set text [lsearch -all -inline -not -regexp [split [join $circuit \n] \n] {^\.nodeset\M}]
     dict for {node volts} $states { lappend text ".ic v($node)=$volts" }
 
     set waves [list {*}[idle::branch_names] v(vref) {*}[lmap node [dict keys $states] {string cat v( $node )}]]
