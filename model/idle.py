@@ -15,7 +15,7 @@ SETUP = 100e-12
 # The nodes that keep a state while the slice is idle, by cell. An operating point left to itself
 # can put such a loop at its metastable point, so the idle hold starts from the transient's states.
 # A serializer latch holds only in its third stage, because its clock is parked low in idle and the
-# first two stages follow their inputs. Holding those too stalled Newton's method at every start.
+# first two stages follow their inputs. Holding those as well sent the operating point into gmin stepping.
 STORAGE = {
     "clk_div2": ("master", "masterb", "slave", "slaveb", "back"),
     "deser4_dff": ("m", "mb", "s", "q"),
@@ -289,8 +289,8 @@ def storage_nodes(cells, top, storage=STORAGE):
 
 
 def held_states(names, transient, hold, vdd, margin=RAIL_MARGIN):
-    """Check that every storage node sits at a rail at the end of the transient and at the same
-    rail in the hold. transient and hold map each name to its voltage."""
+    """Check that every storage node sits at a rail in the transient and at the same rail in the
+    hold. transient and hold map each name to its voltage."""
     if not names:
         raise IdleError("no storage node to compare")
     problems = []
@@ -353,7 +353,7 @@ def command_current(args):
     for name, value in means.items():
         print(f"{name}: {value * 1e6:.3f} uA", file=sys.stderr)
     print(f"window halves: {halves[0] * 1e6:.3f} and {halves[1] * 1e6:.3f} uA", file=sys.stderr)
-    difference = settled(halves, args.halves_limit)
+    difference = settled(halves)
     print(f"idle_first_half_ua = {halves[0] * 1e6:.4f}")
     print(f"idle_second_half_ua = {halves[1] * 1e6:.4f}")
     print(f"idle_halves_pct = {difference * 100:.4f}")
@@ -422,8 +422,6 @@ def main(argv=None):
     current.add_argument("--start", type=float, required=True)
     current.add_argument("--stop", type=float, required=True)
     current.add_argument("--pic-ua", type=float, required=True)
-    current.add_argument("--halves-limit", type=float, default=HALVES_LIMIT,
-                         help="largest difference of the window's halves, a fraction of the larger")
     current.set_defaults(run=command_current)
 
     storage = commands.add_parser("storage")
