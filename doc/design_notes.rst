@@ -598,19 +598,24 @@ Idle current read before it settled
    15.61 to 15.27 µA. The current now comes from a 1 µs hold at the idle operating point, and the bench
    fails if the two halves of the hold differ by more than 5 %. At the idle deck's 15 ms a Newton
    iteration, 1 µs more of its transient at the 250 ps step would cost about 120 CPU seconds, and the
-   hold costs 15 at tt.
+   hold costs 12 to 13 at tt and ss and 29 at ff.
 
 Idle operating point away from the latches' states
    An operating point of the idle deck left to itself put a serializer latch at its metastable point, with
    163 µA in the driver's branch. With the transient's states as nodesets the operating point still lost
-   them, and the data receiver drew 0.3 mA. The storage nodes of the latches, slicers, deserialisers and
-   dividers are now initial conditions read from the transient, which hold them through the operating
-   point, and the bench fails if any of them leaves its rail during the hold. The serializer's first two
-   latch stages follow their inputs while the clocks are parked low, and holding them as well sent
-   Newton's method into gmin stepping (1,380 iterations and 150 CPU seconds against 131 and 15), so only
-   the third stage is held. At ss the hold still went into gmin stepping (1,334 iterations and 137 CPU
-   seconds), led astray by the lane deck's nodesets for the strobe receiver's bias, which suit the bias
-   on. The hold leaves them out and converges in about 100 iterations at tt and ss.
+   them, and the data receiver drew 0.3 mA. The hold now takes one node of every storage loop of the
+   latches, slicers, deserialisers and dividers as an initial condition read from the transient, which
+   holds it through the operating point, and fails if any node of those loops leaves its rail. The
+   serializer's first two latch stages follow their inputs while the clocks are parked low, and holding
+   them as well sent Newton's method into gmin stepping at tt, so only the third stage is held.
+
+Idle operating point too slow at ss and ff
+   At ss the lane deck's nodesets for the strobe receiver's bias, which suit the bias on, led the hold's
+   operating point into gmin stepping (1,334 iterations and 137 CPU seconds), and the hold leaves them
+   out. At ff Newton's method finds no operating point of the idle deck even with nothing held, and
+   gmin stepping with every storage node held took 1,890 iterations and 181 CPU seconds, because each
+   held node makes every iteration dearer. Holding one node a loop and stepping the sources instead
+   brought it to 455 iterations and 29 CPU seconds, and ss and tt converge directly in about 110.
 
 Glitch bench on an ideal line
    When the channel ladder was missing, the glitch bench ran on an ideal 50 Ω line of 1.7 ns and gave a

@@ -12,15 +12,16 @@ from model.lane import LaneError, column, crossings, read_waves, waves_time
 CONTROLS = ("gate", "bias", "terminator", "pic", "drive")
 SETUP = 100e-12
 
-# The nodes that keep a state while the slice is idle, by cell. An operating point left to itself
-# can put such a loop at its metastable point, so the idle hold starts from the transient's states.
-# A serializer latch holds only in its third stage, because its clock is parked low in idle and the
-# first two stages follow their inputs. Holding those as well sent the operating point into gmin stepping.
+# The loops that keep a state while the slice is idle, by cell, each as its nodes. An operating point
+# left to itself can put such a loop at its metastable point, so the idle hold holds the first node of
+# every loop at the transient's voltage and checks them all. A serializer latch keeps a state only in
+# its third stage, because its clock is parked low in idle and the first two stages follow their
+# inputs. Holding those as well sent the operating point into gmin stepping.
 STORAGE = {
-    "clk_div2": ("master", "masterb", "slave", "slaveb", "back"),
-    "deser4_dff": ("m", "mb", "s", "q"),
-    "mux2_latch": ("c", "c_n"),
-    "strongarm": ("outa", "outb", "ra", "rb", "q", "qb"),
+    "clk_div2": (("master", "masterb"), ("slave", "slaveb", "back")),
+    "deser4_dff": (("m", "mb"), ("s", "q")),
+    "mux2_latch": (("c", "c_n"),),
+    "strongarm": (("outa", "outb", "ra", "rb"), ("q", "qb")),
 }
 
 # A held node must sit this close to a rail, as a fraction of VDDQ
@@ -256,8 +257,9 @@ def read_cells(lines):
 
 
 def storage_nodes(cells, top, storage=STORAGE):
-    """Every storage node of the deck, named as ngspice names it (xdq.xrx.xdeser_rise.xshift3.m)."""
-    found = []
+    """Every storage node of the deck, named as ngspice names it (xdq.xrx.xdeser_rise.xshift3.m), as a
+    dict of node to True for the first node of its loop and False for the others."""
+    found = {}
 
     def visit(instances, prefix, outer):
         for name, nets, cell in instances:
@@ -276,16 +278,17 @@ def storage_nodes(cells, top, storage=STORAGE):
 
             if cell in storage:
                 known = set(ports).union(*(set(inner_nets) for _, inner_nets, _ in inner))
-                for node in storage[cell]:
-                    if node not in known:
-                        raise IdleError(f"cell {cell} has no node {node}")
-                    found.append(local(node))
+                for loop in storage[cell]:
+                    for index, node in enumerate(loop):
+                        if node not in known:
+                            raise IdleError(f"cell {cell} has no node {node}")
+                        found[local(node)] = found.get(local(node), False) or index == 0
             visit(inner, path, local)
 
     visit(top, "", lambda net: net)
     if not found:
         raise IdleError("the deck holds no cell with a storage node")
-    return sorted(set(found))
+    return dict(sorted(found.items()))
 
 
 def held_states(names, transient, hold, vdd, margin=RAIL_MARGIN):
@@ -363,8 +366,8 @@ def command_current(args):
 
 def command_storage(args):
     cells, top = read_cells(spice_lines(args.deck, args.kit))
-    for name in storage_nodes(cells, top):
-        print(f"storage {name}")
+    for name, first in storage_nodes(cells, top).items():
+        print(f"{'hold' if first else 'check'} {name}")
 
 
 def read_states(path):

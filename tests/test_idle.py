@@ -254,7 +254,7 @@ Xbuffer inner 0 0 vddq vddq q0 sky130_fd_sc_hd__buf_2
 .ends pair
 """
 
-STORAGE = {"dff": ("m", "mb", "s", "q")}
+STORAGE = {"dff": (("m", "mb"), ("s", "q"))}
 
 
 def write_deck(tmp_path, cells=CELLS, kit_text="* kit\n.subckt dff a b\n.ends dff\n"):
@@ -271,10 +271,11 @@ def write_deck(tmp_path, cells=CELLS, kit_text="* kit\n.subckt dff a b\n.ends df
 def test_storage_nodes_are_named_as_ngspice_names_them(tmp_path):
     deck, kit = write_deck(tmp_path)
     cells, top = idle.read_cells(idle.spice_lines(deck, kit))
-    assert idle.storage_nodes(cells, top, STORAGE) == [
-        "out1", "xtop.inner",
-        "xtop.xfirst.m", "xtop.xfirst.mb", "xtop.xfirst.s",
-        "xtop.xsecond.m", "xtop.xsecond.mb", "xtop.xsecond.s"]
+    # the first node of each loop is the one that the hold holds
+    assert idle.storage_nodes(cells, top, STORAGE) == {
+        "out1": False, "xtop.inner": False,
+        "xtop.xfirst.m": True, "xtop.xfirst.mb": False, "xtop.xfirst.s": True,
+        "xtop.xsecond.m": True, "xtop.xsecond.mb": False, "xtop.xsecond.s": True}
 
 
 def test_storage_nodes_skip_the_kit(tmp_path):
@@ -290,9 +291,10 @@ def test_storage_nodes_of_the_slice_cells():
     cells, _ = idle.read_cells(idle.spice_lines(ROOT / "spice" / "deser4.spice", "/nonexistent"))
     top = [("xdeser", ["d", "clk", "clk2", "clk4", "q0", "q1", "q2", "q3", "vddq", "vss"], "deser4")]
     nodes = idle.storage_nodes(cells, top)
-    # nine flip-flops of four nodes each, the outputs named by the nets that they drive
-    assert len(nodes) == 36
+    # nine flip-flops of two loops and four nodes each, the outputs named by the nets that they drive
+    assert len(nodes) == 36 and sum(nodes.values()) == 18
     assert {"q0", "q3", "xdeser.load", "xdeser.s0", "xdeser.xshift3.m", "xdeser.xword0.s"} <= set(nodes)
+    assert nodes["xdeser.xshift3.m"] and not nodes["q0"]
 
 
 @pytest.mark.parametrize("cells, message", [
@@ -308,6 +310,15 @@ def test_storage_nodes_refuse_a_garbled_netlist(tmp_path, cells, message):
     with pytest.raises(IdleError, match=message):
         cells, top = idle.read_cells(idle.spice_lines(deck, kit))
         idle.storage_nodes(cells, top, STORAGE)
+
+
+def test_storage_command_names_held_and_checked_nodes(tmp_path, capsys):
+    # the test flip-flop has the deserialiser flip-flop's loops
+    deck, kit = write_deck(tmp_path, CELLS.replace("dff", "deser4_dff"))
+    assert idle.main(["storage", str(deck), "--kit", str(kit)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "hold xtop.xfirst.m" in lines and "check xtop.xfirst.mb" in lines and "check out1" in lines
+    assert len(lines) == 8
 
 
 def test_storage_command_fails_on_a_missing_include(tmp_path, capsys):

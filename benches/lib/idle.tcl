@@ -101,24 +101,28 @@ proc idle::deck {circuit stop storage at} {
     return [join $text \n]
 }
 
-# Storage nodes of a circuit, as ngspice names them
+# Storage nodes of a circuit as ngspice names them, a dict of node to 1 for the node that the hold
+# holds in each loop and 0 for the others
 proc idle::storage {circuit} {
     set path [file join [spice::workdir] idle_circuit.sp]
     set handle [open $path w]
     puts $handle "* EPIDOT idle circuit, read for its storage nodes\n[spice::header]\n[join $circuit \n]\n.end"
     close $handle
     set output [spice::python_output idle storage $path --kit $::env(PDK_ROOT)]
-    set nodes [lmap {all node} [regexp -all -inline -line {^storage (\S+)$} $output] { set node }]
-    if {[llength $nodes] == 0} { error "model.idle storage found no storage node in $path" }
+    set nodes [dict create]
+    foreach {all kind node} [regexp -all -inline -line {^(hold|check) (\S+)$} $output] {
+        dict set nodes $node [expr {$kind eq "hold"}]
+    }
+    if {[dict size $nodes] == 0} { error "model.idle storage found no storage node in $path" }
     return $nodes
 }
 
 # The idle state held from an operating point with every control at its idle level and the storage
-# nodes at the transient's states (a dict of node to volts); returns the hold's waveform file.
-# The states go in as initial conditions, which hold the nodes through the operating point and free
-# them for the transient. As nodesets they were lost on the way to the operating point, and the data
-# receiver then drew 0.3 mA.
-proc idle::hold {pu_code pd_code code states} {
+# loops at the transient's states (states, a dict of node to volts, of which the nodes in held are
+# held); returns the hold's waveform file. The held nodes go in as initial conditions, which hold them
+# through the operating point and free them for the transient. As nodesets they were lost on the way
+# to the operating point, and the data receiver then drew 0.3 mA.
+proc idle::hold {pu_code pd_code code states held} {
     variable hold_time
     variable hold_step
     set schedule [dict create]
@@ -128,11 +132,14 @@ proc idle::hold {pu_code pd_code code states} {
     # The deck head's nodesets place the strobe receiver's bias for the bias on. In idle it is off, and
     # at ss they sent the operating point into gmin stepping, 1,334 iterations against 111 without them.
     set text [lsearch -all -inline -not -regexp [split [join $circuit \n] \n] {^\.nodeset\M}]
-    dict for {node volts} $states { lappend text ".ic v($node)=$volts" }
+    foreach node $held { lappend text ".ic v($node)=[dict get $states $node]" }
 
+    # Newton's method alone finds no operating point of the idle deck at ff, even with nothing held.
+    # Source stepping then took 455 iterations and 29 CPU seconds, where gmin stepping took about 2,000
+    # and 100.
     set waves [list {*}[idle::branch_names] v(vref) {*}[lmap node [dict keys $states] {string cat v( $node )}]]
     set path [file join [spice::workdir] idle_hold_waves.txt]
-    lappend text ".option klu" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text ".option klu gminsteps=0" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
     lappend text "tran $hold_step $hold_time 0 $hold_step" "rusage totiter traniter tranpoints trantime"
     lappend text "wrdata $path [join $waves { }]"
     lappend text "meas tran vref_mean avg v(vref) from=0 to=$hold_time"
@@ -241,7 +248,8 @@ proc idle::run {link} {
     set first [dict get $schedule burst1]
     set stop [idle::stop $first $slip [expr {[dict get $link strobe_delay_ns] * 1e-9}]]
     set circuit [idle::circuit $pu_code $pd_code $code $schedule [list [dict get $schedule burst0] $entry $first $exit]]
-    set storage [idle::storage $circuit]
+    set loops [idle::storage $circuit]
+    set storage [dict keys $loops]
     set at [expr {([dict get $schedule window_start] + [dict get $schedule window_stop]) / 2}]
     idle::log "exit request at [format %.1f [expr {[dict get $schedule exit] * 1e9}]] ns, exit burst at\
         [format %.1f [expr {$first * 1e9}]] ns, [format %.1f [expr {$stop * 1e9}]] ns simulated,\
@@ -283,7 +291,7 @@ proc idle::run {link} {
     dict for {node volts} $states { puts $handle "$node $volts" }
     close $handle
     set start [link::cpu_seconds]
-    set hold [idle::hold $pu_code $pd_code $code $states]
+    set hold [idle::hold $pu_code $pd_code $code $states [dict keys [dict filter $loops value 1]]]
     idle::log "hold took [format %.1f [expr {[link::cpu_seconds] - $start}]] CPU seconds"
     set held [spice::python idle held --states $path --waves $hold --vdd [spice::vdd]]
     link::require $held {held_nodes} "model.idle held"
