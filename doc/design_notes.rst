@@ -779,3 +779,60 @@ Supply allowance extrapolated
 PDA agreement against the larger eye
    ``pda_error_pct`` divided the difference by the lane's eye whichever was lower. It now divides by the
    smaller eye, which raises it from 7.70 to 8.34 % at tt.
+
+Mirror straps and idle hold
+---------------------------
+
+Mirror copies without rail resistance
+   The PIC level joined every mirror source straight to the rails, so the schematic could not show the
+   copy error of its straps. Each mirror now sits under one metal5 strap fed at its middle, 40 × 232 µm
+   over the PMOS array and 20 × 62 µm over the NMOS one. With every device spread over its array in
+   common centroid, the strap's drop is common to the devices. The layout rule allows 20 mΩ between a
+   copy's source and its input device's, and the level puts that on every copy, on the side that raises
+   the termination. The PIC bench's copy error (drains held equal) is below.
+
+   ====== ========================= =========================
+   corner pull-down copy, without / pull-up copy, without /
+          with the straps (%)       with the straps (%)
+   ====== ========================= =========================
+   tt     0.000 / −0.093            −0.020 / −0.191
+   ss     0.000 / −0.118            −0.021 / −0.238
+   ff     0.000 / −0.073            −0.014 / −0.150
+   ====== ========================= =========================
+
+   The held codes did not move, and ``term_ohm`` stays at 50.96, 51.59 and 51.32 Ω at tt, ss and ff.
+
+Idle current read before it settled
+   The idle current was averaged over 15 ns from 25 ns after the bias enable fell, with nothing to show
+   that it had settled. Held for 1 µs, the receivers' branches fell by a further 0.34 µA at tt (the data
+   receiver from 0.134 to 0.011 µA, the strobe receiver from 0.243 to 0.022 µA), so the figure drops from
+   15.61 to 15.27 µA. The current now comes from a 1 µs hold at the idle operating point, and the bench
+   fails if the two halves of the hold differ by more than 5 %. At the idle deck's 15 ms a Newton
+   iteration, 1 µs more of its transient at the 250 ps step would cost about 120 CPU seconds, and the
+   hold costs 12 to 13 at tt and ss and 29 at ff.
+
+Idle operating point away from the latches' states
+   An operating point of the idle deck left to itself put a serializer latch at its metastable point, with
+   163 µA in the driver's branch. With the transient's states as nodesets the operating point still lost
+   them, and the data receiver drew 0.3 mA. The hold now takes one node of every storage loop of the
+   latches, slicers, deserialisers and dividers as an initial condition read from the transient, which
+   holds it through the operating point, and fails if any node of those loops leaves its rail. The
+   serializer's first two latch stages follow their inputs while the clocks are parked low, and holding
+   them as well sent Newton's method into gmin stepping at tt, so only the third stage is held.
+
+Idle operating point too slow at ss and ff
+   At ss the lane deck's nodesets for the strobe receiver's bias, which suit the bias on, led the hold's
+   operating point into gmin stepping (1,334 iterations and 137 CPU seconds), and the hold leaves them
+   out. At ff Newton's method finds no operating point of the idle deck even with nothing held, and
+   gmin stepping with every storage node held took 1,890 iterations and 181 CPU seconds, because each
+   held node makes every iteration dearer. Holding one node a loop and stepping the sources instead
+   brought it to 455 iterations and 29 CPU seconds, and ss and tt converge directly in about 110.
+
+Glitch bench on an ideal line
+   When the channel ladder was missing, the glitch bench ran on an ideal 50 Ω line of 1.7 ns and gave a
+   figure all the same. It now fails with a message that names ``make channel``.
+
+Lane target on a fresh clone
+   ``make lane`` failed on a fresh clone, because the benches simulate the extracted terminator and only
+   ``make extracted`` built it. The lane, link, calibration and sign-off targets now build it first when it
+   is missing or older than its layout script, its merge or ``signoff/terminator.toml``.
