@@ -64,6 +64,11 @@ falling against 80 to 150 ps. They stand in ``signoff/pending`` (``crossed_tx``)
 holds at every crossing. The locked corners are unchanged, so the crossings stay cases of ``make crossed`` and
 are not rows of the sign-off configuration.
 
+Both runs measured the slicer's offset alone (``slicer_offset_sigma_mv`` against the architecture's 5 mV).
+The receiver bench now measures the offset of the preamp with both slicers, referred to the pad, from 32
+fixed-seed samples, so ``make crossed`` prints ``slicer_rx_offset_sigma_mv`` with no bound, and no run of
+``make crossed`` has been made since.
+
 Figures from the schematic, from ``make crossed`` on commit 9c00a15 (36 minutes of wall time and 73 CPU
 minutes on 8 cores, four benches at a time). The table holds the judged figures that the run printed, laid
 out one row a figure with the values rounded to three significant figures; the bound's source is the one
