@@ -51,24 +51,24 @@ vss           supply     ground, the only substrate tie
 
 The logic's ports, at the word clock ``clk`` (100 MHz) unless noted:
 
-====================  =========  =================================================================
-port                  direction  function
-====================  =========  =================================================================
-clk, clk200           in         word clock and the serializer's 200 MHz clock
-rst_n                 in         asynchronous reset, low active
-idle_request          in         enter idle while high, leave it when low
-write_command         in         a write burst of ``write_words`` words follows
-write_words[4:0]      in         burst length in words
-write_ready           out        a write command is taken on this clock
-train_request         out        training asks the controller for a burst of the training pattern
-write_data, valid     out        received words, 16 bits a pin, with their valid
-read_data, valid      in         words to send, 16 bits a pin, with their valid
-read_ready            out        a read word is taken on this clock
-ready                 out        calibrated and trained, bursts may start
-reg_*                 in/out     register port (below)
-status[3:0], cal_fail out        bring-up result: none, end code held, calibration time-out,
-                                 training time-out, no eye
-====================  =========  =================================================================
+======================  =========  =================================================================
+port                    direction  function
+======================  =========  =================================================================
+clk, clk200             in         word clock and the serializer's 200 MHz clock
+rst_n                   in         asynchronous reset, low active
+idle_request            in         enter idle while high, leave it when low
+write_command           in         a write burst of ``write_words`` words follows
+write_words[4:0]        in         burst length in words
+write_ready             out        a write command is taken on this clock
+train_request           out        training asks the controller for a burst of the training pattern
+write_data, valid       out        received words, 16 bits a pin, with their valid
+read_data, valid        in         words to send, 16 bits a pin, with their valid
+read_ready              out        a read word is taken on this clock
+ready                   out        calibrated and trained, bursts may start
+reg_*                   in/out     register port (below)
+status[3:0], cal_fail   out        bring-up result: none, end code held, calibration time-out,
+                                   training time-out, no eye
+======================  =========  =================================================================
 
 The ports towards the slice (comparator, replica and terminator codes, strobe gate, delay code, bias
 and PIC enables, deserialised bytes and serializer bytes) are listed in ``rtl/epidot_logic.sv``.

@@ -658,7 +658,7 @@ Preamp left out of the voltage budget
    from the kit's 5.46 mV·µm, which reaches the slicer input at a gain of 3.1 to 3.4. The link now runs 32
    fixed-seed samples of the preamp with both slicers, each sample on a pad of its own that a ramp drives
    through 50 Ω against the VREF divider, and takes each slicer's trip as pad minus VREF. The budget
-   charges |mean| + 3σ of the 64 trips and Q times the 2 mV noise at the pad, and carries both to the
+   charges \|mean\| + 3σ of the 64 trips and Q times the 2 mV noise at the pad, and carries both to the
    slicer input with the mean of the preamps' gains, fitted over the same ramps. At tt the receiver's
    offset is −0.17 mV with a σ of 5.40 mV at a gain of 3.35, so the voltage budget at the slicer input
    went from about 27 to 102 mV. The trained margins, early and late, went from 0.354 and 0.385 UI to

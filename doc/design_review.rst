@@ -5,10 +5,12 @@ The plan was reviewed before any design work by reviewers who had only the speci
 worked concrete cases through it by hand and reported only faults that they could show. The plan was then
 fixed. A second reading of the plan and the specification found five more cases (rows 9 to 13), which were
 checked against the first lane. A third review of the parts still to build found five more (rows 14 to
-18).
+18). A fourth review read the signed-off slice as a designer would (rows 19 to 29), and a review of the
+plan's new parts, past the specification, added rows 30 to 34.
 
 "Covered now" means that a run in CI exercises the case today; "pending" means that the part that would
-cover it is not built yet, and the case stands in ``signoff/pending``.
+cover it is not built yet, and the case stands in ``signoff/pending``. Where a row says that a case fails
+without its fix, that case was run on a copy with the fix taken out.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +48,11 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - vref_divider has a switched low-resistance start-up path, and ``zq_cal`` waits a fixed count
        before its first comparison. The counter keeps running after a hold.
      - ``calibration`` starts from power-up with the real divider and counts lock from reset: covered now.
-       Logic bench case ``slow_reference``: run in CI.
+       Logic bench case ``slow_reference`` (a start-up path three times slower than designed) checks the
+       first hold and the codes that the pins first load against the settled model. With ``zq_cal``'s
+       start-up wait cut to one word clock it fails (first hold 10/10 against 12/12). Case
+       ``vref_without_startup`` (no start-up path) checks that the codes recover by 512 word clocks: run in
+       CI.
    * - 4
      - Nothing gates the strobe, so the slice's own read strobe and a DQS parked at VTT clock the dividers
        and every later word is rotated.
@@ -107,8 +113,11 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
        step needs it.
      - The delay line has seven bits: 1677 ps of range at ff and a worst step of 31.7 ps at ss, monotonic,
        from the block bench ``benches/blocks/strobe.tcl`` (not run in CI). The shorter strobe path of
-       finding 14 keeps seven bits (range 1378 ps at ff, worst step 33.7 ps at ss, same bench). Logic bench
-       cases ``training_no_eye`` and ``training_timeout``: run in CI.
+       finding 14 keeps seven bits (range 1378 ps at ff, worst step 33.7 ps at ss, same bench). The link
+       prints the range of its predicted table, ``delay_range_ps``, which the project's row ``delay_range``
+       holds at 1250 ps (2 UI) or more at every corner, so a line of 1.5 UI fails it: run in CI. Logic bench
+       cases ``training_eye_at_end``, ``training_no_eye`` and ``training_timeout`` check training's choice
+       and time-out on given tables, not the range.
    * - 12
      - ``rx_fifo`` writes every divided-strobe byte, so postamble bytes enter it and shift the next burst
        by a byte, or hand the user a false word.
@@ -159,9 +168,10 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
      - moderate
      - Stop bit and idle gap, frames repeated continuously, a code loads only after two identical frames
        with good parity, in the hold window, the legs in alternate windows.
-     - Logic bench cases ``code_line_glitch``, ``code_frame_shift`` and ``code_hold_windows``: run in CI.
-       The planted fault ``code_rx_one_frame`` (a code loaded after one frame) makes the logic bench
-       print two failures on a patched copy.
+     - Logic bench cases ``code_line_glitch``, ``code_frame_shift`` and ``code_hold_windows``, and the code
+       line sweep of row 21: run in CI. The planted fault ``code_rx_one_frame`` (a code loaded after one
+       frame) fails the logic bench with two failed cases and 6658 wrong loads in the sweep. The sweep on
+       the framing before row 21's fix gave 108 wrong loads and 72 pairs not restored.
    * - 18
      - Idle entered mid-burst reset the dividers at once and could cut ck4 to a runt, corrupting
        ``rx_fifo``'s Gray pointer with no reset at exit.
@@ -170,3 +180,135 @@ cover it is not built yet, and the case stands in ``signoff/pending``.
        while its write clock is stopped.
      - Logic bench case ``idle_mid_burst`` (idle requested mid-burst, then a clean burst after the exit):
        run in CI.
+   * - 19
+     - Every deck runs on an ideal VDDQ with ground at node 0, with no package, no on-die decoupling and no
+       neighbour switching, while a byte's nine pins step about 108 mA within an edge. The strobe path
+       moves about 0.6 ps per mV, and the model assumes 18 mV of supply noise that nothing measured.
+     - serious
+     - The byte's supply package and on-die decoupling in every deck that runs a slice, a simultaneous
+       switching bench, and the measured noise in the drift margin.
+     - Pending: the supply network, ``decap`` and the ``sso`` bench are the next part of the plan, not built
+       yet (``signoff/pending``, ``supply_package``).
+   * - 20
+     - The strobe path's ck and ckb drive one data receiver in every deck, while the product clocks eight,
+       some eight times the load, and the skew to the farthest pin is in no budget.
+     - serious
+     - ``ck_buffer`` and a spine loaded by eight receivers' clock inputs, with duty error, aperture and skew
+       measured at the far pin.
+     - Pending: the clock distribution is the next part of the plan, not built yet (``signoff/pending``,
+       ``strobe_clock_distribution``).
+   * - 21
+     - ``code_rx`` started a frame on any 0 after two ones, which code bits, parity and stop can supply. One
+       inverted bit could move every receiver onto a boundary inside the codes, where frames pass parity and
+       stop and repeat, so every pin loaded a wrong code and kept it.
+     - serious
+     - The stop bit and a gap of ten ones make an idle run of eleven, which ``code_rx`` requires before a
+       start bit, against at most ten ones inside a frame. Two identical good frames still load a code. The
+       sequencer's code wait is 120 word clocks for the 23-bit frame.
+     - The logic bench's code line sweep drives ``code_link`` into ``code_rx`` for all 1024 code pairs with
+       every single bit of a frame period flipped, dropped or repeated (70,656 cases) and prints
+       ``code_wrong_loads`` and ``code_pairs_not_restored``, each held at 0 by a row of the project's own.
+       On the framing before the fix it gave 108 and 72: run in CI.
+   * - 22
+     - The voltage budget charged the slicer's offset and 2 mV of noise at the slicer input and left out
+       the preamp, whose LVT pair has about 5.8 mV of offset σ, about 17 mV at 3σ at the pad.
+     - moderate
+     - The receiver's offset comes from 32 fixed-seed samples of the preamp with both slicers, referred to
+       the pad, and the budget charges the magnitude of its mean plus 3σ and the 2 mV of noise at the pad, carried to the
+       slicer input through the preamp's gain. The margins still meet the architecture's 0.18 UI, so the
+       pair keeps its size.
+     - ``link`` prints ``rx_offset_mean_mv``, ``rx_offset_sigma_mv``, ``budget_gain`` and the budget at the
+       pad at every corner, and ``margin_early`` and ``margin_late`` hold with it: run in CI.
+   * - 23
+     - The model's timing was never compared with the lane. The strobe table drove the pad with ±0.2 V
+       behind 50 Ω, while the lane's DQS pad sees about ±0.45 V through the channel and the terminator.
+     - moderate
+     - The strobe table and sensitivity drive the pad as the lane does, and the trained code is among the
+       direct codes that check the prediction. The lane measures where each slicer samples in its input eye.
+     - ``lane`` prints ``sampling_phase_error_ui``, held within ±0.05 UI by the project's row
+       ``sampling_phase`` at every corner, and the slicer-input eye against the model's; ``link`` prints
+       ``prediction_error_ps`` with the trained code's direct run: run in CI.
+   * - 24
+     - No case pinned the three-code centre rule, and the noisy case allowed ±1 code and passed with the rule
+       removed. Under noise the held code wandered between three codes.
+     - moderate
+     - The dither window makes the first hold. After it, the hold register follows the mean of each block of
+       32 decisions, loading only when the mean has moved a code down or one and a half up, so a noisy
+       loop's code stays within a code of the crossing and still.
+     - Logic bench case ``three_code_dither`` (a comparator with hysteresis) holds the centre exactly and
+       fails with the three-code rule removed; ``random_comparator`` holds the code within one code of the
+       crossing and unchanged over the last hold refreshes, which the selector before the change failed:
+       run in CI.
+   * - 25
+     - The PIC mirrors carry 4.5 mA a branch with no rail resistance in the schematic, where 0.13 Ω between
+       two sources is 0.5 % of copy error.
+     - moderate
+     - The mirrors' sources reach the rails through metal5 straps (common centroid, one wide strap, source
+       difference within 20 mΩ), estimated in the PIC's level with the layout rule beside them.
+     - ``calibration`` prints ``term_ohm`` with the straps at every corner: run in CI.
+   * - 26
+     - Nothing protects the pads, and the pad's 200 fF is a linear capacitor.
+     - moderate
+     - ``pad_esd`` on DQ, DQS and ZQ, counted in the pad capacitance.
+     - Pending: the pad protection is a later part of the plan, not built yet (``signoff/pending``,
+       ``pad_protection``).
+   * - 27
+     - ``make lane`` failed on a fresh clone, because the lane needs the extracted terminator.
+     - moderate
+     - ``make lane``, ``link``, ``calibration`` and ``signoff`` build the extracted terminator when it is
+       missing or older than its sources.
+     - A fresh clone with an empty HOME ran ``make test`` and then ``make lane`` to the end at tt, every row
+       met. Not run in CI, which builds the netlist itself.
+   * - 28
+     - ``slow_reference`` checked codes only at 512 word clocks, so it passed with no start-up wait, and the
+       table named cases that did not cover rows 3, 11 and 17.
+     - minor
+     - The calibration cases check the first hold and the pins' first codes against the settled model; rows
+       3, 11 and 17 name cases that fail without their fix.
+     - Logic bench, rows 3, 11 and 17 above: run in CI.
+   * - 29
+     - Unknown outputs were sampled on one clock edge; ``check_setup`` was written but not read; the idle
+       current was averaged over 15 ns with no check that it settled; the drift was a rise only; the
+       aperture's position was dropped; ``pda_error_pct`` divided by the lane's eye.
+     - minor
+     - The reset test counts unknowns at both edges of every clock; the flow bench fails on any
+       ``check_setup`` complaint or an unreadable report; the idle current is the mean over a 1 µs hold at
+       the idle operating point with the transient's stored states, and fails when its halves differ by
+       more than 5 %; the drift takes the worse of a 40 °C rise and fall inside 0 to 110 °C; the sampling
+       instant sits at the aperture window's centre with half its width budgeted each side;
+       ``pda_error_pct`` divides by the smaller eye.
+     - ``logic`` (``reset_unknowns``), ``flow``, ``lane`` (``idle_current_ua``) and ``link``
+       (``drift_rise_ui``, ``drift_fall_ui``, ``aperture_centre_ps``): run in CI, with unit tests of the
+       report reader, the halves check and the model's functions.
+   * - 30
+     - Most of the switching current is common mode and moves both die rails against the board. VREF follows
+       the die while the data follow the board, so the pad against VREF moves by about half the bounce.
+     - serious
+     - ``sso`` measures the die's VSSQ against the board, the victim's pad minus VREF and the quiet read
+       pin; the levers are interleaved supply pads, a VREF that follows the pad, slew-controlled segments,
+       data bus inversion and per-pin PRBS seeds.
+     - Pending: ``sso`` is the next part of the plan (``signoff/pending``, ``supply_package``).
+   * - 31
+     - 4 nF behind 1.25 nH resonates at 71 MHz with a Q of 6.6, and 10 nF with 50 mΩ does not fit under a
+       byte's pads.
+     - moderate
+     - Decoupling on the core side, its area and series resistance stated and sized by the ``sso`` bench.
+     - Pending: ``supply_package``.
+   * - 32
+     - An ``sso`` deck as large as the lane's at three corners takes CI past its CPU aim.
+     - serious
+     - ``sso`` in CI is short and aimed at the package resonance; its long PRBS run is a make target.
+     - Pending: ``supply_package``; CI's wall and CPU time stand in the README.
+   * - 33
+     - On ZQ a secondary resistor in series with the mirror's current adds its value to the external
+       200 Ω.
+     - serious
+     - The mirror forces the ZQ pad on the pad side and AMP1 senses behind the resistor.
+     - Pending: ``pad_protection``.
+   * - 34
+     - Three quarters of two 100 Ω legs is 66.7 Ω, not 75, and switching off thermometer segments removes a
+       code-dependent fraction.
+     - moderate
+     - Each leg as three identical sub-legs carrying the code, 3, 2 or 1 enabled.
+     - Pending: the termination modes past the specification are not built (``signoff/pending``,
+       ``termination_modes``).
