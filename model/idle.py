@@ -350,8 +350,11 @@ def command_current(args):
         if not name or not vector or name in branches:
             raise IdleError(f"garbled or repeated branch '{item}'")
         branches[name] = vector
-    if not args.pic_ua >= 0:
-        raise IdleError("the impedance controller's idle current must be a number of at least 0")
+    pic_halves = args.pic_halves_ua
+    if not all(value >= 0 for value in pic_halves):
+        raise IdleError("the impedance controller's idle current must be a number of at least 0 in each half")
+    pic_difference = settled([value * 1e-6 for value in pic_halves])
+    pic_ua = sum(pic_halves) / 2
     means, halves = idle_current(waves, branches, args.start, args.stop)
     for name, value in means.items():
         print(f"{name}: {value * 1e6:.3f} uA", file=sys.stderr)
@@ -361,7 +364,9 @@ def command_current(args):
     print(f"idle_second_half_ua = {halves[1] * 1e6:.4f}")
     print(f"idle_halves_pct = {difference * 100:.4f}")
     print(f"idle_slice_ua = {sum(means.values()) * 1e6:.4f}")
-    print(f"idle_current_ua = {sum(means.values()) * 1e6 + args.pic_ua:.4f}")
+    print(f"idle_pic_ua = {pic_ua:.4f}")
+    print(f"idle_pic_halves_pct = {pic_difference * 100:.4f}")
+    print(f"idle_current_ua = {sum(means.values()) * 1e6 + pic_ua:.4f}")
 
 
 def command_storage(args):
@@ -424,7 +429,8 @@ def main(argv=None):
     current.add_argument("--branch", action="append", required=True, help="name=current vector")
     current.add_argument("--start", type=float, required=True)
     current.add_argument("--stop", type=float, required=True)
-    current.add_argument("--pic-ua", type=float, required=True)
+    current.add_argument("--pic-halves-ua", type=float, nargs=2, required=True,
+                         help="the impedance controller's idle current in the two halves of its own hold")
     current.set_defaults(run=command_current)
 
     storage = commands.add_parser("storage")

@@ -179,16 +179,31 @@ def test_current_command_adds_the_controller(tmp_path, capsys):
     path = tmp_path / "waves.txt"
     write_waves(path, {"time": time, "i(va)": np.full_like(time, 3e-6), "i(vb)": np.full_like(time, 4e-6)})
     assert idle.main(["current", "--waves", str(path), "--branch", "a=i(va)", "--branch", "b=i(vb)",
-                      "--start", "10e-9", "--stop", "30e-9", "--pic-ua", "0.5"]) == 0
+                      "--start", "10e-9", "--stop", "30e-9", "--pic-halves-ua", "0.5", "0.5"]) == 0
     out = capsys.readouterr().out
     assert "idle_slice_ua = 7.0000" in out
     assert "idle_current_ua = 7.5000" in out
+    assert "idle_pic_ua = 0.5000" in out
     assert idle.main(["current", "--waves", str(path), "--branch", "a", "--start", "10e-9",
-                      "--stop", "30e-9", "--pic-ua", "0.5"]) == 1
+                      "--stop", "30e-9", "--pic-halves-ua", "0.5", "0.5"]) == 1
     assert idle.main(["current", "--waves", str(path), "--branch", "a=i(va)", "--start", "10e-9",
-                      "--stop", "30e-9", "--pic-ua", "nan"]) == 1
+                      "--stop", "30e-9", "--pic-halves-ua", "nan", "0.5"]) == 1
+    with pytest.raises(SystemExit):
+        idle.main(["current", "--waves", str(path), "--branch", "a=i(va)", "--start", "10e-9",
+                   "--stop", "30e-9", "--pic-halves-ua", "0.5"])
     assert idle.main(["current", "--waves", str(tmp_path / "none.txt"), "--branch", "a=i(va)",
-                      "--start", "10e-9", "--stop", "30e-9", "--pic-ua", "0"]) == 1
+                      "--start", "10e-9", "--stop", "30e-9", "--pic-halves-ua", "0.5", "0.5"]) == 1
+
+
+@pytest.mark.parametrize("halves", [("0.40", "0.50"), ("0.50", "0.40")])
+def test_current_command_refuses_a_controller_that_has_not_settled(tmp_path, capsys, halves):
+    time = np.linspace(0, 40e-9, 401)
+    path = tmp_path / "waves.txt"
+    write_waves(path, {"time": time, "i(va)": np.full_like(time, 3e-6)})
+    # 0.4 and 0.5 uA are 20 % apart, against 5 %
+    assert idle.main(["current", "--waves", str(path), "--branch", "a=i(va)", "--start", "10e-9",
+                      "--stop", "30e-9", "--pic-halves-ua", *halves]) == 1
+    assert "idle_current_ua" not in capsys.readouterr().out
 
 
 def test_current_command_prints_the_halves_and_refuses_a_drifting_window(tmp_path, capsys):
@@ -196,7 +211,7 @@ def test_current_command_prints_the_halves_and_refuses_a_drifting_window(tmp_pat
     path = tmp_path / "hold.txt"
     write_waves(path, {"time": time, "i(va)": np.full_like(time, 15e-6)})
     arguments = ["current", "--waves", str(path), "--branch", "a=i(va)", "--start", "0", "--stop", "1e-6",
-                 "--pic-ua", "0"]
+                 "--pic-halves-ua", "0.01", "0.01"]
     assert idle.main(arguments) == 0
     out = capsys.readouterr().out
     assert "idle_first_half_ua = 15.0000" in out and "idle_second_half_ua = 15.0000" in out

@@ -303,9 +303,10 @@ proc idle::run {link} {
         lappend branches --branch $branch=i(v$branch)
     }
     set current [spice::python idle current --waves $hold {*}$branches --start 0 --stop $idle::hold_time \
-        --pic-ua [dict get $pic pic_idle_ua]]
+        --pic-halves-ua [dict get $pic pic_idle_first_ua] [dict get $pic pic_idle_second_ua]]
     link::require $current {idle_current_ua idle_first_half_ua idle_second_half_ua idle_halves_pct} "model.idle current"
-    idle::log "impedance controller with its enables low: [dict get $pic pic_idle_ua] uA"
+    idle::log "impedance controller with its enables low: [dict get $pic pic_idle_first_ua] and\
+        [dict get $pic pic_idle_second_ua] uA in the halves of its hold"
     idle::log "hold halves [dict get $current idle_first_half_ua] and [dict get $current idle_second_half_ua] uA,\
         [dict get $current idle_halves_pct] % apart"
 

@@ -240,18 +240,21 @@ proc pic::idle_current {{code 16}} {
     variable stdcells
     set vdd [spice::vdd]
     # An operating point alone can leave the comparator's output latch at its metastable point, where it
-    # drew 144 uA at ff. The latch starts from a decision instead, and the current is averaged over a
-    # short transient after it.
+    # drew 144 uA at ff. The latch starts from a decision instead, and the current is averaged over the
+    # two halves of a 1 us hold after it, which must agree.
     set latch xpic.xcore.xcomparator
     set body [join [list ".include $stdcells" [pic::surroundings] [pic::level] [pic::nodesets xpic.] \
         [pic::code_sources $code] "Ven en 0 0" "Vsel sel 0 0" "Vclk clk 0 0" \
         "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
         ".ic v($latch.q)=0 v($latch.qb)=$vdd" \
         ".control" \
-        "tran 0.1n 20n" \
-        "meas tran supply avg i(Vpic) from=10n to=20n" \
-        "let current_ua = 1e6 * supply" \
-        "echo \"FIG pic_idle_ua = \$&current_ua\"" \
+        "tran 0.1n 1u 0 10n" \
+        "meas tran first avg i(Vpic) from=10n to=505n" \
+        "meas tran second avg i(Vpic) from=505n to=1u" \
+        "let first_ua = 1e6 * first" \
+        "let second_ua = 1e6 * second" \
+        "echo \"FIG pic_idle_first_ua = \$&first_ua\"" \
+        "echo \"FIG pic_idle_second_ua = \$&second_ua\"" \
         ".endc"] \n]
     return [spice::run pic_idle $body]
 }
