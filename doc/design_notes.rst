@@ -298,6 +298,18 @@ Preamp tail headroom
    The tail sat at 0.10 V at ss and ran at 0.56 mA instead of 0.8 mA, because the LVT pair's Vgs at VREF leaves
    little room. A wider pair and mirror raise it, and at ss the tail stays near triode with the gain held.
 
+Rising deserialiser missing its loads after an idle exit
+   The lane's idle run at ss read 2 bits wrong in the word before idle and 1 in the first word after the
+   exit, while the 128-bit burst read none. The rising-edge deserialiser retimed its load window
+   (clk4=1, clk2=0) on its own clk falling edge. At ss the dividers move clk2 about 420 ps after the
+   strobe's rising edge and the window follows about 80 ps later, while the strobe's high phase is about
+   550 ps in a burst and 475 ps in the first cycles after the gate opens. The window then rose 100 ps
+   before that edge and fell 76 ps before the next, so the deserialiser loaded no word in the burst and
+   the user port got its stale bits. Both deserialisers now retime the window at the strobe's rising
+   edge (``wclk`` = ckb), a divider delay ahead of clk2's and clk4's next transitions; the rising-edge one
+   decodes clk4=1 and clk2=1, one strobe period earlier, through an inverter on clk2, so every word keeps
+   its bits and its load edge. The window's setup at ss is then about 290 ps and its hold about 420.
+
 Slicer offset from the latch
    The NAND latch sat on the StrongARM outputs with the driven NMOS at the top of the stack, and its state-
    dependent load gave more than 10 mV of offset. That NMOS now sits at the foot of the stack.
@@ -568,6 +580,13 @@ Detailed routing twice
    Three to six nets broke the antenna rule after detailed routing, so the flow repaired them and
    routed again with a second pin-access analysis, about 3.5 minutes. Diodes for every net within
    20 % of its limit after global routing leave none for the detailed route.
+
+Detailed routing three times on the longer code frame
+   With the 23-bit code frame and the new selector the logic grew to 13,648 cells, and the detailed
+   route left five and then one antenna violation, so it ran three times: 1,977 s and about 167 CPU
+   minutes for the flow alone, against 610 s and 47 before. Diodes for every net within 30 % of its
+   limit after global routing leave none again: one detailed route, 876 s and 4,364 CPU seconds while
+   a lane run shared the cores (``tclsh flow/flow.tcl``), slack 0.178 ns setup and 0.099 ns hold.
 
 Code line and held codes
 ------------------------

@@ -257,7 +257,7 @@ def read_cells(lines):
 
 
 def storage_nodes(cells, top, storage=STORAGE):
-    """Every storage node of the deck, named as ngspice names it (xdq.xrx.xdeser_rise.xshift3.m), as a
+    """Every storage node of the deck, named as ngspice names it (xdq.xrx.xdeser.xdeser_rise.xshift3.m), as a
     dict of node to True for the first node of its loop and False for the others."""
     found = {}
 

@@ -1,5 +1,9 @@
 * 1:4 deserialiser. The shift register samples d on clk falling, in the middle of the slicer's held decision,
-* and the word register loads on the clk rising edge after a clk falling edge that has seen clk4=1 and clk2=0.
+* and the word register loads on the clk rising edge after a wclk falling edge that has seen the load window.
+* wclk is the strobe complement in both instances, so the window is always sampled at the strobe's rising
+* edge, where the dividers that make clk2 and clk4 (clocked on that edge) are a whole divider delay from
+* their next transition. The window is clk4=1 and clk2=0 at the clk2 input; the rising-edge instance takes
+* the complement of clk2 there, so it sees clk4=1 and clk2=1 one strobe period earlier.
 * Counting E(1) as the first gated strobe rising edge, the rising-edge instance (clk = strobe) holds the
 * decisions of E(4m-1), E(4m), E(4m+1) and E(4m+2) on q0..q3 from E(4m+3). The falling-edge instance
 * (clk = strobe complement) holds the falling edges that follow those four rising edges, from the falling
@@ -35,7 +39,7 @@ XMbn b selb y vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 p
 XMbp b sel y vddq sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ hold path, never timing-critical
 .ends deser4_mux
 
-.subckt deser4 d clk clk2 clk4 q0 q1 q2 q3 vddq vss
+.subckt deser4 d clk wclk clk2 clk4 q0 q1 q2 q3 vddq vss
 
 * local clock phases
 XMckn1p clkn clk vddq vddq sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives sixteen pass-gate gates and the second inverter
@@ -57,10 +61,16 @@ XMnorp2 window clk4n norstack vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as
 XMnorn1 window clk2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
 XMnorn2 window clk4n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum logic
 
-* The window is retimed on clk falling before it selects the word register input. In the falling-edge
-* instance this samples clk2 and clk4 on the strobe rising edge, ahead of their own transitions, and leaves
-* the selector a full half period to settle. Sampling them on clk rising would race clk2 at ss there.
-Xwindow window load clkn clkp vddq vss deser4_dff
+* The window is retimed on wclk falling, the strobe's rising edge, before it selects the word register
+* input. There clk2 and clk4 are a divider delay (about 420 ps at ss) from their next transition in both
+* instances, and the selector has a half period (falling-edge instance) or a whole one (rising-edge
+* instance) to settle. The rising-edge instance used to sample the window on its own clk falling, about
+* 130 ps after clk2 moved at ss, which missed its loads in the strobe's first cycles after the gate opened.
+XMwn1p wclkn wclk vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the window flip-flop's four pass gates only
+XMwn1n wclkn wclk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives the window flip-flop's four pass gates only
+XMwp1p wclkp wclkn vddq vddq sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load as wclkn
+XMwp1n wclkp wclkn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ same load as wclkn
+Xwindow window load wclkn wclkp vddq vss deser4_dff
 XMldp loadn load vddq vddq sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives eight pass-gate gates
 XMldn loadn load vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ drives eight pass-gate gates
 
@@ -77,6 +87,8 @@ Xword3 n3 q3 clkp clkn vddq vss deser4_dff
 Cw_clkn clkn vss 4f $ estimated wire load
 Cw_clkp clkp vss 4f $ estimated wire load
 Cw_window window vss 0.5f $ estimated wire load
+Cw_wclkn wclkn vss 1f $ estimated wire load
+Cw_wclkp wclkp vss 1f $ estimated wire load
 Cw_load load vss 1f $ estimated wire load
 Cw_loadn loadn vss 1f $ estimated wire load
 Cw_q0 q0 vss 2f $ estimated wire load

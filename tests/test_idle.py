@@ -304,7 +304,7 @@ def test_storage_nodes_skip_the_kit(tmp_path):
 
 def test_storage_nodes_of_the_slice_cells():
     cells, _ = idle.read_cells(idle.spice_lines(ROOT / "spice" / "deser4.spice", "/nonexistent"))
-    top = [("xdeser", ["d", "clk", "clk2", "clk4", "q0", "q1", "q2", "q3", "vddq", "vss"], "deser4")]
+    top = [("xdeser", ["d", "clk", "wclk", "clk2", "clk4", "q0", "q1", "q2", "q3", "vddq", "vss"], "deser4")]
     nodes = idle.storage_nodes(cells, top)
     # nine flip-flops of two loops and four nodes each, the outputs named by the nets that they drive
     assert len(nodes) == 36 and sum(nodes.values()) == 18

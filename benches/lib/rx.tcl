@@ -130,8 +130,7 @@ proc rx::clock_unit {u source {loads {}} {inputs {}}} {
             "Vdeser_ck$u ck$u deser_ck$u 0" "Vdivider_ck$u ck$u divider_ck$u 0" \
             "Vdeser_ckb$u ckb$u deser_ckb$u 0" "Vdummy_ckb$u ckb$u dummy_ckb$u 0" \
             "Vdeser_d_rise$u q_rise$u deser_d_rise$u 0" "Vdeser_d_fall$u q_fall$u deser_d_fall$u 0" \
-            "Xdeser_rise$u deser_d_rise$u deser_ck$u ck2_$u ck4_$u word_rise${u}_0 word_rise${u}_1 word_rise${u}_2 word_rise${u}_3 vddq 0 deser4" \
-            "Xdeser_fall$u deser_d_fall$u deser_ckb$u ck2_$u ck4_$u word_fall${u}_0 word_fall${u}_1 word_fall${u}_2 word_fall${u}_3 vddq 0 deser4" \
+            "Xdeser$u deser_d_rise$u deser_d_fall$u deser_ck$u deser_ckb$u ck2_$u ck4_$u word_rise${u}_0 word_rise${u}_1 word_rise${u}_2 word_rise${u}_3 word_fall${u}_0 word_fall${u}_1 word_fall${u}_2 word_fall${u}_3 vddq 0 deser_pair" \
             "Xdivide2_$u divider_ck$u 0 ck2_$u ck2b_$u vddq 0 clk_div2" \
             "Xdivide4_$u ck2_$u 0 ck4_$u ck4b_$u vddq 0 clk_div2" \
             "Xdummy$u dummy_ckb$u vddq dummy$u dummyb$u vddq 0 clk_div2" \
@@ -215,7 +214,7 @@ proc rx::nominal {cm} {
 
     # Each input changes half a period away from its own decisions, assuming 150 to 450 ps from
     # the bench edge to ck
-    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
+    set text [list [rx::cell_include] [spice::level rx_data] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
         [rx::clock_source clock [expr {$periods + 1}]] [rx::clock_unit 0 clock]]
     foreach slicer {rise fall} shift [list 0.925e-9 [expr {0.925e-9 + $period / 2.0}]] {
         set pulses {}

@@ -28,6 +28,7 @@ proc strobe::bench {drive gate_source code {loads {}}} {
     set vdd [spice::vdd]
     set vref [expr {$vdd / 2.0}]
     set text "[spice::level strobe_rx_path]
+[spice::level rx_data]
 Vsupply vddq 0 $vdd
 Xvref vref 0 vddq 0 vref_divider
 Xbias vddq preamp_bias bias_out vddq 0 bias_gen
@@ -49,12 +50,10 @@ $gate_source
     append text "Xslicer_rise slicer_in slicer_in ck rise_q rise_qb vddq 0 strongarm\n"
     append text "Xslicer_fall slicer_in slicer_in ckb fall_q fall_qb vddq 0 strongarm\n"
     if {$loads eq {}} {
-        append text "Xdeser_rise 0 ck ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 vddq 0 deser4\n"
-        append text "Xdeser_fall 0 ckb ck2 ck4 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser4\n"
+        append text "Xdeser 0 0 ck ckb ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
     } elseif {$loads eq "meters"} {
         append text "Vdeser_ck ck deser_ck 0\nVdeser_ckb ckb deser_ckb 0\nVdeser_ck2 ck2 deser_ck2 0\nVdeser_ck4 ck4 deser_ck4 0\n"
-        append text "Xdeser_rise 0 deser_ck deser_ck2 deser_ck4 rise_q0 rise_q1 rise_q2 rise_q3 vddq 0 deser4\n"
-        append text "Xdeser_fall 0 deser_ckb deser_ck2 deser_ck4 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser4\n"
+        append text "Xdeser 0 0 deser_ck deser_ckb deser_ck2 deser_ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
     } else {
         foreach net {ck ckb ck2 ck4} {
             append text "Cdeser_$net $net 0 [format %.4g [dict get $loads $net]]\n"
