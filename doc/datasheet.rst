@@ -94,8 +94,11 @@ Modes
 
 After reset the sequencer starts VREF with its fast path for 10 word clocks, waits 5 for the bias, and
 runs calibration. ``zq_cal`` compares every two word clocks, pull-down and pull-up alternating, and holds
-each code at the centre of its dither. The held codes then travel to every pin while the terminators are
-off (96 word clocks), and training sweeps the strobe delay over bursts of the training pattern that it
+each code at the centre of its two- or three-code dither. After that first hold it follows the mean of each
+block of 32 decisions, and loads a new code only when that mean has moved a code down or one and a half up.
+The held codes then travel to every pin in 23-bit frames (a start bit, ten code bits, parity, a stop bit and
+ten idle ones; a receiver aligns only after eleven ones and loads a code after two identical good frames)
+while the terminators are off (120 word clocks), and training sweeps the strobe delay over bursts of the training pattern that it
 requests from the controller. It stores the delay code and the bit slip, and the slice is ready.
 
 A write burst opens the strobe gate on a word-clock edge inside the controller's DQS low time, one word

@@ -119,7 +119,7 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 | strobe_rx | self-biased complementary comparator against VREF (LVT NMOS pair and tail, PMOS mirror load), with a gate that holds it low and an enable that powers it down in idle |
 | delay_line | 16-cell NAND ladder for the upper four code bits and switched MOS capacitor loads for the lower three, complementary outputs |
 | clk_div2 | divide-by-two with asynchronous reset (400 and 200 MHz) |
-| deser4 | 1:4 deserialiser, shift on the strobe, load at 200 MHz |
+| deser4 | 1:4 deserialiser, shift on the strobe, load window retimed at the strobe's rising edge, load at 200 MHz |
 | bias_gen | beta-multiplier bias with start-up and power-down, two 50 µA outputs clamped low in power-down |
 | zq_amp | holding amplifier (AMP1 on the zq pad, AMP2 on the mirror drain) |
 | zq_mirror | PMOS and NMOS mirrors that copy the external resistor's current |
@@ -134,14 +134,22 @@ the link runs on the model, and the PRBS and calibration benches.
 
 The link bench runs short transistor benches at the corner: the write pulse responses (controller, channel,
 pad, terminator at the held codes, receiver load), the strobe path's delay for code 0 and the seven
-single-bit codes, from which every code's delay is predicted and checked against direct codes, the slicer's
-offset over 32 fixed-seed mismatch samples, its resolution time and aperture, the data path's delay and its
-drift, and the bias wake-up time. `model/link.py` finds the worst-case eye by peak-distortion analysis and
-subtracts a budget at a bit error rate of 1e-12 (Q = 7.03): 2 mV rms input noise, the slicer offset as
-|mean| + 3σ, 3 ps rms random jitter, half the worst delay step, half the strobe duty error and the whole
-aperture. Each code passes or fails on that eye, `dqs_train` runs on the per-code table in Icarus, and the
-trained code gives the margins. The lane then runs the whole transistor deck at the trained code and bit slip,
-and compares the read burst at a read latency fixed beforehand from the serializer and driver delays.
+single-bit codes with the controller's strobe driven through the channel onto the pad and its terminator, as
+in the lane, from which every code's delay is predicted and checked against direct codes, the trained code
+among them, the receiver's offset over 32 fixed-seed mismatch samples of the preamp with both StrongARM
+slicers, referred to the pad, the slicer's resolution time and aperture, the data path's delay and its drift,
+and the bias wake-up time. `model/link.py` finds the worst-case eye by peak-distortion analysis and subtracts a
+budget at a bit error rate of 1e-12 (Q = 7.03): the receiver's offset as |mean| + 3σ and 2 mV rms input noise,
+both at the pad and carried to the slicer input through the preamp's gain, 3 ps rms random jitter, half the
+worst delay step, half the strobe duty error and half the aperture window each side of a sampling instant at
+the window's centre. Each code passes or fails on that eye, `dqs_train` runs on the per-code table in Icarus,
+and the trained code gives the margins. The drift is the worse of a 40 °C rise and a 40 °C fall inside 0 to
+110 °C, and one direct run of the strobe path at the corner's other supply limit checks the linear supply
+allowance. The lane then runs the whole transistor deck at the trained code and bit slip, and compares the
+read burst at a read latency fixed beforehand from the serializer and driver delays. It saves the preamp's
+outputs and measures where each slicer's clock edge falls in its input eye over the 128 written bits, against
+the model's sampling phase at the trained code (`sampling_phase_error_ui`, held within ±0.05 UI by the
+project's row `sampling_phase`).
 
 Every margin and drift figure, and the link's idle exit, is an estimate of the model with the noise and jitter
 above. ngspice's
@@ -166,10 +174,11 @@ same logic, which counts the word clocks from the exit request to the first word
 that word with the one sent. The analog part of the exit time thus comes from the transistors and the logic's
 part from the RTL.
 
-The idle current is the mean of every supply branch of both slices and of the shared VREF and bias, from 25 ns
-after the bias enable falls to the exit request, plus the PIC's supply current at an operating point with its
-enables low and its comparator clock stopped (the PIC is not in the lane's deck). Its limit is the VREF
-divider's budget of 20 µA and 5 µA for leakage at ss and 110 °C.
+The idle current is the mean of every supply branch of both slices and of the shared VREF and bias over a
+1 µs hold at the idle operating point, with one node of every latch, slicer, deserialiser and divider loop held
+at its state from the transient, plus the PIC's supply current over a 1 µs hold with its enables low and its
+comparator clock stopped (the PIC is not in the lane's deck). Each hold fails if its two halves differ by more
+than 5 %. Its limit is the VREF divider's budget of 20 µA and 5 µA for leakage at ss and 110 °C.
 
 The CI run of commit d646f6e, with the extracted terminator, gave these figures:
 
@@ -251,16 +260,18 @@ fixed-seed mismatch samples, and holds each figure to the specification's limit.
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 `signoff/epidot.toml` lists the fifteen leaf cells, five Tcl command benches, the project's own rows
-(`margin_drift`, and `idle_first_word`, `idle_exit_lane`, `idle_exit_agreement` and `idle_current` of the lane's
-idle run) and three planted faults; `signoff/terminator.toml` adds the fourth, in the layout:
+(`margin_drift`, `delay_range` and `sampling_phase` of the timing; `idle_first_word`, `idle_exit_lane`,
+`idle_exit_agreement` and `idle_current` of the lane's idle run; `code_wrong_loads` and
+`code_pairs_not_restored` of the logic bench's code line sweep) and three planted faults;
+`signoff/terminator.toml` adds the fourth, in the layout:
 
 | bench | what it runs | figures |
 |---|---|---|
 | calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
-| link | the calibration afresh, the step responses, the strobe table, the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, supply_allowance_mv, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, the budget terms |
-| lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
-| logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, and the reset test of `epidot_logic` | failures, cases, reset_unknowns |
-| flow | the kit's OpenROAD flow on `epidot_logic` through detailed routing, then OpenROAD's timing of the routed design at the ss and ff Liberty corners | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations |
+| link | the calibration afresh, the step responses, the strobe table driven through the channel, the receiver's offset (32 samples of preamp and slicers), the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift both ways with a direct point at the other supply limit, and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, drift_rise_ui, drift_fall_ui, supply_allowance_mv, supply_allowance_direct_mv, delay_range_ps, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, rx_offset_mean_mv, rx_offset_sigma_mv, budget_gain, the budget terms |
+| lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, sampling_phase_error_ui, slicer_eye_mv, model_slicer_eye_mv, slicer_eye_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
+| logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, the reset test of `epidot_logic` (unknowns at both edges of every clock) and the code line sweep of `code_link` into `code_rx` (1024 code pairs, every bit of a frame period flipped, dropped or repeated) | failures, cases, reset_unknowns, code_line_cases, code_wrong_loads, code_pairs_not_restored |
+| flow | the kit's OpenROAD flow on `epidot_logic` through detailed routing, then OpenROAD's timing of the routed design at the ss and ff Liberty corners, and `check_setup` (an unconstrained or unclocked endpoint fails) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations |
 
 | planted fault | patch | caught by |
 |---|---|---|
@@ -281,8 +292,7 @@ Tcl and `signoff`:
 
 ```
 make test    # installs the Python packages, lints and synthesises the logic, runs the unit tests (CI calls this)
-make extracted  # the terminator's layout and its extracted netlist, which the benches simulate
-make lane    # the main job: the link's steps and the whole transistor lane at the typical corner
+make lane    # the main job: builds the extracted terminator if it is missing, then the link's steps and the whole transistor lane at the typical corner
 ```
 
 `make link`, `make logic` and `make calibration` run one bench, `make signoff` the whole sign-off, `make flow`
