@@ -111,7 +111,7 @@ Idle turns off the terminator, the driver, the bias and the PIC and closes the s
 impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
 and needs neither calibration nor training.
 
-All latencies are from the CI run of commit 6426fc0.
+All latencies are from the CI run of commit 1888ed1.
 
 .. list-table:: Latencies in word clocks (10 ns)
    :header-rows: 1
@@ -151,11 +151,13 @@ Electrical characteristics
 --------------------------
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
-low). All figures are from the CI run of commit 6426fc0 (``signoff run`` on ``signoff/terminator.toml`` and
-``signoff/epidot.toml``, both SIGNOFF PASS), which gave the same figures as the run of commit f327bbe that
-the plots are drawn from. The terminator is simulated from its extracted layout (capacitance only, parallel
-units merged) and every other block from its schematic. Margins, drift and the supply allowance are estimates of the link model, which assumes 2 mV rms
-input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
+low). All figures are from the CI run of commit 1888ed1 (``signoff run`` on ``signoff/terminator.toml`` and
+``signoff/epidot.toml``, both SIGNOFF PASS), from which the plots are drawn. The terminator is simulated
+from its extracted layout (capacitance only, parallel units merged) and every other block from its
+schematic. Margins, drift and the supply allowance are estimates of the link model, which charges the
+receiver's offset at the pad (32 fixed-seed samples of the preamp with both slicers, |mean| + 3σ) and
+2 mV rms input noise, both through the preamp's gain, 3 ps rms random jitter and a bit error rate of 1e-12
+(Q = 7.03).
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +175,7 @@ input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
      - 45 to 55
      - extracted terminator, calibration
    * - termination over six fixed-seed mismatch samples (Ω)
-     - 50.94 to 51.62
+     - 50.99 to 51.62
      -
      -
      - 45 to 55
@@ -203,9 +205,9 @@ input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
      -
      - extracted terminator alone, ``make padcap``
    * - write eye at the receiver pad (mV / UI)
-     - 709.5 / 0.947
-     - 648.9 / 0.944
-     - 767.9 / 0.948
+     - 709.3 / 0.947
+     - 648.8 / 0.944
+     - 768.0 / 0.948
      - 350 mV and 0.55 UI
      - lane
    * - write PRBS7 bit errors / bits compared
@@ -221,17 +223,17 @@ input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
      - 0
      - lane
    * - write energy (pJ/bit)
-     - 17.29
-     - 15.19
-     - 19.86
+     - 17.12
+     - 15.24
+     - 19.93
      -
      - lane
    * - idle supply current, both slices, VREF, bias and PIC (µA)
-     - 15.61
-     - 15.06
-     - 19.92
+     - 15.27
+     - 14.48
+     - 19.67
      - 25
-     - lane, with the PIC from its own run
+     - lane, mean of a 1 µs hold, with the PIC from its own 1 µs hold
    * - first word after the idle exit, bit errors / bits compared
      - 0 / 16
      - 0 / 16
@@ -239,32 +241,44 @@ input noise, 3 ps rms random jitter and a bit error rate of 1e-12 (Q = 7.03).
      - 0
      - lane and RTL
    * - trained margin, early / late (UI)
-     - 0.354 / 0.385
-     - 0.327 / 0.324
-     - 0.392 / 0.384
+     - 0.337 / 0.340
+     - 0.287 / 0.278
+     - 0.378 / 0.390
      - 0.12
      - model estimate, link
-   * - worse margin after a 40 °C rise with 18 mV of VDDQ noise (UI)
-     - 0.347
-     - 0.304
-     - 0.346
+   * - worse margin after the worse of a 40 °C rise and fall inside 0 to 110 °C, with 18 mV of VDDQ noise (UI)
+     - 0.309
+     - 0.258
+     - 0.350
      - 0.06
      - model estimate, link
-   * - VDDQ change since training that leaves 0.06 UI after a 40 °C rise (mV)
-     - 316.0
-     - 243.8
-     - 386.5
+   * - VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV)
+     - 256.9 / 220.1
+     - 209.0 / 257.5
+     - 392.4 / 298.8
      -
-     - model estimate, link
+     - model estimate and schematic, link
+   * - slicer sampling instant less its eye centre, lane against model (UI)
+     - −0.019
+     - −0.028
+     - −0.012
+     - −0.05 to 0.05
+     - lane against the model
+   * - receiver offset at the pad, mean / σ (mV)
+     - −0.17 / 5.40
+     - −0.18 / 5.29
+     - −0.39 / 5.44
+     -
+     - schematic, 32 fixed-seed samples, link
 
 The lane's bit counts show that the lane works and prove no error rate, because ngspice's devices are
 silent in transient.
 
-One training holds over a 40 °C change with 18 mV of VDDQ noise, with at least 0.304 UI left on the worse
-side. After a 40 °C rise, VDDQ may move 243.8 mV from its value at training (ss) before the worse side falls
-to 0.06 UI, more than the whole supply range of 1.71 to 1.89 V. By the model's estimate, which takes the
-strobe and data paths' sensitivities at the corner as linear, no supply change within the range requires
-training again.
+One training holds over a 40 °C change either way with 18 mV of VDDQ noise, with at least 0.258 UI left on
+the worse side. After that change, VDDQ may move 209.0 mV from its value at training (ss) before the worse
+side falls to 0.06 UI, more than the whole supply range of 1.71 to 1.89 V. The model takes the strobe and
+data paths' sensitivities at the corner as linear; a direct run of the strobe path at the corner's other
+supply limit gives 220.1 to 298.8 mV, so no supply change within the range requires training again.
 
 Training and margins
 --------------------
@@ -306,7 +320,8 @@ Logic implementation
 
 ``epidot_logic`` goes through the kit's stock OpenROAD flow on sky130hd (``flow/flow.tcl``) to detailed
 routing, and the routed design is timed with OpenRCX parasitics, one Liberty corner at a time, with a 5 %
-derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from ``make flow`` on commit 7744f92 (8 cores, 607 s of wall time and 47 CPU minutes for the flow and its timing).
+derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from the flow bench in the CI run of
+commit 1888ed1 (1169 s of wall time and 80 CPU minutes while it shared 8 cores with the transistor benches).
 
 .. list-table::
    :header-rows: 1
@@ -316,12 +331,12 @@ derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from ``make
      - ff, 1.95 V, −40 °C
      - limit
    * - worst setup slack (ns)
-     - 0.070
-     - 1.201
+     - 0.178
+     - 1.235
      - 0
    * - worst hold slack (ns)
-     - 0.215
-     - 0.106
+     - 0.296
+     - 0.099
      - 0
    * - detailed-route violations
      - 0
@@ -332,7 +347,8 @@ derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from ``make
      -
      - 0
 
-The die is 496.4 × 496.4 µm with 12,681 cells at 63.8 % utilisation.
+The die is 504.3 × 504.3 µm with 13,645 cells at 63.5 % utilisation. The layout picture is from
+``make flow`` on commit 7744f92, before the longer code frame and the new selector.
 
 .. image:: plots/logic_layout.png
    :width: 60%

@@ -32,56 +32,67 @@ logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train,
 
 ## Results
 
-The figures below are from the CI run of commit 6426fc0 (`.ci/run` on a clean clone with an empty HOME,
+The figures below are from the CI run of commit 1888ed1 (`.ci/run` on a clean clone with an empty HOME,
 which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). Both configurations end
-**SIGNOFF PASS**: every row of the specification holds, the four `flow_*` rows of the routed logic among
-them, and all four planted faults are caught. The transistor and model figures equal those of the CI run of
-commit f327bbe, from which the plots are drawn. The terminator is simulated from its extracted layout
-(Magic's capacitance, parallel units merged) and every other block from its schematic; signoff labels such
-mixed figures "on the schematic". Margins, drift, the supply allowance and the link's idle exit are estimates of the link model (2 mV rms input noise, 3 ps rms random
-jitter, BER 1e-12); the lane's figures are transistor-level, and its bit counts show that the lane works but
-prove no error rate, because ngspice's devices are silent in transient.
+**SIGNOFF PASS**: every row of the specification and every row of the project's own holds, the four `flow_*`
+rows of the routed logic among them, and all four planted faults are caught. The terminator is simulated from
+its extracted layout (Magic's capacitance, parallel units merged) and every other block from its schematic;
+signoff labels such mixed figures "on the schematic". Margins, drift, the supply allowance and the link's idle
+exit are estimates of the link model (2 mV rms input noise and the receiver's offset at the pad, 3 ps rms
+random jitter, BER 1e-12); the lane's figures are transistor-level, and its bit counts show that the lane
+works but prove no error rate, because ngspice's devices are silent in transient.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
 | read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
-| write eye at the receiver pad (mV / UI) | 709.5 / 0.947 | 648.9 / 0.944 | 767.9 / 0.948 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
-| PDA eye at the pad against the lane's (%) | 7.70 | 5.26 | 8.66 | 20 | model against the lane |
-| write energy (pJ/bit) | 17.29 | 15.19 | 19.86 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
-| trained margin, early / late (UI) | 0.354 / 0.385 | 0.327 / 0.324 | 0.392 / 0.384 | 0.12 | model estimate, link |
-| worse margin after 40 °C and 18 mV of VDDQ noise (UI) | 0.347 | 0.304 | 0.346 | 0.06 (project) | model estimate, link |
-| VDDQ change since training that leaves 0.06 UI after a 40 °C rise (mV) | 316.0 | 243.8 | 386.5 | | model estimate, link |
+| write eye at the receiver pad (mV / UI) | 709.3 / 0.947 | 648.8 / 0.944 | 768.0 / 0.948 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
+| PDA eye at the pad against the lane's, over the smaller (%) | 8.31 | 5.54 | 9.50 | 20 | model against the lane |
+| write energy (pJ/bit) | 17.12 | 15.24 | 19.93 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
+| slicer sampling instant less its eye centre, lane against model, larger slicer (UI) | −0.019 | −0.028 | −0.012 | −0.05 to 0.05 (project) | lane against the model at the trained code |
+| slicer-input eye at the sampling instant, lane / model (mV) | 1053.4 / 1198.4 | 1136.0 / 1218.3 | 1143.4 / 1310.6 | | lane and model, printed |
+| trained margin, early / late (UI) | 0.337 / 0.340 | 0.287 / 0.278 | 0.378 / 0.390 | 0.12 | model estimate, link |
+| worse margin after the worse of a 40 °C rise and fall and 18 mV of VDDQ noise (UI) | 0.309 | 0.258 | 0.350 | 0.06 (project) | model estimate, link |
+| drift from a rise / fall of up to 40 °C inside 0 to 110 °C (UI) | 0.012 / −0.008 | 0.000 / 0.002 | 0.026 / 0.000 | | model estimate, link |
+| VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV) | 256.9 / 220.1 | 209.0 / 257.5 | 392.4 / 298.8 | | model estimate and schematic, link |
 | idle exit to the first error-free word (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
-| trained strobe code / bit slip | 22 / 7 | 12 / 7 | 35 / 7 | | logic on the model, link |
+| trained strobe code / bit slip | 24 / 7 | 13 / 7 | 36 / 7 | | logic on the model, link |
 | training time (word clocks) | 2580 | 2580 | 2580 | | logic on the model, link |
-| predicted against direct strobe codes, worst (ps) | 1.09 | 3.04 | 0.86 | | schematic, link |
-| timing budget each side (ps) | 60.8 | 90.6 | 56.5 | | model, link |
-| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator; calibration |
+| predicted against direct strobe codes, worst / at the trained code (ps) | 1.23 / 0.57 | 4.38 / 0.40 | 0.48 / 0.18 | | schematic, link |
+| strobe delay range, code 0 to 127 (ps) | 1717 | 2261 | 1377 | 1250 (project) | schematic, link |
+| receiver offset at the pad, mean / σ of 32 samples (mV) | −0.17 / 5.40 | −0.18 / 5.29 | −0.39 / 5.44 | | schematic, preamp with both slicers; link |
+| voltage budget at the pad, offset + noise (mV), and the preamp's gain to the slicer | 16.4 + 14.1, × 3.35 | 16.1 + 14.1, × 3.18 | 16.7 + 14.1, × 3.09 | | model, link |
+| timing budget each side (ps) | 53.3 | 90.8 | 41.0 | | model, link |
+| termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator, mirror straps; calibration |
 | pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | extracted terminator; calibration |
 | pad return loss, 50 to 800 MHz (dB) | 20.21 | 20.37 | 19.97 | 10 (14 stretch) | extracted terminator, schematic receiver and driver; calibration |
 | code-update glitch, one leg at a time (mV) | 21.5 | 18.1 | 23.8 | 50 | extracted terminator, schematic receiver and driver; calibration |
 | both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
 | reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
-| idle supply current (µA) | 15.61 | 15.06 | 19.92 | 25 (project) | extracted terminator, schematic elsewhere; lane |
+| idle supply current (µA) | 15.27 | 14.48 | 19.67 | 25 (project) | extracted terminator, schematic elsewhere; lane |
 | first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
 | idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 11, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
-| logic bench failures / cases, unknown output bits after reset | 0 / 23, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
+| logic bench failures / cases, unknown output bits after reset | 0 / 25, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
+| code line sweep: cases, wrong codes loaded, pairs not restored | 70,656, 0, 0 | | | 0 and 0 (project) | RTL, logic |
 
-The six fixed-seed mismatch samples of the calibration bench at tt give 50.94 to 51.62 Ω (row
+The six fixed-seed mismatch samples of the calibration bench at tt give 50.99 to 51.62 Ω (row
 `term_ohm_mismatch`, limit 45 to 55 Ω). The terminator's pad capacitance with its legs off is 545, 576 and
 517 fF at tt, ss and ff (`make padcap`, on Magic's netlist), against the architecture's budget of 300 fF
 (`signoff/pending`). The lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on
 commit 9c00a15, with the terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
+
+The strobe path gives the slicers 23.9, 65.4 and 6.8 ps of duty error and the slicer's aperture window is
+25.0, 34.0 and 21.0 ps wide at tt, ss and ff, against the architecture's 20 ps each (`signoff/pending`,
+`timing_budget`); the link budgets half of each on each side, and the margins hold.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/flow.tcl`, below) and is timed on the routed
 design at the slow and fast Liberty corners with a 5 % derate:
 
 | figure | ss, 1.60 V, 100 °C | ff, 1.95 V, −40 °C | limit | source |
 |---|---|---|---|---|
-| worst setup slack (ns) | 0.070 | 1.201 | 0 | routed logic, OpenRCX parasitics; flow |
-| worst hold slack (ns) | 0.215 | 0.106 | 0 | routed logic, OpenRCX parasitics; flow |
+| worst setup slack (ns) | 0.178 | 1.235 | 0 | routed logic, OpenRCX parasitics; flow |
+| worst hold slack (ns) | 0.296 | 0.099 | 0 | routed logic, OpenRCX parasitics; flow |
 | detailed-route violations | 0 | | 0 | flow |
 | antenna violations (`check_antennas`) | 0 | | 0 | flow |
 
@@ -93,7 +104,7 @@ Plots, each made by a committed script from a run and naming it:
 
 | plot | what | made by |
 |---|---|---|
-| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit f327bbe |
+| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit 1888ed1 |
 | `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py`, same run, checked against the link's printed figures |
 | `doc/plots/training.png` | pass and lag per strobe code and the code that `dqs_train` chose, per corner | `tools/plot_training.py`, same run |
 | `doc/plots/channel_loss.png` | board channel \|S21\| | `tools/plot_channel.py`, model |
@@ -180,17 +191,24 @@ at its state from the transient, plus the PIC's supply current over a 1 µs hold
 comparator clock stopped (the PIC is not in the lane's deck). Each hold fails if its two halves differ by more
 than 5 %. Its limit is the VREF divider's budget of 20 µA and 5 µA for leakage at ss and 110 °C.
 
-The CI run of commit d646f6e, with the extracted terminator, gave these figures:
+The CI run of commit 1888ed1, with the extracted terminator, gave these figures:
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
-| idle supply current (µA) | 15.61 | 15.06 | 19.92 | 25 (project) | extracted terminator, schematic elsewhere; lane |
-| of which the PIC with its enables low (µA) | 0.010 | 0.152 | 0.029 | | schematic, 20 ns transient |
+| idle supply current (µA) | 15.27 | 14.48 | 19.67 | 25 (project) | extracted terminator, schematic elsewhere; lane |
+| of which the PIC with its enables low (µA) | 0.010 | 0.152 | 0.029 | | schematic, 1 µs hold |
+| the hold's two halves, slices, VREF and bias (µA) | 15.262 / 15.262 | 14.326 / 14.326 | 19.638 / 19.638 | within 5 % | extracted terminator, schematic elsewhere; 1 µs hold |
 | first word after the exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors | lane and RTL |
 | the word before idle, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | | lane and RTL, logged |
 | idle exit to the first word at the user port (word clocks) | 11 | 11 | 11 | 16 | lane and RTL |
 | the same on the model (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
-| idle transient, ngspice's `rusage` (CPU seconds) | 123.3 | 111.9 | 117.2 | | |
+| idle transient, ngspice's `rusage` (CPU seconds) | 171.2 | 161.7 | 159.8 | | |
+| idle hold (CPU seconds) | 4.8 | 5.5 | 14.7 | | |
+
+Before the deserialisers retimed their load window at the strobe's rising edge, the CI run of commit cf24232
+read 1 bit wrong in the first word after the exit at ss, and the lane run alone there on the same logic and
+circuits read 2 in the word before idle, because the rising-edge deserialiser missed its loads in the
+strobe's first cycles (`doc/design_notes.rst`).
 
 Runs of the lane on the schematic terminator (commit 9f39a8e, `signoff sim` at tt and standalone at ss and
 ff) put 15.03, 12.00 and 18.66 µA of the idle current in VREF and the bias.
@@ -246,9 +264,10 @@ the FIFO word they select get one strobe period, and the burst length, bit slip,
 other way get one word clock, because they settle at least a word clock before the gate opens. Port delays
 are 30 % of the period against the clock that launches or captures them.
 
-The die is 496.4 × 496.4 µm with 12,681 cells at 63.8 % utilisation (commit 7744f92). The flow showed
-two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write enable at 200 MHz and
-the PRBS error counter's add in one word clock.
+The die is 504.3 × 504.3 µm with 13,645 cells at 63.5 % utilisation (flow bench in the CI run of commit
+1888ed1). The flow showed two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write
+enable at 200 MHz and the PRBS error counter's add in one word clock. Antenna diodes go on every net within
+30 % of its limit after global routing, so the detailed route runs once.
 
 ![routed logic](doc/plots/logic_layout.png)
 
@@ -275,9 +294,9 @@ fixed-seed mismatch samples, and holds each figure to the specification's limit.
 
 | planted fault | patch | caught by |
 |---|---|---|
-| code_rx_one_frame | `code_rx` loads a code after one good frame | logic bench, `logic_failures` |
-| delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` |
-| zq_replica_pd_m0_units | the pull-down replica's first weight-4 line keeps the base line's 34 units, so calibration holds pull-down code 3 | calibration, `term_ohm` (56.53, 61.64 and 52.67 Ω at tt, ss and ff on commit 19b6666, against 45 to 55) |
+| code_rx_one_frame | `code_rx` loads a code after one good frame | logic bench, `logic_failures` (2 on commit 1888ed1, against 0) |
+| delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` (0.143, 0.028 and 0.127 UI at tt, ss and ff on commit 1888ed1, against 0.12) |
+| zq_replica_pd_m0_units | the pull-down replica's first weight-4 line keeps the base line's 34 units, so calibration holds pull-down code 3 | calibration, `term_ohm` (56.53, 61.64 and 52.67 Ω at tt, ss and ff on commit 1888ed1, against 45 to 55) |
 | pad_contact_left_out (`signoff/terminator.toml`) | the layout script's loop of pad-side via stacks stops one column early | LVS of the terminator |
 
 `signoff/epidot.limits.toml` is an unchanged copy of the locked limits. `signoff/pending` lists every row not
@@ -311,14 +330,16 @@ tests.
 (`make extracted`), then runs `signoff run signoff/terminator.toml` and `signoff run signoff/epidot.toml`,
 each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
 
-The CI run of commit 6426fc0 took 2356 s of wall time on 8 cores (the slice's rows 1544 s and its planted
-faults 747 s of it) and 181.9 CPU minutes in all, user and system, against the aims of 30 minutes and 100 CPU
-minutes (`signoff/pending`, `ci_time`). The flow bench took 1057 s and 68 CPU minutes of it while it shared
-the cores with the transistor benches, against 607 s and 47 CPU minutes alone. Before the flow, the CI run of
-commit d646f6e took 1427 s and 92.4 CPU minutes. On a 2-core machine the work of the last run needs at least
-91 minutes, within CI's limit of 120 but without much margin. The lane's transient took 595.5, 576.8 and 609.8 CPU seconds at
-tt, ss and ff by ngspice's `rusage`, 1.76, 1.70 and 1.80 CPU seconds a simulated bit over its 339 bit times,
-above the 1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient 111.9 to 123.3 CPU seconds.
+The CI run of commit 1888ed1 took 2205 s of wall time on 8 cores (the slice's rows 1511 s and its planted
+faults 632 s of it) and 192.4 CPU minutes in all, user and system. That meets the aim of 45 minutes and misses
+the aim of 180 CPU minutes by 12 (the standing aims before the review's repairs were 30 minutes and 100 CPU
+minutes; `signoff/pending`, `ci_time`). On a 2-core machine the same work needs at least 96 minutes, within
+CI's limit of 120. The flow bench took 1169 s and 4772 CPU seconds of it while it shared the cores with the
+transistor benches; `tclsh flow/flow.tcl` on the same logic, with one lane run beside it, took 876 s and
+4364 CPU seconds, of which detailed routing 2758. The
+lane's transient took 751.5, 724.8 and 788.9 CPU seconds at tt, ss and ff by ngspice's `rusage`, 2.2 to 2.3
+CPU seconds a simulated bit over its 339 bit times while the cores were shared, above the 1.5 aimed at
+(`signoff/pending`, `bench_time`), and the idle transient 159.8 to 171.2 CPU seconds.
 
 ## Repository
 
