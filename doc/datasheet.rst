@@ -348,7 +348,7 @@ commit 1888ed1 (1169 s of wall time and 80 CPU minutes while it shared 8 cores w
      - 0
 
 The die is 504.3 × 504.3 µm with 13,645 cells at 63.5 % utilisation. The layout picture is from
-``make flow`` on commit 7744f92, before the longer code frame and the new selector.
+``make flow`` on commit 9ba933c, whose logic is that of 1888ed1.
 
 .. image:: plots/logic_layout.png
    :width: 60%

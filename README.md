@@ -109,7 +109,7 @@ Plots, each made by a committed script from a run and naming it:
 | `doc/plots/training.png` | pass and lag per strobe code and the code that `dqs_train` chose, per corner | `tools/plot_training.py`, same run |
 | `doc/plots/channel_loss.png` | board channel \|S21\| | `tools/plot_channel.py`, model |
 | `doc/plots/terminator_layout.png` | the terminator's layout | `tools/plot_layout.py` on the GDS of `make layout` |
-| `doc/plots/logic_layout.png` | the routed logic, metal1 to metal5 | `tools/plot_logic.py` on the flow's final GDS (`make flow`) on commit 7744f92 |
+| `doc/plots/logic_layout.png` | the routed logic, metal1 to metal5 | `tools/plot_logic.py` on the flow's final GDS (`make flow`) on commit 9ba933c, whose logic is that of 1888ed1 |
 
 `make plots RUN=build/signoff/epidot/spec SOURCE="..."` redraws the eyes, the margin scan and the training
 trace from a sign-off run's folder.
@@ -335,8 +335,8 @@ faults 632 s of it) and 192.4 CPU minutes in all, user and system. That meets th
 the aim of 180 CPU minutes by 12 (the standing aims before the review's repairs were 30 minutes and 100 CPU
 minutes; `signoff/pending`, `ci_time`). On a 2-core machine the same work needs at least 96 minutes, within
 CI's limit of 120. The flow bench took 1169 s and 4772 CPU seconds of it while it shared the cores with the
-transistor benches; `tclsh flow/flow.tcl` on the same logic, with one lane run beside it, took 876 s and
-4364 CPU seconds, of which detailed routing 2758. The
+transistor benches; `make flow` on the same logic, alone on the cores, took 682 s and 3486 CPU seconds
+before its final GDS (`signoff/pending`, `flow_time`). The
 lane's transient took 751.5, 724.8 and 788.9 CPU seconds at tt, ss and ff by ngspice's `rusage`, 2.2 to 2.3
 CPU seconds a simulated bit over its 339 bit times while the cores were shared, above the 1.5 aimed at
 (`signoff/pending`, `bench_time`), and the idle transient 159.8 to 171.2 CPU seconds.
