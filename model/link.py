@@ -628,12 +628,19 @@ def command_codes(args):
                      f"data path {args.data_delay * 1e12:.1f} ps, budgeted eye "
                      + ("closed" if eye is None else f"{eye[0]:+.3f} to {eye[1]:+.3f} UI"))
 
-    # the receiver's terms keep the bench's digits, so that the budget can be rebuilt from the log
+    # The receiver's terms keep the bench's digits, and the timing budget's inputs and the aperture
+    # centre enough of theirs (1e-5 and 1e-4 ps), so that the budget, the eye and the margins can be
+    # rebuilt from the log to their printed digits.
     print(f"rx_offset_mean_mv = {args.offset_mean_mv:.6g}")
     print(f"rx_offset_sigma_mv = {args.offset_sigma_mv:.6g}")
     for name, value in budget.terms().items():
-        print(f"{name} = {value:.6g}" if name == "budget_gain" else f"{name} = {value:.3f}")
-    print(f"aperture_centre_ps = {centre * 1e12:.2f}")
+        if name == "budget_gain":
+            print(f"{name} = {value:.6g}")
+        elif name in ("budget_step_ps", "budget_duty_ps", "budget_aperture_ps"):
+            print(f"{name} = {value:.5f}")
+        else:
+            print(f"{name} = {value:.3f}")
+    print(f"aperture_centre_ps = {centre * 1e12:.4f}")
     print(f"pda_slicer_eye_mv = {best_height(levels) * 1e3:.1f}")
     print(f"pda_pad_eye_mv = {best_height(link.pad_scan()) * 1e3:.1f}")
     print(f"data_delay_ps = {args.data_delay * 1e12:.1f}")

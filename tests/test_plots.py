@@ -112,12 +112,14 @@ def write_link_run(folder):
     return data_delay
 
 
-def bench_log(folder, data_delay, capsys):
+ROUND_TERMS = ["--aperture-ps=15", "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps=20", "--duty-ps=10"]
+
+
+def bench_log(folder, data_delay, capsys, terms=ROUND_TERMS):
     """command.log of the link bench, its figures printed by model.link codes and margins."""
     options = ["--rise-steps", str(folder / "link_rise.txt"), "--fall-steps", str(folder / "link_fall.txt"),
                "--edge-at", str(plot_margin.EDGE_AT), "--strobe-table", str(folder / "strobe_table.txt"),
-               f"--data-delay={data_delay!r}", "--offset-mean-mv=-2", "--offset-sigma-mv=1", "--gain=1", "--aperture-ps=15",
-               "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps=20", "--duty-ps=10"]
+               f"--data-delay={data_delay!r}", "--offset-mean-mv=-2", "--offset-sigma-mv=1", "--gain=1", *terms]
     capsys.readouterr()
     assert link.main(["codes", *options, "--out", str(folder / "link_codes.txt")]) == 0
     codes = capsys.readouterr().out
@@ -162,6 +164,22 @@ def test_margin_scan_fails_on_a_figure_it_does_not_reproduce(link_run, name):
     replace_figure(link_run, name, f"{float(printed[name]) + 2e-4:.4f}")
     with pytest.raises(RunError, match=name):
         plot_margin.rebuild(str(link_run))
+
+
+def test_margin_scan_rebuilds_unround_timing_terms_to_the_printed_digits(tmp_path, capsys):
+    # a 15.0123 ps aperture from 5.00617 to 20.01847 ps, a 20.00731 ps step and 10.00377 ps of duty
+    # error: the log keeps enough digits of each for the margins to agree to their own
+    folder = tmp_path / "spec" / "link" / "tt"
+    bench_log(folder, write_link_run(folder), capsys,
+              ["--aperture-ps=15.0123", "--aperture-start-ps=5.00617", "--aperture-end-ps=20.01847",
+               "--step-ps=20.00731", "--duty-ps=10.00377"])
+    printed = plot_run.figures(folder / "command.log")
+    assert printed["aperture_centre_ps"] == "12.5123"
+    assert printed["budget_aperture_ps"] == "7.50615"
+    assert printed["budget_duty_ps"] == "5.00188"
+    corner = plot_margin.rebuild(str(folder))
+    assert plot_run.agrees(printed["margin_early_ui"], corner.early)
+    assert plot_run.agrees(printed["margin_late_ui"], corner.late)
 
 
 def test_margin_scan_fails_on_a_changed_budget_or_table(link_run):

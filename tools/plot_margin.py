@@ -65,9 +65,8 @@ def budget_of(printed, log):
 
 def mismatches(printed, rebuilt, totals):
     """Names of the printed figures that the rebuilt values do not reproduce. A figure in
-    rebuilt must equal its printed value to the printed digits, and one in totals, which the
-    bench computed from values before rounding, must lie within one unit of the last printed
-    digit."""
+    rebuilt must equal its printed value to the printed digits, and a total, which the bench
+    summed before rounding, must lie within one unit of the last printed digit."""
     wrong = []
     for name, value in rebuilt.items():
         if name not in printed or not plot_run.agrees(printed[name], value):
@@ -108,16 +107,14 @@ def rebuild(path, name=None):
     lags, phases = link.code_phases(delays, data_delay, centre)
     early, late = link.margins(phases[code], eye)
 
-    # every figure that the rebuild can reproduce. The budgeted eye and the margins come from the
-    # timing terms and the aperture centre as printed, rounded to 0.001 and 0.01 ps, so they may
-    # differ from the bench's by one unit of their last digit (0.0001 UI, 0.06 ps).
+    # every figure that the rebuild can reproduce
     wrong = mismatches(printed, {
         "eye_open_early_ui": voltage_eye[0], "eye_open_late_ui": voltage_eye[1],
+        "eye_budgeted_early_ui": eye[0], "eye_budgeted_late_ui": eye[1],
+        "margin_early_ui": early, "margin_late_ui": late,
         "pda_slicer_eye_mv": link.best_height(levels) * 1e3,
         "budget_noise_mv": budget.noise_mv, "budget_jitter_ps": budget.jitter_ps,
-    }, {"budget_voltage_mv": budget.voltage_mv, "budget_timing_ps": budget.timing_ps,
-        "eye_budgeted_early_ui": eye[0], "eye_budgeted_late_ui": eye[1],
-        "margin_early_ui": early, "margin_late_ui": late})
+    }, {"budget_voltage_mv": budget.voltage_mv, "budget_timing_ps": budget.timing_ps})
     codes_file = os.path.join(path, "link_codes.txt")
     if not plot_run.agrees(printed_data_path(codes_file), data_delay * 1e12):
         wrong.append(f"data path {printed_data_path(codes_file)} ps against {data_delay * 1e12:.4g} ps")
@@ -226,7 +223,7 @@ def main(argv=None):
         return 1
     for corner in corners:
         print(f"{corner.name}: eye {corner.eye[0]:+.4f} to {corner.eye[1]:+.4f} UI, code {corner.code}, "
-              f"margins {corner.early:.4f} and {corner.late:.4f} UI, within 0.0001 UI of the run's command.log")
+              f"margins {corner.early:.4f} and {corner.late:.4f} UI, as in the run's command.log")
     return 0
 
 
