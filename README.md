@@ -105,7 +105,7 @@ Plots, each made by a committed script from a run and naming it:
 | plot | what | made by |
 |---|---|---|
 | `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit 1888ed1 |
-| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py`, same run, checked against the link's printed figures |
+| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py` on a link run of commit b8ccd58 (`signoff sim signoff/epidot.toml link`), whose figures equal those of the CI run of 1888ed1 with more digits of the timing terms, checked against the link's printed figures to their digits |
 | `doc/plots/training.png` | pass and lag per strobe code and the code that `dqs_train` chose, per corner | `tools/plot_training.py`, same run |
 | `doc/plots/channel_loss.png` | board channel \|S21\| | `tools/plot_channel.py`, model |
 | `doc/plots/terminator_layout.png` | the terminator's layout | `tools/plot_layout.py` on the GDS of `make layout` |
