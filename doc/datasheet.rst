@@ -152,7 +152,9 @@ Electrical characteristics
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
 low). All figures are from the CI run of commit 1888ed1 (``signoff run`` on ``signoff/terminator.toml`` and
-``signoff/epidot.toml``, both SIGNOFF PASS), from which the plots are drawn. The terminator is simulated
+``signoff/epidot.toml``, both SIGNOFF PASS), from which the eyes and the training trace are drawn; the margin
+scan is drawn from a link run of commit b8ccd58, whose figures are the same with more digits of the timing
+terms. The terminator is simulated
 from its extracted layout (capacitance only, parallel units merged) and every other block from its
 schematic. Margins, drift and the supply allowance are estimates of the link model, which charges the
 receiver's offset at the pad (32 fixed-seed samples of the preamp with both slicers, |mean| + 3σ) and
