@@ -330,16 +330,18 @@ tests.
 (`make extracted`), then runs `signoff run signoff/terminator.toml` and `signoff run signoff/epidot.toml`,
 each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
 
-The CI run of commit 1888ed1 took 2205 s of wall time on 8 cores (the slice's rows 1511 s and its planted
-faults 632 s of it) and 192.4 CPU minutes in all, user and system. That meets the aim of 45 minutes and misses
-the aim of 180 CPU minutes by 12 (the standing aims before the review's repairs were 30 minutes and 100 CPU
-minutes; `signoff/pending`, `ci_time`). On a 2-core machine the same work needs at least 96 minutes, within
-CI's limit of 120. The flow bench took 1169 s and 4772 CPU seconds of it while it shared the cores with the
-transistor benches; `make flow` on the same logic, alone on the cores, took 682 s and 3486 CPU seconds
-before its final GDS (`signoff/pending`, `flow_time`). The
-lane's transient took 751.5, 724.8 and 788.9 CPU seconds at tt, ss and ff by ngspice's `rusage`, 2.2 to 2.3
-CPU seconds a simulated bit over its 339 bit times while the cores were shared, above the 1.5 aimed at
-(`signoff/pending`, `bench_time`), and the idle transient 159.8 to 171.2 CPU seconds.
+The CI run of commit 8c26c1a, whose rows gave the same values as that of 1888ed1, took 1854 s of wall time on
+8 cores (the slice's rows 1301 s and its planted faults 504 s of it) and 162.1 CPU minutes in all, user and
+system, which meets the aims of 45 minutes and 180 CPU minutes; the run of 1888ed1 took 2205 s and 192.4 CPU
+minutes for the same work. Both miss the standing aims of 30 minutes and 100 CPU minutes from before the
+review's repairs (`signoff/pending`, `ci_time`). On a 2-core machine the slower run's work needs at least 96
+minutes, within CI's limit of 120. The flow bench took 999 s and 4115 CPU seconds of the run of 8c26c1a while
+it shared the cores with the transistor benches; `make flow` on the same logic, alone on the cores, took 682 s
+and 3486 CPU seconds before its final GDS (`signoff/pending`, `flow_time`). The lane's transient took 667.6,
+646.5 and 673.6 CPU seconds at tt, ss and ff by ngspice's `rusage` (751.5, 724.8 and 788.9 in the run of
+1888ed1), 1.9 to 2.0 CPU seconds a simulated bit over its 339 bit times while the cores were shared, above the
+1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient 159.8 to 171.2 CPU seconds in the run of
+1888ed1.
 
 ## Repository
 
