@@ -20,3 +20,8 @@ proc supply::lines {} {
         "Lregulator regulator_r board $regulator_henry" \
         "Xsupply board vddq vssq supply"]
 }
+
+# The shared VREF divider on the die's rails
+proc supply::vref {vref fast} {
+    return "Xvref $vref $fast vddq vssq vref_divider"
+}
