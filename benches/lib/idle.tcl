@@ -73,11 +73,11 @@ proc idle::circuit {pu_code pd_code code schedule bursts} {
 
     # The read path stays off: the driver's enable is low, so its serializer's clocks and data
     # are parked at the rails.
-    set parked {0 0 0 0 0 0 0 0 0 vddq 0 vddq 0 vddq}
+    set parked {vssq vssq vssq vssq vssq vssq vssq vssq vssq vddq vssq vddq vssq vddq}
     lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes $parked\
-        qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
+        qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vdd_dq_term vdd_dq_rx vdd_dq_tx vssq dq_slice"
     lappend text "Xdqs dqs_pad vref ibias_dqs bias_enable gate [lane::delay_nets $code $lane::delay_bits] en oe $codes\
-        0 vddq ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
+        vssq vddq ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx vssq dqs_slice"
     return $text
 }
 
@@ -148,8 +148,10 @@ proc idle::hold {pu_code pd_code code states held} {
     return $path
 }
 
+# The slices' measured branches, the shared VREF and bias, and the byte's decap in the supply network
 proc idle::branch_names {} {
-    return [lmap branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {string cat i(v $branch )}]
+    set names [lmap branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {string cat i(v $branch )}]
+    return [list {*}$names i(v.xsupply.vdecap)]
 }
 
 proc idle::wave_names {} {
@@ -302,6 +304,7 @@ proc idle::run {link} {
     foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
         lappend branches --branch $branch=i(v$branch)
     }
+    lappend branches --branch decap=i(v.xsupply.vdecap)
     set current [spice::python idle current --waves $hold {*}$branches --start 0 --stop $idle::hold_time \
         --pic-halves-ua [dict get $pic pic_idle_first_ua] [dict get $pic pic_idle_second_ua]]
     link::require $current {idle_current_ua idle_first_half_ua idle_second_half_ua idle_halves_pct} "model.idle current"

@@ -1,6 +1,7 @@
 # Lane bench procedures: stimulus, controller, slice netlist and the Python steps
 
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] supply.tcl]
 
 namespace eval lane {
     variable ui 625e-12
@@ -58,22 +59,22 @@ proc lane::thermometer {code} {
     return $lines
 }
 
-# Terminator line nets for both legs, each tied to vddq or vss
+# Terminator line nets for both legs, each tied to the die's vddq or vssq
 proc lane::code_nets {pu_code pd_code} {
     set nets {}
     foreach code [list $pu_code $pd_code] {
-        foreach on [lane::thermometer $code] { lappend nets [expr {$on ? "vddq" : "0"}] }
+        foreach on [lane::thermometer $code] { lappend nets [expr {$on ? "vddq" : "vssq"}] }
     }
     return $nets
 }
 
-# Delay line code bits, LSB first, each tied to vddq or vss
+# Delay line code bits, LSB first, each tied to the die's vddq or vssq
 proc lane::delay_nets {code bits} {
     if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $bits)} {
         error "delay code must be an integer 0..[expr {(1 << $bits) - 1}], got '$code'"
     }
     set nets {}
-    for {set k 0} {$k < $bits} {incr k} { lappend nets [expr {($code >> $k) & 1 ? "vddq" : "0"}] }
+    for {set k 0} {$k < $bits} {incr k} { lappend nets [expr {($code >> $k) & 1 ? "vddq" : "vssq"}] }
     return $nets
 }
 
@@ -97,14 +98,16 @@ proc lane::source {name plus minus points} {
     return "V$name $plus $minus PWL([join $points { }])"
 }
 
-# Control line from the bench: a PWL behind 50 ohm into a kit buffer, so that the
-# block sees a standard cell edge
-proc lane::control {name net initial changes {cell buf_2}} {
+# Control line from the bench: a PWL behind 50 ohm into a kit buffer, so that the block sees a
+# standard cell edge. The buffer sits on the die's rails unless it stands for the controller,
+# which is on the board's (rails {0 board}).
+proc lane::control {name net initial changes {cell buf_2} {rails {vssq vddq}}} {
     variable cell_library
+    lassign $rails low high
     set vdd [spice::vdd]
     set text [list [lane::source $name ${name}_source 0 [lane::pwl_points $initial $changes $vdd]]]
     lappend text "R$name ${name}_source ${name}_input 50"
-    lappend text "X$name ${name}_input 0 0 vddq vddq $net ${cell_library}__$cell"
+    lappend text "X$name ${name}_input $low $low $high $high $net ${cell_library}__$cell"
     return [join $text \n]
 }
 
@@ -136,13 +139,13 @@ proc lane::write_stream {data} {
 # Controller end of one line: a PWL behind 25 ohm for writes and a 100/100 ohm Thevenin
 # termination for reads. The controller swaps one for the other at the turnaround, so
 # both sit behind wide kit switches, and the resistors are trimmed by an estimate of
-# the switch resistance.
+# the switch resistance. The controller sits on the board's supply and ground.
 proc lane::controller {line points} {
     set text [list [lane::source ${line}_controller ${line}_source 0 $points]]
     lappend text "XM${line}_tn ${line}_source drive ${line}_switch 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6"
-    lappend text "XM${line}_tp ${line}_source driveb ${line}_switch vddq sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800.6 ps=800.6"
+    lappend text "XM${line}_tp ${line}_source driveb ${line}_switch board sky130_fd_pr__pfet_01v8 w=400 l=0.15 ad=116 as=116 pd=800.6 ps=800.6"
     lappend text "R${line}_drive ${line}_switch ${line}_far 22"
-    lappend text "XM${line}_up ${line}_up odtb vddq vddq sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6"
+    lappend text "XM${line}_up ${line}_up odtb board board sky130_fd_pr__pfet_01v8 w=200 l=0.15 ad=58 as=58 pd=400.6 ps=400.6"
     lappend text "R${line}_up ${line}_up ${line}_far 97"
     lappend text "XM${line}_down ${line}_down odt 0 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6"
     lappend text "R${line}_down ${line}_down ${line}_far 97"
@@ -152,9 +155,9 @@ proc lane::controller {line points} {
 # The controller held in one state, its switch gates tied to the rails
 proc lane::held_controller {line points state} {
     if {$state eq "drive"} {
-        set gates {" drive " " vddq " " driveb " " 0 " " odtb " " vddq " " odt " " 0 "}
+        set gates {" drive " " board " " driveb " " 0 " " odtb " " board " " odt " " 0 "}
     } else {
-        set gates {" drive " " 0 " " driveb " " vddq " " odtb " " 0 " " odt " " vddq "}
+        set gates {" drive " " 0 " " driveb " " board " " odtb " " 0 " " odt " " board "}
     }
     return [string map $gates [lane::controller $line $points]]
 }
@@ -246,15 +249,15 @@ proc lane::deck_head {bias_enable} {
         lappend text [spice::level $level]
     }
 
-    # supply and measured branches
-    lappend text "Vsupply vddq 0 $vdd"
+    # the byte's supply network and the measured branches
+    lappend text {*}[supply::lines]
     foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
         lappend text "V$branch vddq vdd_$branch 0"
     }
 
     # reference and bias
-    lappend text "Xvref vref 0 vdd_shared 0 vref_divider"
-    lappend text "Xbias $bias_enable ibias_dq ibias_dqs vdd_shared 0 bias_gen"
+    lappend text [supply::vref vref vssq vdd_shared]
+    lappend text "Xbias $bias_enable ibias_dq ibias_dqs vdd_shared vssq bias_gen"
     # The strobe receiver biases itself through vb, a high-gain node that Newton's method
     # does not find from zero in the whole deck. With DQS low, vb sits near 0.41 VDDQ and
     # amp near 0.94 VDDQ at tt, ss and ff.
@@ -263,7 +266,7 @@ proc lane::deck_head {bias_enable} {
     lappend text ".nodeset v(xdqs.xrx.xrx.vb)=$bias v(xdqs.xrx.xrx.amp)=$high"
 
     # pads and channels
-    lappend text "Cpad_dq dq_pad 0 $pad_cap" "Cpad_dqs dqs_pad 0 $pad_cap"
+    lappend text "Cpad_dq dq_pad vssq $pad_cap" "Cpad_dqs dqs_pad vssq $pad_cap"
     lappend text "Xchannel_dq dq_far dq_pad channel" "Xchannel_dqs dqs_far dqs_pad channel"
     return $text
 }
@@ -295,10 +298,10 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     lappend data [list [expr {[lindex $data end 0] + $ui}] 0]
     lappend text [lane::controller dqs [lane::pwl_points 0 $strobe $vdd]]
     lappend text [lane::controller dq [lane::pwl_points 0 $data $vdd]]
-    lappend text [lane::control drive drive 1 [list [list $turnaround 0]] buf_8]
-    lappend text [lane::control driveb driveb 0 [list [list $turnaround 1]] buf_8]
-    lappend text [lane::control odt odt 0 [list [list $turnaround 1]] buf_8]
-    lappend text [lane::control odtb odtb 1 [list [list $turnaround 0]] buf_8]
+    lappend text [lane::control drive drive 1 [list [list $turnaround 0]] buf_8 {0 board}]
+    lappend text [lane::control driveb driveb 0 [list [list $turnaround 1]] buf_8 {0 board}]
+    lappend text [lane::control odt odt 0 [list [list $turnaround 1]] buf_8 {0 board}]
+    lappend text [lane::control odtb odtb 1 [list [list $turnaround 0]] buf_8 {0 board}]
 
     # slice controls
     lappend text [lane::control gate gate 0 [list [list $gate_open 1] [list $gate_close 0]]]
@@ -319,9 +322,9 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     # slices
     lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes d0 d1 d2 d3 d4 d5 d6 d7\
         clk200 clk200b clk400 clk400b clk800 clk800b qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3\
-        vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
+        vdd_dq_term vdd_dq_rx vdd_dq_tx vssq dq_slice"
     lappend text "Xdqs dqs_pad vref ibias_dqs vddq gate [lane::delay_nets $code $delay_bits] en oe $codes\
-        clk800 clk800b ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
+        clk800 clk800b ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx vssq dqs_slice"
 
     # transient and waveforms for the model, the slicer input as one difference
     set waves [lane::wave_names]

@@ -82,32 +82,32 @@ proc link::steps {pu_code pd_code} {
 
     set text [list [lane::cell_include]]
     lappend text [spice::level channel]
-    lappend text "Vsupply vddq 0 $vdd"
+    lappend text {*}[supply::lines]
 
     # reference and bias, the second bias output loaded by a gated strobe receiver as in the slice
-    lappend text "Xvref vref 0 vddq 0 vref_divider"
-    lappend text "Xbias vddq ibias_dq ibias_dqs vddq 0 bias_gen"
-    lappend text "Xstrobe 0 vref ibias_dqs vddq 0 strobe_out vddq 0 strobe_rx"
+    lappend text [supply::vref vref vssq]
+    lappend text "Xbias vddq ibias_dq ibias_dqs vddq vssq bias_gen"
+    lappend text "Xstrobe vssq vref ibias_dqs vddq vssq strobe_out vddq vssq strobe_rx"
 
     # write: the controller drives with its termination off, and the pad carries the terminator,
     # the idle driver and the receiver. The slicer clocks are parked, so the deserialisers
     # behind the slicers would see no edge and are left out.
     lappend text [link::controller dq $rising drive]
-    lappend text "Xchannel_dq dq_far dq_pad channel" "Cpad_dq dq_pad 0 $lane::pad_cap"
-    lappend text "Xdq_term dq_pad vddq $codes vddq 0 terminator"
-    lappend text "Xdq_drv 0 0 dq_pad vddq 0 tx_driver"
+    lappend text "Xchannel_dq dq_far dq_pad channel" "Cpad_dq dq_pad vssq $lane::pad_cap"
+    lappend text "Xdq_term dq_pad vddq $codes vddq vssq terminator"
+    lappend text "Xdq_drv vssq vssq dq_pad vddq vssq tx_driver"
     lappend text {*}[link::receiver dq ibias_dq]
 
     # read: a kit buffer stands in for the serializer's last latch, the terminator is off and the
     # controller's Thevenin termination is on
     lappend text [lane::control read_data rd_d 0 [list [list $edge_at 1]] buf_4]
-    lappend text "Cw_rd_d rd_d 0 5f \$ estimated wire load"
-    lappend text "Xrd_drv rd_d vddq rd_pad vddq 0 tx_driver"
-    lappend text "Xrd_term rd_pad 0 $codes vddq 0 terminator"
+    lappend text "Cw_rd_d rd_d vssq 5f \$ estimated wire load"
+    lappend text "Xrd_drv rd_d vddq rd_pad vddq vssq tx_driver"
+    lappend text "Xrd_term rd_pad vssq $codes vddq vssq terminator"
     lappend text {*}[link::receiver rd ibias_rd]
-    lappend text "Xrd_bias vddq ibias_rd ibias_rd_strobe vddq 0 bias_gen"
-    lappend text "Xrd_strobe 0 vref ibias_rd_strobe vddq 0 rd_strobe_out vddq 0 strobe_rx"
-    lappend text "Cpad_rd rd_pad 0 $lane::pad_cap" "Xchannel_rd rd_far rd_pad channel"
+    lappend text "Xrd_bias vddq ibias_rd ibias_rd_strobe vddq vssq bias_gen"
+    lappend text "Xrd_strobe vssq vref ibias_rd_strobe vddq vssq rd_strobe_out vddq vssq strobe_rx"
+    lappend text "Cpad_rd rd_pad vssq $lane::pad_cap" "Xchannel_rd rd_far rd_pad channel"
     lappend text [link::controller rd [list 0 0] terminate]
 
     set vectors {v(dq_pad) v(dq_outp) v(dq_outn) v(vref) v(rd_pad) v(rd_far)}
@@ -135,11 +135,11 @@ proc link::steps {pu_code pd_code} {
 # of the two evaluating at every instant of a burst, and an evaluating slicer's input pair
 # loads the preamp more than one in reset.
 proc link::receiver {name bias} {
-    return [list "X${name}_preamp ${name}_pad vref ${name}_outp ${name}_outn $bias vddq 0 preamp" \
-        "X${name}_rise ${name}_outp ${name}_outn vddq ${name}_qr ${name}_qrb vddq 0 strongarm" \
-        "X${name}_fall ${name}_outp ${name}_outn 0 ${name}_qf ${name}_qfb vddq 0 strongarm" \
-        "Cw_${name}_outp ${name}_outp 0 8f \$ estimated wire load" \
-        "Cw_${name}_outn ${name}_outn 0 8f \$ estimated wire load"]
+    return [list "X${name}_preamp ${name}_pad vref ${name}_outp ${name}_outn $bias vddq vssq preamp" \
+        "X${name}_rise ${name}_outp ${name}_outn vddq ${name}_qr ${name}_qrb vddq vssq strongarm" \
+        "X${name}_fall ${name}_outp ${name}_outn vssq ${name}_qf ${name}_qfb vddq vssq strongarm" \
+        "Cw_${name}_outp ${name}_outp vssq 8f \$ estimated wire load" \
+        "Cw_${name}_outn ${name}_outn vssq 8f \$ estimated wire load"]
 }
 
 # The lane's controller held in one state, its switch gates tied to the rails

@@ -1,6 +1,7 @@
 # Write-data receiver procedures: slicer, data path delay and drift, bias wake-up
 
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] supply.tcl]
 
 namespace eval rx {
     variable period 1.25e-9
@@ -459,7 +460,7 @@ proc rx::pad_points {supply} {
     return $points
 }
 
-# The data path in its lane loads: VREF from the divider, the pad behind 50 ohm with its
+# The data path in its lane loads on the byte's supply network: VREF from the divider, the pad behind 50 ohm with its
 # 200 fF, the preamp with both slicers and the level's wire on its outputs, and a gated
 # strobe_rx on the second bias output. The slicer clocks stay low, so that no kickback
 # lands on the crossings, and a kit resistor on its own supply is the deck's thermometer.
@@ -467,17 +468,17 @@ proc rx::data_path {} {
     variable pad_cap
     set vdd [spice::vdd]
     return [join [list \
-        "Vsupply vddq 0 $vdd" \
-        "Xvref vref 0 vddq 0 vref_divider" \
-        "Xbias vddq ibias_data ibias_strobe vddq 0 bias_gen" \
-        "Xstrobe 0 vref ibias_strobe vddq 0 strobe_out vddq 0 strobe_rx" \
+        {*}[supply::lines] \
+        [supply::vref vref vssq] \
+        "Xbias vddq ibias_data ibias_strobe vddq vssq bias_gen" \
+        "Xstrobe vssq vref ibias_strobe vddq vssq strobe_out vddq vssq strobe_rx" \
         "Vpad pad_source 0 pwl([join [rx::pad_points $vdd] { }])" \
         "Rpad pad_source pad 50" \
-        "Cpad pad 0 $pad_cap" \
-        "Xpreamp pad vref outp outn ibias_data vddq 0 preamp" \
-        "Xrise outp outn 0 qr qrb vddq 0 strongarm" \
-        "Xfall outp outn 0 qf qfb vddq 0 strongarm" \
-        "Cw_outp outp 0 8f" "Cw_outn outn 0 8f" \
+        "Cpad pad vssq $pad_cap" \
+        "Xpreamp pad vref outp outn ibias_data vddq vssq preamp" \
+        "Xrise outp outn vssq qr qrb vddq vssq strongarm" \
+        "Xfall outp outn vssq qf qfb vddq vssq strongarm" \
+        "Cw_outp outp vssq 8f" "Cw_outn outn vssq 8f" \
         "Vthermometer thermometer 0 1" \
         "XRthermometer thermometer 0 0 sky130_fd_pr__res_high_po w=1 l=10"] \n]
 }
@@ -522,7 +523,7 @@ proc rx::data_sensitivity {} {
         supply [list [expr {$vdd - $supply_step}] [expr {$vdd + $supply_step}] $vdd $vdd] \
         setting [list $temperature $temperature $cold $hot] {
         dict set files $run [file join [spice::workdir] [rx::name rx_data_$run].txt]
-        lappend control "alter vsupply = $supply" \
+        lappend control "alter vregulator = $supply" \
             "alter @vpad\[pwl\] = \[ [join [rx::pad_points $supply] { }] \]" \
             "option temp = $setting" [rx::data_run [dict get $files $run]] \
             "let temperature_$run = temperature" "echo \"FIG temperature_$run = \$&temperature_$run\""

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] lane.tcl]
+source [file join [file dirname [info script]] supply.tcl]
 
 namespace eval strobe {
     variable bits 7
@@ -19,7 +20,7 @@ proc strobe::name {base} {
     return ${base}_[pid]
 }
 
-# Bench around strobe_rx_path: supply, VREF, bias, the DQS pad as the drive text leaves it
+# Bench around strobe_rx_path: the byte's supply network, VREF, bias, the DQS pad as the drive text leaves it
 # (strobe::lane_drive or strobe::source_drive) and the lane's clock loads. With loads (a dict
 # from strobe::deser_loads) the deserialisers are capacitors of the same charge on each clock
 # net; with "meters" they are real and behind zero-volt sources.
@@ -29,34 +30,34 @@ proc strobe::bench {drive gate_source code {loads {}}} {
     set vref [expr {$vdd / 2.0}]
     set text "[spice::level strobe_rx_path]
 [spice::level rx_data]
-Vsupply vddq 0 $vdd
-Xvref vref 0 vddq 0 vref_divider
-Xbias vddq preamp_bias bias_out vddq 0 bias_gen
+[join [supply::lines] \n]
+[supply::vref vref vssq]
+Xbias vddq preamp_bias bias_out vddq vssq bias_gen
 Vbias_probe bias_out ibias 0
-XMpreamp_bias preamp_bias preamp_bias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpreamp_bias preamp_bias preamp_bias vssq vssq sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 $drive
 $gate_source
 "
     set names {}
     for {set bit 0} {$bit < $bits} {incr bit} {
-        append text "Vcode$bit code$bit 0 [expr {(($code >> $bit) & 1) * $vdd}]\n"
+        append text "Vcode$bit code$bit vssq [expr {(($code >> $bit) & 1) * $vdd}]\n"
         lappend names code$bit
     }
-    append text "Xpath pad vref ibias vddq gate [join $names] ck ckb ck2 ck4 vddq 0 strobe_rx_path\n"
+    append text "Xpath pad vref ibias vddq gate [join $names] ck ckb ck2 ck4 vddq vssq strobe_rx_path\n"
 
     # Lane loads: both slicers and both deserialisers. The slicer inputs sit on their own
     # bench node, because their clock kickback would otherwise move VREF under the receiver.
-    append text "Vslicer_in slicer_in 0 $vref\n"
-    append text "Xslicer_rise slicer_in slicer_in ck rise_q rise_qb vddq 0 strongarm\n"
-    append text "Xslicer_fall slicer_in slicer_in ckb fall_q fall_qb vddq 0 strongarm\n"
+    append text "Vslicer_in slicer_in vssq $vref\n"
+    append text "Xslicer_rise slicer_in slicer_in ck rise_q rise_qb vddq vssq strongarm\n"
+    append text "Xslicer_fall slicer_in slicer_in ckb fall_q fall_qb vddq vssq strongarm\n"
     if {$loads eq {}} {
-        append text "Xdeser 0 0 ck ckb ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
+        append text "Xdeser vssq vssq ck ckb ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq vssq deser_pair\n"
     } elseif {$loads eq "meters"} {
         append text "Vdeser_ck ck deser_ck 0\nVdeser_ckb ckb deser_ckb 0\nVdeser_ck2 ck2 deser_ck2 0\nVdeser_ck4 ck4 deser_ck4 0\n"
-        append text "Xdeser 0 0 deser_ck deser_ckb deser_ck2 deser_ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
+        append text "Xdeser vssq vssq deser_ck deser_ckb deser_ck2 deser_ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq vssq deser_pair\n"
     } else {
         foreach net {ck ckb ck2 ck4} {
-            append text "Cdeser_$net $net 0 [format %.4g [dict get $loads $net]]\n"
+            append text "Cdeser_$net $net vssq [format %.4g [dict get $loads $net]]\n"
         }
     }
     return $text
@@ -103,7 +104,7 @@ proc strobe::pad_pulse {delay} {
 
 # A bench source behind 50 ohm on the pad and its 200 fF
 proc strobe::source_drive {source} {
-    return "$source\nRpad pad_source pad 50\nCpad pad 0 $lane::pad_cap"
+    return "$source\nRpad pad_source pad 50\nCpad pad vssq $lane::pad_cap"
 }
 
 # The DQS pad as in the lane: the controller's strobe behind its 25 ohm through the board
@@ -112,9 +113,9 @@ proc strobe::lane_drive {pu_code pd_code supply {stop {}}} {
     return [join [list [spice::level channel] \
         [lane::held_controller dqs [strobe::controller_points $supply $stop] drive] \
         "Xchannel dqs_far pad channel" \
-        "Cpad pad 0 $lane::pad_cap" \
-        "Xterm pad vddq [lane::code_nets $pu_code $pd_code] vddq 0 terminator" \
-        "Xdrv 0 0 pad vddq 0 tx_driver"] \n]
+        "Cpad pad vssq $lane::pad_cap" \
+        "Xterm pad vddq [lane::code_nets $pu_code $pd_code] vddq vssq terminator" \
+        "Xdrv vssq vssq pad vddq vssq tx_driver"] \n]
 }
 
 # Controller strobe from low, toggling every half period from first_edge until stop, by
@@ -333,7 +334,7 @@ proc strobe::sensitivity {code pu_code pd_code {loads {}}} {
     set index 0
     foreach point $points {
         lassign $point supply celsius
-        append body "option temp=$celsius\nalter Vsupply = $supply\n[strobe::gate_alter $supply]\n"
+        append body "option temp=$celsius\nalter Vregulator = $supply\n[strobe::gate_alter $supply]\n"
         append body "[strobe::controller_alter $supply $code]\n[strobe::code_alters $code $supply]\n"
         append body "tran 20p [strobe::stop_time $code]\n"
         append body [strobe::edge_measures _$index $supply]

@@ -14,14 +14,16 @@ proc supply::lines {} {
     variable regulator_ohm
     variable regulator_henry
     set vdd [spice::vdd]
-    return [list [spice::level supply] \
+    # With both kinds of decap device in the tile, ngspice's default sparse solver stopped on a
+    # too-small time step at the board's node within the first 0.1 ps, and KLU runs the same deck.
+    return [list [spice::level supply] ".option klu" \
         "Vregulator regulator 0 $vdd" \
         "Rregulator regulator regulator_r $regulator_ohm" \
         "Lregulator regulator_r board $regulator_henry" \
         "Xsupply board vddq vssq supply"]
 }
 
-# The shared VREF divider on the die's rails
-proc supply::vref {vref fast} {
-    return "Xvref $vref $fast vddq vssq vref_divider"
+# The shared VREF divider on the die's rails, its supply through a measured branch where given
+proc supply::vref {vref fast {vddq vddq}} {
+    return "Xvref $vref $fast $vddq vssq vref_divider"
 }

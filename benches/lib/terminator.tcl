@@ -1,6 +1,7 @@
 # Terminator, replica and reference measurements for the EPIDOT benches
 
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] supply.tcl]
 
 namespace eval term {
     variable lines {m0 m1 m2 m3 m4 m5 m6 l0 l1 l2}
@@ -86,12 +87,12 @@ proc term::return_loss {pu_code pd_code {pad_load ""}} {
     set name terminator_rl_${pu_code}_$pd_code
     set data [spice::datafile $name]
     set body "
-Vsupply vddq 0 $vdd
-Vground vss 0 0
+[join [supply::lines] \n]
+Vground vss vssq 0
 Ven en 0 $vdd
 [term::code_sources $pu_code $pd_code]
 Xterm pad en [term::line_nets] vddq vss terminator
-Cpad pad 0 $pad_ff
+Cpad pad vss $pad_ff
 $pad_load
 Iprobe 0 pad dc 0 ac 1
 .control
@@ -190,12 +191,12 @@ proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load "
     set body "
 .include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 $include
-Vsupply vddq 0 $vdd
-Vground vss 0 0
+[join [supply::lines] \n]
+Vground vss vssq 0
 Ven en 0 $vdd
 [join $drivers \n]
 Xterm pad en [term::line_nets] vddq vss terminator
-Cpad pad 0 $pad_ff
+Cpad pad vss $pad_ff
 $pad_load
 Vcontroller source 0 $controller_pwl
 Rcontroller source near 25

@@ -15,7 +15,8 @@ Rvddq vddq_pad vddq {0.15 / pads}
 Lvssq 0 vssq_pad {1.5n / pads}
 Rvssq vssq_pad vssq {0.15 / pads}
 
-* on-die decoupling on the core side, about 4 nF
-Xdecap vddq vssq decap units={tiles}
+* on-die decoupling on the core side, about 4 nF, its leakage measured through Vdecap
+Vdecap vddq decap_top 0
+Xdecap decap_top vssq decap units={tiles}
 
 .ends supply
