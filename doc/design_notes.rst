@@ -855,3 +855,13 @@ Lane target on a fresh clone
    ``make lane`` failed on a fresh clone, because the benches simulate the extracted terminator and only
    ``make extracted`` built it. The lane, link, calibration and sign-off targets now build it first when it
    is missing or older than its layout script, its merge or ``signoff/terminator.toml``.
+
+Supply network
+--------------
+
+Decap tile and the default solver
+   With the byte's supply network in the receive data path's deck, ngspice's default sparse solver
+   stopped on a too-small time step at the board's supply node within the first 0.1 ps of the
+   transient. The deck ran with the decap tile's MOS capacitor alone and with its MIM capacitor alone,
+   and with both under KLU or Gear integration. The supply network's deck lines now select KLU, which the
+   lane, idle and link-step decks already used.
