@@ -865,3 +865,10 @@ Decap tile and the default solver
    transient. The deck ran with the decap tile's MOS capacitor alone and with its MIM capacitor alone,
    and with both under KLU or Gear integration. The supply network's deck lines now select KLU, which the
    lane, idle and link-step decks already used.
+
+Idle hold under KLU at ss
+   On the supply network the idle hold's operating point failed at ss: source stepping under KLU stopped
+   on a singular matrix at ``vssq`` after 1,021 iterations. The same deck under the default solver took
+   190 iterations and 11 CPU seconds at ss, and 440 and 526 at tt and ff (the ss deck with the other
+   corners' headers). The hold now leaves out the supply network's choice of KLU; the transient parts
+   of the lane keep it.

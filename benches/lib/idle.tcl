@@ -131,7 +131,11 @@ proc idle::hold {pu_code pd_code code states held} {
 
     # The deck head's nodesets place the strobe receiver's bias for the bias on. In idle it is off, and
     # at ss they sent the operating point into gmin stepping, 1,334 iterations against 111 without them.
-    set text [lsearch -all -inline -not -regexp [split [join $circuit \n] \n] {^\.nodeset\M}]
+    #
+    # KLU found no operating point of the hold on the byte's supply network at ss (a singular matrix at
+    # vssq in source stepping), where the default solver took 190 iterations, so the hold leaves out the
+    # supply network's choice of KLU as well.
+    set text [lsearch -all -inline -not -regexp [split [join $circuit \n] \n] {^\.nodeset\M|^\.option klu$}]
     foreach node $held { lappend text ".ic v($node)=[dict get $states $node]" }
 
     # Newton's method alone finds no operating point of the idle deck at ff, even with nothing held.
@@ -139,7 +143,7 @@ proc idle::hold {pu_code pd_code code states held} {
     # and 100.
     set waves [list {*}[idle::branch_names] v(vref) {*}[lmap node [dict keys $states] {string cat v( $node )}]]
     set path [file join [spice::workdir] idle_hold_waves.txt]
-    lappend text ".option klu gminsteps=0" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
+    lappend text ".option gminsteps=0" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"
     lappend text "tran $hold_step $hold_time 0 $hold_step" "rusage totiter traniter tranpoints trantime"
     lappend text "wrdata $path [join $waves { }]"
     lappend text "meas tran vref_mean avg v(vref) from=0 to=$hold_time"
