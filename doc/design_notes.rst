@@ -588,6 +588,16 @@ Detailed routing three times on the longer code frame
    limit after global routing leave none again: one detailed route, 876 s and 4,364 CPU seconds while
    a lane run shared the cores (``tclsh flow/flow.tcl``), slack 0.178 ns setup and 0.099 ns hold.
 
+Detailed routing twice again
+   On commit 5159fe7 the detailed route left three nets over their antenna limit in spite of the
+   30 % diodes, so the flow repaired them and routed again, with a second pin-access analysis of
+   about 400 to 500 CPU seconds (``tclsh flow/flow.tcl`` on two threads). Diodes alone in place of
+   jumpers left two nets, and a 50 % margin with 92 diodes still left one (``net228``, a multiplexer
+   output into an output buffer). The detailed route of a few nets more than doubles the antenna
+   ratio that the global route gives them, so no margin that we tried removes the second route. The
+   flow keeps its repair and second route after detailed routing, which leave no violation, and the
+   30 % diodes, which keep that repair to a few nets.
+
 Code line and held codes
 ------------------------
 

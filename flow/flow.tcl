@@ -81,12 +81,19 @@ export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# The stage reports time the design again at every step, and this script times the routed logic itself.
+export SKIP_REPORT_METRICS = 1
+
 export POST_CTS_TCL = [file join $flow post_cts.tcl]
 export EPIDOT_SDC = $sdc
 export PRE_DETAIL_PLACE_TCL = [file join $flow padding.tcl]
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = [file join $flow padding.tcl]
 export PRE_CTS_TCL = [file join $flow padding.tcl]
 export PRE_GLOBAL_ROUTE_TCL = [file join $flow padding.tcl]
+
+# antenna_margin.tcl repairs every net that the flow's own pass after global routing would, and more
+export SKIP_ANTENNA_REPAIR = 1
 export POST_GLOBAL_ROUTE_TCL = [file join $flow antenna_margin.tcl]"
 close $handle
 
