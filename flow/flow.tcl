@@ -36,6 +36,11 @@ set variant epidot
 set cores [exec env -u OMP_NUM_THREADS nproc]
 set ::env(TMPDIR) /tmp
 
+# Idle OpenMP threads sleep rather than spin. On 8 threads the global placer's threads spun for
+# most of one step (121 CPU seconds in 21 s of wall time), and on 2 threads passive waiting gave
+# the same placement.
+set ::env(OMP_WAIT_POLICY) PASSIVE
+
 # kit and tools
 foreach variable {FLOW_HOME PDK_ROOT} {
     if {![info exists ::env($variable)]} { fail "$variable is not set" }
