@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 export MPLCONFIGDIR ?= /tmp/epidot-mpl
 EXTRACTED := build/extracted/terminator_merged.spice
 
-.PHONY: setup test rtl-check lane link logic flow calibration signoff channel plots crossed timestep layout extracted padcap clean
+.PHONY: setup test rtl-check lane link logic flow calibration signoff channel plots crossed timestep layout extracted padcap sso sso-long clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -32,6 +32,14 @@ logic: setup
 flow:
 	tclsh flow/flow.tcl -gds
 	$(PYTHON_EXE) tools/plot_logic.py
+
+# simultaneous switching on the byte's supply network at one corner, as CI runs it
+sso: setup $(EXTRACTED)
+	signoff sim signoff/epidot.toml sso --corner $(CORNER)
+
+# the same with 127 bits of the PRBS7 word on every pin, at every corner, outside CI
+sso-long: setup $(EXTRACTED)
+	EPIDOT_SSO_PRBS=127 signoff sim signoff/epidot.toml sso --corner tt,ss,ff -j 3 --out build/sso-long
 
 calibration: setup $(EXTRACTED)
 	signoff sim signoff/epidot.toml calibration --corner $(CORNER)

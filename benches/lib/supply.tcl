@@ -18,10 +18,10 @@ proc supply::lines {} {
         "Vregulator regulator 0 $vdd" \
         "Rregulator regulator regulator_r $regulator_ohm" \
         "Lregulator regulator_r board $regulator_henry" \
-        "Xsupply board vddq vssq supply"]
+        "Xsupply board vddq vssq vref_vddq vref_vssq supply"]
 }
 
-# The shared VREF divider on the die's rails
+# The shared VREF divider on its own pair of pads
 proc supply::vref {vref fast} {
-    return "Xvref $vref $fast vddq vssq vref_divider"
+    return "Xvref $vref $fast vref_vddq vref_vssq vref_divider"
 }

@@ -2,7 +2,12 @@
 
 * The board's supply and ground are the node board and node 0, which the controller, the
 * external ZQ resistor and the channels' returns use. The die's rails are vddq and vssq.
-.subckt supply board vddq vssq pads=4 tiles=4800
+* VREF has a pair of pads of its own, vref_vddq and vref_vssq, which carry only the divider's
+* current, so the divider follows the board's supply as the controller's levels do.
+* Eight pads a rail, interleaved with the nine signal pads, hold a read pin's noise at the controller
+* under 10 % of the read eye. With four, the die's rails moved 0.66 V against the board and the
+* held pin saw 135 mV, 17 % of its eye.
+.subckt supply board vddq vssq vref_vddq vref_vssq pads=8 tiles=4800
 
 * board decoupling, 100 nF
 Lboard_cap board board_cap_l 0.5n
@@ -15,7 +20,13 @@ Rvddq vddq_pad vddq {0.15 / pads}
 Lvssq 0 vssq_pad {1.5n / pads}
 Rvssq vssq_pad vssq {0.15 / pads}
 
-* on-die decoupling on the core side, about 4 nF
+* VREF's pair
+Lvref_vddq board vref_vddq_pad 1.5n
+Rvref_vddq vref_vddq_pad vref_vddq 0.15
+Lvref_vssq 0 vref_vssq_pad 1.5n
+Rvref_vssq vref_vssq_pad vref_vssq 0.15
+
+* on-die decoupling on the core side, about 4 nF and 0.1 ohm on 0.48 mm2
 Xdecap vddq vssq decap units={tiles}
 
 .ends supply
