@@ -4,10 +4,11 @@
 * external ZQ resistor and the channels' returns use. The die's rails are vddq and vssq.
 * VREF has a pair of pads of its own, vref_vddq and vref_vssq, which carry only the divider's
 * current, so the divider follows the board's supply as the controller's levels do.
-* Eight pads a rail, interleaved with the nine signal pads, hold a read pin's noise at the controller
-* under 10 % of the read eye. With four, the die's rails moved 0.66 V against the board and the
-* held pin saw 135 mV, 17 % of its eye.
-.subckt supply board vddq vssq vref_vddq vref_vssq pads=8 tiles=4800
+* Twelve pads a rail, interleaved with the nine signal pads, hold the die's common-mode bounce to
+* about 0.4 V peak to peak, so a held read pin stays under 10 % of the read eye and a written pad
+* less VREF under 30 mV at every corner. With eight the held pin reached 10.9 % at ff and the VREF
+* error 44.5 mV at ss, with four 17 % and 50 mV at tt.
+.subckt supply board vddq vssq vref_vddq vref_vssq pads=12 tiles=4800
 
 * board decoupling, 100 nF
 Lboard_cap board board_cap_l 0.5n
