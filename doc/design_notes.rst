@@ -855,3 +855,54 @@ Lane target on a fresh clone
    ``make lane`` failed on a fresh clone, because the benches simulate the extracted terminator and only
    ``make extracted`` built it. The lane, link, calibration and sign-off targets now build it first when it
    is missing or older than its layout script, its merge or ``signoff/terminator.toml``.
+
+Supply and simultaneous switching
+---------------------------------
+
+The figures in these notes are from the ``sso`` bench at tt with its CI patterns (62 to 66 bits a run),
+schematic blocks and the extracted terminator, run on the working tree before commit a8bbdcd with the
+change named, unless a commit is given. Figures for twelve pads are from the tree of commit 53f6f74.
+
+Read pin noise with four supply pads
+   With four VDDQ and four VSSQ pads the die's VSSQ moved 661 mV peak to peak against the board while the
+   byte read, and a read pin held high or low saw 135 mV at the controller, 17.4 % of the 778 mV read eye
+   against 10 %. The driver ties a held pad to a die rail through 25 Ω, so the controller's end follows
+   about two thirds of the rail's common-mode bounce, which no on-die decoupling can carry. Eight pads a
+   rail brought the held pin to 74 mV (9.56 %) and the bounce to 430 mV, but on commit a8bbdcd the pin
+   reached 10.9 % at ff, where the edges are fastest. Twelve pads a rail hold it at 7.4, 6.9 and 8.3 % at
+   tt, ss and ff.
+
+Package resonance left undamped
+   With eight pads the die's VDDQ − VSSQ rose from 38.4 to 67.5 mV on reads. The decap's series
+   resistance in simulation was 0.46 mΩ for the whole bank, because the kit's MOS models are
+   quasi-static (``acnqsmod`` and ``trnqsmod`` are 0) and leave out the channel's distributed resistance,
+   and the MIM model has none. The lower inductance of eight pads raised the loop's Q, so the resonance
+   rang. Each tile now carries a res_high_po of 480 Ω in series, 0.1 Ω for the bank, which brought the
+   figure to 46.4 mV. With 0.2 Ω the edges' current steps came through the resistance and it rose to
+   56.8 mV. The tile's gate became two fingers of 4.5 µm, so that the channel resistance which the model
+   leaves out stays near 60 Ω a tile beside the poly's 480.
+
+VREF on the die's rails
+   The divider on the die's rails follows the die's common-mode bounce fully, while a written pad follows
+   about a third of it. The victim's pad less VREF moved by 49.9 mV at its sampling instants with four
+   pads and 58.5 mV with eight, against 30. The divider now has a pair of pads of its own, which carry
+   only its current and follow the board, and the error fell to 35.3 mV. Adding 2.65 pF of MIM from VREF
+   to each die rail, to weight it 40 % towards the die, raised the error to 102 mV, so that was dropped.
+   With eight pads, on commit a8bbdcd, it was still 43.7, 44.5 and
+   20.2 mV at tt, ss and ff. Part of what is left comes from the board's supply node itself, which moved
+   0.75 V peak to peak during writes through the 0.5 nH of its 100 nF capacitor, while the controller's
+   levels in the bench are those of its source on the board's ground. Twelve pads a rail bring the error
+   to 23.1, 24.0 and 17.0 mV.
+
+Victim's runs without aggressors
+   The victim's runs with the other pins left out put its read eye 68 ps earlier than with eight quiet pins,
+   because the shared kit clock buffer then drove one serializer latch in place of nine. The difference
+   of the held victim's waveform between the two runs then showed its own edges as 277 mV of noise. A pin
+   left out now keeps its last latch on the clock, and the held window runs from the centre of the first
+   held bit to that of the last, clear of the victim's own edges.
+
+Die noise with twelve pads
+   The pads that hold the common mode raised the die's VDDQ − VSSQ on reads from 50.4 to 69.3 mV at tt
+   (54.4 mV at ss, 72.7 at ff). The noise survives a 1 ns average, so it is the package resonance, now near
+   116 MHz, rung by the all-ones run at the head of the PRBS word, and not the drivers' own edges. It stays
+   in ``signoff/pending`` with its attempts, and the next lever is more decap on the core side.

@@ -116,7 +116,7 @@ trace from a sign-off run's folder.
 
 ## Blocks
 
-The fifteen leaf cells are in `spice/`, one a file. The levels above them (serializer, read strobe,
+The sixteen leaf cells are in `spice/`, one a file. The levels above them (serializer, read strobe,
 write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and are included by the benches.
 
 | cell | function |
@@ -136,6 +136,7 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 | zq_mirror | PMOS and NMOS mirrors that copy the external resistor's current |
 | zq_replica | pull-up and pull-down replicas, each half a terminator leg in the same unit |
 | zq_comparator | clocked StrongARM comparator with an input selector |
+| decap | on-die decoupling tile, thin-oxide MOS gate under MIM with a series res_high_po that damps the package resonance |
 
 The logic's modules are in `rtl/`, one a file, under the top `epidot_logic`. `verif/` holds the
 self-checking testbench (`logic_tb.sv`) with its models of the slice, the training and idle-exit benches that
@@ -271,6 +272,86 @@ enable at 200 MHz and the PRBS error counter's add in one word clock. Antenna di
 
 ![routed logic](doc/plots/logic_layout.png)
 
+## Supply and simultaneous switching
+
+The byte's supply network is `spice/levels/supply.spice`. The board's regulator and its 100 nF capacitor
+(0.5 nH, 10 mΩ) feed the die through twelve VDDQ and twelve VSSQ pads of 1.5 nH and 0.15 Ω each,
+interleaved with the nine signal pads. The die's VDDQ and VSSQ are nets of their own, and the controller,
+the external ZQ resistor and the channels' returns stay on the board's supply and ground. The VREF divider
+sits on a pair of pads of its own that carry only its current, so VREF follows the board as the
+controller's levels do and not the die's bounce. `supply::lines` puts the network into a deck and
+`supply::vref` the divider on its pair.
+
+The decoupling is 4800 `decap` tiles on the core side of the I/O row, 0.48 mm² in all. Each 10 × 10 µm
+tile is 81 µm² of thin-oxide NMOS gate with MIM above and a res_high_po of 480 Ω in series, which damps the
+package resonance. The kit's MOS models are quasi-static and leave out the channel's own resistance, so
+the tile's gate is two short fingers that keep it small beside the poly. The `sso` bench measures the bank
+at 71 MHz and its leakage at the operating point:
+
+| decap bank, 4800 tiles | tt | ss | ff |
+|---|---|---|---|
+| capacitance (nF) | 3.91 | 4.00 | 3.82 |
+| series resistance (mΩ) | 101.9 | 120.7 | 86.5 |
+| leakage (µA) | 0.000 | 0.000 | 0.000 |
+
+The leakage is zero because the kit's models have gate tunnelling switched off (`igcmod` and `igbmod`
+are 0) and the tiles' diffusions are tied to their body, so the idle row gains nothing from the decap in
+simulation.
+
+The `sso` bench (`benches/sso.tcl`) runs a byte's nine pins on that network. On reads each pin sends its
+bits through its last serializer latch (`mux2_latch`, fed by kit buffers behind 50 Ω) and its `tx_driver`
+into its channel and the controller's 100/100 Ω termination. On writes the controller drives every
+channel into the extracted terminator at the held codes of the CI run of commit 1888ed1 (12/12 at tt,
+19/21 at ss, 6/5 at ff). Every pad carries its off driver or terminator and 200 fF, and the victim (DQ4)
+its preamp against VREF. The patterns, one after the other in each transient, are the PRBS7 word on all
+eight data pins, every pin on its own PRBS7 phase, runs of the package's half period (9 bits with twelve
+pads) with the victim switching the other way, and the victim held high and then low while the others
+send the word. The strobe toggles throughout. Each direction runs again with the victim alone (the other
+pins' last latches stay on the clock), and `model/sso.py` compares the two:
+
+| figure | what it is |
+|---|---|
+| supply_noise_mv | die VDDQ − VSSQ peak to peak, the worse of reads and writes |
+| ground_bounce_mv | die VSSQ against the board's ground, peak to peak, the worse of the two |
+| vref_error_mv | largest change of the victim's pad less VREF at its sampling instants that the aggressors cause |
+| quiet_pin_pct | held read pin's noise at the controller, the worse hold, over the read eye without aggressors |
+| sso_eye_mv, sso_eye_closure_pct | victim's read eye at the controller with aggressors, and how much of its eye alone they close |
+| sso_bits | bits in each transient |
+
+The figures below are from the bench with its CI patterns (62 bits a transient) on the tree of commit
+53f6f74, with every block from its schematic and the terminator extracted:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| die supply noise, reads / writes (mV) | 69.3 / 45.2 | 54.4 / 41.2 | 72.7 / 49.7 | 50 (project) |
+| die VSSQ against the board, reads / writes (mV) | 292.9 / 343.6 | 211.7 / 326.0 | 412.2 / 341.0 | stated |
+| victim's pad less VREF (mV) | 23.1 | 24.0 | 17.0 | 30 (project) |
+| quiet read pin (mV, % of the eye) | 57.9, 7.42 | 44.6, 6.89 | 73.7, 8.31 | 10 % (project) |
+| victim's read eye alone / with aggressors (mV) | 780.7 / 771.3 | 647.0 / 667.1 | 886.8 / 856.3 | |
+| eye closure (%) | 1.21 | −3.11 | 3.44 | |
+
+SSO_LONG_RESULTS
+
+A negative closure means that the bounce at the sampling instant moved with the victim's own level and
+opened its eye a little. The die noise misses its row at every corner and stands in `signoff/pending` with its attempts. The link
+model can charge the measured VREF error in its voltage budget and take the die's noise in place of the
+18 mV that `margin_drift` assumes. The levers, each run at tt with the CI patterns:
+
+| change | supply noise (mV) | VREF error (mV) | quiet pin (%) | VSSQ bounce (mV) |
+|---|---|---|---|---|
+| four pads a rail, VREF on the die's rails, decap without series poly | 38.4 | 49.9 | 17.4 | 661 |
+| eight pads a rail | 67.5 | 58.5 | 9.56 | 430 |
+| eight pads, VREF on its own pair | 67.6 | 35.3 | 9.55 | 441 |
+| eight pads, 0.1 Ω of series poly in the decap (reads) | 46.4 | | 9.93 | 393 |
+| eight pads, 0.2 Ω (reads) | 56.8 | | 9.99 | 385 |
+| eight pads, 0.1 Ω, VREF weighted 40 % to the die by MIM (writes) | 39.7 | 102.4 | | 413 |
+| eight pads, 0.1 Ω, VREF on its pair (commit a8bbdcd) | 50.4 | 43.7 | 9.92 | 438 |
+| twelve pads (commit 53f6f74) | 69.3 | 23.1 | 7.42 | 344 |
+
+On commit a8bbdcd, ss and ff gave 48.8 and 57.8 mV of die noise, 44.5 and 20.2 mV of VREF error and 9.03
+and 10.88 % on the quiet pin. The bench took 399, 405 and 456 s of one core at tt, ss and ff on a shared
+machine, against an aim of about 3 CPU minutes a corner (`signoff/pending`, `sso_time`).
+
 ## Sign-off
 
 The project needs the `signoff` tool. It runs the benches at the three corners of the limits (tt; ss at
@@ -278,10 +359,11 @@ The project needs the `signoff` tool. It runs the benches at the three corners o
 fixed-seed mismatch samples, and holds each figure to the specification's limit. Only a run that ends
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-`signoff/epidot.toml` lists the fifteen leaf cells, five Tcl command benches, the project's own rows
-(`margin_drift`, `delay_range` and `sampling_phase` of the timing; `idle_first_word`, `idle_exit_lane`,
-`idle_exit_agreement` and `idle_current` of the lane's idle run; `code_wrong_loads` and
-`code_pairs_not_restored` of the logic bench's code line sweep) and three planted faults;
+`signoff/epidot.toml` lists the sixteen leaf cells of the Blocks table, six Tcl command benches, the
+project's own rows (`margin_drift`, `delay_range` and `sampling_phase` of the timing; `idle_first_word`,
+`idle_exit_lane`, `idle_exit_agreement` and `idle_current` of the lane's idle run; `code_wrong_loads` and
+`code_pairs_not_restored` of the logic bench's code line sweep; `supply_noise`, `vref_error` and
+`quiet_pin` of the sso bench) and three planted faults;
 `signoff/terminator.toml` adds the fourth, in the layout:
 
 | bench | what it runs | figures |
@@ -289,6 +371,7 @@ fixed-seed mismatch samples, and holds each figure to the specification's limit.
 | calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
 | link | the calibration afresh, the step responses, the strobe table driven through the channel, the receiver's offset (32 samples of preamp and slicers), the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift both ways with a direct point at the other supply limit, and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, drift_rise_ui, drift_fall_ui, supply_allowance_mv, supply_allowance_direct_mv, delay_range_ps, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, rx_offset_mean_mv, rx_offset_sigma_mv, budget_gain, the budget terms |
 | lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, sampling_phase_error_ui, slicer_eye_mv, model_slicer_eye_mv, slicer_eye_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
+| sso | a byte's nine drivers, then nine extracted terminators, on the supply network with the victim alone beside each, and the decap bank's small-signal run (Supply and simultaneous switching, above) | supply_noise_mv, ground_bounce_mv, vref_error_mv, quiet_pin_pct, sso_eye_mv, sso_eye_closure_pct, sso_bits, and the decap's decap_nf, decap_esr_mohm, decap_leakage_ua |
 | logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, the reset test of `epidot_logic` (unknowns at both edges of every clock) and the code line sweep of `code_link` into `code_rx` (1024 code pairs, every bit of a frame period flipped, dropped or repeated) | failures, cases, reset_unknowns, code_line_cases, code_wrong_loads, code_pairs_not_restored |
 | flow | the kit's OpenROAD flow on `epidot_logic` through detailed routing, then OpenROAD's timing of the routed design at the ss and ff Liberty corners, and `check_setup` (an unconstrained or unclocked endpoint fails) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations |
 
@@ -314,13 +397,14 @@ make test    # installs the Python packages, lints and synthesises the logic, ru
 make lane    # the main job: builds the extracted terminator if it is missing, then the link's steps and the whole transistor lane at the typical corner
 ```
 
-`make link`, `make logic` and `make calibration` run one bench, `make signoff` the whole sign-off, `make flow`
-runs the logic's OpenROAD flow on to its final GDS and draws `doc/plots/logic_layout.png`, `make plots`
-redraws the other plots from a sign-off run and `make channel` regenerates the board channel's SPICE ladder
-from the model.
-`CORNER=ss make lane` picks another corner. Two longer runs stay outside CI: `make timestep` (a short lane
-burst at a 5 ps and at the lane's 20 ps maximum step) and `make crossed` (the block benches at the crossings
-of the specification's ranges, see `doc/crossed_corners.rst`).
+`make link`, `make logic`, `make calibration` and `make sso` run one bench, `make signoff` the whole
+sign-off, `make flow` runs the logic's OpenROAD flow on to its final GDS and draws
+`doc/plots/logic_layout.png`, `make plots` redraws the other plots from a sign-off run and `make channel`
+regenerates the board channel's SPICE ladder from the model.
+`CORNER=ss make lane` picks another corner. Three longer runs stay outside CI: `make sso-long` (the sso
+bench with 127 PRBS7 bits of the word on every pin, at tt, ss and ff), `make timestep` (a short lane burst
+at a 5 ps and at the lane's 20 ps maximum step) and `make crossed` (the block benches at the crossings of
+the specification's ranges, see `doc/crossed_corners.rst`).
 
 The Python packages that the specification names (numpy, scipy, scikit-rf) are all served by the package
 index, so none is replaced. matplotlib draws the plots, pillow reduces their palette, and pytest runs the
