@@ -12,12 +12,13 @@ proc sso::main {} {
     set lengths [sso::lengths]
     set run [sso::resonance_run]
     dict set lengths resonance [expr {2 * $run}]
-    set busy [sso::patterns $lengths $run 0]
+    set busy [sso::patterns $lengths $run]
     sso::log "segments [sso::lengths_option $lengths], resonance runs of $run bits"
 
     set files {}
-    # The victim's runs without aggressors leave the other eight pins out, because their devices
-    # cost as much CPU time quiet as switching.
+    # The victim's runs without aggressors leave the other eight pins' drivers, terminators and
+    # channels out, because those devices cost as much CPU time quiet as switching. A held pin's
+    # current is static, so it moves the die's rails by a few millivolts at most.
     foreach {name direction pins} [list read_busy read $sso::pins read_alone read $sso::victim \
             write_busy write $sso::pins write_alone write $sso::victim] {
         lassign [sso::${direction}_deck $busy $pins] text stop

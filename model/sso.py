@@ -37,16 +37,15 @@ def resonance_run(henry, farad, ui=UI):
     return max(1, round(1 / (2 * frequency * ui)))
 
 
-def patterns(lengths, run, victim=VICTIM, quiet=False):
+def patterns(lengths, run, victim=VICTIM):
     """Bits of every pin and the victim's segments.
 
     lengths gives the bits of each segment: prbs (one PRBS7 word on every data pin, the victim
     too), phases (each pin on its own PRBS7 phase), resonance (the aggressors in runs of run bits,
     the victim the other way) and hold (the victim held high, then low, while the aggressors send
-    the PRBS7 word). The strobe toggles every bit. With quiet set, every pin but the victim holds
-    low. Returns (bits, segments) with bits a dict of pin to int array and segments a dict of
-    segment name to (first, stop) bit indices; the hold segment is split into hold_high and
-    hold_low.
+    the PRBS7 word). The strobe toggles every bit. Returns (bits, segments) with bits a dict of
+    pin to int array and segments a dict of segment name to (first, stop) bit indices; the hold
+    segment is split into hold_high and hold_low.
     """
     for name in ("prbs", "phases", "resonance", "hold"):
         if lengths.get(name, 0) < 0:
@@ -96,10 +95,6 @@ def patterns(lengths, run, victim=VICTIM, quiet=False):
 
     bits[STROBE] = np.arange(total) % 2
     bits[STROBE][:LEAD_BITS] = 0
-    if quiet:
-        for pin in PINS:
-            if pin != victim:
-                bits[pin][:] = 0
     return bits, segments
 
 
@@ -262,7 +257,7 @@ def command_run(args):
 
 
 def command_patterns(args):
-    bits, segments = patterns(lengths_argument(args.lengths), args.run, quiet=args.quiet)
+    bits, segments = patterns(lengths_argument(args.lengths), args.run)
     for pin in PINS:
         print(f"{pin} {''.join(str(bit) for bit in bits[pin])}")
 
@@ -287,7 +282,6 @@ def main(argv=None):
     pattern = commands.add_parser("patterns", help="every pin's bits")
     pattern.add_argument("--lengths", required=True, help="prbs=N,phases=N,resonance=N,hold=N")
     pattern.add_argument("--run", type=int, required=True)
-    pattern.add_argument("--quiet", action="store_true", help="every pin but the victim held low")
     pattern.set_defaults(handler=command_patterns)
 
     figure = commands.add_parser("figures", help="die noise, eyes, quiet pin and VREF error")

@@ -44,16 +44,6 @@ def test_patterns_segments():
     assert list(bits[sso.STROBE][sso.LEAD_BITS:sso.LEAD_BITS + 4]) in ([0, 1, 0, 1], [1, 0, 1, 0])
 
 
-def test_quiet_patterns_hold_the_others_low():
-    lengths = {"prbs": 8, "phases": 0, "resonance": 4, "hold": 4}
-    busy, _ = sso.patterns(lengths, 2)
-    quiet, _ = sso.patterns(lengths, 2, quiet=True)
-    assert np.array_equal(busy[sso.VICTIM], quiet[sso.VICTIM])
-    for pin in sso.PINS:
-        if pin != sso.VICTIM:
-            assert not quiet[pin].any()
-
-
 def test_patterns_refuse_bad_input():
     with pytest.raises(sso.SsoError):
         sso.patterns({"prbs": -1}, 2)

@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] lane.tcl]
 
 namespace eval sso {
     variable ui 625e-12
-    variable edge 150e-12
     variable max_step 20e-12
     variable pad_cap 200f
 
@@ -59,11 +58,9 @@ proc sso::resonance_run {} {
     return [dict get [spice::python sso run --henry $henry --farad $farad] run]
 }
 
-proc sso::patterns {lengths run quiet} {
+proc sso::patterns {lengths run} {
     variable pins
-    set options [list --lengths [sso::lengths_option $lengths] --run $run]
-    if {$quiet} { lappend options --quiet }
-    set text [spice::python_output sso patterns {*}$options]
+    set text [spice::python_output sso patterns --lengths [sso::lengths_option $lengths] --run $run]
     set result [dict create]
     foreach {all pin bits} [regexp -all -inline -line {^(\w+) ([01]+)$} $text] {
         dict set result $pin [split $bits {}]
@@ -95,14 +92,14 @@ proc sso::code_nets {} {
     set corner [dict get [spice::corner] name]
     if {![dict exists $held_codes $corner]} { error "no held codes recorded for corner $corner" }
     lassign [dict get $held_codes $corner] pu_code pd_code
-    return [string map {" 0" " vssq"} [lane::code_nets $pu_code $pd_code]]
+    return [lmap net [lane::code_nets $pu_code $pd_code] {expr {$net eq "0" ? "vssq" : $net}}]
 }
 
 # One pin: last serializer latch, driver, terminator and pad, with its channel to the controller
 proc sso::pin {pin d0 d1 ck ckb oe en codes} {
     variable pad_cap
     set text [list "X${pin}_last $d0 $d1 $ck $ckb ${pin}_serial vddq vssq mux2_latch"]
-    lappend text "Cw_${pin}_serial ${pin}_serial vssq 5f"
+    lappend text "Cw_${pin}_serial ${pin}_serial vssq 5f \$ estimated wire load"
     lappend text "X${pin}_driver ${pin}_serial $oe ${pin}_pad vddq vssq tx_driver"
     lappend text "X${pin}_term ${pin}_pad $en [join $codes { }] vddq vssq terminator"
     lappend text "C${pin}_pad ${pin}_pad vssq $pad_cap"

@@ -8,7 +8,7 @@
 * about 0.4 V peak to peak, so a held read pin stays under 10 % of the read eye and a written pad
 * less VREF under 30 mV at every corner. With eight the held pin reached 10.9 % at ff and the VREF
 * error 44.5 mV at ss, with four 17 % and 50 mV at tt.
-.subckt supply board vddq vssq vref_vddq vref_vssq pads=12 tiles=4800
+.subckt supply board vddq vssq vref_vddq vref_vssq pads=12 tiles=9600
 
 * board decoupling, 100 nF
 Lboard_cap board board_cap_l 0.5n
@@ -27,7 +27,8 @@ Rvref_vddq vref_vddq_pad vref_vddq 0.15
 Lvref_vssq 0 vref_vssq_pad 1.5n
 Rvref_vssq vref_vssq_pad vref_vssq 0.15
 
-* on-die decoupling on the core side, about 4 nF and 0.1 ohm on 0.48 mm2
+* On-die decoupling on the core side, about 7.8 nF and 50 mohm on 0.96 mm2. With twelve pads the
+* package resonance rang the rails to 69 mV at tt with half as many tiles.
 Xdecap vddq vssq decap units={tiles}
 
 .ends supply

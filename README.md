@@ -330,7 +330,21 @@ The figures below are from the bench with its CI patterns (62 bits a transient) 
 | victim's read eye alone / with aggressors (mV) | 780.7 / 771.3 | 647.0 / 667.1 | 886.8 / 856.3 | |
 | eye closure (%) | 1.21 | −3.11 | 3.44 | |
 
-SSO_LONG_RESULTS
+`make sso-long` on commit 53f6f74 sends 127 bits of the PRBS7 word on every pin (173 bits a transient).
+It misses three rows, so its run ends in failure:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| die supply noise, reads / writes (mV) | 69.3 / 49.0 | 54.5 / 45.3 | 72.7 / 52.5 | 50 (project) |
+| die VSSQ against the board, reads / writes (mV) | 316.4 / 363.3 | 243.7 / 344.6 | 438.3 / 372.0 | stated |
+| victim's pad less VREF (mV) | 27.2 | 29.9 | 31.4 | 30 (project) |
+| quiet read pin (mV, % of the eye) | 76.2, 10.11 | 58.3, 9.19 | 96.1, 11.34 | 10 % (project) |
+| victim's read eye alone / with aggressors (mV) | 753.9 / 755.0 | 634.1 / 634.3 | 847.8 / 822.6 | |
+| eye closure (%) | −0.15 | −0.04 | 2.97 | |
+
+The held pin's noise is the same as in the short run, but the longer word's intersymbol interference
+closes the victim's own eye by 27 to 39 mV, so the share rises past 10 % at tt and ff. The VREF error
+at ff rises from 17.0 to 31.4 mV on the longer word.
 
 A negative closure means that the bounce at the sampling instant moved with the victim's own level and
 opened its eye a little. The die noise misses its row at every corner and stands in `signoff/pending` with its attempts. The link
