@@ -42,12 +42,7 @@ foreach key {supply_noise_mv ground_bounce_mv vref_error_mv quiet_pin_pct sso_ey
         puts stderr "sso: no figure $key"
         exit 1
     }
-    spice::report $key [dict get $result $key]
 }
-set others {}
 dict for {key value} $result {
-    if {$key ni {supply_noise_mv ground_bounce_mv vref_error_mv quiet_pin_pct sso_eye_mv sso_eye_closure_pct sso_bits}} {
-        lappend others "$key [format %.4g $value]"
-    }
+    spice::report $key $value
 }
-puts stderr "sso: [join $others {, }]"

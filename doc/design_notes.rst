@@ -861,7 +861,8 @@ Supply and simultaneous switching
 
 The figures in these notes are from the ``sso`` bench at tt with its CI patterns (62 to 66 bits a run),
 schematic blocks and the extracted terminator, run on the working tree before commit a8bbdcd with the
-change named, unless a commit is given. Figures for twelve pads are from the tree of commit 53f6f74.
+change named, unless a commit is given. Figures for twelve pads are from the tree of commit 53f6f74, and
+those for 9600 tiles from commit 59332d5.
 
 Read pin noise with four supply pads
    With four VDDQ and four VSSQ pads the die's VSSQ moved 661 mV peak to peak against the board while the
@@ -904,5 +905,6 @@ Victim's runs without aggressors
 Die noise with twelve pads
    The pads that hold the common mode raised the die's VDDQ − VSSQ on reads from 50.4 to 69.3 mV at tt
    (54.4 mV at ss, 72.7 at ff). The noise survives a 1 ns average, so it is the package resonance, now near
-   116 MHz, rung by the all-ones run at the head of the PRBS word, and not the drivers' own edges. It stays
-   in ``signoff/pending`` with its attempts, and the next lever is more decap on the core side.
+   116 MHz, rung by the all-ones run at the head of the PRBS word, and not the drivers' own edges. With twice
+   the tiles (9600, 7.6 to 8.0 nF on 0.96 mm² of the core side, 43 to 60 mΩ of series poly) the reads gave
+   27.5, 26.4 and 34.0 mV at tt, ss and ff, and the held read pin 6.85, 6.13 and 7.53 % of the eye.

@@ -278,20 +278,20 @@ The byte's supply network is `spice/levels/supply.spice`. The board's regulator 
 (0.5 nH, 10 mΩ) feed the die through twelve VDDQ and twelve VSSQ pads of 1.5 nH and 0.15 Ω each,
 interleaved with the nine signal pads. The die's VDDQ and VSSQ are nets of their own, and the controller,
 the external ZQ resistor and the channels' returns stay on the board's supply and ground. The VREF divider
-sits on a pair of pads of its own that carry only its current, so VREF follows the board as the
-controller's levels do and not the die's bounce. `supply::lines` puts the network into a deck and
-`supply::vref` the divider on its pair.
+sits on a pair of pads of its own that carry only its current, so VREF follows the board and not the
+die's bounce. `supply::lines` puts the network into a deck and `supply::vref` the divider on its pair.
 
-The decoupling is 4800 `decap` tiles on the core side of the I/O row, 0.48 mm² in all. Each 10 × 10 µm
-tile is 81 µm² of thin-oxide NMOS gate with MIM above and a res_high_po of 480 Ω in series, which damps the
-package resonance. The kit's MOS models are quasi-static and leave out the channel's own resistance, so
-the tile's gate is two short fingers that keep it small beside the poly. The `sso` bench measures the bank
-at 71 MHz and its leakage at the operating point:
+The decoupling is 9600 `decap` tiles on the core side of the I/O row, 0.96 mm² in all, twice the
+architecture's first estimate. Each 10 × 10 µm tile is 81 µm² of thin-oxide NMOS gate with MIM above and
+a res_high_po of 480 Ω in series, which damps the package resonance. The kit's MOS models are
+quasi-static and leave out the channel's own resistance, so the tile's gate is two short fingers that
+keep it small beside the poly. The `sso` bench measures the bank at 71 MHz and its leakage at the
+operating point (commit 59332d5):
 
-| decap bank, 4800 tiles | tt | ss | ff |
+| decap bank, 9600 tiles | tt | ss | ff |
 |---|---|---|---|
-| capacitance (nF) | 3.91 | 4.00 | 3.82 |
-| series resistance (mΩ) | 101.9 | 120.7 | 86.5 |
+| capacitance (nF) | 7.82 | 8.00 | 7.63 |
+| series resistance (mΩ) | 50.9 | 60.3 | 43.3 |
 | leakage (µA) | 0.000 | 0.000 | 0.000 |
 
 The leakage is zero because the kit's models have gate tunnelling switched off (`igcmod` and `igbmod`
@@ -304,10 +304,10 @@ into its channel and the controller's 100/100 Ω termination. On writes the cont
 channel into the extracted terminator at the held codes of the CI run of commit 1888ed1 (12/12 at tt,
 19/21 at ss, 6/5 at ff). Every pad carries its off driver or terminator and 200 fF, and the victim (DQ4)
 its preamp against VREF. The patterns, one after the other in each transient, are the PRBS7 word on all
-eight data pins, every pin on its own PRBS7 phase, runs of the package's half period (9 bits with twelve
-pads) with the victim switching the other way, and the victim held high and then low while the others
-send the word. The strobe toggles throughout. Each direction runs again with the victim alone (the other
-pins' last latches stay on the clock), and `model/sso.py` compares the two:
+eight data pins, every pin on its own PRBS7 phase, runs of the package's half period (12 bits with the
+final network) with the victim switching the other way, and the victim held high and then low while the
+others send the word. The strobe toggles throughout. Each direction runs again with the victim alone
+(the other pins' last latches stay on the clock), and `model/sso.py` compares the two:
 
 | figure | what it is |
 |---|---|
@@ -318,42 +318,29 @@ pins' last latches stay on the clock), and `model/sso.py` compares the two:
 | sso_eye_mv, sso_eye_closure_pct | victim's read eye at the controller with aggressors, and how much of its eye alone they close |
 | sso_bits | bits in each transient |
 
-The figures below are from the bench with its CI patterns (62 bits a transient) on the tree of commit
-53f6f74, with every block from its schematic and the terminator extracted:
+The figures below are from the bench with its CI patterns (68 bits a transient) on commit 59332d5, with
+every block from its schematic and the terminator extracted. Every row holds at every corner.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| die supply noise, reads / writes (mV) | 69.3 / 45.2 | 54.4 / 41.2 | 72.7 / 49.7 | 50 (project) |
-| die VSSQ against the board, reads / writes (mV) | 292.9 / 343.6 | 211.7 / 326.0 | 412.2 / 341.0 | stated |
-| victim's pad less VREF (mV) | 23.1 | 24.0 | 17.0 | 30 (project) |
-| quiet read pin (mV, % of the eye) | 57.9, 7.42 | 44.6, 6.89 | 73.7, 8.31 | 10 % (project) |
-| victim's read eye alone / with aggressors (mV) | 780.7 / 771.3 | 647.0 / 667.1 | 886.8 / 856.3 | |
-| eye closure (%) | 1.21 | −3.11 | 3.44 | |
-
-`make sso-long` on commit 53f6f74 sends 127 bits of the PRBS7 word on every pin (173 bits a transient).
-It misses three rows, so its run ends in failure:
-
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| die supply noise, reads / writes (mV) | 69.3 / 49.0 | 54.5 / 45.3 | 72.7 / 52.5 | 50 (project) |
-| die VSSQ against the board, reads / writes (mV) | 316.4 / 363.3 | 243.7 / 344.6 | 438.3 / 372.0 | stated |
-| victim's pad less VREF (mV) | 27.2 | 29.9 | 31.4 | 30 (project) |
-| quiet read pin (mV, % of the eye) | 76.2, 10.11 | 58.3, 9.19 | 96.1, 11.34 | 10 % (project) |
-| victim's read eye alone / with aggressors (mV) | 753.9 / 755.0 | 634.1 / 634.3 | 847.8 / 822.6 | |
-| eye closure (%) | −0.15 | −0.04 | 2.97 | |
-
-The held pin's noise is the same as in the short run, but the longer word's intersymbol interference
-closes the victim's own eye by 27 to 39 mV, so the share rises past 10 % at tt and ff. The VREF error
-at ff rises from 17.0 to 31.4 mV on the longer word.
+| die supply noise, reads / writes (mV) | 27.5 / 28.2 | 26.4 / 26.6 | 34.0 / 30.3 | 50 (project) |
+| die VSSQ against the board, reads / writes (mV) | 301.4 / 332.6 | 221.7 / 329.1 | 427.0 / 341.3 | stated |
+| victim's pad less VREF (mV) | 18.2 | 22.6 | 20.8 | 30 (project) |
+| quiet read pin (mV, % of the eye) | 53.3, 6.85 | 40.9, 6.13 | 66.7, 7.53 | 10 % (project) |
+| victim's read eye alone / with aggressors (mV) | 778.1 / 779.3 | 666.6 / 670.0 | 885.7 / 866.3 | |
+| eye closure (%) | −0.16 | −0.51 | 2.18 | |
 
 A negative closure means that the bounce at the sampling instant moved with the victim's own level and
-opened its eye a little. The die noise misses its row at every corner and stands in `signoff/pending` with its attempts. The link
-model can charge the measured VREF error in its voltage budget and take the die's noise in place of the
-18 mV that `margin_drift` assumes. The levers, each run at tt with the CI patterns:
+opened its eye a little. The link model can charge the measured VREF error in its voltage budget and take
+the die's noise in place of the 18 mV that `margin_drift` assumes.
+
+LONG_RESULTS
+
+The levers, each run at tt with the CI patterns:
 
 | change | supply noise (mV) | VREF error (mV) | quiet pin (%) | VSSQ bounce (mV) |
 |---|---|---|---|---|
-| four pads a rail, VREF on the die's rails, decap without series poly | 38.4 | 49.9 | 17.4 | 661 |
+| four pads a rail, VREF on the die's rails, 4800 tiles without series poly | 38.4 | 49.9 | 17.4 | 661 |
 | eight pads a rail | 67.5 | 58.5 | 9.56 | 430 |
 | eight pads, VREF on its own pair | 67.6 | 35.3 | 9.55 | 441 |
 | eight pads, 0.1 Ω of series poly in the decap (reads) | 46.4 | | 9.93 | 393 |
@@ -361,10 +348,12 @@ model can charge the measured VREF error in its voltage budget and take the die'
 | eight pads, 0.1 Ω, VREF weighted 40 % to the die by MIM (writes) | 39.7 | 102.4 | | 413 |
 | eight pads, 0.1 Ω, VREF on its pair (commit a8bbdcd) | 50.4 | 43.7 | 9.92 | 438 |
 | twelve pads (commit 53f6f74) | 69.3 | 23.1 | 7.42 | 344 |
+| twelve pads, 9600 tiles (commit 59332d5) | 28.2 | 18.2 | 6.85 | 333 |
 
 On commit a8bbdcd, ss and ff gave 48.8 and 57.8 mV of die noise, 44.5 and 20.2 mV of VREF error and 9.03
-and 10.88 % on the quiet pin. The bench took 399, 405 and 456 s of one core at tt, ss and ff on a shared
-machine, against an aim of about 3 CPU minutes a corner (`signoff/pending`, `sso_time`).
+and 10.88 % on the quiet pin; on 53f6f74, 54.4 and 72.7 mV, 24.0 and 17.0 mV, and 6.89 and 8.31 %. The
+bench took 390, 422 and 476 s of one core at tt, ss and ff on a shared machine, against an aim of about
+3 CPU minutes a corner (`signoff/pending`, `sso_time`).
 
 ## Sign-off
 
@@ -385,7 +374,7 @@ project's own rows (`margin_drift`, `delay_range` and `sampling_phase` of the ti
 | calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
 | link | the calibration afresh, the step responses, the strobe table driven through the channel, the receiver's offset (32 samples of preamp and slicers), the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift both ways with a direct point at the other supply limit, and the idle exit on the model | margin_early_ui, margin_late_ui, margin_drift_ui, drift_rise_ui, drift_fall_ui, supply_allowance_mv, supply_allowance_direct_mv, delay_range_ps, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, rx_offset_mean_mv, rx_offset_sigma_mv, budget_gain, the budget terms |
 | lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, sampling_phase_error_ui, slicer_eye_mv, model_slicer_eye_mv, slicer_eye_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
-| sso | a byte's nine drivers, then nine extracted terminators, on the supply network with the victim alone beside each, and the decap bank's small-signal run (Supply and simultaneous switching, above) | supply_noise_mv, ground_bounce_mv, vref_error_mv, quiet_pin_pct, sso_eye_mv, sso_eye_closure_pct, sso_bits, and the decap's decap_nf, decap_esr_mohm, decap_leakage_ua |
+| sso | a byte's nine drivers, then nine extracted terminators, on the supply network with the victim alone beside each, and the decap bank's small-signal run (Supply and simultaneous switching, above) | supply_noise_mv, ground_bounce_mv, vref_error_mv, quiet_pin_pct, sso_eye_mv, sso_eye_closure_pct, sso_bits, the read and write parts of the first two, sso_eye_alone_mv, quiet_pin_mv, and the decap bank's decap_nf, decap_esr_mohm, decap_leakage_ua |
 | logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, the reset test of `epidot_logic` (unknowns at both edges of every clock) and the code line sweep of `code_link` into `code_rx` (1024 code pairs, every bit of a frame period flipped, dropped or repeated) | failures, cases, reset_unknowns, code_line_cases, code_wrong_loads, code_pairs_not_restored |
 | flow | the kit's OpenROAD flow on `epidot_logic` through detailed routing, then OpenROAD's timing of the routed design at the ss and ff Liberty corners, and `check_setup` (an unconstrained or unclocked endpoint fails) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations |
 
