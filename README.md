@@ -334,7 +334,22 @@ A negative closure means that the bounce at the sampling instant moved with the 
 opened its eye a little. The link model can charge the measured VREF error in its voltage budget and take
 the die's noise in place of the 18 mV that `margin_drift` assumes.
 
-LONG_RESULTS
+`make sso-long` on commit 59332d5 sends 127 bits of the PRBS7 word on every pin (179 bits a transient).
+The die noise holds, but the VREF error misses at every corner and the quiet pin at ff, so the run ends
+in failure:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| die supply noise, reads / writes (mV) | 30.9 / 25.2 | 31.3 / 23.5 | 40.4 / 27.4 | 50 (project) |
+| die VSSQ against the board, reads / writes (mV) | 321.7 / 362.9 | 245.6 / 344.0 | 433.6 / 377.7 | stated |
+| victim's pad less VREF (mV) | 33.6 | 30.7 | 32.1 | 30 (project) |
+| quiet read pin (mV, % of the eye) | 68.5, 9.10 | 53.2, 8.40 | 85.1, 10.17 | 10 % (project) |
+| victim's read eye alone / with aggressors (mV) | 752.6 / 749.8 | 633.2 / 634.4 | 837.1 / 828.1 | |
+| eye closure (%) | 0.36 | −0.18 | 1.07 | |
+
+The longer word holds all eight data pins one way for up to seven bits at a time, which rings the package
+harder than the CI patterns do, and its intersymbol interference closes the victim's own eye by 26 to 49
+mV, so the quiet pin's share rises too (`signoff/pending`, `sso_long`).
 
 The levers, each run at tt with the CI patterns:
 
