@@ -154,7 +154,7 @@ proc idle::hold {pu_code pd_code code states held} {
 
 # The slices' measured branches, the shared VREF and bias, and the byte's decap in the supply network
 proc idle::branch_names {} {
-    set names [lmap branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {string cat i(v $branch )}]
+    set names [lmap branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared shared_ref} {string cat i(v $branch )}]
     return [list {*}$names i(v.xsupply.vdecap)]
 }
 
@@ -305,7 +305,7 @@ proc idle::run {link} {
     # supply current in the hold, whose two halves must agree
     set pic [pic::idle_current $pd_code]
     set branches {}
-    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} {
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared shared_ref} {
         lappend branches --branch $branch=i(v$branch)
     }
     lappend branches --branch decap=i(v.xsupply.vdecap)

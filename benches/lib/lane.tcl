@@ -256,7 +256,9 @@ proc lane::deck_head {bias_enable} {
     }
 
     # reference and bias
-    lappend text [supply::vref vref vssq vdd_shared]
+    # VREF's divider sits on its own pair of pads, metered as the shared reference
+    lappend text "Vshared_ref vref_vddq vdd_shared_ref 0"
+    lappend text [supply::vref vref vssq vdd_shared_ref]
     lappend text "Xbias $bias_enable ibias_dq ibias_dqs vdd_shared vssq bias_gen"
     # The strobe receiver biases itself through vb, a high-gain node that Newton's method
     # does not find from zero in the whole deck. With DQS low, vb sits near 0.41 VDDQ and
@@ -344,7 +346,7 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
 proc lane::wave_names {} {
     set names {v(dq_pad) v(dqs_pad) v(dq_far) v(dqs_far) v(vref) v(ck) v(ckb) v(ck2) v(ck4) v(gate)}
     foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
-    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} { lappend names i(v$branch) }
+    foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared shared_ref} { lappend names i(v$branch) }
     return $names
 }
 

@@ -20,10 +20,10 @@ proc supply::lines {} {
         "Vregulator regulator 0 $vdd" \
         "Rregulator regulator regulator_r $regulator_ohm" \
         "Lregulator regulator_r board $regulator_henry" \
-        "Xsupply board vddq vssq supply"]
+        "Xsupply board vddq vssq vref_vddq vref_vssq supply"]
 }
 
-# The shared VREF divider on the die's rails, its supply through a measured branch where given
-proc supply::vref {vref fast {vddq vddq}} {
-    return "Xvref $vref $fast $vddq vssq vref_divider"
+# The shared VREF divider on its own pair of pads, its supply through a measured branch where given
+proc supply::vref {vref fast {vddq vref_vddq}} {
+    return "Xvref $vref $fast $vddq vref_vssq vref_divider"
 }
