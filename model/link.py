@@ -282,7 +282,9 @@ class Budget:
     which a code can miss the best phase; half the strobe duty error, because the two slicers
     sample that far either side of the mean sampling delay that the strobe table holds; and
     half the slicer aperture, because the sampling instant is placed at the aperture window's
-    centre and the slicer decides somewhere inside the window.
+    centre and the slicer decides somewhere inside the window; and the whole strobe skew
+    between the nearest and the farthest receiver on the clock spine, on each side, because
+    one strobe code serves every pin of the byte and the trained pin may be either.
     """
     offset_mean_mv: float
     offset_sigma_mv: float
@@ -290,9 +292,10 @@ class Budget:
     step_ps: float
     duty_ps: float
     gain: float = 1.0
+    skew_ps: float = 0.0
 
     def __post_init__(self):
-        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "gain"):
+        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "gain", "skew_ps"):
             value = getattr(self, name)
             if not np.isfinite(value):
                 raise LinkError(f"budget term {name} is not a number")
@@ -331,7 +334,7 @@ class Budget:
 
     @property
     def timing_ps(self):
-        return self.jitter_ps + self.step_ps / 2 + self.duty_ps / 2 + self.aperture_ps / 2
+        return self.jitter_ps + self.step_ps / 2 + self.duty_ps / 2 + self.aperture_ps / 2 + self.skew_ps
 
     def terms(self):
         return {"budget_noise_pad_mv": self.noise_pad_mv, "budget_offset_pad_mv": self.offset_pad_mv,
@@ -339,7 +342,8 @@ class Budget:
                 "budget_noise_mv": self.noise_mv, "budget_offset_mv": self.offset_mv,
                 "budget_voltage_mv": self.voltage_mv, "budget_jitter_ps": self.jitter_ps,
                 "budget_step_ps": self.step_ps / 2, "budget_duty_ps": self.duty_ps / 2,
-                "budget_aperture_ps": self.aperture_ps / 2, "budget_timing_ps": self.timing_ps}
+                "budget_aperture_ps": self.aperture_ps / 2, "budget_skew_ps": self.skew_ps,
+                "budget_timing_ps": self.timing_ps}
 
 
 # Write link
@@ -595,7 +599,8 @@ def write_link(args):
 
 
 def budget_of(args):
-    return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps, args.gain)
+    return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps, args.gain,
+                  args.skew_ps)
 
 
 def aperture_centre(args):
@@ -636,7 +641,7 @@ def command_codes(args):
     for name, value in budget.terms().items():
         if name == "budget_gain":
             print(f"{name} = {value:.6g}")
-        elif name in ("budget_step_ps", "budget_duty_ps", "budget_aperture_ps"):
+        elif name in ("budget_step_ps", "budget_duty_ps", "budget_aperture_ps", "budget_skew_ps"):
             print(f"{name} = {value:.5f}")
         else:
             print(f"{name} = {value:.3f}")
@@ -765,6 +770,7 @@ def main(argv=None):
     budget.add_argument("--aperture-end-ps", type=float, required=True, help="window end after the clock edge")
     budget.add_argument("--step-ps", type=float, required=True, help="worst delay-line step")
     budget.add_argument("--duty-ps", type=float, required=True, help="strobe duty error")
+    budget.add_argument("--skew-ps", type=float, required=True, help="strobe skew, nearest to farthest receiver")
 
     codes = commands.add_parser("codes", parents=[budget], help="pass and lag of every strobe code")
     codes.add_argument("--out", required=True, help="table for the training testbench")

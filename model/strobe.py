@@ -72,6 +72,18 @@ def pulse_error(columns):
     return float(max(np.max(np.abs(columns[f"{name}_first"] - columns[name])) for name in COLUMNS))
 
 
+def pin_skew(far_path, near_path):
+    # Each slicer samples on its own clock's rising edge, so the skew between two receivers is
+    # the larger difference of their ck_rise or ckb_rise delays over the codes, with its sign
+    far_codes, far = load_table(far_path)
+    near_codes, near = load_table(near_path)
+    if not np.array_equal(far_codes, near_codes):
+        raise ValueError(f"{far_path} and {near_path} hold different codes")
+    differences = np.concatenate([_delays(far[name]) - _delays(near[name]) for name in ("ck_rise", "ckb_rise")])
+    worst = differences[np.argmax(np.abs(differences))]
+    return {"skew_ps": float(abs(worst)), "skew_signed_ps": float(worst)}
+
+
 def choose_code(delays_per_code, target_delay):
     values = _delays(delays_per_code)
     if not np.isfinite(target_delay):
@@ -408,7 +420,7 @@ def _print(figures):
 
 USAGE = ("usage: python3 -m model.strobe summary TABLE | table MEASURED OUT [FINE_BITS] | compare PREDICTED SWEEP"
          " | nearest PREDICTED DELAY_S | check PREDICTED CODE DELAY_PS TABLE_ERROR_PS | sensitivity ROWS VDD TEMP [LIMIT]"
-         " | step TEMP | limit VDD | gate FILE OPEN VREF VDD | divider FILE START VDD")
+         " | step TEMP | limit VDD | gate FILE OPEN VREF VDD | divider FILE START VDD | skew FAR NEAR")
 
 
 def main(argv):
@@ -439,6 +451,8 @@ def main(argv):
         _print(gate(argv[2], float(argv[3]), float(argv[4]), float(argv[5])))
     elif command == "divider" and len(argv) == 5:
         _print(divider(argv[2], float(argv[3]), float(argv[4])))
+    elif command == "skew" and len(argv) == 4:
+        _print(pin_skew(argv[2], argv[3]))
     elif command == "choose" and len(argv) == 4:
         codes, columns = load_table(argv[2])
         print(f"code = {codes[choose_code(columns['ck_rise'], float(argv[3]))]}")

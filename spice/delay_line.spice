@@ -61,18 +61,18 @@ XMcn vss load vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.653 as=0.653 pd=5.
 XMcp vddq load vddq vddq sky130_fd_pr__pfet_01v8 w=1.05 l=1 ad=0.305 as=0.305 pd=2.68 ps=2.68 m={units} $ PMOS capacitor for the low half of the swing, ratio balances the duty cycle over the fine code
 .ends delay_line_load
 
-* Output stage: complementary clock drivers. The slicer block bench clocks its slicers
-* from this stage, as the lane does.
+* Output stage: complementary clock drivers into ck_buffer. The slicer bench clocks its slicers
+* from this stage through ck_buffer and the spine, as the lane does.
 .subckt delay_line_output in out outb vddq vss
 XMsn split in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ inverting branch
-XMsp split in vddq vddq sky130_fd_pr__pfet_01v8 w=11.2 l=0.15 ad=3.25 as=3.25 pd=22.98 ps=22.98 $ threshold above mid-rail, so slow input edges keep the duty cycle at ss
+XMsp split in vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near the pass branch's, so the fine loads' slower edges move ck and ckb alike
 XMtn pass vddq in vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ always-on pass gate, delay of the inverting branch
 XMtp pass vss in vddq sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ always-on pass gate, delay of the inverting branch
 XMkn1 pass split vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak cross-coupling aligns the two branches
 XMkp1 pass split vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak cross-coupling aligns the two branches
 XMkn2 split pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak cross-coupling aligns the two branches
 XMkp2 split pass vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ weak cross-coupling aligns the two branches
-XMon out split vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives about 80 fF of clock inputs and wire
+XMon out split vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ sized for 80 fF of clock inputs, now ck_buffer's 30 fF, so its edges into the buffer are sharp
 XMop out split vddq vddq sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ strong, so that ck rises with ckb at the slicers
 XMobn outb pass vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ weaker than the out driver, so ckb falls with ck rising
 XMobp outb pass vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weaker than the out driver, because the pass branch starts earlier

@@ -152,7 +152,35 @@ def test_budget_terms():
     assert terms["budget_timing_ps"] == pytest.approx(21.09 + 10.0 + 5.0 + 7.5)
 
 
-@pytest.mark.parametrize("name", ["offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps"])
+def test_budget_counts_the_whole_skew_each_side():
+    plain = budget().timing_ps
+    assert budget(skew_ps=6.0).timing_ps == pytest.approx(plain + 6.0)
+    assert budget(skew_ps=6.0).terms()["budget_skew_ps"] == pytest.approx(6.0)
+    # a skew of 6 ps and a duty error of 12 ps are the same 6 ps a side
+    assert budget(skew_ps=6.0, duty_ps=0.0).timing_ps == pytest.approx(budget(duty_ps=12.0).timing_ps)
+
+
+def test_codes_need_the_skew(tmp_path):
+    write_steps(tmp_path)
+    write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
+    options = budget_options(tmp_path)
+    skew = options.index("--skew-ps")
+    with pytest.raises(SystemExit):
+        link.main(["codes", *options[:skew], *options[skew + 2:], "--out", str(tmp_path / "codes.txt")])
+
+
+def test_codes_print_the_skew_in_the_timing_budget(tmp_path, capsys):
+    write_steps(tmp_path)
+    write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
+    options = budget_options(tmp_path)
+    options[options.index("--skew-ps") + 1] = "4"
+    assert link.main(["codes", *options, "--out", str(tmp_path / "codes.txt")]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["budget_skew_ps"] == pytest.approx(4.0)
+    assert printed["budget_timing_ps"] == pytest.approx(43.59 + 4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("name", ["offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "skew_ps"])
 def test_budget_refuses_negative_or_missing_terms(name):
     with pytest.raises(LinkError):
         budget(**{name: -1.0})
@@ -464,7 +492,7 @@ def budget_options(tmp_path, data_delay=80e-12):
     # the aperture window, 5 to 20 ps after the clock edge, centres the sampling instant 0.02 UI late
     return [*step_options(tmp_path), "--strobe-table", str(tmp_path / "table.txt"), "--data-delay", str(data_delay),
             "--offset-mean-mv", "-2", "--offset-sigma-mv", "1", "--gain", "1", "--aperture-ps", "15",
-            "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps", "20", "--duty-ps", "10"]
+            "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps", "20", "--duty-ps", "10", "--skew-ps", "0"]
 
 
 def figures(text):

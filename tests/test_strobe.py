@@ -626,3 +626,46 @@ def test_ladder_fit_of_the_first_cell_either_sign(first):
     coarse = strobe.ladder_delay(delay_of, 7, 3)
     assert coarse[1] == pytest.approx(135.0 + first)
     assert coarse[15] == pytest.approx(15 * 135.0 + first)
+
+
+# skew between the nearest and the farthest receiver
+
+def skew_tables(tmp_path, far_rows, near_rows):
+    return (write_table(tmp_path / "far.txt", far_rows), write_table(tmp_path / "near.txt", near_rows))
+
+
+def test_skew_of_a_known_pair(tmp_path):
+    near = [(0, 300, 290, 310, 320), (8, 400, 390, 410, 420)]
+    far = [(0, 306, 290, 313, 320), (8, 405, 390, 412, 420)]
+    figures = strobe.pin_skew(*skew_tables(tmp_path, far, near))
+    assert figures["skew_ps"] == pytest.approx(6.0)
+    assert figures["skew_signed_ps"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("ck, ckb, worst", [(3.0, -9.0, -9.0), (-9.0, 3.0, -9.0), (9.0, -3.0, 9.0)])
+def test_skew_takes_the_worse_sampling_edge_either_sign(tmp_path, ck, ckb, worst):
+    near = [(0, 300, 290, 310, 320), (8, 400, 390, 410, 420)]
+    far = [(0, 300 + ck, 290, 310 + ckb, 320), (8, 400, 390, 410, 420)]
+    figures = strobe.pin_skew(*skew_tables(tmp_path, far, near))
+    assert figures["skew_signed_ps"] == pytest.approx(worst)
+    assert figures["skew_ps"] == pytest.approx(abs(worst))
+
+
+def test_skew_ignores_the_falling_edges(tmp_path):
+    near = [(0, 300, 290, 310, 320), (8, 400, 390, 410, 420)]
+    far = [(0, 302, 350, 311, 250), (8, 401, 390, 410, 420)]
+    assert strobe.pin_skew(*skew_tables(tmp_path, far, near))["skew_ps"] == pytest.approx(2.0)
+
+
+def test_skew_fails_on_other_codes(tmp_path):
+    near = [(0, 300, 290, 310, 320), (8, 400, 390, 410, 420)]
+    far = [(0, 300, 290, 310, 320), (16, 400, 390, 410, 420)]
+    with pytest.raises(ValueError):
+        strobe.pin_skew(*skew_tables(tmp_path, far, near))
+
+
+def test_skew_command_fails_without_the_near_table(tmp_path):
+    far = write_table(tmp_path / "far.txt", [(0, 300, 290, 310, 320), (8, 400, 390, 410, 420)])
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "skew", str(far), str(tmp_path / "near.txt")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0

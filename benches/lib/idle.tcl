@@ -74,7 +74,8 @@ proc idle::circuit {pu_code pd_code code schedule bursts} {
     # The read path stays off: the driver's enable is low, so its serializer's clocks and data
     # are parked at the rails.
     set parked {0 0 0 0 0 0 0 0 0 vddq 0 vddq 0 vddq}
-    lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes $parked\
+    lappend text [lane::spine]
+    lappend text "Xdq dq_pad vref ibias_dq far_ck far_ckb far_ck2 far_ck4 en oe $codes $parked\
         qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3 vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
     lappend text "Xdqs dqs_pad vref ibias_dqs bias_enable gate [lane::delay_nets $code $lane::delay_bits] en oe $codes\
         0 vddq ck ckb ck2 ck4 vdd_dqs_term vdd_dqs_rx vdd_dqs_tx 0 dqs_slice"
@@ -153,7 +154,7 @@ proc idle::branch_names {} {
 }
 
 proc idle::wave_names {} {
-    set names {v(vref) v(dq_pad) v(dqs_pad) v(ck) v(ck4) v(gate) v(en) v(bias_enable)}
+    set names {v(vref) v(dq_pad) v(dqs_pad) v(far_ck) v(far_ck4) v(gate) v(en) v(bias_enable)}
     foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
     return [list {*}$names {*}[idle::branch_names]]
 }
@@ -269,7 +270,7 @@ proc idle::run {link} {
     set waves [file join [spice::workdir] idle_waves.txt]
     set level [expr {[spice::vdd] / 2}]
     set replay [file join [spice::workdir] idle_replay.txt]
-    set loads [spice::python idle replay --waves $waves --load-clock v(ck4) \
+    set loads [spice::python idle replay --waves $waves --load-clock v(far_ck4) \
         --outputs [join [lmap name $lane::stream_outputs {string cat v( $name )}] ,] --level $level \
         --start 0 --hold $lane::load_hold --origin [dict get $schedule origin] --out $replay]
     if {[dict get $loads replay_loads] < 2 * [idle::loads $slip]} {

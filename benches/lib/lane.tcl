@@ -242,7 +242,7 @@ proc lane::deck_head {bias_enable} {
     set vdd [spice::vdd]
 
     set text [list [lane::cell_include]]
-    foreach level {channel rx_data strobe_rx_path serializer strobe_tx dq_slice dqs_slice} {
+    foreach level {channel rx_data strobe_rx_path clock_spine serializer strobe_tx dq_slice dqs_slice} {
         lappend text [spice::level $level]
     }
 
@@ -266,6 +266,13 @@ proc lane::deck_head {bias_enable} {
     lappend text "Cpad_dq dq_pad 0 $pad_cap" "Cpad_dqs dqs_pad 0 $pad_cap"
     lappend text "Xchannel_dq dq_far dq_pad channel" "Xchannel_dqs dqs_far dqs_pad channel"
     return $text
+}
+
+# The strobe clock spine from DQS, with the lane's DQ at its far end on far_ck, far_ckb, far_ck2
+# and far_ck4. The other seven receivers' clock loads belong to their own pins, so they take
+# vddq outside the measured branches.
+proc lane::spine {} {
+    return "Xspine ck ckb ck2 ck4 near_ck near_ckb far_ck far_ckb far_ck2 far_ck4 vddq 0 clock_spine"
 }
 
 proc lane::deck {pu_code pd_code code write_data read_data} {
@@ -317,7 +324,8 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
     lappend text [lane::serializer_inputs [lane::read_bytes $read_data] $first]
 
     # slices
-    lappend text "Xdq dq_pad vref ibias_dq ck ckb ck2 ck4 en oe $codes d0 d1 d2 d3 d4 d5 d6 d7\
+    lappend text [lane::spine]
+    lappend text "Xdq dq_pad vref ibias_dq far_ck far_ckb far_ck2 far_ck4 en oe $codes d0 d1 d2 d3 d4 d5 d6 d7\
         clk200 clk200b clk400 clk400b clk800 clk800b qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3\
         vdd_dq_term vdd_dq_rx vdd_dq_tx 0 dq_slice"
     lappend text "Xdqs dqs_pad vref ibias_dqs vddq gate [lane::delay_nets $code $delay_bits] en oe $codes\
@@ -339,7 +347,7 @@ proc lane::deck {pu_code pd_code code write_data read_data} {
 }
 
 proc lane::wave_names {} {
-    set names {v(dq_pad) v(dqs_pad) v(dq_far) v(dqs_far) v(vref) v(ck) v(ckb) v(ck2) v(ck4) v(gate)}
+    set names {v(dq_pad) v(dqs_pad) v(dq_far) v(dqs_far) v(vref) v(far_ck) v(far_ckb) v(far_ck2) v(far_ck4) v(gate)}
     foreach output {qr0 qr1 qr2 qr3 qf0 qf1 qf2 qf3} { lappend names v($output) }
     foreach branch {dq_term dq_rx dq_tx dqs_term dqs_rx dqs_tx shared} { lappend names i(v$branch) }
     return $names
@@ -351,7 +359,7 @@ proc lane::wave_names {} {
 proc lane::slicers {write_data lag centre_ps} {
     variable gate_open
     set result [spice::python lane slicers --waves [file join [spice::workdir] lane_waves.txt] --slicer dq_slicer \
-        --ck v(ck) --ckb v(ckb) --bits [join $write_data {}] --level [expr {[spice::vdd] / 2}] \
+        --ck v(far_ck) --ckb v(far_ckb) --bits [join $write_data {}] --level [expr {[spice::vdd] / 2}] \
         --start $gate_open --lag $lag --aperture-centre-ps=$centre_ps]
     foreach slicer {rise fall} {
         foreach key [list slicer_phase_${slicer}_ui slicer_eye_${slicer}_mv] {
@@ -397,7 +405,7 @@ proc lane::measure {choice write_data read_data vref pic_code first_edge} {
     set figures [dict create]
 
     set write [spice::python lane write --waves $waves --bits [join $write_data {}] \
-        --load-clock v(ck4) --outputs [join [lmap name $stream_outputs {string cat v( $name )}] ,] --level $level \
+        --load-clock v(far_ck4) --outputs [join [lmap name $stream_outputs {string cat v( $name )}] ,] --level $level \
         --start $gate_open --hold $load_hold --word [dict get $choice word] --slip [dict get $choice slip]]
     set handle [open [file join [spice::workdir] lane_read_latency.txt] w]
     puts $handle "# predicted arrival of the strobe edge of read bit 0 at the controller, written by lane::measure"

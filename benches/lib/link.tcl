@@ -157,7 +157,7 @@ proc link::model_options {steps table data_delay slicer strobe} {
         --offset-mean-mv=[dict get $slicer rx_offset_mean_mv] --offset-sigma-mv=[dict get $slicer rx_offset_sigma_mv] \
         --gain=[dict get $slicer rx_gain] \
         --aperture-ps=[dict get $slicer aperture_ps] --step-ps=[dict get $strobe worst_step_ps] \
-        --duty-ps=[dict get $strobe duty_error_ps]]
+        --duty-ps=[dict get $strobe duty_error_ps] --skew-ps=[dict get $strobe skew_ps]]
 }
 
 # Options of model.link that place the sampling instant in the slicer's aperture window
@@ -209,12 +209,14 @@ proc link::run {} {
     # block benches for the model
     set steps [link::timed steps {link::steps [dict get $result pu_code] [dict get $result pd_code]}]
     set strobe [link::timed strobe_table {strobe::table [dict get $result pu_code] [dict get $result pd_code]}]
-    link::require $strobe {prediction_error_ps duty_error_ps worst_step_ps range_ps monotonic} strobe::table
+    link::require $strobe {prediction_error_ps duty_error_ps skew_ps worst_step_ps range_ps monotonic} strobe::table
     if {![dict exists $strobe table] || ![file exists [dict get $strobe table]]} { error "strobe::table gave no table file" }
     if {![dict exists $strobe delays] || [llength [dict get $strobe delays]] != 128} {
         error "strobe::table gave no delays for the 128 codes"
     }
     dict set result delay_range_ps [dict get $strobe range_ps]
+    dict set result strobe_duty_ps [dict get $strobe duty_error_ps]
+    dict set result strobe_skew_ps [dict get $strobe skew_ps]
     set slicer [link::timed slicer {rx::slicer}]
     link::require $slicer {rx_offset_mean_mv rx_offset_sigma_mv rx_gain offset_samples resolve_ps aperture_ps} rx::slicer
     link::require $slicer {aperture_start_ps aperture_end_ps} rx::slicer
@@ -322,7 +324,7 @@ proc link::report {result} {
     foreach key {margin_early_ui margin_late_ui margin_drift_ui supply_allowance_mv idle_exit_cycles trained_code \
             trained_slip train_cycles prediction_error_ps trained_code_error_ps aperture_centre_ps drift_rise_c \
             drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_limit_v limit_shift_linear_ps \
-            limit_shift_direct_ps supply_allowance_direct_mv delay_range_ps} {
+            limit_shift_direct_ps supply_allowance_direct_mv delay_range_ps strobe_duty_ps strobe_skew_ps} {
         spice::report $key [dict get $result $key]
     }
     dict for {key value} [dict get $result budget] { spice::report $key $value }

@@ -41,6 +41,9 @@ namespace eval rx {
     variable ramp_periods 12
     variable offset_step 20e-12
 
+    # the spine's taps in the order that units take them, the lane receiver's first
+    variable tap_order {a4 b4 a3 b3 a2 b2 a1 b1}
+
     # data path: write swing and edge at the pad
     variable pad_swing 1.0
     variable pad_ramp 250e-12
@@ -105,42 +108,93 @@ proc rx::clock_chain {suffix source ck ckb} {
         "Xoutput$suffix ladder_out$suffix $ck $ckb vddq 0 delay_line_output"]
 }
 
-# Sampling clock of one slicer pair as in the lane, from rx::clock_chain. ck and ckb each
-# clock a slicer and carry a deserialiser and a divider (a dummy held in reset on ckb). A light
-# unit puts capacitors in place of the deserialisers and dividers, with the charge that they
-# draw in a full unit (from rx::load_capacitance), because they cost twenty times the rest in
-# a transient. Slicer inputs are inp_rise$u inn_rise$u inp_fall$u inn_fall$u, or the pair of
-# nets in inputs for both slicers, and decisions q_rise$u q_fall$u.
-proc rx::clock_unit {u source {loads {}} {inputs {}}} {
-    set rise [list inp_rise$u inn_rise$u]
-    set fall [list inp_fall$u inn_fall$u]
-    if {$inputs ne {}} {
-        set rise $inputs
-        set fall $inputs
-    }
-    set text [concat [rx::clock_chain $u $source ck$u ckb$u] [list \
-        "Xslicer_rise$u [join $rise { }] ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
-        "Xslicer_fall$u [join $fall { }] ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
-        "Cw_ck$u ck$u 0 10f" "Cw_ckb$u ckb$u 0 10f" \
-        "Cw_q_rise$u q_rise$u 0 3f" "Cw_q_fall$u q_fall$u 0 3f" \
-        "Cw_qb_rise$u qb_rise$u 0 1f" "Cw_qb_fall$u qb_fall$u 0 1f"]]
-    if {$loads eq {}} {
-        # zero-volt meters give each load's charge to rx::load_capacitance
-        lappend text \
-            "Vdeser_ck$u ck$u deser_ck$u 0" "Vdivider_ck$u ck$u divider_ck$u 0" \
-            "Vdeser_ckb$u ckb$u deser_ckb$u 0" "Vdummy_ckb$u ckb$u dummy_ckb$u 0" \
-            "Vdeser_d_rise$u q_rise$u deser_d_rise$u 0" "Vdeser_d_fall$u q_fall$u deser_d_fall$u 0" \
-            "Xdeser$u deser_d_rise$u deser_d_fall$u deser_ck$u deser_ckb$u ck2_$u ck4_$u word_rise${u}_0 word_rise${u}_1 word_rise${u}_2 word_rise${u}_3 word_fall${u}_0 word_fall${u}_1 word_fall${u}_2 word_fall${u}_3 vddq 0 deser_pair" \
-            "Xdivide2_$u divider_ck$u 0 ck2_$u ck2b_$u vddq 0 clk_div2" \
-            "Xdivide4_$u ck2_$u 0 ck4_$u ck4b_$u vddq 0 clk_div2" \
-            "Xdummy$u dummy_ckb$u vddq dummy$u dummyb$u vddq 0 clk_div2" \
-            "Cw_ck2_$u ck2_$u 0 8f" "Cw_ck4_$u ck4_$u 0 8f"
-    } else {
-        foreach {net key} [list ck$u ck ckb$u ckb q_rise$u q_rise q_fall$u q_fall] {
-            lappend text "Cload_$net $net 0 [format %.4g [dict get $loads $key]]"
+# Sampling clocks of up to eight slicer pairs as in the lane: rx::clock_chain, ck_buffer and the
+# spine's ck and ckb lines as in clock_spine, with unit u's slicers on a tap of their own, unit 0 at
+# the far end where the lane's receiver sits and the others nearer in tap_order. The spine's skew
+# from tap to tap is a picosecond or two, so every unit sees the far receiver's clock. A tap without
+# a unit carries rx_clock_load, and the dividers (a dummy held in reset on ckb) load the centre.
+# A full deck (no loads) has one unit with its deserialisers and the dividers real and metered. A
+# light deck puts capacitors in their place, with the charge that they draw in the full deck (from
+# rx::load_capacitance), because they cost twenty times the rest in a transient. Unit u's slicer
+# inputs are inp_rise$u inn_rise$u inp_fall$u inn_fall$u, or the pair of nets under u in inputs for
+# both slicers, and its clocks and decisions ck$u ckb$u q_rise$u q_fall$u.
+proc rx::clock_units {source count {loads {}} {inputs {}}} {
+    variable tap_order
+    if {$count < 1 || $count > [llength $tap_order]} { error "the spine has room for 1 to [llength $tap_order] units, not $count" }
+    if {$loads eq {} && $count != 1} { error "a full deck has one unit" }
+    set text [concat [rx::clock_chain {} $source line_ck line_ckb] [list \
+        "Xbuffer line_ck line_ckb centre_ck centre_ckb vddq 0 ck_buffer" \
+        "Cw_line_ck line_ck 0 5f" "Cw_line_ckb line_ckb 0 5f"]]
+
+    # spine lines, each tap's nodes named after the unit on it
+    set node [dict create]
+    foreach tap $tap_order index [rx::range [llength $tap_order]] {
+        foreach net {ck ckb} {
+            dict set node $net$tap [expr {$index < $count ? "$net$index" : "spine_${net}_$tap"}]
         }
     }
+    foreach net {ck ckb} {
+        foreach side {a b} {
+            set previous centre_$net
+            foreach index {1 2 3 4} {
+                set next [dict get $node $net$side$index]
+                lappend text "Xspine_$net$side$index $previous $next 0 spine_section"
+                set previous $next
+            }
+        }
+    }
+
+    # the divided clocks, which the full deck's dividers make and the light decks park
+    set ck2 0
+    set ck4 0
+    if {$loads eq {}} {
+        set ck2 ck2_0
+        set ck4 ck4_0
+    }
+    foreach tap [lrange $tap_order $count end] {
+        lappend text "Xreceiver_$tap [dict get $node ck$tap] [dict get $node ckb$tap] $ck2 $ck4 vddq 0 rx_clock_load"
+    }
+
+    for {set u 0} {$u < $count} {incr u} {
+        set rise [list inp_rise$u inn_rise$u]
+        set fall [list inp_fall$u inn_fall$u]
+        if {[dict exists $inputs $u]} {
+            set rise [dict get $inputs $u]
+            set fall [dict get $inputs $u]
+        }
+        lappend text \
+            "Xslicer_rise$u [join $rise { }] ck$u q_rise$u qb_rise$u vddq 0 strongarm" \
+            "Xslicer_fall$u [join $fall { }] ckb$u q_fall$u qb_fall$u vddq 0 strongarm" \
+            "Cw_q_rise$u q_rise$u 0 3f" "Cw_q_fall$u q_fall$u 0 3f" \
+            "Cw_qb_rise$u qb_rise$u 0 1f" "Cw_qb_fall$u qb_fall$u 0 1f"
+        if {$loads eq {}} {
+            # zero-volt meters give each load's charge to rx::load_capacitance
+            lappend text \
+                "Vdeser_ck$u ck$u deser_ck$u 0" "Vdeser_ckb$u ckb$u deser_ckb$u 0" \
+                "Vdeser_d_rise$u q_rise$u deser_d_rise$u 0" "Vdeser_d_fall$u q_fall$u deser_d_fall$u 0" \
+                "Xdeser$u deser_d_rise$u deser_d_fall$u deser_ck$u deser_ckb$u ck2_$u ck4_$u word_rise${u}_0 word_rise${u}_1 word_rise${u}_2 word_rise${u}_3 word_fall${u}_0 word_fall${u}_1 word_fall${u}_2 word_fall${u}_3 vddq 0 deser_pair" \
+                "Vdivider_ck$u centre_ck divider_ck$u 0" "Vdummy_ckb$u centre_ckb dummy_ckb$u 0" \
+                "Xdivide2_$u divider_ck$u 0 ck2_$u ck2b_$u vddq 0 clk_div2" \
+                "Xdivide4_$u ck2_$u 0 ck4_$u ck4b_$u vddq 0 clk_div2" \
+                "Xdummy$u dummy_ckb$u vddq dummy$u dummyb$u vddq 0 clk_div2" \
+                "Cw_ck2_$u ck2_$u 0 8f" "Cw_ck4_$u ck4_$u 0 8f"
+        } else {
+            foreach {net key} [list ck$u ck ckb$u ckb q_rise$u q_rise q_fall$u q_fall] {
+                lappend text "Cload_$net $net 0 [format %.4g [dict get $loads $key]]"
+            }
+        }
+    }
+    if {$loads ne {}} {
+        lappend text "Cload_centre_ck centre_ck 0 [format %.4g [dict get $loads centre_ck]]" \
+            "Cload_centre_ckb centre_ckb 0 [format %.4g [dict get $loads centre_ckb]]"
+    }
     return [join $text \n]
+}
+
+proc rx::range {count} {
+    set values {}
+    for {set index 0} {$index < $count} {incr index} { lappend values $index }
+    return $values
 }
 
 # One slicer input from a bench source, behind the preamp's own load resistor or, for the
@@ -214,8 +268,8 @@ proc rx::nominal {cm} {
 
     # Each input changes half a period away from its own decisions, assuming 150 to 450 ps from
     # the bench edge to ck
-    set text [list [rx::cell_include] [spice::level rx_data] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
-        [rx::clock_source clock [expr {$periods + 1}]] [rx::clock_unit 0 clock]]
+    set text [list [rx::cell_include] [spice::level rx_data] [spice::level clock_spine] "Vsupply vddq 0 $vdd" \
+        ".param MC_MM_SWITCH=0" [rx::clock_source clock [expr {$periods + 1}]] [rx::clock_units clock 1]]
     foreach slicer {rise fall} shift [list 0.925e-9 [expr {0.925e-9 + $period / 2.0}]] {
         set pulses {}
         for {set k 0} {$k < $periods + 1} {incr k 2} {
@@ -234,20 +288,22 @@ proc rx::nominal {cm} {
     foreach probe {deser_ck0 divider_ck0 deser_ckb0 dummy_ckb0 deser_d_rise0 deser_d_fall0} { lappend vectors i(v$probe) }
     set stop [expr {$first_edge + ($periods + 1) * $period}]
     lappend text ".control" "tran 1p $stop 0 5p" "rusage traniter tranpoints trantime" [rx::write_waves $waves $vectors] \
-        "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"} ".endc"
+        "meas tran supply avg i(vsupply)" {echo "FIG supply = $&supply"}
+
+    lappend text ".endc"
     spice::run [rx::name rx_slicer_nominal] [join $text \n]
     return $waves
 }
 
-# Capacitors that stand in for the deserialisers and dividers in a light unit
+# Capacitors that stand in for the deserialisers and dividers in a light deck
 proc rx::load_capacitance {waves} {
     set loads [rx::python loads $waves --vdd [spice::vdd] --period $rx::period]
     foreach key {deser_ck_f divider_ck_f deser_ckb_f dummy_ckb_f deser_d_rise_f deser_d_fall_f} {
         if {![dict exists $loads $key]} { error "model.rx loads gave no $key" }
     }
     return [dict create \
-        ck [expr {[dict get $loads deser_ck_f] + [dict get $loads divider_ck_f]}] \
-        ckb [expr {[dict get $loads deser_ckb_f] + [dict get $loads dummy_ckb_f]}] \
+        ck [dict get $loads deser_ck_f] ckb [dict get $loads deser_ckb_f] \
+        centre_ck [dict get $loads divider_ck_f] centre_ckb [dict get $loads dummy_ckb_f] \
         q_rise [dict get $loads deser_d_rise_f] \
         q_fall [dict get $loads deser_d_fall_f]]
 }
@@ -304,11 +360,11 @@ proc rx::aperture_run {name cm loads clock trials reference args} {
     close $handle
     set slots [expr {2 + 2 * ((max([dict get $count rise], [dict get $count fall]) + $units - 1) / $units)}]
 
-    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
+    set text [list [rx::cell_include] [spice::level clock_spine] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=0" \
         [rx::clock_source clock [expr {$slots + 1}]]]
     set vectors {v(clock)}
+    lappend text [rx::clock_units clock $units $loads]
     for {set u 0} {$u < $units} {incr u} {
-        lappend text [rx::clock_unit $u clock $loads]
         lappend vectors v(ck$u) v(ckb$u) v(q_rise$u) v(q_fall$u)
         foreach slicer {rise fall} {
             set mine {}
@@ -359,7 +415,7 @@ proc rx::aperture {cm loads clock reference} {
 
 # One deck of receiver offset samples. Each sample is a preamp on a pad of its own, fed from
 # a ramp source through 50 ohm, against the shared VREF divider, with both slicers clocked from
-# a light unit's clock chain. Even samples meet a rising ramp and odd ones a falling ramp, so
+# a light deck's spine, a sample on each tap. Even samples meet a rising ramp and odd ones a falling ramp, so
 # any hysteresis widens the spread and leaves the mean alone. bias_gen serves two preamps, one
 # on each output.
 proc rx::offset_deck {name loads count seed} {
@@ -376,7 +432,7 @@ proc rx::offset_deck {name loads count seed} {
 
     # The ramps run from time zero to stop, so each slicer decides ramp_periods times on them
     # while its clock lags the bench edge by less than half a period.
-    set text [list [rx::cell_include] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=1" ".option klu" \
+    set text [list [rx::cell_include] [spice::level clock_spine] "Vsupply vddq 0 $vdd" ".param MC_MM_SWITCH=1" ".option klu" \
         [rx::clock_source clock [expr {$ramp_periods + 1}] $ramp_lead] "Xvref vref 0 vddq 0 vref_divider"]
     foreach ramp {up down} direction {1 -1} {
         set from [expr {$vdd / 2.0 - $direction * $span / 2.0}]
@@ -384,15 +440,17 @@ proc rx::offset_deck {name loads count seed} {
         lappend text "Vramp_$ramp ramp_$ramp 0 pwl(0 $from [rx::seconds $stop] $to)"
     }
     set vectors {v(vref)}
+    set inputs [dict create]
     for {set s 0} {$s < $count} {incr s} {
         if {$s % 2 == 0} { lappend text "Xbias$s vddq ibias$s ibias[expr {$s + 1}] vddq 0 bias_gen" }
         lappend text \
             "Rpad$s ramp_[expr {$s % 2 ? {down} : {up}}] pad$s 50" "Cpad$s pad$s 0 $pad_cap" \
             "Xpreamp$s pad$s vref outp$s outn$s ibias$s vddq 0 preamp" \
-            "Cw_outp$s outp$s 0 8f" "Cw_outn$s outn$s 0 8f" \
-            [rx::clock_unit $s clock $loads [list outp$s outn$s]]
+            "Cw_outp$s outp$s 0 8f" "Cw_outn$s outn$s 0 8f"
+        dict set inputs $s [list outp$s outn$s]
         lappend vectors v(pad$s) v(outp$s) v(outn$s) v(ck$s) v(ckb$s) v(q_rise$s) v(q_fall$s)
     }
+    lappend text [rx::clock_units clock $count $loads $inputs]
 
     # The header's ".option seed=1" would give every deck the same draws, and ngspice keeps the
     # first seed option it reads. pre_setseed runs before the netlist is expanded, so it gives

@@ -20,15 +20,20 @@ proc strobe::name {base} {
 }
 
 # Bench around strobe_rx_path: supply, VREF, bias, the DQS pad as the drive text leaves it
-# (strobe::lane_drive or strobe::source_drive) and the lane's clock loads. With loads (a dict
-# from strobe::deser_loads) the deserialisers are capacitors of the same charge on each clock
-# net; with "meters" they are real and behind zero-volt sources.
+# (strobe::lane_drive or strobe::source_drive), the clock spine with its seven other receivers
+# and the lane's receiver at its far end. With loads (a dict from strobe::deser_loads) the lane
+# receiver's deserialisers are capacitors of the same charge on each clock net; with "meters"
+# they are real and behind zero-volt sources. Where Newton's method alone finds no operating
+# point (at ff, with every code), the sources are stepped: gmin stepping took 2,520 iterations
+# of the spine's deck and source stepping 528.
 proc strobe::bench {drive gate_source code {loads {}}} {
     variable bits
     set vdd [spice::vdd]
     set vref [expr {$vdd / 2.0}]
     set text "[spice::level strobe_rx_path]
 [spice::level rx_data]
+[spice::level clock_spine]
+.option gminsteps=0
 Vsupply vddq 0 $vdd
 Xvref vref 0 vddq 0 vref_divider
 Xbias vddq preamp_bias bias_out vddq 0 bias_gen
@@ -43,20 +48,21 @@ $gate_source
         lappend names code$bit
     }
     append text "Xpath pad vref ibias vddq gate [join $names] ck ckb ck2 ck4 vddq 0 strobe_rx_path\n"
+    append text "Xspine ck ckb ck2 ck4 near_ck near_ckb far_ck far_ckb far_ck2 far_ck4 vddq 0 clock_spine\n"
 
     # Lane loads: both slicers and both deserialisers. The slicer inputs sit on their own
     # bench node, because their clock kickback would otherwise move VREF under the receiver.
     append text "Vslicer_in slicer_in 0 $vref\n"
-    append text "Xslicer_rise slicer_in slicer_in ck rise_q rise_qb vddq 0 strongarm\n"
-    append text "Xslicer_fall slicer_in slicer_in ckb fall_q fall_qb vddq 0 strongarm\n"
+    append text "Xslicer_rise slicer_in slicer_in far_ck rise_q rise_qb vddq 0 strongarm\n"
+    append text "Xslicer_fall slicer_in slicer_in far_ckb fall_q fall_qb vddq 0 strongarm\n"
     if {$loads eq {}} {
-        append text "Xdeser 0 0 ck ckb ck2 ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
+        append text "Xdeser 0 0 far_ck far_ckb far_ck2 far_ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
     } elseif {$loads eq "meters"} {
-        append text "Vdeser_ck ck deser_ck 0\nVdeser_ckb ckb deser_ckb 0\nVdeser_ck2 ck2 deser_ck2 0\nVdeser_ck4 ck4 deser_ck4 0\n"
+        append text "Vdeser_ck far_ck deser_ck 0\nVdeser_ckb far_ckb deser_ckb 0\nVdeser_ck2 far_ck2 deser_ck2 0\nVdeser_ck4 far_ck4 deser_ck4 0\n"
         append text "Xdeser 0 0 deser_ck deser_ckb deser_ck2 deser_ck4 rise_q0 rise_q1 rise_q2 rise_q3 fall_q0 fall_q1 fall_q2 fall_q3 vddq 0 deser_pair\n"
     } else {
         foreach net {ck ckb ck2 ck4} {
-            append text "Cdeser_$net $net 0 [format %.4g [dict get $loads $net]]\n"
+            append text "Cdeser_$net far_$net 0 [format %.4g [dict get $loads $net]]\n"
         }
     }
     return $text
@@ -80,7 +86,7 @@ proc strobe::deser_loads {} {
     set body [strobe::bench [strobe::source_drive [strobe::pad_pulse 0.2n]] $gate 0 meters]
     append body ".control\ntran 20p [expr {[strobe::stop_time 0] - $strobe::flight + 0.5 * $period}]\n"
     foreach {net edge} {ck 2 ckb 1 ck2 1 ck4 1} {
-        append body "meas tran edge_$net when v($net)=$half rise=$edge\n"
+        append body "meas tran edge_$net when v(far_$net)=$half rise=$edge\n"
         append body "let from_$net = edge_$net - 250e-12\nlet to_$net = edge_$net + 250e-12\n"
         append body "meas tran charge_$net integ i(Vdeser_$net) from=\$&from_$net to=\$&to_$net\n"
         append body "let farad_$net = charge_$net / $vdd\necho \"FIG $net = \$&farad_$net\"\n"
@@ -176,8 +182,9 @@ proc strobe::code_alters {code vdd} {
     return [join $lines \n]
 }
 
-# Pad edges to clock edges, echoed as ck_rise<suffix> and so on, with the same four of
-# the pad's first edge as ck_rise_first<suffix> and so on. The pad rises, falls and rises
+# Pad edges to the far receiver's clock edges, echoed as ck_rise<suffix> and so on, with the
+# same four of the pad's first edge as ck_rise_first<suffix> and so on, and all eight again at
+# the nearest receiver as near_ck_rise<suffix> and so on. The pad rises, falls and rises
 # again. Rising-pad delays come from the second rise, because the first edge after the
 # quiet start is slower at high codes, and falling-pad delays from the only fall. A
 # pulse that the line swallowed or merged moves the second rise by a strobe period
@@ -185,14 +192,16 @@ proc strobe::code_alters {code vdd} {
 proc strobe::edge_measures {suffix {supply {}}} {
     set half [expr {($supply eq {} ? [spice::vdd] : $supply) / 2.0}]
     set text {}
-    foreach {rise tail} {2 {} 1 _first} {
-        append text "meas tran ck_rise trig v(pad) val=$half rise=$rise targ v(ck) val=$half rise=$rise
-meas tran ck_fall trig v(pad) val=$half fall=1 targ v(ck) val=$half fall=1
-meas tran ckb_fall trig v(pad) val=$half rise=$rise targ v(ckb) val=$half fall=$rise
-meas tran ckb_rise trig v(pad) val=$half fall=1 targ v(ckb) val=$half rise=1
+    foreach {pin head} {far {} near near_} {
+        foreach {rise tail} {2 {} 1 _first} {
+            append text "meas tran ck_rise trig v(pad) val=$half rise=$rise targ v(${pin}_ck) val=$half rise=$rise
+meas tran ck_fall trig v(pad) val=$half fall=1 targ v(${pin}_ck) val=$half fall=1
+meas tran ckb_fall trig v(pad) val=$half rise=$rise targ v(${pin}_ckb) val=$half fall=$rise
+meas tran ckb_rise trig v(pad) val=$half fall=1 targ v(${pin}_ckb) val=$half rise=1
 "
-        foreach name {ck_rise ck_fall ckb_rise ckb_fall} {
-            append text "echo \"FIG $name$tail$suffix = \$&$name\"\n"
+            foreach name {ck_rise ck_fall ckb_rise ckb_fall} {
+                append text "echo \"FIG $head$name$tail$suffix = \$&$name\"\n"
+            }
         }
     }
     return $text
@@ -223,15 +232,17 @@ proc strobe::run_codes {name codes pu_code pd_code {loads {}}} {
     return [spice::run $name $body]
 }
 
-# Table of the four edge delays per code in ps, as model/strobe.py reads it
-proc strobe::write_codes {path codes figures generator} {
+# Table of the four edge delays per code in ps, as model/strobe.py reads it, at the far
+# receiver or, with pin near, at the nearest
+proc strobe::write_codes {path codes figures generator {pin far}} {
+    set head [expr {$pin eq "near" ? "near_" : ""}]
     set handle [open $path w]
-    puts $handle "# strobe delay per code, [dict get [spice::corner] name], generated by $generator"
+    puts $handle "# strobe delay per code at the $pin receiver, [dict get [spice::corner] name], generated by $generator"
     puts $handle "# code ck_rise_ps ck_fall_ps ckb_rise_ps ckb_fall_ps, then the same of the first edges"
     foreach code $codes {
         set row $code
         foreach name {ck_rise ck_fall ckb_rise ckb_fall ck_rise_first ck_fall_first ckb_rise_first ckb_fall_first} {
-            append row [format " %.3f" [expr {[dict get $figures ${name}_$code] * 1e12}]]
+            append row [format " %.3f" [expr {[dict get $figures $head${name}_$code] * 1e12}]]
         }
         puts $handle $row
     }
@@ -253,7 +264,8 @@ proc strobe::sweep {pu_code pd_code {codes {}}} {
 }
 
 # strobe::table pu_code pd_code ?check_codes? -> dict: delays (128 predicted sampling delays in s,
-# index = code), prediction_error_ps, duty_error_ps (how far apart the two slicers sample),
+# index = code), prediction_error_ps, duty_error_ps (how far apart the two slicers sample, at the
+# far receiver), skew_ps (the far receiver's sampling edges less the nearest's),
 # pulse_width_error_ps, range_ps, worst_step_ps, monotonic, intrinsic_ps, pulse_error_ps,
 # pulses_ok, table (path), loads (the deserialisers' capacitors, for strobe::sensitivity)
 #
@@ -283,9 +295,12 @@ proc strobe::table {pu_code pd_code {check_codes {91 127}}} {
     set figures [strobe::run_codes [strobe::name strobe_table] $codes $pu_code $pd_code $loads]
     set measured [file join [spice::workdir] [strobe::name strobe_table_measured].txt]
     strobe::write_codes $measured [lsort -integer $codes] $figures strobe::table
+    set near [file join [spice::workdir] [strobe::name strobe_table_near].txt]
+    strobe::write_codes $near [lsort -integer $codes] $figures strobe::table near
     set table [file join [spice::workdir] [strobe::name strobe_table].txt]
     set result [strobe::model table $measured $table $fine_bits]
     if {[dict get $result check_codes] != [llength $checks]} { error "model.strobe counted [dict get $result check_codes] check codes, not [llength $checks]" }
+    set result [dict merge $result [strobe::model skew $measured $near]]
 
     set delays {}
     set handle [open $table r]
