@@ -865,3 +865,112 @@ Decap tile and the default solver
    transient. The deck ran with the decap tile's MOS capacitor alone and with its MIM capacitor alone,
    and with both under KLU or Gear integration. The supply network's deck lines now select KLU, which the
    lane, idle and link-step decks already used.
+
+Strobe clock spine
+------------------
+
+The strobe path drives eight data receivers. ``ck_buffer`` takes ck and ckb from the delay line's
+output stage at DQS and drives them onto a spine of met5 along the byte's I/O row, four receivers on
+each side. The dividers stay at DQS, once for the byte, and their own drivers put ck2 and ck4 on the
+spine beside ck and ckb. Every receiver then takes its word framing from the same reset, and ck
+carries one divider's clock input instead of eight. The divided clocks are slow, and the deserialisers
+retime their load window at the strobe's rising edge, so the spine's delay on them is no concern.
+
+Each line of ``clock_spine`` has four sections a side, one I/O pitch of 162.5 µm each, for 1.3 mm in
+all. The lane's own receiver sits at the far end of side a, and ck and ckb of the nearest receiver are
+brought out for the skew.
+
+.. list-table::
+   :header-rows: 1
+
+   * - per section
+     - value
+     - from
+   * - resistance
+     - 1.5 Ω typical
+     - 3 µm of met5, the kit's ``res_generic_m5`` at its corner (27.5 mΩ/sq typical)
+   * - capacitance
+     - 37 fF, half at each end
+     - 0.23 fF/µm from the kit's extraction rules: area with half the width over a met4 strap,
+       fringe, and the neighbouring spine line 2 µm away
+
+Each of the seven other taps carries ``rx_clock_load``: a receiver's two StrongARM slicers, whole
+because all their nodes move with the clock, with their inputs parked apart, and the clock inputs of
+its deserialisers. With a deserialiser's data parked low, every flip-flop of its shift and word
+registers holds a zero in its master and a one in its slave, so their pass gates load the clock
+exactly as MOS capacitors of the same size with source and drain at that rail, and they stay in the
+cell as such. The clock inverters and the load window's logic and flip-flop stay as in ``deser4``,
+which a test checks device by device. A receiver's clock load is then about 50 fF on each of ck and
+ckb (47 and 52 fF metered in the slicer bench's full deck at tt), and the seven cost about 1,050
+devices in place of about 2,800.
+
+The strobe table, the drift and the lane measure at the far receiver, and the slicer bench runs its
+units on the taps of one spine. The link prints the duty error there as ``strobe_duty_ps`` and the
+larger difference of the two rising clocks between the farthest and the nearest receiver as
+``strobe_skew_ps``, and the timing budget counts the whole skew on each side, because one strobe code
+serves all eight pins.
+
+Duty error at the far receiver
+   With a symmetric ``ck_buffer`` and the line's output stage as it was, the far receiver's duty error
+   came to 32.9, 73.4 and 10.8 ps at tt, ss and ff against 20 ps (standalone strobe tables with the
+   schematic terminator). The output stage's inverting branch had its threshold well above
+   mid-rail, so a slow edge into the stage (the fine loads on, or ss) started ck rising late against
+   ckb rising, and the buffer no longer hid it behind 80 fF of clock inputs. Three changes were tried,
+   each measured on five codes (0, 7, 8, 64, 127) in the same way, and the last of them on the whole
+   table (commit 42856d8):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - tt (ps)
+        - ss (ps)
+        - ff (ps)
+      * - first buffer, stage unchanged (whole table)
+        - 32.9
+        - 73.4
+        - 10.8
+      * - inverting branch's PMOS 11.2 to 6.5 µm
+        - −20.1 to −15.9
+        - −52.3 to −28.0
+        - −2.5 to 8.0
+      * - the same, ck's rising path in the buffer stronger
+        -
+        - −11.9 to 12.7
+        -
+      * - PMOS 4 µm
+        - −14.6 to −6.6
+        - −37.1 to −17.9
+        -
+      * - PMOS 4 µm, ck's rising path stronger (whole table)
+        -
+        - −14.1 to 16.1
+        - 16.1 to 22.1
+      * - PMOS 3 µm, ck's rising path stronger
+        - 2.1 to 10.0
+        - −13.9 to 4.1
+        - 14.5 to 21.4
+
+   Ranges are the duty error with its sign over the codes, ckb's rising delay less ck's, and single
+   figures the worst magnitude. A lower threshold evens out the fine code's effect, and a fixed skew
+   in the buffer shifts every code, less at ff than at ss. The ladder's own cells leave about 30 ps
+   between codes at ss that the output stage cannot remove (code 4 against code 127), so the skew is
+   set to put ss and ff about equally far from 20 ps. With the extracted terminator and a little less
+   skew (commit 9c85c97) the link gives 21.16 ps at ss and 21.00 ps at ff, 9.607 ps at tt on commit ac82de7, and the
+   row stays on the pending list.
+
+Operating point of the spine's deck at ff
+   At ff Newton's method alone finds no operating point of the strobe bench, as before the spine, and
+   gmin stepping took 2,520 iterations of the spine's deck for every code of the table, about 600 s
+   of wall time for the table. Stepping the sources instead took 528 iterations, and the strobe bench
+   now leaves gmin stepping out.
+
+Slicer units on capacitor loads
+   The slicer bench ran each unit with its own clock chain and put capacitors of the same charge in
+   place of the loads it did not need whole. For the seven other receivers that made the light units'
+   clocks 3.9 ps later and 4.1 ps sharper than the full unit's at tt, and MOS capacitors of the
+   receivers' clock-gate widths 1.3 ps later and 4.7 ps sharper, against the 2 ps that the aperture
+   runs allow. The units now share one chain, one ``ck_buffer`` and one spine, each on a tap of its
+   own with its deserialisers as capacitors, and the free taps carry ``rx_clock_load``. The spine's
+   skew from tap to tap is about a picosecond, and the light units then come within 1.2 ps of the
+   full deck's far receiver at tt.
