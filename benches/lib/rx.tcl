@@ -416,9 +416,9 @@ proc rx::aperture {cm loads clock reference} {
 
 # One deck of receiver offset samples. Each sample is a preamp on a pad of its own, fed from
 # a ramp source through 50 ohm, against the shared VREF divider, with both slicers clocked from
-# a light deck's spine, a sample on each tap. Even samples meet a rising ramp and odd ones a falling ramp, so
-# any hysteresis widens the spread and leaves the mean alone. bias_gen serves two preamps, one
-# on each output.
+# a light deck's spine, a sample on each tap. Even samples meet a rising ramp and odd ones a
+# falling ramp, so any hysteresis widens the spread and leaves the mean alone. bias_gen serves
+# two preamps, one on each output.
 proc rx::offset_deck {name loads count seed} {
     variable period
     variable pad_cap
