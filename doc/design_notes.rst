@@ -908,7 +908,7 @@ registers holds a zero in its master and a one in its slave, so their pass gates
 exactly as MOS capacitors of the same size with source and drain at that rail, and they stay in the
 cell as such. The clock inverters and the load window's logic and flip-flop stay as in ``deser4``,
 which a test checks device by device. A receiver's clock load is then about 50 fF on each of ck and
-ckb (47 and 52 fF metered in the slicer bench's full deck at tt), and the seven cost about 1,050
+ckb (47 and 52 fF, metered behind one tap in a standalone slicer bench run at tt), and the seven cost about 1,050
 devices in place of about 2,800.
 
 The strobe table, the drift and the lane measure at the far receiver, and the slicer bench runs its
@@ -979,5 +979,5 @@ Slicer units on capacitor loads
    receivers' clock-gate widths 1.3 ps later and 4.7 ps sharper, against the 2 ps that the aperture
    runs allow. The units now share one chain, one ``ck_buffer`` and one spine, each on a tap of its
    own with its deserialisers as capacitors, and the free taps carry ``rx_clock_load``. The spine's
-   skew from tap to tap is about a picosecond, and the light units then come within 1.2 ps of the
-   full deck's far receiver at tt.
+   skew from tap to tap is about a picosecond, and the light units then came within 1.2 ps of the
+   full deck's far receiver in a standalone run at tt.
