@@ -966,11 +966,13 @@ Duty error at the far receiver
    skew (commit 9c85c97) the link gives 21.16 ps at ss and 21.00 ps at ff, 9.607 ps at tt on commit ac82de7, and the
    row stays on the pending list.
 
-Operating point of the spine's deck at ff
+Operating point of the spine's deck without gmin stepping
    At ff Newton's method alone finds no operating point of the strobe bench, as before the spine, and
-   gmin stepping took 2,520 iterations of the spine's deck for every code of the table, about 600 s
-   of wall time for the table. Stepping the sources instead took 528 iterations, and the strobe bench
-   now leaves gmin stepping out.
+   with the default solver gmin stepping took 2,520 iterations of the spine's deck for every code of
+   the table, about 600 s of wall time for the table, where stepping the sources took 528. On the
+   byte's supply network under KLU, source stepping alone failed at some points of the sensitivity at
+   ss, and the transient's own operating point that ngspice fell back on lost the strobe's edges, so
+   the lane at ss stopped on a failed measure. The strobe bench keeps gmin stepping.
 
 Slicer units on capacitor loads
    The slicer bench ran each unit with its own clock chain and put capacitors of the same charge in

@@ -24,9 +24,7 @@ proc strobe::name {base} {
 # text leaves it (strobe::lane_drive or strobe::source_drive), the clock spine with its seven other
 # receivers and the lane's receiver at its far end. With loads (a dict from strobe::deser_loads) the
 # lane receiver's deserialisers are capacitors of the same charge on each clock net; with "meters"
-# they are real and behind zero-volt sources. Where Newton's method alone finds no operating point
-# (at ff, with every code), the sources are stepped: gmin stepping took 2,520 iterations of the
-# spine's deck and source stepping 528.
+# they are real and behind zero-volt sources.
 proc strobe::bench {drive gate_source code {loads {}}} {
     variable bits
     set vdd [spice::vdd]
@@ -34,7 +32,6 @@ proc strobe::bench {drive gate_source code {loads {}}} {
     set text "[spice::level strobe_rx_path]
 [spice::level rx_data]
 [spice::level clock_spine]
-.option gminsteps=0
 [join [supply::lines] \n]
 [supply::vref vref vssq]
 Xbias vddq preamp_bias bias_out vddq vssq bias_gen
