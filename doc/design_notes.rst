@@ -971,8 +971,15 @@ Operating point of the spine's deck without gmin stepping
    with the default solver gmin stepping took 2,520 iterations of the spine's deck for every code of
    the table, about 600 s of wall time for the table, where stepping the sources took 528. On the
    byte's supply network under KLU, source stepping alone failed at some points of the sensitivity at
-   ss, and the transient's own operating point that ngspice fell back on lost the strobe's edges, so
-   the lane at ss stopped on a failed measure. The strobe bench keeps gmin stepping.
+   ss. The strobe bench keeps gmin stepping.
+
+Strobe receiver dead at the sensitivity's first point
+   On the supply network the strobe bench's first operating point at ss (the sensitivity at the trained
+   code, 1.71 V and 110 °C) left the strobe receiver's self-biased node vb where the receiver does not
+   respond, and the clocks never moved, so the lane and the link at ss stopped on a failed measure. The
+   later points start from the earlier solution and passed. The strobe bench now sets the same nodesets
+   on vb and the amplifier's output as the lane deck, and the first point gives 1305.7 ps (a standalone
+   run of that deck with signoff's start-up file).
 
 Slicer units on capacitor loads
    The slicer bench ran each unit with its own clock chain and put capacitors of the same charge in

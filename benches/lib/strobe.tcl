@@ -46,6 +46,11 @@ $gate_source
         lappend names code$bit
     }
     append text "Xpath pad vref ibias vddq gate [join $names] ck ckb ck2 ck4 vddq vssq strobe_rx_path\n"
+
+    # The strobe receiver biases itself through vb, as in the lane. With the spine on the supply
+    # network, the operating point of the sensitivity's first point at ss left the receiver dead
+    # without these nodesets, and the clocks never moved.
+    append text ".nodeset v(xpath.xrx.vb)=[format %.4f [expr {0.41 * $vdd}]] v(xpath.xrx.amp)=[format %.4f [expr {0.94 * $vdd}]]\n"
     append text "Xspine ck ckb ck2 ck4 near_ck near_ckb far_ck far_ckb far_ck2 far_ck4 vddq vssq clock_spine\n"
 
     # Lane loads: both slicers and both deserialisers. The slicer inputs sit on their own
