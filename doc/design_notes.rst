@@ -966,12 +966,12 @@ Duty error at the far receiver
    skew (commit 9c85c97) the link gives 21.16 ps at ss and 21.00 ps at ff, 9.607 ps at tt on commit ac82de7, and the
    row stays on the pending list.
 
-Operating point of the spine's deck without gmin stepping
-   At ff Newton's method alone finds no operating point of the strobe bench, as before the spine, and
-   with the default solver gmin stepping took 2,520 iterations of the spine's deck for every code of
-   the table, about 600 s of wall time for the table, where stepping the sources took 528. On the
-   byte's supply network under KLU, source stepping alone failed at some points of the sensitivity at
-   ss. The strobe bench keeps gmin stepping.
+Operating point of the spine's deck at ff
+   At ff Newton's method alone finds no operating point of the strobe bench, as before the spine. With
+   the default solver gmin stepping took 2,520 iterations of the spine's deck for every code of the
+   table, about 600 s of wall time for the table, where stepping the sources took 528. Source stepping
+   alone was tried in the strobe bench and taken out again when the sensitivity failed at ss on the
+   supply network, for the reason in the next note, and it has not been tried since.
 
 Strobe receiver dead at the sensitivity's first point
    On the supply network the strobe bench's first operating point at ss (the sensitivity at the trained
