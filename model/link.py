@@ -22,7 +22,6 @@ OFFSET_SIGMAS = 3.0
 TEMPERATURE_STEP = 40.0
 TEMPERATURE_LOW = 0.0
 TEMPERATURE_HIGH = 110.0
-SUPPLY_NOISE_MV = 18.0
 DRIFT_FLOOR_UI = 0.06
 
 # The slicer's aperture window comes as its start and end, and its width once more, which
@@ -273,8 +272,9 @@ def open_span(phase, margin):
 class Budget:
     """Noise, offset and timing terms that the eye must leave room for, each side.
 
-    Voltage: Q times the 2 mV rms input noise, and the receiver's offset (the preamp with its
-    slicers) as |mean| + 3 sigma, both at the pad. The offset is fixed on each die, so no Q
+    Voltage: Q times the 2 mV rms input noise, the receiver's offset (the preamp with its
+    slicers) as |mean| + 3 sigma, and the written pad's error against VREF at the sampling instant
+    while the byte switches, all at the pad. The offset is fixed on each die, so no Q
     multiplies it; 3 sigma covers all but 0.3 % of dice from the bench's samples. The eye is
     taken at the slicer input, so both terms reach it through the preamp's gain.
 
@@ -293,9 +293,11 @@ class Budget:
     duty_ps: float
     gain: float = 1.0
     skew_ps: float = 0.0
+    vref_error_mv: float = 0.0
 
     def __post_init__(self):
-        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "gain", "skew_ps"):
+        for name in ("offset_mean_mv", "offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "gain", "skew_ps",
+                     "vref_error_mv"):
             value = getattr(self, name)
             if not np.isfinite(value):
                 raise LinkError(f"budget term {name} is not a number")
@@ -314,7 +316,7 @@ class Budget:
 
     @property
     def voltage_pad_mv(self):
-        return self.noise_pad_mv + self.offset_pad_mv
+        return self.noise_pad_mv + self.offset_pad_mv + self.vref_error_mv
 
     @property
     def noise_mv(self):
@@ -338,6 +340,7 @@ class Budget:
 
     def terms(self):
         return {"budget_noise_pad_mv": self.noise_pad_mv, "budget_offset_pad_mv": self.offset_pad_mv,
+                "budget_vref_error_pad_mv": self.vref_error_mv,
                 "budget_voltage_pad_mv": self.voltage_pad_mv, "budget_gain": self.gain,
                 "budget_noise_mv": self.noise_mv, "budget_offset_mv": self.offset_mv,
                 "budget_voltage_mv": self.voltage_mv, "budget_jitter_ps": self.jitter_ps,
@@ -486,10 +489,12 @@ def drift_shifts(strobe_ps_per_c, data_ps_per_c, rise_c, fall_c):
     return per_c * rise_c + 0.0, -per_c * fall_c + 0.0
 
 
-def noise_shift(strobe_ps_per_mv, data_ps_per_mv, supply_mv=SUPPLY_NOISE_MV):
-    """Move of the sampling point (UI) either way from supply noise."""
+def noise_shift(strobe_ps_per_mv, data_ps_per_mv, supply_mv):
+    """Move of the sampling point (UI) either way from supply_mv of the die's supply noise."""
     if not (np.isfinite(strobe_ps_per_mv) and np.isfinite(data_ps_per_mv)):
         raise LinkError("a supply sensitivity is not a number")
+    if not (np.isfinite(supply_mv) and supply_mv >= 0):
+        raise LinkError("the supply noise must be a number of at least 0 mV")
     return abs(strobe_ps_per_mv - data_ps_per_mv) * supply_mv * 1e-12 / UI
 
 
@@ -600,7 +605,7 @@ def write_link(args):
 
 def budget_of(args):
     return Budget(args.offset_mean_mv, args.offset_sigma_mv, args.aperture_ps, args.step_ps, args.duty_ps, args.gain,
-                  args.skew_ps)
+                  args.skew_ps, args.vref_error_mv)
 
 
 def aperture_centre(args):
@@ -680,7 +685,7 @@ def command_margins(args):
 def command_drift(args):
     rise_c, fall_c = temperature_steps(args.temperature)
     shifts = drift_shifts(args.strobe_ps_per_c, args.data_ps_per_c, rise_c, fall_c)
-    noise = noise_shift(args.strobe_ps_per_mv, args.data_ps_per_mv)
+    noise = noise_shift(args.strobe_ps_per_mv, args.data_ps_per_mv, args.supply_noise_mv)
     print(f"drift_rise_c = {rise_c:g}")
     print(f"drift_fall_c = {fall_c:g}")
     print(f"drift_rise_ui = {shifts[0]:.4f}")
@@ -771,6 +776,8 @@ def main(argv=None):
     budget.add_argument("--step-ps", type=float, required=True, help="worst delay-line step")
     budget.add_argument("--duty-ps", type=float, required=True, help="strobe duty error")
     budget.add_argument("--skew-ps", type=float, required=True, help="strobe skew, nearest to farthest receiver")
+    budget.add_argument("--vref-error-mv", type=float, required=True,
+                        help="written pad less VREF at the sampling instant while the byte switches")
 
     codes = commands.add_parser("codes", parents=[budget], help="pass and lag of every strobe code")
     codes.add_argument("--out", required=True, help="table for the training testbench")
@@ -780,8 +787,9 @@ def main(argv=None):
     margin.add_argument("--code", type=int, required=True)
     margin.set_defaults(run=command_margins)
 
-    drift = commands.add_parser("drift", help="worse margin after a 40 C rise or fall and 18 mV of supply noise")
-    for name in ("early-ui", "late-ui", "strobe-ps-per-c", "data-ps-per-c", "strobe-ps-per-mv", "data-ps-per-mv"):
+    drift = commands.add_parser("drift", help="worse margin after a 40 C rise or fall and the die's supply noise")
+    for name in ("early-ui", "late-ui", "strobe-ps-per-c", "data-ps-per-c", "strobe-ps-per-mv", "data-ps-per-mv",
+                 "supply-noise-mv"):
         drift.add_argument(f"--{name}", type=float, required=True)
     drift.add_argument("--temperature", type=float, required=True, help="training temperature (C)")
     drift.add_argument("--limit-mv", type=float, required=True, help="other supply limit less the corner's (mV)")

@@ -180,7 +180,7 @@ def test_codes_print_the_skew_in_the_timing_budget(tmp_path, capsys):
     assert printed["budget_timing_ps"] == pytest.approx(43.59 + 4.0, abs=0.01)
 
 
-@pytest.mark.parametrize("name", ["offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "skew_ps"])
+@pytest.mark.parametrize("name", ["offset_sigma_mv", "aperture_ps", "step_ps", "duty_ps", "skew_ps", "vref_error_mv"])
 def test_budget_refuses_negative_or_missing_terms(name):
     with pytest.raises(LinkError):
         budget(**{name: -1.0})
@@ -316,9 +316,9 @@ def test_drift_shifts_rise_later_and_fall_earlier():
 
 def test_drift_margin_takes_the_worse_of_rise_and_fall_in_both_orders():
     # 2 ps/mV over 18 mV is 36 ps either way
-    noise = link.noise_shift(3.0, 1.0)
+    noise = link.noise_shift(3.0, 1.0, 18.0)
     assert noise == pytest.approx(36 / 625)
-    assert link.noise_shift(1.0, 3.0) == pytest.approx(noise)
+    assert link.noise_shift(1.0, 3.0, 18.0) == pytest.approx(noise)
     shifts = (30 / 625, -18.75 / 625)
     # a late margin of 0.2 suffers the rise, an early one of 0.2 the fall
     assert link.drift_margin(0.3, 0.2, shifts, noise) == pytest.approx(0.2 - 30 / 625 - 36 / 625)
@@ -492,7 +492,8 @@ def budget_options(tmp_path, data_delay=80e-12):
     # the aperture window, 5 to 20 ps after the clock edge, centres the sampling instant 0.02 UI late
     return [*step_options(tmp_path), "--strobe-table", str(tmp_path / "table.txt"), "--data-delay", str(data_delay),
             "--offset-mean-mv", "-2", "--offset-sigma-mv", "1", "--gain", "1", "--aperture-ps", "15",
-            "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps", "20", "--duty-ps", "10", "--skew-ps", "0"]
+            "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps", "20", "--duty-ps", "10", "--skew-ps", "0",
+            "--vref-error-mv", "0"]
 
 
 def figures(text):
@@ -574,7 +575,7 @@ def test_drift_from_the_command_line_in_both_orders(capsys):
     # 0.75 ps/C between the paths, 2 ps/mV of noise slope, and at 180 mV below the corner the
     # strobe path moves 720 ps where its -3 ps/mV slope gives 540 ps
     options = ["--strobe-ps-per-c=1.0", "--data-ps-per-c=0.25", "--strobe-ps-per-mv=-3", "--data-ps-per-mv=-1",
-               "--limit-mv=-180", "--limit-shift-ps=720"]
+               "--limit-mv=-180", "--limit-shift-ps=720", "--supply-noise-mv=18"]
     assert link.main(["drift", "--early-ui=0.3", "--late-ui=0.2", "--temperature=0", *options]) == 0
     printed = figures(capsys.readouterr().out)
     assert (printed["drift_rise_c"], printed["drift_fall_c"]) == (40.0, 0.0)
@@ -598,7 +599,7 @@ def test_drift_from_the_command_line_in_both_orders(capsys):
 
 def test_drift_fails_on_garbled_input(capsys):
     options = ["--early-ui=0.3", "--late-ui=0.2", "--strobe-ps-per-c=1.0", "--data-ps-per-c=0.25",
-               "--strobe-ps-per-mv=-3", "--data-ps-per-mv=-1"]
+               "--strobe-ps-per-mv=-3", "--data-ps-per-mv=-1", "--supply-noise-mv=18"]
     assert link.main(["drift", *options, "--temperature=125", "--limit-mv=-180", "--limit-shift-ps=720"]) == 1
     assert link.main(["drift", *options, "--temperature=25", "--limit-mv=0", "--limit-shift-ps=720"]) == 1
     assert link.main(["drift", *options, "--temperature=25", "--limit-mv=-90", "--limit-shift-ps=nan"]) == 1
@@ -646,3 +647,41 @@ def test_sampling_fails_on_a_bad_aperture_window(tmp_path, capsys):
     options[options.index("--code") + 1] = "200"
     assert link.main(options) == 1
     assert "link sampling:" in capsys.readouterr().err
+
+
+def test_budget_charges_the_vref_error_at_the_pad():
+    plain = budget(gain=3.0)
+    charged = budget(gain=3.0, vref_error_mv=20.0)
+    assert charged.voltage_pad_mv == pytest.approx(plain.voltage_pad_mv + 20.0)
+    # at the slicer input it arrives through the preamp's gain, like the offset
+    assert charged.voltage_mv == pytest.approx(plain.voltage_mv + 60.0)
+    assert charged.terms()["budget_vref_error_pad_mv"] == pytest.approx(20.0)
+    assert charged.timing_ps == pytest.approx(plain.timing_ps)
+
+
+def test_codes_need_the_vref_error(tmp_path):
+    write_steps(tmp_path)
+    write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
+    options = budget_options(tmp_path)
+    index = options.index("--vref-error-mv")
+    with pytest.raises(SystemExit):
+        link.main(["codes", *options[:index], *options[index + 2:], "--out", str(tmp_path / "codes.txt")])
+
+
+def test_noise_shift_follows_the_measured_supply_noise():
+    # 2 ps/mV between the paths: 28 mV of die noise moves the sampling point 56 ps, twice 14 mV's
+    assert link.noise_shift(-3.0, -1.0, 28.0) == pytest.approx(56 / 625)
+    assert link.noise_shift(-3.0, -1.0, 14.0) == pytest.approx(28 / 625)
+    assert link.noise_shift(-3.0, -1.0, 0.0) == 0.0
+    for bad in (-1.0, np.nan):
+        with pytest.raises(LinkError):
+            link.noise_shift(-3.0, -1.0, bad)
+
+
+def test_drift_needs_the_supply_noise(capsys):
+    options = ["--early-ui=0.3", "--late-ui=0.2", "--strobe-ps-per-c=1.0", "--data-ps-per-c=0.25",
+               "--strobe-ps-per-mv=-3", "--data-ps-per-mv=-1", "--temperature=25", "--limit-mv=-90",
+               "--limit-shift-ps=300"]
+    with pytest.raises(SystemExit):
+        link.main(["drift", *options])
+    assert link.main(["drift", *options, "--supply-noise-mv=-5"]) == 1

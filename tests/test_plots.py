@@ -112,7 +112,7 @@ def write_link_run(folder):
     return data_delay
 
 
-ROUND_TERMS = ["--aperture-ps=15", "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps=20", "--duty-ps=10", "--skew-ps=0"]
+ROUND_TERMS = ["--aperture-ps=15", "--aperture-start-ps=5", "--aperture-end-ps=20", "--step-ps=20", "--duty-ps=10", "--skew-ps=0", "--vref-error-mv=0"]
 
 
 def bench_log(folder, data_delay, capsys, terms=ROUND_TERMS):
@@ -172,7 +172,7 @@ def test_margin_scan_rebuilds_unround_timing_terms_to_the_printed_digits(tmp_pat
     folder = tmp_path / "spec" / "link" / "tt"
     bench_log(folder, write_link_run(folder), capsys,
               ["--aperture-ps=15.0123", "--aperture-start-ps=5.00617", "--aperture-end-ps=20.01847",
-               "--step-ps=20.00731", "--duty-ps=10.00377", "--skew-ps=0"])
+               "--step-ps=20.00731", "--duty-ps=10.00377", "--skew-ps=0", "--vref-error-mv=0"])
     printed = plot_run.figures(folder / "command.log")
     assert printed["aperture_centre_ps"] == "12.5123"
     assert printed["budget_aperture_ps"] == "7.50615"

@@ -60,7 +60,8 @@ def budget_of(printed, log):
     def value(name):
         return plot_run.number(printed, name, log)
     return link.Budget(value("rx_offset_mean_mv"), value("rx_offset_sigma_mv"), 2 * value("budget_aperture_ps"),
-                       2 * value("budget_step_ps"), 2 * value("budget_duty_ps"), value("budget_gain"))
+                       2 * value("budget_step_ps"), 2 * value("budget_duty_ps"), value("budget_gain"),
+                       value("budget_skew_ps"), value("budget_vref_error_pad_mv"))
 
 
 def mismatches(printed, rebuilt, totals):
@@ -137,10 +138,10 @@ def rebuild(path, name=None):
 def budget_note(budget):
     terms = budget.terms()
     return (f"voltage {terms['budget_voltage_mv']:.1f} mV: noise {terms['budget_noise_mv']:.1f}, "
-            f"offset {terms['budget_offset_mv']:.1f}\n"
+            f"offset {terms['budget_offset_mv']:.1f}, VREF {terms['budget_gain'] * terms['budget_vref_error_pad_mv']:.1f}\n"
             f"timing {terms['budget_timing_ps']:.1f} ps: jitter {terms['budget_jitter_ps']:.1f}, "
             f"step {terms['budget_step_ps']:.1f}, duty {terms['budget_duty_ps']:.1f}, "
-            f"aperture {terms['budget_aperture_ps']:.1f}")
+            f"aperture {terms['budget_aperture_ps']:.1f}, skew {terms['budget_skew_ps']:.1f}")
 
 
 def panel(axes, corner):

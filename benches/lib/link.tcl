@@ -151,13 +151,26 @@ proc link::step_options {steps} {
     return [list --rise-steps [dict get $steps rise] --fall-steps [dict get $steps fall] --edge-at [dict get $steps edge_at]]
 }
 
+# The sso bench's figures at each corner, which benches cannot share at run time: the written
+# victim's pad less VREF at its sampling instants (vref_error_mv) and the die's VDDQ - VSSQ peak
+# to peak, the worse of read and write (supply_noise_mv). From signoff sim of the sso bench on
+# commit 59332d5 (its CI patterns, 68 bits a run, schematic blocks and the extracted terminator).
+proc link::switching {} {
+    set figures {tt {18.2 28.2} ss {22.6 26.6} ff {20.8 34.0}}
+    set corner [dict get [spice::corner] name]
+    if {![dict exists $figures $corner]} { error "no sso figures for corner $corner" }
+    lassign [dict get $figures $corner] vref_error supply_noise
+    return [dict create vref_error_mv $vref_error supply_noise_mv $supply_noise]
+}
+
 # Options of model.link that name the step files and the budget's inputs
 proc link::model_options {steps table data_delay slicer strobe} {
     return [list {*}[link::step_options $steps] --strobe-table $table --data-delay=$data_delay \
         --offset-mean-mv=[dict get $slicer rx_offset_mean_mv] --offset-sigma-mv=[dict get $slicer rx_offset_sigma_mv] \
         --gain=[dict get $slicer rx_gain] \
         --aperture-ps=[dict get $slicer aperture_ps] --step-ps=[dict get $strobe worst_step_ps] \
-        --duty-ps=[dict get $strobe duty_error_ps] --skew-ps=[dict get $strobe skew_ps]]
+        --duty-ps=[dict get $strobe duty_error_ps] --skew-ps=[dict get $strobe skew_ps] \
+        --vref-error-mv=[dict get [link::switching] vref_error_mv]]
 }
 
 # Options of model.link that place the sampling instant in the slicer's aperture window
@@ -285,7 +298,8 @@ proc link::run {} {
         --strobe-ps-per-c=[dict get $strobe_drift ps_per_c] --data-ps-per-c=[dict get $data_drift ps_per_c] \
         --strobe-ps-per-mv=[dict get $strobe_drift ps_per_mv] --data-ps-per-mv=[dict get $data_drift ps_per_mv] \
         --temperature=[dict get [spice::corner] temp] --limit-mv=[dict get $strobe_drift limit_mv] \
-        --limit-shift-ps=[dict get $strobe_drift limit_shift_ps]]
+        --limit-shift-ps=[dict get $strobe_drift limit_shift_ps] \
+        --supply-noise-mv=[dict get [link::switching] supply_noise_mv]]
     link::require $drift {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui
         supply_allowance_mv limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} "model.link drift"
     foreach key {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_allowance_mv
