@@ -111,7 +111,7 @@ Idle turns off the terminator, the driver, the bias and the PIC and closes the s
 impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
 and needs neither calibration nor training.
 
-All latencies are from the CI run of commit 1888ed1.
+All latencies are from the CI run of commit 7b42789.
 
 .. list-table:: Latencies in word clocks (10 ns)
    :header-rows: 1
@@ -136,7 +136,7 @@ All latencies are from the CI run of commit 1888ed1.
      - logic on the model, link bench
    * - idle exit to the first error-free word
      - 11
-     - 11
+     - 12
      - 11
      - 16
      - transistor lane and RTL, lane bench; the model gives the same
@@ -151,14 +151,15 @@ Electrical characteristics
 --------------------------
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
-low). All figures are from the CI run of commit 1888ed1 (``signoff run`` on ``signoff/terminator.toml`` and
-``signoff/epidot.toml``, both SIGNOFF PASS), from which the eyes and the training trace are drawn; the margin
-scan is drawn from a link run of commit b8ccd58, whose figures are the same with more digits of the timing
-terms. The terminator is simulated
+low). All figures are from the CI run of commit 7b42789 (``signoff run`` on ``signoff/terminator.toml``,
+SIGNOFF PASS, and ``signoff/epidot.toml``, SIGNOFF OPEN because the project's own strobe duty row misses at
+ss and ff), from which the eyes, the training trace and the margin scan are drawn. Every deck that runs the
+slice uses the byte's supply network (twelve VDDQ and twelve VSSQ pads, the decap bank, VREF on its own
+pair of pads) and the strobe clock spine with eight receivers' clock loads. The terminator is simulated
 from its extracted layout (capacitance only, parallel units merged) and every other block from its
 schematic. Margins, drift and the supply allowance are estimates of the link model, which charges the
-receiver's offset at the pad (32 fixed-seed samples of the preamp with both slicers, |mean| + 3σ) and
-2 mV rms input noise, both through the preamp's gain, 3 ps rms random jitter and a bit error rate of 1e-12
+receiver's offset at the pad (32 fixed-seed samples of the preamp with both slicers, |mean| + 3σ),
+2 mV rms input noise and the sso bench's VREF error, all through the preamp's gain, 3 ps rms random jitter and a bit error rate of 1e-12
 (Q = 7.03).
 
 .. list-table::
@@ -189,15 +190,15 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      - 15
      - extracted terminator, calibration
    * - pad return loss, 50 to 800 MHz (dB)
-     - 20.21
-     - 20.37
-     - 19.97
+     - 20.67
+     - 20.83
+     - 20.41
      - 10
      - extracted terminator, calibration
    * - receiver input step at a one-code update (mV)
-     - 21.5
-     - 18.1
-     - 23.8
+     - 21.9
+     - 18.7
+     - 24.1
      - 50
      - extracted terminator, calibration
    * - pad capacitance, terminator off (fF)
@@ -207,9 +208,9 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      -
      - extracted terminator alone, ``make padcap``
    * - write eye at the receiver pad (mV / UI)
-     - 709.3 / 0.947
-     - 648.8 / 0.944
-     - 768.0 / 0.948
+     - 712.0 / 0.948
+     - 647.1 / 0.945
+     - 772.6 / 0.951
      - 350 mV and 0.55 UI
      - lane
    * - write PRBS7 bit errors / bits compared
@@ -225,15 +226,15 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      - 0
      - lane
    * - write energy (pJ/bit)
-     - 17.12
-     - 15.24
-     - 19.93
+     - 20.81
+     - 18.60
+     - 23.78
      -
      - lane
    * - idle supply current, both slices, VREF, bias and PIC (µA)
-     - 15.27
-     - 14.48
-     - 19.67
+     - 15.28
+     - 14.57
+     - 19.73
      - 25
      - lane, mean of a 1 µs hold, with the PIC from its own 1 µs hold
    * - first word after the idle exit, bit errors / bits compared
@@ -243,44 +244,81 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      - 0
      - lane and RTL
    * - trained margin, early / late (UI)
-     - 0.337 / 0.340
-     - 0.287 / 0.278
-     - 0.378 / 0.390
+     - 0.303 / 0.320
+     - 0.259 / 0.304
+     - 0.342 / 0.339
      - 0.12
      - model estimate, link
-   * - worse margin after the worse of a 40 °C rise and fall inside 0 to 110 °C, with 18 mV of VDDQ noise (UI)
-     - 0.309
-     - 0.258
-     - 0.350
+   * - worse margin after the worse of a 40 °C rise and fall inside 0 to 110 °C, with the die's supply noise (UI)
+     - 0.267
+     - 0.196
+     - 0.273
      - 0.06
      - model estimate, link
    * - VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV)
-     - 256.9 / 220.1
-     - 209.0 / 257.5
-     - 392.4 / 298.8
+     - 235.9 / 216.6
+     - 97.6 / 118.4
+     - 286.1 / 245.5
      -
      - model estimate and schematic, link
    * - slicer sampling instant less its eye centre, lane against model (UI)
+     - −0.027
+     - −0.036
      - −0.019
-     - −0.028
-     - −0.012
      - −0.05 to 0.05
      - lane against the model
    * - receiver offset at the pad, mean / σ (mV)
-     - −0.17 / 5.40
-     - −0.18 / 5.29
-     - −0.39 / 5.44
+     - −0.31 / 6.96
+     - −0.35 / 7.10
+     - −0.43 / 6.91
      -
      - schematic, 32 fixed-seed samples, link
+   * - strobe duty error at the far receiver (ps)
+     - 11.2
+     - 20.3
+     - 21.6
+     - 20 (project, missed at ss and ff)
+     - schematic, link
+   * - strobe skew, nearest to farthest receiver (ps)
+     - 0.82
+     - 1.23
+     - 0.61
+     - 15 (project)
+     - schematic, link
+   * - die VDDQ − VSSQ, peak to peak, byte switching (mV)
+     - 29.7
+     - 26.6
+     - 34.0
+     - 50 (project)
+     - schematic drivers, extracted terminators, sso
+   * - die VSSQ against the board, peak to peak (mV)
+     - 332.6
+     - 329.1
+     - 427.0
+     -
+     - sso
+   * - written pad less VREF at the sampling instants, byte switching (mV)
+     - 17.9
+     - 22.6
+     - 22.9
+     - 30 (project)
+     - sso
+   * - held read pin's noise at the controller, share of the read eye (%)
+     - 6.71
+     - 6.13
+     - 7.53
+     - 10 (project)
+     - sso
 
 The lane's bit counts show that the lane works and prove no error rate, because ngspice's devices are
 silent in transient.
 
-One training holds over a 40 °C change either way with 18 mV of VDDQ noise, with at least 0.258 UI left on
-the worse side. After that change, VDDQ may move 209.0 mV from its value at training (ss) before the worse
-side falls to 0.06 UI, more than the whole supply range of 1.71 to 1.89 V. The model takes the strobe and
-data paths' sensitivities at the corner as linear; a direct run of the strobe path at the corner's other
-supply limit gives 220.1 to 298.8 mV, so no supply change within the range requires training again.
+One training holds over a 40 °C change either way with the die's supply noise that the sso bench measured
+(26.6 to 34.0 mV), with at least 0.196 UI left on the worse side. After that change, VDDQ may move 97.6 mV
+from its value at training (ss) before the worse side falls to 0.06 UI, and 118.4 mV by a direct run of the
+strobe path at the corner's other supply limit. At tt and ff the allowance is 216.6 mV or more, more than
+the whole supply range of 1.71 to 1.89 V; at ss a slow drift of VDDQ by more than about 100 mV since
+training calls for training again.
 
 Training and margins
 --------------------
@@ -323,7 +361,7 @@ Logic implementation
 ``epidot_logic`` goes through the kit's stock OpenROAD flow on sky130hd (``flow/flow.tcl``) to detailed
 routing, and the routed design is timed with OpenRCX parasitics, one Liberty corner at a time, with a 5 %
 derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from the flow bench in the CI run of
-commit 1888ed1 (1169 s of wall time and 80 CPU minutes while it shared 8 cores with the transistor benches).
+commit 7b42789.
 
 .. list-table::
    :header-rows: 1
@@ -333,12 +371,12 @@ commit 1888ed1 (1169 s of wall time and 80 CPU minutes while it shared 8 cores w
      - ff, 1.95 V, −40 °C
      - limit
    * - worst setup slack (ns)
-     - 0.178
-     - 1.235
+     - 0.167
+     - 1.237
      - 0
    * - worst hold slack (ns)
-     - 0.296
-     - 0.099
+     - 0.287
+     - 0.101
      - 0
    * - detailed-route violations
      - 0
@@ -349,8 +387,8 @@ commit 1888ed1 (1169 s of wall time and 80 CPU minutes while it shared 8 cores w
      -
      - 0
 
-The die is 504.3 × 504.3 µm with 13,645 cells at 63.5 % utilisation. The layout picture is from
-``make flow`` on commit 9ba933c, whose logic is that of 1888ed1.
+The die is 504.3 × 504.3 µm with 13,675 cells at 63.5 % utilisation. The layout picture is from
+``tclsh flow/flow.tcl -gds`` on commit 5159fe7 with the flow settings of commit 3856b68.
 
 .. image:: plots/logic_layout.png
    :width: 60%
@@ -367,8 +405,15 @@ Not verified
 - The logic is timed at the kit's ss Liberty (1.60 V, 100 °C) and ff Liberty (1.95 V, −40 °C). The slow one
   is 10 °C cooler than the slice's ss corner, because the kit has no hot ss Liberty above 1.60 V. Both
   corners use the platform's one set of OpenRCX rules.
-- The strobe path's duty error at the slicers (40 ps at ss) and the slicer's aperture (21 to 33 ps) exceed
-  the architecture's 20 ps terms. The link budgets the measured values.
+- The strobe path's duty error at the far receiver (20.3 and 21.6 ps at ss and ff) misses the project's
+  20 ps row, and the slicer's aperture (22 to 35 ps) exceeds the architecture's 20 ps term. The link
+  budgets the measured values.
+- The 127-bit run of the simultaneous-switching bench (``make sso-long``, commit 59332d5) gives 30.7 to
+  33.6 mV of VREF error against 30 mV, and 10.17 % of the read eye on the quiet pin at ff against 10 %.
+  The CI patterns (68 bits) meet both. The byte uses twelve VDDQ and twelve VSSQ pads and 0.96 mm² of
+  decap for nine signal pads.
+- The impedance controller's decks run on an ideal supply, and the kit's MOS models have gate leakage
+  switched off, so the decap bank's leakage reads zero.
 - The write and read figures come from 128 bits each way at one corner each, and the idle exit from one
   controller phase.
 - No compliance with any interface standard is claimed, and the board channel is the project's own model.

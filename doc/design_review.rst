@@ -187,16 +187,23 @@ without its fix, that case was run on a copy with the fix taken out.
      - serious
      - The byte's supply package and on-die decoupling in every deck that runs a slice, a simultaneous
        switching bench, and the measured noise in the drift margin.
-     - Pending: the supply network, ``decap`` and the ``sso`` bench are the next part of the plan, not built
-       yet (``signoff/pending``, ``supply_package``).
+     - Every deck that runs a slice (lane, idle, link steps, strobe path, receive data path, the
+       terminator's return loss and glitch) runs on ``spice/levels/supply.spice`` with the die's rails as
+       nets of their own. The ``sso`` bench runs the byte's nine drivers and nine terminators and prints
+       ``supply_noise_mv`` (row ``supply_noise``, at most 50 mV) and the victim's eye with and without
+       aggressors; the link's ``margin_drift`` takes its die noise in place of the 18 mV. Run in CI
+       (CI run of commit 7b42789); the impedance controller's DC decks stay on an ideal supply.
    * - 20
      - The strobe path's ck and ckb drive one data receiver in every deck, while the product clocks eight,
        some eight times the load, and the skew to the farthest pin is in no budget.
      - serious
      - ``ck_buffer`` and a spine loaded by eight receivers' clock inputs, with duty error, aperture and skew
        measured at the far pin.
-     - Pending: the clock distribution is the next part of the plan, not built yet (``signoff/pending``,
-       ``strobe_clock_distribution``).
+     - ``clock_spine`` with ``ck_buffer`` and the clock inputs of seven more receivers in the strobe table,
+       the slicer bench, the drift, the lane and idle, the lane's DQ at the far end. The link prints
+       ``strobe_skew_ps`` (row ``strobe_skew``, at most 15 ps) and ``strobe_duty_ps`` (row
+       ``strobe_duty``, at most 20 ps), and the timing budget counts the skew. Run in CI (CI run of commit 7b42789);
+       ``strobe_duty`` misses at ss and ff by about 1 ps and stands in ``signoff/pending``.
    * - 21
      - ``code_rx`` started a frame on any 0 after two ones, which code bits, parity and stop can supply. One
        inverted bit could move every receiver onto a boundary inside the codes, where frames pass parity and
@@ -287,18 +294,26 @@ without its fix, that case was run on a copy with the fix taken out.
      - ``sso`` measures the die's VSSQ against the board, the victim's pad minus VREF and the quiet read
        pin; the levers are interleaved supply pads, a VREF that follows the pad, slew-controlled segments,
        data bus inversion and per-pin PRBS seeds.
-     - Pending: ``sso`` is the next part of the plan (``signoff/pending``, ``supply_package``).
+     - ``sso`` prints ``ground_bounce_mv``, ``vref_error_mv`` (row ``vref_error``, at most 30 mV) and
+       ``quiet_pin_pct`` (row ``quiet_pin``, at most 10 %) at every corner; the link charges the VREF
+       error in its voltage budget. Levers used: twelve supply pads a rail and VREF on its own pair of
+       pads. Run in CI (CI run of commit 7b42789); the 127-bit run (``make sso-long``) misses VREF error and the quiet pin
+       at ff (``signoff/pending``, ``sso_long``).
    * - 31
      - 4 nF behind 1.25 nH resonates at 71 MHz with a Q of 6.6, and 10 nF with 50 mΩ does not fit under a
        byte's pads.
      - moderate
      - Decoupling on the core side, its area and series resistance stated and sized by the ``sso`` bench.
-     - Pending: ``supply_package``.
+     - ``sso`` prints the bank's capacitance, series resistance and leakage (``decap_nf``,
+       ``decap_esr_mohm``, ``decap_leakage_ua``): 9600 tiles, about 7.8 nF with 43 to 60 mΩ of series
+       poly on 0.96 mm² of the core side. Run in CI (CI run of commit 7b42789).
    * - 32
      - An ``sso`` deck as large as the lane's at three corners takes CI past its CPU aim.
      - serious
      - ``sso`` in CI is short and aimed at the package resonance; its long PRBS run is a make target.
-     - Pending: ``supply_package``; CI's wall and CPU time stand in the README.
+     - ``sso`` in CI runs 68 bits a transient; ``make sso-long`` runs 127 bits of the PRBS7 word and its
+       results, failures too, stand in the README. CI's wall and CPU time stand in the README, and the
+       aims it misses in ``signoff/pending`` (``ci_time``, ``sso_time``, ``spine_cpu_time``).
    * - 33
      - On ZQ a secondary resistor in series with the mirror's current adds its value to the external
        200 Ω.

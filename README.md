@@ -20,11 +20,18 @@ read   16 b @100 MHz ─► 8 b @200 MHz ─► mux2_latch ×4 ─► ×2 ─►
 
 write  controller 25 Ω, 150 ps ─► channel ─► DQ pad (200 fF) ─► terminator 100 Ω ∥ 100 Ω ─► preamp (against VREF)
                                                                ─► strongarm rising / falling ─► deser4 ×2 ─► 2 × 4 b @200 MHz
-       controller ─► channel ─► DQS pad ─► terminator ─► strobe_rx (gated) ─► delay_line (7-bit code) ─► ck, ckb
+       controller ─► channel ─► DQS pad ─► terminator ─► strobe_rx (gated) ─► delay_line (7-bit code) ─► ck_buffer
                                                                                    ck ─► clk_div2 ─► clk_div2 ─► 400, 200 MHz
+       ck_buffer, clk_div2 drivers ─► clock_spine: ck, ckb, ck2, ck4 on met5, 4 × 162.5 µm each side of DQS
+                                      ─► 8 receivers (the lane's DQ at the far end, 7 × rx_clock_load)
+
+supply regulator ─► board (100 nF, 0.5 nH) ─► 12 VDDQ + 12 VSSQ pads (1.5 nH, 0.15 Ω each) ─► die VDDQ, VSSQ
+                                            ─► VREF pad pair ─► vref_divider
+       die VDDQ − VSSQ: decap × 9600 tiles (MOS + MIM, series poly), about 7.8 nF on 0.96 mm² of the core side
+       controller, ZQ resistor and channel returns on the board's ground
 
 PIC    zq pad (200 Ω external) ◄─ zq_mirror ◄─ zq_amp ×2 ; zq_replica (pull-up, pull-down) ─► zq_comparator ─► zq_cal ─► codes
-       vref_divider (VDDQ/2, always on, start-up path)
+       vref_divider (VDDQ/2 on its own pad pair, always on, start-up path)
 
 logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train, prbs7_gen, prbs7_check,
        regs, sequencer, for eight data pins and the strobe
@@ -32,47 +39,58 @@ logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train,
 
 ## Results
 
-The figures below are from the CI run of commit 1888ed1 (`.ci/run` on a clean clone with an empty HOME,
-which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). Both configurations end
-**SIGNOFF PASS**: every row of the specification and every row of the project's own holds, the four `flow_*`
-rows of the routed logic among them, and all four planted faults are caught. The terminator is simulated from
-its extracted layout (Magic's capacitance, parallel units merged) and every other block from its schematic;
-signoff labels such mixed figures "on the schematic". Margins, drift, the supply allowance and the link's idle
-exit are estimates of the link model (2 mV rms input noise and the receiver's offset at the pad, 3 ps rms
-random jitter, BER 1e-12); the lane's figures are transistor-level, and its bit counts show that the lane
-works but prove no error rate, because ngspice's devices are silent in transient.
+The figures below are from the CI run of commit 7b42789 (`.ci/run` on a clean clone with an empty HOME,
+which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator's
+configuration ends **SIGNOFF PASS**. In the slice's, every row of the specification holds at every corner,
+with the whole lane on the byte's supply network and the strobe clock spine loaded by eight receivers;
+39 of its 40 rows hold, and the project's own row `strobe_duty` misses at ss and ff by 0.3 and 1.6 ps, so
+the slice's verdict is **SIGNOFF OPEN** (the row stands in `signoff/pending`). The terminator is simulated
+from its extracted layout (Magic's capacitance, parallel units merged) and every other block from its
+schematic; signoff labels such mixed figures "on the schematic". Margins, drift, the supply allowance and
+the link's idle exit are estimates of the link model (2 mV rms input noise, the receiver's offset and the
+sso bench's VREF error at the pad, 3 ps rms random jitter, BER 1e-12); the lane's figures are
+transistor-level, and its bit counts show that the lane works but prove no error rate, because ngspice's
+devices are silent in transient.
 
 | figure | tt | ss | ff | limit | source |
 |---|---|---|---|---|---|
 | write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
 | read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
-| write eye at the receiver pad (mV / UI) | 709.3 / 0.947 | 648.8 / 0.944 | 768.0 / 0.948 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
-| PDA eye at the pad against the lane's, over the smaller (%) | 8.31 | 5.54 | 9.50 | 20 | model against the lane |
-| write energy (pJ/bit) | 17.12 | 15.24 | 19.93 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
-| slicer sampling instant less its eye centre, lane against model, larger slicer (UI) | −0.019 | −0.028 | −0.012 | −0.05 to 0.05 (project) | lane against the model at the trained code |
-| slicer-input eye at the sampling instant, lane / model (mV) | 1053.4 / 1198.4 | 1136.0 / 1218.3 | 1143.4 / 1310.6 | | lane and model, printed |
-| trained margin, early / late (UI) | 0.337 / 0.340 | 0.287 / 0.278 | 0.378 / 0.390 | 0.12 | model estimate, link |
-| worse margin after the worse of a 40 °C rise and fall and 18 mV of VDDQ noise (UI) | 0.309 | 0.258 | 0.350 | 0.06 (project) | model estimate, link |
-| drift from a rise / fall of up to 40 °C inside 0 to 110 °C (UI) | 0.012 / −0.008 | 0.000 / 0.002 | 0.026 / 0.000 | | model estimate, link |
-| VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV) | 256.9 / 220.1 | 209.0 / 257.5 | 392.4 / 298.8 | | model estimate and schematic, link |
-| idle exit to the first error-free word (word clocks) | 11 | 11 | 11 | 16 | logic on the model, link |
-| trained strobe code / bit slip | 24 / 7 | 13 / 7 | 36 / 7 | | logic on the model, link |
+| write eye at the receiver pad (mV / UI) | 712.0 / 0.948 | 647.1 / 0.945 | 772.6 / 0.951 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
+| PDA eye at the pad against the lane's, over the smaller (%) | 9.01 | 5.86 | 10.21 | 20 | model against the lane |
+| write energy (pJ/bit) | 20.81 | 18.60 | 23.78 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
+| slicer sampling instant less its eye centre, lane against model, larger slicer (UI) | −0.027 | −0.036 | −0.019 | −0.05 to 0.05 (project) | lane against the model at the trained code |
+| slicer-input eye at the sampling instant, lane / model (mV) | 1085.3 / 1205.6 | 1155.4 / 1224.4 | 1151.7 / 1314.9 | | lane and model, printed |
+| trained margin, early / late (UI) | 0.303 / 0.320 | 0.259 / 0.304 | 0.342 / 0.339 | 0.12 | model estimate, link |
+| worse margin after the worse of a 40 °C rise and fall and the die's supply noise (UI) | 0.267 | 0.196 | 0.273 | 0.06 (project) | model estimate, link, with the sso bench's noise |
+| drift from a rise / fall of up to 40 °C inside 0 to 110 °C, and from the die's supply noise (UI) | 0.014 / −0.009, 0.028 | 0.000 / −0.012, 0.051 | 0.037 / 0.000, 0.029 | | model estimate, link |
+| VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV) | 235.9 / 216.6 | 97.6 / 118.4 | 286.1 / 245.5 | | model estimate and schematic, link |
+| idle exit to the first error-free word (word clocks) | 11 | 12 | 11 | 16 | logic on the model, link |
+| trained strobe code / bit slip | 15 / 7 | 39 / 6 | 28 / 7 | | logic on the model, link |
 | training time (word clocks) | 2580 | 2580 | 2580 | | logic on the model, link |
-| predicted against direct strobe codes, worst / at the trained code (ps) | 1.23 / 0.57 | 4.38 / 0.40 | 0.48 / 0.18 | | schematic, link |
-| strobe delay range, code 0 to 127 (ps) | 1717 | 2261 | 1377 | 1250 (project) | schematic, link |
-| receiver offset at the pad, mean / σ of 32 samples (mV) | −0.17 / 5.40 | −0.18 / 5.29 | −0.39 / 5.44 | | schematic, preamp with both slicers; link |
-| voltage budget at the pad, offset + noise (mV), and the preamp's gain to the slicer | 16.4 + 14.1, × 3.35 | 16.1 + 14.1, × 3.18 | 16.7 + 14.1, × 3.09 | | model, link |
-| timing budget each side (ps) | 53.3 | 90.8 | 41.0 | | model, link |
+| predicted against direct strobe codes, worst / at the trained code (ps) | 6.12 / 0.90 | 2.05 / 1.06 | 3.27 / 0.31 | | schematic, link |
+| strobe delay range, code 0 to 127 (ps) | 1720 | 2260 | 1377 | 1250 (project) | schematic, link |
+| strobe duty error at the far receiver (ps) | 11.2 | 20.3 | 21.6 | 20 (project, missed at ss and ff) | schematic, link |
+| strobe skew, nearest to farthest receiver (ps) | 0.82 | 1.23 | 0.61 | 15 (project) | schematic, link |
+| receiver offset at the pad, mean / σ of 32 samples (mV) | −0.31 / 6.96 | −0.35 / 7.10 | −0.43 / 6.91 | | schematic, preamp with both slicers on the spine; link |
+| voltage budget at the pad, offset + noise + VREF error (mV), and the preamp's gain to the slicer | 21.2 + 14.1 + 18.2, × 3.32 | 21.6 + 14.1 + 22.6, × 3.04 | 21.2 + 14.1 + 20.8, × 3.12 | | model, link |
+| timing budget each side (ps) | 47.9 | 67.0 | 50.1 | | model, link |
 | termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator, mirror straps; calibration |
 | pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | extracted terminator; calibration |
-| pad return loss, 50 to 800 MHz (dB) | 20.21 | 20.37 | 19.97 | 10 (14 stretch) | extracted terminator, schematic receiver and driver; calibration |
-| code-update glitch, one leg at a time (mV) | 21.5 | 18.1 | 23.8 | 50 | extracted terminator, schematic receiver and driver; calibration |
+| pad return loss, 50 to 800 MHz (dB) | 20.67 | 20.83 | 20.41 | 10 (14 stretch) | extracted terminator, schematic receiver and driver, supply network; calibration |
+| code-update glitch, one leg at a time (mV) | 21.9 | 18.7 | 24.1 | 50 | extracted terminator, schematic receiver and driver, supply network; calibration |
 | both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
 | reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
-| idle supply current (µA) | 15.27 | 14.48 | 19.67 | 25 (project) | extracted terminator, schematic elsewhere; lane |
+| idle supply current (µA) | 15.28 | 14.57 | 19.73 | 25 (project) | extracted terminator, schematic elsewhere, decap bank; lane |
 | first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
-| idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 11, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
+| idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 12, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
+| die supply noise, VDDQ − VSSQ peak to peak (mV) | 29.7 | 26.6 | 34.0 | 50 (project) | schematic drivers, extracted terminators; sso |
+| die VSSQ against the board, peak to peak (mV) | 332.6 | 329.1 | 427.0 | stated | sso |
+| written victim's pad less VREF at its sampling instants (mV) | 17.9 | 22.6 | 22.9 | 30 (project) | sso |
+| held read pin's noise at the controller, share of the read eye (%) | 6.71 | 6.13 | 7.53 | 10 (project) | sso |
+| victim's read eye alone / with aggressors (mV), and its closure (%) | 794.1 / 777.8, 2.05 | 666.6 / 670.0, −0.51 | 885.7 / 865.8, 2.25 | | sso |
+| decap bank: capacitance (nF), series resistance (mΩ) | 7.82, 50.9 | 8.00, 60.3 | 7.63, 43.3 | | sso |
 | logic bench failures / cases, unknown output bits after reset | 0 / 25, 0 | | | 0 failures, at least 8 cases, 0 | RTL on the model, logic |
 | code line sweep: cases, wrong codes loaded, pairs not restored | 70,656, 0, 0 | | | 0 and 0 (project) | RTL, logic |
 
@@ -80,19 +98,23 @@ The six fixed-seed mismatch samples of the calibration bench at tt give 50.99 to
 `term_ohm_mismatch`, limit 45 to 55 Ω). The terminator's pad capacitance with its legs off is 545, 576 and
 517 fF at tt, ss and ff (`make padcap`, on Magic's netlist), against the architecture's budget of 300 fF
 (`signoff/pending`). The lane ran once standalone at the crossing of ss transistors, 0 °C and 1.71 V on
-commit 9c00a15, with the terminator's schematic, with 0 errors each way (`doc/crossed_corners.rst`).
+commit 9c00a15, with the terminator's schematic and one receiver on ck and ckb, with 0 errors each way
+(`doc/crossed_corners.rst`).
 
-The strobe path gives the slicers 23.9, 65.4 and 6.8 ps of duty error and the slicer's aperture window is
-25.0, 34.0 and 21.0 ps wide at tt, ss and ff, against the architecture's 20 ps each (`signoff/pending`,
-`timing_budget`); the link budgets half of each on each side, and the margins hold.
+The link charges the written pad's error against VREF at the pad (the sso bench's figures of commit
+59332d5, 18.2, 22.6 and 20.8 mV) and takes the die's supply noise (28.2, 26.6 and 34.0 mV) in place of the
+18 mV that the drift margin assumed before; the margins fell by 0.03 to 0.05 UI against the run of commit
+1888ed1 and hold with 0.26 UI on the worse side at ss. The slicer's aperture window is 26.1, 34.6 and
+22.1 ps wide at tt, ss and ff, against the architecture's 20 ps (`signoff/pending`, `timing_budget`); the
+link budgets half of it on each side, with half the duty error and the whole skew.
 
 The logic goes through the kit's stock OpenROAD flow (`flow/flow.tcl`, below) and is timed on the routed
 design at the slow and fast Liberty corners with a 5 % derate:
 
 | figure | ss, 1.60 V, 100 °C | ff, 1.95 V, −40 °C | limit | source |
 |---|---|---|---|---|
-| worst setup slack (ns) | 0.178 | 1.235 | 0 | routed logic, OpenRCX parasitics; flow |
-| worst hold slack (ns) | 0.296 | 0.099 | 0 | routed logic, OpenRCX parasitics; flow |
+| worst setup slack (ns) | 0.167 | 1.237 | 0 | routed logic, OpenRCX parasitics; flow |
+| worst hold slack (ns) | 0.287 | 0.101 | 0 | routed logic, OpenRCX parasitics; flow |
 | detailed-route violations | 0 | | 0 | flow |
 | antenna violations (`check_antennas`) | 0 | | 0 | flow |
 
@@ -104,12 +126,12 @@ Plots, each made by a committed script from a run and naming it:
 
 | plot | what | made by |
 |---|---|---|
-| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit 1888ed1 |
-| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py` on a link run of commit b8ccd58 (`signoff sim signoff/epidot.toml link`), whose figures equal those of the CI run of 1888ed1 with more digits of the timing terms, checked against the link's printed figures to their digits |
+| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit 7b42789 |
+| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py` on the CI run of commit 7b42789, checked against the link's printed figures to their digits |
 | `doc/plots/training.png` | pass and lag per strobe code and the code that `dqs_train` chose, per corner | `tools/plot_training.py`, same run |
 | `doc/plots/channel_loss.png` | board channel \|S21\| | `tools/plot_channel.py`, model |
 | `doc/plots/terminator_layout.png` | the terminator's layout | `tools/plot_layout.py` on the GDS of `make layout` |
-| `doc/plots/logic_layout.png` | the routed logic, metal1 to metal5 | `tools/plot_logic.py` on the flow's final GDS (`make flow`) on commit 9ba933c, whose logic is that of 1888ed1 |
+| `doc/plots/logic_layout.png` | the routed logic, metal1 to metal5 | `tools/plot_logic.py` on the flow's final GDS (`tclsh flow/flow.tcl -gds` on commit 5159fe7 with the flow settings of commit 3856b68) |
 
 `make plots RUN=build/signoff/epidot/spec SOURCE="..."` redraws the eyes, the margin scan and the training
 trace from a sign-off run's folder.
@@ -265,16 +287,21 @@ the FIFO word they select get one strobe period, and the burst length, bit slip,
 other way get one word clock, because they settle at least a word clock before the gate opens. Port delays
 are 30 % of the period against the clock that launches or captures them.
 
-The die is 504.3 × 504.3 µm with 13,645 cells at 63.5 % utilisation (flow bench in the CI run of commit
-1888ed1). The flow showed two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write
+The die is 504.3 × 504.3 µm with 13,675 cells at 63.5 % utilisation (flow bench in the CI run of commit
+7b42789). The flow showed two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write
 enable at 200 MHz and the PRBS error counter's add in one word clock. Antenna diodes go on every net within
-30 % of its limit after global routing, so the detailed route runs once.
+30 % of its limit after global routing, in one diode-only pass in place of the flow's own. A few nets still
+exceed their limit after detailed routing, so the flow's repair and a second detailed route follow.
 
 ![routed logic](doc/plots/logic_layout.png)
 
 ## Supply and simultaneous switching
 
-The byte's supply network is `spice/levels/supply.spice`. The board's regulator and its 100 nF capacitor
+The byte's supply network is `spice/levels/supply.spice`. Every deck that runs a slice uses it: the lane
+and its idle transient, the link's steps, the strobe path's table, sensitivity and gate check, the receive
+data path's delay and sensitivity, and the terminator's return loss and glitch. The impedance controller's
+decks (replica sweeps, comparator offset) are DC or slow and stay on an ideal supply, as do the block
+decks of single cells (slicer offset and aperture, dividers, leg resistance). The board's regulator and its 100 nF capacitor
 (0.5 nH, 10 mΩ) feed the die through twelve VDDQ and twelve VSSQ pads of 1.5 nH and 0.15 Ω each,
 interleaved with the nine signal pads. The die's VDDQ and VSSQ are nets of their own, and the controller,
 the external ZQ resistor and the channels' returns stay on the board's supply and ground. The VREF divider
@@ -331,8 +358,10 @@ every block from its schematic and the terminator extracted. Every row holds at 
 | eye closure (%) | −0.16 | −0.51 | 2.18 | |
 
 A negative closure means that the bounce at the sampling instant moved with the victim's own level and
-opened its eye a little. The link model can charge the measured VREF error in its voltage budget and take
-the die's noise in place of the 18 mV that `margin_drift` assumes.
+opened its eye a little. The link model charges these VREF errors in its voltage budget at the pad and
+takes these die noise figures (the worse of reads and writes) in place of the 18 mV that `margin_drift`
+assumed. Benches share no results, so the link bench holds the figures of this run of commit 59332d5,
+typed in with the run named (`link::switching` in `benches/lib/link.tcl`).
 
 `make sso-long` on commit 59332d5 sends 127 bits of the PRBS7 word on every pin (179 bits a transient).
 The die noise holds, but the VREF error misses at every corner and the quiet pin at ff, so the run ends
@@ -369,6 +398,38 @@ On commit a8bbdcd, ss and ff gave 48.8 and 57.8 mV of die noise, 44.5 and 20.2 m
 and 10.88 % on the quiet pin; on 53f6f74, 54.4 and 72.7 mV, 24.0 and 17.0 mV, and 6.89 and 8.31 %. The
 bench took 390, 422 and 476 s of one core at tt, ss and ff on a shared machine, against an aim of about
 3 CPU minutes a corner (`signoff/pending`, `sso_time`).
+
+## Strobe clock distribution
+
+The strobe path clocks the byte's eight data receivers. `ck_buffer` takes ck and ckb from the delay line's
+output stage at DQS and drives them onto `clock_spine`, four sections of 162.5 µm of met5 on each side
+(1.5 Ω and 37 fF a section at tt), with four receivers a side. The dividers stay at DQS, once for the byte,
+and their drivers put ck2 and ck4 on the spine beside ck and ckb, so every receiver takes its word framing
+from the same reset. The lane's own receiver sits at the far end of one side, and each of the seven other
+taps carries `rx_clock_load`: a receiver's two StrongARM slicers, whole, with their inputs parked, and its
+deserialisers' clock devices (`deser4_clock`, which a test checks against `deser4` device by device). A
+receiver loads each of ck and ckb with about 50 fF.
+
+The strobe table, the drift, the slicer bench, the lane and idle all run on the spine, and measure at the
+far receiver. The link prints the far receiver's duty error (`strobe_duty_ps`) and the larger difference
+of the two rising clocks between the farthest and the nearest receiver (`strobe_skew_ps`), and its timing
+budget counts the whole skew on each side, because one strobe code serves all eight pins.
+
+| figure, CI run of commit 7b42789 | tt | ss | ff | limit |
+|---|---|---|---|---|
+| duty error at the far receiver (ps) | 11.2 | 20.3 | 21.6 | 20 (project) |
+| skew, nearest to farthest receiver (ps) | 0.82 | 1.23 | 0.61 | 15 (project) |
+| slicer aperture window at the far receiver (ps) | 26.1 | 34.6 | 22.1 | |
+| link steps, CPU seconds (strobe table, sensitivity, slicer) | 363, 113, 168 | 407, 227, 152 | 570, 248, 194 | |
+
+The seven other receivers cost CPU time in every deck that runs the strobe path: the lane's transient took
+1164 to 1289 s a corner in CI against 647 to 674 CPU seconds with one receiver in the CI run of commit
+8c26c1a, and the link's steps about twice
+as long (`signoff/pending`, `spine_cpu_time`).
+
+The duty error misses its row at ss and ff by about a picosecond (`signoff/pending`, `strobe_duty`). The
+delay line's ladder leaves about 30 ps between codes at ss that its output stage and `ck_buffer` can only
+shift as a whole, and a shift moves ff by about 0.6 of ss; the attempts are in `doc/design_notes.rst`.
 
 ## Sign-off
 
