@@ -493,18 +493,16 @@ tests.
 (`make extracted`), then runs `signoff run signoff/terminator.toml` and `signoff run signoff/epidot.toml`,
 each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
 
-The CI run of commit 8c26c1a, whose rows gave the same values as that of 1888ed1, took 1854 s of wall time on
-8 cores (the slice's rows 1301 s and its planted faults 504 s of it) and 162.1 CPU minutes in all, user and
-system, which meets the aims of 45 minutes and 180 CPU minutes; the run of 1888ed1 took 2205 s and 192.4 CPU
-minutes for the same work. Both miss the standing aims of 30 minutes and 100 CPU minutes from before the
-review's repairs (`signoff/pending`, `ci_time`). On a 2-core machine the slower run's work needs at least 96
-minutes, within CI's limit of 120. The flow bench took 999 s and 4115 CPU seconds of the run of 8c26c1a while
-it shared the cores with the transistor benches; `make flow` on the same logic, alone on the cores, took 682 s
-and 3486 CPU seconds before its final GDS (`signoff/pending`, `flow_time`). The lane's transient took 667.6,
-646.5 and 673.6 CPU seconds at tt, ss and ff by ngspice's `rusage` (751.5, 724.8 and 788.9 in the run of
-1888ed1), 1.9 to 2.0 CPU seconds a simulated bit over its 339 bit times while the cores were shared, above the
-1.5 aimed at (`signoff/pending`, `bench_time`), and the idle transient 159.8 to 171.2 CPU seconds in the run of
-1888ed1.
+CI aims at 45 minutes of wall time and 180 CPU minutes on 8 cores, so that a 2-core machine still finishes
+within CI's limit of 120 minutes. The CI run of commit 7b42789 took 5079 s of wall time on 8 cores (the
+slice's rows 3439 s and its planted faults 1571 s of it) and 321.6 CPU minutes in all, user and system, and
+misses both aims: on 2 cores its work needs at least 161 minutes (`signoff/pending`, `ci_time`). The run of
+commit 8c26c1a, before the supply network, the spine and the sso bench, took 1854 s and 162.1 CPU minutes.
+The growth comes from the seven other receivers' clock loads in every deck that runs the strobe path (the
+lane's transient 1123.5 to 1232.4 s of ngspice's analysis time a corner against 646.5 to 673.6, and the
+link's steps, which the link, the lane and the link fault each run, about twice as long;
+`spine_cpu_time`, `bench_time`) and from the sso bench (`sso_time`). The flow bench took 1053 s and 3428
+CPU seconds while it shared the cores, against 999 s and 4115 in the run of 8c26c1a (`flow_time`).
 
 ## Repository
 
