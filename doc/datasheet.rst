@@ -152,8 +152,8 @@ Electrical characteristics
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
 low). All figures are from the CI run of commit 7b42789 (``signoff run`` on ``signoff/terminator.toml``,
-SIGNOFF PASS, and ``signoff/epidot.toml``, SIGNOFF OPEN because the project's own strobe duty row misses at
-ss and ff), from which the eyes, the training trace and the margin scan are drawn. Every deck that runs the
+SIGNOFF PASS, and ``signoff/epidot.toml``, not signed off because the project's own strobe duty row misses
+at ss and ff), from which the eyes, the training trace and the margin scan are drawn. Every deck that runs the
 slice uses the byte's supply network (twelve VDDQ and twelve VSSQ pads, the decap bank, VREF on its own
 pair of pads) and the strobe clock spine with eight receivers' clock loads. The terminator is simulated
 from its extracted layout (capacitance only, parallel units merged) and every other block from its

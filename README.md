@@ -43,8 +43,10 @@ The figures below are from the CI run of commit 7b42789 (`.ci/run` on a clean cl
 which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator's
 configuration ends **SIGNOFF PASS**. In the slice's, every row of the specification holds at every corner,
 with the whole lane on the byte's supply network and the strobe clock spine loaded by eight receivers;
-39 of its 40 rows hold, and the project's own row `strobe_duty` misses at ss and ff by 0.3 and 1.6 ps, so
-the slice's verdict is **SIGNOFF OPEN** (the row stands in `signoff/pending`). The terminator is simulated
+39 of its 40 rows hold, and the project's own row `strobe_duty` misses at ss and ff by 0.3 and 1.6 ps. That
+run ended SIGNOFF FAIL, because the row stood in `signoff/pending` under a key that signoff does not read;
+it now stands there as `epidot:spec:strobe_duty`, under which the same result is SIGNOFF OPEN, not signed
+off. The terminator is simulated
 from its extracted layout (Magic's capacitance, parallel units merged) and every other block from its
 schematic; signoff labels such mixed figures "on the schematic". Margins, drift, the supply allowance and
 the link's idle exit are estimates of the link model (2 mV rms input noise, the receiver's offset and the
