@@ -923,15 +923,16 @@ Decap tile and the default solver
    With the byte's supply network in the receive data path's deck, ngspice's default sparse solver
    stopped on a too-small time step at the board's supply node within the first 0.1 ps of the
    transient. The deck ran with the decap tile's MOS capacitor alone and with its MIM capacitor alone,
-   and with both under KLU or Gear integration. The supply network's deck lines now select KLU, which the
-   lane, idle and link-step decks already used.
+   and with both under KLU or Gear integration. Every deck that runs a transient on the network now selects
+   KLU itself, as the lane, idle and link-step decks already did; the network's own lines leave the solver
+   to the deck.
 
 Idle hold under KLU at ss
    On the supply network the idle hold's operating point failed at ss: source stepping under KLU stopped
    on a singular matrix at ``vssq`` after 1,021 iterations. The same deck under the default solver took
    190 iterations and 11 CPU seconds at ss, and 440 and 526 at tt and ff (the ss deck with the other
-   corners' headers). The hold now leaves out the supply network's choice of KLU; the transient parts
-   of the lane keep it.
+   corners' headers). The hold now keeps the default solver; the transient parts of the lane select
+   KLU.
 
 Strobe clock spine
 ------------------

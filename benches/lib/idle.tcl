@@ -132,16 +132,13 @@ proc idle::hold {pu_code pd_code code states held} {
 
     # The deck head's nodesets place the strobe receiver's bias for the bias on. In idle it is off, and
     # at ss they sent the operating point into gmin stepping, 1,334 iterations against 111 without them.
-    #
-    # KLU found no operating point of the hold on the byte's supply network at ss (a singular matrix at
-    # vssq in source stepping), where the default solver took 190 iterations, so the hold leaves out the
-    # supply network's choice of KLU as well.
-    set text [lsearch -all -inline -not -regexp [split [join $circuit \n] \n] {^\.nodeset\M|^\.option klu$}]
+    set text [lsearch -all -inline -not -regexp [split [join $circuit \n] \n] {^\.nodeset\M}]
     foreach node $held { lappend text ".ic v($node)=[dict get $states $node]" }
 
     # Newton's method alone finds no operating point of the idle deck at ff, even with nothing held.
     # Source stepping then took 455 iterations and 29 CPU seconds, where gmin stepping took about 2,000
-    # and 100.
+    # and 100. The hold keeps the default solver, because on the byte's supply network KLU's source
+    # stepping stopped on a singular matrix at vssq at ss, where the default solver took 190 iterations.
     set waves [list {*}[idle::branch_names] v(vref) {*}[lmap node [dict keys $states] {string cat v( $node )}]]
     set path [file join [spice::workdir] idle_hold_waves.txt]
     lappend text ".option gminsteps=0" ".control" "set wr_vecnames" "set wr_singlescale" "save [join $waves { }]"

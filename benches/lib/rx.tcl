@@ -526,7 +526,7 @@ proc rx::data_path {} {
     variable pad_cap
     set vdd [spice::vdd]
     return [join [list \
-        {*}[supply::lines] \
+        {*}[supply::lines] ".option klu" \
         [supply::vref vref vssq] \
         "Xbias vddq ibias_data ibias_strobe vddq vssq bias_gen" \
         "Xstrobe vssq vref ibias_strobe vddq vssq strobe_out vddq vssq strobe_rx" \

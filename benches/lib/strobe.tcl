@@ -33,6 +33,7 @@ proc strobe::bench {drive gate_source code {loads {}}} {
 [spice::level rx_data]
 [spice::level clock_spine]
 [join [supply::lines] \n]
+.option klu
 [supply::vref vref vssq]
 Xbias vddq preamp_bias bias_out vddq vssq bias_gen
 Vbias_probe bias_out ibias 0

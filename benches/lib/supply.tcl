@@ -9,14 +9,14 @@ namespace eval supply {
 }
 
 # Deck lines that make the die's rails vddq and vssq and the board's supply node board; the
-# board's ground is node 0
+# board's ground is node 0. With both kinds of decap device in the tile, ngspice's default sparse
+# solver stopped on a too-small time step at the board's node within the first 0.1 ps of a
+# transient, so a deck that runs a transient on the network selects KLU itself.
 proc supply::lines {} {
     variable regulator_ohm
     variable regulator_henry
     set vdd [spice::vdd]
-    # With both kinds of decap device in the tile, ngspice's default sparse solver stopped on a
-    # too-small time step at the board's node within the first 0.1 ps, and KLU runs the same deck.
-    return [list [spice::level supply] ".option klu" \
+    return [list [spice::level supply] \
         "Vregulator regulator 0 $vdd" \
         "Rregulator regulator regulator_r $regulator_ohm" \
         "Lregulator regulator_r board $regulator_henry" \

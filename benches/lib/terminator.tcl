@@ -88,6 +88,7 @@ proc term::return_loss {pu_code pd_code {pad_load ""}} {
     set data [spice::datafile $name]
     set body "
 [join [supply::lines] \n]
+.option klu
 Vground vss vssq 0
 Ven en 0 $vdd
 [term::code_sources $pu_code $pd_code]
@@ -192,6 +193,7 @@ proc term::glitch {pu_code pd_code {boundaries {4 8 12 16 20 24 28}} {pad_load "
 .include [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 $include
 [join [supply::lines] \n]
+.option klu
 Vground vss vssq 0
 Ven en 0 $vdd
 [join $drivers \n]
