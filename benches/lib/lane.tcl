@@ -100,12 +100,13 @@ proc lane::source {name plus minus points} {
 
 # Control line from the bench: a PWL behind 50 ohm into a kit buffer, so that the block sees a
 # standard cell edge. The buffer sits on the die's rails unless it stands for the controller,
-# which is on the board's (rails {0 board}).
-proc lane::control {name net initial changes {cell buf_2} {rails {vssq vddq}}} {
+# which is on the board's (rails {0 board}). The source sits on the board's ground unless a
+# reference is given, such as vssq for an earlier stage on the die.
+proc lane::control {name net initial changes {cell buf_2} {rails {vssq vddq}} {reference 0}} {
     variable cell_library
     lassign $rails low high
     set vdd [spice::vdd]
-    set text [list [lane::source $name ${name}_source 0 [lane::pwl_points $initial $changes $vdd]]]
+    set text [list [lane::source $name ${name}_source $reference [lane::pwl_points $initial $changes $vdd]]]
     lappend text "R$name ${name}_source ${name}_input 50"
     lappend text "X$name ${name}_input $low $low $high $high $net ${cell_library}__$cell"
     return [join $text \n]

@@ -48,10 +48,8 @@ proc sso::lengths_option {lengths} {
 
 # Bits of one run of the resonance pattern, from the package and the decoupling in supply.spice
 proc sso::resonance_run {} {
-    set text [exec grep -E {^\.subckt supply } [file join [spice::root] spice levels supply.spice]]
-    if {![regexp {pads=(\d+)} $text -> pads] || ![regexp {tiles=(\d+)} $text -> tiles]} {
-        error "no pads or tiles parameter on the supply subcircuit"
-    }
+    set pads [sso::supply_parameter pads]
+    set tiles [sso::supply_parameter tiles]
     # both rails' pads in series with the board's capacitor, against about 0.83 pF a decap tile
     set henry [expr {2 * 1.5e-9 / $pads + 0.5e-9}]
     set farad [expr {$tiles * 0.83e-12}]
@@ -71,28 +69,29 @@ proc sso::patterns {lengths run} {
     return $result
 }
 
-# A die-side control or clock line: a source on the die's ground behind 50 ohm into a kit buffer
-# on the die's rails, which stands in for an earlier serializer stage
+# A die-side control or clock line, its source on the die's ground, which stands in for an earlier
+# serializer stage
 proc sso::control {name net initial changes {cell buf_2}} {
-    set vdd [spice::vdd]
-    set text [list [lane::source $name ${name}_source vssq [lane::pwl_points $initial $changes $vdd]]]
-    lappend text "R$name ${name}_source ${name}_input 50"
-    lappend text "X$name ${name}_input vssq vssq vddq vddq $net ${lane::cell_library}__$cell"
-    return [join $text \n]
+    return [lane::control $name $net $initial $changes $cell {vssq vddq} vssq]
 }
 
-# The controller's end of a line on the board's supply and ground
-proc sso::controller {line points state} {
-    return [string map {vddq board} [lane::held_controller $line $points $state]]
-}
-
-# Terminator lines of the held codes, on the die's rails
+# Terminator lines of the held codes
 proc sso::code_nets {} {
     variable held_codes
     set corner [dict get [spice::corner] name]
     if {![dict exists $held_codes $corner]} { error "no held codes recorded for corner $corner" }
-    lassign [dict get $held_codes $corner] pu_code pd_code
-    return [lmap net [lane::code_nets $pu_code $pd_code] {expr {$net eq "0" ? "vssq" : $net}}]
+    return [lane::code_nets {*}[dict get $held_codes $corner]]
+}
+
+# A parameter of the supply subcircuit as spice/levels/supply.spice sets it
+proc sso::supply_parameter {name} {
+    set handle [open [file join [spice::root] spice levels supply.spice] r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.subckt supply .*$} $text line] || ![regexp "\\m$name=(\\d+)" $line -> value]} {
+        error "no $name parameter on the supply subcircuit"
+    }
+    return $value
 }
 
 # One pin: last serializer latch, driver, terminator and pad, with its channel to the controller
@@ -174,7 +173,7 @@ proc sso::read_deck {patterns pins} {
             lappend text [sso::control ${pin}_d$half ${pin}_d$half [lindex $bits $half] [lrange $changes 1 end]]
         }
         lappend text {*}[sso::pin $pin ${pin}_d0 ${pin}_d1 ck ckb vddq vssq $codes]
-        lappend text [sso::controller $pin [list 0 0] terminate]
+        lappend text [lane::held_controller $pin [list 0 0] terminate]
     }
     lappend text "Xpreamp $sso::victim\_pad vref outp outn ibias vddq vssq preamp"
     return [list [join $text \n] $stop]
@@ -196,7 +195,7 @@ proc sso::write_deck {patterns pins} {
             incr k
         }
         lappend text {*}[sso::pin $pin vssq vssq vssq vddq vssq vddq $codes]
-        lappend text [sso::controller $pin [lane::pwl_points 0 $changes $vdd] drive]
+        lappend text [lane::held_controller $pin [lane::pwl_points 0 $changes $vdd] drive]
     }
     lappend text "Xpreamp $sso::victim\_pad vref outp outn ibias vddq vssq preamp"
     return [list [join $text \n] $stop]
@@ -205,8 +204,7 @@ proc sso::write_deck {patterns pins} {
 # The decap bank's capacitance, series resistance at the package resonance and leakage, from a
 # small-signal run of the supply subcircuit's own tile count
 proc sso::decap {} {
-    set text [exec grep -E {^\.subckt supply } [file join [spice::root] spice levels supply.spice]]
-    if {![regexp {tiles=(\d+)} $text -> tiles]} { error "no tiles parameter on the supply subcircuit" }
+    set tiles [sso::supply_parameter tiles]
     set body [join [list "Vdecap rail 0 DC [spice::vdd] AC 1" "Xdecap rail 0 decap units=$tiles" \
         ".control" "op" "let leak = -i(vdecap)" {echo "FIG decap_leakage_ua = $&leak"} \
         "ac lin 3 70e6 72e6" "let z = v(rail) / (-i(vdecap))" "let zr = real(z)" "let zi = imag(z)" \
