@@ -160,13 +160,14 @@ def test_budget_counts_the_whole_skew_each_side():
     assert budget(skew_ps=6.0, duty_ps=0.0).timing_ps == pytest.approx(budget(duty_ps=12.0).timing_ps)
 
 
-def test_codes_need_the_skew(tmp_path):
+@pytest.mark.parametrize("option", ["--skew-ps", "--vref-error-mv"])
+def test_codes_need_every_budget_term(tmp_path, option):
     write_steps(tmp_path)
     write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
     options = budget_options(tmp_path)
-    skew = options.index("--skew-ps")
+    index = options.index(option)
     with pytest.raises(SystemExit):
-        link.main(["codes", *options[:skew], *options[skew + 2:], "--out", str(tmp_path / "codes.txt")])
+        link.main(["codes", *options[:index], *options[index + 2:], "--out", str(tmp_path / "codes.txt")])
 
 
 def test_codes_print_the_skew_in_the_timing_budget(tmp_path, capsys):
@@ -657,15 +658,6 @@ def test_budget_charges_the_vref_error_at_the_pad():
     assert charged.voltage_mv == pytest.approx(plain.voltage_mv + 60.0)
     assert charged.terms()["budget_vref_error_pad_mv"] == pytest.approx(20.0)
     assert charged.timing_ps == pytest.approx(plain.timing_ps)
-
-
-def test_codes_need_the_vref_error(tmp_path):
-    write_steps(tmp_path)
-    write_table(tmp_path / "table.txt", 80e-12 + (1.6 + 0.05 * np.arange(128)) * UI)
-    options = budget_options(tmp_path)
-    index = options.index("--vref-error-mv")
-    with pytest.raises(SystemExit):
-        link.main(["codes", *options[:index], *options[index + 2:], "--out", str(tmp_path / "codes.txt")])
 
 
 def test_noise_shift_follows_the_measured_supply_noise():
