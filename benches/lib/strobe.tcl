@@ -52,7 +52,7 @@ $gate_source
     # network, the operating point of the sensitivity's first point at ss left the receiver dead
     # without these nodesets, and the clocks never moved.
     append text ".nodeset v(xpath.xrx.vb)=[format %.4f [expr {0.41 * $vdd}]] v(xpath.xrx.amp)=[format %.4f [expr {0.94 * $vdd}]]\n"
-    append text "Xspine ck ckb ck2 ck4 near_ck near_ckb far_ck far_ckb far_ck2 far_ck4 vddq vssq clock_spine\n"
+    append text "[lane::spine]\n"
 
     # Lane loads: both slicers and both deserialisers. The slicer inputs sit on their own
     # bench node, because their clock kickback would otherwise move VREF under the receiver.
