@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -263,3 +264,91 @@ def test_command_line_prints_copy_errors(tmp_path):
     assert float(lines["copy_error_pd_pct"]) == pytest.approx(1.0, rel=1e-4)
     assert float(lines["copy_error_pu_pct"]) == pytest.approx(-0.5, rel=1e-4)
     assert float(lines["copy_error_pct"]) == pytest.approx(1.0, rel=1e-4)
+
+
+# decks on the byte's supply network
+
+ROOT = Path(__file__).resolve().parents[1]
+
+DECKS = {
+    "pic_replica_sweep": "pic::replica_sweep",
+    "pic_comparator_offset": "pic::comparator_offset",
+    "pic_current": "pic::current 12",
+    "pic_idle": "pic::idle_current 12",
+    "pic_copy": "pic::hold_and_copy",
+    "pic_loop_amp1": "pic::loop_margin amp1",
+    "pic_startup": "pic::startup 12",
+}
+
+
+def deck_text(call, workdir):
+    # spice::run is replaced by one that prints the deck and stops, so no simulator runs
+    script = (f'source {{{ROOT / "benches" / "lib" / "pic.tcl"}}}\n'
+              'proc spice::run {name body {may_fail {}}} { puts "DECK $name\\n$body"; error "no simulation" }\n'
+              f'if {{[catch {{{call}}} result]}} {{ puts "error: $result" }}\n')
+    environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": "/nonexistent", "EPIDOT_WORKDIR": str(workdir),
+                   "EPIDOT_CORNER": "tt"}
+    run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.rstrip().endswith("error: no simulation")
+    return run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("name", sorted(DECKS))
+def test_deck_runs_on_the_supply_network(tmp_path, name):
+    lines = deck_text(DECKS[name], tmp_path)
+    assert lines[0] == f"DECK {name}"
+    assert "Xsupply board vddq vssq vref_vddq vref_vssq supply" in lines
+    assert not any(line.startswith("Vdd ") for line in lines)
+
+    # the network after the controller, so that a mismatch sample draws the same values for its devices
+    controller = [k for k, line in enumerate(lines) if line.startswith(("Xpic ", "Xcore ", "Xcomparator "))]
+    assert controller and lines.index("Xsupply board vddq vssq vref_vddq vref_vssq supply") > controller[-1]
+
+    # every instance on the die's rails, none on the board's ground
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and not line.startswith("Xsupply"):
+            assert not {"0", "vdd"} & set(words[-3:]), line
+
+
+@pytest.mark.parametrize("name", ["pic_replica_sweep", "pic_current", "pic_idle", "pic_copy", "pic_loop_amp1",
+                                  "pic_startup"])
+def test_controller_is_metered_from_the_die_rail_and_zq_returns_to_the_board(tmp_path, name):
+    lines = deck_text(DECKS[name], tmp_path)
+    assert "Vpic vddq vdd_pic 0" in lines
+    assert "Rext zq ext_return 200" in lines
+    assert "Vext ext_return 0 0" in lines
+    assert "Cboard zq 0 1p" in lines
+    assert any(line.startswith(("Xpic ", "Xcore ")) and line.split()[-3:-1] == ["vdd_pic", "vssq"] for line in lines)
+
+
+@pytest.mark.parametrize("name", ["pic_current", "pic_idle"])
+def test_supply_current_reads_the_controller_branch(tmp_path, name):
+    lines = deck_text(DECKS[name], tmp_path)
+    measures = [line for line in lines if line.startswith('"meas tran') or line.startswith("meas tran")]
+    assert measures and all("i(Vpic)" in line for line in measures)
+
+
+def test_vref_divider_sits_on_its_own_pads(tmp_path):
+    for name in ("pic_replica_sweep", "pic_comparator_offset"):
+        lines = deck_text(DECKS[name], tmp_path)
+        assert "Xvref vref vssq vref_vddq vref_vssq vref_divider" in lines
+
+
+@pytest.mark.parametrize("name, method", [("pic_comparator_offset", "gear"), ("pic_current", "gear"),
+                                          ("pic_startup", "gear"), ("pic_idle", None)])
+def test_transients_keep_the_default_solver(tmp_path, name, method):
+    lines = deck_text(DECKS[name], tmp_path)
+    options = " ".join(line for line in lines if line.startswith(".option")).split()
+    assert "klu" not in options
+    assert (f"method={method}" in options) == (method is not None)
+
+
+@pytest.mark.parametrize("name", ["pic_comparator_offset", "pic_copy", "pic_startup"])
+def test_written_vectors_carry_the_die_rails(tmp_path, name):
+    lines = deck_text(DECKS[name], tmp_path)
+    written = [line for line in lines if line.startswith("wrdata")]
+    assert len(written) == 1
+    assert ("v(vddq)" in written[0] and "v(vssq)" in written[0]) or \
+        ("rail_vddq" in written[0] and "rail_vssq" in written[0])

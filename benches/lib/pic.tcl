@@ -1,6 +1,7 @@
 # Impedance-controller measurements for the EPIDOT benches
 
 source [file join [file dirname [info script]] ngspice.tcl]
+source [file join [file dirname [info script]] supply.tcl]
 
 namespace eval pic {
     variable lines {m0 m1 m2 m3 m4 m5 m6 l0 l1 l2}
@@ -28,38 +29,54 @@ proc pic::line_nets {} {
     return $nets
 }
 
-# Bench sources holding one code on both legs
+# Bench sources holding one code on both legs, from the die's vssq as the logic's lines are
 proc pic::code_sources {code} {
     variable lines
     set vdd [spice::vdd]
     set text {}
     foreach leg {pu pd} {
         foreach line $lines on [pic::thermometer $code] {
-            lappend text "V${leg}_$line ${leg}_$line 0 [expr {$on ? $vdd : 0}]"
+            lappend text "V${leg}_$line ${leg}_$line vssq [expr {$on ? $vdd : 0}]"
         }
     }
     return [join $text \n]
 }
 
-# Bench supply, reference divider, and the zq pad with its board trace and external resistor.
-# The controller draws from vdd_pic and the resistor returns through 0 V sources, so that
-# both currents can be read.
+# VREF's divider on its own pads, and the zq pad with its board trace and external resistor
+# returning to the board's ground. The controller draws from the die's vddq through Vpic and the
+# resistor returns through Vext, so that both currents can be read.
 proc pic::surroundings {} {
     return [join [list \
-        "Vdd vdd 0 [spice::vdd]" \
-        "Vpic vdd vdd_pic 0" \
-        "Vfast fast 0 0" \
-        "Xdivider vref fast vdd 0 vref_divider" \
-        "Cpad zq 0 200f" \
+        "Vpic vddq vdd_pic 0" \
+        [supply::vref vref vssq] \
+        "Cpad zq vssq 200f" \
         "Cboard zq 0 1p" \
         "Rext zq ext_return 200" \
         "Vext ext_return 0 0"] \n]
 }
 
+# The byte's supply network. Every deck places it after the controller, so that a mismatch sample
+# draws the same values for the controller's devices whatever the network contains. The decks keep
+# ngspice's default solver, with Gear integration in the clocked transients. Under KLU the
+# start-up deck stalled with the network in this place, and the idle deck took 60 times as long.
+proc pic::network {} {
+    return [join [supply::lines] \n]
+}
+
+# Static controls of the controller, from the die's vssq
+proc pic::controls {enable select clock} {
+    return [join [list "Ven en vssq $enable" "Vsel sel vssq $select" "Vclk clk vssq $clock"] \n]
+}
+
+# The comparator's output load, a gate of the logic on the die's rails
+proc pic::up_load {} {
+    return "Xload up vssq vssq vddq vddq up_load sky130_fd_sc_hd__inv_1"
+}
+
 # The pic level itself, as the calibration decks use it
 proc pic::level {} {
     return [join [list [spice::level pic] \
-        "Xpic zq vref vpu vpd sel clk up en [pic::line_nets] vdd_pic 0 pic"] \n]
+        "Xpic zq vref vpu vpd sel clk up en [pic::line_nets] vdd_pic vssq pic"] \n]
 }
 
 # Starting guesses for an operating point. Without them every op of the loop fell back to gmin
@@ -76,9 +93,9 @@ proc pic::nodesets {prefix} {
 # The pic level's core with the amplifier inputs given, so that a bench can break either loop.
 # Without a replica, vpd and vpu are left to the bench.
 proc pic::core {amp1_in amp2_in with_replica} {
-    set text [list [spice::level pic] "Xcore zq vref vpu vpd vn sel clk up en $amp1_in $amp2_in vdd_pic 0 pic_core"]
+    set text [list [spice::level pic] "Xcore zq vref vpu vpd vn sel clk up en $amp1_in $amp2_in vdd_pic vssq pic_core"]
     if {$with_replica} {
-        lappend text "Xreplica vpu vpd [pic::line_nets] vdd_pic 0 zq_replica"
+        lappend text "Xreplica vpu vpd [pic::line_nets] vdd_pic vssq zq_replica"
     }
     return [join $text \n]
 }
@@ -98,8 +115,10 @@ proc pic::replica_sweep {} {
             lappend alters "  let level = $vdd * (($weight) gt $k)" "  alter v${leg}_$line dc = \$&level"
         }
     }
+    # At DC the network only drops the controller's 18 mA across the pads and regulator, under 1 mV
     set body [join [list [pic::surroundings] [pic::level] [pic::nodesets xpic.] [pic::code_sources 0] \
-        "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
+        [pic::controls $vdd 0 0] \
+        [pic::network] \
         ".control" \
         "let code = 0" \
         "while code lt 32" \
@@ -134,12 +153,12 @@ proc pic::replica_sweep {} {
     return $result
 }
 
-# Standard-cell buffer fed from a PWL source with 150 ps edges behind 25 ohm
+# Standard-cell buffer on the die's rails, fed from a PWL source with 150 ps edges behind 25 ohm
 proc pic::buffered {name net points} {
     return [join [list \
         "V${name}_src ${name}_src 0 PWL($points)" \
         "R${name}_src ${name}_src ${name}_in 25" \
-        "X${name}_buf ${name}_in 0 0 vdd vdd $net sky130_fd_sc_hd__clkbuf_4"] \n]
+        "X${name}_buf ${name}_in vssq vssq vddq vddq $net sky130_fd_sc_hd__clkbuf_4"] \n]
 }
 
 # Comparison clock and alternating selection, one decision a slot (sel changes at the falling edge)
@@ -186,16 +205,15 @@ proc pic::comparator_offset {} {
     set path [spice::datafile pic_comparator_offset]
     set body [join [list \
         ".include $stdcells" \
-        "Vdd vdd 0 $vdd" \
-        "Vfast fast 0 0" \
-        "Xdivider vref fast vdd 0 vref_divider" \
+        [supply::vref vref vssq] \
         "Vcentre centre 0 [expr {$vdd / 2.0}]" \
         "Vramp ramp centre PWL($ramp)" \
         "Rpd ramp vpd 200" \
         "Rpu ramp vpu 200" \
         [pic::slot_sources $slots] \
-        "Xcomparator vpu vpd vref sel clk up vdd 0 zq_comparator" \
-        "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
+        "Xcomparator vpu vpd vref sel clk up vddq vssq zq_comparator" \
+        [pic::up_load] \
+        [pic::network] \
         ".option method=gear" \
         ".control" \
         "op" \
@@ -204,7 +222,7 @@ proc pic::comparator_offset {} {
         "echo \"FIG vref_op = \$&centre\"" \
         "tran 0.5n ${stop}n" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $path v(clk) v(sel) v(vpd) v(vpu) v(vref) v(up)" \
+        "wrdata $path v(clk) v(sel) v(vpd) v(vpu) v(vref) v(up) v(vddq) v(vssq)" \
         "meas tran vref_mean avg v(vref)" \
         "echo \"FIG vref_mean = \$&vref_mean\"" \
         ".endc"] \n]
@@ -221,9 +239,10 @@ proc pic::current {{code 16}} {
     set vdd [spice::vdd]
     set stop [expr {12 * $slot_ns + 2}]
     set from [expr {4 * $slot_ns + 2}]
+    # The current is averaged over eight slots, far longer than the rails' ringing after a clock edge
     set body [join [list ".include $stdcells" [pic::surroundings] [pic::level] [pic::nodesets xpic.] [pic::code_sources $code] \
-        "Ven en 0 $vdd" [pic::slot_sources 12] \
-        "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
+        "Ven en vssq $vdd" [pic::slot_sources 12] [pic::up_load] \
+        [pic::network] \
         ".option method=gear" \
         ".control" \
         "tran 0.5n ${stop}n" \
@@ -243,10 +262,11 @@ proc pic::idle_current {{code 16}} {
     # drew 144 uA at ff. The latch starts from a decision instead, and the current is averaged over the
     # two halves of a 1 us hold after it, which must agree.
     set latch xpic.xcore.xcomparator
+    # Nothing switches in idle, so the network carries only leakage and drops nothing
     set body [join [list ".include $stdcells" [pic::surroundings] [pic::level] [pic::nodesets xpic.] \
-        [pic::code_sources $code] "Ven en 0 0" "Vsel sel 0 0" "Vclk clk 0 0" \
-        "Xload up 0 0 vdd vdd up_load sky130_fd_sc_hd__inv_1" \
+        [pic::code_sources $code] [pic::controls 0 0 0] [pic::up_load] \
         ".ic v($latch.q)=0 v($latch.qb)=$vdd" \
+        [pic::network] \
         ".control" \
         "tran 0.1n 1u 0 10n" \
         "meas tran first avg i(Vpic) from=10n to=505n" \
@@ -264,11 +284,13 @@ proc pic::hold_and_copy {} {
     set vdd [spice::vdd]
 
     # The replicas give way to bench sources that are set to the zq voltage, so every
-    # mirror output sees exactly the drain voltage of its input device.
+    # mirror output sees exactly the drain voltage of its input device. At DC the network only
+    # drops the controller's current across the pads and regulator, under 1 mV.
     set path [spice::datafile pic_copy]
     set body [join [list [pic::surroundings] [pic::core zq vn 0] [pic::nodesets ""] \
-        "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
+        [pic::controls $vdd 0 0] \
         "Vpd_hold vpd 0 [expr {$vdd / 2.0}]" "Vpu_hold vpu 0 [expr {$vdd / 2.0}]" \
+        [pic::network] \
         ".control" \
         "op" \
         "let zq_now = v(zq)" \
@@ -283,7 +305,8 @@ proc pic::hold_and_copy {} {
         "echo \"FIG drain_match_mv = \$&drain_mv\"" \
         "let i_zq = i(Vext)" "let i_pd = i(Vpd_hold)" "let i_pu = -i(Vpu_hold)" \
         "set wr_vecnames" \
-        "wrdata $path i_zq i_pd i_pu" \
+        "let rail_vddq = v(vddq)" "let rail_vssq = v(vssq)" \
+        "wrdata $path i_zq i_pd i_pu rail_vddq rail_vssq" \
         ".endc"] \n]
     set figures [spice::run pic_copy $body]
     set copy [pic::python copy $path]
@@ -305,10 +328,11 @@ proc pic::loop_margin {loop} {
     # at every frequency of interest, and 1 F injects the test signal there.
     set path [spice::datafile pic_loop_$loop]
     set body [join [list [pic::surroundings] [pic::core $amp1_in $amp2_in 1] [pic::nodesets ""] [pic::code_sources 16] \
-        "Ven en 0 $vdd" "Vsel sel 0 0" "Vclk clk 0 0" \
+        [pic::controls $vdd 0 0] \
         "Lbreak $node loop_in 1G" \
         "Cinject loop_in inject 1" \
         "Vinject inject 0 dc 0 ac 1" \
+        [pic::network] \
         ".control" \
         "ac dec 40 1k 10G" \
         "set wr_singlescale" "set wr_vecnames" \
@@ -328,17 +352,19 @@ proc pic::startup {{code 16}} {
     set stop 3000
 
     # Steps of up to 5 ns still follow both loops, which cross over near 18 and 44 MHz.
-    # A 1 ns step took three times as long and moved settle_ns by 2 ns.
+    # A 1 ns step took three times as long and moved settle_ns by 2 ns. The controller's current
+    # rises over tens of ns, slowly for the package, so the rails move little.
     set path [spice::datafile pic_startup]
     set body [join [list [pic::surroundings] [pic::level] [pic::code_sources $code] \
         "Ven_src en_src 0 PWL(0n 0 20n 0 20.15n $vdd)" \
         "Ren_src en_src en 25" \
-        "Vsel sel 0 0" "Vclk clk 0 0" \
+        "Vsel sel vssq 0" "Vclk clk vssq 0" \
+        [pic::network] \
         ".option method=gear" \
         ".control" \
         "tran 1n ${stop}n 0 5n" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $path v(en) v(zq) v(vpd) v(vpu)" \
+        "wrdata $path v(en) v(zq) v(vpd) v(vpu) v(vddq) v(vssq)" \
         "let zq_end = v(zq)\[length(v(zq)) - 1\]" \
         "echo \"FIG zq_end = \$&zq_end\"" \
         ".endc"] \n]
