@@ -1051,3 +1051,29 @@ Slicer units on capacitor loads
    own with its deserialisers as capacitors, and the free taps carry ``rx_clock_load``. The spine's
    skew from tap to tap is about a picosecond, and the light units then came within 1.2 ps of the
    full deck's far receiver in a standalone run at tt.
+
+Impedance controller on the supply network
+------------------------------------------
+
+The controller's decks (replica sweep, comparator offset, supply and idle current, hold and copy, loop
+margins and start-up) place the controller, its replica, its comparator and the logic's clock buffers on
+the die's rails, VREF's divider on its own pair of pads, and the external 200 Ω with the zq pad's board
+trace on the board's ground. The figures below are from the calibration bench (schematic blocks with
+the extracted terminator) and from standalone runs of the controller's decks at tt on commit bb4ec02.
+
+Start-up deck stalled under KLU
+   With the network's lines after the controller's, the start-up deck under KLU and Gear integration made
+   no progress: the calibration bench at tt had run it for over 7 minutes when it was stopped, where it
+   takes about 2 s. The same deck with the network's lines first, or under the default solver, took 2.6
+   and 2.2 s. The idle current deck under KLU took 4,129 time points and 148,542 Newton iterations (88 s)
+   against 115 points and 300 iterations (0.2 s) under the default solver. The controller's decks keep the
+   default solver, and the clocked transients keep Gear integration, under which the decap tile also runs
+   (see Decap tile and the default solver).
+
+Mismatch samples redrawn by the network
+   With the network's lines ahead of the controller's, the decap bank took the first mismatch draws of
+   each sample, so every sample drew other values for the controller's devices. At tt sample 4's
+   comparator offsets went from 0.49 and 0.48 mV to 4.02 and 3.85 mV, and the held pull-down code of
+   samples 2, 5 and 6 changed by one, while the nominal corner moved by less than 0.2 mV. That deck with
+   the network's lines moved after the comparator gave 0.47 and 0.65 mV. The network now comes last in
+   every controller deck, and the samples hold the codes that they held on the ideal supply.
