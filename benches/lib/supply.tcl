@@ -10,8 +10,9 @@ namespace eval supply {
 
 # Deck lines that make the die's rails vddq and vssq and the board's supply node board; the
 # board's ground is node 0. With both kinds of decap device in the tile, ngspice's default sparse
-# solver stopped on a too-small time step at the board's node within the first 0.1 ps of a
-# transient, so a deck that runs a transient on the network selects KLU itself.
+# solver stopped on a too-small time step at the board's node within the first 0.1 ps of the
+# slice's transients, so those decks select KLU themselves. The impedance controller's decks run
+# under Gear integration, where KLU was the slower solver, and keep the default one.
 proc supply::lines {} {
     variable regulator_ohm
     variable regulator_henry
