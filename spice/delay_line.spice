@@ -16,12 +16,12 @@ XMtn1 turn a tx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 XMtn2 tx turn_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static enable at the foot of the stack
 XMtp1 turn a vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as the forward gate
 XMtp2 turn turn_en vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ holds turn high before the turning cell
-XMrn1 bout back rx vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ half stack, back next to the output
-XMrn2 rx turn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ half stack
-XMrn3 bout turn ry vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ mirrored half stack, turn next to the output
-XMrn4 ry back vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ mirrored half stack
-XMrp1 bout back vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as the forward gate
-XMrp2 bout turn vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as the forward gate
+XMrn1 bout back rx vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ half stack, back next to the output, 1.5 times the forward gate's half for a sharp edge into the next return gate
+XMrn2 rx turn vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ as XMrn1
+XMrn3 bout turn ry vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ mirrored half stack, turn next to the output
+XMrn4 ry back vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ mirrored half stack
+XMrp1 bout back vddq vddq sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 1.5 times the forward gate, as the stacks
+XMrp2 bout turn vddq vddq sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMrp1
 XMload vss anext vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MOS capacitor, sets the step to eight fine steps at ss
 Cw_anext anext vss 1f $ estimated wire load
 Cw_turn turn vss 1f $ estimated wire load
@@ -30,16 +30,19 @@ Cw_bout bout vss 1f $ estimated wire load
 
 * First cell. Its return gate drives the output stage and the fine loads, so it is
 * wider. The turn gate of this cell and the return gate of the next both drive its
-* inputs, which keeps code 0 in step with the other codes.
+* inputs, which keeps code 0 in step with the other codes. Both of those drivers are 1.5
+* times the forward gate. A slow edge into the wide return gate crosses its low threshold
+* early when rising and late when falling, more at ss than at ff, and that split ck rising
+* from ckb rising at the far receiver.
 .subckt delay_line_cell0 a turn_en pass_en back anext bout vddq vss
 XMfn1 anext a fx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as delay_line_cell
 XMfn2 fx pass_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as delay_line_cell
 XMfp1 anext a vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as delay_line_cell
 XMfp2 anext pass_en vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as delay_line_cell
-XMtn1 turn a tx vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as delay_line_cell
-XMtn2 tx turn_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as delay_line_cell
-XMtp1 turn a vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as delay_line_cell
-XMtp2 turn turn_en vddq vddq sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.566 as=0.566 pd=4.48 ps=4.48 $ as delay_line_cell
+XMtn1 turn a tx vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.653 as=0.653 pd=5.08 ps=5.08 $ 1.5 times the forward gate, for a sharp edge into the wide return gate
+XMtn2 tx turn_en vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.653 as=0.653 pd=5.08 ps=5.08 $ as XMtn1
+XMtp1 turn a vddq vddq sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMtn1
+XMtp2 turn turn_en vddq vddq sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMtn1
 XMrn1 bout back rx vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ drives about 50 fF of output stage at fanout three
 XMrn2 rx turn vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ as XMrn1
 XMrn3 bout turn ry vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ mirrored half stack
@@ -58,7 +61,7 @@ Cw_bout bout vss 1f $ estimated wire load
 XMs node code load vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 m={units} $ switch wide enough that the load is seen within the edge at ss
 XMsp node codeb load vddq sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 m={units} $ PMOS half, so the capacitor follows the full swing and keeps no history
 XMcn vss load vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=1 ad=0.653 as=0.653 pd=5.08 ps=5.08 m={units} $ MOS capacitor, sets one fine step of an eighth of a cell at ss
-XMcp vddq load vddq vddq sky130_fd_pr__pfet_01v8 w=1.05 l=1 ad=0.305 as=0.305 pd=2.68 ps=2.68 m={units} $ PMOS capacitor for the low half of the swing, ratio balances the duty cycle over the fine code
+XMcp vddq load vddq vddq sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 m={units} $ PMOS capacitor for the low half of the swing, ratio balances the duty cycle over the fine code at ss
 .ends delay_line_load
 
 * Output stage: complementary clock drivers into ck_buffer. The slicer bench clocks its slicers
