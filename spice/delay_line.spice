@@ -22,7 +22,7 @@ XMrn3 bout turn ry vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 p
 XMrn4 ry back vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 $ mirrored half stack
 XMrp1 bout back vddq vddq sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 1.5 times the forward gate, as the stacks
 XMrp2 bout turn vddq vddq sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ as XMrp1
-XMload vss anext vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ MOS capacitor, sets the step to eight fine steps at ss
+XMload vss anext vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ MOS capacitor, keeps a cell a few ps longer than seven fine steps at ff, where the two come closest
 Cw_anext anext vss 1f $ estimated wire load
 Cw_turn turn vss 1f $ estimated wire load
 Cw_bout bout vss 1f $ estimated wire load
@@ -49,7 +49,7 @@ XMrn3 bout turn ry vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=
 XMrn4 ry back vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.09 as=1.09 pd=8.08 ps=8.08 $ mirrored half stack
 XMrp1 bout back vddq vddq sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.84 as=2.84 pd=20.18 ps=20.18 $ ratio to the stacks makes both edges equally slow per fine step
 XMrp2 bout turn vddq vddq sky130_fd_pr__pfet_01v8 w=9.8 l=0.15 ad=2.84 as=2.84 pd=20.18 ps=20.18 $ as XMrp1
-XMload vss anext vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as delay_line_cell
+XMload vss anext vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ smaller than in delay_line_cell, so that the step from code 7 to code 8 stays within 35 ps at ss
 Cw_anext anext vss 1f $ estimated wire load
 Cw_turn turn vss 1f $ estimated wire load
 Cw_bout bout vss 1f $ estimated wire load
