@@ -1018,6 +1018,38 @@ Duty error at the far receiver
         - 2.1 to 10.0
         - −13.9 to 4.1
         - 14.5 to 21.4
+      * - the first cell's return PMOS 9.8 to 12.5 µm
+        -
+        - 7.4 to 51.6
+        - 31.4 to 47.3
+      * - the fine loads' PMOS capacitor 1.05 to 2.1 µm
+        -
+        - −16.9 to −2.0
+        - 9.9 to 21.6
+      * - the first cell's turn PMOS 1.95 to 2.9 µm
+        -
+        - −49.3 to −14.5
+        - −16.5 to 20.6
+      * - the first cell's turn gate 1.5 times the forward gate
+        -
+        - −18.0 to 18.2
+        - 11.0 to 19.5
+      * - every later cell's return gate 1.5 times the forward gate
+        -
+        - −7.6 to −4.1
+        - 11.4 to 17.7
+      * - both of the last two
+        -
+        - −8.4 to 16.9
+        -
+      * - both, and the PMOS capacitor 1.6 µm
+        - −7.7 to 3.1
+        - −13.5 to 11.2
+        - −0.3 to 16.2
+      * - the same, every later cell's MOS capacitor 1.4 µm (whole table, link)
+        - −12.8 to 3.3
+        - −15.8 to 11.0
+        - −2.6 to 16.7
 
    Ranges are the duty error with its sign over the codes, ckb's rising delay less ck's, and single
    figures the worst magnitude. A lower threshold evens out the fine code's effect, and a fixed skew
@@ -1026,6 +1058,39 @@ Duty error at the far receiver
    set to put ss and ff about equally far from 20 ps. With the extracted terminator and a little less
    skew (commit 9c85c97) the link gives 21.16 ps at ss and 21.00 ps at ff, 9.607 ps at tt on commit ac82de7, and the
    row stays on the pending list.
+
+   The spread between ss and ff comes from the ladder. At codes 0 to 7 turn0, and at every higher code
+   back1, drives the first cell's wide return gate from a gate of the forward gate's size, so its edge
+   is slow, and that gate's strong NMOS stacks put its threshold below mid-rail. A slow rising edge
+   crosses it early and a slow falling one late, so at ss the line's output fell 20 to 30 ps sooner
+   after the pad's fall than it rose after the pad's rise, and at ff within 6 ps of it. A wider PMOS
+   in that return gate, like the skew in the buffer, moves ff by 0.6 to 0.65 of ss. Sharpening the two
+   edges instead moves ss up and ff down. The first cell's turn gate at 1.5 times the forward gate
+   moved codes 0 to 7 by +6 to +8 ps at ss and −5 to −6 ps at ff, and every later return gate at 1.5
+   times moved the higher codes by +8 to +12 ps at ss and −3 to −4 ps at ff. The sharper edges leave
+   more of the fine loads' swing at ss (code 4 at +16.9 ps), and the wider PMOS capacitor takes it
+   back, because it loads the low half of the swing, which the line's rising output crosses. These
+   rows were measured on three or four of codes 0, 4, 8, 16 and 64 (the single changes) or on 0, 2, 4,
+   7, 8, 16, 64 and 127 (the combinations) with the strobe table's deck of the link run on commit
+   89c7cae and the changed cells, one ngspice run a code (schematic, with the extracted terminator).
+   Some of those runs stopped on a time step too small at 0.8 ns, a corner of the controller's strobe,
+   at code 16 or 127, and those codes are missing from their rows. The last row is the link on commit
+   43a9049 at tt, ss and ff, which gives 12.78, 15.79 and 16.694 ps (strobe_duty_ps) with the next
+   note's change in, so the row holds at every corner. Code 0 is 24, 33 and 19 ps shorter at tt, ss
+   and ff than in the CI run of commit 7b42789, and the step from code 7 to code 8 is 33.5 ps at ss
+   against 34.3 ps there.
+
+Fine steps against the cell at ff
+   With the sharper return gates a cell got shorter and with the wider PMOS capacitor the fine steps
+   longer, and at ff a cell came to 82.9 ps against 86.2 ps for seven fine steps, so the predicted
+   table went down by about 3 ps from fine code 7 of every cell to code 0 of the next (0.7 ps at tt).
+   The ratio of the fine loads to a cell grows from ss to ff, so it is the ff end that needs the room.
+   The MOS capacitor on every cell's forward node but the first's is now 1.4 µm wide, which makes a
+   cell 91.3 ps at ff against 86.4 ps of fine steps and 149.7 ps at ss against 118.7 ps. The first
+   cell keeps 0.8 µm, because its capacitor lies in the path of every code from 8 up but in none below
+   it, and a larger one would lengthen the step from code 7 to code 8, which is 34.2 ps at ss against
+   35 ps (strobe table deck of the link run on commit 89c7cae with the changed cells, codes 0, 7, 8,
+   16 and 64).
 
 Operating point of the spine's deck at ff
    At ff Newton's method alone finds no operating point of the strobe bench, as before the spine. With
