@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] lib link.tcl]
 source [file join [file dirname [info script]] lib idle.tcl]
 
 proc lane::main {} {
-    # the link's steps: held codes, model, training
-    set link [link::run]
+    # the link's steps without the drift figures: held codes, model, training
+    set link [link::run 0]
     set pu_code [dict get $link pu_code]
     set pd_code [dict get $link pd_code]
     set code [dict get $link trained_code]
@@ -14,9 +14,7 @@ proc lane::main {} {
     set choice [dict create word [dict get $framing word] slip [dict get $framing slip]]
     lane::log "link steps, CPU seconds by step: [dict get $link seconds]"
     set summary {}
-    foreach key {margin_early_ui margin_late_ui margin_drift_ui drift_rise_ui drift_fall_ui supply_allowance_mv
-            supply_allowance_direct_mv limit_shift_linear_ps limit_shift_direct_ps prediction_error_ps
-            trained_code_error_ps aperture_centre_ps} {
+    foreach key {margin_early_ui margin_late_ui prediction_error_ps trained_code_error_ps aperture_centre_ps} {
         lappend summary "$key [dict get $link $key]"
     }
     lane::log "link figures: [join $summary {, }]"

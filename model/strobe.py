@@ -305,6 +305,16 @@ def sensitivity(path, vdd, temperature, limit=None):
     return figures
 
 
+def direct(path):
+    """Sampling delay (ps) of one code's direct run and the rising slicer's clock less it, from a
+    single row of supply_v temp_c ck_rise_ps ckb_rise_ps thermometer_v."""
+    rows = read_rows(path, 5)
+    if rows.shape[0] != 1:
+        raise ValueError(f"{path}: need one row, got {rows.shape[0]}")
+    delay = float(sampling_delay({"ck_rise": rows[:, 2], "ckb_rise": rows[:, 3]})[0])
+    return {"delay_ps": delay, "split_ps": float(rows[0, 2] - delay)}
+
+
 def check_code(predicted, code, direct, table_error):
     """Predicted and direct sampling delay (ps) of one code, the size of their difference, and the
     prediction error with this code among the table's own check codes, whose worst is table_error."""
@@ -419,7 +429,7 @@ def _print(figures):
 
 
 USAGE = ("usage: python3 -m model.strobe summary TABLE | table MEASURED OUT [FINE_BITS] | compare PREDICTED SWEEP"
-         " | nearest PREDICTED DELAY_S | check PREDICTED CODE DELAY_PS TABLE_ERROR_PS | sensitivity ROWS VDD TEMP [LIMIT]"
+         " | nearest PREDICTED DELAY_S | check PREDICTED CODE DELAY_PS TABLE_ERROR_PS | sensitivity ROWS VDD TEMP [LIMIT] | direct ROWS"
          " | step TEMP | limit VDD | gate FILE OPEN VREF VDD | divider FILE START VDD | skew FAR NEAR")
 
 
@@ -442,6 +452,8 @@ def main(argv):
     elif command == "sensitivity" and len(argv) in (5, 6):
         limit = float(argv[5]) if len(argv) == 6 else None
         _print(sensitivity(argv[2], float(argv[3]), float(argv[4]), limit))
+    elif command == "direct" and len(argv) == 3:
+        _print(direct(argv[2]))
     elif command == "step" and len(argv) == 3:
         low, high = temperature_step(float(argv[2]))
         _print({"temp_low": low, "temp_high": high})

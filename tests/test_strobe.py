@@ -457,6 +457,40 @@ def test_sensitivity_needs_exactly_one_row_at_the_limit(tmp_path):
         strobe.sensitivity(write_sensitivity(tmp_path / "rows.txt", rows), 1.8, 25.0, 1.8)
 
 
+@pytest.mark.parametrize("ck_rise, ckb_rise, split", [(996.0, 1004.0, -4.0), (1004.0, 996.0, 4.0)])
+def test_direct_run_gives_the_sampling_delay_and_the_split(tmp_path, ck_rise, ckb_rise, split):
+    path = write_sensitivity(tmp_path / "direct.txt", [(1.8, 25.0, ck_rise, ckb_rise, 0.7)])
+    figures = strobe.direct(path)
+    assert figures["delay_ps"] == pytest.approx(1000.0)
+    assert figures["split_ps"] == pytest.approx(split)
+
+
+def test_direct_run_needs_exactly_one_row(tmp_path):
+    with pytest.raises(ValueError):
+        strobe.direct(write_sensitivity(tmp_path / "two.txt", sensitivity_rows()[:2]))
+    with pytest.raises(ValueError):
+        strobe.direct(write_sensitivity(tmp_path / "none.txt", []))
+
+
+@pytest.mark.parametrize("text", ["1.8 25 996.0 1004.0\n", "1.8 25 996.0 failed 0.7\n"])
+def test_direct_run_fails_on_a_garbled_row(tmp_path, text):
+    path = tmp_path / "direct.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        strobe.direct(path)
+
+
+def test_direct_command_prints_figures_and_fails_without_rows(tmp_path):
+    path = write_sensitivity(tmp_path / "direct.txt", [(1.8, 25.0, 690.0, 700.0, 0.7)])
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "direct", str(path)], capture_output=True,
+                            text=True, cwd=ROOT)
+    assert result.returncode == 0
+    assert "delay_ps = 695" in result.stdout and "split_ps = -5" in result.stdout
+    result = subprocess.run([sys.executable, "-m", "model.strobe", "direct", str(tmp_path / "missing.txt")],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+
+
 @pytest.mark.parametrize("vdd, limit", [(1.8, 1.71), (1.71, 1.89), (1.89, 1.71), (1.75, 1.89), (1.85, 1.71)])
 def test_supply_limit_is_the_farther_one_and_the_lower_on_a_tie(vdd, limit):
     assert strobe.supply_limit(vdd) == limit

@@ -205,10 +205,38 @@ proc link::idle_exit {bias_wake_ns strobe_delay_ns slip} {
         [list +bias_wake_ns=$bias_wake_ns +strobe_delay_ns=$strobe_delay_ns +slip=$slip] {idle_exit_cycles idle_exit_phase_ns}]
 }
 
+# Margin after drift from the strobe path's sensitivity and the data path's, into the result
+proc link::drift {result margins strobe_drift} {
+    set data_drift [link::timed data_sensitivity {rx::data_sensitivity}]
+    link::require $data_drift {ps_per_mv ps_per_c} rx::data_sensitivity
+    set drift [spice::python link drift --early-ui=[dict get $margins margin_early_ui] \
+        --late-ui=[dict get $margins margin_late_ui] \
+        --strobe-ps-per-c=[dict get $strobe_drift ps_per_c] --data-ps-per-c=[dict get $data_drift ps_per_c] \
+        --strobe-ps-per-mv=[dict get $strobe_drift ps_per_mv] --data-ps-per-mv=[dict get $data_drift ps_per_mv] \
+        --temperature=[dict get [spice::corner] temp] --limit-mv=[dict get $strobe_drift limit_mv] \
+        --limit-shift-ps=[dict get $strobe_drift limit_shift_ps] \
+        --supply-noise-mv=[dict get [link::switching] supply_noise_mv]]
+    link::require $drift {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui
+        supply_allowance_mv limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} "model.link drift"
+    foreach key {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_allowance_mv
+            limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} {
+        dict set result $key [dict get $drift $key]
+    }
+    dict set result supply_limit_v [dict get $strobe_drift limit_v]
+    link::log "drift: strobe [dict get $strobe_drift ps_per_c] ps/C [dict get $strobe_drift ps_per_mv] ps/mV,\
+        data [dict get $data_drift ps_per_c] ps/C [dict get $data_drift ps_per_mv] ps/mV;\
+        [dict get $drift drift_rise_ui] UI from a [dict get $drift drift_rise_c] C rise,\
+        [dict get $drift drift_fall_ui] UI from a [dict get $drift drift_fall_c] C fall,\
+        [dict get $drift drift_supply_ui] UI from 18 mV; at [dict get $strobe_drift limit_v] V the strobe path moves\
+        [dict get $drift limit_shift_direct_ps] ps against [dict get $drift limit_shift_linear_ps] ps linear"
+    return $result
+}
+
 # Every step of the link at the corner: the held codes, the block benches for the model, the
-# model's code table, training in Icarus, the margins and the idle exit. The result holds the
-# bench figures and what the lane needs (codes, trained code and slip, step file, delays).
-proc link::run {} {
+# model's code table, training in Icarus, the margins, the drift and the idle exit. The result
+# holds the bench figures and what the lane needs (codes, trained code and slip, step file,
+# delays). With drift 0 the drift figures are left out.
+proc link::run {{drift 1}} {
     set link::seconds {}
     set missing [link::missing]
     if {[llength $missing]} { error "the link cannot run without [join $missing {, }]" }
@@ -279,10 +307,17 @@ proc link::run {} {
     link::log "trained code $code, slip $slip, lag [dict get $margins lag] UI, sampling at\
         [dict get $margins sampling_phase_ui] UI from the eye centre"
 
-    # drift after training; the sensitivity's first point is the trained code's direct run
-    set strobe_drift [link::timed strobe_sensitivity {strobe::sensitivity $code [dict get $result pu_code] \
-        [dict get $result pd_code] [dict get $strobe loads]}]
-    link::require $strobe_drift {ps_per_mv ps_per_c delay_ps split_ps limit_v limit_mv limit_shift_ps} strobe::sensitivity
+    # Drift after training, whose first point is the trained code's direct run. Without drift
+    # (the lane, which reads none of its figures) that point runs alone.
+    set pu_code [dict get $result pu_code]
+    set pd_code [dict get $result pd_code]
+    if {$drift} {
+        set strobe_drift [link::timed strobe_sensitivity {strobe::sensitivity $code $pu_code $pd_code [dict get $strobe loads]}]
+        link::require $strobe_drift {ps_per_mv ps_per_c delay_ps split_ps limit_v limit_mv limit_shift_ps} strobe::sensitivity
+    } else {
+        set strobe_drift [link::timed strobe_direct {strobe::direct $code $pu_code $pd_code [dict get $strobe loads]}]
+        link::require $strobe_drift {delay_ps split_ps} strobe::direct
+    }
     set check [strobe::model check [dict get $strobe table] $code [dict get $strobe_drift delay_ps] \
         [dict get $strobe prediction_error_ps]]
     link::require $check {code_error_ps predicted_ps direct_ps prediction_error_ps} "model.strobe check"
@@ -291,28 +326,7 @@ proc link::run {} {
     dict set result split_ps [dict get $strobe_drift split_ps]
     link::log "trained code $code: [dict get $check predicted_ps] ps predicted, [dict get $check direct_ps] ps direct,\
         rising slicer [dict get $strobe_drift split_ps] ps from the mean"
-    set data_drift [link::timed data_sensitivity {rx::data_sensitivity}]
-    link::require $data_drift {ps_per_mv ps_per_c} rx::data_sensitivity
-    set drift [spice::python link drift --early-ui=[dict get $margins margin_early_ui] \
-        --late-ui=[dict get $margins margin_late_ui] \
-        --strobe-ps-per-c=[dict get $strobe_drift ps_per_c] --data-ps-per-c=[dict get $data_drift ps_per_c] \
-        --strobe-ps-per-mv=[dict get $strobe_drift ps_per_mv] --data-ps-per-mv=[dict get $data_drift ps_per_mv] \
-        --temperature=[dict get [spice::corner] temp] --limit-mv=[dict get $strobe_drift limit_mv] \
-        --limit-shift-ps=[dict get $strobe_drift limit_shift_ps] \
-        --supply-noise-mv=[dict get [link::switching] supply_noise_mv]]
-    link::require $drift {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui
-        supply_allowance_mv limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} "model.link drift"
-    foreach key {margin_drift_ui drift_rise_c drift_fall_c drift_rise_ui drift_fall_ui drift_supply_ui supply_allowance_mv
-            limit_shift_linear_ps limit_shift_direct_ps supply_allowance_direct_mv} {
-        dict set result $key [dict get $drift $key]
-    }
-    dict set result supply_limit_v [dict get $strobe_drift limit_v]
-    link::log "drift: strobe [dict get $strobe_drift ps_per_c] ps/C [dict get $strobe_drift ps_per_mv] ps/mV,\
-        data [dict get $data_drift ps_per_c] ps/C [dict get $data_drift ps_per_mv] ps/mV;\
-        [dict get $drift drift_rise_ui] UI from a [dict get $drift drift_rise_c] C rise,\
-        [dict get $drift drift_fall_ui] UI from a [dict get $drift drift_fall_c] C fall,\
-        [dict get $drift drift_supply_ui] UI from 18 mV; at [dict get $strobe_drift limit_v] V the strobe path moves\
-        [dict get $drift limit_shift_direct_ps] ps against [dict get $drift limit_shift_linear_ps] ps linear"
+    if {$drift} { set result [link::drift $result $margins $strobe_drift] }
 
     # idle exit on the model
     set wake [link::timed bias_wake {rx::bias_wake}]
