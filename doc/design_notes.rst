@@ -1051,3 +1051,40 @@ Slicer units on capacitor loads
    own with its deserialisers as capacitors, and the free taps carry ``rx_clock_load``. The spine's
    skew from tap to tap is about a picosecond, and the light units then came within 1.2 ps of the
    full deck's far receiver in a standalone run at tt.
+
+Drift steps left out of the lane
+   The lane ran the link's steps whole, with the strobe sensitivity's five points and the data path's
+   sensitivity, although it reads none of the drift figures. It now runs only the sensitivity's first
+   point, the trained code's direct run at the corner's own supply and temperature in the same deck
+   (``strobe::direct``). That point gives the direct check against the table's prediction and the
+   rising slicer's split, which the lane's sampling comparison takes. The link bench and its planted
+   fault still run the whole sensitivity. In standalone runs of the schematic blocks with the
+   extracted terminator (commit 9df64b0 against 89c7cae), the direct point gave the same delay and split
+   as the sensitivity's first point at tt, ss and ff (693.138, 1310.82 and 687.896 ps, split -2.5935, 6.9
+   and -11.8495 ps), in 24, 25 and 76 CPU seconds against 127, 248 and 292 for the whole sensitivity,
+   and the data path's sensitivity (about 14 CPU seconds) is left out as well.
+
+Operating point of the strobe table's codes
+   Every code of the table and every point of the sensitivity starts from an operating point of its own.
+   At tt the one of code 0 took 1,638 Newton iterations and 14.0 s of analysis time, against 16.3 s for
+   its transient, because Newton alone fails, dynamic gmin stepping fails after it and true gmin or
+   source stepping finishes. The latches of the seven other receivers on the spine have no defined state
+   while the gate is closed: the rising slicer's output latch, precharged with ck low, and the slaves of
+   both deserialisers' window flip-flops. The stepping leaves them in whichever state it reaches, a rail
+   or half way, and differently from code to code and corner to corner. At tt the rising slicers'
+   outputs started at 0, 1.8 and 0.73 V across the eleven codes of the table.
+
+   Two ways to a cheaper operating point were tried on the table's deck and dropped, because the edges
+   must stay within 0.3 ps of the table as it is. Spice3 gmin stepping straight away (``gminsteps=10``)
+   took 372 iterations and 3.6 s at code 0, but it left the latches in other states, and codes 0, 8, 16,
+   32 and 64 moved by up to 0.29, 0.83, 0.55, 1.30 and 1.33 ps (the other six codes, whose latches came
+   out as before, did not move at all). Nodesets on the latches made Newton converge in 54 iterations in
+   one deck and fail in the next, which differed only in the fourth digit of the deserialiser loads.
+   The table's edges therefore carry up to about 1.3 ps from the latches' arbitrary start, less than
+   the table's prediction error of 2.0 to 6.1 ps but not nothing. A defined start state would remove it,
+   and would move the table's figures by about as much.
+
+   The 1.7 ns of channel flight before the pad moves is not quiet either. At tt it took 203 of the 409
+   time points of code 0 and of the 1,059 of code 127, at 8.6 ps a step on average, because the channel's
+   sections limit the step while the edge crosses them. A larger maximum step would not shorten it, and
+   40 ps moved the delays by 8 to 30 ps (Cost of the channel in the strobe table).
