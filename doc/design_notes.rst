@@ -1182,3 +1182,10 @@ Operating point of the strobe table's codes
    time points of code 0 and of the 1,059 of code 127, at 8.6 ps a step on average, because the channel's
    sections limit the step while the edge crosses them. A larger maximum step would not shorten it, and
    40 ps moved the delays by 8 to 30 ps (Cost of the channel in the strobe table).
+
+Strobe receiver check on the supply network
+   The strobe block bench's receiver check (``strobe::receiver``) held the gate open with a source on
+   the gate from the operating point. On the supply network its transient stopped on a too-small time
+   step at the board's node at 12.5 fs, and the check gave no edges. The gate now opens as in the
+   strobe table, and a standalone run at tt on the schematic blocks gave 103.1 ps rising, 106.1 ps
+   falling, a receiver duty error of 3.0 ps and 48.4 µA of bias.

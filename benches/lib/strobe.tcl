@@ -445,7 +445,9 @@ proc strobe::receiver {} {
     set vdd [spice::vdd]
     set vref [expr {$vdd / 2.0}]
     set half [expr {$vdd / 2.0}]
-    set body [strobe::bench [strobe::source_drive [strobe::pad_pulse 0.2n]] "Vgate gate 0 $vdd" 0]
+    # The gate opens as in the table. Held open from the operating point by a source on the gate,
+    # the transient on the supply network stopped on a too-small time step at the board's node.
+    set body [strobe::bench [strobe::source_drive [strobe::pad_pulse 0.2n]] [strobe::gate_opening $vdd] 0]
     append body ".control\ntran 10p 3n\n"
     append body "meas tran rx_rise trig v(pad) val=$vref rise=2 targ v(xpath.rx) val=$half rise=2\n"
     append body "meas tran rx_fall trig v(pad) val=$vref fall=2 targ v(xpath.rx) val=$half fall=2\n"
