@@ -111,7 +111,7 @@ Idle turns off the terminator, the driver, the bias and the PIC and closes the s
 impedance codes, the delay code and the bit slip, and VREF stays on, so leaving idle waits only for the bias
 and needs neither calibration nor training.
 
-All latencies are from the CI run of commit 7b42789.
+All latencies are from the CI run of commit a65d3ee.
 
 .. list-table:: Latencies in word clocks (10 ns)
    :header-rows: 1
@@ -151,9 +151,9 @@ Electrical characteristics
 --------------------------
 
 Corners: tt (1.8 V, 25 °C), ss (1.71 V, 110 °C, resistors and capacitors high) and ff (1.89 V, 0 °C,
-low). All figures are from the CI run of commit 7b42789 (``signoff run`` on ``signoff/terminator.toml``,
-SIGNOFF PASS, and ``signoff/epidot.toml``, not signed off because the project's own strobe duty row misses
-at ss and ff), from which the eyes, the training trace and the margin scan are drawn. Every deck that runs the
+low). All figures are from the CI run of commit a65d3ee (``signoff run`` on ``signoff/terminator.toml``,
+SIGNOFF PASS, and ``signoff/epidot.toml``, SIGNOFF OPEN with every row holding and the planted fault
+``delay_line_fine_bit1_units`` a listed miss in ``signoff/pending``), from which the eyes, the training trace and the margin scan are drawn. Every deck that runs the
 slice uses the byte's supply network (twelve VDDQ and twelve VSSQ pads, the decap bank, VREF on its own
 pair of pads) and the strobe clock spine with eight receivers' clock loads. The terminator is simulated
 from its extracted layout (capacitance only, parallel units merged) and every other block from its
@@ -208,9 +208,9 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      -
      - extracted terminator alone, ``make padcap``
    * - write eye at the receiver pad (mV / UI)
-     - 712.0 / 0.948
-     - 647.1 / 0.945
-     - 772.6 / 0.951
+     - 712.2 / 0.948
+     - 647.3 / 0.945
+     - 772.7 / 0.951
      - 350 mV and 0.55 UI
      - lane
    * - write PRBS7 bit errors / bits compared
@@ -226,14 +226,14 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      - 0
      - lane
    * - write energy (pJ/bit)
-     - 20.81
-     - 18.60
-     - 23.78
+     - 20.59
+     - 18.66
+     - 23.83
      -
      - lane
    * - idle supply current, both slices, VREF, bias and PIC (µA)
-     - 15.28
-     - 14.57
+     - 15.27
+     - 14.61
      - 19.73
      - 25
      - lane, mean of a 1 µs hold, with the PIC from its own 1 µs hold
@@ -244,44 +244,44 @@ receiver's offset at the pad (32 fixed-seed samples of the preamp with both slic
      - 0
      - lane and RTL
    * - trained margin, early / late (UI)
-     - 0.303 / 0.320
-     - 0.259 / 0.304
-     - 0.342 / 0.339
+     - 0.297 / 0.322
+     - 0.264 / 0.305
+     - 0.341 / 0.347
      - 0.12
      - model estimate, link
    * - worse margin after the worse of a 40 °C rise and fall inside 0 to 110 °C, with the die's supply noise (UI)
-     - 0.267
-     - 0.196
-     - 0.273
+     - 0.261
+     - 0.201
+     - 0.280
      - 0.06
      - model estimate, link
    * - VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV)
-     - 235.9 / 216.6
-     - 97.6 / 118.4
-     - 286.1 / 245.5
+     - 235.7 / 197.8
+     - 99.4 / 122.6
+     - 314.9 / 249.2
      -
      - model estimate and schematic, link
    * - slicer sampling instant less its eye centre, lane against model (UI)
-     - −0.027
-     - −0.036
-     - −0.019
+     - −0.025
+     - −0.037
+     - −0.018
      - −0.05 to 0.05
      - lane against the model
    * - receiver offset at the pad, mean / σ (mV)
      - −0.31 / 6.96
-     - −0.35 / 7.10
-     - −0.43 / 6.91
+     - −0.35 / 7.09
+     - −0.67 / 6.82
      -
      - schematic, 32 fixed-seed samples, link
    * - strobe duty error at the far receiver (ps)
-     - 11.2
-     - 20.3
-     - 21.6
-     - 20 (project, missed at ss and ff)
+     - 12.8
+     - 15.8
+     - 16.7
+     - 20 (project)
      - schematic, link
    * - strobe skew, nearest to farthest receiver (ps)
-     - 0.82
-     - 1.23
+     - 0.83
+     - 1.26
      - 0.61
      - 15 (project)
      - schematic, link
@@ -361,7 +361,7 @@ Logic implementation
 ``epidot_logic`` goes through the kit's stock OpenROAD flow on sky130hd (``flow/flow.tcl``) to detailed
 routing, and the routed design is timed with OpenRCX parasitics, one Liberty corner at a time, with a 5 %
 derate, 0.1 ns of setup and 0.05 ns of hold uncertainty. Figures are from the flow bench in the CI run of
-commit 7b42789.
+commit a65d3ee.
 
 .. list-table::
    :header-rows: 1
@@ -405,15 +405,13 @@ Not verified
 - The logic is timed at the kit's ss Liberty (1.60 V, 100 °C) and ff Liberty (1.95 V, −40 °C). The slow one
   is 10 °C cooler than the slice's ss corner, because the kit has no hot ss Liberty above 1.60 V. Both
   corners use the platform's one set of OpenRCX rules.
-- The strobe path's duty error at the far receiver (20.3 and 21.6 ps at ss and ff) misses the project's
-  20 ps row, and the slicer's aperture (22 to 35 ps) exceeds the architecture's 20 ps term. The link
-  budgets the measured values.
+- The slicer's aperture at the far receiver (22 to 35 ps) exceeds the architecture's 20 ps term. The link
+  budgets the measured value.
 - The 127-bit run of the simultaneous-switching bench (``make sso-long``, commit 59332d5) gives 30.7 to
   33.6 mV of VREF error against 30 mV, and 10.17 % of the read eye on the quiet pin at ff against 10 %.
   The CI patterns (68 bits) meet both. The byte uses twelve VDDQ and twelve VSSQ pads and 0.96 mm² of
   decap for nine signal pads.
-- The impedance controller's decks run on an ideal supply, and the kit's MOS models have gate leakage
-  switched off, so the decap bank's leakage reads zero.
+- The kit's MOS models have gate leakage switched off, so the decap bank's leakage reads zero.
 - The write and read figures come from 128 bits each way at one corner each, and the idle exit from one
   controller phase.
 - No compliance with any interface standard is claimed, and the board channel is the project's own model.

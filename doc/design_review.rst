@@ -192,7 +192,8 @@ without its fix, that case was run on a copy with the fix taken out.
        nets of their own. The ``sso`` bench runs the byte's nine drivers and nine terminators and prints
        ``supply_noise_mv`` (row ``supply_noise``, at most 50 mV) and the victim's eye with and without
        aggressors; the link's ``margin_drift`` takes its die noise in place of the 18 mV. Run in CI
-       (CI run of commit 7b42789); the impedance controller's DC decks stay on an ideal supply.
+       (CI run of commit a65d3ee); the impedance controller's decks run on it too, with the external ZQ
+       resistor on the board's ground.
    * - 20
      - The strobe path's ck and ckb drive one data receiver in every deck, while the product clocks eight,
        some eight times the load, and the skew to the farthest pin is in no budget.
@@ -202,8 +203,8 @@ without its fix, that case was run on a copy with the fix taken out.
      - ``clock_spine`` with ``ck_buffer`` and the clock inputs of seven more receivers in the strobe table,
        the slicer bench, the drift, the lane and idle, the lane's DQ at the far end. The link prints
        ``strobe_skew_ps`` (row ``strobe_skew``, at most 15 ps) and ``strobe_duty_ps`` (row
-       ``strobe_duty``, at most 20 ps), and the timing budget counts the skew. Run in CI (CI run of commit 7b42789);
-       ``strobe_duty`` misses at ss and ff by about 1 ps and stands in ``signoff/pending``.
+       ``strobe_duty``, at most 20 ps), and the timing budget counts the skew. Run in CI (CI run of commit
+       a65d3ee): duty error 12.8, 15.8 and 16.7 ps and skew 0.83, 1.26 and 0.61 ps at tt, ss and ff.
    * - 21
      - ``code_rx`` started a frame on any 0 after two ones, which code bits, parity and stop can supply. One
        inverted bit could move every receiver onto a boundary inside the codes, where frames pass parity and
@@ -297,7 +298,7 @@ without its fix, that case was run on a copy with the fix taken out.
      - ``sso`` prints ``ground_bounce_mv``, ``vref_error_mv`` (row ``vref_error``, at most 30 mV) and
        ``quiet_pin_pct`` (row ``quiet_pin``, at most 10 %) at every corner; the link charges the VREF
        error in its voltage budget. Levers used: twelve supply pads a rail and VREF on its own pair of
-       pads. Run in CI (CI run of commit 7b42789); the 127-bit run (``make sso-long``) misses VREF error and the quiet pin
+       pads. Run in CI (CI run of commit a65d3ee); the 127-bit run (``make sso-long``) misses VREF error and the quiet pin
        at ff (``signoff/pending``, ``sso_long``).
    * - 31
      - 4 nF behind 1.25 nH resonates at 71 MHz with a Q of 6.6, and 10 nF with 50 mΩ does not fit under a
@@ -306,7 +307,7 @@ without its fix, that case was run on a copy with the fix taken out.
      - Decoupling on the core side, its area and series resistance stated and sized by the ``sso`` bench.
      - ``sso`` prints the bank's capacitance, series resistance and leakage (``decap_nf``,
        ``decap_esr_mohm``, ``decap_leakage_ua``): 9600 tiles, about 7.8 nF with 43 to 60 mΩ of series
-       poly on 0.96 mm² of the core side. Run in CI (CI run of commit 7b42789).
+       poly on 0.96 mm² of the core side. Run in CI (CI run of commit a65d3ee).
    * - 32
      - An ``sso`` deck as large as the lane's at three corners takes CI past its CPU aim.
      - serious

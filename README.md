@@ -39,14 +39,14 @@ logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train,
 
 ## Results
 
-The figures below are from the CI run of commit 7b42789 (`.ci/run` on a clean clone with an empty HOME,
+The figures below are from the CI run of commit a65d3ee (`.ci/run` on a clean clone with an empty HOME,
 which runs `signoff run` on `signoff/terminator.toml` and `signoff/epidot.toml`). The terminator's
-configuration ends **SIGNOFF PASS**. In the slice's, every row of the specification holds at every corner,
-with the whole lane on the byte's supply network and the strobe clock spine loaded by eight receivers;
-39 of its 40 rows hold, and the project's own row `strobe_duty` misses at ss and ff by 0.3 and 1.6 ps. That
-run ended SIGNOFF FAIL, because the row stood in `signoff/pending` under a key that signoff does not read;
-it now stands there as `epidot:spec:strobe_duty`, under which the same result is SIGNOFF OPEN, not signed
-off. The terminator is simulated
+configuration ends **SIGNOFF PASS**. In the slice's, all 40 rows hold at every corner, the specification's
+and the project's own, with the whole lane on the byte's supply network and the strobe clock spine loaded
+by eight receivers. That configuration ends **SIGNOFF OPEN**, not signed off: its one failing item is the
+planted fault `delay_line_fine_bit1_units`, whose early margin falls below its limit at tt and ff but which
+leaves no eye at ss, where the link bench stops without a margin, so signoff counts no catch
+(`signoff/pending`). The terminator is simulated
 from its extracted layout (Magic's capacitance, parallel units merged) and every other block from its
 schematic; signoff labels such mixed figures "on the schematic". Margins, drift, the supply allowance and
 the link's idle exit are estimates of the link model (2 mV rms input noise, the receiver's offset and the
@@ -58,25 +58,25 @@ devices are silent in transient.
 |---|---|---|---|---|---|
 | write PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
 | read PRBS7 errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | extracted terminator, schematic elsewhere; lane |
-| write eye at the receiver pad (mV / UI) | 712.0 / 0.948 | 647.1 / 0.945 | 772.6 / 0.951 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
-| PDA eye at the pad against the lane's, over the smaller (%) | 9.01 | 5.86 | 10.21 | 20 | model against the lane |
-| write energy (pJ/bit) | 20.81 | 18.60 | 23.78 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
-| slicer sampling instant less its eye centre, lane against model, larger slicer (UI) | −0.027 | −0.036 | −0.019 | −0.05 to 0.05 (project) | lane against the model at the trained code |
-| slicer-input eye at the sampling instant, lane / model (mV) | 1085.3 / 1205.6 | 1155.4 / 1224.4 | 1151.7 / 1314.9 | | lane and model, printed |
-| trained margin, early / late (UI) | 0.303 / 0.320 | 0.259 / 0.304 | 0.342 / 0.339 | 0.12 | model estimate, link |
-| worse margin after the worse of a 40 °C rise and fall and the die's supply noise (UI) | 0.267 | 0.196 | 0.273 | 0.06 (project) | model estimate, link, with the sso bench's noise |
-| drift from a rise / fall of up to 40 °C inside 0 to 110 °C, and from the die's supply noise (UI) | 0.014 / −0.009, 0.028 | 0.000 / −0.012, 0.051 | 0.037 / 0.000, 0.029 | | model estimate, link |
-| VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV) | 235.9 / 216.6 | 97.6 / 118.4 | 286.1 / 245.5 | | model estimate and schematic, link |
+| write eye at the receiver pad (mV / UI) | 712.2 / 0.948 | 647.3 / 0.945 | 772.7 / 0.951 | 350 mV and 0.55 UI at ss | extracted terminator, schematic elsewhere; lane |
+| PDA eye at the pad against the lane's, over the smaller (%) | 9.04 | 5.89 | 10.23 | 20 | model against the lane |
+| write energy (pJ/bit) | 20.59 | 18.66 | 23.83 | 35 (stretch) | extracted terminator, schematic elsewhere; lane |
+| slicer sampling instant less its eye centre, lane against model, larger slicer (UI) | −0.025 | −0.037 | −0.018 | −0.05 to 0.05 (project) | lane against the model at the trained code |
+| slicer-input eye at the sampling instant, lane / model (mV) | 1077.7 / 1205.5 | 1155.8 / 1226.3 | 1152.4 / 1316.5 | | lane and model, printed |
+| trained margin, early / late (UI) | 0.297 / 0.322 | 0.264 / 0.305 | 0.341 / 0.347 | 0.12 | model estimate, link |
+| worse margin after the worse of a 40 °C rise and fall and the die's supply noise (UI) | 0.261 | 0.201 | 0.280 | 0.06 (project) | model estimate, link, with the sso bench's noise |
+| drift from a rise / fall of up to 40 °C inside 0 to 110 °C, and from the die's supply noise (UI) | 0.014 / −0.009, 0.027 | 0.000 / −0.012, 0.052 | 0.041 / 0.000, 0.027 | | model estimate, link |
+| VDDQ change since training that leaves 0.06 UI, linear / from a direct run at the other supply limit (mV) | 235.7 / 197.8 | 99.4 / 122.6 | 314.9 / 249.2 | | model estimate and schematic, link |
 | idle exit to the first error-free word (word clocks) | 11 | 12 | 11 | 16 | logic on the model, link |
-| trained strobe code / bit slip | 15 / 7 | 39 / 6 | 28 / 7 | | logic on the model, link |
+| trained strobe code / bit slip | 16 / 7 | 39 / 6 | 28 / 7 | | logic on the model, link |
 | training time (word clocks) | 2580 | 2580 | 2580 | | logic on the model, link |
-| predicted against direct strobe codes, worst / at the trained code (ps) | 6.12 / 0.90 | 2.05 / 1.06 | 3.27 / 0.31 | | schematic, link |
-| strobe delay range, code 0 to 127 (ps) | 1720 | 2260 | 1377 | 1250 (project) | schematic, link |
-| strobe duty error at the far receiver (ps) | 11.2 | 20.3 | 21.6 | 20 (project, missed at ss and ff) | schematic, link |
-| strobe skew, nearest to farthest receiver (ps) | 0.82 | 1.23 | 0.61 | 15 (project) | schematic, link |
-| receiver offset at the pad, mean / σ of 32 samples (mV) | −0.31 / 6.96 | −0.35 / 7.10 | −0.43 / 6.91 | | schematic, preamp with both slicers on the spine; link |
-| voltage budget at the pad, offset + noise + VREF error (mV), and the preamp's gain to the slicer | 21.2 + 14.1 + 18.2, × 3.32 | 21.6 + 14.1 + 22.6, × 3.04 | 21.2 + 14.1 + 20.8, × 3.12 | | model, link |
-| timing budget each side (ps) | 47.9 | 67.0 | 50.1 | | model, link |
+| predicted against direct strobe codes, worst / at the trained code (ps) | 4.01 / 0.74 | 1.16 / 1.16 | 1.17 / 1.07 | | schematic, link |
+| strobe delay range, code 0 to 127 (ps) | 1808 | 2368 | 1456 | 1250 (project) | schematic, link |
+| strobe duty error at the far receiver (ps) | 12.8 | 15.8 | 16.7 | 20 (project) | schematic, link |
+| strobe skew, nearest to farthest receiver (ps) | 0.83 | 1.26 | 0.61 | 15 (project) | schematic, link |
+| receiver offset at the pad, mean / σ of 32 samples (mV) | −0.31 / 6.96 | −0.35 / 7.09 | −0.67 / 6.82 | | schematic, preamp with both slicers on the spine; link |
+| voltage budget at the pad, offset + noise + VREF error (mV), and the preamp's gain to the slicer | 21.2 + 14.1 + 18.2, × 3.33 | 21.6 + 14.1 + 22.6, × 3.05 | 21.1 + 14.1 + 20.8, × 3.12 | | model, link |
+| timing budget each side (ps) | 48.9 | 64.5 | 48.0 | | model, link |
 | termination at VDDQ/2 (Ω) | 50.96 | 51.59 | 51.32 | 45 to 55 | extracted terminator, mirror straps; calibration |
 | pull-up / pull-down leg deviation, 20 to 80 % of VDDQ (%) | 0.78 / 0.87 | 0.73 / 1.51 | 0.88 / 0.64 | 15 | extracted terminator; calibration |
 | pad return loss, 50 to 800 MHz (dB) | 20.67 | 20.83 | 20.41 | 10 (14 stretch) | extracted terminator, schematic receiver and driver, supply network; calibration |
@@ -84,7 +84,7 @@ devices are silent in transient.
 | both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
 | reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
-| idle supply current (µA) | 15.28 | 14.57 | 19.73 | 25 (project) | extracted terminator, schematic elsewhere, decap bank; lane |
+| idle supply current (µA) | 15.27 | 14.61 | 19.73 | 25 (project) | extracted terminator, schematic elsewhere, decap bank; lane |
 | first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
 | idle exit on the lane, and its difference from the model (word clocks) | 11, 0 | 12, 0 | 11, 0 | 16, and -1 to 1 (project) | lane and RTL |
 | die supply noise, VDDQ − VSSQ peak to peak (mV) | 29.7 | 26.6 | 34.0 | 50 (project) | schematic drivers, extracted terminators; sso |
@@ -106,7 +106,7 @@ commit 9c00a15, with the terminator's schematic and one receiver on ck and ckb, 
 The link charges the written pad's error against VREF at the pad (the sso bench's figures of commit
 59332d5, 18.2, 22.6 and 20.8 mV) and takes the die's supply noise (28.2, 26.6 and 34.0 mV) in place of the
 18 mV that the drift margin assumed before; the margins fell by 0.03 to 0.05 UI against the run of commit
-1888ed1 and hold with 0.26 UI on the worse side at ss. The slicer's aperture window is 26.1, 34.6 and
+1888ed1 and hold with 0.26 UI on the worse side at ss. The slicer's aperture window is 26.2, 35.0 and
 22.1 ps wide at tt, ss and ff, against the architecture's 20 ps (`signoff/pending`, `timing_budget`); the
 link budgets half of it on each side, with half the duty error and the whole skew.
 
@@ -120,7 +120,8 @@ design at the slow and fast Liberty corners with a 5 % derate:
 | detailed-route violations | 0 | | 0 | flow |
 | antenna violations (`check_antennas`) | 0 | | 0 | flow |
 
-Four planted faults, each a patch applied to a copy, were each caught (table under Sign-off).
+Of four planted faults, each a patch applied to a copy, three were caught and one stands as a listed miss
+(table under Sign-off).
 
 ![write eyes](doc/plots/write_eye.png)
 
@@ -128,8 +129,8 @@ Plots, each made by a committed script from a run and naming it:
 
 | plot | what | made by |
 |---|---|---|
-| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit 7b42789 |
-| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py` on the CI run of commit 7b42789, checked against the link's printed figures to their digits |
+| `doc/plots/write_eye.png`, `doc/plots/read_eye.png` | write eye at the DQ pad and read eye at the controller, 128 PRBS7 bits at tt, ss and ff, transistor lane | `tools/plot_lane.py` on the CI run of commit a65d3ee |
+| `doc/plots/margin_scan.png` | the link model's worst-case levels at the slicer against sampling phase, with the budgeted eye and the trained phase's margins, per corner | `tools/plot_margin.py` on the CI run of commit a65d3ee, checked against the link's printed figures to their digits |
 | `doc/plots/training.png` | pass and lag per strobe code and the code that `dqs_train` chose, per corner | `tools/plot_training.py`, same run |
 | `doc/plots/channel_loss.png` | board channel \|S21\| | `tools/plot_channel.py`, model |
 | `doc/plots/terminator_layout.png` | the terminator's layout | `tools/plot_layout.py` on the GDS of `make layout` |
@@ -290,7 +291,7 @@ other way get one word clock, because they settle at least a word clock before t
 are 30 % of the period against the clock that launches or captures them.
 
 The die is 504.3 × 504.3 µm with 13,675 cells at 63.5 % utilisation (flow bench in the CI run of commit
-7b42789). The flow showed two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write
+a65d3ee). The flow showed two timing faults in the RTL, now mended (`doc/design_notes.rst`): the FIFO's write
 enable at 200 MHz and the PRBS error counter's add in one word clock. Antenna diodes go on every net within
 30 % of its limit after global routing, in one diode-only pass in place of the flow's own. A few nets still
 exceed their limit after detailed routing, so the flow's repair and a second detailed route follow.
@@ -301,9 +302,10 @@ exceed their limit after detailed routing, so the flow's repair and a second det
 
 The byte's supply network is `spice/levels/supply.spice`. Every deck that runs a slice uses it: the lane
 and its idle transient, the link's steps, the strobe path's table, sensitivity and gate check, the receive
-data path's delay and sensitivity, and the terminator's return loss and glitch. The impedance controller's
-decks (replica sweeps, comparator offset) are DC or slow and stay on an ideal supply, as do the block
-decks of single cells (slicer offset and aperture, dividers, leg resistance). The board's regulator and its 100 nF capacitor
+data path's delay and sensitivity, the terminator's return loss and glitch, and the impedance controller's
+decks (replica sweep, comparator offset, current, start-up, hold and loop margin) with the external ZQ
+resistor returning to the board's ground. The block decks of single cells (slicer offset and aperture,
+dividers, leg resistance, the VREF divider's start-up) stay on an ideal supply. The board's regulator and its 100 nF capacitor
 (0.5 nH, 10 mΩ) feed the die through twelve VDDQ and twelve VSSQ pads of 1.5 nH and 0.15 Ω each,
 interleaved with the nine signal pads. The die's VDDQ and VSSQ are nets of their own, and the controller,
 the external ZQ resistor and the channels' returns stay on the board's supply and ground. The VREF divider
@@ -417,21 +419,27 @@ far receiver. The link prints the far receiver's duty error (`strobe_duty_ps`) a
 of the two rising clocks between the farthest and the nearest receiver (`strobe_skew_ps`), and its timing
 budget counts the whole skew on each side, because one strobe code serves all eight pins.
 
-| figure, CI run of commit 7b42789 | tt | ss | ff | limit |
+| figure, CI run of commit a65d3ee | tt | ss | ff | limit |
 |---|---|---|---|---|
-| duty error at the far receiver (ps) | 11.2 | 20.3 | 21.6 | 20 (project) |
-| skew, nearest to farthest receiver (ps) | 0.82 | 1.23 | 0.61 | 15 (project) |
-| slicer aperture window at the far receiver (ps) | 26.1 | 34.6 | 22.1 | |
-| link steps, CPU seconds (strobe table, sensitivity, slicer) | 363, 113, 168 | 407, 227, 152 | 570, 248, 194 | |
+| duty error at the far receiver (ps) | 12.8 | 15.8 | 16.7 | 20 (project) |
+| skew, nearest to farthest receiver (ps) | 0.83 | 1.26 | 0.61 | 15 (project) |
+| slicer aperture window at the far receiver (ps) | 26.2 | 35.0 | 22.1 | |
+| lane's link steps, CPU seconds (strobe table, direct strobe point, slicer) | 420, 88, 166 | 231, 25, 191 | 590, 88, 197 | |
 
 The seven other receivers cost CPU time in every deck that runs the strobe path: the lane's transient took
-1164 to 1289 s a corner in CI against 647 to 674 CPU seconds with one receiver in the CI run of commit
-8c26c1a, and the link's steps about twice
-as long (`signoff/pending`, `spine_cpu_time`).
+1080 to 1277 s a corner in CI against 647 to 674 CPU seconds with one receiver in the CI run of commit
+8c26c1a, and the link's steps about twice as long (`signoff/pending`, `spine_cpu_time`). The lane runs only
+the trained code's direct strobe point of the link's drift steps, because it reads none of the drift
+figures; the link bench and its planted fault still run the whole sensitivity.
 
-The duty error misses its row at ss and ff by about a picosecond (`signoff/pending`, `strobe_duty`). The
-delay line's ladder leaves about 30 ps between codes at ss that its output stage and `ck_buffer` can only
-shift as a whole, and a shift moves ff by about 0.6 of ss; the attempts are in `doc/design_notes.rst`.
+The duty error at the far receiver comes mostly from the delay line's ladder. The first cell's wide return
+gate was driven by gates of the forward gate's size, so its input edges were slow, and with its threshold
+below mid-rail the line's output fell sooner after the pad fell than it rose after the pad rose, by 20 to
+30 ps at ss and under 6 ps at ff. A skew in `ck_buffer` moves ff by about 0.6 of ss and could not close
+both corners. The first cell's turn gate and every later return gate are now 1.5 times the forward gate,
+the fine loads' PMOS capacitor is wider, and every cell but the first carries a larger capacitor on its
+forward node so that a cell stays longer than seven fine steps; the attempts are in `doc/design_notes.rst`
+(Duty error at the far receiver).
 
 ## Sign-off
 
@@ -459,7 +467,7 @@ project's own rows (`margin_drift`, `delay_range` and `sampling_phase` of the ti
 | planted fault | patch | caught by |
 |---|---|---|
 | code_rx_one_frame | `code_rx` loads a code after one good frame | logic bench, `logic_failures` (2 on commit 1888ed1, against 0) |
-| delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` (0.143, 0.028 and 0.127 UI at tt, ss and ff on commit 1888ed1, against 0.12) |
+| delay_line_fine_bit1_units | the fine load of delay code bit 1 has eight units instead of two | link, `margin_early` (0.143, 0.028 and 0.127 UI at tt, ss and ff on commit 1888ed1, against 0.12); in the CI run of commit a65d3ee 0.040 and 0.053 UI at tt and ff, and no eye at ss, where the link bench stops, so signoff counts no catch: a listed miss (`signoff/pending`) |
 | zq_replica_pd_m0_units | the pull-down replica's first weight-4 line keeps the base line's 34 units, so calibration holds pull-down code 3 | calibration, `term_ohm` (56.53, 61.64 and 52.67 Ω at tt, ss and ff on commit 1888ed1, against 45 to 55) |
 | pad_contact_left_out (`signoff/terminator.toml`) | the layout script's loop of pad-side via stacks stops one column early | LVS of the terminator |
 
@@ -496,14 +504,14 @@ tests.
 each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOFF FAIL or ERROR fails CI.
 
 CI aims at 45 minutes of wall time and 180 CPU minutes on 8 cores, so that a 2-core machine still finishes
-within CI's limit of 120 minutes. The CI run of commit 7b42789 took 5079 s of wall time on 8 cores (the
-slice's rows 3439 s and its planted faults 1571 s of it) and 321.6 CPU minutes in all, user and system, and
-misses both aims: on 2 cores its work needs at least 161 minutes (`signoff/pending`, `ci_time`). The run of
+within CI's limit of 120 minutes. The CI run of commit a65d3ee took 4256 s of wall time on 8 cores (the
+slice's rows 2874 s and its planted faults 1312 s of it) and 282.8 CPU minutes in all, user and system, and
+misses both aims: on 2 cores its work needs at least 142 minutes (`signoff/pending`, `ci_time`). The run of
 commit 8c26c1a, before the supply network, the spine and the sso bench, took 1854 s and 162.1 CPU minutes.
 The growth comes from the seven other receivers' clock loads in every deck that runs the strobe path (the
-lane's transient 1123.5 to 1232.4 s of ngspice's analysis time a corner against 646.5 to 673.6, and the
+lane's transient 1080 to 1277 s of ngspice's analysis time a corner against 646.5 to 673.6, and the
 link's steps, which the link, the lane and the link fault each run, about twice as long;
-`spine_cpu_time`, `bench_time`) and from the sso bench (`sso_time`). The flow bench took 1053 s and 3428
+`spine_cpu_time`, `bench_time`) and from the sso bench (`sso_time`). The flow bench took 1020 s and 3296
 CPU seconds while it shared the cores, against 999 s and 4115 in the run of 8c26c1a (`flow_time`).
 
 ## Repository
