@@ -1193,8 +1193,9 @@ Strobe receiver check on the supply network
 Planted link fault after the ladder change
    The planted fault ``delay_line_fine_bit1_units`` gives code bit 1 of the delay line eight fine units
    in place of two. Before the ladder's return gates and fine loads were widened it left an eye at every
-   corner and the trained early margin fell below 0.12 UI at ss (0.028 UI on commit 1888ed1). With the
-   wider fine loads the faulted steps are larger. In the CI run of commit a65d3ee the fault gave 0.0403
+   corner and the trained early margin fell below 0.12 UI at ss (0.028 UI on commit 1888ed1). Since then
+   the fine loads' capacitor is wider, so each of the faulted eight units adds more delay (the faulted
+   table's steps were not measured on their own). In the CI run of commit a65d3ee the fault gave 0.0403
    and 0.0532 UI at tt and ff, but at ss no code of the model's table passed. ``dqs_train`` ended with
    status 4 (no eye), and the link bench stopped, because every figure after training is taken at the
    trained code. Signoff counts a run that gives no value as an error of the check, not as a catch. So

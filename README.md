@@ -505,17 +505,18 @@ each whole, and prints `signoff/pending`, the wall time and the CPU time. SIGNOF
 
 CI aims at 45 minutes of wall time and 180 CPU minutes on 8 cores, so that a 2-core machine still finishes
 within CI's limit of 120 minutes. The final CI run, of commit 80d3fc8 (the code of a65d3ee, with the
-documents updated from its CI run), took 3671 s of wall time on 8 cores (the slice's rows 2521 s and its planted faults
-1099 s of it) and 237.6 CPU minutes in all, user and system, and misses both aims: on 2 cores its work needs
+documents updated from its CI run), took 3671 s of wall time on 8 cores (the slice's rows 2521 s and its
+planted faults 1099 s of it) and 237.6 CPU minutes in all, user and system, and misses both aims: on 2 cores its work needs
 at least 119 minutes, with no room left under the limit (`signoff/pending`, `ci_time`). The CI run of
 commit a65d3ee, the same code, took 4256 s and 282.8 CPU minutes on the same machine; nothing in the code
 accounts for the difference. The run of
 commit 8c26c1a, before the supply network, the spine and the sso bench, took 1854 s and 162.1 CPU minutes.
 The growth comes from the seven other receivers' clock loads in every deck that runs the strobe path (the
-lane's transient 1080 to 1277 s of ngspice's analysis time a corner against 646.5 to 673.6, and the
+lane's transient 989 to 1081 s of ngspice's analysis time a corner in the final run against 646.5 to 673.6, and the
 link's steps, which the link, the lane and the link fault each run, about twice as long;
-`spine_cpu_time`, `bench_time`) and from the sso bench (`sso_time`). The flow bench took 1020 s and 3296
-CPU seconds while it shared the cores, against 999 s and 4115 in the run of 8c26c1a (`flow_time`).
+`spine_cpu_time`, `bench_time`) and from the sso bench (`sso_time`). The flow bench took 817 s and 2660
+CPU seconds in the final run while it shared the cores (1020 s and 3296 in the run of a65d3ee), against
+999 s and 4115 in the run of 8c26c1a (`flow_time`).
 
 ## Repository
 
