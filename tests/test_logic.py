@@ -390,6 +390,36 @@ def test_bench_refuses_missing_or_garbled_code_line_figures(text, pairs):
     assert code_line_result(text, pairs).startswith("error:")
 
 
+def replica_result(text):
+    return logic_tcl(f"logic::replica_result {{{text}}}")
+
+
+REPLICA_TEXT = ("replica_lines pu 16 1111000000\nreplica_lines pd 16 1111000000\nreplica_lines pd 17 1111000100\n"
+                "replica_line_checks = 40\nreplica_codes_checked = 3\nreplica_code_errors = 62\n")
+
+
+def test_bench_reads_the_replica_figures_and_lines():
+    assert replica_result(REPLICA_TEXT) == ("replica_line_checks 40 replica_codes_checked 3 replica_code_errors 62 "
+                                            "table {pu {16 {1 1 1 1 0 0 0 0 0 0}} pd {16 {1 1 1 1 0 0 0 0 0 0} "
+                                            "17 {1 1 1 1 0 0 0 1 0 0}}}")
+
+
+@pytest.mark.parametrize("text", [
+    REPLICA_TEXT.replace("replica_code_errors = 62\n", ""),
+    REPLICA_TEXT + "replica_code_errors = 0\n",
+    REPLICA_TEXT.replace("= 62", "= sixty"),
+    REPLICA_TEXT.replace("= 62", "= 65"),
+    REPLICA_TEXT.replace("= 3\n", "= 2\n"),
+    REPLICA_TEXT.replace("pd 17 1111000100", "pd 17 111100010"),
+    REPLICA_TEXT.replace("pd 17", "pd 32"),
+    REPLICA_TEXT.replace("pd 17", "pu 16"),
+    REPLICA_TEXT.replace("pd 17", "pn 17"),
+    "",
+])
+def test_bench_refuses_missing_or_garbled_replica_figures(text):
+    assert replica_result(text).startswith("error:")
+
+
 # bench verdicts
 
 def verdict(name, text):

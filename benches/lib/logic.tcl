@@ -6,6 +6,7 @@ namespace eval logic {
     variable testbench_files {verif/idle_exit_tb.sv verif/logic_tb.sv}
     variable top logic_tb
     variable code_line_figures {code_line_cases code_wrong_loads code_pairs_not_restored}
+    variable replica_figures {replica_codes_checked replica_code_errors}
 }
 
 proc logic::sources {} {
@@ -83,6 +84,42 @@ proc logic::code_line {} {
     return [logic::code_line_result $output 1024]
 }
 
+# Figures and line table of the replica line testbench. Each figure must be printed once as a whole number,
+# every code of either leg at most once with ten lines in the PIC's port order, and no more codes than 64.
+proc logic::replica_result {text} {
+    set result [dict create]
+    foreach key {replica_line_checks replica_codes_checked replica_code_errors} {
+        set found [regexp -all -inline -line "^$key = (\\d+)\$" $text]
+        if {[llength $found] != 2} { error "replica line testbench printed no single whole $key: $text" }
+        dict set result $key [lindex $found 1]
+    }
+    foreach key {replica_codes_checked replica_code_errors} {
+        if {[dict get $result $key] > 64} { error "replica line testbench gave $key [dict get $result $key], over 64 codes" }
+    }
+    set table [dict create pu {} pd {}]
+    foreach line [split $text \n] {
+        if {![string match "replica_lines *" $line]} { continue }
+        if {![regexp {^replica_lines (pu|pd) (\d+) ([01xzXZ]{10})$} $line all leg code lines] || $code > 31} {
+            error "replica line testbench printed '$line', not a leg, a code and ten lines"
+        }
+        if {[dict exists $table $leg $code]} { error "replica line testbench printed $leg code $code twice" }
+        dict set table $leg $code [split $lines {}]
+    }
+    if {[dict size [dict get $table pu]] + [dict size [dict get $table pd]] != [dict get $result replica_codes_checked]} {
+        error "replica line testbench listed lines for other codes than the [dict get $result replica_codes_checked] it checked"
+    }
+    dict set result table $table
+    return $result
+}
+
+# epidot_logic's replica lines at its ports against the thermometer of zq_cal's running counts, codes 0 to 31
+proc logic::replica_lines {} {
+    set image [logic::compile [file join [spice::workdir] replica_lines_tb.vvp] replica_lines_tb \
+        verif/replica_lines_tb.sv]
+    if {[catch {exec vvp -n $image 2>@1} output]} { error "replica line testbench could not run: $output" }
+    return [logic::replica_result $output]
+}
+
 # Every case in tests/cases/logic, with the count of failures and the reset test's unknown outputs
 proc logic::run {} {
     variable testbench_files
@@ -104,5 +141,7 @@ proc logic::run {} {
     if {[llength $unknowns] != 1} { error "[llength $unknowns] cases printed reset_unknowns, not exactly one" }
     set result [dict create results $results failures $failures cases [llength $cases] \
         reset_unknowns [lindex $unknowns 0]]
+    set replica [logic::replica_lines]
+    foreach key $logic::replica_figures { dict set result $key [dict get $replica $key] }
     return [dict merge $result [logic::code_line]]
 }
