@@ -70,8 +70,32 @@ status[3:0], cal_fail   out        bring-up result: none, end code held, calibra
                                    training time-out, no eye
 ======================  =========  =================================================================
 
-The ports towards the slice (comparator, replica and terminator codes, strobe gate, delay code, bias
-and PIC enables, deserialised bytes and serializer bytes) are listed in ``rtl/epidot_logic.sv``.
+The ports towards the PIC and the terminators, at the word clock:
+
+==========================  =========  =============================================================
+port                        direction  function
+==========================  =========  =============================================================
+comparator_up               in         replica comparator's answer, synchronised inside
+comparator_select           out        comparator input: pull-down replica low, pull-up high
+comparator_clock            out        comparator clock, one decision every two word clocks
+replica_pu_m[6:0]           out        pull-up replica's weight-4 lines, bit k to the PIC's ``pu_mk``
+replica_pu_l[2:0]           out        pull-up replica's weight-1 lines, bit k to ``pu_lk``
+replica_pd_m[6:0]           out        pull-down replica's weight-4 lines, bit k to ``pd_mk``
+replica_pd_l[2:0]           out        pull-down replica's weight-1 lines, bit k to ``pd_lk``
+pic_enable                  out        PIC's amplifiers and mirrors on
+vref_fast                   out        VREF divider's start-up path on
+bias_enable                 out        ``bias_gen`` on, and the strobe receiver's enable with it
+code_line                   out        serial impedance codes, out along the I/O ring
+code_line_return            in         the same line at its far end, into every pin's ``code_rx``
+terminator_on               out        terminators of every pin on
+pu_major, pu_minor          out        pull-up terminator lines, 7 + 3 a pad, data pins first
+pd_major, pd_minor          out        pull-down terminator lines, 7 + 3 a pad, data pins first
+==========================  =========  =============================================================
+
+The replica lines are the thermometer of ``zq_cal``'s running counts (code 13 turns on ``m0`` to ``m2``
+and ``l0``), and they follow every step of the counters. The terminator lines are decoded the same way
+from the held codes at every pin. The strobe gate, delay code and the deserialised and serializer bytes are
+listed in ``rtl/epidot_logic.sv``.
 
 Registers, read one word clock after the address:
 

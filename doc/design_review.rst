@@ -8,7 +8,7 @@ checked against the first lane. A third review of the parts still to build found
 18). A fourth review read the signed-off slice as a designer would (rows 19 to 29), and a review of the
 plan's new parts, past the specification, added rows 30 to 34. A fifth review read the byte on its package,
 the repairs and the logic's new selector (rows 35 to 46), and a review of the plan's changed parts after it
-added rows 47 to 51.
+added rows 47 to 51. Row 52 was found in the built slice.
 
 "Covered now" means that a run in CI exercises the case today; "pending" means that the part that would
 cover it is not built yet, and the case stands in ``signoff/pending``; "planned" names the part that will
@@ -472,3 +472,9 @@ without its fix, that case was run on a copy with the fix taken out.
        matrix.
      - Planned: ``physical_package``; a unit test of two matrix entries against the formula and of the
        matrix's positive definiteness.
+   * - 52
+     - ``epidot_logic`` gave the replicas two 5-bit counts, not their twenty thermometer lines, so
+       calibration could not close.
+     - serious
+     - Each count decoded onto twenty outputs named after the PIC's ports.
+     - Row ``replica_lines``; replica sweep on the logic's lines: run in CI.

@@ -35,8 +35,10 @@ module epidot_logic #(
     input  logic                  comparator_up,
     output logic                  comparator_select,
     output logic                  comparator_clock,
-    output logic [4:0]            replica_pd,
-    output logic [4:0]            replica_pu,
+    output logic [6:0]            replica_pu_m,
+    output logic [2:0]            replica_pu_l,
+    output logic [6:0]            replica_pd_m,
+    output logic [2:0]            replica_pd_l,
     output logic                  pic_enable,
     output logic                  vref_fast,
     output logic                  bias_enable,
@@ -89,6 +91,7 @@ module epidot_logic #(
     // calibration
     logic held;
     logic [4:0] pd_code, pu_code;
+    logic [4:0] replica_pd_count, replica_pu_count;
 
     // received words
     logic [16*PINS-1:0] fifo_word;
@@ -124,9 +127,13 @@ module epidot_logic #(
     zq_cal calibration (
         .clk(clk), .rst_n(rst_n), .enable(pic_enable), .up(comparator_up),
         .sel(comparator_select), .compare_clk(comparator_clock),
-        .pd_count(replica_pd), .pu_count(replica_pu), .pd_code(pd_code), .pu_code(pu_code),
+        .pd_count(replica_pd_count), .pu_count(replica_pu_count), .pd_code(pd_code), .pu_code(pu_code),
         .held(held), .cal_fail(cal_fail)
     );
+
+    // The replicas follow the running counts, on the PIC's lines m0..m6 and l0..l2
+    thermometer pull_up_replica (.code(replica_pu_count), .major(replica_pu_m), .minor(replica_pu_l));
+    thermometer pull_down_replica (.code(replica_pd_count), .major(replica_pd_m), .minor(replica_pd_l));
 
     code_link link (
         .clk(clk), .rst_n(rst_n),

@@ -355,6 +355,51 @@ def test_code_latency_follows_the_frame_length(tmp_path):
     assert code_latency(tmp_path, rtl) == 51 + 29 + 4
 
 
+# replica lines
+
+def replica_lines(tmp_path, rtl):
+    run = run_image(icarus(tmp_path, "replica_lines_tb", ["verif/replica_lines_tb.sv"], rtl))
+    assert run.returncode == 0, run.stdout
+    return run.stdout
+
+
+def test_replica_lines_are_the_thermometer_of_every_count(tmp_path):
+    text = replica_lines(tmp_path, ROOT / "rtl")
+    result = figures(text)
+    assert (result["replica_codes_checked"], result["replica_code_errors"]) == ("64", "0")
+    # code 13 is three weight-4 lines and one weight-1 line on, in the PIC's order m0..m6 l0..l2
+    assert "replica_lines pu 13 1110000100" in text.splitlines()
+    assert "replica_lines pd 31 1111111111" in text.splitlines()
+    assert "replica_lines pd 0 0000000000" in text.splitlines()
+
+
+def test_replica_lines_catch_a_binary_count_on_the_lines(tmp_path):
+    # the five count bits on m0..m4 and every other line low
+    rtl = rtl_copy(tmp_path)
+    text = (rtl / "thermometer.sv").read_text()
+    old = "assign major = ~(7'h7f << code[4:2]);"
+    assert old in text
+    text = text.replace(old, "assign major = {2'b00, code};").replace(
+        "assign minor = ~(3'b111 << code[1:0]);", "assign minor = 3'b000;")
+    (rtl / "thermometer.sv").write_text(text)
+    result = figures(replica_lines(tmp_path, rtl))
+    assert result["replica_codes_checked"] == "64"
+    # only code 0 gives the same lines either way
+    assert result["replica_code_errors"] == str(2 * 31)
+
+
+def test_replica_lines_catch_swapped_legs(tmp_path):
+    rtl = rtl_copy(tmp_path)
+    text = (rtl / "epidot_logic.sv").read_text()
+    old = ".code(replica_pu_count)"
+    assert old in text and ".code(replica_pd_count)" in text
+    text = text.replace(old, ".code(swap)").replace(".code(replica_pd_count)", ".code(replica_pu_count)")
+    (rtl / "epidot_logic.sv").write_text(text.replace(".code(swap)", ".code(replica_pd_count)"))
+    result = figures(replica_lines(tmp_path, rtl))
+    # the counts move in opposite directions, so they agree only where they cross
+    assert int(result["replica_code_errors"]) > 50
+
+
 def logic_tcl(call):
     """What a call of the logic bench's procedures returns, or its error as 'error: ...'."""
     script = (f'source {ROOT / "benches" / "lib" / "logic.tcl"}\n'

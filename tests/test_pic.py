@@ -281,17 +281,38 @@ DECKS = {
 }
 
 
-def deck_text(call, workdir):
-    # spice::run is replaced by one that prints the deck and stops, so no simulator runs
+def thermometer(code):
+    return [int(k < code // 4) for k in range(7)] + [int(k < code % 4) for k in range(3)]
+
+
+def line_table(lines=thermometer):
+    """A Tcl table of the replica lines, leg and count to ten levels, as logic::replica_lines returns it."""
+    legs = []
+    for leg in ("pu", "pd"):
+        rows = " ".join(f"{code} {{{' '.join(str(level) for level in lines(code))}}}" for code in range(32))
+        legs.append(f"{leg} {{{rows}}}")
+    return " ".join(legs)
+
+
+def deck_output(call, workdir, table=None):
+    # spice::run is replaced by one that prints the deck and stops, so no simulator runs, and the logic's
+    # replica lines come from the given table instead of Icarus
+    table = line_table() if table is None else table
     script = (f'source {{{ROOT / "benches" / "lib" / "pic.tcl"}}}\n'
               'proc spice::run {name body {may_fail {}}} { puts "DECK $name\\n$body"; error "no simulation" }\n'
+              f'proc logic::replica_lines {{}} {{ return [dict create table {{{table}}}] }}\n'
               f'if {{[catch {{{call}}} result]}} {{ puts "error: $result" }}\n')
     environment = {"PATH": "/usr/bin:/bin", "PDK_ROOT": "/nonexistent", "EPIDOT_WORKDIR": str(workdir),
                    "EPIDOT_CORNER": "tt"}
     run = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
     assert run.returncode == 0, run.stderr
-    assert run.stdout.rstrip().endswith("error: no simulation")
-    return run.stdout.splitlines()
+    return run.stdout
+
+
+def deck_text(call, workdir, table=None):
+    output = deck_output(call, workdir, table)
+    assert output.rstrip().endswith("error: no simulation")
+    return output.splitlines()
 
 
 @pytest.mark.parametrize("name", sorted(DECKS))
@@ -352,3 +373,40 @@ def test_written_vectors_carry_the_die_rails(tmp_path, name):
     assert len(written) == 1
     assert ("v(vddq)" in written[0] and "v(vssq)" in written[0]) or \
         ("rail_vddq" in written[0] and "rail_vssq" in written[0])
+
+
+# the replica's lines come from the logic
+
+def scrambled(code):
+    """Lines that no thermometer gives: the count's five bits on m2..m6 and its parity on l1."""
+    return [0, 0] + [(code >> bit) & 1 for bit in range(5)] + [0, code % 2, 0]
+
+
+def test_sweep_steps_each_line_through_the_logic_levels(tmp_path):
+    lines = deck_text(DECKS["pic_replica_sweep"], tmp_path, line_table(scrambled))
+    for leg in ("pu", "pd"):
+        for index, name in enumerate(["m0", "m1", "m2", "m3", "m4", "m5", "m6", "l0", "l1", "l2"]):
+            values = " ".join("1.8" if scrambled(code)[index] else "0" for code in range(32))
+            assert f"compose levels_{leg}_{name} values {values}" in lines
+            assert f"  let level = levels_{leg}_{name}[code]" in lines
+            assert f"  alter v{leg}_{name} dc = $&level" in lines
+
+
+def test_held_code_decks_take_the_logic_levels(tmp_path):
+    lines = deck_text("pic::startup 13", tmp_path, line_table(scrambled))
+    # 13 is 01101 in binary: m2, m4 and m5 on, and l1 for its parity
+    on = {"m2", "m4", "m5", "l1"}
+    for leg in ("pu", "pd"):
+        for name in ["m0", "m1", "m2", "m3", "m4", "m5", "m6", "l0", "l1", "l2"]:
+            assert f"V{leg}_{name} {leg}_{name} vssq {1.8 if name in on else 0}" in lines
+
+
+@pytest.mark.parametrize("table", [
+    line_table().replace("pd {0 {", "pd {32 {"),
+    line_table().replace("31 {1 1 1 1 1 1 1 1 1 1}", "31 {1 1 1 1 1 1 1 1 1 x}"),
+    line_table().replace("31 {1 1 1 1 1 1 1 1 1 1}", "31 {1 1 1 1 1 1 1 1 1}"),
+    "pu {}",
+])
+def test_sweep_fails_on_missing_or_unknown_logic_lines(tmp_path, table):
+    output = deck_output(DECKS["pic_replica_sweep"], tmp_path, table)
+    assert output.startswith("error: the logic") and "DECK" not in output

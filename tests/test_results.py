@@ -78,6 +78,8 @@ def test_known_figures_land_in_their_cells(case):
     assert ("| voltage budget at the pad, offset + noise + VREF error (mV), and the preamp's gain to the slicer "
             "| 21.2 + 14.1 + 18.0, × 3.33 | 21.6 + 14.1 + 22.0, × 3.05 | 21.1 + 14.1 + 20.0, × 3.12 |") in readme
     assert "| code line sweep: cases, wrong codes loaded, pairs not restored | 70,656, 0, 0 | | |" in readme
+    assert ("| replica lines at the logic's ports: codes of both legs checked, not the thermometer of their count "
+            "| 64, 0 | | | 0 (project) | RTL, logic |") in readme
     assert "| worst setup slack (ns) | 0.123 | 1.234 | 0 |" in readme
     assert "| worst hold slack (ns) | 0.288 | 0.105 | 0 |" in readme
     assert "| slicer aperture window at the far receiver (ps) | 18.0 | 22.0 | 19.0 | |" in readme

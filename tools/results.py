@@ -117,6 +117,8 @@ FIGURES = [
     ("code_line_cases",       "slice",       "logic",       "code_line_cases",            1,      ",d"),
     ("code_wrong_loads",      "slice",       "logic",       "code_wrong_loads",           1,      "d"),
     ("code_pairs_not_restored", "slice",     "logic",       "code_pairs_not_restored",    1,      "d"),
+    ("replica_codes_checked", "slice",       "logic",       "replica_codes_checked",      1,      "d"),
+    ("replica_code_errors",   "slice",       "logic",       "replica_code_errors",        1,      "d"),
     ("setup_slack_slow",      "slice",       "flow",        "log_setup_slack_slow_ns",    1,      ".3f"),
     ("setup_slack_fast",      "slice",       "flow",        "log_setup_slack_fast_ns",    1,      ".3f"),
     ("hold_slack_slow",       "slice",       "flow",        "log_hold_slack_slow_ns",     1,      ".3f"),
@@ -513,6 +515,8 @@ README_ROWS = [
      ("tt",), "0 failures, at least 8 cases, 0", "RTL on the model, logic"),
     ("code line sweep: cases, wrong codes loaded, pairs not restored",
      "{code_line_cases}, {code_wrong_loads}, {code_pairs_not_restored}", ("tt",), "0 and 0 (project)", "RTL, logic"),
+    ("replica lines at the logic's ports: codes of both legs checked, not the thermometer of their count",
+     "{replica_codes_checked}, {replica_code_errors}", ("tt",), "0 (project)", "RTL, logic"),
 ]
 
 # Datasheet's electrical characteristics, as above

@@ -28,7 +28,8 @@ module dqs_train_model_tb;
     logic [15:0] reg_read_data;
     logic comparator_up = 1'b0;
     logic comparator_select, comparator_clock, pic_enable, vref_fast, bias_enable, code_line;
-    logic [4:0] replica_pd, replica_pu;
+    logic [6:0] replica_pu_m, replica_pd_m;
+    logic [2:0] replica_pu_l, replica_pd_l;
     logic terminator_on, strobe_gate, drive_enable, strobe_enable, cal_fail;
     logic [7*(PINS+1)-1:0] pu_major, pd_major;
     logic [3*(PINS+1)-1:0] pu_minor, pd_minor;
@@ -46,7 +47,9 @@ module dqs_train_model_tb;
         .ready(ready),
         .reg_address(reg_address), .reg_write(1'b0), .reg_write_data(16'd0), .reg_read_data(reg_read_data),
         .comparator_up(comparator_up), .comparator_select(comparator_select),
-        .comparator_clock(comparator_clock), .replica_pd(replica_pd), .replica_pu(replica_pu),
+        .comparator_clock(comparator_clock),
+        .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l),
         .pic_enable(pic_enable), .vref_fast(vref_fast), .bias_enable(bias_enable),
         .code_line(code_line), .code_line_return(code_line),
         .terminator_on(terminator_on), .pu_major(pu_major), .pu_minor(pu_minor),
@@ -56,9 +59,13 @@ module dqs_train_model_tb;
         .status(status), .cal_fail(cal_fail)
     );
 
-    // A comparator whose replicas cross VREF between codes 12 and 13, so both loops hold 12
+    // A comparator whose replicas cross VREF between 12 and 13 units on, so both loops hold 12
+    int pu_units, pd_units;
+    assign pu_units = 4 * $countones(replica_pu_m) + $countones(replica_pu_l);
+    assign pd_units = 4 * $countones(replica_pd_m) + $countones(replica_pd_l);
+
     always @(posedge comparator_clock) begin
-        #1.5 comparator_up = comparator_select ? (replica_pu > 5'd12) : (replica_pd <= 5'd12);
+        #1.5 comparator_up = comparator_select ? (pu_units > 12) : (pd_units <= 12);
     end
 
     // code table

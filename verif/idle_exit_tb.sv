@@ -5,15 +5,19 @@
 
 // Impedance controller: VREF from power-up, the replica loop and the clocked comparator. The replica
 // voltages come from a sweep at the settled VREF and scale with the mirrored current, which follows VREF
-// and the loop enable. Within band of its threshold the comparator answers at random (seeded), and with
-// hysteresis each selection keeps its last answer until the margin passes the threshold by that much.
+// and the loop enable. Each replica takes its ten lines as the transistors do, four units on a weight-4 line
+// and one on a weight-1 line, so the sweep's row is the count of units that its lines switch on. Within band
+// of its threshold the comparator answers at random (seeded), and with hysteresis each selection keeps its
+// last answer until the margin passes the threshold by that much.
 module model_pic (
     input  logic       compare_clock,
     input  logic       select,
     input  logic       pic_enable,
     input  logic       vref_fast,
-    input  logic [4:0] replica_pd,
-    input  logic [4:0] replica_pu,
+    input  logic [6:0] replica_pu_m,
+    input  logic [2:0] replica_pu_l,
+    input  logic [6:0] replica_pd_m,
+    input  logic [2:0] replica_pd_l,
     output logic       up
 );
 
@@ -70,6 +74,10 @@ module model_pic (
         end
     endtask
 
+    function automatic int units(input logic [6:0] major, input logic [2:0] minor);
+        return 4 * $countones(major) + $countones(minor);
+    endfunction
+
     // VREF and the mirrored current, one step a nanosecond
     always #1 begin
         vref = vref + (vdd / 2 - vref) * (1.0 - $exp(-1.0 / ((vref_fast === 1'b1) ? tau_fast : tau_slow)));
@@ -81,10 +89,10 @@ module model_pic (
         logic answer;
         scale = loop * vref / (vdd / 2);
         if (select === 1'b1) begin
-            node = vdd - (vdd - vpu[replica_pu]) * scale;
+            node = vdd - (vdd - vpu[units(replica_pu_m, replica_pu_l)]) * scale;
             margin = node - vref - offset_pu + (last_pu ? hysteresis : -hysteresis);
         end else begin
-            node = vpd[replica_pd] * scale;
+            node = vpd[units(replica_pd_m, replica_pd_l)] * scale;
             margin = node - vref - offset_pd + (last_pd ? hysteresis : -hysteresis);
         end
         if (margin < band && margin > -band) begin
@@ -355,7 +363,8 @@ module idle_exit_tb;
     logic [16*PINS-1:0] write_data;
     logic [15:0] reg_read_data;
     logic comparator_up, comparator_select, comparator_clock, pic_enable, vref_fast, bias_enable, code_line;
-    logic [4:0] replica_pd, replica_pu;
+    logic [6:0] replica_pu_m, replica_pd_m;
+    logic [2:0] replica_pu_l, replica_pd_l;
     logic terminator_on, strobe_gate, ck4, drive_enable, strobe_enable, cal_fail;
     logic [7*(PINS+1)-1:0] pu_major, pd_major;
     logic [3*(PINS+1)-1:0] pu_minor, pd_minor;
@@ -373,7 +382,9 @@ module idle_exit_tb;
         .reg_address(reg_address), .reg_write(reg_write), .reg_write_data(reg_write_data),
         .reg_read_data(reg_read_data),
         .comparator_up(comparator_up), .comparator_select(comparator_select),
-        .comparator_clock(comparator_clock), .replica_pd(replica_pd), .replica_pu(replica_pu),
+        .comparator_clock(comparator_clock),
+        .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l),
         .pic_enable(pic_enable), .vref_fast(vref_fast), .bias_enable(bias_enable),
         .code_line(code_line), .code_line_return(code_line),
         .terminator_on(terminator_on), .pu_major(pu_major), .pu_minor(pu_minor),
@@ -385,7 +396,8 @@ module idle_exit_tb;
 
     model_pic pic (
         .compare_clock(comparator_clock), .select(comparator_select), .pic_enable(pic_enable),
-        .vref_fast(vref_fast), .replica_pd(replica_pd), .replica_pu(replica_pu), .up(comparator_up)
+        .vref_fast(vref_fast), .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l), .up(comparator_up)
     );
 
     model_write_path #(.PINS(PINS)) path (

@@ -33,7 +33,8 @@ module idle_lane_tb;
     logic [16*PINS-1:0] write_data;
     logic [15:0] reg_read_data;
     logic comparator_up, comparator_select, comparator_clock, pic_enable, vref_fast, bias_enable, code_line;
-    logic [4:0] replica_pd, replica_pu;
+    logic [6:0] replica_pu_m, replica_pd_m;
+    logic [2:0] replica_pu_l, replica_pd_l;
     logic terminator_on, strobe_gate, drive_enable, strobe_enable, cal_fail;
     logic [7*(PINS+1)-1:0] pu_major, pd_major;
     logic [3*(PINS+1)-1:0] pu_minor, pd_minor;
@@ -52,7 +53,9 @@ module idle_lane_tb;
         .reg_address(reg_address), .reg_write(reg_write), .reg_write_data(reg_write_data),
         .reg_read_data(reg_read_data),
         .comparator_up(comparator_up), .comparator_select(comparator_select),
-        .comparator_clock(comparator_clock), .replica_pd(replica_pd), .replica_pu(replica_pu),
+        .comparator_clock(comparator_clock),
+        .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l),
         .pic_enable(pic_enable), .vref_fast(vref_fast), .bias_enable(bias_enable),
         .code_line(code_line), .code_line_return(code_line),
         .terminator_on(terminator_on), .pu_major(pu_major), .pu_minor(pu_minor),
@@ -64,7 +67,8 @@ module idle_lane_tb;
 
     model_pic pic (
         .compare_clock(comparator_clock), .select(comparator_select), .pic_enable(pic_enable),
-        .vref_fast(vref_fast), .replica_pd(replica_pd), .replica_pu(replica_pu), .up(comparator_up)
+        .vref_fast(vref_fast), .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l), .up(comparator_up)
     );
 
     // plusargs

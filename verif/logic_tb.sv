@@ -67,7 +67,8 @@ module logic_tb;
     logic [16*PINS-1:0] write_data;
     logic [15:0] reg_read_data;
     logic comparator_select, comparator_clock, pic_enable, vref_fast, bias_enable, code_line;
-    logic [4:0] replica_pd, replica_pu;
+    logic [6:0] replica_pu_m, replica_pd_m;
+    logic [2:0] replica_pu_l, replica_pd_l;
     logic terminator_on, strobe_gate, drive_enable, strobe_enable, cal_fail;
     logic [7*PADS-1:0] pu_major, pd_major;
     logic [3*PADS-1:0] pu_minor, pd_minor;
@@ -85,7 +86,9 @@ module logic_tb;
         .reg_address(reg_address), .reg_write(reg_write), .reg_write_data(reg_write_data),
         .reg_read_data(reg_read_data),
         .comparator_up(comparator_up), .comparator_select(comparator_select),
-        .comparator_clock(comparator_clock), .replica_pd(replica_pd), .replica_pu(replica_pu),
+        .comparator_clock(comparator_clock),
+        .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l),
         .pic_enable(pic_enable), .vref_fast(vref_fast), .bias_enable(bias_enable),
         .code_line(code_line), .code_line_return(code_line_return),
         .terminator_on(terminator_on), .pu_major(pu_major), .pu_minor(pu_minor),
@@ -97,7 +100,8 @@ module logic_tb;
 
     model_pic pic (
         .compare_clock(comparator_clock), .select(comparator_select), .pic_enable(pic_enable),
-        .vref_fast(vref_fast), .replica_pd(replica_pd), .replica_pu(replica_pu), .up(comparator_answer)
+        .vref_fast(vref_fast), .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
+        .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l), .up(comparator_answer)
     );
 
     model_write_path #(.PINS(PINS)) path (
@@ -125,9 +129,9 @@ module logic_tb;
     // every output of the logic, zero-extended
     wire [511:0] outputs = {
         write_ready, train_request, write_data, write_valid, read_ready, ready, reg_read_data,
-        comparator_select, comparator_clock, replica_pd, replica_pu, pic_enable, vref_fast, bias_enable,
-        code_line, terminator_on, pu_major, pu_minor, pd_major, pd_minor, strobe_gate, delay_code,
-        tx_byte, drive_enable, strobe_enable, status, cal_fail};
+        comparator_select, comparator_clock, replica_pu_m, replica_pu_l, replica_pd_m, replica_pd_l, pic_enable,
+        vref_fast, bias_enable, code_line, terminator_on, pu_major, pu_minor, pd_major, pd_minor, strobe_gate,
+        delay_code, tx_byte, drive_enable, strobe_enable, status, cal_fail};
 
     always @(clk_in or clk200_in or ck4) begin
         if (reset_done && $isunknown(outputs)) begin

@@ -7,7 +7,6 @@
 module replica_lines_tb;
 
     localparam int PINS = 8;
-    localparam int PADS = PINS + 1;
     localparam int LIMIT = 2000;
 
     logic clk = 1'b0;
@@ -18,38 +17,19 @@ module replica_lines_tb;
     logic rst_n = 1'b0;
     logic comparator_up = 1'b1;
 
-    // outputs
-    logic write_ready, train_request, write_valid, read_ready, ready;
-    logic [16*PINS-1:0] write_data;
-    logic [15:0] reg_read_data;
-    logic comparator_select, comparator_clock, pic_enable, vref_fast, bias_enable, code_line;
+    logic code_line;
     logic [6:0] replica_pu_m, replica_pd_m;
     logic [2:0] replica_pu_l, replica_pd_l;
-    logic terminator_on, strobe_gate, drive_enable, strobe_enable, cal_fail;
-    logic [7*PADS-1:0] pu_major, pd_major;
-    logic [3*PADS-1:0] pu_minor, pd_minor;
-    logic [6:0] delay_code;
-    logic [8*PINS-1:0] tx_byte;
-    logic [3:0] status;
 
+    // Only the replica lines are watched; the code line loops back as along the I/O ring
     epidot_logic #(.PINS(PINS)) dut (
         .clk(clk), .clk200(clk200), .rst_n(rst_n),
-        .idle_request(1'b0), .write_command(1'b0), .write_words(5'd0),
-        .write_ready(write_ready), .train_request(train_request), .write_data(write_data),
-        .write_valid(write_valid), .read_valid(1'b0), .read_data('0), .read_ready(read_ready),
-        .ready(ready),
-        .reg_address(4'd0), .reg_write(1'b0), .reg_write_data(16'd0), .reg_read_data(reg_read_data),
-        .comparator_up(comparator_up), .comparator_select(comparator_select),
-        .comparator_clock(comparator_clock),
+        .idle_request(1'b0), .write_command(1'b0), .write_words(5'd0), .read_valid(1'b0), .read_data('0),
+        .reg_address(4'd0), .reg_write(1'b0), .reg_write_data(16'd0),
+        .comparator_up(comparator_up),
         .replica_pu_m(replica_pu_m), .replica_pu_l(replica_pu_l),
         .replica_pd_m(replica_pd_m), .replica_pd_l(replica_pd_l),
-        .pic_enable(pic_enable), .vref_fast(vref_fast), .bias_enable(bias_enable),
-        .code_line(code_line), .code_line_return(code_line),
-        .terminator_on(terminator_on), .pu_major(pu_major), .pu_minor(pu_minor),
-        .pd_major(pd_major), .pd_minor(pd_minor),
-        .strobe_gate(strobe_gate), .delay_code(delay_code), .ck4(1'b0), .rx_byte('0),
-        .tx_byte(tx_byte), .drive_enable(drive_enable), .strobe_enable(strobe_enable),
-        .status(status), .cal_fail(cal_fail)
+        .code_line(code_line), .code_line_return(code_line), .ck4(1'b0), .rx_byte('0)
     );
 
     // running counts that zq_cal steps

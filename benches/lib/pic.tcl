@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] ngspice.tcl]
 source [file join [file dirname [info script]] supply.tcl]
+source [file join [file dirname [info script]] logic.tcl]
 
 namespace eval pic {
     variable lines {m0 m1 m2 m3 m4 m5 m6 l0 l1 l2}
@@ -11,15 +12,27 @@ namespace eval pic {
     variable stdcells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
 
-# Thermometer lines of a 5-bit code, as a list of 0 and 1 in port order m0..m6 l0..l2
-proc pic::thermometer {code} {
+# The replica's lines for every running count, as epidot_logic's ports give them in Icarus, once a process
+proc pic::logic_lines {} {
+    variable logic_lines
+    if {![info exists logic_lines]} {
+        set logic_lines [dict get [logic::replica_lines] table]
+    }
+    return $logic_lines
+}
+
+# One leg's lines at a running count, as a list of 0 and 1 in port order m0..m6 l0..l2
+proc pic::lines {leg code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "impedance code must be an integer 0..31, got '$code'"
     }
-    set result {}
-    for {set k 0} {$k < 7} {incr k} { lappend result [expr {$k < $code / 4}] }
-    for {set k 0} {$k < 3} {incr k} { lappend result [expr {$k < $code % 4}] }
-    return $result
+    set table [pic::logic_lines]
+    if {![dict exists $table $leg $code]} { error "the logic gave no $leg replica lines for count $code" }
+    set levels [dict get $table $leg $code]
+    if {[llength $levels] != 10 || [lsearch -not -regexp $levels {^[01]$}] >= 0} {
+        error "the logic's $leg replica lines at count $code are '$levels', not ten known levels"
+    }
+    return $levels
 }
 
 proc pic::line_nets {} {
@@ -29,13 +42,14 @@ proc pic::line_nets {} {
     return $nets
 }
 
-# Bench sources holding one code on both legs, from the die's vssq as the logic's lines are
+# Bench sources holding both legs at the logic's lines for one count, from the die's vssq as the logic's
+# outputs are
 proc pic::code_sources {code} {
     variable lines
     set vdd [spice::vdd]
     set text {}
     foreach leg {pu pd} {
-        foreach line $lines on [pic::thermometer $code] {
+        foreach line $lines on [pic::lines $leg $code] {
             lappend text "V${leg}_$line ${leg}_$line vssq [expr {$on ? $vdd : 0}]"
         }
     }
@@ -105,15 +119,21 @@ proc pic::python {args} {
     return [spice::python pic {*}$args]
 }
 
-# pic::replica_sweep: no arguments; returns a dict with file (table path), code, vpd, vpu and vref (lists over codes 0..31)
+# pic::replica_sweep: no arguments; returns a dict with file (table path), code, vpd, vpu and vref (lists over
+# codes 0..31). Each line's source steps through the levels that the logic gives it at counts 0 to 31.
 proc pic::replica_sweep {} {
     variable lines
     set vdd [spice::vdd]
+    set levels {}
     set alters {}
     foreach leg {pu pd} {
-        foreach line $lines k {0 1 2 3 4 5 6 0 1 2} {
-            set weight [expr {[string index $line 0] eq "m" ? "floor(code / 4)" : "code - 4 * floor(code / 4)"}]
-            lappend alters "  let level = $vdd * (($weight) gt $k)" "  alter v${leg}_$line dc = \$&level"
+        foreach line $lines index {0 1 2 3 4 5 6 7 8 9} {
+            set values {}
+            for {set code 0} {$code < 32} {incr code} {
+                lappend values [expr {[lindex [pic::lines $leg $code] $index] ? $vdd : 0}]
+            }
+            lappend levels "compose levels_${leg}_$line values $values"
+            lappend alters "  let level = levels_${leg}_$line\[code\]" "  alter v${leg}_$line dc = \$&level"
         }
     }
     # At DC the network only drops the controller's 18 mA across the pads and regulator, under 1 mV
@@ -121,6 +141,7 @@ proc pic::replica_sweep {} {
         [pic::controls $vdd 0 0] \
         [pic::network] \
         ".control" \
+        {*}$levels \
         "let code = 0" \
         "while code lt 32" \
         {*}$alters \

@@ -31,10 +31,11 @@ supply regulator ─► board (100 nF, 0.5 nH) ─► 12 VDDQ + 12 VSSQ pads (1.
        controller, ZQ resistor and channel returns on the board's ground
 
 PIC    zq pad (200 Ω external) ◄─ zq_mirror ◄─ zq_amp ×2 ; zq_replica (pull-up, pull-down) ─► zq_comparator ─► zq_cal ─► codes
+       zq_cal's running counts ─► thermometer ×2 ─► 20 replica lines (pu_m0..6, pu_l0..2, pd_m0..6, pd_l0..2)
        vref_divider (VDDQ/2 on its own pad pair, always on, start-up path)
 
-logic  epidot_logic: word_split, rx_fifo, zq_cal, code_link, code_rx, dqs_train, prbs7_gen, prbs7_check,
-       regs, sequencer, for eight data pins and the strobe
+logic  epidot_logic: word_split, rx_fifo, zq_cal, thermometer, code_link, code_rx, dqs_train, prbs7_gen,
+       prbs7_check, regs, sequencer, for eight data pins and the strobe
 ```
 
 ## Results
@@ -182,7 +183,15 @@ write receiver, strobe path, PIC, DQ and DQS slices) are in `spice/levels/` and 
 
 The logic's modules are in `rtl/`, one a file, under the top `epidot_logic`. `verif/` holds the
 self-checking testbench (`logic_tb.sv`) with its models of the slice, the training and idle-exit benches that
-the link runs on the model, and the PRBS and calibration benches.
+the link runs on the model, the PRBS and calibration benches, and the replica line testbench
+(`replica_lines_tb.sv`).
+
+The replicas take twenty lines, as the terminator's legs do: `epidot_logic` decodes each of `zq_cal`'s
+running counts into seven weight-4 lines (count bits 4 to 2 as a thermometer) and three weight-1 lines (bits
+1 and 0), with the same decode that `code_rx` applies to the held codes. The replica line testbench walks both
+counts over every code from 0 to 31 and checks the lines at the block's ports against that thermometer. The
+impedance controller's decks run it first and set their line sources to the levels that it gives for each
+count, so the calibration bench's replica sweep drives the transistors with the logic's own lines.
 
 ## How the lane is trained
 
@@ -478,11 +487,11 @@ project's own rows (`margin_drift`, `delay_range` and `sampling_phase` of the ti
 
 | bench | what it runs | figures |
 |---|---|---|
-| calibration | VREF start-up from power-up, PIC start-up, replica sweep, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
+| calibration | VREF start-up from power-up, PIC start-up, replica sweep on the lines that `epidot_logic` gives for each count, comparator offset, `zq_cal` in Icarus on the calibration model, terminator at the held codes (DC, return loss, one-leg code steps across every segment boundary) | term_ohm, pullup_dev_pct, pulldown_dev_pct, return_loss_db, glitch_mv, lock_cycles, pu_code, pd_code |
 | link | the calibration afresh, the step responses, the strobe table driven through the channel, the receiver's offset (32 samples of preamp and slicers), the slicer, the data path, the model, `dqs_train` in Icarus on the model's table, the drift both ways with a direct point at the other supply limit, and the idle exit on the model; a training that finds no eye prints its status and the budgeted eye's signed half-width as both margins | train_status, margin_early_ui, margin_late_ui, eye_half_width_ui, margin_drift_ui, drift_rise_ui, drift_fall_ui, supply_allowance_mv, supply_allowance_direct_mv, delay_range_ps, idle_exit_cycles, trained_code, trained_slip, train_cycles, prediction_error_ps, rx_offset_mean_mv, rx_offset_sigma_mv, budget_gain, the budget terms |
 | lane | the link's steps, then one transient of the whole transistor lane at the trained code: 128 PRBS7 bits written and 128 read with a bus turnaround between; then a second transient of one word written, idle, the exit and one word written, on the logic's schedule | write_errors, read_errors, write_bits, read_bits, write_eye_mv, write_eye_ui, write_energy_pj, pda_error_pct, sampling_phase_error_ui, slicer_eye_mv, model_slicer_eye_mv, slicer_eye_error_pct, idle_current_ua, idle_word_errors, idle_word_bits, idle_exit_cycles, idle_exit_difference |
 | sso | its own calibration's held codes at the corner, a byte's nine drivers, then nine extracted terminators at those codes, on the supply network with the victim alone beside each, and the decap bank's small-signal run (Supply and simultaneous switching, above) | supply_noise_mv, ground_bounce_mv, vref_error_mv, quiet_pin_pct, sso_eye_mv, sso_eye_closure_pct, sso_bits, the read and write parts of the first two, sso_eye_alone_mv, quiet_pin_mv, pu_code, pd_code, resonance_run_bits, and the decap bank's decap_nf, decap_esr_mohm, decap_leakage_ua |
-| logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, the reset test of `epidot_logic` (unknowns at both edges of every clock) and the code line sweep of `code_link` into `code_rx` (1024 code pairs, every bit of a frame period flipped, dropped or repeated) | failures, cases, reset_unknowns, code_line_cases, code_wrong_loads, code_pairs_not_restored |
+| logic | the self-checking testbench in Icarus, one run a case in `tests/cases/logic/`, the reset test of `epidot_logic` (unknowns at both edges of every clock), the code line sweep of `code_link` into `code_rx` (1024 code pairs, every bit of a frame period flipped, dropped or repeated) and the replica line testbench (both legs' lines at `epidot_logic`'s ports for every count from 0 to 31) | failures, cases, reset_unknowns, code_line_cases, code_wrong_loads, code_pairs_not_restored, replica_codes_checked, replica_code_errors |
 | flow | the kit's OpenROAD flow on `epidot_logic` through detailed routing (diodes after global routing at every gate over 30 % of its antenna limit, so that the detailed route runs once), then OpenROAD's timing of the routed design at the ss and ff Liberty corners, and `check_setup` (an unconstrained or unclocked endpoint fails) | setup_slack_ns, hold_slack_ns, drc_violations, antenna_violations |
 
 Every command bench also prints its own CPU time as its last figure, `cpu_seconds` (user and system, with
