@@ -12,11 +12,22 @@ namespace eval pic {
     variable stdcells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 }
 
-# The replica's lines for every running count, as epidot_logic's ports give them in Icarus, once a process
+# The replica's lines for every running count, as epidot_logic's ports give them in Icarus, read and
+# checked once a process: both legs at every count 0..31, ten known levels each
 proc pic::logic_lines {} {
     variable logic_lines
     if {![info exists logic_lines]} {
-        set logic_lines [dict get [logic::replica_lines] table]
+        set table [dict get [logic::replica_lines] table]
+        foreach leg {pu pd} {
+            for {set code 0} {$code < 32} {incr code} {
+                if {![dict exists $table $leg $code]} { error "the logic gave no $leg replica lines for count $code" }
+                set levels [dict get $table $leg $code]
+                if {[llength $levels] != 10 || [lsearch -not -regexp $levels {^[01]$}] >= 0} {
+                    error "the logic's $leg replica lines at count $code are '$levels', not ten known levels"
+                }
+            }
+        }
+        set logic_lines $table
     }
     return $logic_lines
 }
@@ -26,13 +37,7 @@ proc pic::lines {leg code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 31} {
         error "impedance code must be an integer 0..31, got '$code'"
     }
-    set table [pic::logic_lines]
-    if {![dict exists $table $leg $code]} { error "the logic gave no $leg replica lines for count $code" }
-    set levels [dict get $table $leg $code]
-    if {[llength $levels] != 10 || [lsearch -not -regexp $levels {^[01]$}] >= 0} {
-        error "the logic's $leg replica lines at count $code are '$levels', not ten known levels"
-    }
-    return $levels
+    return [dict get [pic::logic_lines] $leg $code]
 }
 
 proc pic::line_nets {} {
@@ -127,12 +132,12 @@ proc pic::replica_sweep {} {
     set levels {}
     set alters {}
     foreach leg {pu pd} {
-        foreach line $lines index {0 1 2 3 4 5 6 7 8 9} {
-            set values {}
-            for {set code 0} {$code < 32} {incr code} {
-                lappend values [expr {[lindex [pic::lines $leg $code] $index] ? $vdd : 0}]
-            }
-            lappend levels "compose levels_${leg}_$line values $values"
+        set values [dict create]
+        for {set code 0} {$code < 32} {incr code} {
+            foreach line $lines on [pic::lines $leg $code] { dict lappend values $line [expr {$on ? $vdd : 0}] }
+        }
+        foreach line $lines {
+            lappend levels "compose levels_${leg}_$line values [dict get $values $line]"
             lappend alters "  let level = levels_${leg}_$line\[code\]" "  alter v${leg}_$line dc = \$&level"
         }
     }
