@@ -60,7 +60,8 @@ idle_request            in         enter idle while high, leave it when low
 write_command           in         a write burst of ``write_words`` words follows
 write_words[4:0]        in         burst length in words
 write_ready             out        a write command is taken on this clock
-train_request           out        training asks the controller for a burst of the training pattern
+train_request           out        training asks the controller for a burst of the training pattern,
+                                   eight words of PRBS7 from the seed 0x7F on every data pin (Modes)
 write_data, valid       out        received words, 16 bits a pin, with their valid
 read_data, valid        in         words to send, 16 bits a pin, with their valid
 read_ready              out        a read word is taken on this clock
@@ -122,8 +123,20 @@ each code at the centre of its two- or three-code dither. After that first hold 
 block of 32 decisions, and loads a new code only when that mean has moved a code down or one and a half up.
 The held codes then travel to every pin in 23-bit frames (a start bit, ten code bits, parity, a stop bit and
 ten idle ones; a receiver aligns only after eleven ones and loads a code after two identical good frames)
-while the terminators are off (120 word clocks), and training sweeps the strobe delay over bursts of the training pattern that it
-requests from the controller. It stores the delay code and the bit slip, and the slice is ready.
+while the terminators are off (120 word clocks), and training sweeps the strobe delay over bursts of the
+training pattern that it requests from the controller with ``train_request``. It stores the delay code and
+the bit slip, and the slice is ready.
+
+The controller answers each training request with a write command, and the burst is eight words long
+whatever ``write_words`` says. Each training burst is eight words of PRBS7 (x^7 + x^6 + 1) from the seed
+0x7F, the same on every data pin, with the earliest bit in bit 0 of each word. The sequence restarts with
+every burst. The checkers compare against this pattern alone, so another seed or bit order, a pattern per
+pin, or a sequence that runs on across bursts will in general leave training with no eye and the slice never
+ready.
+
+The calibration latency below counts from the start of calibration, with ``zq_cal`` enabled as it leaves
+its own reset. From the slice's reset, the sequencer's 15 word clocks of VREF and bias waits and its step
+into calibration come first.
 
 A write burst opens the strobe gate on a word-clock edge inside the controller's DQS low time, one word
 clock after the command is taken. The controller holds DQS low for two word clocks, sends one byte of
@@ -148,7 +161,7 @@ All latencies are from the CI run of commit c70bb07.
      - ff
      - limit
      - source
-   * - reset to held codes
+   * - start of calibration to held codes
      - 90
      - 96
      - 116

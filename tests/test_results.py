@@ -91,7 +91,7 @@ def test_known_figures_land_in_their_cells(case):
 
     assert rst_row(datasheet, "termination at VDDQ/2 with the held codes (Ω)")[:3] == ["50.11", "50.22", "50.33"]
     assert rst_row(datasheet, "termination over six fixed-seed mismatch samples (Ω)")[:3] == ["50.41 to 50.46", "", ""]
-    assert rst_row(datasheet, "reset to held codes")[:3] == ["91", "92", "93"]
+    assert rst_row(datasheet, "start of calibration to held codes")[:3] == ["91", "92", "93"]
     assert rst_row(datasheet, "idle exit to the first error-free word")[-1].endswith("the model gives the same")
     assert rst_row(datasheet, "worst setup slack (ns)") == ["0.123", "1.234", "0"]
 

@@ -494,7 +494,7 @@ README_ROWS = [
      "extracted terminator, schematic receiver and driver, supply network; calibration"),
     ("both legs at code 13, pull-up / pull-down (Ω)", "{leg_pullup} / {leg_pulldown}", CORNERS, "79 to 131 (project)",
      "extracted terminator alone; `signoff/terminator.toml`"),
-    ("reset to held codes (word clocks)", "{lock_cycles}", CORNERS, "512", "logic on the model, calibration"),
+    ("start of calibration to held codes (word clocks)", "{lock_cycles}", CORNERS, "512", "logic on the model, calibration"),
     ("held codes, pull-up / pull-down", "{pu_code} / {pd_code}", CORNERS, "between 2 and 29",
      "logic on the model, calibration"),
     ("idle supply current (µA)", "{idle_current}", CORNERS, "25 (project)",
@@ -553,7 +553,7 @@ DATASHEET_ROWS = [
 ]
 
 LATENCY_ROWS = [
-    ("reset to held codes", "{lock_cycles}", CORNERS, "512", "logic on the model, calibration bench"),
+    ("start of calibration to held codes", "{lock_cycles}", CORNERS, "512", "logic on the model, calibration bench"),
     ("training, from its start to the stored code", "{train_cycles}", CORNERS, "", "logic on the model, link bench"),
     ("idle exit to the first error-free word", "{idle_exit_lane}", CORNERS, "16", "transistor lane and RTL, lane bench"),
 ]

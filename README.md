@@ -88,7 +88,7 @@ devices are silent in transient.
 | pad return loss, 50 to 800 MHz (dB) | 20.67 | 20.83 | 20.41 | 10 (14 stretch) | extracted terminator, schematic receiver and driver, supply network; calibration |
 | code-update glitch, one leg at a time (mV) | 21.9 | 18.7 | 24.1 | 50 | extracted terminator, schematic receiver and driver, supply network; calibration |
 | both legs at code 13, pull-up / pull-down (Ω) | 99.15 / 97.90 | 114.65 / 118.53 | 86.48 / 84.07 | 79 to 131 (project) | extracted terminator alone; `signoff/terminator.toml` |
-| reset to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
+| start of calibration to held codes (word clocks) | 90 | 96 | 116 | 512 | logic on the model, calibration |
 | held codes, pull-up / pull-down | 12 / 12 | 19 / 21 | 6 / 5 | between 2 and 29 | logic on the model, calibration |
 | idle supply current (µA) | 15.27 | 14.57 | 19.73 | 25 (project) | extracted terminator, schematic elsewhere, decap bank; lane |
 | first word after the idle exit, bit errors / bits compared | 0 / 16 | 0 / 16 | 0 / 16 | 0 errors (project) | lane and RTL |
