@@ -454,10 +454,12 @@ without its fix, that case was run on a copy with the fix taken out.
      - The CI aim of 150 CPU-minutes did not add up: the lane, the link's steps, the link fault, the flow
        and ``sso`` alone gave 197 to 238 CPU-minutes.
      - serious
-     - A ceiling of 200 CPU-minutes, which a 2-core machine finishes within CI's 120 minutes, and an aim of
-       40 minutes and 150 CPU-minutes, with every row, corner, sample and fault kept; the repeated link
-       steps, the lane's transient and the flow's second route are the places to save.
-     - CIRUN_CPU
+     - A bound of 40 minutes and 150 CPU-minutes, inside the ceiling of 200 that a 2-core machine finishes
+       within CI's 120 minutes, and an aim of 30 minutes and 100 CPU-minutes, with every row, corner, sample
+       and fault kept; the repeated link steps, the lane's transient and the flow's second route are the
+       places to save.
+     - Open: CI's CPU seconds by bench are in the README from the clean-clone CI run of commit abe1696,
+       386.3 CPU-minutes and 91 minutes, over the bound and the ceiling (``signoff/pending``, ``ci_time``).
    * - 50
      - The DBI pin is counted nowhere: it is a tenth signal pad, a tenth receiver on VREF, a ninth slicer
        pair on the spine and a tenth aggressor in ``sso``.

@@ -349,3 +349,21 @@ def test_benches_over_the_ci_time_fail(case):
     edit(case / "case" / "ci_time.txt", "children_times = 160m30.500s 6m9.000s", "children_times = 100m0.000s 0m0.000s")
     with pytest.raises(RunError, match="exceed CI's"):
         results.readme_ci_time(load(case))
+
+
+@pytest.mark.parametrize("wall, cpu, words", [
+    (25, 90, "It meets both bounds, 40 minutes of wall time and 150 CPU minutes, and meets both aims, "
+             "30 minutes of wall time and 100 CPU minutes."),
+    (35, 120, "It meets both bounds, 40 minutes of wall time and 150 CPU minutes, and misses both aims, "
+              "30 minutes of wall time and 100 CPU minutes."),
+    (77, 346.4, "It misses both bounds, 40 minutes of wall time and 150 CPU minutes, and misses both aims, "
+                "30 minutes of wall time and 100 CPU minutes."),
+    (45, 140, "It meets the bound of 150 CPU minutes and misses that of 40 minutes of wall time, and misses "
+              "both aims, 30 minutes of wall time and 100 CPU minutes."),
+    (38, 160, "It meets the bound of 40 minutes of wall time and misses that of 150 CPU minutes, and misses "
+              "both aims, 30 minutes of wall time and 100 CPU minutes."),
+    (40, 150, "It meets both bounds, 40 minutes of wall time and 150 CPU minutes, and misses both aims, "
+              "30 minutes of wall time and 100 CPU minutes."),
+])
+def test_ci_time_is_stated_against_the_bounds_and_the_aims(wall, cpu, words):
+    assert results.ci_budget_sentence(wall, cpu) == words

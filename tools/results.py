@@ -157,10 +157,11 @@ FAULTS = [
     ("pad_contact_left_out",        "terminator",  None,             (),      "LVS of the terminator",          ""),
 ]
 
-# CI's time budget on its 8 cores, and the limit that it keeps a 2-core machine within
-CEILING_CPU_MINUTES = 200
-AIM_WALL_MINUTES = 40
-AIM_CPU_MINUTES = 150
+# CI's time on its 8 cores: the bounds keep a 2-core machine within CI's limit, the aims leave room
+BOUND_WALL_MINUTES = 40
+BOUND_CPU_MINUTES = 150
+AIM_WALL_MINUTES = 30
+AIM_CPU_MINUTES = 100
 LIMIT_MINUTES = 120
 SMALL_CORES = 2
 
@@ -815,16 +816,22 @@ def two_core_estimate(run):
     return (half, "half") if half >= chain else (chain, "chain")
 
 
-def aims_met(wall, cpu):
-    wall_met, cpu_met = wall <= AIM_WALL_MINUTES, cpu <= AIM_CPU_MINUTES
-    aims = f"{AIM_WALL_MINUTES} minutes of wall time and {AIM_CPU_MINUTES} CPU minutes"
+def budget_met(wall, cpu, wall_limit, cpu_limit, kind):
+    """How a run's wall and CPU minutes stand against one pair of limits, the bounds or the aims."""
+    wall_words, cpu_words = f"{wall_limit} minutes of wall time", f"{cpu_limit} CPU minutes"
+    wall_met, cpu_met = wall <= wall_limit, cpu <= cpu_limit
     if wall_met and cpu_met:
-        return f"meets both aims, {aims}"
+        return f"meets both {kind}s, {wall_words} and {cpu_words}"
     if not wall_met and not cpu_met:
-        return f"misses both aims, {aims}"
-    met, missed = ((f"{AIM_WALL_MINUTES} minutes of wall time", f"{AIM_CPU_MINUTES} CPU minutes") if wall_met
-                   else (f"{AIM_CPU_MINUTES} CPU minutes", f"{AIM_WALL_MINUTES} minutes of wall time"))
-    return f"meets the aim of {met} and misses that of {missed}"
+        return f"misses both {kind}s, {wall_words} and {cpu_words}"
+    met, missed = (wall_words, cpu_words) if wall_met else (cpu_words, wall_words)
+    return f"meets the {kind} of {met} and misses that of {missed}"
+
+
+def ci_budget_sentence(wall, cpu):
+    bounds = budget_met(wall, cpu, BOUND_WALL_MINUTES, BOUND_CPU_MINUTES, "bound")
+    aims = budget_met(wall, cpu, AIM_WALL_MINUTES, AIM_CPU_MINUTES, "aim")
+    return f"It {bounds}, and {aims}."
 
 
 def readme_ci_time(run):
@@ -838,8 +845,7 @@ def readme_ci_time(run):
     checks = run.reports["slice"]["checks"]
     first = (f"{run_name(run, 'The ')} took {shown(time['wall_seconds'], 'd')} s ({shown(wall, '.0f')} minutes) of wall "
              f"time on {shown(time['cores'], 'd')} cores and {shown(cpu, '.1f')} CPU minutes, user and system "
-             f"(`build/ci_time.txt`). It is {'over' if cpu > CEILING_CPU_MINUTES else 'within'} the ceiling of "
-             f"{CEILING_CPU_MINUTES} CPU minutes and {aims_met(wall, cpu)}. Of its wall time the slice's rows took "
+             f"(`build/ci_time.txt`). {ci_budget_sentence(wall, cpu)} Of its wall time the slice's rows took "
              f"{shown(checks['spec'].get('seconds', 0), '.0f')} s and its planted faults "
              f"{shown(checks.get('faults', {}).get('seconds', 0), '.0f')} s (the checks' times in `report.json`), and "
              f"the flow bench took {run.show('flow_wall', 'tt')} s while it shared the cores.")
