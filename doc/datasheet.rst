@@ -127,12 +127,11 @@ while the terminators are off (120 word clocks), and training sweeps the strobe 
 training pattern that it requests from the controller with ``train_request``. It stores the delay code and
 the bit slip, and the slice is ready.
 
-The controller answers each training request with a write command, and the burst is eight words long
-whatever ``write_words`` says. Each training burst is eight words of PRBS7 (x^7 + x^6 + 1) from the seed
-0x7F, the same on every data pin, with the earliest bit in bit 0 of each word. The sequence restarts with
-every burst. The checkers compare against this pattern alone, so another seed or bit order, a pattern per
-pin, or a sequence that runs on across bursts will in general leave training with no eye and the slice never
-ready.
+The controller answers each training request with a write command, whose burst is eight words whatever
+``write_words`` says. The burst carries PRBS7 (x^7 + x^6 + 1) from the seed 0x7F, the same on every data
+pin, with the earliest bit in bit 0 of each word, and the sequence restarts with every burst. The checkers
+compare against this pattern alone, so another seed or bit order, a pattern per pin, or a sequence that
+runs on across bursts will in general leave training with no eye and the slice never ready.
 
 The calibration latency below counts from the start of calibration, with ``zq_cal`` enabled as it leaves
 its own reset. From the slice's reset, the sequencer's 15 word clocks of VREF and bias waits and its step
